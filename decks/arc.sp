@@ -1,0 +1,54 @@
+* ${title}
+${models}
+
+${subckt}
+
+* Supply, side pins and a straight input ramp, rising then falling
+vdd vpwr 0 ${vdd}
+${sides}
+vin in 0 pwl(0 0 ${start} 0 ${rise_end} ${vdd} ${second} ${vdd} ${fall_end} 0)
+xdut ${connections} ${cell}
+cload out 0 ${load}
+
+.control
+set num_threads=1
+set numdgt=10
+option method=gear reltol=1e-5
+tran ${step} ${finish} 0 ${step}
+
+* Edge 1, input rising
+meas tran in_1 when v(in)=${input_rise} rise=1
+meas tran out_1 when v(out)=${output_1} ${edge_1}=1
+meas tran lower_1 when v(out)=${lower_1} ${edge_1}=1
+meas tran upper_1 when v(out)=${upper_1} ${edge_1}=1
+meas tran charge_1 integ i(vdd) from=${start} to=${second}
+meas tran leak_1 find i(vdd) at=${second}
+meas tran end_1 find v(out) at=${second}
+
+* Edge 2, input falling
+meas tran in_2 when v(in)=${input_fall} fall=1 td=${second}
+meas tran out_2 when v(out)=${output_2} ${edge_2}=1 td=${second}
+meas tran lower_2 when v(out)=${lower_2} ${edge_2}=1 td=${second}
+meas tran upper_2 when v(out)=${upper_2} ${edge_2}=1 td=${second}
+meas tran charge_2 integ i(vdd) from=${second} to=${stop}
+meas tran leak_2 find i(vdd) at=${stop}
+meas tran end_2 find v(out) at=${stop}
+
+* Print only where the output settled at both window ends
+let settle_1 = abs(end_1 - ${final_1})
+let settle_2 = abs(end_2 - ${final_2})
+if settle_1 < ${settle_limit}
+  if settle_2 < ${settle_limit}
+    let delay_1 = out_1 - in_1
+    let delay_2 = out_2 - in_2
+    let slew_1 = abs(upper_1 - lower_1) / ${derate}
+    let slew_2 = abs(upper_2 - lower_2) / ${derate}
+    let supply_1 = -${vdd} * charge_1
+    let supply_2 = -${vdd} * charge_2
+    let leakage_1 = -${vdd} * leak_1 * (${second} - ${start})
+    let leakage_2 = -${vdd} * leak_2 * (${stop} - ${second})
+    print delay_1 slew_1 supply_1 leakage_1 delay_2 slew_2 supply_2 leakage_2
+  end
+end
+.endc
+.end

@@ -1,0 +1,55 @@
+# lucidring package
+
+namespace eval lucidring {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable config [dict create]
+}
+
+# Read a configuration file into a dict of its variables
+proc lucidring::read_config {name} {
+    variable root
+    set path [file join $root config $name.tcl]
+    if {![file readable $path]} {
+        error "config: cannot read $path"
+    }
+    set interp [interp create -safe]
+    try {
+        $interp invokehidden source $path
+        set result [dict create]
+        foreach var [$interp eval {info vars}] {
+            if {[$interp eval [list array exists $var]]} continue
+            dict set result $var [$interp eval [list set $var]]
+        }
+        return $result
+    } finally {
+        interp delete $interp
+    }
+}
+
+# Return one variable of a configuration file
+proc lucidring::config {name var} {
+    variable config
+    if {![dict exists $config $name]} {
+        dict set config $name [read_config $name]
+    }
+    if {![dict exists $config $name $var]} {
+        error "config: $name.tcl has no variable $var"
+    }
+    return [dict get $config $name $var]
+}
+
+# Return a path inside the project
+proc lucidring::path {args} {
+    variable root
+    return [file join $root {*}$args]
+}
+
+foreach part {kit deck cache measure pool table nldm ring liberty sta pending study} {
+    set file [file join [file dirname [info script]] $part.tcl]
+    if {[file exists $file]} {
+        source $file
+    }
+}
+unset part file
+
+package provide lucidring 0.1

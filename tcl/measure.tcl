@@ -1,0 +1,41 @@
+# Result parser
+
+namespace eval measure {}
+
+# Read the expected name = value lines of an ngspice log
+proc measure::parse {text expect} {
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            continue
+        }
+        if {$name ni $expect} {
+            continue
+        }
+        if {[dict exists $found $name]} {
+            error "measure: $name is printed twice"
+        }
+        if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+            error "measure: $name has the value '$value'"
+        }
+        dict set found $name [expr {double($value)}]
+    }
+    set missing [lmap name $expect {expr {[dict exists $found $name] ? [continue] : $name}}]
+    if {[llength $missing]} {
+        error "measure: missing [join $missing {, }]"
+    }
+    return $found
+}
+
+# Return the first error line of an ngspice log, or an empty string
+proc measure::first_error {text} {
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\b} $line]} {
+            return [string trim $line]
+        }
+        if {[regexp {(doAnalyses|Timestep too small|singular matrix|no model available|unknown subckt|could not find)} $line]} {
+            return [string trim $line]
+        }
+    }
+    return ""
+}

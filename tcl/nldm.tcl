@@ -1,0 +1,623 @@
+# NLDM characterisation
+
+namespace eval nldm {
+    # Midpoint rule of the refinement
+    variable refine_percent 2.0
+    variable refine_seconds 1e-12
+    variable refine_rounds 2
+    variable refine_points 13
+
+    # Arc bound of the specification, for the check after the last round
+    variable arc_percent 5.0
+    variable arc_seconds 2e-12
+
+    # Start of the first ramp and the settling limit as a share of the supply
+    variable start 10e-12
+    variable settle_share 0.01
+
+    # Steps across the expected output edge
+    variable edge_steps 50
+}
+
+# Gather what every deck of a cell needs
+proc nldm::context {library corner cell} {
+    set corners [lucidring::config corners corners]
+    if {![dict exists $corners $corner]} {
+        error "nldm: unknown corner $corner"
+    }
+    set vdd [dict get $corners $corner vdd]
+
+    # Take the header and grid of the kit corner, moved to this supply where the kit has none
+    set kit_corner $corner
+    if {[dict exists $corners $corner header]} {
+        set kit_corner [dict get $corners $corner header]
+    }
+    set header [kit::liberty_header $library $kit_corner]
+    if {$kit_corner ne $corner} {
+        set header [header_at $header $corner $vdd [dict get $corners $corner temp]]
+    }
+    if {abs($vdd - [dict get $header nom_voltage]) > 1e-9} {
+        error "nldm: corner $corner is at $vdd V, but the kit Liberty says [dict get $header nom_voltage] V"
+    }
+    set subckt [kit::subckt $library $cell]
+    set name [dict get $subckt name]
+
+    # Take the kit grid into seconds and farads
+    set grid [kit::grid $library $kit_corner $cell]
+    set time [kit::unit_scale [dict get $header time_unit]]
+    set capacitance [kit::unit_scale [dict get $header capacitive_load_unit]]
+    set grid [dict create \
+        index_1 [lmap value [dict get $grid index_1] {expr {$value * $time}}] \
+        index_2 [lmap value [dict get $grid index_2] {expr {$value * $capacitance}}]]
+    return [dict create library $library corner $corner cell $name vdd $vdd \
+        header $header subckt $subckt function [kit::function $library $cell] \
+        grid $grid models [deck::models $corner]]
+}
+
+# Move a kit header to another supply and temperature
+proc nldm::header_at {header corner vdd temp} {
+    set old [dict get $header nom_voltage]
+    dict set header nom_voltage $vdd
+    dict set header nom_temperature $temp
+    set conditions [dict values [dict get $header operating_conditions]]
+    set condition [lindex $conditions 0]
+    dict set condition voltage $vdd
+    dict set condition temperature $temp
+    dict set header operating_conditions [dict create $corner $condition]
+    dict set header default_operating_conditions $corner
+    set map {}
+    foreach pair [dict get $header voltage_map] {
+        lassign $pair name value
+        lappend map [list $name [expr {abs($value - $old) < 1e-9 ? $vdd : $value}]]
+    }
+    dict set header voltage_map $map
+    return $header
+}
+
+# List the arcs of a function, each with its sensitising side states
+proc nldm::arcs {function} {
+    set inputs [dict get $function inputs]
+    set arcs {}
+    dict for {output expression} [dict get $function outputs] {
+        foreach input $inputs {
+            set sides [lmap pin $inputs {expr {$pin eq $input ? [continue] : $pin}}]
+            set states {}
+            set senses {}
+            foreach state [side_states $sides] {
+                set low [kit::evaluate $expression [dict merge $state [dict create $input 0]]]
+                set high [kit::evaluate $expression [dict merge $state [dict create $input 1]]]
+                if {$low == $high} {
+                    continue
+                }
+                set sense [expr {$high > $low ? "positive" : "negative"}]
+                lappend states [dict create sides $state sense $sense]
+                lappend senses $sense
+            }
+            if {![llength $states]} {
+                continue
+            }
+            set senses [lsort -unique $senses]
+            set sense [expr {[llength $senses] > 1 ? "non_unate" : "[lindex $senses 0]_unate"}]
+            lappend arcs [dict create input $input output $output sense $sense states $states]
+        }
+    }
+    return $arcs
+}
+
+# Enumerate every assignment of a list of pins
+proc nldm::side_states {pins} {
+    set states [list [dict create]]
+    foreach pin $pins {
+        set next {}
+        foreach state $states {
+            lappend next [dict merge $state [dict create $pin 0]] [dict merge $state [dict create $pin 1]]
+        }
+        set states $next
+    }
+    return $states
+}
+
+# Connect the ports of the cell to deck nodes
+proc nldm::connections {context input output {nodes {}}} {
+    set function [dict get $context function]
+    set names {}
+    foreach port [dict get $context subckt ports] {
+        switch -- $port {
+            VPWR - VPB { lappend names vpwr }
+            VGND - VNB { lappend names 0 }
+            default {
+                if {$port eq $input} {
+                    lappend names in
+                } elseif {$port eq $output} {
+                    lappend names out
+                } elseif {$port in [dict get $function inputs]} {
+                    lappend names side_$port
+                } elseif {[dict exists [dict get $function outputs] $port]} {
+                    lappend names open_$port
+                } else {
+                    error "nldm: [dict get $context cell] has port $port, which is neither a pin nor a supply"
+                }
+            }
+        }
+    }
+    return [join $names]
+}
+
+# Write DC sources for the side pins
+proc nldm::side_sources {context sides} {
+    set vdd [dict get $context vdd]
+    set lines {}
+    dict for {pin value} $sides {
+        lappend lines "vside_$pin side_$pin 0 [expr {$value ? $vdd : 0}]"
+    }
+    return [join $lines \n]
+}
+
+# Return the full ramp time whose threshold time is the index times the derate
+proc nldm::ramp {header slew edge} {
+    set lower [dict get $header slew_lower_threshold_pct_$edge]
+    set upper [dict get $header slew_upper_threshold_pct_$edge]
+    set derate [dict get $header slew_derate_from_library]
+    return [expr {$slew * $derate * 100.0 / ($upper - $lower)}]
+}
+
+# Return the timing window of one deck
+proc nldm::window {header slew load} {
+    variable start
+    variable edge_steps
+    set rise [ramp $header $slew rise]
+    set fall [ramp $header $slew fall]
+
+    # Estimate the output edge from a 5 kohm drive, and allow settling after the ramp
+    set edge [expr {max($rise, $fall, 5e3 * $load, 10e-12)}]
+    set settle [expr {0.2e-9 + 5e4 * $load}]
+    set step [expr {$edge / $edge_steps}]
+    return [dict create start $start rise $rise fall $fall settle $settle step $step]
+}
+
+# Build the job of one arc, side state and grid point
+proc nldm::arc_job {context arc state slew load} {
+    variable settle_share
+    set header [dict get $context header]
+    set vdd [dict get $context vdd]
+    set window [window $header $slew $load]
+
+    # Output edges follow the state's sense
+    if {[dict get $state sense] eq "positive"} {
+        set edges {rise fall}
+    } else {
+        set edges {fall rise}
+    }
+    set values [dict create \
+        title "[dict get $context cell] [dict get $arc input] to [dict get $arc output] [state_label $state], [dict get $context library], [dict get $context corner], slew $slew load $load" \
+        models [dict get $context models] subckt [dict get $context subckt text] \
+        cell [dict get $context cell] vdd $vdd \
+        sides [side_sources $context [dict get $state sides]] \
+        connections [connections $context [dict get $arc input] [dict get $arc output]] \
+        load $load settle_limit [expr {$settle_share * $vdd}] \
+        derate [dict get $header slew_derate_from_library] \
+        input_rise [expr {$vdd * [dict get $header input_threshold_pct_rise] / 100.0}] \
+        input_fall [expr {$vdd * [dict get $header input_threshold_pct_fall] / 100.0}]]
+    foreach number {1 2} edge $edges {
+        dict set values edge_$number $edge
+        dict set values output_$number [expr {$vdd * [dict get $header output_threshold_pct_$edge] / 100.0}]
+        dict set values lower_$number [expr {$vdd * [dict get $header slew_lower_threshold_pct_$edge] / 100.0}]
+        dict set values upper_$number [expr {$vdd * [dict get $header slew_upper_threshold_pct_$edge] / 100.0}]
+        dict set values final_$number [expr {$edge eq "rise" ? $vdd : 0}]
+    }
+    set values [timing_values [dict merge $values $window]]
+    return [dict create name [job_name $context $arc $state arc $slew $load] template arc values $values \
+        expect {delay_1 slew_1 supply_1 leakage_1 delay_2 slew_2 supply_2 leakage_2} \
+        retry [settle_retry $context] edges $edges]
+}
+
+# Place the two edges of a deck from its ramps and settling time
+proc nldm::timing_values {values} {
+    set settle [dict get $values settle]
+    dict set values rise_end [expr {[dict get $values start] + [dict get $values rise]}]
+    dict set values second [expr {[dict get $values rise_end] + $settle}]
+    dict set values fall_end [expr {[dict get $values second] + [dict get $values fall]}]
+    dict set values stop [expr {[dict get $values fall_end] + $settle}]
+
+    # Run a little past the last measurement, which ngspice refuses at the very end
+    dict set values finish [expr {[dict get $values stop] + 0.01 * $settle}]
+    return $values
+}
+
+# Retry a deck whose output did not settle with a longer window
+proc nldm::settle_retry {context} {
+    return [dict create var settle factor 4 count 3 refill nldm::timing_values \
+        message "the output of [dict get $context cell] did not settle"]
+}
+
+# Name a job after its cell, arc, state and point
+proc nldm::job_name {context arc state kind slew load} {
+    return [format "%s/%s/%s/%s-%s/%s/%s/%.6g/%.6g" [dict get $context library] [dict get $context corner] \
+        [dict get $context cell] [dict get $arc input] [dict get $arc output] [state_label $state] $kind $slew $load]
+}
+
+# Label a side state, such as B=1
+proc nldm::state_label {state} {
+    set sides [dict get $state sides]
+    if {![dict size $sides]} {
+        return "alone"
+    }
+    return [join [lmap {pin value} $sides {string cat $pin = $value}] ,]
+}
+
+# Turn a job's printed figures into the two output edges
+proc nldm::edge_results {job results load vdd} {
+    set edges [dict get $job edges]
+    set out [dict create]
+    foreach number {1 2} edge $edges {
+        set energy [expr {[dict get $results supply_$number] - [dict get $results leakage_$number]}]
+        if {$edge eq "rise"} {
+            set energy [expr {$energy - $load * $vdd * $vdd}]
+        }
+        dict set out $edge [dict create delay [dict get $results delay_$number] \
+            slew [dict get $results slew_$number] energy $energy]
+    }
+    return $out
+}
+
+# Pick the side state with the greatest delay; ties keep the first
+proc nldm::slowest {candidates} {
+    if {![llength $candidates]} {
+        error "nldm: no side state to pick from"
+    }
+    set best [lindex $candidates 0]
+    foreach candidate [lrange $candidates 1 end] {
+        if {[dict get $candidate delay] > [dict get $best delay]} {
+            set best $candidate
+        }
+    }
+    return $best
+}
+
+# Simulate points of every arc; return arc -> point -> edge -> figures
+proc nldm::simulate {context arcs requests} {
+    set jobs {}
+    set owners {}
+    set index 0
+    foreach arc $arcs {
+        foreach point [dict get $requests $index] {
+            lassign $point slew load
+            foreach state [dict get $arc states] {
+                set job [arc_job $context $arc $state $slew $load]
+                set name [dict get $job name]
+                if {[dict exists $owners $name]} {
+                    continue
+                }
+                dict set owners $name [list $index $point $job]
+                lappend jobs $job
+            }
+        }
+        incr index
+    }
+    set results [pool::run $jobs]
+
+    # Keep the slowest state at each point and edge
+    set collected [dict create]
+    dict for {name owner} $owners {
+        lassign $owner index point job
+        set figures [edge_results $job [dict get $results $name] [lindex $point 1] [dict get $context vdd]]
+        dict for {edge values} $figures {
+            dict lappend collected [list $index $point $edge] [dict merge $values [dict create state $name]]
+        }
+    }
+    set points [dict create]
+    dict for {key candidates} $collected {
+        lassign $key index point edge
+        dict set points $index $point $edge [slowest $candidates]
+    }
+    return $points
+}
+
+# Return the points of a grid and the midpoints that test it
+proc nldm::grid_points {first second} {
+    set points {}
+    foreach x $first {
+        foreach y $second {
+            lappend points [list $x $y]
+        }
+    }
+    return $points
+}
+
+proc nldm::midpoints {first second} {
+    set middle_first [table::midpoints $first]
+    set middle_second [table::midpoints $second]
+    set points {}
+    foreach x $middle_first {
+        foreach y $second {
+            lappend points [list $x $y first]
+        }
+    }
+    foreach x $first {
+        foreach y $middle_second {
+            lappend points [list $x $y second]
+        }
+    }
+    foreach x $middle_first {
+        foreach y $middle_second {
+            lappend points [list $x $y both]
+        }
+    }
+    return $points
+}
+
+# Build a table of one figure from simulated points
+proc nldm::build_table {points first second edge figure} {
+    set values {}
+    foreach x $first {
+        set row {}
+        foreach y $second {
+            lappend row [dict get $points [list $x $y] $edge $figure]
+        }
+        lappend values $row
+    }
+    return [dict create index_1 $first index_2 $second values $values]
+}
+
+# Judge one midpoint against the tables of an arc; return the worst excess and error
+proc nldm::midpoint_error {points first second midpoint percent seconds} {
+    lassign $midpoint x y
+    set worst 0.0
+    set worst_error ""
+    foreach edge {rise fall} {
+        foreach figure {delay slew} {
+            set table [build_table $points $first $second $edge $figure]
+            set simulated [dict get $points [list $x $y] $edge $figure]
+            set interpolated [table::bilinear $table $x $y]
+            set error [expr {abs($interpolated - $simulated)}]
+            set allowed [expr {max($percent / 100.0 * abs($simulated), $seconds)}]
+            set excess [expr {$error / $allowed}]
+            if {$excess > $worst} {
+                set worst $excess
+                set worst_error [dict create edge $edge figure $figure slew $x load $y \
+                    table $interpolated ngspice $simulated percent [expr {100.0 * $error / abs($simulated)}]]
+            }
+        }
+    }
+    return [list $worst $worst_error]
+}
+
+# Characterise every arc of a cell on its refined grid
+proc nldm::arc_tables {context} {
+    variable refine_percent
+    variable refine_seconds
+    variable refine_rounds
+    variable refine_points
+    variable arc_percent
+    variable arc_seconds
+
+    set arcs [arcs [dict get $context function]]
+    set count [llength $arcs]
+    set grids {}
+    foreach arc $arcs {
+        lappend grids [list [dict get $context grid index_1] [dict get $context grid index_2]]
+    }
+    set points [dict create]
+    for {set index 0} {$index < $count} {incr index} {
+        dict set points $index [dict create]
+    }
+    set log {}
+
+    # Refine each index by the midpoint rule, then check the final grid
+    for {set round 0} {$round <= $refine_rounds} {incr round} {
+        set requests [dict create]
+        for {set index 0} {$index < $count} {incr index} {
+            lassign [lindex $grids $index] first second
+            set wanted [concat [grid_points $first $second] [lmap point [midpoints $first $second] {lrange $point 0 1}]]
+            dict set requests $index $wanted
+        }
+        set simulated [simulate $context $arcs $requests]
+        for {set index 0} {$index < $count} {incr index} {
+            dict set points $index [dict merge [dict get $points $index] [dict get $simulated $index]]
+        }
+
+        for {set index 0} {$index < $count} {incr index} {
+            lassign [lindex $grids $index] first second
+            set arc_points [dict get $points $index]
+            set last [expr {$round == $refine_rounds}]
+            set percent [expr {$last ? $arc_percent : $refine_percent}]
+            set seconds [expr {$last ? $arc_seconds : $refine_seconds}]
+            set add_first [dict create]
+            set add_second [dict create]
+            set worst 0.0
+            set worst_error ""
+            foreach midpoint [midpoints $first $second] {
+                lassign [midpoint_error $arc_points $first $second $midpoint $percent $seconds] excess error
+                if {$excess > $worst} {
+                    set worst $excess
+                    set worst_error $error
+                }
+                if {$excess <= 1.0} continue
+                lassign $midpoint x y axis
+                if {$axis in {first both}} {
+                    dict set add_first $x [expr {max($excess, [dict exists $add_first $x] ? [dict get $add_first $x] : 0)}]
+                }
+                if {$axis in {second both}} {
+                    dict set add_second $y [expr {max($excess, [dict exists $add_second $y] ? [dict get $add_second $y] : 0)}]
+                }
+            }
+            set arc [lindex $arcs $index]
+            set label "[dict get $arc input]-[dict get $arc output]"
+            if {$last} {
+                dict set log $label [dict create first [llength $first] second [llength $second] \
+                    worst $worst error $worst_error passed [expr {$worst <= 1.0}]]
+                continue
+            }
+            set first [grow $first $add_first $refine_points]
+            set second [grow $second $add_second $refine_points]
+            lset grids $index [list $first $second]
+        }
+    }
+
+    # Gather the tables of each arc
+    set out {}
+    for {set index 0} {$index < $count} {incr index} {
+        lassign [lindex $grids $index] first second
+        set arc [lindex $arcs $index]
+        set arc_points [dict get $points $index]
+        set tables [dict create]
+        foreach {name edge figure} {cell_rise rise delay cell_fall fall delay rise_transition rise slew
+                                    fall_transition fall slew rise_power rise energy fall_power fall energy} {
+            dict set tables $name [build_table $arc_points $first $second $edge $figure]
+        }
+        set label "[dict get $arc input]-[dict get $arc output]"
+        lappend out [dict merge $arc [dict create tables $tables check [dict get $log $label]]]
+    }
+    return $out
+}
+
+# Add the worst new index values, keeping at most a given count
+proc nldm::grow {index additions limit} {
+    set room [expr {$limit - [llength $index]}]
+    if {$room <= 0 || ![dict size $additions]} {
+        return $index
+    }
+    set ranked [lsort -real -decreasing -stride 2 -index 1 $additions]
+    foreach {value excess} [lrange $ranked 0 [expr {2 * $room - 1}]] {
+        set index [table::merge_index $index $value]
+    }
+    return $index
+}
+
+# Measure rise and fall capacitance of every input pin
+proc nldm::pin_capacitance {context} {
+    variable settle_share
+    set function [dict get $context function]
+    set header [dict get $context header]
+    set vdd [dict get $context vdd]
+    set slew [lindex [dict get $context grid index_1] 0]
+    set load [lindex [dict get $context grid index_2] 0]
+    set outputs [dict keys [dict get $function outputs]]
+    set output [lindex $outputs 0]
+    set jobs {}
+    foreach input [dict get $function inputs] {
+        set sides [lmap pin [dict get $function inputs] {expr {$pin eq $input ? [continue] : $pin}}]
+        foreach sides_state [side_states $sides] {
+            set state [dict create sides $sides_state sense none]
+            set window [window $header $slew $load]
+            set expression [dict get $function outputs $output]
+            set high [kit::evaluate $expression [dict merge $sides_state [dict create $input 1]]]
+            set low [kit::evaluate $expression [dict merge $sides_state [dict create $input 0]]]
+            set arc [dict create input $input output $output]
+            lappend jobs [dict create name [job_name $context $arc $state capacitance $slew $load] \
+                template pincap input $input expect {capacitance_rise capacitance_fall} \
+                retry [settle_retry $context] values [timing_values [dict merge $window [dict create \
+                    title "[dict get $context cell] pin $input capacitance [state_label $state], [dict get $context library], [dict get $context corner]" \
+                    models [dict get $context models] subckt [dict get $context subckt text] \
+                    cell [dict get $context cell] vdd $vdd sides [side_sources $context $sides_state] \
+                    connections [connections $context $input $output] load $load \
+                    settle_limit [expr {$settle_share * $vdd}] \
+                    final_rise [expr {$high ? $vdd : 0}] final_fall [expr {$low ? $vdd : 0}]]]]]
+        }
+    }
+    set results [pool::run $jobs]
+
+    # Average over the side states of each pin
+    set capacitance [dict create]
+    foreach job $jobs {
+        set figures [dict get $results [dict get $job name]]
+        dict lappend capacitance [dict get $job input] $figures
+    }
+    set out [dict create]
+    dict for {input list} $capacitance {
+        set rise [mean [lmap figures $list {dict get $figures capacitance_rise}]]
+        set fall [mean [lmap figures $list {dict get $figures capacitance_fall}]]
+        dict set out $input [dict create rise $rise fall $fall capacitance [expr {($rise + $fall) / 2.0}]]
+    }
+    return $out
+}
+
+# Measure the leakage of every input state
+proc nldm::leakage {context} {
+    set function [dict get $context function]
+    set vdd [dict get $context vdd]
+    set inputs [dict get $function inputs]
+    set jobs {}
+    foreach state [side_states $inputs] {
+        set sources {}
+        set power [list "-$vdd * i(vdd)"]
+        dict for {pin value} $state {
+            set level [expr {$value ? $vdd : 0}]
+            lappend sources "vpin_$pin side_$pin 0 $level"
+            if {$value} {
+                lappend power "-$vdd * i(vpin_$pin)"
+            }
+        }
+        set when [join [lmap {pin value} $state {expr {$value ? $pin : "!$pin"}}] &]
+        set arc [dict create input all output state]
+        lappend jobs [dict create name [job_name $context $arc [dict create sides $state] leakage 0 0] \
+            template leakage when $when expect leakage values [dict create \
+                title "[dict get $context cell] leakage $when, [dict get $context library], [dict get $context corner]" \
+                models [dict get $context models] subckt [dict get $context subckt text] \
+                cell [dict get $context cell] vdd $vdd sources [join $sources \n] \
+                connections [connections $context "" ""] power [join $power " + "]]]
+    }
+    set results [pool::run $jobs]
+    set out {}
+    foreach job $jobs {
+        lappend out [dict create when [dict get $job when] power [dict get $results [dict get $job name] leakage]]
+    }
+    return $out
+}
+
+# Return the mean of a list
+proc nldm::mean {values} {
+    if {![llength $values]} {
+        error "nldm: mean of nothing"
+    }
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+# Characterise one cell into the writer's cell dict and a check record
+proc nldm::characterise {library corner cell} {
+    set context [context $library $corner $cell]
+    set function [dict get $context function]
+    set arcs [arc_tables $context]
+    set capacitance [pin_capacitance $context]
+    set leakage [leakage $context]
+    set slews [dict get $context grid index_1]
+
+    # Input pins
+    set pins {}
+    foreach input [dict get $function inputs] {
+        set figures [dict get $capacitance $input]
+        lappend pins [dict create name $input direction input capacitance [dict get $figures capacitance] \
+            rise_capacitance [dict get $figures rise] fall_capacitance [dict get $figures fall] \
+            max_transition [lindex $slews end]]
+    }
+
+    # Output pins with the arcs that passed their check
+    set left_out {}
+    dict for {output expression} [dict get $function outputs] {
+        set timing {}
+        set power {}
+        set loads {}
+        foreach arc $arcs {
+            if {[dict get $arc output] ne $output} continue
+            set tables [dict get $arc tables]
+            lappend loads {*}[dict get $tables cell_rise index_2]
+            if {![dict get $arc check passed]} {
+                lappend left_out [dict create library $library corner $corner cell [dict get $context cell] \
+                    arc "[dict get $arc input]-$output" check [dict get $arc check]]
+                continue
+            }
+            lappend timing [dict create related_pin [dict get $arc input] timing_sense [dict get $arc sense] \
+                timing_type combinational when "" ocv {} \
+                tables [dict filter $tables key cell_* *_transition]]
+            lappend power [dict create related_pin [dict get $arc input] \
+                rise_power [dict get $tables rise_power] fall_power [dict get $tables fall_power]]
+        }
+        lappend pins [dict create name $output direction output function "($expression)" \
+            max_capacitance [tcl::mathfunc::max {*}$loads] timing $timing internal_power $power]
+    }
+    set cell_dict [dict create name [dict get $context cell] area [kit::area $library $cell] \
+        leakage $leakage cell_leakage_power [mean [lmap state $leakage {dict get $state power}]] \
+        pg_pins {VGND primary_ground VNB pwell VPB nwell VPWR primary_power} pins $pins]
+    return [dict create cell $cell_dict arcs [lmap arc $arcs {dict remove $arc tables}] left_out $left_out \
+        header [dict get $context header]]
+}

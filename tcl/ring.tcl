@@ -1,0 +1,313 @@
+# Ring oscillators
+
+namespace eval ring {
+    # Smallest swing between the measured crossings, as a share of the supply
+    variable swing_share 0.8
+
+    # Comparison limits in percent
+    variable eq1_limit 10.0
+    variable step_limit 0.2
+}
+
+# Return the ring run settings of config/sweep.tcl
+proc ring::settings {} {
+    set settings [lucidring::config sweep ring]
+    foreach key {stages startup_periods measured_periods window_periods retries retry_factor steps_per_period} {
+        if {![dict exists $settings $key]} {
+            error "ring: config/sweep.tcl gives no ring $key"
+        }
+    }
+    return $settings
+}
+
+# Return the supplies of a ring in config/sweep.tcl
+proc ring::supplies {library {cell inv_1}} {
+    set supplies [lucidring::config sweep supplies]
+    if {![dict exists $supplies $cell $library]} {
+        error "ring: config/sweep.tcl gives no supplies for the $library $cell ring"
+    }
+    return [dict get $supplies $cell $library]
+}
+
+# Gather what every deck of a ring needs
+proc ring::context {library corner cell} {
+    set corners [lucidring::config corners corners]
+    if {![dict exists $corners $corner]} {
+        error "ring: unknown corner $corner"
+    }
+    set ring_cells [lucidring::config cells ring_cells]
+    if {![dict exists $ring_cells $cell]} {
+        error "ring: $cell is not a ring cell of config/cells.tcl"
+    }
+    set subckt [kit::subckt $library $cell]
+    return [dict create library $library corner $corner cell $cell \
+        name [dict get $subckt name] subckt $subckt pins [dict get $ring_cells $cell] \
+        models [deck::models $corner]]
+}
+
+# Connect the ports of one stage to the ring nodes
+proc ring::connections {context input output} {
+    set pins [dict get $context pins]
+    set ties [dict get $pins ties]
+    set names {}
+    foreach port [dict get $context subckt ports] {
+        if {$port in {VPWR VPB}} {
+            lappend names vpwr
+        } elseif {$port in {VGND VNB}} {
+            lappend names 0
+        } elseif {$port eq [dict get $pins input]} {
+            lappend names $input
+        } elseif {$port eq [dict get $pins output]} {
+            lappend names $output
+        } elseif {[dict exists $ties $port]} {
+            lappend names [expr {[dict get $ties $port] ? "vpwr" : "0"}]
+        } else {
+            error "ring: port $port of [dict get $context name] is neither the ring pin, the output, a tie nor a supply"
+        }
+    }
+    return [join $names]
+}
+
+# Write the stage instances and the initial state
+proc ring::stages {context vdd stages} {
+    set lines {}
+    set state {}
+    for {set stage 1} {$stage <= $stages} {incr stage} {
+        set input stage[expr {$stage == 1 ? $stages : $stage - 1}]
+        lappend lines "xstage$stage [connections $context $input stage$stage] [dict get $context name]"
+
+        # Hold every stage output but the last at alternating levels
+        if {$stage < $stages} {
+            lappend state "v(stage$stage)=[expr {$stage % 2 ? $vdd : 0}]"
+        }
+    }
+    return [list [join $lines \n] [join $state]]
+}
+
+# Read the options of a ring run
+proc ring::options {arguments} {
+    set options [dict create -step_fraction [dict get [settings] steps_per_period] -cell inv_1]
+    if {[llength $arguments] % 2} {
+        error "ring: option [lindex $arguments end] has no value"
+    }
+    foreach {option value} $arguments {
+        if {![dict exists $options $option]} {
+            error "ring: unknown option $option; use [join [dict keys $options] {, }]"
+        }
+        dict set options $option $value
+    }
+    set fraction [dict get $options -step_fraction]
+    if {![string is double -strict $fraction] || $fraction <= 0} {
+        error "ring: the step fraction must be a positive number, not '$fraction'"
+    }
+    return $options
+}
+
+# Describe a ring for messages
+proc ring::label {library cell corner vdd} {
+    return "the $library $cell ring at [format %.3g $vdd] V ($corner)"
+}
+
+# Build the job of one ring at one supply
+proc ring::job {library corner vdd estimate args} {
+    set options [options $args]
+    set settings [settings]
+    set cell [dict get $options -cell]
+    set fraction [dict get $options -step_fraction]
+    if {![string is double -strict $vdd] || $vdd <= 0} {
+        error "ring: the supply must be a positive number of volts, not '$vdd'"
+    }
+    if {![string is double -strict $estimate] || $estimate <= 0} {
+        error "ring: the period estimate must be a positive number of seconds, not '$estimate'"
+    }
+    set context [context $library $corner $cell]
+    set stages [dict get $settings stages]
+    lassign [ring::stages $context $vdd $stages] instances state
+
+    # Count crossings both ways, two to a period
+    set first [expr {2 * [dict get $settings startup_periods] + 1}]
+    set periods [dict get $settings measured_periods]
+    set last [expr {$first + 2 * $periods}]
+
+    set values [dict create \
+        title "$cell ring, [dict get [kit::table] $library prefix], $corner, [format %.2f $vdd] V" \
+        models [dict get $context models] subckt [dict get $context subckt text] \
+        vdd $vdd stages $instances state $state ring stage$stages middle [expr {$vdd / 2.0}] \
+        first $first last $last periods $periods \
+        step [format %.10g [expr {$estimate / $fraction}]] \
+        window [format %.10g [expr {[dict get $settings window_periods] * $estimate}]]]
+    set label [label $library $cell $corner $vdd]
+    return [dict create name [format "%s/%s/%s/ring/%.3fV/step%s" $library $corner $cell $vdd $fraction] \
+        template ring values $values expect {period swing window} \
+        retry [dict create var window factor [dict get $settings retry_factor] count [dict get $settings retries] \
+            message "$label shows fewer than $last crossings of VDD/2, so it does not oscillate or its period is far beyond the estimate"] \
+        label $label vdd $vdd]
+}
+
+# Turn a ring job's printed figures into its period and frequency
+proc ring::result {job results} {
+    variable swing_share
+    set vdd [dict get $job vdd]
+    set swing [dict get $results swing]
+    if {$swing < $swing_share * $vdd} {
+        error "ring: [dict get $job label] does not oscillate: its output swings [format %.3g $swing] V between the measured crossings"
+    }
+    set period [dict get $results period]
+    if {$period <= 0} {
+        error "ring: [dict get $job label] gives the period $period s"
+    }
+    return [dict create period $period frequency [expr {1.0 / $period}] window [dict get $results window]]
+}
+
+# Simulate one ring and return its period, frequency and window
+proc ring::period {library corner vdd estimate args} {
+    set job [job $library $corner $vdd $estimate {*}$args]
+    set results [pool::run [list $job]]
+    return [result $job [dict get $results [dict get $job name]]]
+}
+
+# Estimate the next period from the points before it, log-linear in the supply
+proc ring::next_estimate {points vdd first} {
+    if {![llength $points]} {
+        return $first
+    }
+    set previous [lindex $points end]
+    if {[llength $points] < 2} {
+        return [dict get $previous period]
+    }
+    set before [lindex $points end-1]
+    set span [expr {[dict get $previous vdd] - [dict get $before vdd]}]
+    if {$span == 0} {
+        return [dict get $previous period]
+    }
+    set ratio [expr {[dict get $previous period] / [dict get $before period]}]
+    return [expr {[dict get $previous period] * pow($ratio, ($vdd - [dict get $previous vdd]) / $span)}]
+}
+
+# Sweep the rings of several libraries from high to low supply
+proc ring::sweeps {corner plan args} {
+    set ordered [dict create]
+    set count 0
+    dict for {library entry} $plan {
+        set supplies [lsort -real -decreasing -unique [dict get $entry supplies]]
+        dict set ordered $library $supplies
+        set count [expr {max($count, [llength $supplies])}]
+    }
+    set points [dict map {library entry} $plan {list}]
+    for {set rank 0} {$rank < $count} {incr rank} {
+        # Run every library's ring at this rank together
+        set owners [dict create]
+        dict for {library supplies} $ordered {
+            if {$rank >= [llength $supplies]} continue
+            set vdd [lindex $supplies $rank]
+            set estimate [next_estimate [dict get $points $library] $vdd [dict get $plan $library estimate]]
+            dict set owners $library [job $library $corner $vdd $estimate {*}$args]
+        }
+        set results [pool::run [dict values $owners]]
+
+        # Keep each library's point
+        dict for {library job} $owners {
+            set point [result $job [dict get $results [dict get $job name]]]
+            dict lappend points $library [dict merge [dict create vdd [dict get $job vdd]] $point]
+        }
+    }
+    return $points
+}
+
+# Sweep one library's ring from high to low supply
+proc ring::sweep {library corner supplies first_estimate args} {
+    set plan [dict create $library [dict create supplies $supplies estimate $first_estimate]]
+    return [dict get [sweeps $corner $plan {*}$args] $library]
+}
+
+# Compare the Eq. (1) period with the ngspice period
+proc ring::eq1_check {period_ngspice period_eq1 {limit_percent ""}} {
+    variable eq1_limit
+    if {$limit_percent eq ""} {
+        set limit_percent $eq1_limit
+    }
+    return [compare $period_ngspice $period_eq1 $limit_percent error_percent]
+}
+
+# Compare the frequencies of two step sizes
+proc ring::step_check {frequency_1 frequency_2 {limit_percent ""}} {
+    variable step_limit
+    if {$limit_percent eq ""} {
+        set limit_percent $step_limit
+    }
+    return [compare $frequency_1 $frequency_2 $limit_percent change_percent]
+}
+
+# Return the signed difference in percent of a reference and whether it is within a limit
+proc ring::compare {reference value limit_percent key} {
+    foreach number [list $reference $value $limit_percent] {
+        if {![string is double -strict $number]} {
+            error "ring: '$number' is not a number"
+        }
+    }
+    if {$reference <= 0} {
+        error "ring: the reference $reference must be positive"
+    }
+    set percent [expr {100.0 * ($value - $reference) / $reference}]
+    return [dict create $key $percent passed [expr {abs($percent) <= $limit_percent}]]
+}
+
+# Write the Markdown report of the inv_1 rings
+proc ring::report {path corner results command run {sections {}}} {
+    set corners [lucidring::config corners corners]
+    if {![dict exists $corners $corner]} {
+        error "ring: unknown corner $corner"
+    }
+    set settings [settings]
+    set libraries [dict keys $results]
+    if {![llength $libraries]} {
+        error "ring: no results to report"
+    }
+
+    # Collect the points of every library by supply
+    set table [dict create]
+    dict for {library points} $results {
+        foreach point $points {
+            dict set table [format %.3f [dict get $point vdd]] $library $point
+        }
+    }
+    set supplies [lsort -real -decreasing [dict keys $table]]
+
+    # Describe the method
+    set temp [dict get $corners $corner temp]
+    set lines [list "# inv_1 rings" ""]
+    lappend lines "Each ring has [dict get $settings stages] inv_1 stages of the kit library and is simulated in ngspice at $corner ([dict get $corners $corner process], $temp C). It starts from one valid logic state on every stage output but the ring input node, so it oscillates from the first step. The period is the mean of [dict get $settings measured_periods] consecutive periods of the ring input node at VDD/2, taken after [dict get $settings startup_periods] start-up periods, and the frequency is its inverse. The supplies are run from high to low. The expected period of the highest supply comes from Eq. (1) on the written Liberty, that of every lower supply is extrapolated from the points above it, and the maximum time step is the expected period divided by [dict get $settings steps_per_period]." ""
+
+    # Tabulate the periods and frequencies
+    set head "| Supply (V) |"
+    set rule "|---|"
+    foreach library $libraries {
+        append head " $library period (ns) | $library frequency (MHz) |"
+        append rule "---|---|"
+    }
+    lappend lines $head $rule
+    foreach supply $supplies {
+        set row "| [format %.2f $supply] |"
+        foreach library $libraries {
+            if {[dict exists $table $supply $library]} {
+                set point [dict get $table $supply $library]
+                append row [format " %.4f | %.1f |" [expr {[dict get $point period] * 1e9}] [expr {[dict get $point frequency] * 1e-6}]]
+            } else {
+                append row " | |"
+            }
+        }
+        lappend lines $row
+    }
+    foreach section $sections {
+        lappend lines "" {*}$section
+    }
+    lappend lines "" "This report was made by `$command` in run $run."
+
+    file mkdir [file dirname $path]
+    set temporary $path.[pid].tmp
+    set channel [open $temporary w]
+    puts $channel [join $lines \n]
+    close $channel
+    file rename -force $temporary $path
+    return $path
+}

@@ -1,0 +1,204 @@
+# OpenSTA runs
+
+namespace eval sta {
+    # Run folder, build/sta unless set
+    variable folder ""
+
+    # Input slew iteration: relative change that ends it and the most rounds
+    variable slew_tolerance 1e-3
+    variable slew_rounds 20
+
+    # Chain script, with the words between @ signs filled in per run
+    variable chain_script {
+read_liberty @liberty@
+read_verilog @netlist@
+link_design ring_chain
+
+# Report the wire capacitance of every net
+foreach net [get_nets *] {
+    puts "lucidring wire [get_full_name $net] [$net wire_capacitance [sta::cmd_scene] max]"
+}
+
+# Feed the chain's output slews back to its input. The slews are read from
+# the timing graph in seconds, because pin properties are rounded to the
+# command units.
+set scale [sta::unit_scale time]
+set vertex [lindex [[get_pins @last@] vertices] 0]
+set rise 0.0
+set fall 0.0
+for {set round 1} {$round <= @rounds@} {incr round} {
+    set_input_transition -rise [expr {$rise / $scale}] [get_ports ring_in]
+    set_input_transition -fall [expr {$fall / $scale}] [get_ports ring_in]
+    set next_rise [$vertex slew rise max]
+    set next_fall [$vertex slew fall max]
+    puts "lucidring slew $round $next_rise $next_fall"
+    set change_rise [expr {abs($next_rise - $rise)}]
+    set change_fall [expr {abs($next_fall - $fall)}]
+    set rise $next_rise
+    set fall $next_fall
+    if {$change_rise <= @tolerance@ * abs($rise) && $change_fall <= @tolerance@ * abs($fall)} {
+        puts "lucidring converged $round"
+        break
+    }
+}
+
+# Report the arrival of each output edge. Path ends are used, because the
+# arrival_max_rise property of a pin crashes OpenSTA 3.1.0.
+foreach edge {rise fall} {
+    set ends [find_timing_paths -unconstrained -${edge}_to [get_ports ring_out]]
+    if {[llength $ends] != 1} {
+        puts "lucidring paths $edge [llength $ends]"
+        continue
+    }
+    puts "lucidring arrival $edge [[lindex $ends 0] data_arrival_time]"
+}
+puts "lucidring end"
+}
+}
+
+# Return the run folder
+proc sta::folder {} {
+    variable folder
+    if {$folder eq ""} {
+        return [lucidring::path build sta]
+    }
+    return $folder
+}
+
+# Check that a name can stand in Verilog and OpenSTA scripts unescaped
+proc sta::check_name {kind name} {
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
+        error "sta: the $kind name '$name' is not a plain identifier"
+    }
+}
+
+# Write a chain of stages, the last loaded by one more instance of the cell
+proc sta::chain_netlist {cell input output stages} {
+    set lines [list "module ring_chain (ring_in, ring_out);" "  input ring_in;" "  output ring_out;"]
+    set wires [list spare]
+    for {set stage 1} {$stage < $stages} {incr stage} {
+        lappend wires node$stage
+    }
+    lappend lines "  wire [join $wires {, }];"
+    for {set stage 1} {$stage <= $stages} {incr stage} {
+        set from [expr {$stage == 1 ? "ring_in" : "node[expr {$stage - 1}]"}]
+        set to [expr {$stage == $stages ? "ring_out" : "node$stage"}]
+        lappend lines "  $cell stage$stage (.$input\($from\), .$output\($to\));"
+    }
+    lappend lines "  $cell load (.$input\(ring_out\), .$output\(spare\));" "endmodule"
+    return [join $lines \n]\n
+}
+
+# Run OpenSTA on a script and return its output lines
+proc sta::run {script_path} {
+    if {[auto_execok sta] eq ""} {
+        error "sta: OpenSTA (sta) is not on PATH"
+    }
+    set status [catch {exec sta -no_init -no_splash -exit $script_path 2>@1} output options]
+    if {$status} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            error "sta: OpenSTA exited with status [lindex $code 2] on $script_path: [string range $output 0 2000]"
+        }
+        error "sta: OpenSTA failed on $script_path: $output"
+    }
+    return [split $output \n]
+}
+
+# Read the chain script's output, failing on every line it does not expect
+proc sta::parse_chain {lines script_path} {
+    set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    set parsed [dict create wires {} slews {} converged "" arrivals {} end 0]
+    foreach line $lines {
+        if {[regexp -nocase {warning|error} $line]} {
+            error "sta: OpenSTA reports on $script_path: $line"
+        }
+        if {[regexp "^lucidring wire (\\S+) ($number)\$" $line -> net capacitance]} {
+            dict lappend parsed wires $net $capacitance
+        } elseif {[regexp "^lucidring slew (\\d+) ($number) ($number)\$" $line -> round rise fall]} {
+            dict lappend parsed slews [list $round $rise $fall]
+        } elseif {[regexp {^lucidring converged (\d+)$} $line -> round]} {
+            dict set parsed converged $round
+        } elseif {[regexp "^lucidring arrival (rise|fall) ($number)\$" $line -> edge arrival]} {
+            if {[dict exists $parsed arrivals $edge]} {
+                error "sta: $script_path reports the $edge arrival twice"
+            }
+            dict set parsed arrivals $edge $arrival
+        } elseif {[regexp {^lucidring paths (rise|fall) (\d+)$} $line -> edge count]} {
+            error "sta: $script_path finds $count paths to the $edge of the chain output instead of one"
+        } elseif {$line eq "lucidring end"} {
+            dict set parsed end 1
+        } else {
+            error "sta: unexpected OpenSTA output on $script_path: '$line'"
+        }
+    }
+    if {![dict get $parsed end]} {
+        error "sta: $script_path stopped before its end"
+    }
+    return $parsed
+}
+
+# Predict a ring's period from a Liberty file by Eq. (1)
+proc sta::ring_period {liberty cell input output {stages 7}} {
+    variable chain_script
+    variable slew_rounds
+    variable slew_tolerance
+    if {![file readable $liberty]} {
+        error "sta: cannot read the Liberty file $liberty"
+    }
+    foreach {kind name} [list cell $cell pin $input pin $output] {
+        check_name $kind $name
+    }
+    if {![string is integer -strict $stages] || $stages < 1} {
+        error "sta: the stage count must be a positive integer, not '$stages'"
+    }
+
+    # Write the chain and its script
+    set library [regsub -all {[^A-Za-z0-9_]} [file tail $liberty] _]
+    set run [file join [folder] ${library}__${cell}__$stages]
+    file mkdir $run
+    set netlist [file join $run chain.v]
+    set channel [open $netlist w]
+    puts -nonewline $channel [chain_netlist $cell $input $output $stages]
+    close $channel
+    set script [string map [list @liberty@ [list [file normalize $liberty]] @netlist@ [list $netlist] \
+        @last@ stage$stages/$output @rounds@ $slew_rounds @tolerance@ $slew_tolerance] \
+        $chain_script]
+    set script_path [file join $run chain.tcl]
+    set channel [open $script_path w]
+    puts -nonewline $channel $script
+    close $channel
+
+    # Run OpenSTA and check its output
+    return [chain_period [run $script_path] $script_path $cell $stages]
+}
+
+# Check a chain run's output and return the period of Eq. (1)
+proc sta::chain_period {lines script_path cell stages} {
+    variable slew_rounds
+    set parsed [parse_chain $lines $script_path]
+
+    # Require every net of the chain and no wire capacitance on any
+    set wires [dict get $parsed wires]
+    if {[dict size $wires] != $stages + 2} {
+        error "sta: $script_path reports [dict size $wires] nets instead of [expr {$stages + 2}]"
+    }
+    dict for {net capacitance} $wires {
+        if {$capacitance != 0} {
+            error "sta: OpenSTA puts a wire capacitance of $capacitance on net $net of $script_path"
+        }
+    }
+
+    if {[dict get $parsed converged] eq ""} {
+        set last [lindex [dict get $parsed slews] end]
+        error "sta: the input slew of the $cell chain did not converge in $slew_rounds rounds (last rise [lindex $last 1] s, fall [lindex $last 2] s)"
+    }
+    foreach edge {rise fall} {
+        if {![dict exists $parsed arrivals $edge]} {
+            error "sta: $script_path reports no $edge arrival"
+        }
+    }
+
+    # Add the arrivals of the two output edges, which hold one rise and one fall of every stage
+    return [expr {[dict get $parsed arrivals rise] + [dict get $parsed arrivals fall]}]
+}

@@ -1,0 +1,133 @@
+# Lookup tables
+
+namespace eval table {}
+
+# Accept a finite number
+proc table::is_number {value} {
+    return [expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}]
+}
+
+# Check one index of a table
+proc table::check_index {name index} {
+    if {[llength $index] == 0} {
+        error "table: $name is empty"
+    }
+    set previous {}
+    foreach value $index {
+        if {![is_number $value]} {
+            error "table: $name value \"$value\" is not a number"
+        }
+        if {$previous ne {} && $value == $previous} {
+            error "table: $name holds $value twice"
+        }
+        if {$previous ne {} && $value < $previous} {
+            error "table: $name is not sorted ($value after $previous)"
+        }
+        set previous $value
+    }
+}
+
+# Check the shape and figures of a table
+proc table::check {table} {
+    if {[catch {dict size $table}]} {
+        error "table: not a dict of index_1, index_2 and values"
+    }
+    foreach key {index_1 index_2 values} {
+        if {![dict exists $table $key]} {
+            error "table: no $key"
+        }
+    }
+    set index_1 [dict get $table index_1]
+    set index_2 [dict get $table index_2]
+    set rows [dict get $table values]
+    check_index index_1 $index_1
+    check_index index_2 $index_2
+
+    # Match the values to the indexes
+    if {[llength $rows] != [llength $index_1]} {
+        error "table: values has [llength $rows] rows for [llength $index_1] index_1 values"
+    }
+    set row_number 0
+    foreach row $rows {
+        if {[llength $row] != [llength $index_2]} {
+            error "table: values row $row_number has [llength $row] values for [llength $index_2] index_2 values"
+        }
+        foreach value $row {
+            if {![is_number $value]} {
+                error "table: values row $row_number value \"$value\" is not a number"
+            }
+        }
+        incr row_number
+    }
+}
+
+# Return the table size as {rows columns}
+proc table::size {table} {
+    return [list [llength [dict get $table index_1]] [llength [dict get $table index_2]]]
+}
+
+# Return the first point of the interval that holds or extrapolates X
+proc table::locate {index x} {
+    set last [expr {[llength $index] - 2}]
+    if {$last < 0} {
+        return 0
+    }
+    set position 0
+    while {$position < $last && $x >= [lindex $index $position+1]} {
+        incr position
+    }
+    return $position
+}
+
+# Return the interval position and the fraction of X along it
+proc table::fraction {index x} {
+    if {[llength $index] == 1} {
+        return {0 0 0}
+    }
+    set position [locate $index $x]
+    set low [lindex $index $position]
+    set high [lindex $index $position+1]
+    return [list $position [expr {$position + 1}] [expr {($x - $low) / double($high - $low)}]]
+}
+
+# Interpolate a table at X (index_1) and Y (index_2)
+proc table::bilinear {table x y} {
+    check $table
+    if {![is_number $x] || ![is_number $y]} {
+        error "table: point ($x, $y) is not numeric"
+    }
+    set rows [dict get $table values]
+    lassign [fraction [dict get $table index_1] $x] i0 i1 fx
+    lassign [fraction [dict get $table index_2] $y] j0 j1 fy
+
+    # Weigh the four corners
+    set v00 [lindex $rows $i0 $j0]
+    set v01 [lindex $rows $i0 $j1]
+    set v10 [lindex $rows $i1 $j0]
+    set v11 [lindex $rows $i1 $j1]
+    return [expr {(1.0 - $fx) * (1.0 - $fy) * $v00 + (1.0 - $fx) * $fy * $v01
+                  + $fx * (1.0 - $fy) * $v10 + $fx * $fy * $v11}]
+}
+
+# Insert VALUE into a sorted index unless it is already there
+proc table::merge_index {index value} {
+    if {![is_number $value]} {
+        error "table: index value \"$value\" is not a number"
+    }
+    foreach present $index {
+        set scale [expr {max(abs($present), abs($value))}]
+        if {abs($present - $value) <= 1e-6 * $scale} {
+            return $index
+        }
+    }
+    return [lsort -real [linsert $index end $value]]
+}
+
+# Return the midpoint of every neighbouring pair
+proc table::midpoints {index} {
+    set result {}
+    foreach low [lrange $index 0 end-1] high [lrange $index 1 end] {
+        lappend result [expr {($low + $high) / 2.0}]
+    }
+    return $result
+}

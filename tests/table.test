@@ -1,0 +1,147 @@
+# Lookup table tests
+
+package require tcltest
+namespace import tcltest::*
+set auto_path [linsert $auto_path 0 [file normalize [file join [file dirname [info script]] .. tcl]]]
+package require lucidring
+
+# Build a 3 x 4 table of a surface that is not bilinear
+proc surface {x y} {
+    return [expr {3.0 + 2.0 * $x * $x + 5.0 * $y + 0.7 * $x * $y * $y}]
+}
+set index_1 {0.1 0.4 1.5}
+set index_2 {1.0 2.5 7.0 20.0}
+set values [lmap x $index_1 {lmap y $index_2 {surface $x $y}}]
+set surface_table [dict create index_1 $index_1 index_2 $index_2 values $values]
+
+# Interpolate by hand inside one cell of the grid
+proc hand_value {xa xb ya yb x y} {
+    set area [expr {($xb - $xa) * ($yb - $ya)}]
+    return [expr {([surface $xa $ya] * ($xb - $x) * ($yb - $y)
+                   + [surface $xb $ya] * ($x - $xa) * ($yb - $y)
+                   + [surface $xa $yb] * ($xb - $x) * ($y - $ya)
+                   + [surface $xb $yb] * ($x - $xa) * ($y - $ya)) / $area}]
+}
+
+# Compare within a relative tolerance
+proc near {a b} {
+    return [expr {abs($a - $b) <= 1e-12 * max(1.0, abs($b))}]
+}
+
+puts "table: corner values differ"
+test corners-differ {the table corners all differ} -body {
+    llength [lsort -unique -real [list [lindex $values 0 0] [lindex $values 0 end] \
+        [lindex $values end 0] [lindex $values end end]]]
+} -result 4
+
+puts "table: interpolation on the grid"
+test on-grid {every grid point returns its own value} -body {
+    set misses {}
+    foreach x $index_1 {
+        foreach y $index_2 {
+            if {![near [table::bilinear $surface_table $x $y] [surface $x $y]]} {
+                lappend misses "$x $y"
+            }
+        }
+    }
+    set misses
+} -result {}
+
+puts "table: interpolation off the grid"
+test first-interval {off the grid in both axes, first interval} -body {
+    set got [table::bilinear $surface_table 0.25 1.9]
+    set want [hand_value 0.1 0.4 1.0 2.5 0.25 1.9]
+    list [near $got $want] [expr {abs($got - [surface 0.25 1.9]) > 1e-3}]
+} -result {1 1}
+
+test last-interval {off the grid in both axes, last interval} -body {
+    set got [table::bilinear $surface_table 1.1 13.0]
+    set want [hand_value 0.4 1.5 7.0 20.0 1.1 13.0]
+    list [near $got $want] [expr {abs($got - [surface 1.1 13.0]) > 1e-3}]
+} -result {1 1}
+
+test mixed-intervals {first interval in index_1, last in index_2} -body {
+    set got [table::bilinear $surface_table 0.3 15.0]
+    near $got [hand_value 0.1 0.4 7.0 20.0 0.3 15.0]
+} -result 1
+
+test swapped-axes {the point (y, x) is not the point (x, y)} -body {
+    set table [dict create index_1 {1.0 2.0 3.0} index_2 {1.0 2.0 3.0} \
+        values [lmap x {1.0 2.0 3.0} {lmap y {1.0 2.0 3.0} {expr {10.0 * $x + $y}}}]]
+    list [table::bilinear $table 1.5 2.5] [table::bilinear $table 2.5 1.5]
+} -result {17.5 26.5}
+
+puts "table: extrapolation"
+test extrapolate-high {beyond the last index in both axes} -body {
+    near [table::bilinear $surface_table 2.0 30.0] [hand_value 0.4 1.5 7.0 20.0 2.0 30.0]
+} -result 1
+
+test extrapolate-low {below the first index in both axes} -body {
+    near [table::bilinear $surface_table 0.05 0.5] [hand_value 0.1 0.4 1.0 2.5 0.05 0.5]
+} -result 1
+
+test single-row {a one-row table is constant along index_1} -body {
+    set table [dict create index_1 {0.2} index_2 {1.0 3.0} values {{4.0 8.0}}]
+    list [table::bilinear $table 0.9 2.0] [table::bilinear $table 0.1 4.0]
+} -result {6.0 10.0}
+
+puts "table: interval location"
+test locate {interval positions, clamped at both ends} -body {
+    lmap x {-1 0.1 0.2 0.4 1.0 1.5 9} {table::locate $index_1 $x}
+} -result {0 0 0 1 1 1 1}
+
+puts "table: garbled tables"
+test short-row {a row too short fails} -body {
+    table::bilinear [dict create index_1 {1 2} index_2 {1 2 3} values {{1 2 3} {4 5}}] 1.5 1.5
+} -returnCodes error -result {table: values row 1 has 2 values for 3 index_2 values}
+
+test missing-row {a missing row fails} -body {
+    table::bilinear [dict create index_1 {1 2 3} index_2 {1 2} values {{1 2} {4 5}}] 1.5 1.5
+} -returnCodes error -result {table: values has 2 rows for 3 index_1 values}
+
+test non-numeric {a non-numeric value fails} -body {
+    table::bilinear [dict create index_1 {1 2} index_2 {1 2} values {{1 2} {4 x5}}] 1.5 1.5
+} -returnCodes error -result {table: values row 1 value "x5" is not a number}
+
+test not-a-number {a NaN value fails} -body {
+    table::bilinear [dict create index_1 {1 2} index_2 {1 2} values {{1 nan} {4 5}}] 1.5 1.5
+} -returnCodes error -result {table: values row 0 value "nan" is not a number}
+
+test unsorted {an unsorted index fails} -body {
+    table::bilinear [dict create index_1 {1 3 2} index_2 {1 2} values {{1 2} {3 4} {5 6}}] 1.5 1.5
+} -returnCodes error -result {table: index_1 is not sorted (2 after 3)}
+
+test duplicate {a repeated index value fails} -body {
+    table::bilinear [dict create index_1 {1 2} index_2 {1 1} values {{1 2} {3 4}}] 1.5 1.5
+} -returnCodes error -result {table: index_2 holds 1 twice}
+
+test missing-key {a table without values fails} -body {
+    table::bilinear [dict create index_1 {1 2} index_2 {1 2}] 1.5 1.5
+} -returnCodes error -result {table: no values}
+
+puts "table: index refinement"
+test merge-new {a new value is inserted in order} -body {
+    table::merge_index {0.01 0.05 0.2} 0.03
+} -result {0.01 0.03 0.05 0.2}
+
+test merge-ends {values beyond both ends are inserted} -body {
+    table::merge_index [table::merge_index {0.01 0.05} 0.2] 0.001
+} -result {0.001 0.01 0.05 0.2}
+
+test merge-near {a value within 1e-6 relative is not added} -body {
+    table::merge_index {0.01 0.05 0.2} 0.0500000004
+} -result {0.01 0.05 0.2}
+
+test merge-apart {a value 1e-5 relative apart is added} -body {
+    llength [table::merge_index {0.01 0.05 0.2} 0.0500005]
+} -result 4
+
+test midpoints {midpoints of neighbouring pairs} -body {
+    table::midpoints {0.0 1.0 3.0 7.0}
+} -result {0.5 2.0 5.0}
+
+test midpoints-single {one point has no midpoints} -body {
+    table::midpoints {0.4}
+} -result {}
+
+tcltest::cleanupTests
