@@ -486,6 +486,26 @@ proc nldm::grow {index additions limit} {
 
 # Measure rise and fall capacitance of every input pin
 proc nldm::pin_capacitance {context} {
+    set jobs [pin_jobs $context]
+    set results [pool::run $jobs]
+
+    # Average over the side states of each pin
+    set capacitance [dict create]
+    foreach job $jobs {
+        set figures [dict get $results [dict get $job name]]
+        dict lappend capacitance [dict get $job input] $figures
+    }
+    set out [dict create]
+    dict for {input list} $capacitance {
+        set rise [mean [lmap figures $list {dict get $figures capacitance_rise}]]
+        set fall [mean [lmap figures $list {dict get $figures capacitance_fall}]]
+        dict set out $input [dict create rise $rise fall $fall capacitance [expr {($rise + $fall) / 2.0}]]
+    }
+    return $out
+}
+
+# Build the capacitance job of every input pin and side state
+proc nldm::pin_jobs {context} {
     variable settle_share
     set function [dict get $context function]
     set header [dict get $context header]
@@ -515,21 +535,7 @@ proc nldm::pin_capacitance {context} {
                     final_rise [expr {$high ? $vdd : 0}] final_fall [expr {$low ? $vdd : 0}]]]]]
         }
     }
-    set results [pool::run $jobs]
-
-    # Average over the side states of each pin
-    set capacitance [dict create]
-    foreach job $jobs {
-        set figures [dict get $results [dict get $job name]]
-        dict lappend capacitance [dict get $job input] $figures
-    }
-    set out [dict create]
-    dict for {input list} $capacitance {
-        set rise [mean [lmap figures $list {dict get $figures capacitance_rise}]]
-        set fall [mean [lmap figures $list {dict get $figures capacitance_fall}]]
-        dict set out $input [dict create rise $rise fall $fall capacitance [expr {($rise + $fall) / 2.0}]]
-    }
-    return $out
+    return $jobs
 }
 
 # Measure the leakage of every input state

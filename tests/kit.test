@@ -272,7 +272,7 @@ test kit-error-5 {a cell absent from the kit names the cell and the file} -body 
         {kit::area hd inv_99} {kit::function hdll inv_99}
     } {
         set message [message_of $script]
-        lappend messages [expr {[string match *__inv_99* $message] && [regexp {/opt/\S+|/\S+\.(spice|cdl|lib|lef|v)} $message]}]
+        lappend messages [expr {[string match *__inv_99* $message] && [string first $::env(PDK_ROOT) $message] >= 0}]
     }
     set messages
 } -result {1 1 1 1 1}

@@ -108,6 +108,23 @@ test refine-cap-full "an index at the point limit does not grow" -body {
     nldm::grow {1 2 3 4 5 6 7 8 9 10 11 12 13} {1.5 9.0} 13
 } -result {1 2 3 4 5 6 7 8 9 10 11 12 13}
 
+# Worst midpoint figure, in both orders
+test refine-worst-rise "the worst figure is named when it is a rise delay" -body {
+    set points [made_up_points 400e-12]
+    dict set points {2 2} rise delay 380e-12
+    dict set points {2 2} fall slew 395e-12
+    set error [lindex [nldm::midpoint_error $points {1 3} {1 3} {2 2 both} 2.0 1e-12] 1]
+    list [dict get $error edge] [dict get $error figure]
+} -result {rise delay}
+
+test refine-worst-fall "the worst figure is named when it is a fall slew" -body {
+    set points [made_up_points 400e-12]
+    dict set points {2 2} rise delay 395e-12
+    dict set points {2 2} fall slew 380e-12
+    set error [lindex [nldm::midpoint_error $points {1 3} {1 3} {2 2 both} 2.0 1e-12] 1]
+    list [dict get $error edge] [dict get $error figure]
+} -result {fall slew}
+
 # Slew derate, against a hand value from the measured threshold times
 test hdll-slew-hand "an hdll slew is the 20-80% output time divided by 0.75, with an input ramp of index times 0.75" -body {
     set context [nldm::context hdll tt_025C_1v80 inv_1]
@@ -143,5 +160,21 @@ test pin-capacitance-hand "a 2 fF capacitor added at the pin adds 2 fF, within 1
         expr {abs(([dict get $loaded $edge] - [dict get $plain $edge]) / 2e-15 - 1.0) < 0.01}
     }
 } -result {1 1}
+
+# Pin capacitance, against the charge that its own deck prints
+test pin-capacitance-deck "the rise capacitance is the deck's charge over the 1.8 V swing" -body {
+    set context [nldm::context hd tt_025C_1v80 inv_1]
+    set measured [dict get [nldm::pin_capacitance $context] A rise]
+
+    # Run the same deck by hand and divide its charge by the swing
+    set job [lindex [nldm::pin_jobs $context] 0]
+    set deck [file join $work pincap.sp]
+    set handle [open $deck w]
+    puts $handle [pool::deck_text $job]
+    close $handle
+    set log [exec ngspice -b $deck 2>@1]
+    regexp {charge_rise\s*=\s*(\S+)} $log -> charge
+    expr {abs(-$charge / 1.8 - $measured) / $measured < 1e-5}
+} -result 1
 
 cleanupTests

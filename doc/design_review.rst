@@ -1,0 +1,89 @@
+Design review
+=============
+
+Rows 1 to 11 of this table hold the findings of *Design review of the first plan*, and rows S1 to S4 hold the cases of *Cases from a second review of the plan*. For each one you can find its severity, its fix and the test or run that covers it, and where a part is not built yet the last column names the test that will cover it and its row key in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The plan divided by the slew derate where Liberty multiplies by it. With the hdll derate of 0.75, the hdll inv_1 slew at tt and index 0.01 ns was written as 6.3 ps instead of 11.3 ps, so every hdll slew table would fail the arcs check.
+     - high
+     - The input threshold time is the index × ``slew_derate_from_library``, the written slew is the measured time ÷ the derate, and hdll files give ``driver_model : "ramp"``. This is built.
+     - ``hdll-slew-hand`` in ``tests/nldm.test``, and ``signoff run signoff/lucidring_hdll.toml``, whose arcs check holds slews within 5% or 2 ps.
+   * - 2
+     - The buf_8 ring of seven buf_8 closed by one inv_1 was treated as seven equal stages. At tt and 1.8 V the inv_1 carries about half of the variance, so stage 1 times seven gives 0.66 to 0.84 of the true sigma.
+     - high
+     - Every device of the buf_8 ring is perturbed, and the stage 1 against stage 4 test runs on every ring that uses the symmetry shortcut.
+     - The stage 1 against stage 4 test and the buf_8 ring sigma, pending as ``unbuilt:cell/hd/buf_8`` and ``unbuilt:cell/hdll/buf_8``.
+   * - 3
+     - The rebuilt pair set a two-cell CI build against the whole committed libraries, so the signoff check of file names and groups would fail on every landing.
+     - high
+     - ``liberty/sample/`` holds the same file names as the CI build in ``build/liberty/sample/``, and both signoff configurations pair them in a ``[[rebuilt]]`` entry. This is built.
+     - The rebuilt check of ``signoff run`` on both configurations in every CI run.
+   * - 4
+     - An hdll card with ``m=k`` was drawn as one device, which gives k² instead of k times the finger variance. The hdll sigma is then √2 to √8 too high against its hd twin, and a Monte Carlo with the same model cannot see it.
+     - medium
+     - The injected sigma of a card is sigma ÷ √m, and the kit draw of each card is reported as a kit property in kit-mismatch mode.
+     - The tests of the variation rules on cards of several fingers, pending as ``unbuilt:method/variation-models``.
+   * - 5
+     - All supplies of a ring share one set of 200 draws, so an error taken from independent rows is up to 2 times optimistic. The trial INV-NPASS-I cell also stopped at ss below 1.4 V, which left a range of only 1.5 to 1.8 V.
+     - medium
+     - The recovery uses generalised least squares with the sample row covariance and a bootstrap error, and the range rule works at tt with 0.1 V steps and a 4 sigma margin while ss and ff ranges are reported.
+     - The recovery tests with bootstrap errors, pending as ``unbuilt:method/extraction``, and the lowest-supply test of the range study, pending as ``unbuilt:method/range-rule``.
+   * - 6
+     - Two planted faults crash the job instead of failing a check. A delvto in mV shifts the threshold by 10 V and stops the ring, and an unsquared Eq. (6) with S_n = -2.7e8 and S_p = 3.5e8 Hz/V takes the square root of a negative sum.
+     - high
+     - A single-device DC bench catches the mV fault against gm × 10 mV, comparisons are made on variances with a negative variance failing under its own message, and the injected sigma VthN and VthP differ by 1.5 times so that a swap shows.
+     - The DC bench, the Eq. (6) hand check and the recovery test of the planted faults, pending as ``unbuilt:fault/delvto-millivolts``, ``unbuilt:fault/eq6-unsquared`` and ``unbuilt:fault/vth-swapped``.
+   * - 7
+     - At T/200 the inv_1 ring period moves 0.097% per halving of the step against the 0.02% asked, and passing would need T/800 at four times the cost. The sensitivity is already converged at T/200.
+     - medium
+     - The maximum step stays at T/200 with ten printed digits, F must move by less than 0.2% when the step is halved, and each central difference must hold within 1%. This is built for the ring frequency.
+     - ``step-guard``, ``step-check-inside`` and ``step-check-past`` in ``tests/ring.test``. The 1% check of the central differences waits for the sensitivities, pending as ``unbuilt:method/sensitivity``.
+   * - 8
+     - LVF was missing from the time budget. The 114 arc-device pairs of the hd cells need 44,688 transients per library and corner on the 7 × 7 grid, which is 6.4 h in all.
+     - high
+     - Sigma is computed on a 3 × 3 sub-grid with its interpolation error measured at unseen points, and CI rebuilds LVF for the sample cells only.
+     - The sub-grid interpolation check and the Monte Carlo check of the sample LVF, pending as ``unbuilt:lvf/sample``.
+   * - 9
+     - A perfect model misses the 15% bound 0.45% of the time, so 24 ring and 288 LVF comparisons with fixed seeds give 10% and 76% odds of a miss that never clears. A 5% sensitivity error raises these odds to 64% and nearly 100%.
+     - high
+     - A fixed list of about 28 gated comparisons is reported with a paired error and its chi-square probability, sensitivities are held to 1%, and a miss is investigated instead of being cleared by a new seed.
+     - The gated comparisons of the Eq. (6) check, pending as ``unbuilt:method/eq6``.
+   * - 10
+     - Sigma L cannot be recovered at kit-like spreads. With sigma VthN near 30 mV and sigma L of 3 nm, L carries 3% to 7% of the INV-STD variance, so the standard error of sigma L² is 140% to 370%. The kit has no L mismatch at all.
+     - high
+     - An identifiability budget comes before the Monte Carlo, the recovery case uses spreads whose expected errors are all at most 5%, and sigma L from kit data is reported as unresolved.
+     - The identifiability budget and the recovery tests, pending as ``unbuilt:method/extraction``.
+   * - 11
+     - The area rule misses the kit nfet mismatch by 3 to 4 times. The kit gives a sigma delvto of 32 mV at 0.65/0.15 and 55 mV at 0.42/0.15, where 3.356 mV um ÷ √(W L) gives 10.7 and 13.4 mV.
+     - high
+     - A probe deck with ``MC_MM_SWITCH=1`` measures the kit sigma of each instance, the kit-shaped rule scales it by the recovered k_N and k_P, and one LVF point is checked against the kit Monte Carlo.
+     - The kit sigma probe and its LVF point against the kit Monte Carlo, pending as ``unbuilt:method/kit-sigma-probe``.
+   * - S1
+     - The committed LVF needs a resolved sigma L from kit data that has no L variation. The fit returns a negative sigma L² about half the time, so no LVF is written and fixed seeds never clear it, or else a small positive value that is only noise.
+     - high
+     - The committed LVF model fixes sigma L at 0 and fits only k_N and k_P, while the three-unknown fit is kept for the injected recovery test and the method comparison.
+     - The kit-mismatch LVF fit, pending as ``unbuilt:rule/lvf-sigma-l-fixed``.
+   * - S2
+     - The hdll LVF treats a card of m fingers as one finger, so its sigma is up to √m too large. The buf_8 output card (m=8) contributes 2.8 times as much as its hd twin, and both LVF checks pass because they use the same rule.
+     - medium
+     - The kit-shaped Vth sigma of a card is divided by √m, and kit Monte Carlo writes each ``m=k`` card as k instances.
+     - The LVF Monte Carlo check of the hdll cells, pending as ``unbuilt:rule/lvf-finger-sigma``.
+   * - S3
+     - CI judges the old committed libraries instead of what it has just built, so a broken mux2_1 side state or ss temperature would pass on old files.
+     - medium
+     - CI builds every cell and corner of the committed libraries on the committed indexes without the midpoint search, with a few LVF points each, and signoff runs on that build.
+     - The only committed library today is the inv_1 sample at tt, which CI rebuilds before both signoff configurations read it from ``build/liberty/sample/``, so the case does not arise yet. The rule stands as ``unbuilt:rule/ci-rebuild-all`` for the full libraries.
+   * - S4
+     - The L column of the extraction omits the 1/m of the injected L deviations, so it is twice too large for hdll nand2_2 (m=2) and eight times too large for buf_8 (m=8).
+     - medium
+     - The L column sums S_L,i² ÷ m_i over the devices.
+     - A noise-free recovery test with unequal m, pending as ``unbuilt:rule/extraction-l-column``.

@@ -1,0 +1,96 @@
+# lucidring
+
+lucidring is a Tcl 8.6 study of ring-oscillator variability extraction on sky130. It reads the kit's cell netlists, simulates them in ngspice 45, and writes its own NLDM Liberty of sky130_fd_sc_hd and sky130_fd_sc_hdll cells, which OpenSTA and Yosys read. It builds seven-stage ring oscillators of the same cells and compares their periods with Eq. (1) of *Inhomogeneous Ring Oscillator for Within-Die Variability and RTN Characterization*, evaluated by OpenSTA on the written Liberty. Every number in its libraries and reports comes from its own ngspice runs.
+
+The method is described in the architecture and its design review. This guide covers setting up, running and reading the results.
+
+## Setting up and running
+
+On a fresh machine two commands do all the set-up and work:
+
+```
+make          # characterise, write the libraries, sweep the rings, write the reports
+make test     # run the tests; the last line reads "N passed, N failed"
+```
+
+`make` takes about five minutes on two cores with an empty cache. A second run takes seconds, because every ngspice result is cached by the sha256 of its deck and of every file the deck includes. `.ci/run` installs what is missing, runs both commands, runs `signoff run` on every configuration in `signoff/`, and prints the pending list.
+
+The kit must be in `$PDK_ROOT` (sky130A with sky130_fd_sc_hd, and sky130_fd_sc_hdll beside it).
+
+### Packages
+
+| Package | Used for | Source |
+|---|---|---|
+| Tcl 8.6 | every part of the study | Debian `tcl` |
+| tcllib 2.0 | `sha256` (deck keys), `tcltest` (tests), `math::linearalgebra` (extraction, when built) | Debian `tcllib` |
+| coreutils `sha256sum` | hashing the 2 MB model files, which tcllib's pure-Tcl digest takes 7 s to read | Debian `coreutils` |
+| ngspice 45 | every simulation | on the machine |
+| OpenSTA 3.1.0 (`sta`) | Eq. (1) of the written Liberty, reading every written file | on the machine |
+| Yosys | reading every written file (through `signoff`) | on the machine |
+| `signoff` | the project's sign-off | on the machine |
+
+Every package that the specification names is served. gnuplot, which the histograms will need, is not used yet.
+
+### Sign-off
+
+`signoff` is a tool that the project needs and does not write. It reads a configuration in `signoff/`, simulates the kit's own netlists again with its own conversion, and judges the written libraries. Run it from the project's root after `make`:
+
+```
+signoff run signoff/lucidring_hd.toml
+signoff run signoff/lucidring_hdll.toml
+```
+
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and it is not a sign-off.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `bin/lucidring liberty` | characterises the sample cells of both libraries and writes `build/liberty/sample/` and the Eq. (1) check libraries in `build/liberty/check/` |
+| `bin/lucidring rings` | sweeps the inv_1 rings of both libraries, compares two supplies with Eq. (1), and writes `reports/rings_inv_1.md` |
+| `bin/lucidring run` | both of the above (`make`) |
+| `bin/lucidring sample` | copies the built sample libraries into `liberty/sample/` (`make sample`) |
+| `bin/lucidring pending` | checks and prints `signoff/pending` |
+
+A command that fails prints the job, cell or file at fault. A failed ngspice job leaves its deck and log in its worker folder (`build/run/worker1` or `build/run/worker2`) and nothing is cached for it.
+
+## How a library is characterised
+
+Each cell arc is simulated on the kit cell's own grid of input slew and output load. One deck holds a rising and a falling input edge, so it gives both output edges. The input is a straight ramp whose time between the slew thresholds is the index value times `slew_derate_from_library` (1.0 for hd, 0.75 for hdll). Delay runs from the input threshold to the output threshold, and the written slew is the output time between the slew thresholds divided by the derate. The thresholds, units and operating conditions are read from the kit Liberty of the same library and corner, and never typed into the project.
+
+The grid is refined where bilinear interpolation would be poor. A midpoint is simulated between every pair of neighbouring index values and at the centre of every cell of the grid. Where interpolation misses a midpoint's delay or slew by more than 2% or 1 ps, whichever is larger, the midpoint joins the index. At most two rounds are run and each index holds at most 13 points. The midpoints of the final grid are then checked against the specification's arc bound of 5% or 2 ps, and an arc that misses it is left out of the written library and must stand on the pending list with its error. `build/liberty/refinement.txt` records each arc's final grid and its worst midpoint.
+
+Where a cell has side inputs, every side state that sensitises an arc is simulated and the table holds the slowest. Pin capacitance is the charge into the pin over the swing, rise and fall separately. Leakage is the power from every source in each input state, and internal energy is the supply energy of an edge less leakage and, for a rising output, the load's C V².
+
+The written files say `driver_model : "ramp"` for both libraries, because both are characterised with a straight ramp, as signoff simulates them.
+
+## Rings
+
+Each ring has seven stages of one kit cell and starts from `.ic` values of one valid state, so it oscillates from the first step. The period is the mean of five consecutive periods at VDD/2 after three start-up periods. The maximum time step is the expected period divided by 200, with gear integration and `reltol=1e-5`. A window with too few crossings is retried at most three times at four times the length, and a ring that still does not oscillate stops the run with its name and supply. The supply sweep is set in `config/sweep.tcl`.
+
+## Results
+
+| Path | Contents |
+|---|---|
+| `liberty/sample/` | the committed sample libraries, generated by `make` and `make sample` |
+| `reports/rings_inv_1.md` | the inv_1 ring periods of both libraries and the Eq. (1) comparison |
+| `signoff/pending` | every part of the specification that is not built or not met, with its reason |
+| `doc/design_review.rst` | the project's review table: each finding, its fix and the test or run that covers it |
+
+Nothing is released while `signoff/pending` holds a row.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| `bin/` | the `lucidring` command |
+| `tcl/` | the Tcl package, one file per stage |
+| `decks/` | SPICE deck templates |
+| `config/` | libraries, corners, cells and the ring sweep |
+| `signoff/` | signoff configurations and the pending list |
+| `liberty/` | committed Liberty samples |
+| `reports/` | committed short reports |
+| `tests/` | tcltest files, `cases/` (inputs the project writes), `fixtures/` (files taken from elsewhere), `faults/` |
+| `doc/` | the review table |
+
+`build/` and `tests/work/` hold results and scratch files, and git ignores them.
