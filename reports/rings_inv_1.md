@@ -25,4 +25,4 @@ Eq. (1) is evaluated by OpenSTA on the written inv_1 Liberty of each library: a 
 | hdll | 1.80 | 0.4039 | 0.3987 | -1.28 | yes |
 | hdll | 1.20 | 1.2686 | 1.1979 | -5.57 | yes |
 
-This report was made by `lucidring rings` in run 4fb030af7224, 2026-12-19 19:18 UTC.
+This report was made by `lucidring run` in run ccaac01c9096, 2026-12-19 19:25 UTC.
