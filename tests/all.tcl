@@ -4,7 +4,6 @@ set here [file dirname [file normalize [info script]]]
 set pattern [expr {[llength $argv] ? [lindex $argv 0] : "*.test"}]
 set passed 0
 set failed 0
-set skipped 0
 
 # Run each test file alone and read its closing count
 foreach file [lsort [glob -directory $here $pattern]] {
@@ -18,8 +17,13 @@ foreach file [lsort [glob -directory $here $pattern]] {
         flush stdout
         if {[regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $line -> total file_passed file_skipped file_failed]} {
             incr passed $file_passed
-            incr skipped $file_skipped
             incr failed $file_failed
+
+            # A skipped test counts as failed, because nothing may be skipped
+            if {$file_skipped > 0} {
+                puts "broken: $name skipped $file_skipped tests"
+                incr failed $file_skipped
+            }
             set counted 1
         }
     }

@@ -9,7 +9,6 @@ configure -verbose {start pass error}
 set cases [file normalize [file join [file dirname [info script]] cases kit]]
 set work [file normalize [file join [file dirname [info script]] work kit]]
 file mkdir $work
-testConstraint ngspice [expr {[auto_execok ngspice] ne {}}]
 set corner tt_025C_1v80
 
 # Return the devices of a subcircuit of one type
@@ -358,7 +357,7 @@ proc current_deck {path} {
     close $channel
 }
 
-test kit-ngspice-1 {converted hdll cells conduct like hd apart from the stress keys} -constraints ngspice -body {
+test kit-ngspice-1 {converted hdll cells conduct like hd apart from the stress keys} -body {
     set deck [file join $work current.sp]
     current_deck $deck
     set ::env(OMP_NUM_THREADS) 1

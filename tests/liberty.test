@@ -9,8 +9,6 @@ set cases [file normalize [file join [file dirname [info script]] cases liberty]
 set work [file normalize [file join [file dirname [info script]] work liberty]]
 file mkdir $work
 source [file join $cases library.tcl]
-testConstraint sta [expr {[auto_execok sta] ne {}}]
-testConstraint yosys [expr {[auto_execok yosys] ne {}}]
 
 # Replace one key of a cell and format a library of it
 proc format_cell {cell args} {
@@ -111,17 +109,17 @@ test comments-only {a rebuild with other comments differs only in the comment} -
 } -result {0 1}
 
 puts "liberty: reading it with OpenSTA and Yosys"
-test sta-read {OpenSTA reads the library without a warning} -constraints sta -body {
+test sta-read {OpenSTA reads the library without a warning} -body {
     set output [run_sta read "read_liberty $path"]
     regexp -all -inline -nocase -line {^.*(?:warning|error).*$} $output
 } -result {}
 
-test yosys-read {Yosys reads the library} -constraints yosys -body {
+test yosys-read {Yosys reads the library} -body {
     exec yosys -q -p "read_liberty -lib $path" 2>@1
 } -result {}
 
 puts "liberty: OpenSTA interpolation against table::bilinear"
-test sta-interpolation {OpenSTA and table::bilinear agree off the grid} -constraints sta -body {
+test sta-interpolation {OpenSTA and table::bilinear agree off the grid} -body {
     set points {0.03 0.002 0.08 0.0065 0.3 0.03 0.005 0.0005}
     set script [list read_liberty $path]
     append script \n [list read_verilog [file join $cases one_inverter.v]]

@@ -161,6 +161,39 @@ test pin-capacitance-hand "a 2 fF capacitor added at the pin adds 2 fF, within 1
     }
 } -result {1 1}
 
+# Settling limit of 1% of the supply, on a first-order cell whose residue is known
+proc settle_job {share} {
+    set context [nldm::context hd tt_025C_1v80 inv_1]
+    dict set context subckt text [join {
+        ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y"
+        "bdrive drive VGND v=1.8-v(A)"
+        "rdrive drive Y 10k"
+        "cinner Y VGND 10f"
+        ".ends"
+    } \n]
+    set arc [lindex [nldm::arcs [dict get $context function]] 0]
+    set job [nldm::arc_job $context $arc [lindex [dict get $arc states] 0] 10e-12 5e-16]
+    dict unset job retry
+
+    # Place the window end where the output is the given share of the supply from its rail
+    set tau [expr {10e3 * (10e-15 + 5e-16)}]
+    set ramp [dict get $job values rise]
+    set settle [expr {$tau * log($tau / $ramp * (1.0 - exp(-$ramp / $tau)) / $share)}]
+    dict set job values settle $settle
+    dict set job values [nldm::timing_values [dict get $job values]]
+    dict set job name "settle [format %.4f $share]"
+    return $job
+}
+
+test settle-within "an output 0.95% of the supply from its rail has settled" -body {
+    set job [settle_job 0.0095]
+    dict exists [pool::run [list $job]] [dict get $job name] delay_1
+} -result 1
+
+test settle-past "an output 1.05% of the supply from its rail has not settled" -body {
+    pool::run [list [settle_job 0.0105]]
+} -returnCodes error -match glob -result {job settle 0.0105 failed: measure: missing delay_1*}
+
 # Pin capacitance, against the charge that its own deck prints
 test pin-capacitance-deck "the rise capacitance is the deck's charge over the 1.8 V swing" -body {
     set context [nldm::context hd tt_025C_1v80 inv_1]

@@ -116,6 +116,16 @@ test small-swing {crossings without a full swing fail} -body {
     ring::result $job {period 1e-9 swing 0.3 window 1.2e-8}
 } -returnCodes error -result {ring: the hd inv_1 ring at 1.2 V (tt_025C_1v80) does not oscillate: its output swings 0.3 V between the measured crossings}
 
+test swing-within {a swing of 81% of the supply passes} -body {
+    set job [ring::job hd $corner 1.2 1e-9]
+    dict get [ring::result $job {period 1e-9 swing 0.972 window 1.2e-8}] period
+} -result 1e-9
+
+test swing-past {a swing of 79% of the supply fails} -body {
+    set job [ring::job hd $corner 1.2 1e-9]
+    ring::result $job {period 1e-9 swing 0.948 window 1.2e-8}
+} -returnCodes error -match glob -result {ring: the hd inv_1 ring at 1.2 V (tt_025C_1v80) does not oscillate*}
+
 puts "ring: both libraries at 1.8 V and 1.7 V"
 test sweep-both {a sweep runs both libraries together from high to low supply} -body {
     set plan [dict create hd [dict create supplies {1.7 1.8} estimate $period] \

@@ -10,7 +10,6 @@ set work [file normalize [file join [file dirname [info script]] work sta]]
 file delete -force $work
 file mkdir $work
 set sta::folder $work
-testConstraint sta [expr {[auto_execok sta] ne {}}]
 
 # Compare within a relative tolerance that covers OpenSTA's single-precision
 # arithmetic and the slew left over when the iteration stops
@@ -57,36 +56,40 @@ proc good_lines {} {
 }
 
 puts "sta: constant tables"
-test constant-seven {constant tables give 7 x (0.010 + 0.020) ns} -constraints sta -body {
+test sta-on-path {OpenSTA is on the PATH, because a missing tool fails the check} -body {
+    expr {[auto_execok sta] ne {}}
+} -result 1
+
+test constant-seven {constant tables give 7 x (0.010 + 0.020) ns} -body {
     set period [sta::ring_period [file join $cases constant.lib] test_inverter A Y]
     puts "sta: constant inverter, Eq. (1) period $period s"
     near $period 0.210e-9
 } -result 1
 
-test constant-three {the stage count sets the chain length} -constraints sta -body {
+test constant-three {the stage count sets the chain length} -body {
     near [sta::ring_period [file join $cases constant.lib] test_inverter A Y 3] 0.090e-9
 } -result 1
 
-test wire-load-none {a default wire load in the library adds no wire capacitance} -constraints sta -body {
+test wire-load-none {a default wire load in the library adds no wire capacitance} -body {
     near [sta::ring_period [file join $cases wire_load.lib] test_inverter A Y] 0.210e-9
 } -result 1
 
 puts "sta: load- and slew-dependent tables"
-test linear-inverter {an inverter matches the hand calculation with its own slews} -constraints sta -body {
+test linear-inverter {an inverter matches the hand calculation with its own slews} -body {
     set period [sta::ring_period [file join $cases linear.lib] test_inverter A Y]
     set expected [hand_period 7 0.005 1]
     puts "sta: linear inverter, Eq. (1) period $period s, by hand $expected s"
     near $period $expected
 } -result 1
 
-test linear-buffer {a non-inverting cell adds the rise and fall of every stage too} -constraints sta -body {
+test linear-buffer {a non-inverting cell adds the rise and fall of every stage too} -body {
     set period [sta::ring_period [file join $cases linear.lib] test_buffer A X]
     set expected [hand_period 7 0.005 0]
     puts "sta: linear buffer, Eq. (1) period $period s, by hand $expected s"
     near $period $expected
 } -result 1
 
-test slew-drift {a slew that never settles fails after the round limit} -constraints sta -body {
+test slew-drift {a slew that never settles fails after the round limit} -body {
     sta::ring_period [file join $cases linear.lib] test_drift A Y
 } -returnCodes error -match glob -result {sta: the input slew of the test_drift chain did not converge in 20 rounds*}
 
@@ -95,7 +98,7 @@ test missing-liberty {a missing Liberty file fails} -body {
     sta::ring_period [file join $cases nokit.lib] test_inverter A Y
 } -returnCodes error -result "sta: cannot read the Liberty file [file join $cases nokit.lib]"
 
-test missing-cell {a cell the library lacks fails on the OpenSTA warning} -constraints sta -body {
+test missing-cell {a cell the library lacks fails on the OpenSTA warning} -body {
     sta::ring_period [file join $cases constant.lib] test_missing A Y
 } -returnCodes error -match glob -result {sta: OpenSTA reports on *: Warning*module test_missing not found*}
 
