@@ -13,7 +13,7 @@ make          # characterise, write the libraries, sweep the rings, write the re
 make test     # run the tests; the last line reads "N passed, N failed"
 ```
 
-`make` takes about five minutes on two cores with an empty cache. A second run takes seconds, because every ngspice result is cached by the sha256 of its deck and of every file the deck includes. `.ci/run` installs what is missing, runs both commands, runs `signoff run` on every configuration in `signoff/`, and prints the pending list.
+With an empty cache, `.ci/run` (which runs `make`, `make test` and signoff) took 309 s on two cores on a clean clone of commit 4ed82a3, and most of it is `make`. A second `make` runs no simulation, because every ngspice result is cached by the sha256 of its deck, of every file the deck includes and of the ngspice version. `.ci/run` installs what is missing, runs both commands, runs `signoff run` on every configuration in `signoff/`, and prints the pending list.
 
 The kit must be in `$PDK_ROOT` (sky130A with sky130_fd_sc_hd, and sky130_fd_sc_hdll beside it).
 
@@ -23,7 +23,7 @@ The kit must be in `$PDK_ROOT` (sky130A with sky130_fd_sc_hd, and sky130_fd_sc_h
 |---|---|---|
 | Tcl 8.6 | every part of the study | Debian `tcl` |
 | tcllib 2.0 | `sha256` (deck keys), `tcltest` (tests), `math::linearalgebra` (extraction, when built) | Debian `tcllib` |
-| coreutils `sha256sum` | hashing the 2 MB model files, which tcllib's pure-Tcl digest takes 7 s to read | Debian `coreutils` |
+| coreutils `sha256sum` | hashing the 2 MB model files, which tcllib's pure-Tcl digest reads too slowly | Debian `coreutils` |
 | ngspice 45 | every simulation | on the machine |
 | OpenSTA 3.1.0 (`sta`) | Eq. (1) of the written Liberty, reading every written file | on the machine |
 | Yosys | reading every written file (through `signoff`) | on the machine |
@@ -61,6 +61,8 @@ Each cell arc is simulated on the kit cell's own grid of input slew and output l
 The grid is refined where bilinear interpolation would be poor. A midpoint is simulated between every pair of neighbouring index values and at the centre of every cell of the grid. Where interpolation misses a midpoint's delay or slew by more than 2% or 1 ps, whichever is larger, the midpoint joins the index. At most two rounds are run and each index holds at most 13 points. The midpoints of the final grid are then checked against the specification's arc bound of 5% or 2 ps, and an arc that misses it is left out of the written library and must stand on the pending list with its error. `build/liberty/refinement.txt` records each arc's final grid and its worst midpoint.
 
 Where a cell has side inputs, every side state that sensitises an arc is simulated and the table holds the slowest. Pin capacitance is the charge into the pin over the swing, rise and fall separately. Leakage is the power from every source in each input state, and internal energy is the supply energy of an edge less leakage and, for a rising output, the load's C V².
+
+The hd netlists are read from the kit SPICE as they are. The hdll CDL cards become X instances of the `sky130_fd_pr__` devices with their `w`, `l`, `m`, `mult`, `sa`, `sb` and `sd`. The stress keys `sa`, `sb` and `sd` lower an hdll nMOS current by about 6% against the same hd device, which has none (test `kit-ngspice-1` prints the ratio), so the two libraries differ by more than their drawn sizes.
 
 The written files say `driver_model : "ramp"` for both libraries, because both are characterised with a straight ramp, as signoff simulates them.
 
