@@ -62,7 +62,7 @@ The grid is refined where bilinear interpolation would be poor. A midpoint is si
 
 Where a cell has side inputs, every side state that sensitises an arc is simulated and the table holds the slowest. Pin capacitance is the charge into the pin over the swing, rise and fall separately. Leakage is the power from every source in each input state, and internal energy is the supply energy of an edge less leakage and, for a rising output, the load's C V².
 
-The hd netlists are read from the kit SPICE as they are. The hdll CDL cards become X instances of the `sky130_fd_pr__` devices with their `w`, `l`, `m`, `mult`, `sa`, `sb` and `sd`. The stress keys `sa`, `sb` and `sd` lower an hdll nMOS current by about 6% against the same hd device, which has none (test `kit-ngspice-1` prints the ratio), so the two libraries differ by more than their drawn sizes.
+The hd netlists are read from the kit SPICE as they are. The hdll CDL cards become X instances of the `sky130_fd_pr__` devices with their `w`, `l`, `m`, `mult`, `sa`, `sb` and `sd`. The stress keys `sa`, `sb` and `sd` lower an hdll nMOS current against the same hd device, which has none. In the `.ci/run` of commit 544b979, test `kit-ngspice-1` printed an hdll/hd current ratio of 0.9413 for inv_1 and 0.9363 for nand2_2 at Vgs = Vds = 1.8 V, and 1.0000 for both with the stress keys removed. So the two libraries differ by more than their drawn sizes.
 
 The written files say `driver_model : "ramp"` for both libraries, because both are characterised with a straight ramp, as signoff simulates them.
 
