@@ -6,7 +6,7 @@ ${subckt}
 * Supply, side pins and a straight input ramp, rising then falling
 vdd vpwr 0 ${vdd}
 ${sides}
-vin in 0 pwl(0 0 ${start} 0 ${rise_end} ${vdd} ${second} ${vdd} ${fall_end} 0)
+vin in 0 dc 0 pwl(0 0 ${start} 0 ${rise_end} ${vdd} ${second} ${vdd} ${fall_end} 0)
 xdut ${connections} ${cell}
 cload out 0 ${load}
 
@@ -22,7 +22,7 @@ meas tran out_1 when v(out)=${output_1} ${edge_1}=1
 meas tran lower_1 when v(out)=${lower_1} ${edge_1}=1
 meas tran upper_1 when v(out)=${upper_1} ${edge_1}=1
 meas tran charge_1 integ i(vdd) from=${start} to=${second}
-meas tran leak_1 find i(vdd) at=${second}
+meas tran begin_1 find v(out) at=${start}
 meas tran end_1 find v(out) at=${second}
 
 * Edge 2, input falling
@@ -31,7 +31,6 @@ meas tran out_2 when v(out)=${output_2} ${edge_2}=1 td=${second}
 meas tran lower_2 when v(out)=${lower_2} ${edge_2}=1 td=${second}
 meas tran upper_2 when v(out)=${upper_2} ${edge_2}=1 td=${second}
 meas tran charge_2 integ i(vdd) from=${second} to=${stop}
-meas tran leak_2 find i(vdd) at=${stop}
 meas tran end_2 find v(out) at=${stop}
 
 * Print only where the output settled at both window ends
@@ -45,10 +44,22 @@ if settle_1 < ${settle_limit}
     let slew_2 = abs(upper_2 - lower_2) / ${derate}
     let supply_1 = -${vdd} * charge_1
     let supply_2 = -${vdd} * charge_2
-    let leakage_1 = -${vdd} * leak_1 * (${second} - ${start})
-    let leakage_2 = -${vdd} * leak_2 * (${stop} - ${second})
-    print delay_1 slew_1 supply_1 leakage_1 delay_2 slew_2 supply_2 leakage_2
+    let swing_1 = end_1 - begin_1
+    let swing_2 = end_2 - end_1
+    print delay_1 slew_1 supply_1 swing_1 delay_2 slew_2 supply_2 swing_2
   end
 end
+
+* Static supply power at each input level, for the leakage of each window.
+* A current sampled at a window's end would hold the next edge's charging
+* current, which the window length then multiplies.
+alter vin dc=${vdd}
+op
+let static_high = -${vdd} * i(vdd)
+print static_high
+alter vin dc=0
+op
+let static_low = -${vdd} * i(vdd)
+print static_low
 .endc
 .end

@@ -542,3 +542,57 @@ proc liberty::write {path data} {
     file rename -force $temporary $path
     return $path
 }
+
+# Read every table of a Liberty file as a list of dicts of cell, pin, related pin, name and
+# table, in the file's own units
+proc liberty::read_tables {path} {
+    set channel [kit::liberty_open $path]
+    set text [read $channel]
+    close $channel
+    kit::liberty_tokens $path $text
+    set found {}
+    foreach statement [kit::liberty_statements 0 0] {
+        lappend found {*}[tables_below $path $statement {}]
+    }
+    return $found
+}
+
+# Collect the tables of one group and the groups inside it
+proc liberty::tables_below {path statement scope} {
+    if {[dict get $statement kind] ne "group"} {
+        return {}
+    }
+    set name [dict get $statement name]
+    set arguments [dict get $statement arguments]
+    switch -- $name {
+        cell - pin { dict set scope $name [lindex $arguments 0] }
+    }
+    foreach child [dict get $statement children] {
+        if {[dict get $child kind] eq "simple" && [dict get $child name] eq "related_pin"} {
+            dict set scope related_pin [dict get $child value]
+        }
+    }
+    set table [dict create]
+    foreach child [dict get $statement children] {
+        if {[dict get $child kind] ne "complex" || [dict get $child name] ni {index_1 index_2 values}} continue
+        set rows [lmap row [dict get $child arguments] {
+            lmap value [split $row ,] {
+                set value [string trim $value]
+                if {![table::is_number $value]} {
+                    error "liberty: $path line [dict get $child line] has the value '$value' in $name"
+                }
+                expr {double($value)}
+            }
+        }]
+        dict set table [dict get $child name] [expr {[dict get $child name] eq "values" ? $rows : [lindex $rows 0]}]
+    }
+    set found {}
+    if {[dict exists $table values]} {
+        table::check $table
+        lappend found [dict merge $scope [dict create name $name table $table]]
+    }
+    foreach child [dict get $statement children] {
+        lappend found {*}[tables_below $path $child $scope]
+    }
+    return $found
+}

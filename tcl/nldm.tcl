@@ -15,8 +15,22 @@ namespace eval nldm {
     variable start 10e-12
     variable settle_share 0.01
 
-    # Steps across the expected output edge
+    # Steps across the expected output edge, and the input ramp's share of that edge
     variable edge_steps 50
+    variable ramp_gain 20.0
+
+    # Fewest steps across a measured output edge between the slew thresholds
+    variable span_steps 25
+
+    # Largest change of a delay or slew when the step is halved
+    variable step_percent 0.2
+    variable step_seconds 0.1e-12
+
+    # Fractions of each grid interval where the final check judges the tables
+    variable check_fractions {0.25 0.5 0.75}
+
+    # Farthest a table point may lie from its neighbours' line, in their own magnitude
+    variable outlier_limit 1.0
 }
 
 # Gather what every deck of a cell needs
@@ -165,11 +179,14 @@ proc nldm::ramp {header slew edge} {
 proc nldm::window {header slew load} {
     variable start
     variable edge_steps
+    variable ramp_gain
     set rise [ramp $header $slew rise]
     set fall [ramp $header $slew fall]
 
-    # Estimate the output edge from a 5 kohm drive, and allow settling after the ramp
-    set edge [expr {max($rise, $fall, 5e3 * $load, 10e-12)}]
+    # Expect the output edge from a 5 kohm drive, or from the input ramp sharpened by the
+    # cell's gain. The input crossings need no steps of their own, because the ramp's
+    # corners are breakpoints and the ramp is straight between them.
+    set edge [expr {max(5e3 * $load, max($rise, $fall) / $ramp_gain, 10e-12)}]
     set settle [expr {0.2e-9 + 5e4 * $load}]
     set step [expr {$edge / $edge_steps}]
     return [dict create start $start rise $rise fall $fall settle $settle step $step]
@@ -207,7 +224,7 @@ proc nldm::arc_job {context arc state slew load} {
     }
     set values [timing_values [dict merge $values $window]]
     return [dict create name [job_name $context $arc $state arc $slew $load] template arc values $values \
-        expect {delay_1 slew_1 supply_1 leakage_1 delay_2 slew_2 supply_2 leakage_2} \
+        expect {delay_1 slew_1 supply_1 swing_1 delay_2 slew_2 supply_2 swing_2 static_high static_low} \
         retry [settle_retry $context] edges $edges]
 }
 
@@ -246,18 +263,66 @@ proc nldm::state_label {state} {
 }
 
 # Turn a job's printed figures into the two output edges
-proc nldm::edge_results {job results load vdd} {
-    set edges [dict get $job edges]
+proc nldm::edge_results {job results} {
+    set values [dict get $job values]
+    set vdd [dict get $values vdd]
+    set load [dict get $values load]
+
+    # Edge 1 ends with the input high and edge 2 with it low
+    set windows [list [expr {[dict get $values second] - [dict get $values start]}] \
+        [expr {[dict get $values stop] - [dict get $values second]}]]
+    set statics [list [dict get $results static_high] [dict get $results static_low]]
     set out [dict create]
-    foreach number {1 2} edge $edges {
-        set energy [expr {[dict get $results supply_$number] - [dict get $results leakage_$number]}]
+    foreach number {1 2} edge [dict get $job edges] window $windows static $statics {
+        set energy [expr {[dict get $results supply_$number] - $static * $window}]
+
+        # Take out what the supply gave the load, from the output's own swing
         if {$edge eq "rise"} {
-            set energy [expr {$energy - $load * $vdd * $vdd}]
+            set energy [expr {$energy - $load * $vdd * [dict get $results swing_$number]}]
         }
         dict set out $edge [dict create delay [dict get $results delay_$number] \
             slew [dict get $results slew_$number] energy $energy]
     }
     return $out
+}
+
+# Return a finer step where a measured output edge holds too few steps, or nothing
+proc nldm::finer_step {job results} {
+    variable span_steps
+    set values [dict get $job values]
+    set step [dict get $values step]
+    set derate [dict get $values derate]
+    set span [expr {min([dict get $results slew_1], [dict get $results slew_2]) * $derate}]
+    if {$span >= $span_steps * $step} {
+        return ""
+    }
+    return [expr {$span / (2.0 * $span_steps)}]
+}
+
+# Return how far a delay or slew moved when the step was halved, as a share of its limit
+proc nldm::step_change {coarse fine} {
+    variable step_percent
+    variable step_seconds
+    set worst -1.0
+    set worst_change ""
+    foreach edge {rise fall} {
+        foreach figure {delay slew} {
+            set before [dict get $coarse $edge $figure]
+            set after [dict get $fine $edge $figure]
+            foreach value [list $before $after] {
+                if {![table::is_number $value]} {
+                    error "nldm: the $edge $figure '$value' is not a number"
+                }
+            }
+            set change [expr {abs($after - $before)}]
+            set excess [expr {$change / max($step_percent / 100.0 * abs($after), $step_seconds)}]
+            if {$excess > $worst} {
+                set worst $excess
+                set worst_change [dict create edge $edge figure $figure coarse $before fine $after]
+            }
+        }
+    }
+    return [list $worst $worst_change]
 }
 
 # Pick the side state with the greatest delay; ties keep the first
@@ -272,6 +337,33 @@ proc nldm::slowest {candidates} {
         }
     }
     return $best
+}
+
+# Run arc jobs, and once more with a finer step those whose output edge held too few steps
+proc nldm::run_fine {jobs} {
+    variable span_steps
+    set results [pool::run $jobs]
+    set again {}
+    foreach job $jobs {
+        set name [dict get $job name]
+        set step [finer_step $job [dict get $results $name]]
+        if {$step ne ""} {
+            dict set job values step $step
+            lappend again $job
+        }
+    }
+    if {![llength $again]} {
+        return $results
+    }
+    set finer [pool::run $again]
+    foreach job $again {
+        set name [dict get $job name]
+        if {[finer_step $job [dict get $finer $name]] ne ""} {
+            error "nldm: job $name still holds fewer than $span_steps steps across its output edge at a step of [dict get $job values step] s"
+        }
+        dict set results $name [dict get $finer $name]
+    }
+    return $results
 }
 
 # Simulate points of every arc; return arc -> point -> edge -> figures
@@ -294,13 +386,13 @@ proc nldm::simulate {context arcs requests} {
         }
         incr index
     }
-    set results [pool::run $jobs]
+    set results [run_fine $jobs]
 
     # Keep the slowest state at each point and edge
     set collected [dict create]
     dict for {name owner} $owners {
         lassign $owner index point job
-        set figures [edge_results $job [dict get $results $name] [lindex $point 1] [dict get $context vdd]]
+        set figures [edge_results $job [dict get $results $name]]
         dict for {edge values} $figures {
             dict lappend collected [list $index $point $edge] [dict merge $values [dict create state $name]]
         }
@@ -359,27 +451,99 @@ proc nldm::build_table {points first second edge figure} {
     return [dict create index_1 $first index_2 $second values $values]
 }
 
-# Judge one midpoint against the tables of an arc; return the worst excess and error
-proc nldm::midpoint_error {points first second midpoint percent seconds} {
-    lassign $midpoint x y
-    set worst 0.0
+# Build the delay and slew tables of an arc from simulated points
+proc nldm::timing_tables {points first second} {
+    set tables [dict create]
+    foreach {name edge figure} {cell_rise rise delay cell_fall fall delay
+                                rise_transition rise slew fall_transition fall slew} {
+        dict set tables $name [dict create edge $edge figure $figure \
+            table [build_table $points $first $second $edge $figure]]
+    }
+    return $tables
+}
+
+# Judge one point against every timing table; return each table's excess and error
+proc nldm::point_errors {tables points point percent seconds} {
+    lassign $point x y
+    set errors [dict create]
+    dict for {name entry} $tables {
+        set edge [dict get $entry edge]
+        set figure [dict get $entry figure]
+        set simulated [dict get $points [list $x $y] $edge $figure]
+        set interpolated [table::bilinear [dict get $entry table] $x $y]
+        set error [expr {abs($interpolated - $simulated)}]
+        set allowed [expr {max($percent / 100.0 * abs($simulated), $seconds)}]
+        dict set errors $name [dict create excess [expr {$error / $allowed}] edge $edge figure $figure \
+            slew $x load $y table $interpolated ngspice $simulated \
+            percent [expr {100.0 * $error / abs($simulated)}]]
+    }
+    return $errors
+}
+
+# Return the greatest excess of a dict of errors and its error; ties keep the first
+proc nldm::worst_error {errors} {
+    set worst -1.0
     set worst_error ""
-    foreach edge {rise fall} {
-        foreach figure {delay slew} {
-            set table [build_table $points $first $second $edge $figure]
-            set simulated [dict get $points [list $x $y] $edge $figure]
-            set interpolated [table::bilinear $table $x $y]
-            set error [expr {abs($interpolated - $simulated)}]
-            set allowed [expr {max($percent / 100.0 * abs($simulated), $seconds)}]
-            set excess [expr {$error / $allowed}]
-            if {$excess > $worst} {
-                set worst $excess
-                set worst_error [dict create edge $edge figure $figure slew $x load $y \
-                    table $interpolated ngspice $simulated percent [expr {100.0 * $error / abs($simulated)}]]
-            }
+    dict for {name error} $errors {
+        if {[dict get $error excess] > $worst} {
+            set worst [dict get $error excess]
+            set worst_error [dict merge $error [dict create table_name $name]]
         }
     }
     return [list $worst $worst_error]
+}
+
+# Judge one midpoint against the tables of an arc; return the worst excess and error
+proc nldm::midpoint_error {points first second midpoint percent seconds} {
+    set tables [timing_tables $points $first $second]
+    return [worst_error [point_errors $tables $points $midpoint $percent $seconds]]
+}
+
+# Return the points of an index axis at the check fractions of every interval
+proc nldm::check_axis {index} {
+    variable check_fractions
+    set values [list [list [lindex $index 0] grid]]
+    foreach low [lrange $index 0 end-1] high [lrange $index 1 end] {
+        foreach fraction $check_fractions {
+            lappend values [list [table::between $low $high $fraction] inside]
+        }
+        lappend values [list $high grid]
+    }
+    return $values
+}
+
+# Return every point of the check lattice that is not a grid point
+proc nldm::check_points {first second} {
+    set points {}
+    foreach pair_x [check_axis $first] {
+        lassign $pair_x x kind_x
+        foreach pair_y [check_axis $second] {
+            lassign $pair_y y kind_y
+            if {$kind_x eq "grid" && $kind_y eq "grid"} continue
+            lappend points [list $x $y]
+        }
+    }
+    return $points
+}
+
+# Judge the check lattice against every table; return each table's worst and the arc's
+proc nldm::final_check {points first second percent seconds} {
+    return [lattice_check [timing_tables $points $first $second] $points $first $second $percent $seconds]
+}
+
+# Judge given timing tables at the check lattice of their grid
+proc nldm::lattice_check {tables points first second percent seconds} {
+    set worst_tables [dict create]
+    foreach point [check_points $first $second] {
+        dict for {name error} [point_errors $tables $points $point $percent $seconds] {
+            if {![dict exists $worst_tables $name] || [dict get $error excess] > [dict get $worst_tables $name excess]} {
+                dict set worst_tables $name $error
+            }
+        }
+    }
+    lassign [worst_error $worst_tables] worst error
+    return [dict create first [llength $first] second [llength $second] points [llength [check_points $first $second]] \
+        worst $worst error $error tables $worst_tables passed [expr {$worst <= 1.0}]]
 }
 
 # Characterise every arc of a cell on its refined grid
@@ -401,37 +565,26 @@ proc nldm::arc_tables {context} {
     for {set index 0} {$index < $count} {incr index} {
         dict set points $index [dict create]
     }
-    set log {}
 
-    # Refine each index by the midpoint rule, then check the final grid
-    for {set round 0} {$round <= $refine_rounds} {incr round} {
+    # Refine each index by the midpoint rule
+    for {set round 0} {$round < $refine_rounds} {incr round} {
         set requests [dict create]
         for {set index 0} {$index < $count} {incr index} {
             lassign [lindex $grids $index] first second
-            set wanted [concat [grid_points $first $second] [lmap point [midpoints $first $second] {lrange $point 0 1}]]
-            dict set requests $index $wanted
+            dict set requests $index [concat [grid_points $first $second] \
+                [lmap point [midpoints $first $second] {lrange $point 0 1}]]
         }
-        set simulated [simulate $context $arcs $requests]
-        for {set index 0} {$index < $count} {incr index} {
-            dict set points $index [dict merge [dict get $points $index] [dict get $simulated $index]]
-        }
+        set points [merge_points $points [simulate $context $arcs $requests] $count]
 
         for {set index 0} {$index < $count} {incr index} {
             lassign [lindex $grids $index] first second
             set arc_points [dict get $points $index]
-            set last [expr {$round == $refine_rounds}]
-            set percent [expr {$last ? $arc_percent : $refine_percent}]
-            set seconds [expr {$last ? $arc_seconds : $refine_seconds}]
+            set tables [timing_tables $arc_points $first $second]
             set add_first [dict create]
             set add_second [dict create]
-            set worst 0.0
-            set worst_error ""
             foreach midpoint [midpoints $first $second] {
-                lassign [midpoint_error $arc_points $first $second $midpoint $percent $seconds] excess error
-                if {$excess > $worst} {
-                    set worst $excess
-                    set worst_error $error
-                }
+                set errors [point_errors $tables $arc_points $midpoint $refine_percent $refine_seconds]
+                set excess [lindex [worst_error $errors] 0]
                 if {$excess <= 1.0} continue
                 lassign $midpoint x y axis
                 if {$axis in {first both}} {
@@ -441,17 +594,23 @@ proc nldm::arc_tables {context} {
                     dict set add_second $y [expr {max($excess, [dict exists $add_second $y] ? [dict get $add_second $y] : 0)}]
                 }
             }
-            set arc [lindex $arcs $index]
-            set label "[dict get $arc input]-[dict get $arc output]"
-            if {$last} {
-                dict set log $label [dict create first [llength $first] second [llength $second] \
-                    worst $worst error $worst_error passed [expr {$worst <= 1.0}]]
-                continue
-            }
             set first [grow $first $add_first $refine_points]
             set second [grow $second $add_second $refine_points]
             lset grids $index [list $first $second]
         }
+    }
+
+    # Check the final grid at the check lattice against the arc bound
+    set requests [dict create]
+    for {set index 0} {$index < $count} {incr index} {
+        lassign [lindex $grids $index] first second
+        dict set requests $index [concat [grid_points $first $second] [check_points $first $second]]
+    }
+    set points [merge_points $points [simulate $context $arcs $requests] $count]
+    set log [dict create]
+    for {set index 0} {$index < $count} {incr index} {
+        lassign [lindex $grids $index] first second
+        dict set log $index [final_check [dict get $points $index] $first $second $arc_percent $arc_seconds]
     }
 
     # Gather the tables of each arc
@@ -465,10 +624,17 @@ proc nldm::arc_tables {context} {
                                     fall_transition fall slew rise_power rise energy fall_power fall energy} {
             dict set tables $name [build_table $arc_points $first $second $edge $figure]
         }
-        set label "[dict get $arc input]-[dict get $arc output]"
-        lappend out [dict merge $arc [dict create tables $tables check [dict get $log $label]]]
+        lappend out [dict merge $arc [dict create tables $tables check [dict get $log $index]]]
     }
     return $out
+}
+
+# Add newly simulated points to those of each arc
+proc nldm::merge_points {points simulated count} {
+    for {set index 0} {$index < $count} {incr index} {
+        dict set points $index [dict merge [dict get $points $index] [dict get $simulated $index]]
+    }
+    return $points
 }
 
 # Add the worst new index values, keeping at most a given count
@@ -579,11 +745,31 @@ proc nldm::mean {values} {
     return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
 }
 
+# Fail on a table point far off its row or column, which marks a broken measurement
+proc nldm::check_outliers {context arc} {
+    variable outlier_limit
+    set found {}
+    dict for {name table} [dict get $arc tables] {
+        foreach hit [table::outliers $table $outlier_limit] {
+            lappend found [format "%s row %d column %d is %.6g where its %s gives %.6g" $name \
+                [expr {[dict get $hit row] + 1}] [expr {[dict get $hit column] + 1}] \
+                [dict get $hit value] [dict get $hit along] [dict get $hit reference]]
+        }
+    }
+    if {[llength $found]} {
+        error "nldm: [dict get $context library] [dict get $context corner] [dict get $context cell]\
+            [dict get $arc input] to [dict get $arc output] has points far off their neighbours: [join $found {; }]"
+    }
+}
+
 # Characterise one cell into the writer's cell dict and a check record
 proc nldm::characterise {library corner cell} {
     set context [context $library $corner $cell]
     set function [dict get $context function]
     set arcs [arc_tables $context]
+    foreach arc $arcs {
+        check_outliers $context $arc
+    }
     set capacitance [pin_capacitance $context]
     set leakage [leakage $context]
     set slews [dict get $context grid index_1]

@@ -45,10 +45,7 @@ proc study::liberty {command run} {
             puts "liberty: wrote $path"
             foreach record [dict get $built records] {
                 lappend left_out {*}[dict get $record left_out]
-                lappend checks {*}[lmap arc [dict get $record arcs] {
-                    dict create library $library corner $corner cell [dict get $record cell name] \
-                        arc "[dict get $arc input]-[dict get $arc output]" check [dict get $arc check]
-                }]
+                lappend checks {*}[arc_checks $library $corner $record]
             }
         }
         foreach corner [lucidring::config corners check_corners] {
@@ -56,21 +53,65 @@ proc study::liberty {command run} {
             set path [file join $folder check [library_name $library $corner].lib]
             liberty::write $path [dict get $built data]
             puts "liberty: wrote $path"
+            foreach record [dict get $built records] {
+                lappend checks {*}[arc_checks $library $corner $record]
+            }
         }
     }
     write_refinement [file join $folder refinement.txt] $checks
+    set report [lucidring::path reports arc_check.md]
+    write_arc_report $report $checks $command $run
+    puts "liberty: wrote $report"
     check_left_out $left_out
 }
 
-# Record how far each arc's index grew and its worst midpoint
+# Return the final check of every arc of a characterised cell
+proc study::arc_checks {library corner record} {
+    return [lmap arc [dict get $record arcs] {
+        dict create library $library corner $corner cell [dict get $record cell name] \
+            arc "[dict get $arc input]-[dict get $arc output]" check [dict get $arc check]
+    }]
+}
+
+# Write the Markdown report of each arc's final index and the worst check point of its tables
+proc study::write_arc_report {path checks command run} {
+    set lines [list "# Final check of the written arcs" "" \
+        "Each arc is characterised on the kit cell's grid, refined by the midpoint rule, and then checked at a fixed lattice of points that the tables never saw: a quarter, a half and three quarters of every interval of both indexes, on and between the grid lines, the last interval of each axis included. At each point the tables are interpolated bilinearly and compared with a fresh ngspice run of the same deck. The bound is the specification's 5% or 2 ps, whichever is larger, and the figure given is the worst error as a share of it. An arc over 1 is left out of the written library. The 1.20 V libraries are written only for the Eq. (1) check of the rings." "" \
+        "| Library | Corner | Cell | Arc | Index | Check points | Table | Worst (of the bound) | Slew (ns) | Load (fF) | Table (ps) | ngspice (ps) | Error (%) |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    foreach check $checks {
+        set figures [dict get $check check]
+        dict for {name error} [dict get $figures tables] {
+            lappend lines [format "| %s | %s | %s | %s | %dx%d | %d | %s | %.3f | %.5g | %.5g | %.3f | %.3f | %.2f |" \
+                [dict get $check library] [dict get $check corner] [dict get $check cell] [dict get $check arc] \
+                [dict get $figures first] [dict get $figures second] [dict get $figures points] $name \
+                [dict get $error excess] [expr {[dict get $error slew] * 1e9}] [expr {[dict get $error load] * 1e15}] \
+                [expr {[dict get $error table] * 1e12}] [expr {[dict get $error ngspice] * 1e12}] [dict get $error percent]]
+        }
+    }
+    lappend lines "" "This report was made by `$command` in run $run."
+    file mkdir [file dirname $path]
+    set temporary $path.[pid].tmp
+    set channel [open $temporary w]
+    puts $channel [join $lines \n]
+    close $channel
+    file rename -force $temporary $path
+}
+
+# Record each arc's final index and the worst check point of each table
 proc study::write_refinement {path checks} {
     set handle [open $path w]
     foreach check $checks {
         set figures [dict get $check check]
-        puts $handle [format "%s %s %s %s index %dx%d worst %.3f of the bound %s" \
+        puts $handle [format "%s %s %s %s index %dx%d, %d check points, worst %.3f of the bound %s" \
             [dict get $check library] [dict get $check corner] [dict get $check cell] [dict get $check arc] \
-            [dict get $figures first] [dict get $figures second] [dict get $figures worst] \
+            [dict get $figures first] [dict get $figures second] [dict get $figures points] [dict get $figures worst] \
             [expr {[dict get $figures passed] ? "passed" : "missed"}]]
+        dict for {name error} [dict get $figures tables] {
+            puts $handle [format "    %-16s worst %.3f of the bound at slew %.6g s, load %.6g F: table %.6g, ngspice %.6g (%.2f%%)" \
+                $name [dict get $error excess] [dict get $error slew] [dict get $error load] \
+                [dict get $error table] [dict get $error ngspice] [dict get $error percent]]
+        }
     }
     close $handle
 }
@@ -82,8 +123,8 @@ proc study::check_left_out {left_out} {
     foreach item $left_out {
         set key "miss:arc/[dict get $item library]/[dict get $item corner]/[dict get $item cell]/[dict get $item arc]"
         set error [dict get $item check error]
-        puts [format "liberty: left out %s, worst midpoint %s %s off by %.2f%%" $key \
-            [dict get $error edge] [dict get $error figure] [dict get $error percent]]
+        puts [format "liberty: left out %s, worst check point %s at slew %.6g s, load %.6g F, off by %.2f%%" $key \
+            [dict get $error table_name] [dict get $error slew] [dict get $error load] [dict get $error percent]]
         if {$key ni $pending} {
             lappend unlisted $key
         }
@@ -91,6 +132,68 @@ proc study::check_left_out {left_out} {
     if {[llength $unlisted]} {
         error "arcs left out of the library and missing from signoff/pending: [join $unlisted {, }]"
     }
+}
+
+# Judge the timing tables of a written library at the check lattice of their own grids
+proc study::lattice {library corner path} {
+    variable ::nldm::arc_percent
+    variable ::nldm::arc_seconds
+    set header [kit::read_header_file $path]
+    set time [kit::unit_scale [dict get $header time_unit]]
+    set capacitance [kit::unit_scale [dict get $header capacitive_load_unit]]
+    set prefix [dict get [lucidring::config libraries libraries] $library prefix]
+
+    # Gather the timing tables of each arc in seconds and farads
+    set arcs [dict create]
+    foreach entry [liberty::read_tables $path] {
+        set name [dict get $entry name]
+        if {$name ni {cell_rise cell_fall rise_transition fall_transition}} continue
+        set table [dict get $entry table]
+        dict set table index_1 [lmap value [dict get $table index_1] {expr {$value * $time}}]
+        dict set table index_2 [lmap value [dict get $table index_2] {expr {$value * $capacitance}}]
+        dict set table values [lmap row [dict get $table values] {lmap value $row {expr {$value * $time}}}]
+        set edge [expr {[string match *rise* $name] ? "rise" : "fall"}]
+        set figure [expr {[string match cell_* $name] ? "delay" : "slew"}]
+        dict set arcs [list [dict get $entry cell] [dict get $entry related_pin] [dict get $entry pin]] $name \
+            [dict create edge $edge figure $figure table $table]
+    }
+    if {![dict size $arcs]} {
+        error "$path holds no timing table"
+    }
+
+    # Simulate each arc at its lattice and judge its tables
+    set checks {}
+    dict for {key tables} $arcs {
+        lassign $key cell input output
+        if {![string match ${prefix}__* $cell]} {
+            error "$path holds $cell, which is not a $library cell"
+        }
+        set context [nldm::context $library $corner [string range $cell [string length ${prefix}__] end]]
+        set matching [lmap arc [nldm::arcs [dict get $context function]] {
+            expr {[dict get $arc input] eq $input && [dict get $arc output] eq $output ? $arc : [continue]}
+        }]
+        if {[llength $matching] != 1} {
+            error "$path has an arc $input to $output of $cell that its function does not have"
+        }
+        set grid [dict get [lindex [dict values $tables] 0] table]
+        set first [dict get $grid index_1]
+        set second [dict get $grid index_2]
+        set requests [dict create 0 [nldm::check_points $first $second]]
+        set points [dict get [nldm::simulate $context $matching $requests] 0]
+        lappend checks [dict create library $library corner $corner cell $cell arc $input-$output \
+            check [nldm::lattice_check $tables $points $first $second $arc_percent $arc_seconds]]
+    }
+    return $checks
+}
+
+# Print the lattice check of a written library
+proc study::lattice_report {library corner path} {
+    set checks [lattice $library $corner $path]
+    set text [file join [lucidring::path build] lattice.txt]
+    write_refinement $text $checks
+    set handle [open $text r]
+    puts -nonewline [read $handle]
+    close $handle
 }
 
 # Read the keys of signoff/pending

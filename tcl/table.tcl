@@ -123,11 +123,115 @@ proc table::merge_index {index value} {
     return [lsort -real [linsert $index end $value]]
 }
 
+# Return the point at a fraction of the way from LOW to HIGH
+proc table::between {low high fraction} {
+    return [expr {$low + $fraction * ($high - $low)}]
+}
+
 # Return the midpoint of every neighbouring pair
 proc table::midpoints {index} {
     set result {}
     foreach low [lrange $index 0 end-1] high [lrange $index 1 end] {
-        lappend result [expr {($low + $high) / 2.0}]
+        lappend result [between $low $high 0.5]
     }
     return $result
+}
+
+# Return the median of a list of numbers
+proc table::median {values} {
+    set sorted [lsort -real $values]
+    set count [llength $sorted]
+    if {!$count} {
+        error "table: median of nothing"
+    }
+    set middle [expr {$count / 2}]
+    if {$count % 2} {
+        return [lindex $sorted $middle]
+    }
+    return [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
+}
+
+# Return the value at X on the line through two points
+proc table::line {x x1 y1 x2 y2} {
+    return [expr {$y1 + ($y2 - $y1) * ($x - $x1) / double($x2 - $x1)}]
+}
+
+# Return the points of one line of values that lie far off their neighbours. An inner point is
+# judged against the line through its two neighbours. An end point is judged against the
+# nearest two inner points that passed, by the nearer of the first one's value and the line
+# through both, so that an end point is judged apart from an outlier beside it. A point is
+# off when it is further from its reference than LIMIT times the larger neighbour's magnitude,
+# so with LIMIT 2 a point three times its equal neighbours is off. A quarter of the line's
+# median magnitude is the least scale, so that the small values where a line crosses zero do
+# not flag their neighbours.
+proc table::line_outliers {index values limit} {
+    set count [llength $values]
+    if {$count < 3} {
+        error "table: a line of $count values is too short to judge"
+    }
+    set floor [expr {[median [lmap value $values {expr {abs($value)}}]] / 4.0}]
+
+    # Judge the inner points
+    set found {}
+    set passed {}
+    for {set position 1} {$position < $count - 1} {incr position} {
+        set a [expr {$position - 1}]
+        set b [expr {$position + 1}]
+        set value [lindex $values $position]
+        set reference [line [lindex $index $position] [lindex $index $a] [lindex $values $a] \
+            [lindex $index $b] [lindex $values $b]]
+        set near [expr {max(abs([lindex $values $a]), abs([lindex $values $b]), $floor)}]
+        if {abs($value - $reference) > $limit * $near} {
+            lappend found [list $position $value $reference]
+        } else {
+            lappend passed $position
+        }
+    }
+
+    # Judge each end point against the nearest inner points that passed, or the other end
+    foreach position [list 0 [expr {$count - 1}]] {
+        set order [expr {$position == 0 ? "-increasing" : "-decreasing"}]
+        set other [expr {$count - 1 - $position}]
+        set nearest [lrange [concat [lsort -integer $order $passed] $other] 0 1]
+        lassign $nearest a b
+        set value [lindex $values $position]
+        set reference [lindex $values $a]
+        if {$b ne ""} {
+            set extended [line [lindex $index $position] [lindex $index $a] [lindex $values $a] \
+                [lindex $index $b] [lindex $values $b]]
+            if {abs($value - $extended) < abs($value - $reference)} {
+                set reference $extended
+            }
+        }
+        set near [expr {max(abs([lindex $values $a]), $floor)}]
+        if {abs($value - $reference) > $limit * $near} {
+            lappend found [list $position $value $reference]
+        }
+    }
+    return [lsort -integer -index 0 $found]
+}
+
+# Return every point of a table that lies far off its row or its column
+proc table::outliers {table {limit 2.0}} {
+    check $table
+    set index_1 [dict get $table index_1]
+    set index_2 [dict get $table index_2]
+    set rows [dict get $table values]
+    set found {}
+    set row 0
+    foreach values $rows {
+        foreach hit [line_outliers $index_2 $values $limit] {
+            lassign $hit column value reference
+            lappend found [dict create row $row column $column along row value $value reference $reference]
+        }
+        incr row
+    }
+    for {set column 0} {$column < [llength $index_2]} {incr column} {
+        set values [lmap values $rows {lindex $values $column}]
+        foreach hit [line_outliers $index_1 $values $limit] {
+            lassign $hit row value reference
+            lappend found [dict create row $row column $column along column value $value reference $reference]
+        }
+    }
+    return $found
 }

@@ -143,7 +143,7 @@ test hdll-slew-hand "an hdll slew is the 20-80% output time divided by 0.75, wit
 
     # Compare with the figure the method writes
     set results [dict get [pool::run [list $job]] [dict get $job name]]
-    set written [dict get [nldm::edge_results $job $results 10e-15 1.8] fall slew]
+    set written [dict get [nldm::edge_results $job $results] fall slew]
     set ramp [expr {([dict get $job values rise_end] - [dict get $job values start]) * 0.6}]
     list [expr {abs($written - $hand) / $hand < 1e-4}] [expr {abs($ramp - 75e-12) < 1e-16}]
 } -result {1 1}
@@ -209,5 +209,247 @@ test pin-capacitance-deck "the rise capacitance is the deck's charge over the 1.
     regexp {charge_rise\s*=\s*(\S+)} $log -> charge
     expr {abs(-$charge / 1.8 - $measured) / $measured < 1e-5}
 } -result 1
+
+# Final check on a lattice at quarters of every interval
+test check-axis "an index of three values gives quarter points in both intervals" -body {
+    lmap pair [nldm::check_axis {0.0 4.0 12.0}] {lindex $pair 0}
+} -result {0.0 1.0 2.0 3.0 4.0 6.0 8.0 10.0 12.0}
+
+test check-points "a 3 x 3 grid has 9 x 9 lattice points less its 9 grid points" -body {
+    llength [nldm::check_points {0.0 4.0 12.0} {1.0 2.0 3.0}]
+} -result 72
+
+test check-points-last "the lattice reaches into the last interval of both axes" -body {
+    expr {{10.0 2.75} in [nldm::check_points {0.0 4.0 12.0} {1.0 2.0 3.0}]}
+} -result 1
+
+# Build points of a bilinear made-up arc on the lattice of a 2 x 2 grid
+proc lattice_points {} {
+    set points [dict create]
+    foreach x {1.0 1.5 2.0 2.5 3.0} {
+        foreach y {1.0 1.5 2.0 2.5 3.0} {
+            set value [expr {(100.0 + 50.0 * $x + 30.0 * $y + 10.0 * $x * $y) * 1e-12}]
+            foreach edge {rise fall} {
+                dict set points [list $x $y] $edge [dict create delay $value slew $value energy 0]
+            }
+        }
+    }
+    return $points
+}
+
+test final-check-clean "a bilinear arc passes its final check with no excess" -body {
+    set check [nldm::final_check [lattice_points] {1.0 3.0} {1.0 3.0} 5.0 2e-12]
+    list [dict get $check passed] [expr {[dict get $check worst] < 1e-9}] [dict get $check points]
+} -result {1 1 21}
+
+test final-check-quarter-past "a quarter point 5.01% off fails the final check, which the midpoints alone pass" -body {
+    set points [lattice_points]
+    set value [dict get $points {1.5 2.5} fall delay]
+    dict set points {1.5 2.5} fall delay [expr {$value / (1.0 - 0.0501)}]
+    set check [nldm::final_check $points {1.0 3.0} {1.0 3.0} 5.0 2e-12]
+    set midpoint [lindex [nldm::midpoint_error $points {1.0 3.0} {1.0 3.0} {2.0 2.0 both} 5.0 2e-12] 0]
+    list [dict get $check passed] [dict get $check error table_name] [expr {$midpoint <= 1.0}]
+} -result {0 cell_fall 1}
+
+test final-check-quarter-within "a quarter point 4.99% off passes the final check" -body {
+    set points [lattice_points]
+    set value [dict get $points {1.5 2.5} fall delay]
+    dict set points {1.5 2.5} fall delay [expr {$value / (1.0 - 0.0499)}]
+    dict get [nldm::final_check $points {1.0 3.0} {1.0 3.0} 5.0 2e-12] passed
+} -result 1
+
+test final-check-tables "each table keeps its own worst point, in both orders" -body {
+    set points [lattice_points]
+    dict set points {1.5 2.5} rise delay [expr {[dict get $points {1.5 2.5} rise delay] * 1.03}]
+    dict set points {2.5 1.5} rise delay [expr {[dict get $points {2.5 1.5} rise delay] * 1.02}]
+    dict set points {1.5 1.5} fall slew [expr {[dict get $points {1.5 1.5} fall slew] * 1.02}]
+    dict set points {2.5 2.5} fall slew [expr {[dict get $points {2.5 2.5} fall slew] * 1.03}]
+    set tables [dict get [nldm::final_check $points {1.0 3.0} {1.0 3.0} 5.0 2e-12] tables]
+    list [dict get $tables cell_rise slew] [dict get $tables cell_rise load] \
+        [dict get $tables fall_transition slew] [dict get $tables fall_transition load]
+} -result {1.5 2.5 2.5 2.5}
+
+test worst-error-orders "the greater excess wins whether it comes first or second" -body {
+    list [dict get [lindex [nldm::worst_error {a {excess 2.0} b {excess 1.0}}] 1] table_name] \
+        [dict get [lindex [nldm::worst_error {a {excess 1.0} b {excess 2.0}}] 1] table_name]
+} -result {a b}
+
+# The unseen point of the held-out review, hd inv_1 A to Y cell_fall
+test unseen-hd-cell-fall "the written hd inv_1 cell_fall holds 0.84631 ns and 1.674 fF within 5% or 2 ps" -body {
+    set path [lucidring::path liberty sample lucidring_sky130_fd_sc_hd__tt_025C_1v80.lib]
+    set tables [lmap entry [liberty::read_tables $path] {
+        expr {[dict get $entry name] eq "cell_fall" ? [dict get $entry table] : [continue]}
+    }]
+    if {[llength $tables] != 1} {
+        error "$path holds [llength $tables] cell_fall tables"
+    }
+    set written [expr {[table::bilinear [lindex $tables 0] 0.84631 0.001674] * 1e-9}]
+
+    # Simulate the point with the method's own deck
+    set context [nldm::context hd tt_025C_1v80 inv_1]
+    set arc [lindex [nldm::arcs [dict get $context function]] 0]
+    set job [nldm::arc_job $context $arc [lindex [dict get $arc states] 0] 0.84631e-9 1.674e-15]
+    set results [dict get [nldm::run_fine [list $job]] [dict get $job name]]
+    set simulated [dict get [nldm::edge_results $job $results] fall delay]
+    set error [expr {abs($written - $simulated)}]
+    puts [format "unseen point: table %.3f ps, ngspice %.3f ps, error %.3f ps" [expr {$written * 1e12}] \
+        [expr {$simulated * 1e12}] [expr {$error * 1e12}]]
+    expr {$error <= max(0.05 * abs($simulated), 2e-12)}
+} -result 1
+
+# Time step, halved at the two corners of the grid where it matters most
+proc halved_change {library corner_name} {
+    set context [nldm::context $library tt_025C_1v80 inv_1]
+    set arc [lindex [nldm::arcs [dict get $context function]] 0]
+    set state [lindex [dict get $arc states] 0]
+    set grid [dict get $context grid]
+    if {$corner_name eq "slow-light"} {
+        lassign [list [lindex [dict get $grid index_1] end] [lindex [dict get $grid index_2] 0]] slew load
+    } else {
+        lassign [list [lindex [dict get $grid index_1] 0] [lindex [dict get $grid index_2] end]] slew load
+    }
+    set figures {}
+    foreach steps [list $nldm::edge_steps [expr {2 * $nldm::edge_steps}]] {
+        set saved $nldm::edge_steps
+        set nldm::edge_steps $steps
+        set job [nldm::arc_job $context $arc $state $slew $load]
+        set nldm::edge_steps $saved
+        set results [dict get [nldm::run_fine [list $job]] [dict get $job name]]
+        lappend figures [nldm::edge_results $job $results]
+    }
+    lassign [nldm::step_change {*}$figures] worst change
+    puts [format "step: %s %s, halving the step moves the %s %s by %.3g of the limit" $library $corner_name \
+        [dict get $change edge] [dict get $change figure] $worst]
+    return [expr {$worst < 1.0}]
+}
+
+foreach library {hd hdll} {
+    foreach corner_name {slow-light fast-heavy} {
+        test step-halved-$library-$corner_name "$library inv_1, $corner_name: halving the step moves every delay and slew by less than 0.2% or 0.1 ps" -body {
+            halved_change $library $corner_name
+        } -result 1
+    }
+}
+
+# Step change limits: 0.2% or 0.1 ps, whichever is larger
+proc step_pair {value change} {
+    set coarse [dict create rise [dict create delay $value slew $value] fall [dict create delay $value slew $value]]
+    set fine $coarse
+    dict set fine fall slew [expr {$value + $change}]
+    return [list $coarse $fine]
+}
+
+test step-change-within "a 100 ps slew moving 0.199 ps is within 0.2%" -body {
+    expr {[lindex [nldm::step_change {*}[step_pair 100e-12 0.199e-12]] 0] < 1.0}
+} -result 1
+
+test step-change-past "a 100 ps slew moving 0.201 ps is past 0.2%" -body {
+    expr {[lindex [nldm::step_change {*}[step_pair 100e-12 0.201e-12]] 0] > 1.0}
+} -result 1
+
+test step-change-floor-within "a 10 ps slew moving 0.099 ps is within the 0.1 ps floor" -body {
+    expr {[lindex [nldm::step_change {*}[step_pair 10e-12 0.099e-12]] 0] < 1.0}
+} -result 1
+
+test step-change-floor-past "a 10 ps slew moving 0.101 ps is past the 0.1 ps floor" -body {
+    expr {[lindex [nldm::step_change {*}[step_pair 10e-12 0.101e-12]] 0] > 1.0}
+} -result 1
+
+test step-change-orders "the larger change is named whether it is a rise delay or a fall slew" -body {
+    lassign [step_pair 100e-12 0.1e-12] coarse fine
+    dict set fine rise delay 100.3e-12
+    set first [dict get [lindex [nldm::step_change $coarse $fine] 1] figure]
+    dict set fine rise delay 100.05e-12
+    set second [dict get [lindex [nldm::step_change $coarse $fine] 1] figure]
+    list $first $second
+} -result {delay slew}
+
+test step-change-garbled "a figure that is not a number fails" -body {
+    lassign [step_pair 100e-12 0.1e-12] coarse fine
+    dict set fine rise delay nan
+    nldm::step_change $coarse $fine
+} -returnCodes error -result {nldm: the rise delay 'nan' is not a number}
+
+# Steps across a measured output edge
+proc span_job {steps} {
+    set step 1e-12
+    set span [expr {$steps * $step}]
+    set job [dict create values [dict create step $step derate 0.5]]
+    set results [dict create slew_1 [expr {$span / 0.5}] slew_2 [expr {2.0 * $span / 0.5}]]
+    return [nldm::finer_step $job $results]
+}
+
+test finer-step-within "an output edge holding 25.1 steps keeps its step" -body {
+    span_job 25.1
+} -result {}
+
+test finer-step-past "an output edge holding 24.9 steps is run again with 50 steps across it" -body {
+    expr {abs([span_job 24.9] - 24.9e-12 / 50.0) < 1e-20}
+} -result 1
+
+# Internal energy and leakage, against second simulations
+proc heavy_job {} {
+    set context [nldm::context hd tt_025C_1v80 inv_1]
+    set arc [lindex [nldm::arcs [dict get $context function]] 0]
+    return [nldm::arc_job $context $arc [lindex [dict get $arc states] 0] 10e-12 181.284e-15]
+}
+
+test energy-window "hd inv_1 at 0.01 ns and 181 fF: the internal energies hold within 1% with the window doubled and the step halved" -body {
+    set job [heavy_job]
+    set results [dict get [pool::run [list $job]] [dict get $job name]]
+    set energies [nldm::edge_results $job $results]
+    set long $job
+    dict set long name "[dict get $job name]/long"
+    dict set long values settle [expr {2.0 * [dict get $job values settle]}]
+    dict set long values [nldm::timing_values [dict get $long values]]
+    dict set long values step [expr {[dict get $job values step] / 2.0}]
+    set long_results [dict get [pool::run [list $long]] [dict get $long name]]
+    set long_energies [nldm::edge_results $long $long_results]
+    lmap edge {rise fall} {
+        set short [dict get $energies $edge energy]
+        set longer [dict get $long_energies $edge energy]
+        puts [format "energy: %s %.4f fJ, doubled window %.4f fJ" $edge [expr {$short * 1e15}] [expr {$longer * 1e15}]]
+        expr {abs($short - $longer) <= 0.01 * abs($longer)}
+    }
+} -result {1 1}
+
+test leakage-static "the static supply power of the arc deck equals the leakage deck's within 0.1%" -body {
+    set job [heavy_job]
+    set results [dict get [pool::run [list $job]] [dict get $job name]]
+    set leakage [nldm::leakage [nldm::context hd tt_025C_1v80 inv_1]]
+    set states [dict create]
+    foreach state $leakage {
+        dict set states [dict get $state when] [dict get $state power]
+    }
+    list [expr {abs([dict get $results static_high] / [dict get $states A] - 1.0) < 1e-3}] \
+        [expr {abs([dict get $results static_low] / [dict get $states !A] - 1.0) < 1e-3}]
+} -result {1 1}
+
+# Tables far off their neighbours stop the characterisation
+test outlier-arc "an internal power point three times its row stops the cell with its table, row and column" -body {
+    set values [lmap row {0 1 2} {lmap column {0 1 2 3} {expr {-1.3e-15}}}]
+    lset values 0 2 -4.3e-15
+    set table [dict create index_1 {1 2 3} index_2 {1 2 3 4} values $values]
+    set arc [dict create input A output Y tables [dict create fall_power $table]]
+    nldm::check_outliers {library hd corner tt_025C_1v80 cell sky130_fd_sc_hd__inv_1} $arc
+} -returnCodes error -match glob -result {nldm: hd tt_025C_1v80 sky130_fd_sc_hd__inv_1 A to Y has points far off their neighbours: fall_power row 1 column 3 is -4.3e-15 where its row gives -1.3e-15*}
+
+test outlier-written "a written table passes, and a point planted three times its row is caught" -body {
+    set path [lucidring::path liberty sample lucidring_sky130_fd_sc_hd__tt_025C_1v80.lib]
+    set clean 0
+    foreach entry [liberty::read_tables $path] {
+        incr clean [llength [table::outliers [dict get $entry table] $nldm::outlier_limit]]
+        if {[dict get $entry name] eq "fall_power"} {
+            set table [dict get $entry table]
+        }
+    }
+    set values [dict get $table values]
+    lset values 0 6 [expr {3.0 * [lindex $values 0 6]}]
+    dict set table values $values
+    set hits [lmap hit [table::outliers $table $nldm::outlier_limit] {
+        list [dict get $hit along] [dict get $hit row] [dict get $hit column]
+    }]
+    list $clean [expr {{row 0 6} in $hits}]
+} -result {0 1}
 
 cleanupTests

@@ -144,4 +144,76 @@ test midpoints-single {one point has no midpoints} -body {
     table::midpoints {0.4}
 } -result {}
 
+puts "table: points off their row or column"
+
+# Build a 3 x 5 table of equal values with one point set apart
+proc flat_table {row column value} {
+    set values [lmap r {0 1 2} {lmap c {0 1 2 3 4} {expr {1e-15}}}]
+    lset values $row $column $value
+    return [dict create index_1 {0.01 0.1 1.0} index_2 {1 2 4 8 16} values $values]
+}
+
+test outlier-inner-past {an inner point 2.01 times its equal neighbours is off its row} -body {
+    lmap hit [table::outliers [flat_table 1 2 2.01e-15] 1.0] {
+        list [dict get $hit along] [dict get $hit row] [dict get $hit column]
+    }
+} -result {{row 1 2} {column 1 2}}
+
+test outlier-inner-within {an inner point 1.99 times its equal neighbours stays} -body {
+    table::outliers [flat_table 1 2 1.99e-15] 1.0
+} -result {}
+
+test outlier-end-past {an end point 2.01 times its neighbour is off its row} -body {
+    lmap hit [table::outliers [flat_table 0 4 2.01e-15] 1.0] {
+        list [dict get $hit along] [dict get $hit row] [dict get $hit column]
+    }
+} -result {{row 0 4} {column 0 4}}
+
+test outlier-end-within {an end point 1.99 times its neighbour stays} -body {
+    table::outliers [flat_table 0 4 1.99e-15] 1.0
+} -result {}
+
+test outlier-three-times {a point three times its row is off at the limit of 2} -body {
+    llength [table::outliers [flat_table 2 0 3.01e-15] 2.0]
+} -result 2
+
+test outlier-three-times-within {a point 2.99 times its row stays at the limit of 2} -body {
+    table::outliers [flat_table 2 0 2.99e-15] 2.0
+} -result {}
+
+test outlier-opposite-sign {a point of the opposite sign is off} -body {
+    llength [table::outliers [flat_table 1 3 -1.1e-15] 1.0]
+} -result 2
+
+test outlier-linear {a steep line through zero has no outlier} -body {
+    set row {-60e-12 -42e-12 -24e-12 -6e-12 12e-12 30e-12}
+    table::line_outliers {1 2 3 4 5 6} $row 1.0
+} -result {}
+
+test outlier-end-beside-outlier {an end point beside an outlier is judged against its neighbour too} -body {
+    set row {-1.3e-15 -1.3e-15 -1.3e-15 -4.3e-15 -1.3e-15 -4.3e-15}
+    lmap hit [table::line_outliers {1 2 3 4 5 6} $row 1.0] {lindex $hit 0}
+} -result {3 5}
+
+test outlier-short {a line of two values cannot be judged} -body {
+    table::line_outliers {1 2} {1.0 2.0} 1.0
+} -returnCodes error -result {table: a line of 2 values is too short to judge}
+
+test outlier-garbled {a table with a non-numeric value fails} -body {
+    table::outliers [flat_table 1 1 nan] 1.0
+} -returnCodes error -result {table: values row 1 value "nan" is not a number}
+
+test median-orders {the median of an even and an odd count} -body {
+    list [table::median {4 1 3 2}] [table::median {5 1 3}]
+} -result {2.5 3}
+
+test median-empty {the median of nothing fails} -body {
+    table::median {}
+} -returnCodes error -result {table: median of nothing}
+
+puts "table: points between index values"
+test between-quarter {a quarter of the way from 2 to 10} -body {
+    table::between 2.0 10.0 0.25
+} -result 4.0
+
 tcltest::cleanupTests

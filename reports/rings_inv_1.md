@@ -20,9 +20,9 @@ Eq. (1) is evaluated by OpenSTA on the written inv_1 Liberty of each library: a 
 
 | Library | Supply (V) | ngspice period (ns) | Eq. (1) period (ns) | Error (%) | Within 10% |
 |---|---|---|---|---|---|
-| hd | 1.80 | 0.3711 | 0.3714 | +0.07 | yes |
-| hd | 1.20 | 1.1842 | 1.1396 | -3.76 | yes |
-| hdll | 1.80 | 0.4039 | 0.3987 | -1.28 | yes |
-| hdll | 1.20 | 1.2686 | 1.1979 | -5.57 | yes |
+| hd | 1.80 | 0.3711 | 0.3713 | +0.06 | yes |
+| hd | 1.20 | 1.1842 | 1.1395 | -3.77 | yes |
+| hdll | 1.80 | 0.4039 | 0.3987 | -1.30 | yes |
+| hdll | 1.20 | 1.2686 | 1.1978 | -5.58 | yes |
 
-This report was made by `lucidring run` in run ccaac01c9096, 2026-12-19 19:25 UTC.
+This report was made by `lucidring run` in run 3c77db3af2d2 with uncommitted changes, 2026-12-19 21:32 UTC.
