@@ -1,6 +1,6 @@
 # Final check of the written arcs
 
-Each arc is characterised on the kit cell's grid, refined by the midpoint rule, and then checked at a fixed lattice of points that the tables never saw: a quarter, a half and three quarters of every interval of both indexes, on and between the grid lines, the last interval of each axis included. At each point the tables are interpolated bilinearly and compared with a fresh ngspice run of the same deck. The bound is the specification's 5% or 2 ps, whichever is larger, and the figure given is the worst error as a share of it. An arc over 1 is left out of the written library. The 1.20 V libraries are written only for the Eq. (1) check of the rings.
+Each arc is characterised on the kit cell's grid, refined by the midpoint rule, and then checked at a fixed lattice of points that are not points of its tables: a quarter, a half and three quarters of every interval of both indexes, on and between the grid lines, the last interval of each axis included. The half points of the final grid include the midpoints that the last refinement round judged at 2% or 1 ps, and the quarter points were simulated for this check alone. At each point the tables are interpolated bilinearly and compared with a fresh ngspice run of the same deck. The bound is the specification's 5% or 2 ps, whichever is larger, and the figure given is the worst error as a share of it. An arc over 1 is left out of the written library. The 1.20 V libraries are written only for the Eq. (1) check of the rings.
 
 | Library | Corner | Cell | Arc | Index | Check points | Table | Worst (of the bound) | Slew (ns) | Load (fF) | Table (ps) | ngspice (ps) | Error (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -21,4 +21,4 @@ Each arc is characterised on the kit cell's grid, refined by the midpoint rule, 
 | hdll | tt_025C_1v20 | sky130_fd_sc_hdll__inv_1 | A-Y | 13x13 | 2232 | rise_transition | 0.420 | 0.37442 | 1.4935 | 100.747 | 98.675 | 2.10 |
 | hdll | tt_025C_1v20 | sky130_fd_sc_hdll__inv_1 | A-Y | 13x13 | 2232 | fall_transition | 0.360 | 0.37442 | 9.425 | 149.549 | 146.905 | 1.80 |
 
-This report was made by `lucidring run` in run f4d75e92bab5, 2026-12-19 21:34 UTC.
+This report was made by `lucidring run` in run 41dd68b35c56, 2026-12-19 21:34 UTC.
