@@ -4,7 +4,18 @@
 set cells {inv_1}
 set sample_cells {inv_1}
 
-# Ring pin, side-pin ties and output of each ring cell
+# Ring pin, side-pin ties and output of each ring cell, and the devices that the
+# range rule shifts. The project's own cells name their netlist too.
 set ring_cells {
-    inv_1 {input A output Y ties {}}
+    inv_1 {input A output Y ties {} sensitive *}
+    inv_npass_i {input A output Y ties {} own cells/inv_npass_i.spice sensitive {Xpass Xn}}
+    inv_ppass_i {input A output Y ties {} own cells/inv_ppass_i.spice sensitive {Xpass Xp}}
+}
+
+# Stages of each extraction ring, in ring order. The last stage drives the measured
+# node, so the slow stage comes first and an inv_1 restores its output levels.
+set ring_types {
+    inv_std {inv_1 inv_1 inv_1 inv_1 inv_1 inv_1 inv_1}
+    npass_i {inv_npass_i inv_1 inv_1 inv_1 inv_1 inv_1 inv_1}
+    ppass_i {inv_ppass_i inv_1 inv_1 inv_1 inv_1 inv_1 inv_1}
 }

@@ -18,3 +18,15 @@ set ring {
     retry_factor 4
     steps_per_period 200
 }
+
+# Range study at every corner: supplies from high to low, and the period expected
+# at the highest supply before any point has been run
+set range_study {high 1.95 low 0.80 step 0.05 first_estimate 1e-9}
+
+# Allowed sweep of each extraction ring at tt, lowest and highest supply in volts,
+# as the range study measured them (reports/ring_range.md)
+set allowed {
+    inv_std {hd {0.90 1.80} hdll {0.90 1.80}}
+    npass_i {hd {0.90 1.80} hdll {0.90 1.80}}
+    ppass_i {hd {0.90 1.80} hdll {0.90 1.80}}
+}

@@ -16,6 +16,9 @@ ${stages}
 set num_threads=1
 set numdgt=10
 option method=gear reltol=1e-5
+
+* Move the delvto of shifted devices from their own values
+${shifts}
 tran ${step} ${window} 0 ${step}
 
 * Find the crossings of VDD/2 after the start-up periods. The span is
@@ -35,5 +38,8 @@ print window
 let period = span / ${periods}
 let swing = highest - lowest
 print period swing
+
+* Time the last stage over a falling and a rising edge where asked
+${measures}
 .endc
 .end

@@ -36,7 +36,7 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - All supplies of a ring share one set of 200 draws, so an error taken from independent rows is up to 2 times optimistic. The trial INV-NPASS-I cell also stopped at ss below 1.4 V, which left a range of only 1.5 to 1.8 V.
      - medium
      - The recovery uses generalised least squares with the sample row covariance and a bootstrap error, and the range rule works at tt with 0.1 V steps and a 4 sigma margin while ss and ff ranges are reported.
-     - The recovery tests with bootstrap errors, pending as ``unbuilt:method/extraction``, and the lowest-supply test of the range study, pending as ``unbuilt:method/range-rule``.
+     - The range rule is built. ``range-rule-*`` in ``tests/range.test`` runs each extraction ring of both libraries at its lowest allowed supply, 0.1 V lower and with its sensitive devices 4 sigma slow, and ``lucidring range`` checks ``config/sweep.tcl`` against the study and writes the tt, ss and ff ranges to ``reports/ring_range.md``. The recovery tests with bootstrap errors are pending as ``unbuilt:method/extraction``.
    * - 6
      - Two planted faults crash the job instead of failing a check. A delvto in mV shifts the threshold by 10 V and stops the ring, and an unsquared Eq. (6) with S_n = -2.7e8 and S_p = 3.5e8 Hz/V takes the square root of a negative sum.
      - high
@@ -66,7 +66,7 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - The area rule misses the kit nfet mismatch by 3 to 4 times. The kit gives a sigma delvto of 32 mV at 0.65/0.15 and 55 mV at 0.42/0.15, where 3.356 mV um ÷ √(W L) gives 10.7 and 13.4 mV.
      - high
      - A probe deck with ``MC_MM_SWITCH=1`` measures the kit sigma of each instance, the kit-shaped rule scales it by the recovered k_N and k_P, and one LVF point is checked against the kit Monte Carlo.
-     - The kit sigma probe and its LVF point against the kit Monte Carlo, pending as ``unbuilt:method/kit-sigma-probe``.
+     - The kit sigma probe is built (``reports/kit_sigma.md``). ``tests/kitsigma.test`` holds the probe of nfet_01v8 at 0.65/0.15 to the kit's mismatch expression evaluated by hand (32.19 mV) within 15%, and one pfet_01v8_hvt likewise. The LVF point against the kit Monte Carlo is pending as ``unbuilt:lvf/sample``.
    * - S1
      - The committed LVF needs a resolved sigma L from kit data that has no L variation. The fit returns a negative sigma L² about half the time, so no LVF is written and fixed seeds never clear it, or else a small positive value that is only noise.
      - high

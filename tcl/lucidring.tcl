@@ -38,13 +38,24 @@ proc lucidring::config {name var} {
     return [dict get $config $name $var]
 }
 
+# Write the lines of a report through a temporary file, so that a reader never sees half of it
+proc lucidring::write_report {path lines} {
+    file mkdir [file dirname $path]
+    set temporary $path.[pid].tmp
+    set channel [open $temporary w]
+    puts $channel [join $lines \n]
+    close $channel
+    file rename -force $temporary $path
+    return $path
+}
+
 # Return a path inside the project
 proc lucidring::path {args} {
     variable root
     return [file join $root {*}$args]
 }
 
-foreach part {kit deck cache measure pool table nldm ring liberty sta pending study} {
+foreach part {kit deck cache measure pool table nldm ring liberty sta kitsigma range pending study} {
     set file [file join [file dirname [info script]] $part.tcl]
     if {[file exists $file]} {
         source $file

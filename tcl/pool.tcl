@@ -41,6 +41,9 @@ proc pool::run {jobs} {
         set text [deck_text $job]
         set key [cache::key $text]
         set cached [cache::get $key]
+        if {$cached ne "" && [dict exists $cached stopped] && !([dict exists $job may_stop] && [dict get $job may_stop])} {
+            error "job $name failed: [dict get $cached stopped]"
+        }
         if {$cached ne ""} {
             dict set results $name $cached
         } else {
@@ -165,13 +168,24 @@ proc pool::finish {job pipe folder output} {
             report "pool: $name retried with [dict get $job retry var] [dict get $job values [dict get $job retry var]]"
             dict set state queue [linsert [dict get $state queue] 0 $job]
         }
+        stopped {
+            # Keep the outcome, which the deck decides as surely as a result
+            set results [dict create stopped [lindex $outcome 1]]
+            cache::put [dict get $job key] $results
+            if {[dict get $job first_key] ne [dict get $job key]} {
+                cache::put [dict get $job first_key] $results
+            }
+            dict set state results $name $results
+            dict incr state done
+            report "pool: [dict get $state done]/[dict get $state total] $name stopped"
+        }
         fail {
             fail "job $name failed: [lindex $outcome 1]; deck and log in $folder"
         }
     }
 }
 
-# Judge a finished run: ok with results, retry with a longer window, or fail
+# Judge a finished run: ok with results, retry with a longer window, stopped, or fail
 proc pool::judge {job output status} {
     set expect [dict get $job expect]
     if {[catch {measure::parse $output $expect} results]} {
@@ -203,6 +217,11 @@ proc pool::judge {job output status} {
             append reason "; [dict get $retry count] retries with a [dict get $retry factor] times longer window did not help"
             if {[dict exists $retry message]} {
                 set reason "[dict get $retry message]: $reason"
+            }
+
+            # Report a run out of windows as stopped where the job allows it
+            if {[dict exists $job may_stop] && [dict get $job may_stop]} {
+                return [list stopped $reason]
             }
         }
         return [list fail $reason]

@@ -29,28 +29,78 @@ proc ring::supplies {library {cell inv_1}} {
     return [dict get $supplies $cell $library]
 }
 
-# Gather what every deck of a ring needs
-proc ring::context {library corner cell} {
-    set corners [lucidring::config corners corners]
-    if {![dict exists $corners $corner]} {
-        error "ring: unknown corner $corner"
+# Return the cells of a ring in stage order: a ring type of config/cells.tcl, or one cell throughout
+proc ring::stage_cells {options} {
+    set type [dict get $options -ring]
+    if {$type eq ""} {
+        return [lrepeat [dict get [settings] stages] [dict get $options -cell]]
     }
+    set types [lucidring::config cells ring_types]
+    if {![dict exists $types $type]} {
+        error "ring: $type is not a ring type of config/cells.tcl; use [join [dict keys $types] {, }]"
+    }
+    return [dict get $types $type]
+}
+
+# Read the netlist of one ring cell, from the kit or from the project's own cells
+proc ring::cell_view {library cell} {
     set ring_cells [lucidring::config cells ring_cells]
     if {![dict exists $ring_cells $cell]} {
         error "ring: $cell is not a ring cell of config/cells.tcl"
     }
-    set subckt [kit::subckt $library $cell]
-    return [dict create library $library corner $corner cell $cell \
-        name [dict get $subckt name] subckt $subckt pins [dict get $ring_cells $cell] \
+    set pins [dict get $ring_cells $cell]
+    if {[dict exists $pins own]} {
+        set subckt [kit::read_netlist_file [lucidring::path {*}[file split [dict get $pins own]]] spice $cell]
+    } else {
+        set subckt [kit::subckt $library $cell]
+    }
+    return [dict create subckt $subckt pins $pins name [dict get $subckt name]]
+}
+
+# Return the allowed sweep of an extraction ring at tt as its lowest and highest supply
+proc ring::allowed {library type} {
+    set allowed [lucidring::config sweep allowed]
+    if {![dict exists $allowed $type $library]} {
+        error "ring: config/sweep.tcl gives no allowed sweep for the $library $type ring"
+    }
+    set limits [dict get $allowed $type $library]
+    if {[llength $limits] != 2 || ![string is double -strict [lindex $limits 0]]
+            || ![string is double -strict [lindex $limits 1]] || [lindex $limits 0] > [lindex $limits 1]} {
+        error "ring: config/sweep.tcl gives the $library $type ring the allowed sweep '$limits', which is not a lowest and highest supply"
+    }
+    return $limits
+}
+
+# Refuse a supply outside the allowed sweep of an extraction ring
+proc ring::check_supply {library type vdd} {
+    lassign [allowed $library $type] low high
+    if {![string is double -strict $vdd] || $vdd < $low - 1e-9 || $vdd > $high + 1e-9} {
+        error "ring: $vdd V is outside the allowed sweep of the $library $type ring, $low V to $high V"
+    }
+    return $vdd
+}
+
+# Gather what every deck of a ring needs
+proc ring::context {library corner cells} {
+    set corners [lucidring::config corners corners]
+    if {![dict exists $corners $corner]} {
+        error "ring: unknown corner $corner"
+    }
+    set views [dict create]
+    foreach cell [lsort -unique $cells] {
+        dict set views $cell [cell_view $library $cell]
+    }
+    return [dict create library $library corner $corner cells $cells views $views \
+        subckt [join [lmap cell [dict keys $views] {dict get $views $cell subckt text}] \n] \
         models [deck::models $corner]]
 }
 
 # Connect the ports of one stage to the ring nodes
-proc ring::connections {context input output} {
-    set pins [dict get $context pins]
+proc ring::connections {view input output} {
+    set pins [dict get $view pins]
     set ties [dict get $pins ties]
     set names {}
-    foreach port [dict get $context subckt ports] {
+    foreach port [dict get $view subckt ports] {
         if {$port in {VPWR VPB}} {
             lappend names vpwr
         } elseif {$port in {VGND VNB}} {
@@ -62,31 +112,78 @@ proc ring::connections {context input output} {
         } elseif {[dict exists $ties $port]} {
             lappend names [expr {[dict get $ties $port] ? "vpwr" : "0"}]
         } else {
-            error "ring: port $port of [dict get $context name] is neither the ring pin, the output, a tie nor a supply"
+            error "ring: port $port of [dict get $view name] is neither the ring pin, the output, a tie nor a supply"
         }
     }
     return [join $names]
 }
 
 # Write the stage instances and the initial state
-proc ring::stages {context vdd stages} {
+proc ring::stages {context vdd} {
+    set cells [dict get $context cells]
+    set count [llength $cells]
     set lines {}
     set state {}
-    for {set stage 1} {$stage <= $stages} {incr stage} {
-        set input stage[expr {$stage == 1 ? $stages : $stage - 1}]
-        lappend lines "xstage$stage [connections $context $input stage$stage] [dict get $context name]"
+    for {set stage 1} {$stage <= $count} {incr stage} {
+        set view [dict get $context views [lindex $cells $stage-1]]
+        set input stage[expr {$stage == 1 ? $count : $stage - 1}]
+        lappend lines "xstage$stage [connections $view $input stage$stage] [dict get $view name]"
 
         # Hold every stage output but the last at alternating levels
-        if {$stage < $stages} {
+        if {$stage < $count} {
             lappend state "v(stage$stage)=[expr {$stage % 2 ? $vdd : 0}]"
         }
     }
     return [list [join $lines \n] [join $state]]
 }
 
+# Return the devices of a ring stage that its cell names as sensitive, as ngspice paths and types
+proc ring::sensitive {context stage} {
+    set cell [lindex [dict get $context cells] $stage-1]
+    set view [dict get $context views $cell]
+    if {![dict exists $view pins sensitive]} {
+        error "ring: $cell names no sensitive devices in config/cells.tcl"
+    }
+    set names [dict get $view pins sensitive]
+    if {$names eq "*"} {
+        set names [lmap device [dict get $view subckt devices] {dict get $device name}]
+    }
+    set devices {}
+    foreach name $names {
+        set found [lmap device [dict get $view subckt devices] {
+            expr {[string equal -nocase [dict get $device name] $name] ? $device : [continue]}
+        }]
+        if {[llength $found] != 1} {
+            error "ring: $cell has no device $name"
+        }
+        set device [lindex $found 0]
+        set model [dict get $device model]
+        lappend devices [dict create name $name type [dict get $device type] model $model \
+            w [dict get $device w] l [dict get $device l] m [dict get $device m] mult [dict get $device mult] \
+            path "m.xstage$stage.[string tolower $name].m$model"]
+    }
+    return $devices
+}
+
+# Write control lines that move each device's delvto from its own value by a shift in volts
+proc ring::shift_lines {shifts} {
+    set lines {}
+    set number 0
+    foreach {path shift} $shifts {
+        incr number
+        if {![string is double -strict $shift]} {
+            error "ring: the delvto shift of $path must be a number of volts, not '$shift'"
+        }
+        lappend lines "let shifted_$number = @${path}\[delvto\] + $shift" \
+            "alter @${path}\[delvto\] = \$&shifted_$number"
+    }
+    return [join $lines \n]
+}
+
 # Read the options of a ring run
 proc ring::options {arguments} {
-    set options [dict create -step_fraction [dict get [settings] steps_per_period] -cell inv_1]
+    set options [dict create -step_fraction [dict get [settings] steps_per_period] -cell inv_1 -ring "" \
+        -shifts {} -share 0]
     if {[llength $arguments] % 2} {
         error "ring: option [lindex $arguments end] has no value"
     }
@@ -100,6 +197,9 @@ proc ring::options {arguments} {
     if {![string is double -strict $fraction] || $fraction <= 0} {
         error "ring: the step fraction must be a positive number, not '$fraction'"
     }
+    if {[llength [dict get $options -shifts]] % 2} {
+        error "ring: the shifts must be pairs of a device path and a delvto shift"
+    }
     return $options
 }
 
@@ -112,7 +212,6 @@ proc ring::label {library cell corner vdd} {
 proc ring::job {library corner vdd estimate args} {
     set options [options $args]
     set settings [settings]
-    set cell [dict get $options -cell]
     set fraction [dict get $options -step_fraction]
     if {![string is double -strict $vdd] || $vdd <= 0} {
         error "ring: the supply must be a positive number of volts, not '$vdd'"
@@ -120,25 +219,52 @@ proc ring::job {library corner vdd estimate args} {
     if {![string is double -strict $estimate] || $estimate <= 0} {
         error "ring: the period estimate must be a positive number of seconds, not '$estimate'"
     }
-    set context [context $library $corner $cell]
-    set stages [dict get $settings stages]
-    lassign [ring::stages $context $vdd $stages] instances state
+    set cells [stage_cells $options]
+    set name [expr {[dict get $options -ring] ne "" ? [dict get $options -ring] : [dict get $options -cell]}]
+    set context [context $library $corner $cells]
+    set count [llength $cells]
+    lassign [ring::stages $context $vdd] instances state
 
     # Count crossings both ways, two to a period
     set first [expr {2 * [dict get $settings startup_periods] + 1}]
     set periods [dict get $settings measured_periods]
     set last [expr {$first + 2 * $periods}]
 
+    # Time one stage over two edges where its share of the period is asked for
+    set expect {period swing window}
+    set measures ""
+    set timed [dict get $options -share]
+    if {![string is integer -strict $timed] || $timed < 0 || $timed > $count} {
+        error "ring: the timed stage must be a stage number from 1 to $count, or 0 for none, not '$timed'"
+    }
+    if {$timed} {
+        set input stage[expr {$timed == 1 ? $count : $timed - 1}]
+        set middle [expr {$vdd / 2.0}]
+        set measures [join [list \
+            "meas tran enter_1 when v($input)=$middle cross=$first" \
+            "meas tran leave_1 when v(stage$timed)=$middle cross=1 td=\$&enter_1" \
+            "meas tran enter_2 when v($input)=$middle cross=[expr {$first + 1}]" \
+            "meas tran leave_2 when v(stage$timed)=$middle cross=1 td=\$&enter_2" \
+            "let stage_delay = (leave_1 - enter_1) + (leave_2 - enter_2)" \
+            "print stage_delay"] \n]
+        lappend expect stage_delay
+    }
+
+    set shifts [dict get $options -shifts]
     set values [dict create \
-        title "$cell ring, [dict get [kit::table] $library prefix], $corner, [format %.2f $vdd] V" \
-        models [dict get $context models] subckt [dict get $context subckt text] \
-        vdd $vdd stages $instances state $state ring stage$stages middle [expr {$vdd / 2.0}] \
-        first $first last $last periods $periods \
+        title "$name ring, [dict get [kit::table] $library prefix], $corner, [format %.2f $vdd] V" \
+        models [dict get $context models] subckt [dict get $context subckt] \
+        vdd $vdd stages $instances state $state ring stage$count middle [expr {$vdd / 2.0}] \
+        first $first last $last periods $periods shifts [shift_lines $shifts] measures $measures \
         step [format %.10g [expr {$estimate / $fraction}]] \
         window [format %.10g [expr {[dict get $settings window_periods] * $estimate}]]]
-    set label [label $library $cell $corner $vdd]
-    return [dict create name [format "%s/%s/%s/ring/%.3fV/step%s" $library $corner $cell $vdd $fraction] \
-        template ring values $values expect {period swing window} \
+    set label [label $library $name $corner $vdd]
+    set job_name [format "%s/%s/%s/ring/%.3fV/step%s" $library $corner $name $vdd $fraction]
+    if {[llength $shifts]} {
+        append job_name "/shift" [join [lmap {path shift} $shifts {format %s=%.4g $path $shift}] ,]
+        append label " with delvto shifts [join [lmap {path shift} $shifts {format {%s %+.4g V} $path $shift}] {, }]"
+    }
+    return [dict create name $job_name template ring values $values expect $expect \
         retry [dict create var window factor [dict get $settings retry_factor] count [dict get $settings retries] \
             message "$label shows fewer than $last crossings of VDD/2, so it does not oscillate or its period is far beyond the estimate"] \
         label $label vdd $vdd]
@@ -150,13 +276,18 @@ proc ring::result {job results} {
     set vdd [dict get $job vdd]
     set swing [dict get $results swing]
     if {$swing < $swing_share * $vdd} {
-        error "ring: [dict get $job label] does not oscillate: its output swings [format %.3g $swing] V between the measured crossings"
+        return -code error -errorcode {RING SWING} \
+            "ring: [dict get $job label] does not oscillate: its output swings [format %.3g $swing] V between the measured crossings"
     }
     set period [dict get $results period]
     if {$period <= 0} {
         error "ring: [dict get $job label] gives the period $period s"
     }
-    return [dict create period $period frequency [expr {1.0 / $period}] window [dict get $results window]]
+    set out [dict create period $period frequency [expr {1.0 / $period}] window [dict get $results window]]
+    if {[dict exists $results stage_delay]} {
+        dict set out share [expr {[dict get $results stage_delay] / $period}]
+    }
+    return $out
 }
 
 # Simulate one ring and return its period, frequency and window
@@ -302,12 +433,5 @@ proc ring::report {path corner results command run {sections {}}} {
         lappend lines "" {*}$section
     }
     lappend lines "" "This report was made by `$command` in run $run."
-
-    file mkdir [file dirname $path]
-    set temporary $path.[pid].tmp
-    set channel [open $temporary w]
-    puts $channel [join $lines \n]
-    close $channel
-    file rename -force $temporary $path
-    return $path
+    return [lucidring::write_report $path $lines]
 }

@@ -90,12 +90,7 @@ proc study::write_arc_report {path checks command run} {
         }
     }
     lappend lines "" "This report was made by `$command` in run $run."
-    file mkdir [file dirname $path]
-    set temporary $path.[pid].tmp
-    set channel [open $temporary w]
-    puts $channel [join $lines \n]
-    close $channel
-    file rename -force $temporary $path
+    return [lucidring::write_report $path $lines]
 }
 
 # Record each arc's final index and the worst check point of each table
@@ -288,5 +283,59 @@ proc study::rings {command run} {
     puts "rings: wrote $path"
     if {[llength $misses]} {
         error "Eq. (1) misses the ring period by more than 10%: [join $misses {, }]"
+    }
+}
+
+# Probe the kit's own sigma of every device that the cells use
+proc study::kit_sigma {command run} {
+    set sigmas [kitsigma::study $command $run]
+    puts "kit sigma: wrote [lucidring::path reports kit_sigma.md]"
+    return $sigmas
+}
+
+# Run the range study of the extraction rings at every corner and check the allowed sweep
+proc study::range {command run} {
+    set sigmas [kit_sigma $command $run]
+    set types [dict keys [lucidring::config cells ring_types]]
+    set corners [lucidring::config corners library_corners]
+    foreach corner {ss_n40C_1v44 ff_100C_1v95} {
+        lappend corners $corner
+    }
+    set sweeps [range::study $corners [kit::libraries] $types $sigmas]
+    set path [range::report [lucidring::path reports ring_range.md] $sweeps $types $command $run]
+    puts "range: wrote $path"
+    range::check_allowed $sweeps tt_025C_1v80
+}
+
+# Sweep the candidate slow stages and check that cells/ holds the chosen ones
+proc study::sizing {command run} {
+    set candidates [lucidring::config sizing candidates]
+    set corners [lucidring::config sizing sizing_corners]
+    set types [range::add_candidates $candidates [lucidring::path build sizing]]
+
+    # Probe the kit sigma of every candidate's devices
+    set subckts [lmap type $types {
+        set cell [lindex [dict get [lucidring::config cells ring_types] $type] 0]
+        dict get [ring::cell_view hd $cell] subckt
+    }]
+    set settings [kitsigma::settings]
+    set figures [kitsigma::probe [kitsigma::geometries $subckts] [dict get $settings seed] [dict get $settings samples]]
+    set sigmas [dict map {key figure} $figures {dict get $figure sigma}]
+
+    set sweeps [range::study $corners [kit::libraries] $types $sigmas]
+    set ranked [dict create]
+    dict for {cell entries} $candidates {
+        dict set ranked $cell [range::rank $sweeps [kit::libraries] [dict keys $entries] $corners]
+    }
+    set path [range::sizing_report [lucidring::path reports cell_sizing.md] $candidates $ranked \
+        [kit::libraries] $corners $command $run]
+    puts "sizing: wrote $path"
+    dict for {cell entries} $candidates {
+        set best [lindex [dict get $ranked $cell] 0]
+        if {![dict get $best usable]} {
+            error "sizing: no candidate of $cell meets the range rule with half of the period in its slow stage"
+        }
+        puts "sizing: $cell takes candidate [dict get $best type]"
+        range::check_chosen $cell [dict get $entries [dict get $best type]]
     }
 }

@@ -34,7 +34,7 @@ test deck-title {the deck starts with its title and closes the ring on stage 7} 
 
 test bad-option {an unknown option fails} -body {
     ring::job hd $corner 1.8 1e-9 -steps 200
-} -returnCodes error -result {ring: unknown option -steps; use -step_fraction, -cell}
+} -returnCodes error -result {ring: unknown option -steps; use -step_fraction, -cell, -ring, -shifts, -share}
 
 test bad-estimate {a period estimate that is not positive fails} -body {
     ring::job hd $corner 1.8 0

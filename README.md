@@ -49,7 +49,11 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 |---|---|
 | `bin/lucidring liberty` | characterises the sample cells of both libraries and writes `build/liberty/sample/`, the Eq. (1) check libraries in `build/liberty/check/` and `reports/arc_check.md` |
 | `bin/lucidring rings` | sweeps the inv_1 rings of both libraries, compares two supplies with Eq. (1), and writes `reports/rings_inv_1.md` |
-| `bin/lucidring run` | both of the above (`make`) |
+| `bin/lucidring kit-sigma` | probes the kit's own sigma of every device geometry and writes `reports/kit_sigma.md` |
+| `bin/lucidring range` | probes the kit sigma, runs the range study at tt, ss and ff, writes `reports/ring_range.md` and checks the allowed sweep of `config/sweep.tcl` |
+| `bin/lucidring sizing` | sweeps the candidate slow stages of `config/sizing.tcl`, writes `reports/cell_sizing.md` and checks `cells/` against the first candidate (a design step, not part of `make`) |
+| `bin/lucidring lattice LIBRARY CORNER FILE` | judges the timing tables of a written Liberty file at the check lattice of its own grids |
+| `bin/lucidring run` | `liberty`, `rings` and `range` (`make`) |
 | `bin/lucidring sample` | copies the built sample libraries into `liberty/sample/` (`make sample`) |
 | `bin/lucidring pending` | checks and prints `signoff/pending` |
 
@@ -73,7 +77,33 @@ The written files say `driver_model : "ramp"` for both libraries, because both a
 
 ## Rings
 
-Each ring has seven stages of one kit cell and starts from `.ic` values of one valid state, so it oscillates from the first step. The period is the mean of five consecutive periods at VDD/2 after three start-up periods. The maximum time step is the expected period divided by 200, with gear integration and `reltol=1e-5`. A window with too few crossings is retried at most three times at four times the length, and a ring that still does not oscillate stops the run with its name and supply. The supply sweep is set in `config/sweep.tcl`.
+Each ring has seven stages and starts from `.ic` values of one valid state on every stage output but the measured node, so it oscillates from the first step. The period is the mean of five consecutive periods at VDD/2 after three start-up periods. The maximum time step is the expected period divided by 200, with gear integration and `reltol=1e-5`. A window with too few crossings is retried at most three times at four times the length, and a ring that still does not oscillate stops the run with its name and supply. The inv_1 ring sweep of `reports/rings_inv_1.md` is set in `config/sweep.tcl`.
+
+The three extraction rings are listed in `config/cells.tcl`:
+
+| Ring | Stages |
+|---|---|
+| `inv_std` | seven inv_1 of the library |
+| `npass_i` | the project's INV-NPASS-I, then six inv_1 of the library |
+| `ppass_i` | the project's INV-PPASS-I, then six inv_1 of the library |
+
+The slow stage comes first, so that the measured node is the output of an inv_1, which restores the levels that the slow stage leaves short of the rails.
+
+### The project's cells
+
+INV-NPASS-I and INV-PPASS-I are in `cells/`, built from `sky130_fd_pr` devices. In INV-NPASS-I an nfet pass gate with its gate at VPWR drives the gate of an inverter, so the inverter's input rises only to VPWR less the pass gate's threshold, and its falling output is slow. INV-PPASS-I is the mirror image with a pfet pass gate at VGND and a slow rising output. The sensitive devices are the pass gate and the inverter device of the slow edge. These cells have no layout, so they are simulated from their schematics.
+
+The sizes and flavours were chosen by `lucidring sizing`, which sweeps the candidates of `config/sizing.tcl` as the range study does, at tt and ss, and writes `reports/cell_sizing.md`. A candidate is usable when the range rule allows a supply at tt in both libraries and the slow stage holds at least half of the period at the lowest allowed supply. The usable candidates are ranked by their lowest allowed supply at tt, then at ss, then by the share. The command fails when the netlists in `cells/` differ from the first candidate. It is a design step and is not part of `make`.
+
+### Kit sigma
+
+`lucidring kit-sigma` measures the kit's own sigma of delvto for every device geometry and flavour that the six cells of both libraries and the project's cells use. A deck holds 200 copies of one device with `MC_MM_SWITCH=1`, each drawing its own deviate, under a fixed `.option seed` that is the base seed of `config/seeds.tcl` plus a checksum of the model and size. The sigma is the sample standard deviation about the mean, because some flavours (pfet_01v8_hvt) carry a non-zero nominal delvto. The results are in `reports/kit_sigma.md`. The kit draws one deviate for a card whatever its `m`, so every row is the sigma of one finger.
+
+### Range study
+
+`lucidring range` sweeps the three extraction rings of both libraries from 1.95 V down to 0.80 V in 0.05 V steps at tt, ss and ff, until each stops. At every supply up to the corner's own (1.80 V at tt, 1.44 V at ss, 1.95 V at ff) the ring is run again with its sensitive devices shifted by four kit sigmas toward the slow side (an nMOS delvto up, a pMOS delvto down, each sigma divided by the root of the card's fingers), with the nominal period as the expected one. A ring stops when its crossings do not show within the retried windows, so a shifted ring more than about 45 times slower than the nominal one counts as stopped, or when its measured node swings less than 80% of the supply.
+
+The range rule allows a supply when the nominal ring oscillates there and at every supply above it up to the corner's own, when it still oscillates 0.1 V lower with no supply in between where it stopped, and when the shifted ring oscillates there and at every supply above it. The lowest allowed supply at tt is written in `config/sweep.tcl`, and `lucidring range` fails when the study and that file disagree. `ring::check_supply` refuses any supply outside the allowed sweep. The ranges at ss and ff are reported for the shuttle team in `reports/ring_range.md`, with each ring's period, the slow stage's share of the period and the shifted ring's slowdown at every supply.
 
 ## Results
 
@@ -82,6 +112,9 @@ Each ring has seven stages of one kit cell and starts from `.ic` values of one v
 | `liberty/sample/` | the committed sample libraries, generated by `make` and `make sample` |
 | `reports/arc_check.md` | each written arc's final grid and the worst point of each table at the check lattice |
 | `reports/rings_inv_1.md` | the inv_1 ring periods of both libraries and the Eq. (1) comparison |
+| `reports/kit_sigma.md` | the kit's own sigma of delvto of every device geometry |
+| `reports/ring_range.md` | the range of each extraction ring at tt, ss and ff, with periods, slow-stage shares and shifted slowdowns |
+| `reports/cell_sizing.md` | the candidate slow stages and the one chosen for `cells/` |
 | `signoff/pending` | every part of the specification that is not built or not met, with its reason |
 | `doc/design_review.rst` | the project's review table: each finding, its fix and the test or run that covers it |
 
@@ -94,7 +127,8 @@ Nothing is released while `signoff/pending` holds a row.
 | `bin/` | the `lucidring` command |
 | `tcl/` | the Tcl package, one file per stage |
 | `decks/` | SPICE deck templates |
-| `config/` | libraries, corners, cells and the ring sweep |
+| `cells/` | the project's INV-NPASS-I and INV-PPASS-I netlists |
+| `config/` | libraries, corners, cells and ring types, the ring sweeps and allowed sweeps, seeds and the sizing candidates |
 | `signoff/` | signoff configurations and the pending list |
 | `liberty/` | committed Liberty samples |
 | `reports/` | committed short reports |
