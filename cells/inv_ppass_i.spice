@@ -2,7 +2,7 @@
 .subckt inv_ppass_i A VGND VNB VPB VPWR Y
 
 * Pass gate on at VGND, so node M falls only to its threshold above VGND
-Xpass A VGND M VPB sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35
+Xpass A VGND M VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
 
 * Inverter
 Xn Y M VGND VNB sky130_fd_pr__nfet_01v8 w=1.3 l=0.15

@@ -98,7 +98,15 @@ proc pool::start {worker job} {
     puts -nonewline $handle [dict get $job text]
     close $handle
     set ::env(OMP_NUM_THREADS) 1
-    set pipe [open [list | ngspice -b $deck 2>@1] r]
+
+    # Start ngspice in the run folder, where it leaves the files it writes beside the deck
+    set here [pwd]
+    cd $run_folder
+    try {
+        set pipe [open [list | ngspice -b $deck 2>@1] r]
+    } finally {
+        cd $here
+    }
     fconfigure $pipe -blocking 0
     dict incr state running
     fileevent $pipe readable [list pool::collect $worker $job $pipe $run_folder ""]

@@ -6,26 +6,26 @@ Each candidate slow stage closes a ring of six inv_1 stages of each library and 
 
 | Candidate | Pass gate | Inverter nMOS | Inverter pMOS | Library | Lowest allowed at tt_025C_1v80 (V) | Share there | Lowest allowed at ss_n40C_1v44 (V) | Usable | Rank |
 |---|---|---|---|---|---|---|---|---|---|
-| n4 | nfet_01v8_lvt 0.42 0.15 | nfet_01v8 1.3 0.15 | pfet_01v8_hvt 2.0 0.15 | hd | 0.9 | 0.59 | 0.9 | yes | 1 |
-| n4 | nfet_01v8_lvt 0.42 0.15 | nfet_01v8 1.3 0.15 | pfet_01v8_hvt 2.0 0.15 | hdll | 0.9 | 0.62 | 0.9 | yes | 1 |
-| n2 | nfet_01v8_lvt 0.42 0.15 | nfet_01v8 0.65 0.15 | pfet_01v8_hvt 1.0 0.15 | hd | 0.9 | 0.59 | 0.9 | yes | 2 |
-| n2 | nfet_01v8_lvt 0.42 0.15 | nfet_01v8 0.65 0.15 | pfet_01v8_hvt 1.0 0.15 | hdll | 0.9 | 0.61 | 0.9 | yes | 2 |
-| n3 | nfet_01v8 0.42 0.15 | nfet_01v8 1.3 0.15 | pfet_01v8_hvt 2.0 0.15 | hd | 1.5 | 0.5 | none | no | 3 |
-| n3 | nfet_01v8 0.42 0.15 | nfet_01v8 1.3 0.15 | pfet_01v8_hvt 2.0 0.15 | hdll | 1.5 | 0.49 | none | no | 3 |
-| n1 | nfet_01v8 0.42 0.15 | nfet_01v8 0.65 0.15 | pfet_01v8_hvt 1.0 0.15 | hd | 1.6 | 0.43 | none | no | 4 |
-| n1 | nfet_01v8 0.42 0.15 | nfet_01v8 0.65 0.15 | pfet_01v8_hvt 1.0 0.15 | hdll | 1.6 | 0.42 | none | no | 4 |
+| n4 | nfet_01v8_lvt 0.42 0.15 | nfet_01v8 1.3 0.15 | pfet_01v8_hvt 2.0 0.15 | hd | 0.90 | 0.59 | 0.90 | yes | 1 |
+| n4 | nfet_01v8_lvt 0.42 0.15 | nfet_01v8 1.3 0.15 | pfet_01v8_hvt 2.0 0.15 | hdll | 0.90 | 0.62 | 0.90 | yes | 1 |
+| n2 | nfet_01v8_lvt 0.42 0.15 | nfet_01v8 0.65 0.15 | pfet_01v8_hvt 1.0 0.15 | hd | 0.90 | 0.59 | 0.90 | yes | 2 |
+| n2 | nfet_01v8_lvt 0.42 0.15 | nfet_01v8 0.65 0.15 | pfet_01v8_hvt 1.0 0.15 | hdll | 0.90 | 0.61 | 0.90 | yes | 2 |
+| n3 | nfet_01v8 0.42 0.15 | nfet_01v8 1.3 0.15 | pfet_01v8_hvt 2.0 0.15 | hd | 1.50 | 0.50 | none | no | 3 |
+| n3 | nfet_01v8 0.42 0.15 | nfet_01v8 1.3 0.15 | pfet_01v8_hvt 2.0 0.15 | hdll | 1.50 | 0.49 | none | no | 3 |
+| n1 | nfet_01v8 0.42 0.15 | nfet_01v8 0.65 0.15 | pfet_01v8_hvt 1.0 0.15 | hd | 1.60 | 0.43 | none | no | 4 |
+| n1 | nfet_01v8 0.42 0.15 | nfet_01v8 0.65 0.15 | pfet_01v8_hvt 1.0 0.15 | hdll | 1.60 | 0.42 | none | no | 4 |
 
 ## inv_ppass_i
 
 | Candidate | Pass gate | Inverter nMOS | Inverter pMOS | Library | Lowest allowed at tt_025C_1v80 (V) | Share there | Lowest allowed at ss_n40C_1v44 (V) | Usable | Rank |
 |---|---|---|---|---|---|---|---|---|---|
-| p4 | pfet_01v8_lvt 0.84 0.35 | nfet_01v8 1.3 0.15 | pfet_01v8_hvt 2.0 0.15 | hd | 0.9 | 0.56 | 0.9 | yes | 1 |
-| p4 | pfet_01v8_lvt 0.84 0.35 | nfet_01v8 1.3 0.15 | pfet_01v8_hvt 2.0 0.15 | hdll | 0.9 | 0.56 | 0.9 | yes | 1 |
-| p2 | pfet_01v8_lvt 0.42 0.35 | nfet_01v8 1.3 0.15 | pfet_01v8_hvt 2.0 0.15 | hd | 0.9 | 0.57 | none | yes | 2 |
-| p2 | pfet_01v8_lvt 0.42 0.35 | nfet_01v8 1.3 0.15 | pfet_01v8_hvt 2.0 0.15 | hdll | 0.9 | 0.57 | 0.9 | yes | 2 |
-| p1 | pfet_01v8_lvt 0.42 0.35 | nfet_01v8 0.65 0.15 | pfet_01v8_hvt 1.0 0.15 | hd | 0.9 | 0.54 | none | yes | 3 |
-| p1 | pfet_01v8_lvt 0.42 0.35 | nfet_01v8 0.65 0.15 | pfet_01v8_hvt 1.0 0.15 | hdll | 0.9 | 0.54 | 0.9 | yes | 3 |
+| p2 | pfet_01v8_lvt 0.42 0.35 | nfet_01v8 1.3 0.15 | pfet_01v8_hvt 2.0 0.15 | hd | 0.90 | 0.57 | 0.90 | yes | 1 |
+| p2 | pfet_01v8_lvt 0.42 0.35 | nfet_01v8 1.3 0.15 | pfet_01v8_hvt 2.0 0.15 | hdll | 0.90 | 0.57 | 0.90 | yes | 1 |
+| p4 | pfet_01v8_lvt 0.84 0.35 | nfet_01v8 1.3 0.15 | pfet_01v8_hvt 2.0 0.15 | hd | 0.90 | 0.56 | 0.90 | yes | 2 |
+| p4 | pfet_01v8_lvt 0.84 0.35 | nfet_01v8 1.3 0.15 | pfet_01v8_hvt 2.0 0.15 | hdll | 0.90 | 0.56 | 0.90 | yes | 2 |
+| p1 | pfet_01v8_lvt 0.42 0.35 | nfet_01v8 0.65 0.15 | pfet_01v8_hvt 1.0 0.15 | hd | 0.90 | 0.54 | 0.95 | yes | 3 |
+| p1 | pfet_01v8_lvt 0.42 0.35 | nfet_01v8 0.65 0.15 | pfet_01v8_hvt 1.0 0.15 | hdll | 0.90 | 0.54 | 0.90 | yes | 3 |
 | p3 | pfet_01v8 0.42 0.15 | nfet_01v8 1.3 0.15 | pfet_01v8_hvt 2.0 0.15 | hd | none | - | none | no | 4 |
 | p3 | pfet_01v8 0.42 0.15 | nfet_01v8 1.3 0.15 | pfet_01v8_hvt 2.0 0.15 | hdll | none | - | none | no | 4 |
 
-This report was made by `lucidring sizing` in run 79fdee8ce459 with uncommitted changes, 2026-12-19 22:01 UTC.
+This report was made by `lucidring sizing` in run 5fd0213e15d0 with uncommitted changes, 2026-12-19 22:12 UTC.

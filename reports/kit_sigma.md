@@ -13,6 +13,6 @@ Each row is one device of the kit at one width and length, with one finger (m=1,
 | sky130_fd_pr__pfet_01v8_hvt | 1.0 | 0.15 | sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand2_2, sky130_fd_sc_hd__a21oi_1, sky130_fd_sc_hd__mux2_1, sky130_fd_sc_hd__xor2_1, sky130_fd_sc_hd__buf_8 | -13.48 | 15.19 |
 | sky130_fd_pr__pfet_01v8_hvt | 1.0 | 0.18 | sky130_fd_sc_hdll__inv_1, sky130_fd_sc_hdll__nand2_2, sky130_fd_sc_hdll__a21oi_1, sky130_fd_sc_hdll__mux2_1, sky130_fd_sc_hdll__xor2_1, sky130_fd_sc_hdll__buf_8 | -11.53 | 12.47 |
 | sky130_fd_pr__pfet_01v8_hvt | 2.0 | 0.15 | inv_npass_i, inv_ppass_i | -15.82 | 10.33 |
-| sky130_fd_pr__pfet_01v8_lvt | 0.84 | 0.35 | inv_ppass_i | 1.26 | 19.59 |
+| sky130_fd_pr__pfet_01v8_lvt | 0.42 | 0.35 | inv_ppass_i | -0.01 | 28.75 |
 
-This report was made by `lucidring range` in run 79fdee8ce459 with uncommitted changes, 2026-12-19 22:05 UTC.
+This report was made by `lucidring range` in run 5fd0213e15d0 with uncommitted changes, 2026-12-19 22:12 UTC.
