@@ -15,7 +15,8 @@ namespace eval nldm {
     variable start 10e-12
     variable settle_share 0.01
 
-    # Steps across the expected output edge, and the input ramp's share of that edge
+    # Steps across the expected output edge, and how many times shorter than a slow input
+    # ramp the output edge is expected to be
     variable edge_steps 50
     variable ramp_gain 20.0
 

@@ -160,16 +160,7 @@ proc pool::finish {job pipe folder output} {
     set outcome [judge $job $output $status]
     switch -- [lindex $outcome 0] {
         ok {
-            set results [lindex $outcome 1]
-            cache::put [dict get $job key] $results
-
-            # Keep a retried job's results under its first deck too
-            if {[dict get $job first_key] ne [dict get $job key]} {
-                cache::put [dict get $job first_key] $results
-            }
-            dict set state results $name $results
-            dict incr state done
-            report "pool: [dict get $state done]/[dict get $state total] $name"
+            keep $job [lindex $outcome 1] ""
         }
         retry {
             set job [lindex $outcome 1]
@@ -178,19 +169,27 @@ proc pool::finish {job pipe folder output} {
         }
         stopped {
             # Keep the outcome, which the deck decides as surely as a result
-            set results [dict create stopped [lindex $outcome 1]]
-            cache::put [dict get $job key] $results
-            if {[dict get $job first_key] ne [dict get $job key]} {
-                cache::put [dict get $job first_key] $results
-            }
-            dict set state results $name $results
-            dict incr state done
-            report "pool: [dict get $state done]/[dict get $state total] $name stopped"
+            keep $job [dict create stopped [lindex $outcome 1]] " stopped"
         }
         fail {
             fail "job $name failed: [lindex $outcome 1]; deck and log in $folder"
         }
     }
+}
+
+# Cache and record the results of a finished job
+proc pool::keep {job results note} {
+    variable state
+    cache::put [dict get $job key] $results
+
+    # Keep a retried job's results under its first deck too
+    if {[dict get $job first_key] ne [dict get $job key]} {
+        cache::put [dict get $job first_key] $results
+    }
+    set name [dict get $job name]
+    dict set state results $name $results
+    dict incr state done
+    report "pool: [dict get $state done]/[dict get $state total] $name$note"
 }
 
 # Judge a finished run: ok with results, retry with a longer window, stopped, or fail

@@ -127,9 +127,14 @@ proc range::study {corners libraries types sigmas} {
         }
         set results [pool::run [dict values $jobs]]
 
-        # Record each point
+        # Record each point, and end the sweeps whose ring stopped
         dict for {key outcome} $nominal {
             set point [dict merge [dict create vdd $vdd] $outcome]
+            if {[dict exists $outcome stopped]} {
+                dict set sweeps $key live 0
+                dict set sweeps $key stopped $point
+                continue
+            }
             if {[dict exists $jobs $key]} {
                 set job [dict get $jobs $key]
                 set shifted [outcome $job [dict get $results [dict get $job name]]]
@@ -138,17 +143,7 @@ proc range::study {corners libraries types sigmas} {
                     dict set sweeps $key shifted_live 0
                 }
             }
-            if {[dict exists $outcome stopped]} {
-                dict set sweeps $key live 0
-            }
-            set points [dict get $sweeps $key points]
-            if {![dict exists $outcome stopped]} {
-                lappend points $point
-            }
-            dict set sweeps $key points $points
-            if {[dict exists $outcome stopped]} {
-                dict set sweeps $key stopped $point
-            }
+            dict set sweeps $key points [linsert [dict get $sweeps $key points] end $point]
         }
     }
     return $sweeps

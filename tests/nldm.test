@@ -274,7 +274,7 @@ test worst-error-orders "the greater excess wins whether it comes first or secon
         [dict get [lindex [nldm::worst_error {a {excess 1.0} b {excess 2.0}}] 1] table_name]
 } -result {a b}
 
-# The unseen point of the held-out review, hd inv_1 A to Y cell_fall
+# The point that missed at review, hd inv_1 A to Y cell_fall
 test unseen-hd-cell-fall "the written hd inv_1 cell_fall holds 0.84631 ns and 1.674 fF within 5% or 2 ps" -body {
     set path [lucidring::path liberty sample lucidring_sky130_fd_sc_hd__tt_025C_1v80.lib]
     set tables [lmap entry [liberty::read_tables $path] {

@@ -23,7 +23,7 @@ The kit must be in `$PDK_ROOT` (sky130A with sky130_fd_sc_hd, and sky130_fd_sc_h
 |---|---|---|
 | Tcl 8.6 | every part of the study | Debian `tcl` |
 | tcllib 2.0 | `sha256` (deck keys), `tcltest` (tests), `math::linearalgebra` (extraction, when built) | Debian `tcllib` |
-| tcllib's C accelerator | the deck digests, which take 12 ms a deck in pure Tcl and 0.5 ms with it | Debian `tcllib-critcl` |
+| tcllib's C accelerator | the deck digests, which the pure-Tcl digest makes the slowest part of a cached build | Debian `tcllib-critcl` |
 | coreutils `sha256sum` | hashing the 2 MB model files, which tcllib's pure-Tcl digest reads too slowly | Debian `coreutils` |
 | ngspice 45 | every simulation | on the machine |
 | OpenSTA 3.1.0 (`sta`) | Eq. (1) of the written Liberty, reading every written file | on the machine |
