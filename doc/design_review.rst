@@ -93,9 +93,9 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - The maximum step is a fiftieth of the expected output edge, the larger of a 5 kohm drive into the load and the input ramp divided by 20. A run whose measured output edge holds fewer than 25 steps is run once more with a fiftieth of that edge as its step. At that grid point the hd sample of commit 3c77db3 wrote a rise transition of 139.6 ps and a fall transition of 123.0 ps, and the sample of run 41dd68b35c56 writes 134.1 ps and 118.6 ps.
      - ``step-halved-hd-slow-light``, ``step-halved-hd-fast-heavy``, ``step-halved-hdll-slow-light`` and ``step-halved-hdll-fast-heavy`` in ``tests/nldm.test`` (halving the step moves every delay and slew by less than 0.2% or 0.1 ps), with the limits in ``step-change-*`` and the edge count in ``finer-step-*``.
    * - R2
-     - One unseen point missed. The hd inv_1 cell_fall table interpolated 24.59 ps at 0.84631 ns and 1.674 fF where ngspice gives 26.92 ps, 2.33 ps against a bound of 2 ps. About 1.8 ps was bilinear interpolation where the delay bends near its sign change, and the check of the midpoints alone had reported 0.94 of the bound as its worst.
+     - One unseen point missed at review. The hd inv_1 cell_fall table of commit 3c77db3 interpolated 24.59 ps at 0.84631 ns and 1.674 fF where ngspice gives 26.92 ps, 2.33 ps against a bound of 2 ps. About 1.8 ps was bilinear interpolation where the delay bends near its sign change, and the check of the midpoints alone had reported 0.94 of the bound as its worst in the ``.ci/run`` of that commit.
      - high
-     - The final check judges the tables at a fixed lattice of a quarter, a half and three quarters of every interval of both indexes (2,232 points on a 13 × 13 grid), and the table error from R1 is gone. On the old tables this lattice finds the hd cell_fall at 1.26 of the bound. On the new ones the point gives 26.01 ps against 26.91 ps, and the worst lattice point of every inv_1 table is within 0.85 of the bound (``reports/arc_check.md``).
+     - The final check judges the tables at a fixed lattice of a quarter, a half and three quarters of every interval of both indexes (2,232 points on a 13 × 13 grid), and the table error from R1 is gone. On the hd sample of commit 3c77db3, ``lucidring lattice`` at commit 5533384 finds the cell_fall at 1.26 of the bound. On the new tables, ``make test`` at commit c3f01b0 printed 26.01 ps from the table against 26.91 ps from ngspice at that point, and ``reports/arc_check.md`` gives the worst lattice point of every inv_1 table within 0.85 of the bound.
      - ``unseen-hd-cell-fall`` (the point itself against the written library), and ``final-check-quarter-past``, ``final-check-quarter-within``, ``final-check-tables`` and ``check-points-last`` in ``tests/nldm.test``.
    * - R3
      - Internal power had outliers. The hd fall_power held -0.00433 and -0.00434 pJ in its first row, where the neighbours lie near -0.0013 pJ. The leakage of a window was the supply current sampled at the window's end, which is the instant the next input ramp starts, so it held that ramp's charging current, and the window's length multiplied it.

@@ -28,4 +28,4 @@ Each candidate slow stage closes a ring of six inv_1 stages of each library and 
 | p3 | pfet_01v8 0.42 0.15 | nfet_01v8 1.3 0.15 | pfet_01v8_hvt 2.0 0.15 | hd | none | - | none | no | 4 |
 | p3 | pfet_01v8 0.42 0.15 | nfet_01v8 1.3 0.15 | pfet_01v8_hvt 2.0 0.15 | hdll | none | - | none | no | 4 |
 
-This report was made by `lucidring sizing` in run c3f01b0573d5 with uncommitted changes, 2026-12-19 22:18 UTC.
+This report was made by `lucidring sizing` in run 5533384c98f6 with uncommitted changes, 2026-12-19 22:22 UTC.
