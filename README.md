@@ -13,7 +13,7 @@ make          # characterise, write the libraries, sweep the rings, write the re
 make test     # run the tests; the last line reads "N passed, N failed"
 ```
 
-With an empty cache, `.ci/run` (which runs `make`, `make test` and signoff) took 309 s on two cores on a clean clone of commit 4ed82a3, and most of it is `make`. A second `make` runs no simulation, because every ngspice result is cached by the sha256 of its deck, of every file the deck includes and of the ngspice version. `.ci/run` installs what is missing, runs both commands, runs `signoff run` on every configuration in `signoff/`, and prints the pending list.
+With an empty cache, `.ci/run` (which runs `make`, `make test` and signoff) took 1,789 s on two cores (`taskset -c 0,1`) on a clean clone of commit c3f01b0, and most of it is `make`, whose check lattice of the four inv_1 arcs and range study of eighteen ring sweeps are its largest parts. A second `make` runs no simulation, because every ngspice result is cached by the sha256 of its deck, of every file the deck includes and of the ngspice version. `.ci/run` installs what is missing, runs both commands, runs `signoff run` on every configuration in `signoff/`, and prints the pending list.
 
 The kit must be in `$PDK_ROOT` (sky130A with sky130_fd_sc_hd, and sky130_fd_sc_hdll beside it).
 
