@@ -215,16 +215,15 @@ proc stage_alone_deck {library vdd waveform first} {
 test share-alone "the npass_i slow stage's delay in the ring equals that of the stage alone on the ring's own input edge within 1%" -body {
     set vdd 1.2
     set job [ring::job hd $corner $vdd 8e-9 -ring npass_i -share 1]
-    set ring_delay [dict get [pool::run [list $job]] [dict get $job name] stage_delay]
 
-    # Record the slow stage's input in the same ring deck
+    # Run the ring deck once, recording the slow stage's input beside its own stage delay
     set data [file join $work stage7.txt]
     set text [string map [list "\n.endc" "\nwrdata $data v(stage7)\n.endc"] [pool::deck_text $job]]
     set deck [file join $work ring_record.sp]
     set channel [open $deck w]
     puts $channel $text
     close $channel
-    exec ngspice -b $deck >& [file join $work ring_record.log]
+    set ring_delay [dict get [measure::parse [exec ngspice -b $deck 2>@1] {stage_delay}] stage_delay]
     set waveform {}
     set channel [open $data r]
     foreach line [split [read $channel] \n] {
