@@ -88,7 +88,7 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - The L column sums S_L,i² ÷ m_i over the devices.
      - A noise-free recovery test with unequal m, pending as ``unbuilt:rule/extraction-l-column``.
    * - R1
-     - The arc time step followed the input ramp instead of the output edge. At the slowest input (1.5 ns) and the lightest load (0.5 fF) the step was 50 ps across an output edge of about 130 ps, and the written transitions were 4.2% (hd) and 3.9% (hdll) below a run with a 1 ps step, close to the 5% bound.
+     - The arc time step followed the input ramp instead of the output edge. At the slowest input (1.5 ns) and the lightest load (0.5 fF) the step was 50 ps across an output edge of about 130 ps, and at review the transitions written by commit 3c77db3 were 4.2% (hd) and 3.9% (hdll) below a run with a 1 ps step, close to the 5% bound.
      - medium
      - The maximum step is a fiftieth of the expected output edge, the larger of a 5 kohm drive into the load and the input ramp divided by 20. A run whose measured output edge holds fewer than 25 steps is run once more with a fiftieth of that edge as its step. At that grid point the hd sample of commit 3c77db3 wrote a rise transition of 139.6 ps and a fall transition of 123.0 ps, and the sample of run 41dd68b35c56 writes 134.1 ps and 118.6 ps.
      - ``step-halved-hd-slow-light``, ``step-halved-hd-fast-heavy``, ``step-halved-hdll-slow-light`` and ``step-halved-hdll-fast-heavy`` in ``tests/nldm.test`` (halving the step moves every delay and slew by less than 0.2% or 0.1 ps), with the limits in ``step-change-*`` and the edge count in ``finer-step-*``.
@@ -98,7 +98,7 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - The final check judges the tables at a fixed lattice of a quarter, a half and three quarters of every interval of both indexes (2,232 points on a 13 × 13 grid), and the table error from R1 is gone. On the hd sample of commit 3c77db3, ``lucidring lattice`` at commit 5533384 finds the cell_fall at 1.26 of the bound. On the new tables, ``make test`` at commit c3f01b0 printed 26.01 ps from the table against 26.91 ps from ngspice at that point, and ``reports/arc_check.md`` gives the worst lattice point of every inv_1 table within 0.85 of the bound.
      - ``unseen-hd-cell-fall`` (the point itself against the written library), and ``final-check-quarter-past``, ``final-check-quarter-within``, ``final-check-tables`` and ``check-points-last`` in ``tests/nldm.test``.
    * - R3
-     - Internal power had outliers. The hd fall_power held -0.00433 and -0.00434 pJ in its first row, where the neighbours lie near -0.0013 pJ. The leakage of a window was the supply current sampled at the window's end, which is the instant the next input ramp starts, so it held that ramp's charging current, and the window's length multiplied it.
+     - Internal power had outliers. The hd fall_power of commit 3c77db3 held -0.00433 and -0.00434 pJ in its first row, where the neighbours lie near -0.0013 pJ. The leakage of a window was the supply current sampled at the window's end, which is the instant the next input ramp starts, so it held that ramp's charging current, and the window's length multiplied it.
      - medium
      - The leakage of a window is the static supply power of the input level that the edge ends in, from operating points at the end of the same deck, and the energy given to a rising load is VDD × C × the output's measured swing. Every written table is searched for a point further from its neighbours' line than its larger neighbour's magnitude, which stops the build. In the hd sample of run 41dd68b35c56 the first row of fall_power reads -0.00132 to -0.00130 pJ from the 9th to the 13th load.
      - ``energy-window`` (the energies within 1% of a second run with the window doubled and the step halved), ``leakage-static`` (the operating points against the leakage decks within 0.1%), ``outlier-written`` (a point planted three times its row in a written table is caught, and the written tables are clean) and ``outlier-arc`` in ``tests/nldm.test``, and the ``outlier-*`` tests in ``tests/table.test``.
