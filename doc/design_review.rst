@@ -1,7 +1,7 @@
 Design review
 =============
 
-Rows 1 to 11 of this table hold the findings of *Design review of the first plan*, rows S1 to S4 hold the cases of *Cases from a second review of the plan*, and rows R1 to R3 hold the finds of a check of the inv_1 sample libraries at review, which drew 20 random points inside each table and simulated them directly. For each one you can find its severity, its fix and the test or run that covers it, and where a part is not built yet the last column names the test that will cover it and its row key in ``signoff/pending``.
+Rows 1 to 11 of this table hold the findings of *Design review of the first plan*, rows S1 to S4 hold the cases of *Cases from a second review of the plan*, rows R1 to R3 hold the finds of a check of the inv_1 sample libraries at review, which drew 20 random points inside each table and simulated them directly, and rows T1 to T3 hold what the sensitivity runs found in the kit's device models. For each one you can find its severity, its fix and the test or run that covers it, and where a part is not built yet the last column names the test that will cover it and its row key in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - The buf_8 ring of seven buf_8 closed by one inv_1 was treated as seven equal stages. At tt and 1.8 V the inv_1 carries about half of the variance, so stage 1 times seven gives 0.66 to 0.84 of the true sigma.
      - high
      - Every device of the buf_8 ring is perturbed, and the stage 1 against stage 4 test runs on every ring that uses the symmetry shortcut.
-     - The stage 1 against stage 4 test and the buf_8 ring sigma, pending as ``unbuilt:cell/hd/buf_8`` and ``unbuilt:cell/hdll/buf_8``.
+     - ``stage-4-hd-0.90``, ``stage-4-hd-1.80``, ``stage-4-hdll-0.90`` and ``stage-4-hdll-1.80`` in ``tests/sensitivity.test`` hold stage 4 of the INV-STD ring to stage 1 within 2% at both ends of its allowed sweep; the worst was 1.48% (hd nMOS dF/dL at 0.90 V). The buf_8 ring is pending as ``unbuilt:cell/hd/buf_8`` and ``unbuilt:cell/hdll/buf_8``.
    * - 3
      - The rebuilt pair set a two-cell CI build against the whole committed libraries, so the signoff check of file names and groups would fail on every landing.
      - high
@@ -31,7 +31,7 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - An hdll card with ``m=k`` was drawn as one device, which gives k² instead of k times the finger variance. The hdll sigma is then √2 to √8 too high against its hd twin, and a Monte Carlo with the same model cannot see it.
      - medium
      - The injected sigma of a card is sigma ÷ √m, and the kit draw of each card is reported as a kit property in kit-mismatch mode.
-     - The tests of the variation rules on cards of several fingers, pending as ``unbuilt:method/variation-models``.
+     - The sensitivity of a card is taken for the card as a whole: ``card-fingers`` in ``tests/sensitivity.test`` holds the dF/dVth and dF/dL of an nMOS card with ``m=2`` to the sum of its two fingers written as two cards within 1% (measured -0.095% and -0.003%). The sigma ÷ √m of the variation rules is pending as ``unbuilt:method/variation-models``.
    * - 5
      - All supplies of a ring share one set of 200 draws, so an error taken from independent rows is up to 2 times optimistic. The trial INV-NPASS-I cell also stopped at ss below 1.4 V, which left a range of only 1.5 to 1.8 V.
      - medium
@@ -41,12 +41,12 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - Two planted faults crash the job instead of failing a check. A delvto in mV shifts the threshold by 10 V and stops the ring, and an unsquared Eq. (6) with S_n = -2.7e8 and S_p = 3.5e8 Hz/V takes the square root of a negative sum.
      - high
      - A single-device DC bench catches the mV fault against gm × 10 mV, comparisons are made on variances with a negative variance failing under its own message, and the injected sigma VthN and VthP differ by 1.5 times so that a swap shows.
-     - The DC bench, the Eq. (6) hand check and the recovery test of the planted faults, pending as ``unbuilt:fault/delvto-millivolts``, ``unbuilt:fault/eq6-unsquared`` and ``unbuilt:fault/vth-swapped``.
+     - The DC bench is built: ``dc-bench-nfet`` and ``dc-bench-pfet`` in ``tests/bench.test`` hold each current shift to gm × 10 mV within 30% with the sense of its type, and the ``delvto_millivolts`` fault entry of both signoff configurations plants ``tests/faults/delvto_millivolts.patch`` and runs that file, whose nfet shift then misses by -8876%. The Eq. (6) hand check and the recovery test are pending as ``unbuilt:fault/eq6-unsquared`` and ``unbuilt:fault/vth-swapped``.
    * - 7
      - At T/200 the inv_1 ring period moves 0.097% per halving of the step against the 0.02% asked, and passing would need T/800 at four times the cost. The sensitivity is already converged at T/200.
      - medium
      - The maximum step stays at T/200 with ten printed digits, F must move by less than 0.2% when the step is halved, and each central difference must hold within 1%. This is built for the ring frequency.
-     - ``step-guard``, ``step-check-inside`` and ``step-check-past`` in ``tests/ring.test``. The 1% check of the central differences waits for the sensitivities, pending as ``unbuilt:method/sensitivity``.
+     - ``step-guard``, ``step-check-inside`` and ``step-check-past`` in ``tests/ring.test``. ``lucidring sensitivity`` runs the central differences of the sensitive devices again at half the maximum time step and at twice the step, at both ends of each allowed sweep, and ``reports/sensitivity.md`` lists all 96. Every Vth check holds within 1% (worst 0.75%), and the 9 dF/dL checks that miss stand in ``signoff/pending`` under ``miss:sensitivity/`` with their errors (row T1).
    * - 8
      - LVF was missing from the time budget. The 114 arc-device pairs of the hd cells need 44,688 transients per library and corner on the 7 × 7 grid, which is 6.4 h in all.
      - high
@@ -102,3 +102,18 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - medium
      - The leakage of a window is the static supply power of the input level that the edge ends in, from operating points at the end of the same deck, and the energy given to a rising load is VDD × C × the output's measured swing. Every written table is searched for a point further from its neighbours' line than its larger neighbour's magnitude, which stops the build. In the hd sample of run 41dd68b35c56 the first row of fall_power reads -0.00132 to -0.00130 pJ from the 9th to the 13th load.
      - ``energy-window`` (the energies within 1% of a second run with the window doubled and the step halved), ``leakage-static`` (the operating points against the leakage decks within 0.1%), ``outlier-written`` (a point planted three times its row in a written table is caught, and the written tables are clean) and ``outlier-arc`` in ``tests/nldm.test``, and the ``outlier-*`` tests in ``tests/table.test``.
+   * - T1
+     - dF/dL of an nMOS moves by more than 1% between the ±1 nm and ±2 nm central differences, and in some rings between T/200 and T/400. The worst are the INV-STD nMOS at 0.90 V (-5.2% hd, -4.2% hdll at twice the step) and the NPASS-I pass gate at 1.80 V (+3.7% hdll at twice the step, -3.3% hd at half the time step). The nfet_01v8 drain current at Vgs = Vds = 1.8 V moves 1.38 times more from -0.5 to -1 nm of ``xl`` than from 0 to -0.5 nm, so the model is not smooth in L at the drawn length, and where dF/dL is small the time-step noise shows as well: a change of the period estimate in the seventh digit moved the hdll pass gate's check at twice the step from +11.5% to +3.7%.
+     - medium
+     - The steps stay at ±1 nm, and each of the 9 checks that miss stands in ``signoff/pending`` with its error. ``lucidring sensitivity`` fails when a miss is not listed or a listed check passes. L carries a small share of the ring variance at kit-like spreads, so the effect on Eq. (6) is measured when the Monte Carlo is built.
+     - ``xl-not-smooth`` in ``tests/bench.test`` (the ratio of 1.38), ``check-listed``, ``check-unlisted`` and ``check-stale`` in ``tests/sensitivity.test``, and the checks of ``reports/sensitivity.md``.
+   * - T2
+     - A +10 mV ``delvto`` moves the drain current at Vgs = Vds = 1.8 V by 17.7% more than gm × 10 mV for nfet_01v8 0.65/0.15, and by 14.6% more for pfet_01v8_hvt 1.0/0.15, because BSIM4's mobility degradation follows Vth as well as the overdrive. A bench limit of a few percent would fail on the kit itself.
+     - low
+     - The DC bench compares the shift with gm × 10 mV within 30%, which still fails a factor of 2 (-50% or +100%) and a swapped sign (-200%).
+     - ``dc-bench-nfet``, ``dc-bench-pfet`` and ``bench-check-*`` in ``tests/bench.test`` (just inside and just past 30% for both types, half, double and swapped shifts).
+   * - T3
+     - ``xl`` leaves out the part of a length change that the kit writes into ``delvto``. pfet_01v8_hvt carries a ``delvto`` with terms in 1/l and 1/(l w), so its drawn length 1 nm longer at 0.16 um gives a current step 3.3% smaller than 1 nm of ``xl``. nfet_01v8 has no such term at tt and matches to every printed digit.
+     - low
+     - Not corrected. The architecture's L step is ``xl`` on the model copy, and the difference is 3.3% of dF/dL of the pfet_01v8_hvt devices, whose L share of the variance is small.
+     - ``xl-drawn`` (nfet_01v8, four digits) and ``xl-drawn-pfet-hvt`` (four digits once the kit's ``delvto`` is held, and the 3.3% printed) in ``tests/bench.test``.

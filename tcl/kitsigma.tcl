@@ -217,8 +217,8 @@ proc kitsigma::report {path geometries figures settings command run} {
     return [lucidring::write_report $path $lines]
 }
 
-# Probe the devices of the kit cells and the project's cells, write the report and return each sigma
-proc kitsigma::study {command run} {
+# Probe the devices of the kit cells and the project's cells, and return the geometries, figures and settings
+proc kitsigma::figures {} {
     variable libraries
     variable cells
     set subckts {}
@@ -236,6 +236,18 @@ proc kitsigma::study {command run} {
     set settings [settings]
     set geometries [geometries $subckts]
     set figures [probe $geometries [dict get $settings seed] [dict get $settings samples]]
+    return [list $geometries $figures $settings]
+}
+
+# Return the kit sigma of every geometry
+proc kitsigma::sigmas {} {
+    lassign [figures] geometries figures
+    return [dict map {key figure} $figures {dict get $figure sigma}]
+}
+
+# Probe the devices, write the report and return each sigma
+proc kitsigma::study {command run} {
+    lassign [figures] geometries figures settings
     report [lucidring::path reports kit_sigma.md] $geometries $figures $settings $command $run
     return [dict map {key figure} $figures {dict get $figure sigma}]
 }

@@ -2,14 +2,14 @@
 
 namespace eval measure {}
 
-# Read the expected name = value lines of an ngspice log
-proc measure::parse {text expect} {
+# Read the expected name = value lines of an ngspice log, and any that match an optional pattern
+proc measure::parse {text expect {optional {}}} {
     set found [dict create]
     foreach line [split $text \n] {
         if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
             continue
         }
-        if {$name ni $expect} {
+        if {$name ni $expect && ![matches $name $optional]} {
             continue
         }
         if {[dict exists $found $name]} {
@@ -25,6 +25,16 @@ proc measure::parse {text expect} {
         error "measure: missing [join $missing {, }]"
     }
     return $found
+}
+
+# Tell whether a name matches one of a list of glob patterns
+proc measure::matches {name patterns} {
+    foreach pattern $patterns {
+        if {[string match $pattern $name]} {
+            return 1
+        }
+    }
+    return 0
 }
 
 # Return the first error line of an ngspice log, or an empty string

@@ -195,7 +195,8 @@ proc pool::keep {job results note} {
 # Judge a finished run: ok with results, retry with a longer window, stopped, or fail
 proc pool::judge {job output status} {
     set expect [dict get $job expect]
-    if {[catch {measure::parse $output $expect} results]} {
+    set optional [expr {[dict exists $job optional] ? [dict get $job optional] : {}}]
+    if {[catch {measure::parse $output $expect $optional} results]} {
         set reason $results
         set error [measure::first_error $output]
         if {$error ne ""} {
@@ -205,21 +206,11 @@ proc pool::judge {job output status} {
         }
 
         # Lengthen the window where the job allows it
-        if {[dict exists $job retry] && [string match "measure: missing*" $results]} {
+        if {[dict exists $job retry] && ![dict exists $job runs] && [string match "measure: missing*" $results]} {
             set retry [dict get $job retry]
             set tries [dict get $job tries]
             if {$tries < [dict get $retry count]} {
-                set var [dict get $retry var]
-                dict set job values $var [expr {[dict get $job values $var] * [dict get $retry factor]}]
-
-                # Let the job derive its other values from the longer one
-                if {[dict exists $retry refill]} {
-                    dict set job values [{*}[dict get $retry refill] [dict get $job values]]
-                }
-                dict set job tries [incr tries]
-                dict set job text [deck_text $job]
-                dict set job key [cache::key [dict get $job text]]
-                return [list retry $job]
+                return [list retry [lengthen $job]]
             }
             append reason "; [dict get $retry count] retries with a [dict get $retry factor] times longer window did not help"
             if {[dict exists $retry message]} {
@@ -233,6 +224,63 @@ proc pool::judge {job output status} {
         }
         return [list fail $reason]
     }
+    if {[dict exists $job runs]} {
+        return [judge_runs $job $output $results]
+    }
+    return [list ok $results]
+}
+
+# Lengthen a job's window for its next try
+proc pool::lengthen {job} {
+    set retry [dict get $job retry]
+    set var [dict get $retry var]
+    dict set job values $var [expr {[dict get $job values $var] * [dict get $retry factor]}]
+
+    # Let the job derive its other values from the longer one
+    if {[dict exists $retry refill]} {
+        dict set job values [{*}[dict get $retry refill] [dict get $job values]]
+    }
+    dict set job tries [expr {[dict get $job tries] + 1}]
+    dict set job text [deck_text $job]
+    dict set job key [cache::key [dict get $job text]]
+    return $job
+}
+
+# Judge a deck of several runs. A run that stopped short of its window fails the
+# deck at once. A run that reached it with too few crossings is named as short;
+# a deck of one run is retried with a longer window instead.
+proc pool::judge_runs {job output results} {
+    set window [dict get $results window]
+    set short {}
+    for {set run 1} {$run <= [dict get $job runs]} {incr run} {
+        set reached [dict get $results reached_r$run]
+        if {$reached < $window * (1 - 1e-9)} {
+            set reason "run $run stopped at [format %.6g $reached] s of its [format %.6g $window] s window"
+            set error [measure::first_error $output]
+            if {$error ne ""} {
+                append reason " ($error)"
+            }
+            return [list fail $reason]
+        }
+        foreach name [dict get $job run_expect] {
+            if {![dict exists $results ${name}_r$run]} {
+                lappend short $run
+                break
+            }
+        }
+    }
+    if {[llength $short] && [dict get $job runs] == 1 && [dict exists $job retry]} {
+        set retry [dict get $job retry]
+        if {[dict get $job tries] < [dict get $retry count]} {
+            return [list retry [lengthen $job]]
+        }
+        set reason "[dict get $retry count] retries with a [dict get $retry factor] times longer window did not help"
+        if {[dict exists $retry message]} {
+            set reason "[dict get $retry message]: $reason"
+        }
+        return [list fail $reason]
+    }
+    dict set results short $short
     return [list ok $results]
 }
 

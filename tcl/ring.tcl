@@ -137,6 +137,22 @@ proc ring::stages {context vdd} {
     return [list [join $lines \n] [join $state]]
 }
 
+# Return every device of a ring stage with its ngspice instance path
+proc ring::devices {context stage} {
+    set cell [lindex [dict get $context cells] $stage-1]
+    set view [dict get $context views $cell]
+    set devices {}
+    foreach device [dict get $view subckt devices] {
+        set name [dict get $device name]
+        set model [dict get $device model]
+        lappend devices [dict create name $name type [dict get $device type] model $model \
+            w [dict get $device w] l [dict get $device l] m [dict get $device m] mult [dict get $device mult] \
+            stage $stage cell $cell instance "xstage$stage.[string tolower $name]" \
+            path "m.xstage$stage.[string tolower $name].m$model"]
+    }
+    return $devices
+}
+
 # Return the devices of a ring stage that its cell names as sensitive, as ngspice paths and types
 proc ring::sensitive {context stage} {
     set cell [lindex [dict get $context cells] $stage-1]
@@ -145,24 +161,29 @@ proc ring::sensitive {context stage} {
         error "ring: $cell names no sensitive devices in config/cells.tcl"
     }
     set names [dict get $view pins sensitive]
+    set all [devices $context $stage]
     if {$names eq "*"} {
-        set names [lmap device [dict get $view subckt devices] {dict get $device name}]
+        return $all
     }
-    set devices {}
+    set chosen {}
     foreach name $names {
-        set found [lmap device [dict get $view subckt devices] {
+        set found [lmap device $all {
             expr {[string equal -nocase [dict get $device name] $name] ? $device : [continue]}
         }]
         if {[llength $found] != 1} {
             error "ring: $cell has no device $name"
         }
-        set device [lindex $found 0]
-        set model [dict get $device model]
-        lappend devices [dict create name $name type [dict get $device type] model $model \
-            w [dict get $device w] l [dict get $device l] m [dict get $device m] mult [dict get $device mult] \
-            path "m.xstage$stage.[string tolower $name].m$model"]
+        lappend chosen [lindex $found 0]
     }
-    return $devices
+    return $chosen
+}
+
+# Write the control line that sets a device's delvto to a base value plus a shift in volts
+proc ring::delvto_line {path base shift} {
+    if {![string is double -strict $shift]} {
+        error "ring: the delvto shift of $path must be a number of volts, not '$shift'"
+    }
+    return "alter @${path}\[delvto\] = $base + [format %.10g $shift]"
 }
 
 # Write control lines that move each device's delvto from its own value by a shift in volts
@@ -171,11 +192,7 @@ proc ring::shift_lines {shifts} {
     set number 0
     foreach {path shift} $shifts {
         incr number
-        if {![string is double -strict $shift]} {
-            error "ring: the delvto shift of $path must be a number of volts, not '$shift'"
-        }
-        lappend lines "let shifted_$number = @${path}\[delvto\] + $shift" \
-            "alter @${path}\[delvto\] = \$&shifted_$number"
+        lappend lines "let own_shift_$number = @${path}\[delvto\]" [delvto_line $path own_shift_$number $shift]
     }
     return [join $lines \n]
 }
@@ -295,6 +312,166 @@ proc ring::period {library corner vdd estimate args} {
     set job [job $library $corner $vdd $estimate {*}$args]
     set results [pool::run [list $job]]
     return [result $job [dict get $results [dict get $job name]]]
+}
+
+# Write the control lines of every run of a batched ring deck from its values
+proc ring::fill_runs {values} {
+    set ring [dict get $values ring]
+    set middle [dict get $values middle]
+    set first [dict get $values first]
+    set last [dict get $values last]
+    set step [dict get $values step]
+    set window [dict get $values window]
+    set lines {}
+    set number 0
+    foreach run [dict get $values run_list] {
+        incr number
+        lappend lines "" "* Run $number, [dict get $run label]" {*}[dict get $run set] \
+            "tran $step $window 0 $step" \
+            "let reached_r$number = time\[length(time)-1\]" \
+            "print reached_r$number" \
+            "meas tran first_r$number when v($ring)=$middle cross=$first" \
+            "meas tran last_r$number when v($ring)=$middle cross=$last" \
+            "meas tran span_r$number trig v($ring) val=$middle cross=$first targ v($ring) val=$middle cross=$last" \
+            "meas tran highest_r$number max v($ring) from=\$&first_r$number to=\$&last_r$number" \
+            "meas tran lowest_r$number min v($ring) from=\$&first_r$number to=\$&last_r$number" \
+            "let period_r$number = span_r$number / [dict get $values periods]" \
+            "let swing_r$number = highest_r$number - lowest_r$number" \
+            "print period_r$number" \
+            "print swing_r$number" \
+            {*}[dict get $run restore] \
+            "destroy all"
+    }
+    dict set values runs [join $lines \n]
+    return $values
+}
+
+# Build a job that runs one ring at one supply once for each entry of a run list.
+# Each run gives its label and the control lines that set and restore its parameters;
+# -own names the values read before the first run, as pairs of a name and an expression.
+proc ring::batch_job {library corner vdd estimate run_list args} {
+    set own {}
+    set tag runs
+    set rest {}
+    foreach {option value} $args {
+        switch -- $option {
+            -own { set own $value }
+            -tag { set tag $value }
+            default { lappend rest $option $value }
+        }
+    }
+    set options [options $rest]
+    set settings [settings]
+    set fraction [dict get $options -step_fraction]
+    if {![string is double -strict $vdd] || $vdd <= 0} {
+        error "ring: the supply must be a positive number of volts, not '$vdd'"
+    }
+    if {![string is double -strict $estimate] || $estimate <= 0} {
+        error "ring: the period estimate must be a positive number of seconds, not '$estimate'"
+    }
+    if {![llength $run_list]} {
+        error "ring: a batched ring job needs at least one run"
+    }
+    set cells [stage_cells $options]
+    set name [expr {[dict get $options -ring] ne "" ? [dict get $options -ring] : [dict get $options -cell]}]
+    set context [context $library $corner $cells]
+    set count [llength $cells]
+    lassign [ring::stages $context $vdd] instances state
+
+    # Read the own values first and print them
+    set own_lines {}
+    set expect {window}
+    foreach {own_name expression} $own {
+        lappend own_lines "let $own_name = $expression" "print $own_name"
+        lappend expect $own_name
+    }
+    for {set run 1} {$run <= [llength $run_list]} {incr run} {
+        lappend expect reached_r$run
+    }
+
+    # Count crossings both ways, two to a period
+    set first [expr {2 * [dict get $settings startup_periods] + 1}]
+    set periods [dict get $settings measured_periods]
+    set values [fill_runs [dict create \
+        title "$name ring, [dict get [kit::table] $library prefix], $corner, [format %.2f $vdd] V, [llength $run_list] runs" \
+        models [dict get $context models] subckt [dict get $context subckt] \
+        vdd $vdd stages $instances state $state ring stage$count middle [expr {$vdd / 2.0}] \
+        first $first last [expr {$first + 2 * $periods}] periods $periods own [join $own_lines \n] \
+        run_list $run_list \
+        step [format %.10g [expr {$estimate / $fraction}]] \
+        window [format %.10g [expr {[dict get $settings window_periods] * $estimate}]]]]
+    set label [label $library $name $corner $vdd]
+    return [dict create name [format "%s/%s/%s/runs/%.3fV/step%s/%s" $library $corner $name $vdd $fraction $tag] \
+        template ring_runs values $values expect $expect optional {period_r* swing_r*} \
+        runs [llength $run_list] run_expect {period swing} own [dict keys $own] \
+        retry [dict create var window factor [dict get $settings retry_factor] count [dict get $settings retries] \
+            refill ring::fill_runs \
+            message "$label shows fewer than [expr {$first + 2 * $periods}] crossings of VDD/2, so it does not oscillate or its period is far beyond the estimate"] \
+        label $label vdd $vdd]
+}
+
+# Make a job of one run of a batched job, with a window the retry factor longer
+proc ring::single_run {job run} {
+    set retry [dict get $job retry]
+    set values [dict get $job values]
+    dict set values run_list [list [lindex [dict get $values run_list] $run-1]]
+    dict set values window [format %.10g [expr {[dict get $values window] * [dict get $retry factor]}]]
+    dict set job values [fill_runs $values]
+    dict set job name "[dict get $job name]/run$run"
+    dict set job runs 1
+    dict set job expect [list window {*}[dict get $job own] reached_r1]
+    dict set job retry count [expr {[dict get $retry count] - 1}]
+    return $job
+}
+
+# Run batched ring jobs, then run each run that showed too few crossings again alone
+proc ring::run_batches {jobs} {
+    set results [pool::run $jobs]
+    set again [dict create]
+    foreach job $jobs {
+        set name [dict get $job name]
+        foreach run [dict get $results $name short] {
+            set single [single_run $job $run]
+            dict set again [dict get $single name] [list $name $run $single]
+        }
+    }
+    if {[dict size $again]} {
+        set more [pool::run [lmap {key entry} $again {lindex $entry 2}]]
+        dict for {key entry} $again {
+            lassign $entry name run single
+            foreach item [dict get $single run_expect] {
+                dict set results $name ${item}_r$run [dict get $more $key ${item}_r1]
+            }
+        }
+    }
+    return $results
+}
+
+# Turn a batched job's printed figures into the period and frequency of every run
+proc ring::batch_results {job results} {
+    variable swing_share
+    set vdd [dict get $job vdd]
+    set runs {}
+    set run_list [dict get $job values run_list]
+    for {set run 1} {$run <= [dict get $job runs]} {incr run} {
+        set label "[dict get $job label], run $run ([dict get [lindex $run_list $run-1] label])"
+        foreach item {period swing} {
+            if {![dict exists $results ${item}_r$run]} {
+                error "ring: $label gives no $item"
+            }
+        }
+        set swing [dict get $results swing_r$run]
+        if {$swing < $swing_share * $vdd} {
+            return -code error -errorcode {RING SWING} \
+                "ring: $label does not oscillate: its output swings [format %.3g $swing] V between the measured crossings"
+        }
+        set period [dict get $results period_r$run]
+        if {$period <= 0} {
+            error "ring: $label gives the period $period s"
+        }
+        lappend runs [dict create period $period frequency [expr {1.0 / $period}] swing $swing]
+    }
+    return $runs
 }
 
 # Estimate the next period from the points before it, log-linear in the supply

@@ -287,6 +287,16 @@ proc study::rings {command run} {
 }
 
 # Probe the kit's own sigma of every device that the cells use
+proc study::sensitivity {command run} {
+    set corner tt_025C_1v80
+    set study [sensitivity::study $corner [kit::libraries] [dict keys [lucidring::config cells ring_types]]]
+    set path [sensitivity::report [lucidring::path reports sensitivity.md] $study $command $run]
+    puts "sensitivity: wrote $path"
+    set outcome [sensitivity::check_checks [dict get $study checks] [pending_keys]]
+    puts "sensitivity: [dict get $outcome checked] step and time-step checks, [dict get $outcome missed] missed and listed in signoff/pending"
+    return $study
+}
+
 proc study::kit_sigma {command run} {
     set sigmas [kitsigma::study $command $run]
     puts "kit sigma: wrote [lucidring::path reports kit_sigma.md]"

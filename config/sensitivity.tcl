@@ -1,0 +1,24 @@
+# Sensitivity settings
+
+# Central-difference steps: delvto in volts and xl in metres
+set steps {vth 0.010 l 1e-9}
+
+# Supply step of the sweep, which runs over the allowed sweep of each ring type
+set supply_step 0.1
+
+# Stages whose devices are perturbed: only the first where all stages are equal
+set perturbed {
+    inv_std {1}
+    npass_i *
+    ppass_i *
+}
+
+# Limits in percent: a sensitivity against the one at twice the step, against the one
+# at half the maximum time step, and stage 1 against stage 4 of an equal-stage ring
+set limits {step 1.0 timestep 1.0 stage 2.0}
+
+# Supply of the single-device DC bench, and the limit in percent on its current shift
+# against gm times the step. BSIM4's mobility degradation follows Vth as well as the
+# overdrive, which puts the shift of a kit device 15% to 18% beyond gm times the step;
+# the limit still fails a factor of 2 (-50% or +100%) and a swapped sign (-200%).
+set bench {vdd 1.8 limit 30.0}

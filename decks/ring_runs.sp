@@ -1,0 +1,31 @@
+* ${title}
+${models}
+
+${subckt}
+
+* Supply
+vdd vpwr 0 ${vdd}
+
+* Stages, each reading the output of the stage before it
+${stages}
+
+* One valid logic state on every stage output but the ring input node
+.ic ${state}
+
+.control
+set num_threads=1
+set numdgt=10
+option method=gear reltol=1e-5
+let window = ${window}
+print window
+
+* Read the own values of every perturbed parameter before any run changes one
+${own}
+
+* Runs, each changing its parameters from their own values and putting them back.
+* Every run prints the time it reached, so a run cut short is never taken for
+* one with too few crossings. The span is measured directly, because meas
+* keeps seven digits of each absolute time.
+${runs}
+.endc
+.end

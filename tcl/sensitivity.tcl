@@ -1,0 +1,724 @@
+# Transistor sensitivities, Eq. (5)
+
+namespace eval sensitivity {
+    # Model names of each device subcircuit, by model file
+    variable cards [dict create]
+}
+
+# Return one setting of config/sensitivity.tcl
+proc sensitivity::setting {name} {
+    return [lucidring::config sensitivity $name]
+}
+
+# Return the central-difference step of a parameter, vth in volts or l in metres
+proc sensitivity::step {parameter} {
+    set steps [setting steps]
+    if {![dict exists $steps $parameter]} {
+        error "sensitivity: config/sensitivity.tcl gives no step for $parameter"
+    }
+    set step [dict get $steps $parameter]
+    if {![string is double -strict $step] || $step <= 0} {
+        error "sensitivity: the $parameter step must be a positive number, not '$step'"
+    }
+    return $step
+}
+
+# Return one limit in percent
+proc sensitivity::limit {name} {
+    set limits [setting limits]
+    if {![dict exists $limits $name]} {
+        error "sensitivity: config/sensitivity.tcl gives no $name limit"
+    }
+    return [dict get $limits $name]
+}
+
+# Read the binned model names inside each device subcircuit of the continuous model file
+proc sensitivity::model_names {device} {
+    variable cards
+    set path [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous models_fet.spice]
+    if {![dict exists $cards $path]} {
+        if {![file readable $path]} {
+            error "sensitivity: missing device model file $path"
+        }
+        set handle [open $path r]
+        set text [read $handle]
+        close $handle
+        set names [dict create]
+        set current ""
+        foreach line [split $text \n] {
+            if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
+                set current [string tolower $name]
+            } elseif {[regexp -nocase {^\s*\.ends} $line]} {
+                set current ""
+            } elseif {$current ne "" && [regexp -nocase {^\s*\.model\s+(\S+)} $line -> name]} {
+                dict lappend names $current [string tolower $name]
+            }
+        }
+        dict set cards $path $names
+    }
+    set device [string tolower $device]
+    if {![dict exists $cards $path $device]} {
+        error "sensitivity: the device model file $path has no binned models for $device"
+    }
+    return [dict get $cards $path $device]
+}
+
+# Build a probe job that asks every bin of each device's model. Each device gives
+# a key, its ngspice instance and its model subcircuit.
+proc sensitivity::probe_job {name title corner netlist devices} {
+    set probes {}
+    set candidates {}
+    set number 0
+    foreach device $devices {
+        incr number
+        set names [model_names [dict get $device model]]
+        dict set candidates $number [dict create key [dict get $device key] bins $names]
+        set index 0
+        foreach model $names {
+            incr index
+            lappend probes "let bin_${number}_$index = @[dict get $device instance]:$model\[lmin\]" \
+                "print bin_${number}_$index"
+        }
+    }
+    set vdd [dict get [lucidring::config corners corners] $corner vdd]
+    set values [dict create title $title models [deck::models $corner] vdd $vdd \
+        netlist $netlist probes [join $probes \n]]
+    return [dict create name $name template bin_probe values $values \
+        expect {supply} optional {bin_*} candidates $candidates]
+}
+
+# Run probe jobs and return the bin of each device, by job name and device key
+proc sensitivity::probe_bins {jobs} {
+    set results [pool::run $jobs]
+    set bins [dict create]
+    foreach job $jobs {
+        set found [dict get $results [dict get $job name]]
+        dict for {number candidate} [dict get $job candidates] {
+            set answered {}
+            set index 0
+            foreach model [dict get $candidate bins] {
+                incr index
+                if {[dict exists $found bin_${number}_$index]} {
+                    lappend answered $model
+                }
+            }
+            if {[llength $answered] != 1} {
+                error "sensitivity: the bin probe [dict get $job name] finds [llength $answered] model bins for device [dict get $candidate key], not one"
+            }
+            dict set bins [dict get $job name] [dict get $candidate key] [lindex $answered 0]
+        }
+    }
+    return $bins
+}
+
+# Build the probe job of one ring cell: one instance with its supply pins at VDD and every other pin at ground
+proc sensitivity::bin_job {library corner cell} {
+    set context [ring::context $library $corner [list $cell]]
+    set view [dict get $context views $cell]
+    set ports [lmap port [dict get $view subckt ports] {expr {$port in {VPWR VPB} ? "vpwr" : "0"}}]
+    set devices [lmap device [dict get $view subckt devices] {
+        dict create key [dict get $device name] instance "xcell.[string tolower [dict get $device name]]" \
+            model [dict get $device model]
+    }]
+    return [probe_job "$library/$corner/$cell/bins" "$cell model bins, [dict get [kit::table] $library prefix], $corner" \
+        $corner "[dict get $context subckt]\nxcell [join $ports] [dict get $view name]" $devices]
+}
+
+# Find the model bin of every device of each cell, as a dict of cell and device name to model name
+proc sensitivity::bins {library corner cells} {
+    set cells [lsort -unique $cells]
+    set jobs [lmap cell $cells {bin_job $library $corner $cell}]
+    set found [probe_bins $jobs]
+    set bins [dict create]
+    foreach cell $cells job $jobs {
+        dict set bins $cell [dict get $found [dict get $job name]]
+    }
+    return $bins
+}
+
+# Write the control line that sets a model copy's xl to a base value plus a shift in metres
+proc sensitivity::xl_line {card base shift} {
+    if {![string is double -strict $shift]} {
+        error "sensitivity: the xl shift of $card must be a number of metres, not '$shift'"
+    }
+    return "altermod @${card}\[xl\] = $base + [format %.10g $shift]"
+}
+
+# List the perturbed devices of a ring in stage and name order, each with its instance path and model copy
+proc sensitivity::devices {context stages bins} {
+    set devices {}
+    foreach stage $stages {
+        foreach device [lsort -command {apply {{a b} {string compare [dict get $a name] [dict get $b name]}}} \
+                [ring::devices $context $stage]] {
+            set cell [dict get $device cell]
+            set name [dict get $device name]
+            if {![dict exists $bins $cell $name]} {
+                error "sensitivity: no model bin is known for device $name of $cell"
+            }
+            dict set device card "[dict get $device instance]:[dict get $bins $cell $name]"
+            dict set device key "stage$stage.$name"
+            lappend devices $device
+        }
+    }
+    return $devices
+}
+
+# Return the own-value expressions that a deck reads before its runs
+proc sensitivity::own_values {devices} {
+    set own {}
+    set number 0
+    foreach device $devices {
+        incr number
+        lappend own own_vth_$number "@[dict get $device path]\[delvto\]" own_xl_$number "@[dict get $device card]\[xl\]"
+    }
+    return $own
+}
+
+# Build the run list: the nominal run, then plus and minus each step on every device
+proc sensitivity::runs {devices scale} {
+    set runs [list [dict create label nominal set {} restore {}]]
+    set number 0
+    foreach device $devices {
+        incr number
+        set path [dict get $device path]
+        set card [dict get $device card]
+        foreach parameter {vth l} {
+            set step [expr {$scale * [step $parameter]}]
+            foreach sign {1 -1} {
+                set shift [expr {$sign * $step}]
+                if {$parameter eq "vth"} {
+                    set set [ring::delvto_line $path own_vth_$number $shift]
+                    set restore [ring::delvto_line $path own_vth_$number 0]
+                    set label [format "%s delvto %+g mV" [dict get $device key] [expr {1e3 * $shift}]]
+                } else {
+                    set set [xl_line $card own_xl_$number $shift]
+                    set restore [xl_line $card own_xl_$number 0]
+                    set label [format "%s xl %+g nm" [dict get $device key] [expr {1e9 * $shift}]]
+                }
+                lappend runs [dict create label $label set [list $set] restore [list $restore] \
+                    device $number parameter $parameter sign $sign step $step]
+            }
+        }
+    }
+    return $runs
+}
+
+# Return the stages perturbed in a ring type
+proc sensitivity::perturbed {type count} {
+    set perturbed [setting perturbed]
+    if {![dict exists $perturbed $type]} {
+        error "sensitivity: config/sensitivity.tcl names no perturbed stages for the $type ring"
+    }
+    set stages [dict get $perturbed $type]
+    if {$stages eq "*"} {
+        set stages {}
+        for {set stage 1} {$stage <= $count} {incr stage} {
+            lappend stages $stage
+        }
+    }
+    foreach stage $stages {
+        if {![string is integer -strict $stage] || $stage < 1 || $stage > $count} {
+            error "sensitivity: stage $stage of the $type ring is not a stage from 1 to $count"
+        }
+    }
+    return $stages
+}
+
+# Build the batched job of one ring at one supply: every step of every device of some stages
+proc sensitivity::job {library corner type vdd estimate stages bins args} {
+    set options [dict merge {-scale 1 -step_fraction ""} $args]
+    set scale [dict get $options -scale]
+    set fraction [dict get $options -step_fraction]
+    if {$fraction eq ""} {
+        set fraction [dict get [ring::settings] steps_per_period]
+    }
+    set cells [ring::stage_cells [ring::options [list -ring $type]]]
+    set context [ring::context $library $corner $cells]
+    set devices [devices $context $stages $bins]
+    if {[dict exists $options -devices]} {
+        set wanted [dict get $options -devices]
+        set devices [lmap device $devices {expr {[dict get $device key] in $wanted ? $device : [continue]}}]
+        if {[llength $devices] != [llength $wanted]} {
+            error "sensitivity: the $library $type ring has no device among [join $wanted {, }]"
+        }
+    }
+    set runs [runs $devices $scale]
+    set tag "sens-x$scale-stages[join $stages -]"
+    if {[dict exists $options -devices]} {
+        append tag "-[join [dict get $options -devices] ,]"
+    }
+    set job [ring::batch_job $library $corner $vdd $estimate $runs -ring $type -step_fraction $fraction \
+        -own [own_values $devices] -tag $tag]
+    dict set job devices $devices
+    dict set job type $type
+    return $job
+}
+
+# Turn a sensitivity job's results into F0 and each device's dF/dVth in Hz/V and dF/dL in Hz/m
+proc sensitivity::result {job results} {
+    set runs [ring::batch_results $job $results]
+    set frequencies [dict create]
+    foreach run [dict get $job values run_list] outcome $runs {
+        if {![dict exists $run device]} {
+            set f0 [dict get $outcome frequency]
+            continue
+        }
+        dict set frequencies [dict get $run device] [dict get $run parameter] [dict get $run sign] [dict get $outcome frequency]
+        dict set frequencies [dict get $run device] [dict get $run parameter] step [dict get $run step]
+    }
+    set devices {}
+    set number 0
+    foreach device [dict get $job devices] {
+        incr number
+        foreach parameter {vth l} {
+            set entry [dict get $frequencies $number $parameter]
+            dict set device s_$parameter [difference [dict get $entry 1] [dict get $entry -1] [dict get $entry step]]
+        }
+        dict set device own_vth [dict get $results own_vth_$number]
+        dict set device own_xl [dict get $results own_xl_$number]
+        lappend devices $device
+    }
+    return [dict create f0 $f0 devices $devices]
+}
+
+# Refuse a value that is not a finite number
+proc sensitivity::check_number {value} {
+    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+        error "sensitivity: '$value' is not a number"
+    }
+    return $value
+}
+
+# Return a central difference
+proc sensitivity::difference {plus minus step} {
+    foreach value [list $plus $minus $step] {
+        check_number $value
+    }
+    if {$step <= 0} {
+        error "sensitivity: the step $step must be positive"
+    }
+    return [expr {($plus - $minus) / (2.0 * $step)}]
+}
+
+# Compare a sensitivity with its reference: the change in percent of the reference's magnitude
+proc sensitivity::agreement {reference value limit_percent} {
+    foreach number [list $reference $value $limit_percent] {
+        check_number $number
+    }
+    if {$reference == 0} {
+        error "sensitivity: a reference sensitivity of zero has no relative change"
+    }
+    set percent [expr {100.0 * ($value - $reference) / abs($reference)}]
+    return [dict create change_percent $percent passed [expr {abs($percent) <= $limit_percent}]]
+}
+
+# Return the supplies of a ring type's allowed sweep, highest first
+proc sensitivity::supplies {library type} {
+    lassign [ring::allowed $library $type] low high
+    set step [setting supply_step]
+    set supplies {}
+    for {set index 0} {$high - $index * $step >= $low - 1e-9} {incr index} {
+        lappend supplies [format %.3f [expr {$high - $index * $step}]]
+    }
+    return $supplies
+}
+
+# Return the ratio of each device's |dF/dVth| to the median of the standard stages' devices
+proc sensitivity::ratios {devices own_cells} {
+    set standard [lmap device $devices {
+        expr {[dict get $device cell] in $own_cells ? [continue] : abs([dict get $device s_vth])}
+    }]
+    if {![llength $standard]} {
+        error "sensitivity: the ring has no standard stage to compare with"
+    }
+    set median [median $standard]
+    if {$median <= 0} {
+        error "sensitivity: the median sensitivity of the standard stages is $median"
+    }
+    return [lmap device $devices {expr {abs([dict get $device s_vth]) / $median}}]
+}
+
+# Return the median of a list of numbers
+proc sensitivity::median {values} {
+    if {![llength $values]} {
+        error "sensitivity: the median of no values"
+    }
+    foreach value $values {
+        check_number $value
+    }
+    set sorted [lsort -real $values]
+    set count [llength $sorted]
+    set middle [expr {$count / 2}]
+    if {$count % 2} {
+        return [lindex $sorted $middle]
+    }
+    return [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
+}
+
+# Write the netlist lines of bench devices: the gate and drain of each at the rail opposite its source
+proc sensitivity::bench_netlist {vdd devices} {
+    set lines {}
+    set number 0
+    foreach device $devices {
+        incr number
+        if {[dict get $device type] eq "n"} {
+            lassign [list 0 $vdd $vdd] source gate drain
+        } else {
+            lassign [list $vdd 0 0] source gate drain
+        }
+        lappend lines "vsource_$number source_$number 0 $source" "vgate_$number gate_$number 0 $gate" \
+            "vdrain_$number drain_$number 0 $drain" \
+            "xdut_$number drain_$number gate_$number source_$number source_$number [dict get $device model] w=[dict get $device w] l=[dict get $device l]"
+    }
+    return [join $lines \n]
+}
+
+# Build the single-device DC bench. Each device is shifted in delvto (volts) or xl
+# (metres) by the same writers as the ring decks.
+proc sensitivity::bench_job {corner vdd devices bins} {
+    set own {}
+    set nominal {}
+    set shift {}
+    set shifted {}
+    set expect {}
+    set number 0
+    foreach device $devices {
+        incr number
+        set path "m.xdut_$number.m[dict get $device model]"
+        set value [dict get $device shift]
+        switch -- [dict get $device parameter] {
+            vth {
+                set target "@$path\[delvto\]"
+                set line [ring::delvto_line $path own_$number $value]
+            }
+            l {
+                set target "@xdut_$number:[dict get $bins [dict get $device key]]\[xl\]"
+                set line [xl_line "xdut_$number:[dict get $bins [dict get $device key]]" own_$number $value]
+            }
+            default {
+                error "sensitivity: the bench shifts vth or l, not '[dict get $device parameter]'"
+            }
+        }
+        lappend own "let own_$number = $target" "print own_$number"
+        lappend nominal "let id_nominal_$number = abs(i(vdrain_$number))" "let gm_$number = @$path\[gm\]" \
+            "print id_nominal_$number" "print gm_$number"
+        lappend shift $line
+        lappend shifted "let id_shifted_$number = abs(i(vdrain_$number))" "let applied_$number = $target" \
+            "print id_shifted_$number" "print applied_$number"
+        lappend expect own_$number id_nominal_$number gm_$number id_shifted_$number applied_$number
+    }
+    set values [dict create title "single-device DC bench, $corner, [format %.2f $vdd] V" \
+        models [deck::models $corner] devices [bench_netlist $vdd $devices] \
+        own [join $own \n] nominal [join $nominal \n] shift [join $shift \n] shifted [join $shifted \n]]
+    return [dict create name "bench/$corner/[format %.3f $vdd]V/[join [lmap device $devices {dict get $device key}] ,]" \
+        template dc_bench values $values expect $expect]
+}
+
+# Run the DC bench and return, for each device key, its own and applied values,
+# its drain current before and after the shift, and its gm
+proc sensitivity::bench {corner vdd devices} {
+    set probed [lmap device $devices {expr {[dict get $device parameter] eq "l" ? $device : [continue]}}]
+    set bins [dict create]
+    if {[llength $probed]} {
+        set instances {}
+        set number 0
+        foreach device $devices {
+            incr number
+            if {[dict get $device parameter] eq "l"} {
+                lappend instances [dict create key [dict get $device key] instance xdut_$number model [dict get $device model]]
+            }
+        }
+        set probe [probe_job "bench/$corner/bins/[join [lmap device $probed {dict get $device key}] ,]" \
+            "bench model bins, $corner" $corner [bench_netlist $vdd $devices] $instances]
+        set bins [dict get [probe_bins [list $probe]] [dict get $probe name]]
+    }
+    set job [bench_job $corner $vdd $devices $bins]
+    set results [dict get [pool::run [list $job]] [dict get $job name]]
+    set out [dict create]
+    set number 0
+    foreach device $devices {
+        incr number
+        foreach name {own applied id_nominal id_shifted gm} {
+            dict set out [dict get $device key] $name [dict get $results ${name}_$number]
+        }
+    }
+    return $out
+}
+
+# Compare a device's current shift with gm times its delvto step. A higher Vth lowers
+# an nMOS current; a positive delvto lowers a pMOS |Vth| and raises its current.
+proc sensitivity::bench_check {type result step limit_percent} {
+    foreach name {id_nominal id_shifted gm} {
+        if {![dict exists $result $name]} {
+            error "sensitivity: the bench result gives no $name"
+        }
+        check_number [dict get $result $name]
+    }
+    foreach number [list $step $limit_percent] {
+        check_number $number
+    }
+    switch -- $type {
+        n { set sense -1.0 }
+        p { set sense 1.0 }
+        default { error "sensitivity: a device type is n or p, not '$type'" }
+    }
+    set hand [expr {$sense * [dict get $result gm] * $step}]
+    if {$hand == 0} {
+        error "sensitivity: gm times the step is zero, so the bench has nothing to compare"
+    }
+    set measured [expr {[dict get $result id_shifted] - [dict get $result id_nominal]}]
+    set percent [expr {100.0 * ($measured - $hand) / abs($hand)}]
+    return [dict create measured $measured hand $hand error_percent $percent passed [expr {abs($percent) <= $limit_percent}]]
+}
+
+# Take the nominal period of each ring type, library and supply from the range study's sweep at the
+# corner, whose decks are cached wherever the range study has run
+proc sensitivity::nominal {corner libraries types} {
+    set sweeps [range::study [list $corner] $libraries $types [kitsigma::sigmas]]
+    set periods [dict create]
+    foreach library $libraries {
+        foreach type $types {
+            set points [dict get $sweeps [list $library $type $corner] points]
+            foreach vdd [supplies $library $type] {
+                set found [lmap point $points {expr {abs([dict get $point vdd] - $vdd) < 1e-6 ? $point : [continue]}}]
+                if {[llength $found] != 1} {
+                    error "sensitivity: the range study of the $library $type ring has no point at $vdd V"
+                }
+                dict set periods $library $type $vdd [dict get [lindex $found 0] period]
+            }
+        }
+    }
+    return $periods
+}
+
+# Compute the sensitivities of every ring type of every library over its allowed sweep
+proc sensitivity::study {corner libraries types} {
+    set periods [nominal $corner $libraries $types]
+
+    # Find the model bins once for each library
+    set bins [dict create]
+    foreach library $libraries {
+        set cells {}
+        foreach type $types {
+            lappend cells {*}[ring::stage_cells [ring::options [list -ring $type]]]
+        }
+        dict set bins $library [sensitivity::bins $library $corner $cells]
+    }
+
+    # Run every step of every perturbed device, one deck for each ring and supply
+    set jobs {}
+    foreach library $libraries {
+        foreach type $types {
+            set count [llength [ring::stage_cells [ring::options [list -ring $type]]]]
+            dict for {vdd period} [dict get $periods $library $type] {
+                lappend jobs [job $library $corner $type $vdd $period [perturbed $type $count] [dict get $bins $library]]
+            }
+        }
+    }
+    set results [ring::run_batches $jobs]
+    set points [dict create]
+    foreach job $jobs {
+        set point [result $job [dict get $results [dict get $job name]]]
+        dict set point vdd [dict get $job vdd]
+        dict set points [lindex [split [dict get $job name] /] 0] [dict get $job type] [format %.3f [dict get $job vdd]] $point
+    }
+    set checks [checks $corner $libraries $types $periods $bins $points]
+    return [dict create corner $corner points $points checks $checks]
+}
+
+# Check the sensitive devices at both ends of each allowed sweep: at twice the step, and at half the maximum time step
+proc sensitivity::checks {corner libraries types periods bins points} {
+    set fraction [dict get [ring::settings] steps_per_period]
+    set jobs {}
+    foreach library $libraries {
+        foreach type $types {
+            set cells [ring::stage_cells [ring::options [list -ring $type]]]
+            set context [ring::context $library $corner $cells]
+            set keys [lmap device [ring::sensitive $context 1] {string cat stage1. [dict get $device name]}]
+            set supplies [supplies $library $type]
+            foreach vdd [lsort -unique [list [lindex $supplies 0] [lindex $supplies end]]] {
+                set period [dict get $periods $library $type $vdd]
+                foreach {kind options} [list step {-scale 2} timestep [list -step_fraction [expr {2 * $fraction}]]] {
+                    set job [job $library $corner $type $vdd $period {1} [dict get $bins $library] {*}$options -devices $keys]
+                    dict set job check [dict create library $library type $type vdd $vdd kind $kind]
+                    lappend jobs $job
+                }
+            }
+        }
+    }
+    set results [ring::run_batches $jobs]
+    set checks {}
+    foreach job $jobs {
+        set check [dict get $job check]
+        set outcome [result $job [dict get $results [dict get $job name]]]
+        set reference [dict get $points [dict get $check library] [dict get $check type] [dict get $check vdd] devices]
+        foreach device [dict get $outcome devices] {
+            set key [dict get $device key]
+            set match [lmap entry $reference {expr {[dict get $entry key] eq $key ? $entry : [continue]}}]
+            foreach parameter {vth l} {
+                set base [dict get [lindex $match 0] s_$parameter]
+                set value [dict get $device s_$parameter]
+                set agreement [agreement $base $value [limit [dict get $check kind]]]
+                lappend checks [dict merge $check [dict create device $key parameter $parameter \
+                    reference $base value $value] $agreement]
+            }
+        }
+    }
+    return $checks
+}
+
+# Name a ring type as the paper does
+proc sensitivity::ring_title {type} {
+    return [dict get {inv_std INV-STD npass_i NPASS-I ppass_i PPASS-I} $type]
+}
+
+# Write the Markdown report of the sensitivities
+proc sensitivity::report {path study command run} {
+    set points [dict get $study points]
+    set corner [dict get $study corner]
+    set own_cells [lmap {cell pins} [lucidring::config cells ring_cells] {expr {[dict exists $pins own] ? $cell : [continue]}}]
+    set vth [format %g [expr {1e3 * [step vth]}]]
+    set l [format %g [expr {1e9 * [step l]}]]
+    set lines [list "# Transistor sensitivities" "" \
+        "The sensitivity of the ring frequency F to each device is a central difference after Eq. (5) of *Inhomogeneous Ring Oscillator for Within-Die Variability and RTN Characterization*. The threshold step is ±$vth mV on the instance's `delvto`, set to its own value plus the step, the own value being read first because the kit gives some flavours a non-zero one. The length step is ±$l nm on `xl` of the instance's own model copy, whose bin a probe run finds, because the devices sit at the smallest bin and a shorter drawn length has no model. Every step of one ring at one supply runs in one deck, with the nominal run first, at $corner ([dict get [lucidring::config corners corners] $corner temp] C), with a maximum time step of one [dict get [ring::settings] steps_per_period]th of the nominal period that the range study measured at the same supply. The INV-STD ring has seven equal stages, so only stage 1 is perturbed and its sensitivities stand for each stage. Every device of the NPASS-I and PPASS-I rings is perturbed. The project's own cells are simulated from their schematics, because they have no layout." "" \
+        "A positive `delvto` raises an nMOS threshold and lowers a pMOS |Vth|, because the pMOS models carry a negative `vth0`. An nMOS that slows the ring therefore has a negative dF/dVth and a pMOS a positive one. The supplies are the allowed sweep of each ring type in steps of [setting supply_step] V." ""]
+
+    # Tabulate the nominal frequencies
+    set libraries [dict keys $points]
+    set head "| Supply (V) |"
+    set rule "|---|"
+    foreach library $libraries {
+        foreach type [dict keys [dict get $points $library]] {
+            append head " $library [ring_title $type] (MHz) |"
+            append rule "---|"
+        }
+    }
+    lappend lines "## Nominal frequency" "" $head $rule
+    set supplies {}
+    foreach library $libraries {
+        foreach type [dict keys [dict get $points $library]] {
+            lappend supplies {*}[dict keys [dict get $points $library $type]]
+        }
+    }
+    foreach vdd [lsort -real -decreasing -unique $supplies] {
+        set row "| [format %.2f $vdd] |"
+        foreach library $libraries {
+            foreach type [dict keys [dict get $points $library]] {
+                if {[dict exists $points $library $type $vdd]} {
+                    append row [format " %.3f |" [expr {1e-6 * [dict get $points $library $type $vdd f0]}]]
+                } else {
+                    append row " |"
+                }
+            }
+        }
+        lappend lines $row
+    }
+
+    # Tabulate each device's sensitivities over the sweep
+    foreach library $libraries {
+        foreach type [dict keys [dict get $points $library]] {
+            set sweep [dict get $points $library $type]
+            set vdds [lsort -real -decreasing [dict keys $sweep]]
+            foreach {parameter title unit} {vth dF/dVth Hz/V l dF/dL Hz/m} {
+                lappend lines "" "## $library [ring_title $type]: $title ($unit)" ""
+                set head "| Device | Type | W/L (um) | m |"
+                set rule "|---|---|---|---|"
+                foreach vdd $vdds {
+                    append head " [format %.2f $vdd] V |"
+                    append rule "---|"
+                }
+                lappend lines $head $rule
+                set first [dict get $sweep [lindex $vdds 0] devices]
+                foreach device $first {
+                    set key [dict get $device key]
+                    set row [format "| %s (%s) | %s | %g/%g | %g |" $key [dict get $device cell] [dict get $device type] \
+                        [dict get $device w] [dict get $device l] [dict get $device m]]
+                    foreach vdd $vdds {
+                        set entry [lmap item [dict get $sweep $vdd devices] {expr {[dict get $item key] eq $key ? $item : [continue]}}]
+                        append row [format " %.3e |" [dict get [lindex $entry 0] s_$parameter]]
+                    }
+                    lappend lines $row
+                }
+            }
+        }
+    }
+
+    # Compare the slow stage with the standard stages
+    lappend lines "" "## Slow stage against the standard stages" "" \
+        "Each ratio is the device's |dF/dVth| over the median |dF/dVth| of every device of the six inv_1 stages of the same ring and supply." "" \
+        "The paper's figures are printed for comparison only and are never a pass mark: its INV-NPASS-O ring at 1.2 V gives 18 for the pass gate and the nMOSFET and 7 for the pMOSFET, more than 100 at 0.8 V, and its INV-NPASS-I ring about 50 for the nMOSFETs of the slow stage. Its rings, process and supplies differ from these." ""
+    foreach library $libraries {
+        foreach type [dict keys [dict get $points $library]] {
+            set sweep [dict get $points $library $type]
+            set vdds [lsort -real -decreasing [dict keys $sweep]]
+            set slow [lmap device [dict get $sweep [lindex $vdds 0] devices] {
+                expr {[dict get $device cell] in $own_cells ? [dict get $device key] : [continue]}
+            }]
+            if {![llength $slow]} continue
+            set head "| $library [ring_title $type] |"
+            set rule "|---|"
+            foreach vdd $vdds {
+                append head " [format %.2f $vdd] V |"
+                append rule "---|"
+            }
+            lappend lines $head $rule
+            foreach key $slow {
+                set row "| $key |"
+                foreach vdd $vdds {
+                    set devices [dict get $sweep $vdd devices]
+                    set ratios [ratios $devices $own_cells]
+                    foreach device $devices ratio $ratios {
+                        if {[dict get $device key] eq $key} {
+                            append row [format " %.1f |" $ratio]
+                        }
+                    }
+                }
+                lappend lines $row
+            }
+            lappend lines ""
+        }
+    }
+
+    # List the step and time-step checks
+    lappend lines "## Step and time-step checks" "" \
+        "The sensitive devices of each ring (both devices of INV-STD stage 1, the pass gate and the inverter device of the slow edge in the project's cells) are run again at both ends of each allowed sweep: once at twice the step, and once at half the maximum time step. Each sensitivity must stay within [limit step]% and [limit timestep]% of its own, as a share of the own magnitude." "" \
+        "| Library | Ring | Supply (V) | Device | Parameter | Check | Sensitivity | Checked | Change (%) | Within |" \
+        "|---|---|---|---|---|---|---|---|---|---|"
+    foreach check [dict get $study checks] {
+        lappend lines [format "| %s | %s | %.2f | %s | %s | %s | %.4e | %.4e | %+.3f | %s |" [dict get $check library] \
+            [ring_title [dict get $check type]] [dict get $check vdd] [dict get $check device] [dict get $check parameter] \
+            [dict get {step "twice the step" timestep "half the time step"} [dict get $check kind]] \
+            [dict get $check reference] [dict get $check value] [dict get $check change_percent] \
+            [expr {[dict get $check passed] ? "yes" : "no"}]]
+    }
+    lappend lines "" "This report was made by `$command` in run $run."
+    return [lucidring::write_report $path $lines]
+}
+
+# Name a step or time-step check as its row of the pending list
+proc sensitivity::miss_key {check} {
+    return [format "miss:sensitivity/%s/%s/%.2f/%s/%s/%s" [dict get $check library] [dict get $check type] \
+        [dict get $check vdd] [dict get $check device] [dict get $check parameter] [dict get $check kind]]
+}
+
+# Hold every missed check to its row of the pending list, and every such row to a missed check
+proc sensitivity::check_checks {checks pending} {
+    set misses {}
+    set unlisted {}
+    foreach check $checks {
+        if {[dict get $check passed]} continue
+        set key [miss_key $check]
+        lappend misses $key
+        if {$key ni $pending} {
+            lappend unlisted [format "%s (%+.3f%%)" $key [dict get $check change_percent]]
+        }
+    }
+    if {[llength $unlisted]} {
+        error "sensitivity: checks miss their limits and are not in signoff/pending: [join $unlisted {, }]"
+    }
+    set stale [lmap key $pending {expr {[string match miss:sensitivity/* $key] && $key ni $misses ? $key : [continue]}}]
+    if {[llength $stale]} {
+        error "sensitivity: signoff/pending lists checks that no longer miss: [join $stale {, }]"
+    }
+    return [dict create checked [llength $checks] missed [llength $misses]]
+}

@@ -1,6 +1,6 @@
 # lucidring
 
-lucidring is a Tcl 8.6 study of ring-oscillator variability extraction on sky130. It reads the kit's cell netlists, simulates them in ngspice 45, and writes its own NLDM Liberty of sky130_fd_sc_hd and sky130_fd_sc_hdll cells, which OpenSTA and Yosys read. It builds seven-stage ring oscillators of the same cells and compares their periods with Eq. (1) of *Inhomogeneous Ring Oscillator for Within-Die Variability and RTN Characterization*, evaluated by OpenSTA on the written Liberty. Every number in its libraries and reports comes from its own ngspice runs.
+lucidring is a Tcl 8.6 study of ring-oscillator variability extraction on sky130. It reads the kit's cell netlists, simulates them in ngspice 45, and writes its own NLDM Liberty of sky130_fd_sc_hd and sky130_fd_sc_hdll cells, which OpenSTA and Yosys read. It builds seven-stage ring oscillators of the same cells and compares their periods with Eq. (1) of *Inhomogeneous Ring Oscillator for Within-Die Variability and RTN Characterization*, evaluated by OpenSTA on the written Liberty, and computes the frequency sensitivity of every transistor of the three extraction rings after Eq. (5) of the same paper. Every number in its libraries and reports comes from its own ngspice runs.
 
 The method is described in the architecture and its design review. This guide covers setting up, running and reading the results.
 
@@ -9,7 +9,7 @@ The method is described in the architecture and its design review. This guide co
 On a fresh machine two commands do all the set-up and work:
 
 ```
-make          # characterise, write the libraries, sweep the rings, write the reports
+make          # characterise, write the libraries, sweep the rings, compute the sensitivities, write the reports
 make test     # run the tests; the last line reads "N passed, N failed"
 ```
 
@@ -52,8 +52,9 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 | `bin/lucidring kit-sigma` | probes the kit's own sigma of every device geometry and writes `reports/kit_sigma.md` |
 | `bin/lucidring range` | probes the kit sigma, runs the range study at tt, ss and ff, writes `reports/ring_range.md` and checks the allowed sweep of `config/sweep.tcl` |
 | `bin/lucidring sizing` | sweeps the candidate slow stages of `config/sizing.tcl`, writes `reports/cell_sizing.md` and checks `cells/` against the first candidate (a design step, not part of `make`) |
+| `bin/lucidring sensitivity` | computes the sensitivities of the three extraction rings of both libraries over their allowed sweeps, runs the step and time-step checks and writes `reports/sensitivity.md` |
 | `bin/lucidring lattice LIBRARY CORNER FILE` | judges the timing tables of a written Liberty file at the check lattice of its own grids |
-| `bin/lucidring run` | `liberty`, `rings` and `range` (`make`) |
+| `bin/lucidring run` | `liberty`, `rings`, `range` and `sensitivity` (`make`) |
 | `bin/lucidring sample` | copies the built sample libraries into `liberty/sample/` (`make sample`) |
 | `bin/lucidring pending` | checks and prints `signoff/pending` |
 
@@ -105,6 +106,25 @@ The sizes and flavours were chosen by `lucidring sizing`, which sweeps the candi
 
 The range rule allows a supply when the nominal ring oscillates there and at every supply above it up to the corner's own, when it still oscillates 0.1 V lower with no supply in between where it stopped, and when the shifted ring oscillates there and at every supply above it. The lowest allowed supply at tt is written in `config/sweep.tcl`, and `lucidring range` fails when the study and that file disagree. `ring::check_supply` refuses any supply outside the allowed sweep. The ranges at ss and ff are reported for the shuttle team in `reports/ring_range.md`, with each ring's period, the slow stage's share of the period and the shifted ring's slowdown at every supply.
 
+## Sensitivities
+
+`lucidring sensitivity` computes dF/dVth and dF/dL of every perturbed device of the three extraction rings of both libraries at tt, at every supply of the allowed sweep in 0.1 V steps. Each is a central difference of ±10 mV on the device's `delvto` and ±1 nm on `xl`, with the steps in `config/sensitivity.tcl`.
+
+| Parameter | How the step is applied |
+|---|---|
+| Vth | `alter @m.<instance>.m<model>[delvto]` to the instance's own value plus the step; the deck reads the own value first, because pfet_01v8_hvt carries a non-zero one |
+| L | `altermod @<instance>:<bin>[xl]` to the own value plus the step, on the instance's own model copy; `l` itself is never changed, because the devices sit at the smallest bin |
+
+The model bin of each device is found by a probe deck that asks every bin of the device's model for its `lmin`, and only the bin that ngspice chose answers. The probe's result is cached with the deck, which holds the netlist. INV-STD has seven equal stages, so only stage 1 is perturbed and its sensitivities stand for each stage. Every device of the NPASS-I and PPASS-I rings is perturbed. An hdll card with `m=k` is one ngspice device, so its step moves all k fingers and its sensitivity is that of the card.
+
+One deck holds every step of one ring at one supply, with the nominal run first. The deck reads the own values of every perturbed parameter, and each run sets its parameter, runs `tran`, prints the time it reached, its period and its swing with the run's number, and puts the parameter back. A run that stopped short of its window fails the deck at once with its number. A run that reached its window with too few crossings runs again alone with a window four times longer, at most three times. The maximum time step is the nominal period that the range study measured at the same supply divided by 200, as for the ring sweeps.
+
+Two checks run on the sensitive devices of each ring at both ends of its allowed sweep. The central difference at twice the step, and the one at half the maximum time step, must each stay within 1% of the sensitivity. Every Vth check passes. Nine dF/dL checks of nMOS devices miss, and each stands in `signoff/pending` with its measured error. The kit's nfet current is not smooth in L at the drawn length, and `lucidring sensitivity` fails when a miss is missing from the list or a listed check passes.
+
+`reports/sensitivity.md` gives the nominal frequencies, every sensitivity across the sweep in Hz/V and Hz/m, the ratio of each slow-stage device's |dF/dVth| to the median of the six inv_1 stages of the same ring, the paper's ratios beside them for comparison only, and the checks.
+
+The Vth step is checked against a single-device DC bench (`tests/bench.test`), which writes its deviation with the same deck writer. The drain current at Vgs = Vds = VDD moves by gm × 10 mV within 30%, with the sense of the device type. The shift is 15% to 18% beyond gm × 10 mV, because BSIM4's mobility degradation follows Vth as well as the overdrive, and the 30% still fails a factor of 2 or a swapped sign. The planted fault `tests/faults/delvto_millivolts.patch` writes the deviation in millivolts, and the bench fails it with a shift about 90 times gm × 10 mV. The same bench shows that 1 nm of `xl` equals a drawn length 1 nm longer at 0.16 um to four digits. For pfet_01v8_hvt that holds only when the kit's length-dependent `delvto` is held, which `xl` leaves out and which changes the current step of 1 nm by 3.3%.
+
 ## Results
 
 | Path | Contents |
@@ -115,6 +135,7 @@ The range rule allows a supply when the nominal ring oscillates there and at eve
 | `reports/kit_sigma.md` | the kit's own sigma of delvto of every device geometry |
 | `reports/ring_range.md` | the range of each extraction ring at tt, ss and ff, with periods, slow-stage shares and shifted slowdowns |
 | `reports/cell_sizing.md` | the candidate slow stages and the one chosen for `cells/` |
+| `reports/sensitivity.md` | the per-transistor sensitivities of the extraction rings, the slow-stage ratios and the step checks |
 | `signoff/pending` | every part of the specification that is not built or not met, with its reason |
 | `doc/design_review.rst` | the project's review table: each finding, its fix and the test or run that covers it |
 
@@ -128,7 +149,7 @@ Nothing is released while `signoff/pending` holds a row.
 | `tcl/` | the Tcl package, one file per stage |
 | `decks/` | SPICE deck templates |
 | `cells/` | the project's INV-NPASS-I and INV-PPASS-I netlists |
-| `config/` | libraries, corners, cells and ring types, the ring sweeps and allowed sweeps, seeds and the sizing candidates |
+| `config/` | libraries, corners, cells and ring types, the ring sweeps and allowed sweeps, seeds, the sizing candidates and the sensitivity steps |
 | `signoff/` | signoff configurations and the pending list |
 | `liberty/` | committed Liberty samples |
 | `reports/` | committed short reports |
