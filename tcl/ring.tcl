@@ -225,9 +225,8 @@ proc ring::label {library cell corner vdd} {
     return "the $library $cell ring at [format %.3g $vdd] V ($corner)"
 }
 
-# Build the job of one ring at one supply
-proc ring::job {library corner vdd estimate args} {
-    set options [options $args]
+# Gather the deck values that every ring job shares: the netlist, the crossings, the step and the window
+proc ring::common {library corner vdd estimate options} {
     set settings [settings]
     set fraction [dict get $options -step_fraction]
     if {![string is double -strict $vdd] || $vdd <= 0} {
@@ -245,7 +244,31 @@ proc ring::job {library corner vdd estimate args} {
     # Count crossings both ways, two to a period
     set first [expr {2 * [dict get $settings startup_periods] + 1}]
     set periods [dict get $settings measured_periods]
-    set last [expr {$first + 2 * $periods}]
+    set label [label $library $name $corner $vdd]
+    set values [dict create \
+        title "$name ring, [dict get [kit::table] $library prefix], $corner, [format %.2f $vdd] V" \
+        models [dict get $context models] subckt [dict get $context subckt] \
+        vdd $vdd stages $instances state $state ring stage$count middle [expr {$vdd / 2.0}] \
+        first $first last [expr {$first + 2 * $periods}] periods $periods \
+        step [format %.10g [expr {$estimate / $fraction}]] \
+        window [format %.10g [expr {[dict get $settings window_periods] * $estimate}]]]
+    set retry [dict create var window factor [dict get $settings retry_factor] count [dict get $settings retries]]
+    return [dict create name $name count $count label $label values $values retry $retry]
+}
+
+# Write the message of a ring that shows too few crossings
+proc ring::short_message {label values} {
+    return "$label shows fewer than [dict get $values last] crossings of VDD/2, so it does not oscillate or its period is far beyond the estimate"
+}
+
+# Build the job of one ring at one supply
+proc ring::job {library corner vdd estimate args} {
+    set options [options $args]
+    set common [common $library $corner $vdd $estimate $options]
+    set values [dict get $common values]
+    set count [dict get $common count]
+    set name [dict get $common name]
+    set fraction [dict get $options -step_fraction]
 
     # Time one stage over two edges where its share of the period is asked for
     set expect {period swing window}
@@ -256,7 +279,8 @@ proc ring::job {library corner vdd estimate args} {
     }
     if {$timed} {
         set input stage[expr {$timed == 1 ? $count : $timed - 1}]
-        set middle [expr {$vdd / 2.0}]
+        set middle [dict get $values middle]
+        set first [dict get $values first]
         set measures [join [list \
             "meas tran enter_1 when v($input)=$middle cross=$first" \
             "meas tran leave_1 when v(stage$timed)=$middle cross=1 td=\$&enter_1" \
@@ -268,23 +292,18 @@ proc ring::job {library corner vdd estimate args} {
     }
 
     set shifts [dict get $options -shifts]
-    set values [dict create \
-        title "$name ring, [dict get [kit::table] $library prefix], $corner, [format %.2f $vdd] V" \
-        models [dict get $context models] subckt [dict get $context subckt] \
-        vdd $vdd stages $instances state $state ring stage$count middle [expr {$vdd / 2.0}] \
-        first $first last $last periods $periods shifts [shift_lines $shifts] measures $measures \
-        step [format %.10g [expr {$estimate / $fraction}]] \
-        window [format %.10g [expr {[dict get $settings window_periods] * $estimate}]]]
-    set label [label $library $name $corner $vdd]
+    dict set values shifts [shift_lines $shifts]
+    dict set values measures $measures
+    set label [dict get $common label]
     set job_name [format "%s/%s/%s/ring/%.3fV/step%s" $library $corner $name $vdd $fraction]
     if {[llength $shifts]} {
         append job_name "/shift" [join [lmap {path shift} $shifts {format %s=%.4g $path $shift}] ,]
         append label " with delvto shifts [join [lmap {path shift} $shifts {format {%s %+.4g V} $path $shift}] {, }]"
     }
+    set retry [dict get $common retry]
+    dict set retry message [short_message $label $values]
     return [dict create name $job_name template ring values $values expect $expect \
-        retry [dict create var window factor [dict get $settings retry_factor] count [dict get $settings retries] \
-            message "$label shows fewer than $last crossings of VDD/2, so it does not oscillate or its period is far beyond the estimate"] \
-        label $label vdd $vdd]
+        retry $retry label $label vdd $vdd]
 }
 
 # Turn a ring job's printed figures into its period and frequency
@@ -361,22 +380,11 @@ proc ring::batch_job {library corner vdd estimate run_list args} {
         }
     }
     set options [options $rest]
-    set settings [settings]
-    set fraction [dict get $options -step_fraction]
-    if {![string is double -strict $vdd] || $vdd <= 0} {
-        error "ring: the supply must be a positive number of volts, not '$vdd'"
-    }
-    if {![string is double -strict $estimate] || $estimate <= 0} {
-        error "ring: the period estimate must be a positive number of seconds, not '$estimate'"
-    }
     if {![llength $run_list]} {
         error "ring: a batched ring job needs at least one run"
     }
-    set cells [stage_cells $options]
-    set name [expr {[dict get $options -ring] ne "" ? [dict get $options -ring] : [dict get $options -cell]}]
-    set context [context $library $corner $cells]
-    set count [llength $cells]
-    lassign [ring::stages $context $vdd] instances state
+    set common [common $library $corner $vdd $estimate $options]
+    set values [dict get $common values]
 
     # Read the own values first and print them
     set own_lines {}
@@ -388,26 +396,17 @@ proc ring::batch_job {library corner vdd estimate run_list args} {
     for {set run 1} {$run <= [llength $run_list]} {incr run} {
         lappend expect reached_r$run
     }
-
-    # Count crossings both ways, two to a period
-    set first [expr {2 * [dict get $settings startup_periods] + 1}]
-    set periods [dict get $settings measured_periods]
-    set values [fill_runs [dict create \
-        title "$name ring, [dict get [kit::table] $library prefix], $corner, [format %.2f $vdd] V, [llength $run_list] runs" \
-        models [dict get $context models] subckt [dict get $context subckt] \
-        vdd $vdd stages $instances state $state ring stage$count middle [expr {$vdd / 2.0}] \
-        first $first last [expr {$first + 2 * $periods}] periods $periods own [join $own_lines \n] \
-        run_list $run_list \
-        step [format %.10g [expr {$estimate / $fraction}]] \
-        window [format %.10g [expr {[dict get $settings window_periods] * $estimate}]]]]
-    set label [label $library $name $corner $vdd]
-    return [dict create name [format "%s/%s/%s/runs/%.3fV/step%s/%s" $library $corner $name $vdd $fraction $tag] \
-        template ring_runs values $values expect $expect optional {period_r* swing_r*} \
+    dict append values title ", [llength $run_list] runs"
+    dict set values own [join $own_lines \n]
+    dict set values run_list $run_list
+    set retry [dict get $common retry]
+    dict set retry message [short_message [dict get $common label] $values]
+    dict set retry refill ring::fill_runs
+    return [dict create \
+        name [format "%s/%s/%s/runs/%.3fV/step%s/%s" $library $corner [dict get $common name] $vdd [dict get $options -step_fraction] $tag] \
+        template ring_runs values [fill_runs $values] expect $expect optional {period_r* swing_r*} \
         runs [llength $run_list] run_expect {period swing} own [dict keys $own] \
-        retry [dict create var window factor [dict get $settings retry_factor] count [dict get $settings retries] \
-            refill ring::fill_runs \
-            message "$label shows fewer than [expr {$first + 2 * $periods}] crossings of VDD/2, so it does not oscillate or its period is far beyond the estimate"] \
-        label $label vdd $vdd]
+        retry $retry label [dict get $common label] vdd $vdd]
 }
 
 # Make a job of one run of a batched job, with a window the retry factor longer
