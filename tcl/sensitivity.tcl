@@ -644,17 +644,14 @@ proc sensitivity::report {path study command run} {
     }
 
     # Compare the slow stage with the standard stages
-    lappend lines "" "## Slow stage against the standard stages" "" \
-        "Each ratio is the device's |dF/dVth| over the median |dF/dVth| of every device of the six inv_1 stages of the same ring and supply." "" \
+    lappend lines "" "## Each device against the standard stages" "" \
+        "Each ratio is the device's |dF/dVth| over the median |dF/dVth| of every perturbed device of the inv_1 stages of the same ring and supply: the six after the slow stage in NPASS-I and PPASS-I, and stage 1, which stands for all seven, in INV-STD." "" \
         "The paper's figures are printed for comparison only and are never a pass mark: its INV-NPASS-O ring at 1.2 V gives 18 for the pass gate and the nMOSFET and 7 for the pMOSFET, more than 100 at 0.8 V, and its INV-NPASS-I ring about 50 for the nMOSFETs of the slow stage. Its rings, process and supplies differ from these." ""
     foreach library $libraries {
         foreach type [dict keys [dict get $points $library]] {
             set sweep [dict get $points $library $type]
             set vdds [lsort -real -decreasing [dict keys $sweep]]
-            set slow [lmap device [dict get $sweep [lindex $vdds 0] devices] {
-                expr {[dict get $device cell] in $own_cells ? [dict get $device key] : [continue]}
-            }]
-            if {![llength $slow]} continue
+            set keys [lmap device [dict get $sweep [lindex $vdds 0] devices] {dict get $device key}]
             set head "| $library [ring_title $type] |"
             set rule "|---|"
             foreach vdd $vdds {
@@ -662,7 +659,7 @@ proc sensitivity::report {path study command run} {
                 append rule "---|"
             }
             lappend lines $head $rule
-            foreach key $slow {
+            foreach key $keys {
                 set row "| $key |"
                 foreach vdd $vdds {
                     set devices [dict get $sweep $vdd devices]
