@@ -31,7 +31,7 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - An hdll card with ``m=k`` was drawn as one device, which gives k² instead of k times the finger variance. The hdll sigma is then √2 to √8 too high against its hd twin, and a Monte Carlo with the same model cannot see it.
      - medium
      - The injected sigma of a card is sigma ÷ √m, and the kit draw of each card is reported as a kit property in kit-mismatch mode.
-     - The sensitivity of a card is taken for the card as a whole: ``card-fingers`` in ``tests/sensitivity.test`` holds the dF/dVth and dF/dL of an nMOS card with ``m=2`` to the sum of its two fingers written as two cards within 1% (measured -0.095% and -0.003%). The sigma ÷ √m of the variation rules is pending as ``unbuilt:method/variation-models``.
+     - The sensitivity of a card is taken for the card as a whole: ``card-fingers`` in ``tests/sensitivity.test`` holds the dF/dVth and dF/dL of an nMOS card with ``m=2`` to the sum of its two fingers written as two cards within 1% (measured -0.095% and -0.003%). The sigma ÷ √m of the variation rules is built: ``uniform-card`` and ``kit-shaped-card`` in ``tests/variation.test`` take the plain hdll nand2_2 cards (``m=2``) as their case. The kit draw of each card in kit-mismatch mode waits for the kit Monte Carlo, pending as ``unbuilt:method/montecarlo``.
    * - 5
      - All supplies of a ring share one set of 200 draws, so an error taken from independent rows is up to 2 times optimistic. The trial INV-NPASS-I cell also stopped at ss below 1.4 V, which left a range of only 1.5 to 1.8 V.
      - medium
@@ -41,7 +41,7 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - Two planted faults crash the job instead of failing a check. A delvto in mV shifts the threshold by 10 V and stops the ring, and an unsquared Eq. (6) with S_n = -2.7e8 and S_p = 3.5e8 Hz/V takes the square root of a negative sum.
      - high
      - A single-device DC bench catches the mV fault against gm × 10 mV, comparisons are made on variances with a negative variance failing under its own message, and the injected sigma VthN and VthP differ by 1.5 times so that a swap shows.
-     - The DC bench is built: ``dc-bench-nfet`` and ``dc-bench-pfet`` in ``tests/bench.test`` hold each current shift to gm × 10 mV within 30% with the sense of its type, and the ``delvto_millivolts`` fault entry of both signoff configurations plants ``tests/faults/delvto_millivolts.patch`` and runs that file, whose nfet shift then misses by -8876%. The Eq. (6) hand check and the recovery test are pending as ``unbuilt:fault/eq6-unsquared`` and ``unbuilt:fault/vth-swapped``.
+     - The DC bench is built: ``dc-bench-nfet`` and ``dc-bench-pfet`` in ``tests/bench.test`` hold each current shift to gm × 10 mV within 30% with the sense of its type, and the ``delvto_millivolts`` fault entry of both signoff configurations plants ``tests/faults/delvto_millivolts.patch`` and runs that file, whose nfet shift then misses by -8876%. The Eq. (6) comparison is made on variances, and ``compare-negative`` and ``compare-garbled`` in ``tests/eq6.test`` hold a negative or non-numeric predicted variance to a failed comparison with its own message. ``hand-check`` holds Eq. (6) of an nMOS at -2.7e8 Hz/V and a pMOS at +3.5e8 Hz/V to the sum worked by hand, and the ``eq6_unsquared`` fault entry plants ``tests/faults/eq6_unsquared.patch``, which turns it into a negative variance of -136480 Hz². The recovery test is pending as ``unbuilt:fault/vth-swapped``.
    * - 7
      - At T/200 the inv_1 ring period moves 0.097% per halving of the step against the 0.02% asked, and passing would need T/800 at four times the cost. The sensitivity is already converged at T/200.
      - medium
@@ -76,7 +76,7 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - The hdll LVF treats a card of m fingers as one finger, so its sigma is up to √m too large. The buf_8 output card (m=8) contributes 2.8 times as much as its hd twin, and both LVF checks pass because they use the same rule.
      - medium
      - The kit-shaped Vth sigma of a card is divided by √m, and kit Monte Carlo writes each ``m=k`` card as k instances.
-     - The LVF Monte Carlo check of the hdll cells, pending as ``unbuilt:rule/lvf-finger-sigma``.
+     - The kit-shaped rule divides the sigma of one finger by √m (``kit-shaped-card`` in ``tests/variation.test``, on the plain hdll nand2_2 cards). The LVF Monte Carlo check of the hdll cells is pending as ``unbuilt:rule/lvf-finger-sigma``.
    * - S3
      - CI judges the old committed libraries instead of what it has just built, so a broken mux2_1 side state or ss temperature would pass on old files.
      - medium

@@ -29,22 +29,13 @@ proc range::supplies {} {
     return $supplies
 }
 
-# Return the kit sigma of a device, per card of m fingers
-proc range::device_sigma {sigmas device} {
-    set key [kitsigma::key [dict get $device model] [dict get $device w] [dict get $device l]]
-    if {![dict exists $sigmas $key]} {
-        error "range: the kit sigma probe gives no sigma for $key"
-    }
-    return [expr {[dict get $sigmas $key] / sqrt([dict get $device m] * [dict get $device mult])}]
-}
-
 # Return the delvto shifts that move a ring's sensitive devices toward the slow side
 proc range::slow_shifts {library corner type sigmas multiple} {
     set cells [ring::stage_cells [ring::options [list -ring $type]]]
     set context [ring::context $library $corner $cells]
     set shifts {}
     foreach device [ring::sensitive $context 1] {
-        set shift [expr {$multiple * [device_sigma $sigmas $device]}]
+        set shift [expr {$multiple * [variation::kit_sigma $sigmas $device]}]
 
         # Slow a pMOS with a negative delvto, because its vth0 is negative
         if {[dict get $device type] eq "p"} {

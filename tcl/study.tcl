@@ -297,6 +297,14 @@ proc study::sensitivity {command run} {
     return $study
 }
 
+proc study::eq6 {command run} {
+    set study [sensitivity::study tt_025C_1v80 [kit::libraries] [dict keys [lucidring::config cells ring_types]]]
+    set models [lmap path [lsort [glob -directory [lucidring::path config variation] *.tcl]] {file rootname [file tail $path]}]
+    set predictions [eq6::predict $study $models [kitsigma::sigmas]]
+    set path [eq6::report [lucidring::path reports eq6.md] $predictions $command $run]
+    puts "eq6: wrote $path"
+}
+
 proc study::kit_sigma {command run} {
     set sigmas [kitsigma::study $command $run]
     puts "kit sigma: wrote [lucidring::path reports kit_sigma.md]"

@@ -102,7 +102,7 @@ test slow-shifts "the shifts move an nMOS up and a pMOS down by four kit sigmas 
 
 test slow-shifts-missing "a device with no probed sigma fails with its key" -body {
     range::slow_shifts hd $corner npass_i {} 4.0
-} -returnCodes error -match glob -result {range: the kit sigma probe gives no sigma for *}
+} -returnCodes error -match glob -result {variation: the kit sigma probe gives no sigma for *}
 
 puts "range: ranking of candidates"
 test rank-orders "the candidate with the lower range wins whichever comes first" -body {

@@ -53,8 +53,9 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 | `bin/lucidring range` | probes the kit sigma, runs the range study at tt, ss and ff, writes `reports/ring_range.md` and checks the allowed sweep of `config/sweep.tcl` |
 | `bin/lucidring sizing` | sweeps the candidate slow stages of `config/sizing.tcl`, writes `reports/cell_sizing.md` and checks `cells/` against the first candidate (a design step, not part of `make`) |
 | `bin/lucidring sensitivity` | computes the sensitivities of the three extraction rings of both libraries over their allowed sweeps, runs the step and time-step checks and writes `reports/sensitivity.md` |
+| `bin/lucidring eq6` | predicts the frequency sigma of the extraction rings after Eq. (6) under every model of `config/variation/` and writes `reports/eq6.md` |
 | `bin/lucidring lattice LIBRARY CORNER FILE` | judges the timing tables of a written Liberty file at the check lattice of its own grids |
-| `bin/lucidring run` | `liberty`, `rings`, `range` and `sensitivity` (`make`) |
+| `bin/lucidring run` | `liberty`, `rings`, `range`, `sensitivity` and `eq6` (`make`) |
 | `bin/lucidring sample` | copies the built sample libraries into `liberty/sample/` (`make sample`) |
 | `bin/lucidring pending` | checks and prints `signoff/pending` |
 
@@ -125,6 +126,20 @@ Two checks run on the sensitive devices of each ring at both ends of its allowed
 
 The Vth step is checked against a single-device DC bench (`tests/bench.test`), which writes its deviation with the same deck writer. The drain current at Vgs = Vds = VDD moves by gm × 10 mV within 30%, with the sense of the device type. The shift is 15% to 18% beyond gm × 10 mV, because BSIM4's mobility degradation follows Vth as well as the overdrive, and the 30% still fails a factor of 2 or a swapped sign. The planted fault `tests/faults/delvto_millivolts.patch` writes the deviation in millivolts, and the bench fails it with a shift about 90 times gm × 10 mV. The same bench shows that 1 nm of `xl` equals a drawn length 1 nm longer at 0.16 um to four digits. For pfet_01v8_hvt that holds only when the kit's length-dependent `delvto` is held, which `xl` leaves out and which changes the current step of 1 nm by 3.3%.
 
+## Variation models and Eq. (6)
+
+A variation model in `config/variation/` gives every device its sigma of Vth and of L by one of three rules.
+
+| Model | Rule | sigma of a device |
+|---|---|---|
+| `uniform` | uniform | 32 mV for an nMOS, 20 mV for a pMOS and 1 nm for L, each divided by the root of the card's fingers |
+| `kit_like` | kit-shaped | k_N or k_P (both 1) times the kit's own sigma of one finger of that geometry, and 1 nm for L, each divided by the root of the card's fingers |
+| `kit` | kit | the kit-shaped rule with k_N = k_P = 1 and no L sigma, computed by the same function |
+
+The kit's own sigma of one finger comes from the kit sigma probe. A card of k fingers (`m=k` on an hdll card) varies as k independent fingers do, so its sigma is that of one finger over √k, and a hd twin drawn as k separate devices gets the same variance.
+
+`lucidring eq6` predicts the frequency variance after Eq. (6) from the sensitivities: the sum over devices of (dF/dVth)² σ_Vth² + (dF/dL)² σ_L², where stage 1 of INV-STD counts for each of its seven stages. `reports/eq6.md` gives sigma_F / F0 of every ring, library and supply under each model, and the shares of the variance from VthN, VthP and L. A comparison is made on variances, and a negative or non-numeric predicted variance is a failed comparison with its own message. The hand check of `tests/eq6.test` holds Eq. (6) of an nMOS and a pMOS whose sensitivities have opposite signs to the sum of squares worked by hand, and the planted fault `tests/faults/eq6_unsquared.patch`, which sums the sensitivities unsquared, turns it into a negative variance. The Monte Carlo that Eq. (6) is to be compared with is not built yet.
+
 ## Results
 
 | Path | Contents |
@@ -136,6 +151,7 @@ The Vth step is checked against a single-device DC bench (`tests/bench.test`), w
 | `reports/ring_range.md` | the range of each extraction ring at tt, ss and ff, with periods, slow-stage shares and shifted slowdowns |
 | `reports/cell_sizing.md` | the candidate slow stages and the one chosen for `cells/` |
 | `reports/sensitivity.md` | the per-transistor sensitivities of the extraction rings, the slow-stage ratios and the step checks |
+| `reports/eq6.md` | the frequency sigma that Eq. (6) predicts for each ring, library and supply under each variation model |
 | `signoff/pending` | every part of the specification that is not built or not met, with its reason |
 | `doc/design_review.rst` | the project's review table: each finding, its fix and the test or run that covers it |
 
@@ -149,7 +165,7 @@ Nothing is released while `signoff/pending` holds a row.
 | `tcl/` | the Tcl package, one file per stage |
 | `decks/` | SPICE deck templates |
 | `cells/` | the project's INV-NPASS-I and INV-PPASS-I netlists |
-| `config/` | libraries, corners, cells and ring types, the ring sweeps and allowed sweeps, seeds, the sizing candidates and the sensitivity steps |
+| `config/` | libraries, corners, cells and ring types, the ring sweeps and allowed sweeps, seeds, the sizing candidates, the sensitivity steps and the variation models |
 | `signoff/` | signoff configurations and the pending list |
 | `liberty/` | committed Liberty samples |
 | `reports/` | committed short reports |
