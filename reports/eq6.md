@@ -98,4 +98,4 @@ Share of the variance from VthN, VthP and L (%):
 | 1.00 | 13 / 85 / 2 | 100 / 0 / 0 | 4 / 94 / 1 | 31 / 69 / 0 | 100 / 0 / 0 | 4 / 95 / 1 |
 | 0.90 | 7 / 91 / 2 | 100 / 0 / 0 | 4 / 95 / 1 | 23 / 77 / 0 | 100 / 0 / 0 | 4 / 95 / 1 |
 
-This report was made by `lucidring eq6` in run 6a85b2d2b7f0 with uncommitted changes, 2026-12-20 01:37 UTC.
+This report was made by `lucidring eq6` in run 6d4f9dae2089, 2026-12-20 01:43 UTC.
