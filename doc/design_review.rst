@@ -1,7 +1,7 @@
 Design review
 =============
 
-Rows 1 to 11 of this table hold the findings of *Design review of the first plan*, rows S1 to S4 hold the cases of *Cases from a second review of the plan*, rows R1 to R3 hold the finds of a check of the inv_1 sample libraries at review, which drew 20 random points inside each table and simulated them directly, and rows T1 to T3 hold what the sensitivity runs found in the kit's device models. For each one you can find its severity, its fix and the test or run that covers it, and where a part is not built yet the last column names the test that will cover it and its row key in ``signoff/pending``.
+Rows 1 to 11 of this table hold the findings of *Design review of the first plan*, rows S1 to S4 hold the cases of *Cases from a second review of the plan*, rows R1 to R3 hold the finds of a check of the inv_1 sample libraries at review, which drew 20 random points inside each table and simulated them directly, and rows T1 to T5 hold what the sensitivity and Monte Carlo runs found. For each one you can find its severity, its fix and the test or run that covers it, and where a part is not built yet the last column names the test that will cover it and its row key in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +56,7 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - A perfect model misses the 15% bound 0.45% of the time, so 24 ring and 288 LVF comparisons with fixed seeds give 10% and 76% odds of a miss that never clears. A 5% sensitivity error raises these odds to 64% and nearly 100%.
      - high
      - A fixed list of about 28 gated comparisons is reported with a paired error and its chi-square probability, sensitivities are held to 1%, and a miss is investigated instead of being cleared by a new seed.
-     - The gated comparisons of the Eq. (6) check, pending as ``unbuilt:method/eq6``.
+     - ``config/comparisons.tcl`` lists the 12 ring comparisons (the three extraction rings of each library at 0.90 V and 1.80 V), and ``lucidring montecarlo`` and ``make sample`` stop where one misses 15%. ``reports/montecarlo.md`` gives each ring and supply its Eq. (6) error, paired error and chi-square probability. ``gated-pass``, ``gated-miss``, ``gated-missing``, ``figures-paired`` and ``probability-hand`` in ``tests/montecarlo.test`` cover the checks. The LVF points of the list are pending as ``unbuilt:lvf/sample``.
    * - 10
      - Sigma L cannot be recovered at kit-like spreads. With sigma VthN near 30 mV and sigma L of 3 nm, L carries 3% to 7% of the INV-STD variance, so the standard error of sigma L² is 140% to 370%. The kit has no L mismatch at all.
      - high
@@ -117,3 +117,13 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - low
      - Not corrected. The architecture's L step is ``xl`` on the model copy, and the difference is 3.3% of dF/dL of the pfet_01v8_hvt devices, whose L share of the variance is small.
      - ``xl-drawn`` (nfet_01v8, four digits) and ``xl-drawn-pfet-hvt`` (four digits once the kit's ``delvto`` is held, and the 3.3% printed) in ``tests/bench.test``.
+   * - T4
+     - Seeding Tcl's ``rand`` with the base seed plus the sample number gives every sample nearly the same first uniform deviate (seeds one apart move it by 16807/2^31), so the first device of each sample drew about three sigma. In a 50-sample trial of ``lucidring quick`` on the working tree of commit 9ff446e, the PPASS-I ring at 0.90 V showed a mean 8% above F0 and an Eq. (6) error of +22%, in both libraries at once.
+     - high
+     - The deviates come from SplitMix64, seeded with the base seed plus the sample number, whose first outputs after seeds one apart are independent. In the same trial with SplitMix64 the PPASS-I error was +0.2% (hd) and -0.3% (hdll).
+     - ``splitmix-reference`` (the published outputs of seed 0), ``normal-moments`` and ``draws-independent`` (the first deviate of 200 consecutive samples has a sigma within 15% of one and a neighbour correlation within 0.2) in ``tests/montecarlo.test``.
+   * - T5
+     - The plan puts one sample in a deck with every ring and supply. A deck's ``.ic`` state holds the levels of one supply, and three rings in one netlist would triple every run's device evaluations.
+     - low
+     - One deck holds every sample of one ring at one supply, and the draws of a sample come from Tcl, so every ring and supply of a sample still shares them.
+     - ``draws-seed``, ``draws-order`` and ``draws-added-ring`` in ``tests/montecarlo.test``.

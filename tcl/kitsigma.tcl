@@ -248,6 +248,6 @@ proc kitsigma::sigmas {} {
 # Probe the devices, write the report and return each sigma
 proc kitsigma::study {command run} {
     lassign [figures] geometries figures settings
-    report [lucidring::path reports kit_sigma.md] $geometries $figures $settings $command $run
+    report [lucidring::report_path kit_sigma.md] $geometries $figures $settings $command $run
     return [dict map {key figure} $figures {dict get $figure sigma}]
 }

@@ -3,6 +3,9 @@
 namespace eval lucidring {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable config [dict create]
+
+    # Report folder inside the project: reports unless a build sets another
+    variable reports reports
 }
 
 # Read a configuration file into a dict of its variables
@@ -49,13 +52,19 @@ proc lucidring::write_report {path lines} {
     return $path
 }
 
+# Return the path of a report
+proc lucidring::report_path {name} {
+    variable reports
+    return [path {*}[file split $reports] $name]
+}
+
 # Return a path inside the project
 proc lucidring::path {args} {
     variable root
     return [file join $root {*}$args]
 }
 
-foreach part {kit deck cache measure pool table nldm ring sensitivity variation eq6 liberty sta kitsigma range pending study} {
+foreach part {kit deck cache measure pool table nldm ring sensitivity variation eq6 montecarlo liberty sta kitsigma range pending study} {
     set file [file join [file dirname [info script]] $part.tcl]
     if {[file exists $file]} {
         source $file

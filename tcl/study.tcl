@@ -59,7 +59,7 @@ proc study::liberty {command run} {
         }
     }
     write_refinement [file join $folder refinement.txt] $checks
-    set report [lucidring::path reports arc_check.md]
+    set report [lucidring::report_path arc_check.md]
     write_arc_report $report $checks $command $run
     puts "liberty: wrote $report"
     check_left_out $left_out
@@ -208,7 +208,7 @@ proc study::pending {} {
 }
 
 # Copy the built sample libraries into liberty/sample
-proc study::sample {} {
+proc study::keep_sample {} {
     set built [lucidring::path build liberty sample]
     set files [glob -nocomplain -directory $built *.lib]
     if {![llength $files]} {
@@ -278,7 +278,7 @@ proc study::rings {command run} {
             }
         }
     }
-    set path [lucidring::path reports rings_inv_1.md]
+    set path [lucidring::report_path rings_inv_1.md]
     ring::report $path $corner $results $command $run [list $lines]
     puts "rings: wrote $path"
     if {[llength $misses]} {
@@ -290,7 +290,7 @@ proc study::rings {command run} {
 proc study::sensitivity {command run} {
     set corner tt_025C_1v80
     set study [sensitivity::study $corner [kit::libraries] [dict keys [lucidring::config cells ring_types]]]
-    set path [sensitivity::report [lucidring::path reports sensitivity.md] $study $command $run]
+    set path [sensitivity::report [lucidring::report_path sensitivity.md] $study $command $run]
     puts "sensitivity: wrote $path"
     set outcome [sensitivity::check_checks [dict get $study checks] [pending_keys]]
     puts "sensitivity: [dict get $outcome checked] step and time-step checks, [dict get $outcome missed] missed and listed in signoff/pending"
@@ -301,13 +301,42 @@ proc study::eq6 {command run} {
     set study [sensitivity::study tt_025C_1v80 [kit::libraries] [dict keys [lucidring::config cells ring_types]]]
     set models [lmap path [lsort [glob -directory [lucidring::path config variation] *.tcl]] {file rootname [file tail $path]}]
     set predictions [eq6::predict $study $models [kitsigma::sigmas]]
-    set path [eq6::report [lucidring::path reports eq6.md] $predictions $command $run]
+    set path [eq6::report [lucidring::report_path eq6.md] $predictions $command $run]
     puts "eq6: wrote $path"
+}
+
+proc study::montecarlo {command run scope samples} {
+    set corner tt_025C_1v80
+    set types [dict keys [lucidring::config cells ring_types]]
+    set sensitivity [sensitivity::study $corner [kit::libraries] $types]
+
+    # Plan every supply of the sweep, or only those of the gated comparisons
+    set plan [dict create]
+    if {$scope eq "all"} {
+        foreach library [kit::libraries] {
+            foreach type $types {
+                dict set plan $library $type [sensitivity::supplies $library $type]
+            }
+        }
+    } else {
+        foreach entry [montecarlo::gated] {
+            lassign $entry library type vdd
+            set supplies {}
+            if {[dict exists $plan $library $type]} {
+                set supplies [dict get $plan $library $type]
+            }
+            dict set plan $library $type [lsort -real -decreasing -unique [linsert $supplies end [format %.3f $vdd]]]
+        }
+    }
+    set study [montecarlo::study $corner $sensitivity $plan [montecarlo::setting model] $samples]
+    set path [montecarlo::report [lucidring::report_path montecarlo.md] $study [lucidring::path build plots] $command $run]
+    puts "montecarlo: wrote $path"
+    puts "montecarlo: [montecarlo::check_gated $study [montecarlo::gated]] gated comparisons within the Eq. (6) bound"
 }
 
 proc study::kit_sigma {command run} {
     set sigmas [kitsigma::study $command $run]
-    puts "kit sigma: wrote [lucidring::path reports kit_sigma.md]"
+    puts "kit sigma: wrote [lucidring::report_path kit_sigma.md]"
     return $sigmas
 }
 
@@ -320,7 +349,7 @@ proc study::range {command run} {
         lappend corners $corner
     }
     set sweeps [range::study $corners [kit::libraries] $types $sigmas]
-    set path [range::report [lucidring::path reports ring_range.md] $sweeps $types $command $run]
+    set path [range::report [lucidring::report_path ring_range.md] $sweeps $types $command $run]
     puts "range: wrote $path"
     range::check_allowed $sweeps tt_025C_1v80
 }
@@ -345,7 +374,7 @@ proc study::sizing {command run} {
     dict for {cell entries} $candidates {
         dict set ranked $cell [range::rank $sweeps [kit::libraries] [dict keys $entries] $corners]
     }
-    set path [range::sizing_report [lucidring::path reports cell_sizing.md] $candidates $ranked \
+    set path [range::sizing_report [lucidring::report_path cell_sizing.md] $candidates $ranked \
         [kit::libraries] $corners $command $run]
     puts "sizing: wrote $path"
     dict for {cell entries} $candidates {

@@ -1,0 +1,190 @@
+# Monte Carlo tests
+
+package require tcltest
+namespace import tcltest::*
+configure -verbose {start pass error}
+set here [file dirname [file normalize [info script]]]
+lappend auto_path [file join [file dirname $here] tcl]
+package require lucidring
+
+# Keep this file's cache and run folders apart from the build
+set work [file join $here work montecarlo]
+file delete -force $work
+file mkdir $work
+set ::cache::folder [file join $work cache]
+set ::pool::folder [file join $work run]
+set ::pool::quiet 1
+set corner tt_025C_1v80
+
+puts "montecarlo: the deviate generator"
+test splitmix-reference "seed 0 gives the published first two SplitMix64 outputs" -body {
+    montecarlo::seed 0
+    list [format %llX [montecarlo::next]] [format %llX [montecarlo::next]]
+} -result {E220A8397B1DCDAF 6E789E6AA1B965F4}
+
+test normal-moments "20,000 normal deviates from seed 1 have a mean within 0.03 of 0 and a sigma within 0.02 of 1" -body {
+    montecarlo::seed 1
+    set values {}
+    for {set index 0} {$index < 20000} {incr index} {
+        lappend values [montecarlo::normal]
+    }
+    set mean [montecarlo::mean $values]
+    set sigma [expr {sqrt([montecarlo::variance $values])}]
+    puts [format "  mean %+.4f, sigma %.4f" $mean $sigma]
+    list [expr {abs($mean) < 0.03}] [expr {abs($sigma - 1) < 0.02}]
+} -result {1 1}
+
+# Two made-up rings of two devices each, with sigmas of 10 mV and 1 nm
+set rings [dict create \
+    ring_a [list [dict create key stage1.X0 sigma_vth 0.01 sigma_l 1e-9] [dict create key stage1.X1 sigma_vth 0.01 sigma_l 1e-9]] \
+    ring_b [list [dict create key stage1.X0 sigma_vth 0.01 sigma_l 1e-9] [dict create key stage2.X0 sigma_vth 0.01 sigma_l 1e-9]]]
+
+test draws-seed "sample 3 under base 1000 draws what seed 1003 draws" -body {
+    expr {[montecarlo::draws 1000 3 $rings] eq [montecarlo::draws 1002 1 $rings]}
+} -result 1
+
+test draws-order "the draws follow the sorted device order whatever order the devices come in" -body {
+    set reversed [dict map {type devices} $rings {lreverse $devices}]
+    expr {[montecarlo::draws 1000 1 $rings] eq [montecarlo::draws 1000 1 $reversed]}
+} -result 1
+
+test draws-added-ring "a ring type sorted after the others leaves their draws alone" -body {
+    set more [dict merge $rings [dict create ring_z [list [dict create key stage1.X0 sigma_vth 0.02 sigma_l 1e-9]]]]
+    set draws [montecarlo::draws 1000 1 $more]
+    expr {[dict remove $draws ring_z] eq [montecarlo::draws 1000 1 $rings]}
+} -result 1
+
+test draws-independent "the first deviate of 200 consecutive samples is spread as a normal deviate and not tied to the next sample" -body {
+    set first {}
+    for {set sample 1} {$sample <= 200} {incr sample} {
+        lappend first [expr {[dict get [montecarlo::draws 1000 $sample $rings] ring_a stage1.X0 vth] / 0.01}]
+    }
+    set mean [montecarlo::mean $first]
+    set sigma [expr {sqrt([montecarlo::variance $first])}]
+    set sum 0.0
+    foreach this [lrange $first 0 end-1] next [lrange $first 1 end] {
+        set sum [expr {$sum + ($this - $mean) * ($next - $mean)}]
+    }
+    set correlation [expr {$sum / (199 * $sigma ** 2)}]
+    puts [format "  mean %+.3f, sigma %.3f, correlation of neighbours %+.3f" $mean $sigma $correlation]
+    list [expr {abs($mean) < 0.25}] [expr {abs($sigma - 1) < 0.15}] [expr {abs($correlation) < 0.2}]
+} -result {1 1 1}
+
+test run-lines "a sample sets each device's delvto and xl to its own value plus its deviation" -body {
+    set devices [list [dict create key stage1.X0 path m.xstage1.x0.msky130_fd_pr__nfet_01v8 card xstage1.x0:nshort_model.40]]
+    set draws [dict create stage1.X0 [dict create vth 0.0125 l -1.5e-9]]
+    dict get [montecarlo::run 7 $devices $draws] set
+} -result {{alter @m.xstage1.x0.msky130_fd_pr__nfet_01v8[delvto] = own_vth_1 + 0.0125} {altermod @xstage1.x0:nshort_model.40[xl] = own_xl_1 + -1.5e-09}}
+
+puts "montecarlo: statistics"
+test variance-hand "the sample variance of 1, 2, 3 and 6 is 14/3" -body {
+    format %.6f [montecarlo::variance {1 2 3 6}]
+} -result [format %.6f [expr {14.0 / 3}]]
+
+test variance-short "one value has no variance" -body {
+    montecarlo::variance {1.0}
+} -returnCodes error -result {montecarlo: a variance needs at least two values, not 1}
+
+test variance-garbled "a garbled frequency fails" -body {
+    montecarlo::variance {1.0 x 2.0}
+} -returnCodes error -result {sensitivity: 'x' is not a number}
+
+test linear-hand "the linear model adds each device's sensitivities times its deviations, stage 1 standing for an equal stage" -body {
+    set sensitivities [list [dict create key stage1.X0 name X0 s_vth -2e8 s_l -1e15]]
+    set devices [list [dict create key stage1.X0 name X0] [dict create key stage2.X0 name X0]]
+    set draws [list [dict create stage1.X0 {vth 0.01 l 1e-9} stage2.X0 {vth -0.02 l 0}]]
+    montecarlo::linear 1e9 $sensitivities $devices $draws 7.0
+} -result [expr {1e9 - 2e8 * 0.01 - 1e15 * 1e-9 - 2e8 * -0.02}]
+
+test linear-missing "a device without sensitivities in a ring of unequal stages fails" -body {
+    set sensitivities [list [dict create key stage1.X0 name X0 s_vth -2e8 s_l -1e15]]
+    set devices [list [dict create key stage2.X0 name X0]]
+    montecarlo::linear 1e9 $sensitivities $devices [list [dict create stage2.X0 {vth 0 l 0}]] 1
+} -returnCodes error -result {montecarlo: no sensitivity of device stage2.X0}
+
+test probability-hand "a ratio of 1 from three samples has the probability 2 exp(-1), two degrees of freedom" -body {
+    format %.6f [montecarlo::probability 1.0 3]
+} -result [format %.6f [expr {2 * exp(-1)}]]
+
+test probability-low "a ratio of 0.2 from three samples has the probability 2 (1 - exp(-0.2))" -body {
+    format %.6f [montecarlo::probability 0.2 3]
+} -result [format %.6f [expr {2 * (1 - exp(-0.2))}]]
+
+test probability-zero "a ratio of zero fails" -body {
+    montecarlo::probability 0 200
+} -returnCodes error -result {montecarlo: the variance ratio 0 must be positive}
+
+test figures-paired "a linear model equal to the Monte Carlo has no paired error, and Eq. (6) is judged on sigma" -body {
+    set frequencies {0.9e9 1.0e9 1.1e9 1.0e9}
+    set figures [montecarlo::figures 1e9 $frequencies $frequencies [expr {[montecarlo::variance $frequencies] * 1.21}]]
+    list [format %.3f [dict get $figures paired_percent]] [format %.3f [dict get $figures eq6 error_percent]] \
+        [dict get $figures eq6 passed] [dict get $figures linear]
+} -result {0.000 10.000 1 1}
+
+test figures-negative "a negative predicted variance is a failed comparison with its own message and no probability" -body {
+    set frequencies {0.9e9 1.0e9 1.1e9}
+    set figures [montecarlo::figures 1e9 $frequencies $frequencies -5.0]
+    list [dict get $figures eq6 message] [dict exists $figures probability]
+} -result {{Eq. (6) gives a negative variance (-5 Hz^2)} 0}
+
+puts "montecarlo: histograms"
+test histogram-hand "six values counted by hand into three bins, with one below and one above" -body {
+    montecarlo::histogram {-2.5 -0.5 0.2 0.9 1.0 3.0} {-1 0 1 2}
+} -result {counts {1 2 1} below 1 above 1}
+
+test histogram-order "two unequal values give the same counts in either order" -body {
+    list [montecarlo::histogram {0.3 1.7} {0 1 2}] [montecarlo::histogram {1.7 0.3} {0 1 2}]
+} -result {{counts {1 1} below 0 above 0} {counts {1 1} below 0 above 0}}
+
+test histogram-edges "edges that do not rise fail" -body {
+    montecarlo::histogram {0.5} {0 2 1}
+} -returnCodes error -result {montecarlo: histogram edges must rise, not '0 2 1'}
+
+test histogram-garbled "a garbled value fails" -body {
+    montecarlo::histogram {0.5 nan} {0 1}
+} -returnCodes error -result {sensitivity: 'nan' is not a number}
+
+puts "montecarlo: gated comparisons"
+set made_up [dict create points [dict create hd [dict create \
+    inv_std [dict create 1.800 [dict create eq6 {passed 1 error_percent 2.0 message ok}]] \
+    npass_i [dict create 1.800 [dict create eq6 {passed 0 error_percent 16.0 message {Eq. (6) sigma is +16% off the reference sigma (limit 15%)}}]]]]]
+
+test gated-pass "a gated comparison within the bound passes" -body {
+    montecarlo::check_gated $made_up {{hd inv_std 1.80}}
+} -result 1
+
+test gated-miss "a gated comparison past the bound fails with its message" -body {
+    montecarlo::check_gated $made_up {{hd inv_std 1.80} {hd npass_i 1.80}}
+} -returnCodes error -result {montecarlo: gated comparisons fail: hd npass_i 1.800 V: Eq. (6) sigma is +16% off the reference sigma (limit 15%)}
+
+test gated-missing "a gated comparison with no Monte Carlo fails" -body {
+    montecarlo::check_gated $made_up {{hd ppass_i 0.90}}
+} -returnCodes error -result {montecarlo: gated comparisons fail: hd ppass_i 0.900 V has no Monte Carlo}
+
+test gated-garbled "a garbled entry of the gated list fails" -body {
+    set saved [lucidring::config comparisons rings]
+    dict set ::lucidring::config comparisons rings {{hd inv_std}}
+    set code [catch {montecarlo::gated} message]
+    dict set ::lucidring::config comparisons rings $saved
+    list $code $message
+} -result {1 {montecarlo: config/comparisons.tcl has the entry 'hd inv_std', not a library, ring type and supply}}
+
+test results-missing "a sample that printed no period fails its deck" -body {
+    set job [dict create vdd 1.8 runs 2 label "the hd inv_std ring" values [dict create run_list {{label {sample 1}} {label {sample 2}}}]]
+    ring::batch_results $job {period_r1 1e-9 swing_r1 1.8 swing_r2 1.8}
+} -returnCodes error -result {ring: the hd inv_std ring, run 2 (sample 2) gives no period}
+
+puts "montecarlo: a ring that stops"
+
+# Add a ring whose slow stage has its pass gate tied off
+lucidring::config cells ring_cells
+dict set ::lucidring::config cells ring_cells inv_npass_off \
+    {input A output Y ties {} own tests/cases/ring/inv_npass_off.spice sensitive {Xpass Xn}}
+dict set ::lucidring::config cells ring_types npass_off [concat inv_npass_off [lrepeat 6 inv_1]]
+
+test sample-stops "a sample whose ring stops fails its job and the study, naming the ring" -body {
+    set jobs [montecarlo::jobs hd $corner [dict create npass_off [dict create 1.800 0.5e-9]] [variation::model uniform] {} 2]
+    ring::run_batches $jobs
+} -returnCodes error -match glob -result {job hd/tt_025C_1v80/npass_off/runs/1.800V/step200/mc-uniform-2/run1 failed: the hd npass_off ring at 1.8 V (tt_025C_1v80) shows fewer than 17 crossings*}
+
+cleanupTests

@@ -1,6 +1,6 @@
 # lucidring
 
-lucidring is a Tcl 8.6 study of ring-oscillator variability extraction on sky130. It reads the kit's cell netlists, simulates them in ngspice 45, and writes its own NLDM Liberty of sky130_fd_sc_hd and sky130_fd_sc_hdll cells, which OpenSTA and Yosys read. It builds seven-stage ring oscillators of the same cells and compares their periods with Eq. (1) of *Inhomogeneous Ring Oscillator for Within-Die Variability and RTN Characterization*, evaluated by OpenSTA on the written Liberty, and computes the frequency sensitivity of every transistor of the three extraction rings after Eq. (5) of the same paper. Every number in its libraries and reports comes from its own ngspice runs.
+lucidring is a Tcl 8.6 study of ring-oscillator variability extraction on sky130. It reads the kit's cell netlists, simulates them in ngspice 45, and writes its own NLDM Liberty of sky130_fd_sc_hd and sky130_fd_sc_hdll cells, which OpenSTA and Yosys read. It builds seven-stage ring oscillators of the same cells and compares their periods with Eq. (1) of *Inhomogeneous Ring Oscillator for Within-Die Variability and RTN Characterization*, evaluated by OpenSTA on the written Liberty, computes the frequency sensitivity of every transistor of the three extraction rings after Eq. (5) of the same paper, and checks the frequency sigma that Eq. (6) predicts against an injected Monte Carlo. Every number in its libraries and reports comes from its own ngspice runs.
 
 The method is described in the architecture and its design review. This guide covers setting up, running and reading the results.
 
@@ -9,11 +9,12 @@ The method is described in the architecture and its design review. This guide co
 On a fresh machine two commands do all the set-up and work:
 
 ```
-make          # characterise, write the libraries, sweep the rings, compute the sensitivities, write the reports
+make          # the whole study: characterise, write the libraries, sweep the rings, compute the
+              # sensitivities, run the Monte Carlo at every supply and write the reports
 make test     # run the tests; the last line reads "N passed, N failed"
 ```
 
-With an empty cache, `.ci/run` (which runs `make`, `make test` and signoff) took 1,789 s on two cores (`taskset -c 0,1`) on a clean clone of commit c3f01b0, and most of it is `make`, whose check lattice of the four inv_1 arcs and range study of eighteen ring sweeps are its largest parts. A second `make` runs no simulation, because every ngspice result is cached by the sha256 of its deck, of every file the deck includes and of the ngspice version. `.ci/run` installs what is missing, runs both commands, runs `signoff run` on every configuration in `signoff/`, and prints the pending list.
+`make sample` is the build that CI runs: the inv_1 libraries and their 1.2 V check libraries, the rings, the sensitivities, Eq. (6) and the Monte Carlo of the gated comparisons alone, with its reports in `build/reports/`, so that the committed reports in `reports/` stay those of `make`. `.ci/run` installs what is missing, runs `make sample` and `make test`, runs `signoff run` on every configuration in `signoff/`, and prints the pending list. With an empty cache, `.ci/run` took 2,438 s on two cores (`taskset -c 0,1`) on a clean clone of commit 0909e96, when it still ran `make` without the Monte Carlo. A second build runs no simulation, because every ngspice result is cached by the sha256 of its deck, of every file the deck includes and of the ngspice version.
 
 The kit must be in `$PDK_ROOT` (sky130A with sky130_fd_sc_hd, and sky130_fd_sc_hdll beside it).
 
@@ -22,15 +23,16 @@ The kit must be in `$PDK_ROOT` (sky130A with sky130_fd_sc_hd, and sky130_fd_sc_h
 | Package | Used for | Source |
 |---|---|---|
 | Tcl 8.6 | every part of the study | Debian `tcl` |
-| tcllib 2.0 | `sha256` (deck keys), `tcltest` (tests), `math::linearalgebra` (extraction, when built) | Debian `tcllib` |
+| tcllib 2.0 | `sha256` (deck keys), `tcltest` (tests), `math::statistics` (the chi-square probability), `math::linearalgebra` (extraction, when built) | Debian `tcllib` |
 | tcllib's C accelerator | the deck digests, which the pure-Tcl digest makes the slowest part of a cached build | Debian `tcllib-critcl` |
 | coreutils `sha256sum` | hashing the 2 MB model files, which tcllib's pure-Tcl digest reads too slowly | Debian `coreutils` |
 | ngspice 45 | every simulation | on the machine |
 | OpenSTA 3.1.0 (`sta`) | Eq. (1) of the written Liberty, reading every written file | on the machine |
 | Yosys | reading every written file (through `signoff`) | on the machine |
 | `signoff` | the project's sign-off | on the machine |
+| gnuplot | the PNG plots of the Monte Carlo histograms | Debian `gnuplot-nox` |
 
-Every package that the specification names is served. gnuplot, which the histograms will need, is not used yet.
+Every package that the specification names is served.
 
 ### Sign-off
 
@@ -55,8 +57,11 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 | `bin/lucidring sensitivity` | computes the sensitivities of the three extraction rings of both libraries over their allowed sweeps, runs the step and time-step checks and writes `reports/sensitivity.md` |
 | `bin/lucidring eq6` | predicts the frequency sigma of the extraction rings after Eq. (6) under every model of `config/variation/` and writes `reports/eq6.md` |
 | `bin/lucidring lattice LIBRARY CORNER FILE` | judges the timing tables of a written Liberty file at the check lattice of its own grids |
-| `bin/lucidring run` | `liberty`, `rings`, `range`, `sensitivity` and `eq6` (`make`) |
-| `bin/lucidring sample` | copies the built sample libraries into `liberty/sample/` (`make sample`) |
+| `bin/lucidring montecarlo` | runs the injected Monte Carlo of the three extraction rings of both libraries at every supply of the sweep, compares it with Eq. (6), checks the gated comparisons and writes `reports/montecarlo.md` and the plots in `build/plots/` |
+| `bin/lucidring quick` | the Monte Carlo of the gated comparisons with 50 samples, reported in `build/reports/` |
+| `bin/lucidring run` | `liberty`, `rings`, `range`, `sensitivity`, `eq6` and `montecarlo` (`make`) |
+| `bin/lucidring sample` | `liberty`, `rings`, `sensitivity`, `eq6` and the Monte Carlo of the gated comparisons, reported in `build/reports/` (`make sample`, which CI runs) |
+| `bin/lucidring keep-sample` | copies the built sample libraries into `liberty/sample/` |
 | `bin/lucidring pending` | checks and prints `signoff/pending` |
 
 A command that fails prints the job, cell or file at fault. A failed ngspice job leaves its deck and log in its worker folder (`build/run/worker1` or `build/run/worker2`) and nothing is cached for it.
@@ -132,19 +137,25 @@ A variation model in `config/variation/` gives every device its sigma of Vth and
 
 | Model | Rule | sigma of a device |
 |---|---|---|
-| `uniform` | uniform | 32 mV for an nMOS, 20 mV for a pMOS and 1 nm for L, each divided by the root of the card's fingers |
+| `uniform` | uniform | 15 mV for an nMOS, 10 mV for a pMOS and 1 nm for L, each divided by the root of the card's fingers |
 | `kit_like` | kit-shaped | k_N or k_P (both 1) times the kit's own sigma of one finger of that geometry, and 1 nm for L, each divided by the root of the card's fingers |
 | `kit` | kit | the kit-shaped rule with k_N = k_P = 1 and no L sigma, computed by the same function |
 
 The kit's own sigma of one finger comes from the kit sigma probe. A card of k fingers (`m=k` on an hdll card) varies as k independent fingers do, so its sigma is that of one finger over √k, and a hd twin drawn as k separate devices gets the same variance.
 
-`lucidring eq6` predicts the frequency variance after Eq. (6) from the sensitivities: the sum over devices of (dF/dVth)² σ_Vth² + (dF/dL)² σ_L², where stage 1 of INV-STD counts for each of its seven stages. `reports/eq6.md` gives sigma_F / F0 of every ring, library and supply under each model, and the shares of the variance from VthN, VthP and L. A comparison is made on variances, and a negative or non-numeric predicted variance is a failed comparison with its own message. The hand check of `tests/eq6.test` holds Eq. (6) of an nMOS and a pMOS whose sensitivities have opposite signs to the sum of squares worked by hand, and the planted fault `tests/faults/eq6_unsquared.patch`, which sums the sensitivities unsquared, turns it into a negative variance. The Monte Carlo that Eq. (6) is to be compared with is not built yet.
+`lucidring eq6` predicts the frequency variance after Eq. (6) from the sensitivities: the sum over devices of (dF/dVth)² σ_Vth² + (dF/dL)² σ_L², where stage 1 of INV-STD counts for each of its seven stages. `reports/eq6.md` gives sigma_F / F0 of every ring, library and supply under each model, and the shares of the variance from VthN, VthP and L. A comparison is made on variances, and a negative or non-numeric predicted variance is a failed comparison with its own message. The hand check of `tests/eq6.test` holds Eq. (6) of an nMOS and a pMOS whose sensitivities have opposite signs to the sum of squares worked by hand, and the planted fault `tests/faults/eq6_unsquared.patch`, which sums the sensitivities unsquared, turns it into a negative variance. Its comparison with the Monte Carlo follows.
+
+## Monte Carlo
+
+`lucidring montecarlo` runs 200 samples of the three extraction rings of both libraries at every supply of the sweep, with the variation model named in `config/montecarlo.tcl` (`uniform`: 15 mV for an nMOS and 10 mV for a pMOS, the kit's own sigma of the slow-stage inverter devices, and 1 nm for L). Each sample draws a Gaussian `delvto` and `xl` deviation for every device of every stage in Tcl, under the base seed of `config/seeds.tcl` plus the sample number, in sorted order of ring type and device, so a sample keeps its draws when a ring type sorted after the others is added. The deviates come from SplitMix64, because Tcl's own `rand` gives nearly equal first draws after seeds one apart. One deck holds every sample of one ring at one supply, since a deck's initial state follows its supply, and every ring and supply of a sample shares its draws. A run sets every device to its own values plus its deviations with `alter` and `altermod`. A sample whose ring stops fails its deck and the study.
+
+Each ring and supply is compared with Eq. (6) on variances, and `reports/montecarlo.md` gives three figures for each: the Eq. (6) error of sigma, the paired error (the sigma of the linear model F0 + Σ S_i Δ_i on the same draws against the Monte Carlo sigma, which has no sampling term), and the chi-square probability of a sigma ratio at least as far from 1 with 199 degrees of freedom. The gated comparisons of `config/comparisons.tcl` (the three rings of each library at 0.90 V and 1.80 V) must hold the Eq. (6) error within 15%, and the study stops where one misses. A ring and supply whose paired error passes 5% is outside the linear range, and the report names it. The report also gives a histogram of each ring and library by (F - mean) / sigma at every supply, and gnuplot draws the same as PNG plots in `build/plots/`.
 
 ## Results
 
 | Path | Contents |
 |---|---|
-| `liberty/sample/` | the committed sample libraries, generated by `make` and `make sample` |
+| `liberty/sample/` | the committed sample libraries, generated by `make` or `make sample` and copied by `lucidring keep-sample` |
 | `reports/arc_check.md` | each written arc's final grid and the worst point of each table at the check lattice |
 | `reports/rings_inv_1.md` | the inv_1 ring periods of both libraries and the Eq. (1) comparison |
 | `reports/kit_sigma.md` | the kit's own sigma of delvto of every device geometry |
@@ -152,6 +163,7 @@ The kit's own sigma of one finger comes from the kit sigma probe. A card of k fi
 | `reports/cell_sizing.md` | the candidate slow stages and the one chosen for `cells/` |
 | `reports/sensitivity.md` | the per-transistor sensitivities of the extraction rings, the slow-stage ratios and the step checks |
 | `reports/eq6.md` | the frequency sigma that Eq. (6) predicts for each ring, library and supply under each variation model |
+| `reports/montecarlo.md` | the injected Monte Carlo of the extraction rings against Eq. (6), with its histograms |
 | `signoff/pending` | every part of the specification that is not built or not met, with its reason |
 | `doc/design_review.rst` | the project's review table: each finding, its fix and the test or run that covers it |
 
