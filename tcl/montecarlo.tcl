@@ -393,11 +393,14 @@ proc montecarlo::report {path study plots_folder command run} {
                     set error [dict get $eq6 message]
                     set probability ""
                 }
-                set predicted [expr {[dict get $point predicted] >= 0 ? sqrt([dict get $point predicted]) / [dict get $point f0] * 100 : "n/a"}]
+                set predicted "n/a"
+                if {[dict get $point predicted] >= 0} {
+                    set predicted [format %.3f [expr {100 * sqrt([dict get $point predicted]) / [dict get $point f0]}]]
+                }
                 lappend lines [format "| %s | %s | %.2f | %s | %.3f | %.3f | %.3f | %s | %s | %+.2f | %s |" $library \
                     [sensitivity::ring_title $type] $vdd [expr {$is_gated ? "yes" : "no"}] [expr {1e-6 * [dict get $point f0]}] \
                     [expr {1e-6 * [dict get $point mean]}] [expr {100 * [dict get $point sigma] / [dict get $point f0]}] \
-                    [expr {[string is double -strict $predicted] ? [format %.3f $predicted] : $predicted}] $error \
+                    $predicted $error \
                     [dict get $point paired_percent] $probability]
                 if {![dict get $point linear]} {
                     lappend outside [format "%s %s at %.2f V (paired error %+.2f%%)" $library [sensitivity::ring_title $type] $vdd [dict get $point paired_percent]]
