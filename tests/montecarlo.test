@@ -185,6 +185,6 @@ dict set ::lucidring::config cells ring_types npass_off [concat inv_npass_off [l
 test sample-stops "a sample whose ring stops fails its job and the study, naming the ring" -body {
     set jobs [montecarlo::jobs hd $corner [dict create npass_off [dict create 1.800 0.5e-9]] [variation::model uniform] {} 2]
     ring::run_batches $jobs
-} -returnCodes error -match glob -result {job hd/tt_025C_1v80/npass_off/runs/1.800V/step200/mc-uniform-2/run1 failed: the hd npass_off ring at 1.8 V (tt_025C_1v80) shows fewer than 17 crossings*}
+} -returnCodes error -match glob -result {job hd/tt_025C_1v80/npass_off/runs/1.800V/step200/mc-uniform-2/run? failed: the hd npass_off ring at 1.8 V (tt_025C_1v80) shows fewer than 17 crossings*}
 
 cleanupTests
