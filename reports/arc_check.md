@@ -21,4 +21,4 @@ Each arc is characterised on the kit cell's grid, refined by the midpoint rule, 
 | hdll | tt_025C_1v20 | sky130_fd_sc_hdll__inv_1 | A-Y | 13x13 | 2232 | rise_transition | 0.420 | 0.37442 | 1.4935 | 100.747 | 98.675 | 2.10 |
 | hdll | tt_025C_1v20 | sky130_fd_sc_hdll__inv_1 | A-Y | 13x13 | 2232 | fall_transition | 0.360 | 0.37442 | 9.425 | 149.549 | 146.905 | 1.80 |
 
-This report was made by `lucidring run` in run 0909e96c6715, 2026-12-20 00:53 UTC.
+This report was made by `lucidring run` in run d1133359e106, 2026-12-20 02:49 UTC.

@@ -15,4 +15,4 @@ Each row is one device of the kit at one width and length, with one finger (m=1,
 | sky130_fd_pr__pfet_01v8_hvt | 2.0 | 0.15 | inv_npass_i, inv_ppass_i | -15.82 | 10.33 |
 | sky130_fd_pr__pfet_01v8_lvt | 0.42 | 0.35 | inv_ppass_i | -0.01 | 28.75 |
 
-This report was made by `lucidring run` in run 0909e96c6715, 2026-12-20 00:53 UTC.
+This report was made by `lucidring run` in run d1133359e106, 2026-12-20 02:49 UTC.

@@ -201,4 +201,4 @@ The range rule allows a supply when the nominal ring oscillates there and at eve
 | 0.850 | 13.66 | 0.14 | 1.25 | 335.5 | 0.62 | 5.60 | 91.69 | 0.55 | 3.36 |
 | 0.800 | 26.18 | 0.14 | 1.32 | 601.5 | 0.62 | 5.59 | 150.8 | 0.53 | 3.56 |
 
-This report was made by `lucidring run` in run 0909e96c6715, 2026-12-20 00:53 UTC.
+This report was made by `lucidring run` in run d1133359e106, 2026-12-20 02:49 UTC.

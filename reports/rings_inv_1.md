@@ -25,4 +25,4 @@ Eq. (1) is evaluated by OpenSTA on the written inv_1 Liberty of each library: a 
 | hdll | 1.80 | 0.4039 | 0.3987 | -1.30 | yes |
 | hdll | 1.20 | 1.2686 | 1.1978 | -5.58 | yes |
 
-This report was made by `lucidring run` in run 0909e96c6715, 2026-12-20 00:53 UTC.
+This report was made by `lucidring run` in run d1133359e106, 2026-12-20 02:49 UTC.

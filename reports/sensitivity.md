@@ -398,4 +398,4 @@ The sensitive devices of each ring (both devices of INV-STD stage 1, the pass ga
 | hdll | PPASS-I | 1.80 | stage1.Xpass | vth | half the time step | 1.4375e+09 | 1.4396e+09 | +0.148 | yes |
 | hdll | PPASS-I | 1.80 | stage1.Xpass | l | half the time step | -3.3983e+15 | -3.3837e+15 | +0.428 | yes |
 
-This report was made by `lucidring sensitivity` in run b3ab7fb9c980, 2026-12-20 01:01 UTC.
+This report was made by `lucidring run` in run d1133359e106, 2026-12-20 02:49 UTC.
