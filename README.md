@@ -14,7 +14,7 @@ make          # the whole study: characterise, write the libraries, sweep the ri
 make test     # run the tests; the last line reads "N passed, N failed"
 ```
 
-`make sample` is the build that CI runs: the inv_1 libraries and their 1.2 V check libraries, the rings, the sensitivities, Eq. (6) and the Monte Carlo of the gated comparisons alone, with its reports in `build/reports/`, so that the committed reports in `reports/` stay those of `make`. `.ci/run` installs what is missing, runs `make sample` and `make test`, runs `signoff run` on every configuration in `signoff/`, and prints the pending list. With an empty cache, `.ci/run` took 2,438 s on two cores (`taskset -c 0,1`) on a clean clone of commit 0909e96, when it still ran `make` without the Monte Carlo. A second build runs no simulation, because every ngspice result is cached by the sha256 of its deck, of every file the deck includes and of the ngspice version.
+`make sample` is the build that CI runs: the inv_1 libraries and their 1.2 V check libraries, the rings, the sensitivities, Eq. (6) and the Monte Carlo of the gated comparisons alone, with its reports in `build/reports/`, so that the committed reports in `reports/` stay those of `make`. `.ci/run` installs what is missing, runs `make sample` and `make test`, runs `signoff run` on every configuration in `signoff/`, and prints the pending list. With an empty cache, `.ci/run` took 2,531 s on two cores (`taskset -c 0,1`) on a clean clone of commit f653530. The full `make` adds the range study at ss and ff and the Monte Carlo at every supply: at commit 7000217, with everything in the cache but 50 of the Monte Carlo's 60 decks, `make` took 38 min 45 s on two cores. A second build runs no simulation, because every ngspice result is cached by the sha256 of its deck, of every file the deck includes and of the ngspice version.
 
 The kit must be in `$PDK_ROOT` (sky130A with sky130_fd_sc_hd, and sky130_fd_sc_hdll beside it).
 
