@@ -1,5 +1,9 @@
 # Cell table
 
+# The specification's six kit cells. make extracts the layout of each in both libraries,
+# and the kit sigma probe reads their devices.
+set kit_cells {inv_1 nand2_2 a21oi_1 mux2_1 xor2_1 buf_8}
+
 # Cells of the written libraries and of the committed sample, by short name
 set cells {inv_1}
 set sample_cells {inv_1}

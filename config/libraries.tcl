@@ -9,6 +9,7 @@ set libraries {
         lef {$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef}
         verilog {$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v}
         signoff_kit sky130hd
+        signoff_config signoff/lucidring_hd.toml
     }
     hdll {
         prefix sky130_fd_sc_hdll
@@ -18,5 +19,6 @@ set libraries {
         lef {$PDK_ROOT/sky130_fd_sc_hdll/lef/sky130_fd_sc_hdll_merged.lef}
         verilog {$PDK_ROOT/sky130_fd_sc_hdll/verilog/sky130_fd_sc_hdll.v}
         signoff_kit sky130hdll
+        signoff_config signoff/lucidring_hdll.toml
     }
 }

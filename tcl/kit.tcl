@@ -5,6 +5,11 @@ namespace eval kit {
     variable power_pins {VPWR VGND VPB VNB}
     variable kept_keys {w l m mult sa sb sd}
     variable dropped_keys {topography area perim}
+    variable extracted_keys {w l ad pd as ps}
+
+    # Folder of the extracted netlists that signoff extract writes; empty means build/extracted.
+    # Tests point it at their own cases.
+    variable extracted_folder {}
     variable prefixes {f -15 p -12 n -9 u -6 m -3 {} 0 k 3 M 6 G 9}
     variable spice_suffixes {t 12 g 9 meg 6 k 3 m -3 u -6 n -9 p -12 f -15 a -18}
 
@@ -223,6 +228,7 @@ proc kit::netlist_index {path} {
 proc kit::netlist_device {path form cell card} {
     variable kept_keys
     variable dropped_keys
+    variable extracted_keys
     set words [regexp -all -inline {\S+} $card]
     set name [lindex $words 0]
 
@@ -262,6 +268,8 @@ proc kit::netlist_device {path form cell card} {
     set allowed $kept_keys
     if {$form eq "cdl"} {
         lappend allowed {*}$dropped_keys
+    } elseif {$form eq "extracted"} {
+        set allowed $extracted_keys
     }
     set values [dict create m 1.0 mult 1.0]
     set kept [dict create]
@@ -336,10 +344,112 @@ proc kit::read_netlist_file {path form cell} {
     return $result
 }
 
-proc kit::subckt {library cell} {
+# Return the path of a cell's extracted netlist
+proc kit::extracted_path {name} {
+    variable extracted_folder
+    set folder $extracted_folder
+    if {$folder eq ""} {
+        set folder [lucidring::path build extracted]
+    }
+    return [file join $folder $name.spice]
+}
+
+# Read the extracted netlist of one cell: one flat subcircuit of X devices with their
+# drain and source areas and perimeters, and wiring capacitors, whose ports follow the
+# schematic. Every finger is its own device, so m is 1 throughout.
+proc kit::read_extracted_file {path cell ports} {
+    variable subckts
+    set key [list $path extracted $cell]
+    if {[dict exists $subckts $key]} {
+        return [dict get $subckts $key]
+    }
+    if {![file readable $path]} {
+        error "kit: cell $cell has no extracted netlist $path; run lucidring extract"
+    }
+    if {[catch {netlist_index $path} index]} {
+        error "kit: the extracted netlist of cell $cell is garbled: $index"
+    }
+    if {[dict keys $index] ne [list $cell]} {
+        error "kit: the extracted netlist $path holds the subcircuits '[dict keys $index]', not the one cell $cell"
+    }
+    set found [dict get $index $cell ports]
+    if {$found ne $ports} {
+        error "kit: the extracted netlist $path gives cell $cell the ports '$found', where its schematic has '$ports'"
+    }
+
+    set lines [list [join [list .subckt $cell {*}$ports]]]
+    set devices {}
+    set capacitors 0
+    foreach {number card} [dict get $index $cell cards] {
+        set words [regexp -all -inline {\S+} $card]
+        switch -- [string toupper [string index $card 0]] {
+            X {
+                lassign [netlist_device $path extracted $cell $card] device line
+                lappend devices $device
+            }
+            C {
+                if {[llength $words] != 4 || [catch {spice_number [lindex $words 3]} value] || $value <= 0} {
+                    error "kit: $path line $number of cell $cell is not a capacitor of two nodes and a positive value: $card"
+                }
+                set line $card
+                incr capacitors
+            }
+            default {
+                error "kit: $path line $number of cell $cell is neither a device nor a capacitor: $card"
+            }
+        }
+        lappend lines $line
+    }
+    if {![llength $devices]} {
+        error "kit: the extracted netlist $path of cell $cell has no device"
+    }
+    lappend lines .ends
+
+    set result [dict create name $cell ports $ports text [join $lines \n] devices $devices \
+        capacitors $capacitors view extracted]
+    dict set subckts $key $result
+    return $result
+}
+
+# Return a kit cell's netlist: its extracted layout (every deck), or the plain netlist of the
+# kit (for comparison)
+proc kit::subckt {library cell {view extracted}} {
     set name [cell_name $library $cell]
     set form [dict get [table] $library netlist_form]
-    return [read_netlist_file [path $library netlist] $form $name]
+    set plain [read_netlist_file [path $library netlist] $form $name]
+    switch -- $view {
+        plain {
+            return $plain
+        }
+        extracted {
+            return [read_extracted_file [extracted_path $name] $name [dict get $plain ports]]
+        }
+        default {
+            error "kit: unknown netlist view $view; use extracted or plain"
+        }
+    }
+}
+
+# Extract the kit layouts of some cells of one library with signoff extract, into the
+# folder of the extracted netlists, and read each back so that a garbled one fails here
+proc kit::extract {library cells} {
+    set names [lmap cell $cells {cell_name $library $cell}]
+    set config [dict get [table] $library signoff_config]
+    set to [file dirname [extracted_path x]]
+    set log [lucidring::path build extract $library]
+    set here [pwd]
+    cd [lucidring::path]
+    try {
+        if {[catch {exec signoff extract $config {*}$names --out $log --to $to -j [set pool::size] 2>@1} output]} {
+            error "kit: signoff extract $config failed for [join $names {, }]: $output"
+        }
+    } finally {
+        cd $here
+    }
+    foreach cell $cells {
+        subckt $library $cell
+    }
+    return [lmap name $names {extracted_path $name}]
 }
 
 # Liberty header reader

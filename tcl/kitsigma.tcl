@@ -1,9 +1,8 @@
 # Kit sigma probe
 
 namespace eval kitsigma {
-    # Cells of both kit libraries whose devices are probed
+    # Libraries whose kit cells (kit_cells of config/cells.tcl) are probed
     variable libraries {hd hdll}
-    variable cells {inv_1 nand2_2 a21oi_1 mux2_1 xor2_1 buf_8}
 
     # Corner of the probe decks
     variable corner tt_025C_1v80
@@ -220,10 +219,9 @@ proc kitsigma::report {path geometries figures settings command run} {
 # Probe the devices of the kit cells and the project's cells, and return the geometries, figures and settings
 proc kitsigma::figures {} {
     variable libraries
-    variable cells
     set subckts {}
     foreach library $libraries {
-        foreach cell $cells {
+        foreach cell [lucidring::config cells kit_cells] {
             lappend subckts [kit::subckt $library $cell]
         }
     }

@@ -42,8 +42,9 @@ proc ring::stage_cells {options} {
     return [dict get $types $type]
 }
 
-# Read the netlist of one ring cell, from the kit or from the project's own cells
-proc ring::cell_view {library cell} {
+# Read the netlist of one ring cell: a kit cell's extracted layout (or its plain netlist, for
+# comparison), or the schematic of one of the project's own cells, which have no layout
+proc ring::cell_view {library cell {view extracted}} {
     set ring_cells [lucidring::config cells ring_cells]
     if {![dict exists $ring_cells $cell]} {
         error "ring: $cell is not a ring cell of config/cells.tcl"
@@ -52,7 +53,7 @@ proc ring::cell_view {library cell} {
     if {[dict exists $pins own]} {
         set subckt [kit::read_netlist_file [lucidring::path {*}[file split [dict get $pins own]]] spice $cell]
     } else {
-        set subckt [kit::subckt $library $cell]
+        set subckt [kit::subckt $library $cell $view]
     }
     return [dict create subckt $subckt pins $pins name [dict get $subckt name]]
 }
@@ -81,16 +82,16 @@ proc ring::check_supply {library type vdd} {
 }
 
 # Gather what every deck of a ring needs
-proc ring::context {library corner cells} {
+proc ring::context {library corner cells {view extracted}} {
     set corners [lucidring::config corners corners]
     if {![dict exists $corners $corner]} {
         error "ring: unknown corner $corner"
     }
     set views [dict create]
     foreach cell [lsort -unique $cells] {
-        dict set views $cell [cell_view $library $cell]
+        dict set views $cell [cell_view $library $cell $view]
     }
-    return [dict create library $library corner $corner cells $cells views $views \
+    return [dict create library $library corner $corner cells $cells views $views view $view \
         subckt [join [lmap cell [dict keys $views] {dict get $views $cell subckt text}] \n] \
         models [deck::models $corner]]
 }
@@ -200,7 +201,7 @@ proc ring::shift_lines {shifts} {
 # Read the options of a ring run
 proc ring::options {arguments} {
     set options [dict create -step_fraction [dict get [settings] steps_per_period] -cell inv_1 -ring "" \
-        -shifts {} -share 0]
+        -shifts {} -share 0 -view extracted]
     if {[llength $arguments] % 2} {
         error "ring: option [lindex $arguments end] has no value"
     }
@@ -213,6 +214,9 @@ proc ring::options {arguments} {
     set fraction [dict get $options -step_fraction]
     if {![string is double -strict $fraction] || $fraction <= 0} {
         error "ring: the step fraction must be a positive number, not '$fraction'"
+    }
+    if {[dict get $options -view] ni {extracted plain}} {
+        error "ring: the netlist view must be extracted or plain, not '[dict get $options -view]'"
     }
     if {[llength [dict get $options -shifts]] % 2} {
         error "ring: the shifts must be pairs of a device path and a delvto shift"
@@ -237,7 +241,8 @@ proc ring::common {library corner vdd estimate options} {
     }
     set cells [stage_cells $options]
     set name [expr {[dict get $options -ring] ne "" ? [dict get $options -ring] : [dict get $options -cell]}]
-    set context [context $library $corner $cells]
+    set view [dict get $options -view]
+    set context [context $library $corner $cells $view]
     set count [llength $cells]
     lassign [ring::stages $context $vdd] instances state
 
@@ -246,7 +251,7 @@ proc ring::common {library corner vdd estimate options} {
     set periods [dict get $settings measured_periods]
     set label [label $library $name $corner $vdd]
     set values [dict create \
-        title "$name ring, [dict get [kit::table] $library prefix], $corner, [format %.2f $vdd] V" \
+        title "$name ring, [dict get [kit::table] $library prefix] $view netlists, $corner, [format %.2f $vdd] V" \
         models [dict get $context models] subckt [dict get $context subckt] \
         vdd $vdd stages $instances state $state ring stage$count middle [expr {$vdd / 2.0}] \
         first $first last [expr {$first + 2 * $periods}] periods $periods \
@@ -559,8 +564,9 @@ proc ring::compare {reference value limit_percent key} {
     return [dict create $key $percent passed [expr {abs($percent) <= $limit_percent}]]
 }
 
-# Write the Markdown report of the inv_1 rings
-proc ring::report {path corner results command run {sections {}}} {
+# Write the Markdown report of the inv_1 rings, with the periods of the plain netlists beside
+# those of the extracted ones where they were run
+proc ring::report {path corner results command run {sections {}} {plain {}}} {
     set corners [lucidring::config corners corners]
     if {![dict exists $corners $corner]} {
         error "ring: unknown corner $corner"
@@ -578,19 +584,35 @@ proc ring::report {path corner results command run {sections {}}} {
             dict set table [format %.3f [dict get $point vdd]] $library $point
         }
     }
+    set plain_table [dict create]
+    dict for {library points} $plain {
+        if {$library ni $libraries} {
+            error "ring: plain periods of $library, which has no extracted ring"
+        }
+        foreach point $points {
+            dict set plain_table [format %.3f [dict get $point vdd]] $library $point
+        }
+    }
     set supplies [lsort -real -decreasing [dict keys $table]]
 
     # Describe the method
     set temp [dict get $corners $corner temp]
     set lines [list "# inv_1 rings" ""]
-    lappend lines "Each ring has [dict get $settings stages] inv_1 stages of the kit library and is simulated in ngspice at $corner ([dict get $corners $corner process], $temp C). It starts from one valid logic state on every stage output but the ring input node, so it oscillates from the first step. The period is the mean of [dict get $settings measured_periods] consecutive periods of the ring input node at VDD/2, taken after [dict get $settings startup_periods] start-up periods, and the frequency is its inverse. The supplies are run from high to low. The expected period of the highest supply comes from Eq. (1) on the written Liberty, that of every lower supply is extrapolated from the points above it, and the maximum time step is the expected period divided by [dict get $settings steps_per_period]." ""
+    lappend lines "Each ring has [dict get $settings stages] inv_1 stages of the kit library and is simulated in ngspice at $corner ([dict get $corners $corner process], $temp C). Each stage is the cell's own layout, extracted by `signoff extract` with the drain and source areas and perimeters of its devices and its wiring capacitance. It starts from one valid logic state on every stage output but the ring input node, so it oscillates from the first step. The period is the mean of [dict get $settings measured_periods] consecutive periods of the ring input node at VDD/2, taken after [dict get $settings startup_periods] start-up periods, and the frequency is its inverse. The supplies are run from high to low. The expected period of the highest supply comes from Eq. (1) on the written Liberty, that of every lower supply is extrapolated from the points above it, and the maximum time step is the expected period divided by [dict get $settings steps_per_period]." ""
 
     # Tabulate the periods and frequencies
+    if {[dict size $plain]} {
+        lappend lines "The plain columns give the same rings on the kit's plain netlists, which have neither junction nor wiring capacitance, for comparison. Their first expected period is that of a plain run at the highest supply whose own expected period was the extracted ring's Eq. (1) period." ""
+    }
     set head "| Supply (V) |"
     set rule "|---|"
     foreach library $libraries {
         append head " $library period (ns) | $library frequency (MHz) |"
         append rule "---|---|"
+        if {[dict exists $plain $library]} {
+            append head " $library plain period (ns) | $library extracted / plain |"
+            append rule "---|---|"
+        }
     }
     lappend lines $head $rule
     foreach supply $supplies {
@@ -599,6 +621,18 @@ proc ring::report {path corner results command run {sections {}}} {
             if {[dict exists $table $supply $library]} {
                 set point [dict get $table $supply $library]
                 append row [format " %.4f | %.1f |" [expr {[dict get $point period] * 1e9}] [expr {[dict get $point frequency] * 1e-6}]]
+            } else {
+                append row " | |"
+            }
+            if {![dict exists $plain $library]} {
+                continue
+            }
+            if {[dict exists $plain_table $supply $library] && [dict exists $table $supply $library]} {
+                set plain_period [dict get $plain_table $supply $library period]
+                append row [format " %.4f | %.3f |" [expr {$plain_period * 1e9}] \
+                    [expr {[dict get $table $supply $library period] / $plain_period}]]
+            } elseif {[dict exists $plain_table $supply $library]} {
+                append row [format " %.4f | |" [expr {[dict get $plain_table $supply $library period] * 1e9}]]
             } else {
                 append row " | |"
             }

@@ -2,6 +2,15 @@
 
 namespace eval study {}
 
+# Extract the layout of every kit cell in both libraries
+proc study::extract {} {
+    set cells [lucidring::config cells kit_cells]
+    foreach library [kit::libraries] {
+        set paths [kit::extract $library $cells]
+        puts "extract: $library, [llength $paths] cells in [file dirname [lindex $paths 0]]"
+    }
+}
+
 # Return the written library's name and file
 proc study::library_name {library corner} {
     set prefix [dict get [lucidring::config libraries libraries] $library prefix]
@@ -252,6 +261,16 @@ proc study::rings {command run} {
     }
     set results [ring::sweeps $corner $plan]
 
+    # Sweep the same rings on the plain netlists for comparison, from a plain run at the
+    # highest supply whose expected period is the extracted ring's Eq. (1) period
+    set plain_plan [dict create]
+    dict for {library entry} $plan {
+        set top [lindex [lsort -real -decreasing [dict get $entry supplies]] 0]
+        set first [ring::period $library $corner $top [dict get $entry estimate] -view plain]
+        dict set plain_plan $library [dict create supplies [dict get $entry supplies] estimate [dict get $first period]]
+    }
+    set plain [ring::sweeps $corner $plain_plan -view plain]
+
     # Compare the ngspice periods with Eq. (1)
     set lines [list "## Eq. (1) against ngspice" "" \
         "Eq. (1) is evaluated by OpenSTA on the written inv_1 Liberty of each library: a chain of seven stages, each loading the next, whose input slew is set to its own output slew. The 1.20 V library is written only for this check. The bound is 10%." "" \
@@ -278,8 +297,8 @@ proc study::rings {command run} {
             }
         }
     }
-    set path [lucidring::report_path rings_inv_1.md]
-    ring::report $path $corner $results $command $run [list $lines]
+    set path [lucidring::report_path rings.md]
+    ring::report $path $corner $results $command $run [list $lines] $plain
     puts "rings: wrote $path"
     if {[llength $misses]} {
         error "Eq. (1) misses the ring period by more than 10%: [join $misses {, }]"

@@ -5,6 +5,17 @@ set pattern [expr {[llength $argv] ? [lindex $argv 0] : "*.test"}]
 set passed 0
 set failed 0
 
+# Extract the kit layouts that the tests read, as make does
+puts "== lucidring extract"
+flush stdout
+if {[catch {exec [info nameofexecutable] [file join [file dirname $here] bin lucidring] extract 2>@1} output]} {
+    puts $output
+    puts "broken: lucidring extract failed, so no test was run"
+    puts "0 passed, 1 failed"
+    exit 1
+}
+puts $output
+
 # Run each test file alone and read its closing count
 foreach file [lsort [glob -directory $here $pattern]] {
     set name [file tail $file]

@@ -63,15 +63,15 @@ test kit-tables-5 {the liberty view needs a corner} -body {
     kit::path hd liberty
 } -returnCodes error -result {kit: the liberty view of hd needs a corner}
 
-# Netlist reader
+# Netlist reader, plain form
 
 test kit-netlist-1 {hd inv_1 has its ports in order and two devices} -body {
-    set subckt [kit::subckt hd inv_1]
+    set subckt [kit::subckt hd inv_1 plain]
     list [dict get $subckt name] [dict get $subckt ports] [llength [dict get $subckt devices]]
 } -result {sky130_fd_sc_hd__inv_1 {A VGND VNB VPB VPWR Y} 2}
 
 test kit-netlist-2 {hd inv_1 device sizes are in micrometres} -body {
-    set subckt [kit::subckt hd inv_1]
+    set subckt [kit::subckt hd inv_1 plain]
     lassign [devices_of $subckt n] nfet
     lassign [devices_of $subckt p] pfet
     list [dict get $nfet model] [near [dict get $nfet w] 0.65] [near [dict get $nfet l] 0.15] \
@@ -80,19 +80,19 @@ test kit-netlist-2 {hd inv_1 device sizes are in micrometres} -body {
 } -result {sky130_fd_pr__nfet_01v8 1 1 A sky130_fd_pr__pfet_01v8_hvt 1 1.0 1.0}
 
 test kit-netlist-3 {hd text keeps the kit X cards} -body {
-    set text [dict get [kit::subckt hd inv_1] text]
+    set text [dict get [kit::subckt hd inv_1 plain] text]
     list [lindex [split $text \n] 0] [lindex [split $text \n] end] \
         [regexp {^X\S+ \S+ A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u$} [lindex [split $text \n] 1]]
 } -result {{.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y} .ends 1}
 
 test kit-netlist-4 {hdll inv_1 has its ports in order and two devices} -body {
-    set subckt [kit::subckt hdll inv_1]
+    set subckt [kit::subckt hdll inv_1 plain]
     list [dict get $subckt name] [dict get $subckt ports] \
         [lsort [lmap device [dict get $subckt devices] {dict get $device type}]]
 } -result {sky130_fd_sc_hdll__inv_1 {A VGND VNB VPB VPWR Y} {n p}}
 
 test kit-netlist-5 {hdll inv_1 sizes read the same as hd} -body {
-    set subckt [kit::subckt hdll inv_1]
+    set subckt [kit::subckt hdll inv_1 plain]
     lassign [devices_of $subckt n] nfet
     lassign [devices_of $subckt p] pfet
     list [dict get $nfet model] [near [dict get $nfet w] 0.65] [near [dict get $nfet l] 0.15] \
@@ -100,7 +100,7 @@ test kit-netlist-5 {hdll inv_1 sizes read the same as hd} -body {
 } -result {sky130_fd_pr__nfet_01v8 1 1 sky130_fd_pr__pfet_01v8_hvt 1 XMMIN1}
 
 test kit-netlist-6 {hdll cards become X instances with only the kept keys} -body {
-    set text [dict get [kit::subckt hdll inv_1] text]
+    set text [dict get [kit::subckt hdll inv_1 plain] text]
     set cards [lrange [split $text \n] 1 end-1]
     list [lindex [split $text \n] 0] [lindex [split $text \n] end] \
         [regexp {topography|area|perim} $text] \
@@ -109,17 +109,95 @@ test kit-netlist-6 {hdll cards become X instances with only the kept keys} -body
 } -result {{.subckt sky130_fd_sc_hdll__inv_1 A VGND VNB VPB VPWR Y} .ends 0 X {w l m mult sa sb sd}}
 
 test kit-netlist-7 {hdll nand2_2 keeps m=2 on every device} -body {
-    set subckt [kit::subckt hdll nand2_2]
+    set subckt [kit::subckt hdll nand2_2 plain]
     list [lsort -unique [lmap device [dict get $subckt devices] {dict get $device m}]] \
         [regexp -all { m=2 } [dict get $subckt text]] \
         [regexp {topography|area|perim} [dict get $subckt text]]
 } -result {2.0 4 0}
 
 test kit-netlist-8 {a cell is parsed once and then served from the cache} -body {
-    set first [kit::subckt hdll nand2_2]
-    set seconds [lindex [time {kit::subckt hdll nand2_2} 10] 0]
-    list [string equal $first [kit::subckt hdll sky130_fd_sc_hdll__nand2_2]] [expr {$seconds < 1000}]
+    set first [kit::subckt hdll nand2_2 plain]
+    set seconds [lindex [time {kit::subckt hdll nand2_2 plain} 10] 0]
+    list [string equal $first [kit::subckt hdll sky130_fd_sc_hdll__nand2_2 plain]] [expr {$seconds < 1000}]
 } -result {1 1}
+
+# Netlist reader, extracted form
+
+# Point the reader at a folder of made-up extracted netlists and return the message of reading a cell
+proc extracted_message {folder library cell} {
+    set kit::extracted_folder [file join $::cases extracted $folder]
+    try {
+        return [message_of [list kit::subckt $library $cell]]
+    } finally {
+        set kit::extracted_folder ""
+    }
+}
+
+test kit-extracted-1 {hd inv_1 is read from its layout, with areas, perimeters and wiring capacitors} -body {
+    set subckt [kit::subckt hd inv_1]
+    set lines [split [dict get $subckt text] \n]
+    list [dict get $subckt view] [dict get $subckt ports] [llength [dict get $subckt devices]] \
+        [dict get $subckt capacitors] [lindex $lines 0] [lindex $lines end] \
+        [lsort -unique [lmap device [dict get $subckt devices] {dict get $device m}]] \
+        [regexp -all -line {^X\S+ .* ad=\S+ pd=\S+ as=\S+ ps=\S+ w=\S+ l=\S+$} [dict get $subckt text]]
+} -result {extracted {A VGND VNB VPB VPWR Y} 2 15 {.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y} .ends 1.0 2}
+
+test kit-extracted-2 {the four m=2 cards of the hdll nand2_2 are eight devices of m=1 in its layout} -body {
+    set plain [kit::subckt hdll nand2_2 plain]
+    set extracted [kit::subckt hdll nand2_2]
+    set fingers 0
+    foreach device [dict get $plain devices] {
+        incr fingers [expr {int([dict get $device m] * [dict get $device mult])}]
+    }
+    list [llength [dict get $plain devices]] $fingers [llength [dict get $extracted devices]] \
+        [lsort -unique [lmap device [dict get $extracted devices] {dict get $device m}]] \
+        [lsort -unique [lmap device [dict get $extracted devices] {
+            expr {[dict get $device type] eq "p" ? [dict get $device l] : [continue]}}]]
+} -result {4 8 8 1.0 0.18}
+
+test kit-extracted-3 {the ports of every extracted kit cell follow its schematic} -body {
+    set misses {}
+    foreach library {hd hdll} {
+        foreach cell [lucidring::config cells kit_cells] {
+            if {[dict get [kit::subckt $library $cell] ports] ne [dict get [kit::subckt $library $cell plain] ports]} {
+                lappend misses $library/$cell
+            }
+        }
+    }
+    set misses
+} -result {}
+
+test kit-extracted-4 {a missing extracted netlist names the cell and the file} -body {
+    extracted_message none hd inv_1
+} -match glob -result {kit: cell sky130_fd_sc_hd__inv_1 has no extracted netlist */extracted/none/sky130_fd_sc_hd__inv_1.spice; run lucidring extract}
+
+test kit-extracted-5 {a card that is neither a device nor a capacitor names the cell and line} -body {
+    extracted_message resistor hd inv_1
+} -match glob -result {kit: */resistor/sky130_fd_sc_hd__inv_1.spice line 5 of cell sky130_fd_sc_hd__inv_1 is neither a device nor a capacitor: R0 A Y 100}
+
+test kit-extracted-6 {ports out of the schematic's order name the cell and both orders} -body {
+    extracted_message ports hd inv_1
+} -match glob -result {kit: the extracted netlist */ports/sky130_fd_sc_hd__inv_1.spice gives cell sky130_fd_sc_hd__inv_1 the ports 'Y A VGND VNB VPB VPWR', where its schematic has 'A VGND VNB VPB VPWR Y'}
+
+test kit-extracted-7 {a netlist cut before .ends names the cell} -body {
+    extracted_message unended hd inv_1
+} -match glob -result {kit: the extracted netlist of cell sky130_fd_sc_hd__inv_1 is garbled: kit: */unended/sky130_fd_sc_hd__inv_1.spice has no .ends for sky130_fd_sc_hd__inv_1}
+
+test kit-extracted-8 {a capacitor without a value names the cell and line} -body {
+    extracted_message capacitor hd inv_1
+} -match glob -result {kit: */capacitor/sky130_fd_sc_hd__inv_1.spice line 6 of cell sky130_fd_sc_hd__inv_1 is not a capacitor of two nodes and a positive value: Cw1 A VNB fF}
+
+test kit-extracted-9 {a device key that the layout does not write names the cell, device and key} -body {
+    extracted_message key hd inv_1
+} -match glob -result {kit: */key/sky130_fd_sc_hd__inv_1.spice cell sky130_fd_sc_hd__inv_1 device X1 has unknown key nf}
+
+test kit-extracted-10 {an unknown cell fails in signoff extract, which is named with the cell} -body {
+    kit::extract hd nokit_1
+} -returnCodes error -match glob -result {kit: signoff extract signoff/lucidring_hd.toml failed for sky130_fd_sc_hd__nokit_1: *no .subckt sky130_fd_sc_hd__nokit_1*}
+
+test kit-extracted-11 {an unknown netlist view is refused} -body {
+    kit::subckt hd inv_1 nokit
+} -returnCodes error -result {kit: unknown netlist view nokit; use extracted or plain}
 
 # Liberty header reader
 
@@ -324,11 +402,11 @@ proc current_deck {path} {
     # Add each cell, and an hdll copy without the stress keys
     foreach library {hd hdll} {
         foreach cell {inv_1 nand2_2} {
-            lappend lines [dict get [kit::subckt $library $cell] text]
+            lappend lines [dict get [kit::subckt $library $cell plain] text]
         }
     }
     foreach cell {inv_1 nand2_2} {
-        set text [dict get [kit::subckt hdll $cell] text]
+        set text [dict get [kit::subckt hdll $cell plain] text]
         set text [regsub -all { s[abd]=\S+} $text {}]
         lappend lines [string map [list __$cell __${cell}_plain] $text]
     }

@@ -26,7 +26,7 @@ proc made_up_model {name text} {
 }
 
 # Take the cards of the plain hdll nand2_2, whose cards carry two fingers each
-set cards [dict get [kit::subckt hdll nand2_2] devices]
+set cards [dict get [kit::subckt hdll nand2_2 plain] devices]
 set nmos [lindex [lmap card $cards {expr {[dict get $card type] eq "n" ? $card : [continue]}}] 0]
 set pmos [lindex [lmap card $cards {expr {[dict get $card type] eq "p" ? $card : [continue]}}] 0]
 set kit_sigmas [dict create \
