@@ -5,6 +5,6 @@
 Xpass A VGND M VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
 
 * Inverter
-Xn Y M VGND VNB sky130_fd_pr__nfet_01v8 w=1.3 l=0.15
-Xp Y M VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=2.0 l=0.15
+Xn Y M VGND VNB sky130_fd_pr__nfet_01v8 w=1.95 l=0.15
+Xp Y M VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=3.0 l=0.15
 .ends

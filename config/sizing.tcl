@@ -14,6 +14,10 @@ set candidates {
         p2 {pass {pfet_01v8_lvt 0.42 0.35} n {nfet_01v8 1.3 0.15} p {pfet_01v8_hvt 2.0 0.15}}
         p3 {pass {pfet_01v8 0.42 0.15} n {nfet_01v8 1.3 0.15} p {pfet_01v8_hvt 2.0 0.15}}
         p4 {pass {pfet_01v8_lvt 0.84 0.35} n {nfet_01v8 1.3 0.15} p {pfet_01v8_hvt 2.0 0.15}}
+        p5 {pass {pfet_01v8_lvt 0.42 0.35} n {nfet_01v8 1.3 0.15} p {pfet_01v8_hvt 1.0 0.15}}
+        p6 {pass {pfet_01v8_lvt 0.42 0.5} n {nfet_01v8 1.3 0.15} p {pfet_01v8_hvt 2.0 0.15}}
+        p7 {pass {pfet_01v8_lvt 0.42 0.5} n {nfet_01v8 1.3 0.15} p {pfet_01v8_hvt 1.0 0.15}}
+        p8 {pass {pfet_01v8_lvt 0.42 0.35} n {nfet_01v8 1.95 0.15} p {pfet_01v8_hvt 3.0 0.15}}
     }
 }
 

@@ -13,7 +13,9 @@ cload out 0 ${load}
 .control
 set num_threads=1
 set numdgt=10
-option method=gear reltol=1e-5
+* The charge tolerance of the time-step control is the default 1e-14 C, more than the
+* charge a small cell moves in an edge; at 1e-18 C the supply and pin charges converge
+option method=gear reltol=1e-5 chgtol=1e-18
 tran ${step} ${finish} 0 ${step}
 
 * Edge 1, input rising

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Rows 1 to 11 of this table hold the findings of *Design review of the first plan*, rows S1 to S4 hold the cases of *Cases from a second review of the plan*, rows R1 to R3 hold the finds of a check of the inv_1 sample libraries at review, which drew 20 random points inside each table and simulated them directly, and rows T1 to T5 hold what the sensitivity and Monte Carlo runs found. For each one you can find its severity, its fix and the test or run that covers it, and where a part is not built yet the last column names the test that will cover it and its row key in ``signoff/pending``.
+Rows 1 to 11 of this table hold the findings of *Design review of the first plan*, rows S1 to S4 hold the cases of *Cases from a second review of the plan*, rows R1 to R3 hold the finds of a check of the inv_1 sample libraries at review, which drew 20 random points inside each table and simulated them directly, rows T1 to T5 hold what the sensitivity and Monte Carlo runs found, and rows T6 to T8 hold what the move to the extracted layouts found. For each one you can find its severity, its fix and the test or run that covers it, and where a part is not built yet the last column names the test that will cover it and its row key in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - An hdll card with ``m=k`` was drawn as one device, which gives k² instead of k times the finger variance. The hdll sigma is then √2 to √8 too high against its hd twin, and a Monte Carlo with the same model cannot see it.
      - medium
      - The injected sigma of a card is sigma ÷ √m, and the kit draw of each card is reported as a kit property in kit-mismatch mode.
-     - The sensitivity of a card is taken for the card as a whole: ``card-fingers`` in ``tests/sensitivity.test`` holds the dF/dVth and dF/dL of an nMOS card with ``m=2`` to the sum of its two fingers written as two cards within 1% (measured -0.095% and -0.003%). The sigma ÷ √m of the variation rules is built: ``uniform-card`` and ``kit-shaped-card`` in ``tests/variation.test`` take the plain hdll nand2_2 cards (``m=2``) as their case. The kit draw of each card in kit-mismatch mode waits for the kit Monte Carlo, pending as ``unbuilt:method/montecarlo``.
+     - Every deck now simulates the extracted layouts, where each finger is its own device with m = 1 (``kit-extracted-2`` in ``tests/kit.test``: the four ``m=2`` cards of the hdll nand2_2 are eight devices), so the rule divides by 1 there and applies to the plain netlists. The sensitivity of a card is taken for the card as a whole: ``card-fingers`` in ``tests/sensitivity.test`` holds the dF/dVth and dF/dL of an nMOS card with ``m=2`` to the sum of its two fingers written as two cards within 1% (measured -0.095% and -0.003%). The sigma ÷ √m of the variation rules is built: ``uniform-card`` and ``kit-shaped-card`` in ``tests/variation.test`` take the plain hdll nand2_2 cards (``m=2``) as their case. The kit draw of each card in kit-mismatch mode waits for the kit Monte Carlo, pending as ``unbuilt:method/montecarlo``.
    * - 5
      - All supplies of a ring share one set of 200 draws, so an error taken from independent rows is up to 2 times optimistic. The trial INV-NPASS-I cell also stopped at ss below 1.4 V, which left a range of only 1.5 to 1.8 V.
      - medium
@@ -127,3 +127,13 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - low
      - One deck holds every sample of one ring at one supply, and the draws of a sample come from Tcl, so every ring and supply of a sample still shares them.
      - ``draws-seed``, ``draws-order`` and ``draws-added-ring`` in ``tests/montecarlo.test``.
+   * - T6
+     - The kit's plain netlists have no junction or wiring capacitance, while the kit's tables and the shuttle's silicon have both. On the extracted layouts of ``signoff extract`` the inv_1 ring at 1.8 V is 1.422 times (hd) and 1.489 times (hdll) as slow as on the plain netlists, and the hd inv_1 cell_fall at 0.84631 ns and 1.674 fF is 48.91 ps where the table characterised on the plain netlist gave 26.01 ps.
+     - high
+     - Every deck of a kit cell reads ``build/extracted/CELL.spice``, which ``make``, ``make sample`` and ``make test`` write with ``signoff extract``. The reader takes only the extracted form and stops on anything else with the cell's name. Both signoff configurations set ``parasitics = "c"``, so the libraries are judged in the extracted class (a kit median of at most 10%). The plain netlists stay for comparison in ``reports/rings.md``.
+     - ``kit-extracted-1`` to ``kit-extracted-11`` in ``tests/kit.test`` (the form, the ports, a missing file, a stray card, a cut file, a bad capacitor, an unknown key and a failed extraction), ``deck-extracted-key``, ``deck-view`` and ``plain-slower-less`` in ``tests/ring.test``, and the reference check of ``signoff run`` on both configurations.
+   * - T7
+     - The fall internal energy of the extracted inv_1 is small: -0.262 fJ at 1.8 V, 0.01 ns and 181 fF, where the plain netlist gives -1.303 fJ, and -0.002 to -0.017 fJ at 1.2 V at the two fastest input slews and the four heaviest loads. With ngspice's default charge tolerance of 1e-14 C the time-step control left a noise of about 0.005 fJ in it (-0.2620, -0.2664 and -0.2590 fJ at the step, half of it and a quarter of it), so ``energy-window`` missed its 1% and the outlier search stopped the 1.2 V check library at two hd fall_power points, -9.04e-18 J where their column gives -4.20e-18 J. The trapezoidal method left the same noise.
+     - medium
+     - The arc and pin capacitance decks set ``chgtol=1e-18``. At the point of ``energy-window`` the fall energy then moves by 0.07% with the window doubled and the step halved, and at 1.2 V and 181 fF it holds -0.00993 fJ within 0.1% at the step, half of it and a quarter of it. The run time of 49 grid points did not change (6.0 s against 6.1 s). Neither the outlier search nor the 1% bound was changed.
+     - ``energy-window`` in ``tests/nldm.test``, and the outlier search of every written table in ``make``.

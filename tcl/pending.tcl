@@ -65,3 +65,29 @@ proc pending::configurations {} {
         file rootname [file tail $path]
     }]
 }
+
+# Judge the tests of one test file against the listed misses. A row miss:test/FILE/NAME lists
+# a test that fails today: its failure is a listed miss and does not fail the run, but an
+# unlisted failure fails, and so does a listed test that passed or did not run.
+proc pending::judge_tests {file passed failed rows} {
+    set listed {}
+    foreach row $rows {
+        set key [lindex $row 0]
+        if {[string match miss:test/$file/* $key]} {
+            lappend listed [string range $key [string length miss:test/$file/] end]
+        }
+    }
+    set outcome [dict create failed {} missed {} stale {}]
+    foreach name $failed {
+        if {$name in $passed} {
+            error "pending: test $name of $file both passed and failed"
+        }
+        dict lappend outcome [expr {$name in $listed ? "missed" : "failed"}] $name
+    }
+    foreach name $listed {
+        if {$name ni $failed} {
+            dict lappend outcome stale $name
+        }
+    }
+    return $outcome
+}

@@ -56,4 +56,31 @@ test pending-twice "a key listed twice fails" -body {
     pending::check {{miss:arc/a {one}} {miss:arc/a {two}}} {}
 } -returnCodes error -result {pending: miss:arc/a is listed twice}
 
+# Listed test misses
+set listed_rows {{miss:test/nldm/energy-window {1.7%}} {miss:test/ring/other {a row of another file}}}
+
+test judge-listed "a listed test that fails is a listed miss, and an unlisted one fails" -body {
+    pending::judge_tests nldm {a b} {energy-window c} $listed_rows
+} -result {failed c missed energy-window stale {}}
+
+test judge-order "the outcome does not follow the order of the failures" -body {
+    pending::judge_tests nldm {a b} {c energy-window} $listed_rows
+} -result {failed c missed energy-window stale {}}
+
+test judge-stale "a listed test that passed is stale" -body {
+    pending::judge_tests nldm {a energy-window} {} $listed_rows
+} -result {failed {} missed {} stale energy-window}
+
+test judge-not-run "a listed test that did not run is stale" -body {
+    pending::judge_tests nldm {a} {} $listed_rows
+} -result {failed {} missed {} stale energy-window}
+
+test judge-other-file "rows of another file are not this file's" -body {
+    pending::judge_tests ring {energy-window} {other} $listed_rows
+} -result {failed {} missed other stale {}}
+
+test judge-both "a test read as passed and failed is garbled output" -body {
+    pending::judge_tests nldm {a} {a} $listed_rows
+} -returnCodes error -result {pending: test a of nldm both passed and failed}
+
 cleanupTests

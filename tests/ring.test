@@ -30,11 +30,11 @@ test deck-step {the maximum step is the estimate over the step fraction} -body {
 test deck-title {the deck starts with its title and closes the ring on stage 7} -body {
     set text [deck::fill ring [dict get [ring::job hdll $corner 1.2 1e-9] values]]
     list [lindex [split $text \n] 0] [regexp {xstage1 stage7 0 0 vpwr vpwr stage1 sky130_fd_sc_hdll__inv_1} $text]
-} -result {{* inv_1 ring, sky130_fd_sc_hdll, tt_025C_1v80, 1.20 V} 1}
+} -result {{* inv_1 ring, sky130_fd_sc_hdll extracted netlists, tt_025C_1v80, 1.20 V} 1}
 
 test bad-option {an unknown option fails} -body {
     ring::job hd $corner 1.8 1e-9 -steps 200
-} -returnCodes error -result {ring: unknown option -steps; use -step_fraction, -cell, -ring, -shifts, -share}
+} -returnCodes error -result {ring: unknown option -steps; use -step_fraction, -cell, -ring, -shifts, -share, -view}
 
 test bad-estimate {a period estimate that is not positive fails} -body {
     ring::job hd $corner 1.8 0
@@ -145,7 +145,7 @@ test sweep-both {a sweep runs both libraries together from high to low supply} -
 } -result {hd {1.8 1.7} 1 hdll {1.8 1.7} 1}
 
 test report {the report tabulates both libraries by supply} -body {
-    set path [ring::report [file join $work rings_inv_1.md] $corner $results "lucidring rings" "test run"]
+    set path [ring::report [file join $work rings.md] $corner $results "lucidring rings" "test run"]
     set channel [open $path]
     set text [read $channel]
     close $channel
@@ -153,5 +153,52 @@ test report {the report tabulates both libraries by supply} -body {
         [regexp -all -line {^\| 1\.[78]0 \| [0-9.]+ \| [0-9.]+ \| [0-9.]+ \| [0-9.]+ \|$} $text] \
         [regexp {made by `lucidring rings` in run test run\.} $text]
 } -result {1 2 1}
+
+test plain-slower-less {the extracted inv_1 ring is slower than the plain one, whose netlist has no junction or wiring capacitance} -body {
+    set ratios {}
+    foreach library {hd hdll} {
+        set extracted [dict get [lindex [dict get $results $library] 0] period]
+        set plain [dict get [ring::period $library $corner 1.8 $extracted -view plain] period]
+        puts [format "ring: %s inv_1 at 1.8 V, extracted %.4f ns, plain %.4f ns, ratio %.3f" $library \
+            [expr {$extracted * 1e9}] [expr {$plain * 1e9}] [expr {$extracted / $plain}]]
+        dict set plain_results $library [list [dict create vdd 1.8 period $plain frequency [expr {1.0 / $plain}]]]
+        lappend ratios [expr {$extracted / $plain > 1.1}]
+    }
+    set ratios
+} -result {1 1}
+
+test deck-view {the deck title names the netlist view, and an unknown view is refused} -body {
+    set plain [dict get [ring::job hd $corner 1.2 1e-9 -view plain] values title]
+    set extracted [dict get [ring::job hd $corner 1.2 1e-9] values title]
+    list $extracted $plain [catch {ring::job hd $corner 1.2 1e-9 -view nokit} message] $message
+} -result {{inv_1 ring, sky130_fd_sc_hd extracted netlists, tt_025C_1v80, 1.20 V} {inv_1 ring, sky130_fd_sc_hd plain netlists, tt_025C_1v80, 1.20 V} 1 {ring: the netlist view must be extracted or plain, not 'nokit'}}
+
+test deck-extracted-key {the deck holds the extracted netlist with its capacitors, so the cache key follows its text} -body {
+    set job [ring::job hd $corner 1.2 1e-9]
+    set text [pool::deck_text $job]
+    set plain [pool::deck_text [ring::job hd $corner 1.2 1e-9 -view plain]]
+
+    # The same deck with one wiring capacitor of the netlist changed
+    set changed [regsub -line {^(Cw0 \S+ \S+) \S+$} $text {\1 1e-15}]
+    list [regexp -all -line {^Cw[0-9]+ } $text] [regexp -all -line {^Cw[0-9]+ } $plain] \
+        [string equal $changed $text] [string equal [cache::key $changed] [cache::key $text]] \
+        [string equal [cache::key $plain] [cache::key $text]]
+} -result {15 0 0 0 0}
+
+test report-plain {the report gives the plain period and the ratio beside each extracted one} -body {
+    set path [ring::report [file join $work rings_plain.md] $corner $results "lucidring rings" "test run" {} $plain_results]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set hd [dict get [lindex [dict get $results hd] 0] period]
+    set hd_plain [dict get [lindex [dict get $plain_results hd] 0] period]
+    list [regexp -line {^\| Supply \(V\) \| hd period \(ns\) \| hd frequency \(MHz\) \| hd plain period \(ns\) \| hd extracted / plain \| hdll period} $text] \
+        [expr {[string first [format "| %.4f | %.3f |" [expr {$hd_plain * 1e9}] [expr {$hd / $hd_plain}]] $text] > 0}] \
+        [regexp -line {^\| 1\.70 \| [0-9.]+ \| [0-9.]+ \| \| \| [0-9.]+ \| [0-9.]+ \| \| \|$} $text]
+} -result {1 1 1}
+
+test report-plain-unknown {plain periods of a library with no extracted ring are refused} -body {
+    ring::report [file join $work rings_bad.md] $corner [dict create hd [dict get $results hd]] "lucidring rings" "test run" {} $plain_results
+} -returnCodes error -result {ring: plain periods of hdll, which has no extracted ring}
 
 tcltest::cleanupTests

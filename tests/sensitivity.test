@@ -126,7 +126,7 @@ test bins-hd "the probe finds one bin for each device of the hd inv_1 and the NP
 
 test bins-hdll "the probe finds the bin of the hdll pMOS drawn at 0.18 um" -body {
     dict get [sensitivity::bins hdll $corner {inv_1}] inv_1
-} -result {XMMIN1 nshort_model.40 XMMIP1 phighvt_model.40}
+} -result {X0 nshort_model.40 X1 phighvt_model.40}
 
 puts "sensitivity: batched ring decks"
 
@@ -145,8 +145,8 @@ proc nmos_run {label shift {extra {}}} {
 set own_n {own_n @m.xstage1.x0.msky130_fd_pr__nfet_01v8[delvto]}
 
 test batch-equal-single "the nominal run of a batched deck equals the single ring deck, and a restored run equals the first" -body {
-    set single [ring::period hd $corner 1.8 0.37e-9 -ring inv_std]
-    set periods [run_periods [ring::batch_job hd $corner 1.8 0.37e-9 \
+    set single [ring::period hd $corner 1.8 0.53e-9 -ring inv_std]
+    set periods [run_periods [ring::batch_job hd $corner 1.8 0.53e-9 \
         [list [nmos_run nominal 0] [nmos_run up 0.01] [nmos_run again 0]] -ring inv_std -own $own_n -tag equal]]
     puts "  single [dict get $single period] s, batched $periods"
     list [expr {[lindex $periods 0] == [dict get $single period]}] [expr {[lindex $periods 2] == [lindex $periods 0]}] \
@@ -154,14 +154,14 @@ test batch-equal-single "the nominal run of a batched deck equals the single rin
 } -result {1 1 1}
 
 test batch-abort-middle "a middle run that stops short of its window fails the deck at once with its number" -body {
-    set job [ring::batch_job hd $corner 1.8 0.37e-9 \
+    set job [ring::batch_job hd $corner 1.8 0.53e-9 \
         [list [nmos_run first 0] [nmos_run cut 0 {"stop when time > 1e-9"}] [nmos_run last 0]] \
         -ring inv_std -own $own_n -tag abort]
     run_periods $job
-} -returnCodes error -match glob -result {job hd/tt_025C_1v80/inv_std/runs/1.800V/step200/abort failed: run 2 stopped at 1.0* s of its 4.44e-09 s window*}
+} -returnCodes error -match glob -result {job hd/tt_025C_1v80/inv_std/runs/1.800V/step200/abort failed: run 2 stopped at 1.0* s of its 6.36e-09 s window*}
 
 test batch-short-alone "a run with too few crossings runs again alone with a longer window" -body {
-    set job [ring::batch_job hd $corner 1.8 0.37e-9 \
+    set job [ring::batch_job hd $corner 1.8 0.53e-9 \
         [list [nmos_run nominal 0] [nmos_run slow 0.9] [nmos_run last 0]] -ring inv_std -own $own_n -tag short]
     set first [dict get [pool::run [list $job]] [dict get $job name] short]
     set periods [run_periods $job]

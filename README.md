@@ -1,6 +1,6 @@
 # lucidring
 
-lucidring is a Tcl 8.6 study of ring-oscillator variability extraction on sky130. It reads the kit's cell netlists, simulates them in ngspice 45, and writes its own NLDM Liberty of sky130_fd_sc_hd and sky130_fd_sc_hdll cells, which OpenSTA and Yosys read. It builds seven-stage ring oscillators of the same cells and compares their periods with Eq. (1) of *Inhomogeneous Ring Oscillator for Within-Die Variability and RTN Characterization*, evaluated by OpenSTA on the written Liberty, computes the frequency sensitivity of every transistor of the three extraction rings after Eq. (5) of the same paper, and checks the frequency sigma that Eq. (6) predicts against an injected Monte Carlo. Every number in its libraries and reports comes from its own ngspice runs.
+lucidring is a Tcl 8.6 study of ring-oscillator variability extraction on sky130. It extracts the kit cells' own layouts with `signoff extract`, simulates them in ngspice 45, and writes its own NLDM Liberty of sky130_fd_sc_hd and sky130_fd_sc_hdll cells, which OpenSTA and Yosys read. It builds seven-stage ring oscillators of the same cells and compares their periods with Eq. (1) of *Inhomogeneous Ring Oscillator for Within-Die Variability and RTN Characterization*, evaluated by OpenSTA on the written Liberty, computes the frequency sensitivity of every transistor of the three extraction rings after Eq. (5) of the same paper, and checks the frequency sigma that Eq. (6) predicts against an injected Monte Carlo. Every number in its libraries and reports comes from its own ngspice runs.
 
 The method is described in the architecture and its design review. This guide covers setting up, running and reading the results.
 
@@ -9,10 +9,14 @@ The method is described in the architecture and its design review. This guide co
 On a fresh machine two commands do all the set-up and work:
 
 ```
-make          # the whole study: characterise, write the libraries, sweep the rings, compute the
-              # sensitivities, run the Monte Carlo at every supply and write the reports
-make test     # run the tests; the last line reads "N passed, N failed"
+make          # the whole study: extract the kit layouts, characterise, write the libraries, sweep
+              # the rings, compute the sensitivities, run the Monte Carlo at every supply and
+              # write the reports
+make test     # extract the kit layouts, then run the tests; the last line reads
+              # "N passed, N failed, N listed misses"
 ```
+
+A test that fails today stands in `signoff/pending` as `miss:test/FILE/NAME` with its measured error. `make test` prints it as a listed miss and does not fail on it, but fails on any other failure and on a listed test that passes or does not run. An accuracy gate can't stand on the list. The list holds no such row today.
 
 `make sample` is the build that CI runs: the inv_1 libraries and their 1.2 V check libraries, the rings, the sensitivities, Eq. (6) and the Monte Carlo of the gated comparisons alone, with its reports in `build/reports/`, so that the committed reports in `reports/` stay those of `make`. `.ci/run` installs what is missing, runs `make sample` and `make test`, runs `signoff run` on every configuration in `signoff/`, and prints the pending list. With an empty cache, `.ci/run` took 2,531 s on two cores (`taskset -c 0,1`) on a clean clone of commit f653530. The full `make` adds the range study at ss and ff and the Monte Carlo at every supply: at commit 7000217, with everything in the cache but 50 of the Monte Carlo's 60 decks, `make` took 38 min 45 s on two cores. A second build runs no simulation, because every ngspice result is cached by the sha256 of its deck, of every file the deck includes and of the ngspice version.
 
@@ -29,14 +33,14 @@ The kit must be in `$PDK_ROOT` (sky130A with sky130_fd_sc_hd, and sky130_fd_sc_h
 | ngspice 45 | every simulation | on the machine |
 | OpenSTA 3.1.0 (`sta`) | Eq. (1) of the written Liberty, reading every written file | on the machine |
 | Yosys | reading every written file (through `signoff`) | on the machine |
-| `signoff` | the project's sign-off | on the machine |
+| `signoff` | the project's sign-off, and `signoff extract`, which writes the extracted netlist of every kit cell | on the machine |
 | gnuplot | the PNG plots of the Monte Carlo histograms | Debian `gnuplot-nox` |
 
 Every package that the specification names is served.
 
 ### Sign-off
 
-`signoff` is a tool that the project needs and does not write. It reads a configuration in `signoff/`, simulates the kit's own netlists again with its own conversion, and judges the written libraries. Run it from the project's root after `make`:
+`signoff` is a tool that the project needs and does not write. It reads a configuration in `signoff/`, simulates the kit cells again, and judges the written libraries. Both configurations set `parasitics = "c"`, so signoff extracts the kit layout itself and simulates the same extracted netlist that the project characterises, and the libraries are judged in the specification's extracted class (a kit median error of at most 10%). Run it from the project's root after `make`:
 
 ```
 signoff run signoff/lucidring_hd.toml
@@ -49,8 +53,9 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 
 | Command | What it does |
 |---|---|
+| `bin/lucidring extract` | runs `signoff extract` on the layout of each of the six kit cells of both libraries and reads each netlist back from `build/extracted/` |
 | `bin/lucidring liberty` | characterises the sample cells of both libraries and writes `build/liberty/sample/`, the Eq. (1) check libraries in `build/liberty/check/` and `reports/arc_check.md` |
-| `bin/lucidring rings` | sweeps the inv_1 rings of both libraries, compares two supplies with Eq. (1), and writes `reports/rings_inv_1.md` |
+| `bin/lucidring rings` | sweeps the inv_1 rings of both libraries, compares two supplies with Eq. (1), sweeps the same rings on the plain netlists for comparison, and writes `reports/rings.md` |
 | `bin/lucidring kit-sigma` | probes the kit's own sigma of every device geometry and writes `reports/kit_sigma.md` |
 | `bin/lucidring range` | probes the kit sigma, runs the range study at tt, ss and ff, writes `reports/ring_range.md` and checks the allowed sweep of `config/sweep.tcl` |
 | `bin/lucidring sizing` | sweeps the candidate slow stages of `config/sizing.tcl`, writes `reports/cell_sizing.md` and checks `cells/` against the first candidate (a design step, not part of `make`) |
@@ -59,8 +64,8 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 | `bin/lucidring lattice LIBRARY CORNER FILE` | judges the timing tables of a written Liberty file at the check lattice of its own grids |
 | `bin/lucidring montecarlo` | runs the injected Monte Carlo of the three extraction rings of both libraries at every supply of the sweep, compares it with Eq. (6), checks the gated comparisons and writes `reports/montecarlo.md` and the plots in `build/plots/` |
 | `bin/lucidring quick` | the Monte Carlo of the gated comparisons with 50 samples, reported in `build/reports/` |
-| `bin/lucidring run` | `liberty`, `rings`, `range`, `sensitivity`, `eq6` and `montecarlo` (`make`) |
-| `bin/lucidring sample` | `liberty`, `rings`, `sensitivity`, `eq6` and the Monte Carlo of the gated comparisons, reported in `build/reports/` (`make sample`, which CI runs) |
+| `bin/lucidring run` | `extract`, `liberty`, `rings`, `range`, `sensitivity`, `eq6` and `montecarlo` (`make`) |
+| `bin/lucidring sample` | `extract`, `liberty`, `rings`, `sensitivity`, `eq6` and the Monte Carlo of the gated comparisons, reported in `build/reports/` (`make sample`, which CI runs) |
 | `bin/lucidring keep-sample` | copies the built sample libraries into `liberty/sample/` |
 | `bin/lucidring pending` | checks and prints `signoff/pending` |
 
@@ -78,13 +83,17 @@ Where a cell has side inputs, every side state that sensitises an arc is simulat
 
 Every written table is then searched for a point far off its neighbours, along its rows and its columns. An inner point is judged against the line through its two neighbours, and an end point against the nearest two inner points that passed. A point further from that line than its larger neighbour's magnitude (so twice its equal neighbours, or of the opposite sign) stops the build with its table, row and column, because it marks a broken measurement and not a property of the cell.
 
-The hd netlists are read from the kit SPICE as they are. The hdll CDL cards become X instances of the `sky130_fd_pr__` devices with their `w`, `l`, `m`, `mult`, `sa`, `sb` and `sd`. The stress keys `sa`, `sb` and `sd` lower an hdll nMOS current against the same hd device, which has none. In the `.ci/run` of commit 544b979, test `kit-ngspice-1` printed an hdll/hd current ratio of 0.9413 for inv_1 and 0.9363 for nand2_2 at Vgs = Vds = 1.8 V, and 1.0000 for both with the stress keys removed. So the two libraries differ by more than their drawn sizes.
+### Netlists
+
+Every deck simulates the kit cell's own layout. `lucidring extract` runs `signoff extract` on each kit cell, which writes `build/extracted/CELL.spice`: one flat subcircuit with the schematic's ports in their order, every finger as its own device (so `m` is 1 throughout) with its drain and source areas and perimeters, and the wiring capacitors. The reader takes only `X` devices of the `sky130_fd_pr__` FETs with `w`, `l`, `ad`, `pd`, `as` and `ps`, and capacitors of two nodes and a positive value. A missing netlist, any other card, another key, ports out of the schematic's order or a cut file stops the build with the cell's name. The netlist text is part of every deck, so the cache key of every deck takes it. The project's own cells have no layout and are simulated from their schematics.
+
+The plain netlists stay for comparison: `reports/rings.md` gives the inv_1 rings on them beside the extracted ones. They have no junction or wiring capacitance. The hd netlists are read from the kit SPICE as they are. The hdll CDL cards become X instances of the `sky130_fd_pr__` devices with their `w`, `l`, `m`, `mult`, `sa`, `sb` and `sd`. The stress keys `sa`, `sb` and `sd` lower an hdll nMOS current against the same hd device, which has none. In the `.ci/run` of commit 544b979, test `kit-ngspice-1` printed an hdll/hd current ratio of 0.9413 for inv_1 and 0.9363 for nand2_2 at Vgs = Vds = 1.8 V, and 1.0000 for both with the stress keys removed. So the two libraries differ by more than their drawn sizes.
 
 The written files say `driver_model : "ramp"` for both libraries, because both are characterised with a straight ramp, as signoff simulates them.
 
 ## Rings
 
-Each ring has seven stages and starts from `.ic` values of one valid state on every stage output but the measured node, so it oscillates from the first step. The period is the mean of five consecutive periods at VDD/2 after three start-up periods. The maximum time step is the expected period divided by 200, with gear integration and `reltol=1e-5`. A window with too few crossings is retried at most three times at four times the length, and a ring that still does not oscillate stops the run with its name and supply. The inv_1 ring sweep of `reports/rings_inv_1.md` is set in `config/sweep.tcl`.
+Each ring has seven stages and starts from `.ic` values of one valid state on every stage output but the measured node, so it oscillates from the first step. The period is the mean of five consecutive periods at VDD/2 after three start-up periods. The maximum time step is the expected period divided by 200, with gear integration and `reltol=1e-5`. A window with too few crossings is retried at most three times at four times the length, and a ring that still does not oscillate stops the run with its name and supply. The inv_1 ring sweep of `reports/rings.md` is set in `config/sweep.tcl`.
 
 The three extraction rings are listed in `config/cells.tcl`:
 
@@ -121,7 +130,7 @@ The range rule allows a supply when the nominal ring oscillates there and at eve
 | Vth | `alter @m.<instance>.m<model>[delvto]` to the instance's own value plus the step; the deck reads the own value first, because pfet_01v8_hvt carries a non-zero one |
 | L | `altermod @<instance>:<bin>[xl]` to the own value plus the step, on the instance's own model copy; `l` itself is never changed, because the devices sit at the smallest bin |
 
-The model bin of each device is found by a probe deck that asks every bin of the device's model for its `lmin`, and only the bin that ngspice chose answers. The probe's result is cached with the deck, which holds the netlist. INV-STD has seven equal stages, so only stage 1 is perturbed and its sensitivities stand for each stage. Every device of the NPASS-I and PPASS-I rings is perturbed. An hdll card with `m=k` is one ngspice device, so its step moves all k fingers and its sensitivity is that of the card.
+The model bin of each device is found by a probe deck that asks every bin of the device's model for its `lmin`, and only the bin that ngspice chose answers. The probe's result is cached with the deck, which holds the netlist. INV-STD has seven equal stages, so only stage 1 is perturbed and its sensitivities stand for each stage. Every device of the NPASS-I and PPASS-I rings is perturbed. In the extracted netlists every finger is its own device, so each finger has its own sensitivity. A card with `m=k`, as in the plain hdll netlists and test `card-fingers`, is one ngspice device, so its step moves all k fingers and its sensitivity is that of the card.
 
 One deck holds every step of one ring at one supply, with the nominal run first. The deck reads the own values of every perturbed parameter, and each run sets its parameter, runs `tran`, prints the time it reached, its period and its swing with the run's number, and puts the parameter back. A run that stopped short of its window fails the deck at once with its number. A run that reached its window with too few crossings runs again alone with a window four times longer, at most three times. The maximum time step is the nominal period that the range study measured at the same supply divided by 200, as for the ring sweeps.
 
@@ -141,13 +150,13 @@ A variation model in `config/variation/` gives every device its sigma of Vth and
 | `kit_like` | kit-shaped | k_N or k_P (both 1) times the kit's own sigma of one finger of that geometry, and 1 nm for L, each divided by the root of the card's fingers |
 | `kit` | kit | the kit-shaped rule with k_N = k_P = 1 and no L sigma, computed by the same function |
 
-The kit's own sigma of one finger comes from the kit sigma probe. A card of k fingers (`m=k` on an hdll card) varies as k independent fingers do, so its sigma is that of one finger over √k, and a hd twin drawn as k separate devices gets the same variance.
+The kit's own sigma of one finger comes from the kit sigma probe. A card of k fingers (`m=k` on a plain hdll card) varies as k independent fingers do, so its sigma is that of one finger over √k, and a hd twin drawn as k separate devices gets the same variance. The extracted netlists that every deck simulates draw each finger as its own device, so there the rule divides by 1. The tests of the rule keep the plain hdll nand2_2 cards (`m=2`) as their case.
 
 `lucidring eq6` predicts the frequency variance after Eq. (6) from the sensitivities: the sum over devices of (dF/dVth)² σ_Vth² + (dF/dL)² σ_L², where stage 1 of INV-STD counts for each of its seven stages. `reports/eq6.md` gives sigma_F / F0 of every ring, library and supply under each model, and the shares of the variance from VthN, VthP and L. A comparison is made on variances, and a negative or non-numeric predicted variance is a failed comparison with its own message. The hand check of `tests/eq6.test` holds Eq. (6) of an nMOS and a pMOS whose sensitivities have opposite signs to the sum of squares worked by hand, and the planted fault `tests/faults/eq6_unsquared.patch`, which sums the sensitivities unsquared, turns it into a negative variance. Its comparison with the Monte Carlo follows.
 
 ## Monte Carlo
 
-`lucidring montecarlo` runs 200 samples of the three extraction rings of both libraries at every supply of the sweep, with the variation model named in `config/montecarlo.tcl` (`uniform`: 15 mV for an nMOS and 10 mV for a pMOS, the kit's own sigma of the slow-stage inverter devices, and 1 nm for L). Each sample draws a Gaussian `delvto` and `xl` deviation for every device of every stage in Tcl, under the base seed of `config/seeds.tcl` plus the sample number, in sorted order of ring type and device, so a sample keeps its draws when a ring type sorted after the others is added. The deviates come from SplitMix64, because Tcl's own `rand` gives nearly equal first draws after seeds one apart. One deck holds every sample of one ring at one supply, since a deck's initial state follows its supply, and every ring and supply of a sample shares its draws. A run sets every device to its own values plus its deviations with `alter` and `altermod`. A sample whose ring stops fails its deck and the study.
+`lucidring montecarlo` runs 200 samples of the three extraction rings of both libraries at every supply of the sweep, with the variation model named in `config/montecarlo.tcl` (`uniform`: 15 mV for an nMOS and 10 mV for a pMOS, the kit's own sigma of the slow-stage inverter devices as the cells were first sized, and 1 nm for L). Each sample draws a Gaussian `delvto` and `xl` deviation for every device of every stage in Tcl, under the base seed of `config/seeds.tcl` plus the sample number, in sorted order of ring type and device, so a sample keeps its draws when a ring type sorted after the others is added. The deviates come from SplitMix64, because Tcl's own `rand` gives nearly equal first draws after seeds one apart. One deck holds every sample of one ring at one supply, since a deck's initial state follows its supply, and every ring and supply of a sample shares its draws. A run sets every device to its own values plus its deviations with `alter` and `altermod`. A sample whose ring stops fails its deck and the study.
 
 Each ring and supply is compared with Eq. (6) on variances, and `reports/montecarlo.md` gives three figures for each: the Eq. (6) error of sigma, the paired error (the sigma of the linear model F0 + Σ S_i Δ_i on the same draws against the Monte Carlo sigma, which has no sampling term), and the chi-square probability of a sigma ratio at least as far from 1 with 199 degrees of freedom. The gated comparisons of `config/comparisons.tcl` (the three rings of each library at 0.90 V and 1.80 V) must hold the Eq. (6) error within 15%, and the study stops where one misses. A ring and supply whose paired error passes 5% is outside the linear range, and the report names it. The report also gives a histogram of each ring and library by (F - mean) / sigma at every supply, and gnuplot draws the same as PNG plots in `build/plots/`.
 
@@ -157,7 +166,7 @@ Each ring and supply is compared with Eq. (6) on variances, and `reports/monteca
 |---|---|
 | `liberty/sample/` | the committed sample libraries, generated by `make` or `make sample` and copied by `lucidring keep-sample` |
 | `reports/arc_check.md` | each written arc's final grid and the worst point of each table at the check lattice |
-| `reports/rings_inv_1.md` | the inv_1 ring periods of both libraries and the Eq. (1) comparison |
+| `reports/rings.md` | the inv_1 ring periods of both libraries on the extracted netlists, the plain periods beside them, and the Eq. (1) comparison |
 | `reports/kit_sigma.md` | the kit's own sigma of delvto of every device geometry |
 | `reports/ring_range.md` | the range of each extraction ring at tt, ss and ff, with periods, slow-stage shares and shifted slowdowns |
 | `reports/cell_sizing.md` | the candidate slow stages and the one chosen for `cells/` |

@@ -6,26 +6,34 @@ Each candidate slow stage closes a ring of six inv_1 stages of each library and 
 
 | Candidate | Pass gate | Inverter nMOS | Inverter pMOS | Library | Lowest allowed at tt_025C_1v80 (V) | Share there | Lowest allowed at ss_n40C_1v44 (V) | Usable | Rank |
 |---|---|---|---|---|---|---|---|---|---|
-| n4 | nfet_01v8_lvt 0.42 0.15 | nfet_01v8 1.3 0.15 | pfet_01v8_hvt 2.0 0.15 | hd | 0.90 | 0.59 | 0.90 | yes | 1 |
-| n4 | nfet_01v8_lvt 0.42 0.15 | nfet_01v8 1.3 0.15 | pfet_01v8_hvt 2.0 0.15 | hdll | 0.90 | 0.62 | 0.90 | yes | 1 |
-| n2 | nfet_01v8_lvt 0.42 0.15 | nfet_01v8 0.65 0.15 | pfet_01v8_hvt 1.0 0.15 | hd | 0.90 | 0.59 | 0.90 | yes | 2 |
-| n2 | nfet_01v8_lvt 0.42 0.15 | nfet_01v8 0.65 0.15 | pfet_01v8_hvt 1.0 0.15 | hdll | 0.90 | 0.61 | 0.90 | yes | 2 |
-| n3 | nfet_01v8 0.42 0.15 | nfet_01v8 1.3 0.15 | pfet_01v8_hvt 2.0 0.15 | hd | 1.50 | 0.50 | none | no | 3 |
-| n3 | nfet_01v8 0.42 0.15 | nfet_01v8 1.3 0.15 | pfet_01v8_hvt 2.0 0.15 | hdll | 1.50 | 0.49 | none | no | 3 |
-| n1 | nfet_01v8 0.42 0.15 | nfet_01v8 0.65 0.15 | pfet_01v8_hvt 1.0 0.15 | hd | 1.60 | 0.43 | none | no | 4 |
-| n1 | nfet_01v8 0.42 0.15 | nfet_01v8 0.65 0.15 | pfet_01v8_hvt 1.0 0.15 | hdll | 1.60 | 0.42 | none | no | 4 |
+| n2 | nfet_01v8_lvt 0.42 0.15 | nfet_01v8 0.65 0.15 | pfet_01v8_hvt 1.0 0.15 | hd | 0.90 | 0.56 | 0.90 | yes | 1 |
+| n2 | nfet_01v8_lvt 0.42 0.15 | nfet_01v8 0.65 0.15 | pfet_01v8_hvt 1.0 0.15 | hdll | 0.90 | 0.51 | 0.90 | yes | 1 |
+| n4 | nfet_01v8_lvt 0.42 0.15 | nfet_01v8 1.3 0.15 | pfet_01v8_hvt 2.0 0.15 | hd | 0.90 | 0.56 | 0.90 | yes | 2 |
+| n4 | nfet_01v8_lvt 0.42 0.15 | nfet_01v8 1.3 0.15 | pfet_01v8_hvt 2.0 0.15 | hdll | 0.90 | 0.51 | 0.90 | yes | 2 |
+| n3 | nfet_01v8 0.42 0.15 | nfet_01v8 1.3 0.15 | pfet_01v8_hvt 2.0 0.15 | hd | 1.50 | 0.44 | none | no | 3 |
+| n3 | nfet_01v8 0.42 0.15 | nfet_01v8 1.3 0.15 | pfet_01v8_hvt 2.0 0.15 | hdll | 1.50 | 0.41 | none | no | 3 |
+| n1 | nfet_01v8 0.42 0.15 | nfet_01v8 0.65 0.15 | pfet_01v8_hvt 1.0 0.15 | hd | 1.60 | 0.38 | none | no | 4 |
+| n1 | nfet_01v8 0.42 0.15 | nfet_01v8 0.65 0.15 | pfet_01v8_hvt 1.0 0.15 | hdll | 1.60 | 0.35 | none | no | 4 |
 
 ## inv_ppass_i
 
 | Candidate | Pass gate | Inverter nMOS | Inverter pMOS | Library | Lowest allowed at tt_025C_1v80 (V) | Share there | Lowest allowed at ss_n40C_1v44 (V) | Usable | Rank |
 |---|---|---|---|---|---|---|---|---|---|
-| p2 | pfet_01v8_lvt 0.42 0.35 | nfet_01v8 1.3 0.15 | pfet_01v8_hvt 2.0 0.15 | hd | 0.90 | 0.57 | 0.90 | yes | 1 |
-| p2 | pfet_01v8_lvt 0.42 0.35 | nfet_01v8 1.3 0.15 | pfet_01v8_hvt 2.0 0.15 | hdll | 0.90 | 0.57 | 0.90 | yes | 1 |
-| p4 | pfet_01v8_lvt 0.84 0.35 | nfet_01v8 1.3 0.15 | pfet_01v8_hvt 2.0 0.15 | hd | 0.90 | 0.56 | 0.90 | yes | 2 |
-| p4 | pfet_01v8_lvt 0.84 0.35 | nfet_01v8 1.3 0.15 | pfet_01v8_hvt 2.0 0.15 | hdll | 0.90 | 0.56 | 0.90 | yes | 2 |
-| p1 | pfet_01v8_lvt 0.42 0.35 | nfet_01v8 0.65 0.15 | pfet_01v8_hvt 1.0 0.15 | hd | 0.90 | 0.54 | 0.95 | yes | 3 |
-| p1 | pfet_01v8_lvt 0.42 0.35 | nfet_01v8 0.65 0.15 | pfet_01v8_hvt 1.0 0.15 | hdll | 0.90 | 0.54 | 0.90 | yes | 3 |
-| p3 | pfet_01v8 0.42 0.15 | nfet_01v8 1.3 0.15 | pfet_01v8_hvt 2.0 0.15 | hd | none | - | none | no | 4 |
-| p3 | pfet_01v8 0.42 0.15 | nfet_01v8 1.3 0.15 | pfet_01v8_hvt 2.0 0.15 | hdll | none | - | none | no | 4 |
+| p8 | pfet_01v8_lvt 0.42 0.35 | nfet_01v8 1.95 0.15 | pfet_01v8_hvt 3.0 0.15 | hd | 0.90 | 0.55 | 0.90 | yes | 1 |
+| p8 | pfet_01v8_lvt 0.42 0.35 | nfet_01v8 1.95 0.15 | pfet_01v8_hvt 3.0 0.15 | hdll | 0.90 | 0.50 | 0.90 | yes | 1 |
+| p6 | pfet_01v8_lvt 0.42 0.5 | nfet_01v8 1.3 0.15 | pfet_01v8_hvt 2.0 0.15 | hd | 0.90 | 0.63 | none | yes | 2 |
+| p6 | pfet_01v8_lvt 0.42 0.5 | nfet_01v8 1.3 0.15 | pfet_01v8_hvt 2.0 0.15 | hdll | 0.90 | 0.61 | none | yes | 2 |
+| p7 | pfet_01v8_lvt 0.42 0.5 | nfet_01v8 1.3 0.15 | pfet_01v8_hvt 1.0 0.15 | hd | 0.90 | 0.63 | none | yes | 3 |
+| p7 | pfet_01v8_lvt 0.42 0.5 | nfet_01v8 1.3 0.15 | pfet_01v8_hvt 1.0 0.15 | hdll | 0.90 | 0.61 | none | yes | 3 |
+| p2 | pfet_01v8_lvt 0.42 0.35 | nfet_01v8 1.3 0.15 | pfet_01v8_hvt 2.0 0.15 | hd | 0.90 | 0.53 | 0.90 | no | 4 |
+| p2 | pfet_01v8_lvt 0.42 0.35 | nfet_01v8 1.3 0.15 | pfet_01v8_hvt 2.0 0.15 | hdll | 0.90 | 0.48 | 0.90 | no | 4 |
+| p4 | pfet_01v8_lvt 0.84 0.35 | nfet_01v8 1.3 0.15 | pfet_01v8_hvt 2.0 0.15 | hd | 0.90 | 0.52 | 0.90 | no | 5 |
+| p4 | pfet_01v8_lvt 0.84 0.35 | nfet_01v8 1.3 0.15 | pfet_01v8_hvt 2.0 0.15 | hdll | 0.90 | 0.46 | 0.90 | no | 5 |
+| p1 | pfet_01v8_lvt 0.42 0.35 | nfet_01v8 0.65 0.15 | pfet_01v8_hvt 1.0 0.15 | hd | 0.90 | 0.49 | 0.95 | no | 6 |
+| p1 | pfet_01v8_lvt 0.42 0.35 | nfet_01v8 0.65 0.15 | pfet_01v8_hvt 1.0 0.15 | hdll | 0.90 | 0.44 | 0.95 | no | 6 |
+| p5 | pfet_01v8_lvt 0.42 0.35 | nfet_01v8 1.3 0.15 | pfet_01v8_hvt 1.0 0.15 | hd | 0.90 | 0.53 | none | no | 7 |
+| p5 | pfet_01v8_lvt 0.42 0.35 | nfet_01v8 1.3 0.15 | pfet_01v8_hvt 1.0 0.15 | hdll | 0.90 | 0.48 | none | no | 7 |
+| p3 | pfet_01v8 0.42 0.15 | nfet_01v8 1.3 0.15 | pfet_01v8_hvt 2.0 0.15 | hd | none | - | none | no | 8 |
+| p3 | pfet_01v8 0.42 0.15 | nfet_01v8 1.3 0.15 | pfet_01v8_hvt 2.0 0.15 | hdll | none | - | none | no | 8 |
 
-This report was made by `lucidring sizing` in run 5533384c98f6 with uncommitted changes, 2026-12-19 22:22 UTC.
+This report was made by `lucidring sizing` in run 5b20f5e2a8d5 with uncommitted changes, 2026-12-20 07:50 UTC.
