@@ -46,7 +46,7 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - At T/200 the inv_1 ring period moves 0.097% per halving of the step against the 0.02% asked, and passing would need T/800 at four times the cost. The sensitivity is already converged at T/200.
      - medium
      - The maximum step stays at T/200 with ten printed digits, F must move by less than 0.2% when the step is halved, and each central difference must hold within 1%. This is built for the ring frequency.
-     - ``step-guard``, ``step-check-inside`` and ``step-check-past`` in ``tests/ring.test``. ``lucidring sensitivity`` runs the central differences of the sensitive devices again at half the maximum time step and at twice the step, at both ends of each allowed sweep, and ``reports/sensitivity.md`` lists all 96. Every Vth check holds within 1% (worst 0.75%), and the 9 dF/dL checks that miss stand in ``signoff/pending`` under ``miss:sensitivity/`` with their errors (row T1).
+     - ``step-guard``, ``step-check-inside`` and ``step-check-past`` in ``tests/ring.test``. ``lucidring sensitivity`` runs the central differences of the sensitive devices again at half the maximum time step and at twice the step, at both ends of each allowed sweep, and ``reports/sensitivity.md`` lists all 96. On the extracted layouts every Vth check holds within 1% (worst 0.60%), and the 19 dF/dL checks that miss stand in ``signoff/pending`` under ``miss:sensitivity/`` with their errors (row T1).
    * - 8
      - LVF was missing from the time budget. The 114 arc-device pairs of the hd cells need 44,688 transients per library and corner on the 7 × 7 grid, which is 6.4 h in all.
      - high
@@ -103,9 +103,9 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - The leakage of a window is the static supply power of the input level that the edge ends in, from operating points at the end of the same deck, and the energy given to a rising load is VDD × C × the output's measured swing. Every written table is searched for a point further from its neighbours' line than its larger neighbour's magnitude, which stops the build. In the hd sample of run 41dd68b35c56 the first row of fall_power reads -0.00132 to -0.00130 pJ from the 9th to the 13th load.
      - ``energy-window`` (the energies within 1% of a second run with the window doubled and the step halved), ``leakage-static`` (the operating points against the leakage decks within 0.1%), ``outlier-written`` (a point planted three times its row in a written table is caught, and the written tables are clean) and ``outlier-arc`` in ``tests/nldm.test``, and the ``outlier-*`` tests in ``tests/table.test``.
    * - T1
-     - dF/dL of an nMOS moves by more than 1% between the ±1 nm and ±2 nm central differences, and in some rings between T/200 and T/400. The worst are the INV-STD nMOS at 0.90 V (-5.2% hd, -4.2% hdll at twice the step) and the NPASS-I pass gate at 1.80 V (+3.7% hdll at twice the step, -3.3% hd at half the time step). The nfet_01v8 drain current at Vgs = Vds = 1.8 V moves 1.38 times more from -0.5 to -1 nm of ``xl`` than from 0 to -0.5 nm, so the model is not smooth in L at the drawn length, and where dF/dL is small the time-step noise shows as well: a change of the period estimate in the seventh digit moved the hdll pass gate's check at twice the step from +11.5% to +3.7%.
+     - dF/dL of an nMOS moves by more than 1% between the ±1 nm and ±2 nm central differences, and in some rings between T/200 and T/400. On the plain netlists 9 checks missed, the worst being the INV-STD nMOS at 0.90 V (-5.2% hd, -4.2% hdll at twice the step). On the extracted layouts, with the cells sized again (row T8), 19 miss, all of them nMOS lengths: the worst are the NPASS-I inverter nMOS at 1.80 V (-17.1% hd, -18.9% hdll at twice the step) and the hd INV-STD nMOS at 0.90 V (+6.6% at half the time step). The nfet_01v8 drain current at Vgs = Vds = 1.8 V moves 1.38 times more from -0.5 to -1 nm of ``xl`` than from 0 to -0.5 nm, so the model is not smooth in L at the drawn length, and where dF/dL is small the time-step noise shows as well: a change of the period estimate in the seventh digit moved the hdll pass gate's check at twice the step from +11.5% to +3.7%.
      - medium
-     - The steps stay at ±1 nm, and each of the 9 checks that miss stands in ``signoff/pending`` with its error. ``lucidring sensitivity`` fails when a miss is not listed or a listed check passes. L carries a small share of the ring variance at kit-like spreads, so the effect on Eq. (6) is measured when the Monte Carlo is built.
+     - The steps stay at ±1 nm, and each of the 19 checks that miss stands in ``signoff/pending`` with its error. ``lucidring sensitivity`` fails when a miss is not listed or a listed check passes. L carries a small share of the ring variance at kit-like spreads, so the effect on Eq. (6) is measured when the Monte Carlo is built.
      - ``xl-not-smooth`` in ``tests/bench.test`` (the ratio of 1.38), ``check-listed``, ``check-unlisted`` and ``check-stale`` in ``tests/sensitivity.test``, and the checks of ``reports/sensitivity.md``.
    * - T2
      - A +10 mV ``delvto`` moves the drain current at Vgs = Vds = 1.8 V by 17.7% more than gm × 10 mV for nfet_01v8 0.65/0.15, and by 14.6% more for pfet_01v8_hvt 1.0/0.15, because BSIM4's mobility degradation follows Vth as well as the overdrive. A bench limit of a few percent would fail on the kit itself.
@@ -137,3 +137,8 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - medium
      - The arc and pin capacitance decks set ``chgtol=1e-18``. At the point of ``energy-window`` the fall energy then moves by 0.07% with the window doubled and the step halved, and at 1.2 V and 181 fF it holds -0.00993 fJ within 0.1% at the step, half of it and a quarter of it. The run time of 49 grid points did not change (6.0 s against 6.1 s). Neither the outlier search nor the 1% bound was changed.
      - ``energy-window`` in ``tests/nldm.test``, and the outlier search of every written table in ``make``.
+   * - T8
+     - The slow stage's share of the period fell when the inv_1 stages became extracted layouts, which are about 1.4 times slower. In ``lucidring sizing`` on them, the PPASS-I cell of the earlier landing (candidate p2) holds 0.53 (hd) and 0.48 (hdll) of the period at the lowest allowed supply, below the target of half, and none of the first four PPASS-I candidates holds half in hdll. For NPASS-I the earlier cell (n4) and n2 both hold 0.56 (hd) and 0.51 (hdll), and n2 ranks first.
+     - medium
+     - Four more PPASS-I candidates were swept. p8 (pfet_01v8_lvt pass gate 0.42/0.35, inverter nfet_01v8 1.95/0.15 and pfet_01v8_hvt 3.0/0.15) holds 0.55 (hd) and 0.50 (hdll), just at the target, and the range rule allows 0.90 V at tt and ss. p6 and p7, with a pass gate 0.5 um long, hold 0.63 and 0.61 but stop at ss. ``cells/`` now holds n2 and p8, and the range study, the sensitivities and the Monte Carlo were run again on them.
+     - ``lucidring sizing`` (``reports/cell_sizing.md``), which fails when ``cells/`` differs from the first candidate, and the ``range-rule-*`` tests in ``tests/range.test``.

@@ -64,7 +64,7 @@ test job-deck "a probe deck holds one copy and one printed delvto per sample, un
 } -result {3 3 1 {delvto_1 delvto_2 delvto_3}}
 
 # Geometries
-test geometries-cells "hd inv_1 and hdll nand2_2 give three geometries, with the m=2 cards of nand2_2 one each" -body {
+test geometries-cells "the extracted hd inv_1 and hdll nand2_2 give three geometries, each finger of nand2_2 adding to one" -body {
     kitsigma::geometries [list [kit::subckt hd inv_1] [kit::subckt hdll nand2_2]]
 } -result {{sky130_fd_pr__nfet_01v8 0.65 0.15} {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hdll__nand2_2} {sky130_fd_pr__pfet_01v8_hvt 1.0 0.15} sky130_fd_sc_hd__inv_1 {sky130_fd_pr__pfet_01v8_hvt 1.0 0.18} sky130_fd_sc_hdll__nand2_2}
 

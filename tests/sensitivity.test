@@ -122,7 +122,7 @@ puts "sensitivity: model bins"
 test bins-hd "the probe finds one bin for each device of the hd inv_1 and the NPASS-I cell" -body {
     set bins [sensitivity::bins hd $corner {inv_1 inv_npass_i}]
     list [dict get $bins inv_1] [dict get $bins inv_npass_i]
-} -result {{X0 nshort_model.40 X1 phighvt_model.40} {Xpass nlowvt_model.40 Xn nshort_model.32 Xp phighvt_model.32}}
+} -result {{X0 nshort_model.40 X1 phighvt_model.40} {Xpass nlowvt_model.40 Xn nshort_model.40 Xp phighvt_model.40}}
 
 test bins-hdll "the probe finds the bin of the hdll pMOS drawn at 0.18 um" -body {
     dict get [sensitivity::bins hdll $corner {inv_1}] inv_1

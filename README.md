@@ -109,7 +109,7 @@ The slow stage comes first, so that the measured node is the output of an inv_1,
 
 INV-NPASS-I and INV-PPASS-I are in `cells/`, built from `sky130_fd_pr` devices. In INV-NPASS-I an nfet pass gate with its gate at VPWR drives the gate of an inverter, so the inverter's input rises only to VPWR less the pass gate's threshold, and its falling output is slow. INV-PPASS-I is the mirror image with a pfet pass gate at VGND and a slow rising output. The sensitive devices are the pass gate and the inverter device of the slow edge. These cells have no layout, so they are simulated from their schematics.
 
-The sizes and flavours were chosen by `lucidring sizing`, which sweeps the candidates of `config/sizing.tcl` as the range study does, at tt and ss, and writes `reports/cell_sizing.md`. A candidate is usable when the range rule allows a supply at tt in both libraries and the slow stage holds at least half of the period at the lowest allowed supply. The usable candidates are ranked by their lowest allowed supply at tt, then at ss, then by the share. The command fails when the netlists in `cells/` differ from the first candidate. It is a design step and is not part of `make`.
+The sizes and flavours were chosen by `lucidring sizing`, which sweeps the candidates of `config/sizing.tcl` as the range study does, closed by six extracted inv_1 stages, at tt and ss, and writes `reports/cell_sizing.md`. A candidate is usable when the range rule allows a supply at tt in both libraries and the slow stage holds at least half of the period at the lowest allowed supply. The usable candidates are ranked by their lowest allowed supply at tt, then at ss, then by the share. The command fails when the netlists in `cells/` differ from the first candidate. It is a design step and is not part of `make`.
 
 ### Kit sigma
 
@@ -134,7 +134,7 @@ The model bin of each device is found by a probe deck that asks every bin of the
 
 One deck holds every step of one ring at one supply, with the nominal run first. The deck reads the own values of every perturbed parameter, and each run sets its parameter, runs `tran`, prints the time it reached, its period and its swing with the run's number, and puts the parameter back. A run that stopped short of its window fails the deck at once with its number. A run that reached its window with too few crossings runs again alone with a window four times longer, at most three times. The maximum time step is the nominal period that the range study measured at the same supply divided by 200, as for the ring sweeps.
 
-Two checks run on the sensitive devices of each ring at both ends of its allowed sweep. The central difference at twice the step, and the one at half the maximum time step, must each stay within 1% of the sensitivity. Every Vth check passes. Nine dF/dL checks of nMOS devices miss, and each stands in `signoff/pending` with its measured error. The kit's nfet current is not smooth in L at the drawn length, and `lucidring sensitivity` fails when a miss is missing from the list or a listed check passes.
+Two checks run on the sensitive devices of each ring at both ends of its allowed sweep. The central difference at twice the step, and the one at half the maximum time step, must each stay within 1% of the sensitivity. Every Vth check passes (worst 0.60%). Nineteen dF/dL checks of nMOS devices miss, and each stands in `signoff/pending` with its measured error. The kit's nfet current is not smooth in L at the drawn length, and `lucidring sensitivity` fails when a miss is missing from the list or a listed check passes.
 
 `reports/sensitivity.md` gives the nominal frequencies, every sensitivity across the sweep in Hz/V and Hz/m, the ratio of each slow-stage device's |dF/dVth| to the median of the six inv_1 stages of the same ring, the paper's ratios beside them for comparison only, and the checks.
 
