@@ -131,7 +131,7 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - The kit's plain netlists have no junction or wiring capacitance, while the kit's tables and the shuttle's silicon have both. On the extracted layouts of ``signoff extract`` the inv_1 ring at 1.8 V is 1.422 times (hd) and 1.489 times (hdll) as slow as on the plain netlists, and the hd inv_1 cell_fall at 0.84631 ns and 1.674 fF is 48.91 ps where the table characterised on the plain netlist gave 26.01 ps.
      - high
      - Every deck of a kit cell reads ``build/extracted/CELL.spice``, which ``make``, ``make sample`` and ``make test`` write with ``signoff extract``. The reader takes only the extracted form and stops on anything else with the cell's name. Both signoff configurations set ``parasitics = "c"``, so the libraries are judged in the extracted class (a kit median of at most 10%). The plain netlists stay for comparison in ``reports/rings.md``.
-     - ``kit-extracted-1`` to ``kit-extracted-11`` in ``tests/kit.test`` (the form, the ports, a missing file, a stray card, a cut file, a bad capacitor, an unknown key and a failed extraction), ``deck-extracted-key``, ``deck-view`` and ``plain-slower-less`` in ``tests/ring.test``, and the reference check of ``signoff run`` on both configurations.
+     - ``kit-extracted-1`` to ``kit-extracted-13`` in ``tests/kit.test`` (the form, the ports, a missing file, a stray card, a cut file, a bad capacitor, an unknown key, no device, two subcircuits and a failed extraction), ``deck-extracted-key``, ``deck-view`` and ``plain-slower-less`` in ``tests/ring.test``, and the reference check of ``signoff run`` on both configurations.
    * - T7
      - The fall internal energy of the extracted inv_1 is small: -0.262 fJ at 1.8 V, 0.01 ns and 181 fF, where the plain netlist gives -1.303 fJ, and -0.002 to -0.017 fJ at 1.2 V at the two fastest input slews and the four heaviest loads. With ngspice's default charge tolerance of 1e-14 C the time-step control left a noise of about 0.005 fJ in it (-0.2620, -0.2664 and -0.2590 fJ at the step, half of it and a quarter of it), so ``energy-window`` missed its 1% and the outlier search stopped the 1.2 V check library at two hd fall_power points, -9.04e-18 J where their column gives -4.20e-18 J. The trapezoidal method left the same noise.
      - medium

@@ -600,10 +600,11 @@ proc ring::report {path corner results command run {sections {}} {plain {}}} {
     set lines [list "# inv_1 rings" ""]
     lappend lines "Each ring has [dict get $settings stages] inv_1 stages of the kit library and is simulated in ngspice at $corner ([dict get $corners $corner process], $temp C). Each stage is the cell's own layout, extracted by `signoff extract` with the drain and source areas and perimeters of its devices and its wiring capacitance. It starts from one valid logic state on every stage output but the ring input node, so it oscillates from the first step. The period is the mean of [dict get $settings measured_periods] consecutive periods of the ring input node at VDD/2, taken after [dict get $settings startup_periods] start-up periods, and the frequency is its inverse. The supplies are run from high to low. The expected period of the highest supply comes from Eq. (1) on the written Liberty, that of every lower supply is extrapolated from the points above it, and the maximum time step is the expected period divided by [dict get $settings steps_per_period]." ""
 
-    # Tabulate the periods and frequencies
     if {[dict size $plain]} {
         lappend lines "The plain columns give the same rings on the kit's plain netlists, which have neither junction nor wiring capacitance, for comparison. Their first expected period is that of a plain run at the highest supply whose own expected period was the extracted ring's Eq. (1) period." ""
     }
+
+    # Tabulate the periods and frequencies
     set head "| Supply (V) |"
     set rule "|---|"
     foreach library $libraries {

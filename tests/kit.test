@@ -191,6 +191,14 @@ test kit-extracted-9 {a device key that the layout does not write names the cell
     extracted_message key hd inv_1
 } -match glob -result {kit: */key/sky130_fd_sc_hd__inv_1.spice cell sky130_fd_sc_hd__inv_1 device X1 has unknown key nf}
 
+test kit-extracted-12 {a netlist without a device names the cell} -body {
+    extracted_message nodevice hd inv_1
+} -match glob -result {kit: the extracted netlist */nodevice/sky130_fd_sc_hd__inv_1.spice of cell sky130_fd_sc_hd__inv_1 has no device}
+
+test kit-extracted-13 {a netlist of two subcircuits names the cell and both} -body {
+    extracted_message twocells hd inv_1
+} -match glob -result {kit: the extracted netlist */twocells/sky130_fd_sc_hd__inv_1.spice holds the subcircuits 'sky130_fd_sc_hd__inv_1 nokit_1', not the one cell sky130_fd_sc_hd__inv_1}
+
 test kit-extracted-10 {an unknown cell fails in signoff extract, which is named with the cell} -body {
     kit::extract hd nokit_1
 } -returnCodes error -match glob -result {kit: signoff extract signoff/lucidring_hd.toml failed for sky130_fd_sc_hd__nokit_1: *no .subckt sky130_fd_sc_hd__nokit_1*}

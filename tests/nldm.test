@@ -413,6 +413,27 @@ test energy-window "hd inv_1 at 0.01 ns and 181 fF: the internal energies hold w
     }
 } -result {1 1}
 
+test energy-step-small "hd inv_1 at 1.2 V, 0.01 ns and 181 fF: the small fall internal energy holds within 1% at half and a quarter of the step" -body {
+    set context [nldm::context hd tt_025C_1v20 inv_1]
+    set arc [lindex [nldm::arcs [dict get $context function]] 0]
+    set job [nldm::arc_job $context $arc [lindex [dict get $arc states] 0] 10e-12 181.284e-15]
+    set jobs {}
+    foreach share {1 0.5 0.25} {
+        set finer $job
+        dict set finer name "[dict get $job name]/step$share"
+        dict set finer values step [expr {[dict get $job values step] * $share}]
+        lappend jobs $finer
+    }
+    set results [pool::run $jobs]
+    set energies [lmap finer $jobs {
+        dict get [nldm::edge_results $finer [dict get $results [dict get $finer name]]] fall energy
+    }]
+    puts [format "energy: fall at 1.2 V %.5f fJ, %.5f fJ at half the step, %.5f fJ at a quarter" \
+        {*}[lmap energy $energies {expr {$energy * 1e15}}]]
+    set reference [lindex $energies 0]
+    lmap energy [lrange $energies 1 end] {expr {abs($energy - $reference) <= 0.01 * abs($reference)}}
+} -result {1 1}
+
 test leakage-static "the static supply power of the arc deck equals the leakage deck's within 0.1%" -body {
     set job [heavy_job]
     set results [dict get [pool::run [list $job]] [dict get $job name]]

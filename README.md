@@ -85,7 +85,7 @@ Every written table is then searched for a point far off its neighbours, along i
 
 ### Netlists
 
-Every deck simulates the kit cell's own layout. `lucidring extract` runs `signoff extract` on each kit cell, which writes `build/extracted/CELL.spice`: one flat subcircuit with the schematic's ports in their order, every finger as its own device (so `m` is 1 throughout) with its drain and source areas and perimeters, and the wiring capacitors. The reader takes only `X` devices of the `sky130_fd_pr__` FETs with `w`, `l`, `ad`, `pd`, `as` and `ps`, and capacitors of two nodes and a positive value. A missing netlist, any other card, another key, ports out of the schematic's order or a cut file stops the build with the cell's name. The netlist text is part of every deck, so the cache key of every deck takes it. The project's own cells have no layout and are simulated from their schematics.
+Every deck simulates the kit cell's own layout. `lucidring extract` runs `signoff extract` on each kit cell, which writes `build/extracted/CELL.spice`: one flat subcircuit with the schematic's ports in their order, every finger as its own device (so `m` is 1 throughout) with its drain and source areas and perimeters, and the wiring capacitors. The reader takes only `X` devices of the `sky130_fd_pr__` FETs with `w`, `l`, `ad`, `pd`, `as` and `ps`, and capacitors of two nodes and a positive value. A missing netlist, any other card, another key, ports out of the schematic's order, a cut file, a file without a device or with more than one subcircuit, or a failed `signoff extract` stops the build with the cell's name. The netlist text is part of every deck, so the cache key of every deck takes it. The project's own cells have no layout and are simulated from their schematics.
 
 The plain netlists stay for comparison: `reports/rings.md` gives the inv_1 rings on them beside the extracted ones. They have no junction or wiring capacitance. The hd netlists are read from the kit SPICE as they are. The hdll CDL cards become X instances of the `sky130_fd_pr__` devices with their `w`, `l`, `m`, `mult`, `sa`, `sb` and `sd`. The stress keys `sa`, `sb` and `sd` lower an hdll nMOS current against the same hd device, which has none. In the `.ci/run` of commit 544b979, test `kit-ngspice-1` printed an hdll/hd current ratio of 0.9413 for inv_1 and 0.9363 for nand2_2 at Vgs = Vds = 1.8 V, and 1.0000 for both with the stress keys removed. So the two libraries differ by more than their drawn sizes.
 
