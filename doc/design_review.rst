@@ -128,15 +128,15 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - One deck holds every sample of one ring at one supply, and the draws of a sample come from Tcl, so every ring and supply of a sample still shares them.
      - ``draws-seed``, ``draws-order`` and ``draws-added-ring`` in ``tests/montecarlo.test``.
    * - T6
-     - The kit's plain netlists have no junction or wiring capacitance, while the kit's tables and the shuttle's silicon have both. On the extracted layouts of ``signoff extract`` the inv_1 ring at 1.8 V is 1.422 times (hd) and 1.489 times (hdll) as slow as on the plain netlists, and the hd inv_1 cell_fall at 0.84631 ns and 1.674 fF is 48.91 ps where the table characterised on the plain netlist gave 26.01 ps.
+     - The kit's plain netlists have no junction or wiring capacitance, while the kit's tables and the shuttle's silicon have both. On the extracted layouts of ``signoff extract`` the inv_1 ring at 1.8 V is 1.424 times (hd) and 1.491 times (hdll) as slow as on the plain netlists (``reports/rings.md``), and in ``make test`` on the working tree that became commit 5b20f5e the hd inv_1 cell_fall at 0.84631 ns and 1.674 fF simulated 48.91 ps where the table characterised on the plain netlist gave 26.01 ps.
      - high
      - Every deck of a kit cell reads ``build/extracted/CELL.spice``, which ``make``, ``make sample`` and ``make test`` write with ``signoff extract``. The reader takes only the extracted form and stops on anything else with the cell's name. Both signoff configurations set ``parasitics = "c"``, so the libraries are judged in the extracted class (a kit median of at most 10%). The plain netlists stay for comparison in ``reports/rings.md``.
      - ``kit-extracted-1`` to ``kit-extracted-13`` in ``tests/kit.test`` (the form, the ports, a missing file, a stray card, a cut file, a bad capacitor, an unknown key, no device, two subcircuits and a failed extraction), ``deck-extracted-key``, ``deck-view`` and ``plain-slower-less`` in ``tests/ring.test``, and the reference check of ``signoff run`` on both configurations.
    * - T7
-     - The fall internal energy of the extracted inv_1 is small: -0.262 fJ at 1.8 V, 0.01 ns and 181 fF, where the plain netlist gives -1.303 fJ, and -0.002 to -0.017 fJ at 1.2 V at the two fastest input slews and the four heaviest loads. With ngspice's default charge tolerance of 1e-14 C the time-step control left a noise of about 0.005 fJ in it (-0.2620, -0.2664 and -0.2590 fJ at the step, half of it and a quarter of it), so ``energy-window`` missed its 1% and the outlier search stopped the 1.2 V check library at two hd fall_power points, -9.04e-18 J where their column gives -4.20e-18 J. The trapezoidal method left the same noise.
+     - The fall internal energy of the extracted inv_1 is small, and ngspice's default charge tolerance of 1e-14 C left a noise of about 0.005 fJ in it. Test ``energy-window`` (1.8 V, 0.01 ns, 181 fF) printed -0.2620 fJ, and -0.2664 fJ with the window doubled and the step halved, on the working tree that became commit 5b20f5e, so it missed its 1%. A probe of the same deck outside the project's commands gave -0.2590 fJ at a quarter of the step, and at 1.2 V and 181 fF it gave -0.00890, -0.00313 and -0.00202 fJ at the step, half of it and a quarter of it. The outlier search then stopped the 1.2 V check library at two hd fall_power points, -9.04e-18 J where their column gives -4.20e-18 J. The trapezoidal method left the same noise in that probe.
      - medium
-     - The arc and pin capacitance decks set ``chgtol=1e-18``. At the point of ``energy-window`` the fall energy then moves by 0.07% with the window doubled and the step halved, and at 1.2 V and 181 fF it holds -0.00993 fJ within 0.1% at the step, half of it and a quarter of it. The run time of 49 grid points did not change (6.0 s against 6.1 s). Neither the outlier search nor the 1% bound was changed.
-     - ``energy-window`` in ``tests/nldm.test``, and the outlier search of every written table in ``make``.
+     - The arc and pin capacitance decks set ``chgtol=1e-18``. Neither the outlier search nor the 1% bound was changed. In the same probe the run time of the 49 kit grid points of the hd inv_1 at 1.8 V did not change (6.0 s against 6.1 s).
+     - ``energy-window`` and ``energy-step-small`` (1.2 V, 181 fF: the fall energy at half and a quarter of the step within 1%) in ``tests/nldm.test``. At commit d292eba they printed -0.2670 and -0.2668 fJ, and -0.00993, -0.00994 and -0.00993 fJ. The outlier search of every written table runs in ``make``.
    * - T8
      - The slow stage's share of the period fell when the inv_1 stages became extracted layouts, which are about 1.4 times slower. In ``lucidring sizing`` on them, the PPASS-I cell of the earlier landing (candidate p2) holds 0.53 (hd) and 0.48 (hdll) of the period at the lowest allowed supply, below the target of half, and none of the first four PPASS-I candidates holds half in hdll. For NPASS-I the earlier cell (n4) and n2 both hold 0.56 (hd) and 0.51 (hdll), and n2 ranks first.
      - medium

@@ -15,6 +15,10 @@ namespace eval nldm {
     variable start 10e-12
     variable settle_share 0.01
 
+    # How many times longer each retry's settling time is, and how many retries a deck has
+    variable settle_retry_factor 4
+    variable settle_retries 3
+
     # Steps across the expected output edge, and how many times shorter than a slow input
     # ramp the output edge is expected to be
     variable edge_steps 50
@@ -194,11 +198,14 @@ proc nldm::window {header slew load} {
 }
 
 # Build the job of one arc, side state and grid point
-proc nldm::arc_job {context arc state slew load} {
+proc nldm::arc_job {context arc state slew load {settle_factor 1}} {
     variable settle_share
     set header [dict get $context header]
     set vdd [dict get $context vdd]
     set window [window $header $slew $load]
+    if {$settle_factor != 1} {
+        dict set window settle [expr {$settle_factor * [dict get $window settle]}]
+    }
 
     # Output edges follow the state's sense
     if {[dict get $state sense] eq "positive"} {
@@ -244,7 +251,9 @@ proc nldm::timing_values {values} {
 
 # Retry a deck whose output did not settle with a longer window
 proc nldm::settle_retry {context} {
-    return [dict create var settle factor 4 count 3 refill nldm::timing_values \
+    variable settle_retry_factor
+    variable settle_retries
+    return [dict create var settle factor $settle_retry_factor count $settle_retries refill nldm::timing_values \
         message "the output of [dict get $context cell] did not settle"]
 }
 
@@ -367,21 +376,27 @@ proc nldm::run_fine {jobs} {
     return $results
 }
 
-# Simulate points of every arc; return arc -> point -> edge -> figures
+# Simulate points of every arc, each a slew, a load and the factor on its first settling
+# time; return arc -> point -> edge -> figures, with the point's settle factor and the
+# greatest number of longer windows that a state of it needed
 proc nldm::simulate {context arcs requests} {
     set jobs {}
     set owners {}
     set index 0
     foreach arc $arcs {
-        foreach point [dict get $requests $index] {
-            lassign $point slew load
+        foreach request [dict get $requests $index] {
+            lassign $request slew load factor
+            if {$factor eq ""} {
+                set factor 1
+            }
+            set point [list $slew $load]
             foreach state [dict get $arc states] {
-                set job [arc_job $context $arc $state $slew $load]
+                set job [arc_job $context $arc $state $slew $load $factor]
                 set name [dict get $job name]
                 if {[dict exists $owners $name]} {
                     continue
                 }
-                dict set owners $name [list $index $point $job]
+                dict set owners $name [list $index $point $job $factor]
                 lappend jobs $job
             }
         }
@@ -391,11 +406,18 @@ proc nldm::simulate {context arcs requests} {
 
     # Keep the slowest state at each point and edge
     set collected [dict create]
+    set settling [dict create]
     dict for {name owner} $owners {
-        lassign $owner index point job
-        set figures [edge_results $job [dict get $results $name]]
+        lassign $owner index point job factor
+        set result [dict get $results $name]
+        set figures [edge_results $job $result]
         dict for {edge values} $figures {
             dict lappend collected [list $index $point $edge] [dict merge $values [dict create state $name]]
+        }
+        set tries [expr {[dict exists $result tries] ? [dict get $result tries] : 0}]
+        set key [list $index $point]
+        if {![dict exists $settling $key] || $tries > [lindex [dict get $settling $key] 1]} {
+            dict set settling $key [list $factor $tries]
         }
     }
     set points [dict create]
@@ -403,7 +425,40 @@ proc nldm::simulate {context arcs requests} {
         lassign $key index point edge
         dict set points $index $point $edge [slowest $candidates]
     }
+    dict for {key pair} $settling {
+        lassign $key index point
+        lassign $pair factor tries
+        dict set points $index $point settle_factor $factor
+        dict set points $index $point tries $tries
+    }
     return $points
+}
+
+# Return the factor on the first settling time of each requested point. A point already
+# simulated keeps its own, so that its deck is the same one. A new point takes the
+# greatest settling time that the grid points around it ended with, because a settling
+# time too short costs a whole deck before the longer window.
+proc nldm::settle_requests {points first second requested} {
+    variable settle_retry_factor
+    set requests {}
+    foreach point $requested {
+        lassign $point x y
+        if {[dict exists $points [list $x $y] settle_factor]} {
+            lappend requests [list $x $y [dict get $points [list $x $y] settle_factor]]
+            continue
+        }
+        set factor 1
+        foreach corner_x [table::enclosing $first $x] {
+            foreach corner_y [table::enclosing $second $y] {
+                if {![dict exists $points [list $corner_x $corner_y] tries]} continue
+                set corner [dict get $points [list $corner_x $corner_y]]
+                set ended [expr {[dict get $corner settle_factor] * $settle_retry_factor ** [dict get $corner tries]}]
+                set factor [expr {max($factor, $ended)}]
+            }
+        }
+        lappend requests [list $x $y $factor]
+    }
+    return $requests
 }
 
 # Return the points of a grid and the midpoints that test it
@@ -572,8 +627,8 @@ proc nldm::arc_tables {context} {
         set requests [dict create]
         for {set index 0} {$index < $count} {incr index} {
             lassign [lindex $grids $index] first second
-            dict set requests $index [concat [grid_points $first $second] \
-                [lmap point [midpoints $first $second] {lrange $point 0 1}]]
+            dict set requests $index [settle_requests [dict get $points $index] $first $second \
+                [concat [grid_points $first $second] [lmap point [midpoints $first $second] {lrange $point 0 1}]]]
         }
         set points [merge_points $points [simulate $context $arcs $requests] $count]
 
@@ -605,7 +660,8 @@ proc nldm::arc_tables {context} {
     set requests [dict create]
     for {set index 0} {$index < $count} {incr index} {
         lassign [lindex $grids $index] first second
-        dict set requests $index [concat [grid_points $first $second] [check_points $first $second]]
+        dict set requests $index [settle_requests [dict get $points $index] $first $second \
+            [concat [grid_points $first $second] [check_points $first $second]]]
     }
     set points [merge_points $points [simulate $context $arcs $requests] $count]
     set log [dict create]

@@ -180,6 +180,11 @@ proc pool::finish {job pipe folder output} {
 # Cache and record the results of a finished job
 proc pool::keep {job results note} {
     variable state
+
+    # A retried job's results say how many longer windows it needed
+    if {[dict exists $job tries] && [dict get $job tries] > 0 && ![dict exists $results stopped]} {
+        dict set results tries [dict get $job tries]
+    }
     cache::put [dict get $job key] $results
 
     # Keep a retried job's results under its first deck too

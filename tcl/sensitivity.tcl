@@ -3,6 +3,10 @@
 namespace eval sensitivity {
     # Model names of each device subcircuit, by model file
     variable cards [dict create]
+
+    # Supplies that a build names as {library type vdd} entries: make sample names the gated
+    # comparisons. Empty means the whole allowed sweep.
+    variable only {}
 }
 
 # Return one setting of config/sensitivity.tcl
@@ -323,6 +327,42 @@ proc sensitivity::supplies {library type} {
     return $supplies
 }
 
+# Say which supplies the study ran
+proc sensitivity::supplies_sentence {} {
+    variable only
+    set sentence "The supplies are the allowed sweep of each ring type in steps of [setting supply_step] V"
+    if {[llength $only]} {
+        return "$sentence, kept to the supplies of the gated comparisons and the two ends of each sweep, as this build names them."
+    }
+    return "$sentence."
+}
+
+# Return the supplies that the study runs for one ring: the allowed sweep, or where a build
+# names some supplies, those and the two ends of the sweep, where the checks run
+proc sensitivity::studied {library type} {
+    variable only
+    set supplies [supplies $library $type]
+    if {![llength $only]} {
+        return $supplies
+    }
+    set kept [list [lindex $supplies 0] [lindex $supplies end]]
+    foreach entry $only {
+        lassign $entry named_library named_type vdd
+        if {$named_library ne $library || $named_type ne $type} continue
+        if {![string is double -strict $vdd] || [format %.3f $vdd] ni $supplies} {
+            error "sensitivity: $vdd V is not a supply of the $library $type sweep ([join $supplies {, }])"
+        }
+        lappend kept [format %.3f $vdd]
+    }
+    set studied {}
+    foreach vdd $supplies {
+        if {$vdd in $kept} {
+            lappend studied $vdd
+        }
+    }
+    return $studied
+}
+
 # Return the ratio of each device's |dF/dVth| to the median of the standard stages' devices
 proc sensitivity::ratios {devices own_cells} {
     set standard [lmap device $devices {
@@ -479,7 +519,7 @@ proc sensitivity::nominal {corner libraries types} {
     foreach library $libraries {
         foreach type $types {
             set points [dict get $sweeps [list $library $type $corner] points]
-            foreach vdd [supplies $library $type] {
+            foreach vdd [studied $library $type] {
                 set found [lmap point $points {expr {abs([dict get $point vdd] - $vdd) < 1e-6 ? $point : [continue]}}]
                 if {[llength $found] != 1} {
                     error "sensitivity: the range study of the $library $type ring has no point at $vdd V"
@@ -581,7 +621,7 @@ proc sensitivity::report {path study command run} {
     set l [format %g [expr {1e9 * [step l]}]]
     set lines [list "# Transistor sensitivities" "" \
         "The sensitivity of the ring frequency F to each device is a central difference after Eq. (5) of *Inhomogeneous Ring Oscillator for Within-Die Variability and RTN Characterization*. The threshold step is ±$vth mV on the instance's `delvto`, set to its own value plus the step, the own value being read first because the kit gives some flavours a non-zero one. The length step is ±$l nm on `xl` of the instance's own model copy, whose bin a probe run finds, because the devices sit at the smallest bin and a shorter drawn length has no model. Every step of one ring at one supply runs in one deck, with the nominal run first, at $corner ([dict get [lucidring::config corners corners] $corner temp] C), with a maximum time step of one [dict get [ring::settings] steps_per_period]th of the nominal period that the range study measured at the same supply. The INV-STD ring has seven equal stages, so only stage 1 is perturbed and its sensitivities stand for each stage. Every device of the NPASS-I and PPASS-I rings is perturbed. The inv_1 stages are the kit cell's layout, extracted by `signoff extract`, where every finger is its own device. The project's own cells are simulated from their schematics, because they have no layout." "" \
-        "A positive `delvto` raises an nMOS threshold and lowers a pMOS |Vth|, because the pMOS models carry a negative `vth0`. An nMOS that slows the ring therefore has a negative dF/dVth and a pMOS a positive one. The supplies are the allowed sweep of each ring type in steps of [setting supply_step] V." ""]
+        "A positive `delvto` raises an nMOS threshold and lowers a pMOS |Vth|, because the pMOS models carry a negative `vth0`. An nMOS that slows the ring therefore has a negative dF/dVth and a pMOS a positive one. [supplies_sentence]" ""]
 
     # Tabulate the nominal frequencies
     set libraries [dict keys $points]

@@ -79,6 +79,21 @@ proc table::locate {index x} {
     return $position
 }
 
+# Return the two index values of the interval that holds X, or X alone where it is a
+# point of the index
+proc table::enclosing {index x} {
+    foreach value $index {
+        if {$value == $x} {
+            return [list $value]
+        }
+    }
+    if {[llength $index] == 1} {
+        return $index
+    }
+    set position [locate $index $x]
+    return [lrange $index $position $position+1]
+}
+
 # Return the interval position and the fraction of X along it
 proc table::fraction {index x} {
     if {[llength $index] == 1} {

@@ -170,6 +170,13 @@ test pool-retry-within "a window that needs three retries passes" -body {
     dict get [pool::run [list [window_job within 64]]] within current
 } -result 0.001
 
+test pool-retry-tries "a retried job's results, and its cached ones, say how many longer windows it needed" -body {
+    set first [dict get [pool::run [list [window_job sixteen 16]]] sixteen tries]
+    set again [dict get [pool::run [list [window_job sixteen 16]]] sixteen tries]
+    set plain [pool::run [list [window_job once 1]]]
+    list $first $again [dict exists [dict get $plain once] tries]
+} -result {2 2 0}
+
 test pool-retry-past "a window that needs a fourth retry fails with the job's message" -body {
     pool::run [list [window_job past 256]]
 } -returnCodes error -match glob -result {job past failed: window test: measure: missing current*3 retries*}

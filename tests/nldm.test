@@ -394,6 +394,46 @@ proc heavy_job {} {
     return [nldm::arc_job $context $arc [lindex [dict get $arc states] 0] 10e-12 181.284e-15]
 }
 
+# Made-up points of a 3 x 2 grid, each with its settle factor and the retries it needed
+proc settled_points {tries} {
+    set points [dict create]
+    foreach x {1 2 3} {
+        foreach y {10 20} {
+            dict set points [list $x $y] [dict create settle_factor 1 tries [dict get $tries [list $x $y]]]
+        }
+    }
+    return $points
+}
+set no_tries {{1 10} 0 {1 20} 0 {2 10} 0 {2 20} 0 {3 10} 0 {3 20} 0}
+
+test settle-known "a point already simulated keeps its own settle factor" -body {
+    set points [settled_points $no_tries]
+    dict set points {2 20} settle_factor 4
+    nldm::settle_requests $points {1 2 3} {10 20} {{2 20} {1 10}}
+} -result {{2 20 4} {1 10 1}}
+
+test settle-new "a new point takes the greatest settling that the grid points around it ended with" -body {
+    set points [settled_points [dict replace $no_tries {2 20} 1 {3 10} 2]]
+    nldm::settle_requests $points {1 2 3} {10 20} {{1.5 15} {2.5 15} {1.5 10} {2.5 20}}
+} -result {{1.5 15 4} {2.5 15 16} {1.5 10 1} {2.5 20 4}}
+
+test settle-order "the greatest is taken whichever corner holds it" -body {
+    set one [settled_points [dict replace $no_tries {2 10} 2 {3 20} 1]]
+    set two [settled_points [dict replace $no_tries {2 10} 1 {3 20} 2]]
+    list [nldm::settle_requests $one {1 2 3} {10 20} {{2.5 15}}] [nldm::settle_requests $two {1 2 3} {10 20} {{2.5 15}}]
+} -result {{{2.5 15 16}} {{2.5 15 16}}}
+
+test settle-factor-deck "a settle factor lengthens the first settling time of the deck and nothing else" -body {
+    set context [nldm::context hd tt_025C_1v80 inv_1]
+    set arc [lindex [nldm::arcs [dict get $context function]] 0]
+    set state [lindex [dict get $arc states] 0]
+    set plain [dict get [nldm::arc_job $context $arc $state 100e-12 10e-15] values]
+    set longer [dict get [nldm::arc_job $context $arc $state 100e-12 10e-15 4] values]
+    set same [dict get [nldm::arc_job $context $arc $state 100e-12 10e-15 1] values]
+    list [expr {[dict get $longer settle] / [dict get $plain settle]}] [expr {[dict get $longer step] == [dict get $plain step]}] \
+        [string equal $same $plain]
+} -result {4.0 1 1}
+
 test energy-window "hd inv_1 at 0.01 ns and 181 fF: the internal energies hold within 1% with the window doubled and the step halved" -body {
     set job [heavy_job]
     set results [dict get [pool::run [list $job]] [dict get $job name]]

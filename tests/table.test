@@ -216,4 +216,20 @@ test between-quarter {a quarter of the way from 2 to 10} -body {
     table::between 2.0 10.0 0.25
 } -result 4.0
 
-tcltest::cleanupTests
+tcltest::test enclosing-inside "a value between index points gives the two around it, in both orders of the index's spacing" -body {
+    list [table::enclosing {1 2 4 8} 3] [table::enclosing {1 5 6 8} 3]
+} -result {{2 4} {1 5}}
+
+test enclosing-last "a value in the last interval gives its two ends" -body {
+    table::enclosing {1 2 4 8} 7.5
+} -result {4 8}
+
+test enclosing-grid "an index point gives itself alone, the first and the last too" -body {
+    list [table::enclosing {1 2 4 8} 2] [table::enclosing {1 2 4 8} 1] [table::enclosing {1 2 4 8} 8.0]
+} -result {2 1 8}
+
+test enclosing-single "a one-point index gives its point" -body {
+    table::enclosing {5} 3
+} -result 5
+
+cleanupTests

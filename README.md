@@ -18,7 +18,7 @@ make test     # extract the kit layouts, then run the tests; the last line reads
 
 A test that fails today stands in `signoff/pending` as `miss:test/FILE/NAME` with its measured error. `make test` prints it as a listed miss and does not fail on it, but fails on any other failure and on a listed test that passes or does not run. An accuracy gate can't stand on the list. The list holds no such row today.
 
-`make sample` is the build that CI runs: the inv_1 libraries and their 1.2 V check libraries, the rings, the sensitivities, Eq. (6) and the Monte Carlo of the gated comparisons alone, with its reports in `build/reports/`, so that the committed reports in `reports/` stay those of `make`. `.ci/run` installs what is missing, runs `make sample` and `make test`, runs `signoff run` on every configuration in `signoff/`, and prints the pending list. With an empty cache, `.ci/run` took 2,531 s on two cores (`taskset -c 0,1`) on a clean clone of commit f653530. The full `make` adds the range study at ss and ff and the Monte Carlo at every supply: at commit 7000217, with everything in the cache but 50 of the Monte Carlo's 60 decks, `make` took 38 min 45 s on two cores. A second build runs no simulation, because every ngspice result is cached by the sha256 of its deck, of every file the deck includes and of the ngspice version.
+`make sample` is the build that CI runs: the kit layouts extracted, the inv_1 libraries and their 1.2 V check libraries, the rings, the sensitivities at the supplies of the gated comparisons (0.90 and 1.80 V, which are also the ends of every allowed sweep, where the step checks run), Eq. (6) and the Monte Carlo of the gated comparisons alone, with its reports in `build/reports/`, so that the committed reports in `reports/` stay those of `make`. `.ci/run` installs what is missing, runs `make sample` and `make test`, runs `signoff run` on every configuration in `signoff/`, and prints the pending list. With an empty cache, `.ci/run` took 2,531 s on two cores (`taskset -c 0,1`) on a clean clone of commit f653530. The full `make` adds the range study at ss and ff and the Monte Carlo at every supply: at commit 7000217, with everything in the cache but 50 of the Monte Carlo's 60 decks, `make` took 38 min 45 s on two cores. A second build runs no simulation, because every ngspice result is cached by the sha256 of its deck, of every file the deck includes and of the ngspice version.
 
 The kit must be in `$PDK_ROOT` (sky130A with sky130_fd_sc_hd, and sky130_fd_sc_hdll beside it).
 
@@ -65,7 +65,7 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 | `bin/lucidring montecarlo` | runs the injected Monte Carlo of the three extraction rings of both libraries at every supply of the sweep, compares it with Eq. (6), checks the gated comparisons and writes `reports/montecarlo.md` and the plots in `build/plots/` |
 | `bin/lucidring quick` | the Monte Carlo of the gated comparisons with 50 samples, reported in `build/reports/` |
 | `bin/lucidring run` | `extract`, `liberty`, `rings`, `range`, `sensitivity`, `eq6` and `montecarlo` (`make`) |
-| `bin/lucidring sample` | `extract`, `liberty`, `rings`, `sensitivity`, `eq6` and the Monte Carlo of the gated comparisons, reported in `build/reports/` (`make sample`, which CI runs) |
+| `bin/lucidring sample` | `extract`, `liberty`, `rings`, `sensitivity` and `eq6` at the supplies of the gated comparisons, and the Monte Carlo of the gated comparisons, reported in `build/reports/` (`make sample`, which CI runs) |
 | `bin/lucidring keep-sample` | copies the built sample libraries into `liberty/sample/` |
 | `bin/lucidring pending` | checks and prints `signoff/pending` |
 
@@ -76,6 +76,8 @@ A command that fails prints the job, cell or file at fault. A failed ngspice job
 Each cell arc is simulated on the kit cell's own grid of input slew and output load. One deck holds a rising and a falling input edge, so it gives both output edges. The input is a straight ramp whose time between the slew thresholds is the index value times `slew_derate_from_library` (1.0 for hd, 0.75 for hdll). Delay runs from the input threshold to the output threshold, and the written slew is the output time between the slew thresholds divided by the derate. The thresholds, units and operating conditions are read from the kit Liberty of the same library and corner, and never typed into the project.
 
 The maximum time step of a deck is a fiftieth of the expected output edge, which is the larger of a 5 kohm drive into the load and the input ramp divided by 20 (the cell's gain sharpens a slow ramp). The input crossings need no step of their own, because the corners of the ramp are breakpoints and the ramp is straight between them. Each run is then checked on its own measured output edge: where the time between the slew thresholds holds fewer than 25 steps, the deck is run once more with a fiftieth of that time as its step, and a deck that still falls short stops the build.
+
+The settling time after each input ramp is first estimated as 0.2 ns plus 50 kohm times the load. A deck whose output has not settled within 1% of the supply by the end of a window runs again with a settling time four times longer, at most three times, and the cached results say how many such retries it needed. At 1.2 V the extracted inv_1 needed retries at about half of its points, and each cost a whole deck. A midpoint or lattice point therefore starts with the longest settling time that the grid points around it ended with, while a point simulated already keeps its own deck, so a cached build runs the same decks.
 
 The grid is refined where bilinear interpolation would be poor. A midpoint is simulated between every pair of neighbouring index values and at the centre of every cell of the grid. Where interpolation misses a midpoint's delay or slew by more than 2% or 1 ps, whichever is larger, the midpoint joins the index. At most two rounds are run and each index holds at most 13 points. The final grid is then checked at a fixed lattice of points that are not grid points: a quarter, a half and three quarters of every interval of both indexes, on the grid lines and between them, so 2,232 points on a 13 × 13 grid. The quarter points are simulated for this check alone. Each is simulated with the same deck and compared with the bilinear value of the tables against the specification's arc bound of 5% or 2 ps, whichever is larger. An arc that misses it is left out of the written library and must stand on the pending list with its error. `reports/arc_check.md` gives each arc's final grid and the worst lattice point of each of its tables, and `build/liberty/refinement.txt` holds the same in text.
 
