@@ -1,7 +1,7 @@
 Design review
 =============
 
-Rows 1 to 11 of this table hold the findings of *Design review of the first plan*, rows S1 to S4 hold the cases of *Cases from a second review of the plan*, rows R1 to R3 hold the finds of a check of the inv_1 sample libraries at review, which drew 20 random points inside each table and simulated them directly, rows T1 to T5 hold what the sensitivity and Monte Carlo runs found, and rows T6 to T8 hold what the move to the extracted layouts found. For each one you can find its severity, its fix and the test or run that covers it, and where a part is not built yet the last column names the test that will cover it and its row key in ``signoff/pending``.
+Rows 1 to 11 of this table hold the findings of *Design review of the first plan*, rows S1 to S4 hold the cases of *Cases from a second review of the plan*, rows R1 to R3 hold the finds of a check of the inv_1 sample libraries at review, which drew 20 random points inside each table and simulated them directly, rows T1 to T5 hold what the sensitivity and Monte Carlo runs found, and rows T6 to T9 hold what the move to the extracted layouts found. For each one you can find its severity, its fix and the test or run that covers it, and where a part is not built yet the last column names the test that will cover it and its row key in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,8 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - medium
      - Four more PPASS-I candidates were swept. p8 (pfet_01v8_lvt pass gate 0.42/0.35, inverter nfet_01v8 1.95/0.15 and pfet_01v8_hvt 3.0/0.15) holds 0.55 (hd) and 0.50 (hdll), just at the target, and the range rule allows 0.90 V at tt and ss. p6 and p7, with a pass gate 0.5 um long, hold 0.63 and 0.61 but stop at ss. ``cells/`` now holds n2 and p8, and the range study, the sensitivities and the Monte Carlo were run again on them.
      - ``lucidring sizing`` (``reports/cell_sizing.md``), which fails when ``cells/`` differs from the first candidate, and the ``range-rule-*`` tests in ``tests/range.test``.
+   * - T9
+     - CI ran close to its 60 minutes on the extracted layouts. In the ``.ci/run`` of commit 3997c01 on two cores, the liberty step took about 26 minutes, because the settling time after each input ramp (0.2 ns plus 50 kohm times the load) was too short at 1.2 V: the two 1.2 V check libraries retried 1,488 (hd) and 1,628 (hdll) decks with four times the settling time, about half of their points, each a whole deck. The sensitivities of all ten supplies of every ring took about 14 minutes more, and the build was stopped in its Monte Carlo with about 56 minutes expected in all.
+     - medium
+     - A retried deck's results record its number of retries, and a new midpoint or lattice point starts with the longest settling time that the grid points around it ended with; a point simulated already keeps its own deck. In a run of ``nldm::characterise hd tt_025C_1v20 inv_1`` with an empty cache, outside the project's commands, the hd 1.2 V library then needed 117 retries and 262 s. ``make sample`` computes the sensitivities at the supplies of the gated comparisons, which are also the ends of every allowed sweep where the step checks run; ``make`` computes the whole sweep. No bound, sample count or retry rule was changed.
+     - ``pool-retry-tries`` in ``tests/engine.test``, ``settle-known``, ``settle-new``, ``settle-order`` and ``settle-factor-deck`` in ``tests/nldm.test``, ``enclosing-*`` in ``tests/table.test``, ``studied-*`` in ``tests/sensitivity.test``, and the time of ``.ci/run`` in the README.
