@@ -4,21 +4,21 @@ Each arc is characterised on the kit cell's grid, refined by the midpoint rule, 
 
 | Library | Corner | Cell | Arc | Index | Check points | Table | Worst (of the bound) | Slew (ns) | Load (fF) | Table (ps) | ngspice (ps) | Error (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| hd | tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | A-Y | 13x13 | 2232 | cell_rise | 0.308 | 0.37442 | 5.0542 | 190.699 | 193.684 | 1.54 |
-| hd | tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | A-Y | 13x13 | 2232 | cell_fall | 0.848 | 1.2877 | 1.8927 | 8.605 | 10.301 | 16.47 |
-| hd | tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | A-Y | 13x13 | 2232 | rise_transition | 0.290 | 0.32836 | 13.496 | 173.503 | 171.021 | 1.45 |
-| hd | tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | A-Y | 13x13 | 2232 | fall_transition | 0.300 | 0.070468 | 11.508 | 54.112 | 53.311 | 1.50 |
-| hd | tt_025C_1v20 | sky130_fd_sc_hd__inv_1 | A-Y | 13x13 | 2232 | cell_rise | 0.151 | 1.2877 | 5.0542 | 944.888 | 952.087 | 0.76 |
-| hd | tt_025C_1v20 | sky130_fd_sc_hd__inv_1 | A-Y | 13x13 | 2232 | cell_fall | 0.214 | 1.2877 | 36.039 | 944.689 | 954.896 | 1.07 |
-| hd | tt_025C_1v20 | sky130_fd_sc_hd__inv_1 | A-Y | 13x13 | 2232 | rise_transition | 0.408 | 0.16243 | 0.70879 | 47.585 | 46.634 | 2.04 |
-| hd | tt_025C_1v20 | sky130_fd_sc_hd__inv_1 | A-Y | 13x13 | 2232 | fall_transition | 0.415 | 0.16243 | 5.0542 | 58.576 | 57.385 | 2.08 |
-| hdll | tt_025C_1v80 | sky130_fd_sc_hdll__inv_1 | A-Y | 13x13 | 2232 | cell_rise | 0.300 | 0.37442 | 4.3482 | 152.651 | 154.972 | 1.50 |
-| hdll | tt_025C_1v80 | sky130_fd_sc_hdll__inv_1 | A-Y | 13x13 | 2232 | cell_fall | 0.450 | 1.2877 | 1.7309 | 55.875 | 57.163 | 2.25 |
-| hdll | tt_025C_1v80 | sky130_fd_sc_hdll__inv_1 | A-Y | 13x13 | 2232 | rise_transition | 0.372 | 0.070468 | 0.5 | 22.452 | 23.195 | 3.21 |
-| hdll | tt_025C_1v80 | sky130_fd_sc_hdll__inv_1 | A-Y | 13x13 | 2232 | fall_transition | 0.290 | 0.37442 | 27.441 | 203.508 | 200.603 | 1.45 |
-| hdll | tt_025C_1v20 | sky130_fd_sc_hdll__inv_1 | A-Y | 13x13 | 2232 | cell_rise | 0.144 | 0.37442 | 0.68902 | 213.823 | 215.373 | 0.72 |
-| hdll | tt_025C_1v20 | sky130_fd_sc_hdll__inv_1 | A-Y | 13x13 | 2232 | cell_fall | 0.180 | 0.37442 | 1.7309 | 164.153 | 165.645 | 0.90 |
-| hdll | tt_025C_1v20 | sky130_fd_sc_hdll__inv_1 | A-Y | 13x13 | 2232 | rise_transition | 0.420 | 0.37442 | 1.4935 | 100.747 | 98.675 | 2.10 |
-| hdll | tt_025C_1v20 | sky130_fd_sc_hdll__inv_1 | A-Y | 13x13 | 2232 | fall_transition | 0.360 | 0.37442 | 9.425 | 149.549 | 146.905 | 1.80 |
+| hd | tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | A-Y | 13x13 | 2232 | cell_rise | 0.266 | 0.37442 | 5.0542 | 202.910 | 205.645 | 1.33 |
+| hd | tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | A-Y | 13x13 | 2232 | cell_fall | 0.445 | 1.3938 | 1.8927 | 30.574 | 31.464 | 2.83 |
+| hd | tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | A-Y | 13x13 | 2232 | rise_transition | 0.382 | 0.038092 | 0.81319 | 24.818 | 24.055 | 3.17 |
+| hd | tt_025C_1v80 | sky130_fd_sc_hd__inv_1 | A-Y | 13x13 | 2232 | fall_transition | 0.388 | 0.038092 | 5.0542 | 28.933 | 28.157 | 2.76 |
+| hd | tt_025C_1v20 | sky130_fd_sc_hd__inv_1 | A-Y | 12x13 | 2049 | cell_rise | 0.123 | 1.2877 | 5.0542 | 978.806 | 984.885 | 0.62 |
+| hd | tt_025C_1v20 | sky130_fd_sc_hd__inv_1 | A-Y | 12x13 | 2049 | cell_fall | 0.213 | 0.37442 | 5.0542 | 242.138 | 244.747 | 1.07 |
+| hd | tt_025C_1v20 | sky130_fd_sc_hd__inv_1 | A-Y | 12x13 | 2049 | rise_transition | 0.347 | 0.37442 | 0.6044 | 90.872 | 89.321 | 1.74 |
+| hd | tt_025C_1v20 | sky130_fd_sc_hd__inv_1 | A-Y | 12x13 | 2049 | fall_transition | 0.399 | 0.37442 | 13.496 | 153.078 | 150.082 | 2.00 |
+| hdll | tt_025C_1v80 | sky130_fd_sc_hdll__inv_1 | A-Y | 13x13 | 2232 | cell_rise | 0.228 | 0.37442 | 4.3482 | 183.816 | 185.938 | 1.14 |
+| hdll | tt_025C_1v80 | sky130_fd_sc_hdll__inv_1 | A-Y | 13x13 | 2232 | cell_fall | 0.376 | 0.37442 | 10.923 | 125.787 | 128.199 | 1.88 |
+| hdll | tt_025C_1v80 | sky130_fd_sc_hdll__inv_1 | A-Y | 13x13 | 2232 | rise_transition | 0.311 | 0.37442 | 10.923 | 205.324 | 202.181 | 1.55 |
+| hdll | tt_025C_1v80 | sky130_fd_sc_hdll__inv_1 | A-Y | 13x13 | 2232 | fall_transition | 0.374 | 0.038092 | 3.7518 | 30.472 | 29.723 | 2.52 |
+| hdll | tt_025C_1v20 | sky130_fd_sc_hdll__inv_1 | A-Y | 11x12 | 1713 | cell_rise | 0.102 | 0.86306 | 0.68902 | 512.228 | 514.862 | 0.51 |
+| hdll | tt_025C_1v20 | sky130_fd_sc_hdll__inv_1 | A-Y | 11x12 | 1713 | cell_fall | 0.227 | 0.86306 | 10.923 | 425.348 | 430.226 | 1.13 |
+| hdll | tt_025C_1v20 | sky130_fd_sc_hdll__inv_1 | A-Y | 11x12 | 1713 | rise_transition | 0.355 | 0.86306 | 1.4935 | 209.208 | 205.555 | 1.78 |
+| hdll | tt_025C_1v20 | sky130_fd_sc_hdll__inv_1 | A-Y | 11x12 | 1713 | fall_transition | 0.417 | 1.3938 | 68.934 | 873.840 | 856.003 | 2.08 |
 
-This report was made by `lucidring run` in run d1133359e106, 2026-12-20 02:49 UTC.
+This report was made by `lucidring run` in run e5b38b330929, 2026-12-20 09:15 UTC.
