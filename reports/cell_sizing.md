@@ -36,4 +36,4 @@ Each candidate slow stage closes a ring of six inv_1 stages of each library and 
 | p3 | pfet_01v8 0.42 0.15 | nfet_01v8 1.3 0.15 | pfet_01v8_hvt 2.0 0.15 | hd | none | - | none | no | 8 |
 | p3 | pfet_01v8 0.42 0.15 | nfet_01v8 1.3 0.15 | pfet_01v8_hvt 2.0 0.15 | hdll | none | - | none | no | 8 |
 
-This report was made by `lucidring sizing` in run 5b20f5e2a8d5 with uncommitted changes, 2026-12-20 07:50 UTC.
+This report was made by `lucidring sizing` in run b150b45b29df, 2026-12-20 09:17 UTC.
