@@ -21,7 +21,7 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - The buf_8 ring of seven buf_8 closed by one inv_1 was treated as seven equal stages. At tt and 1.8 V the inv_1 carries about half of the variance, so stage 1 times seven gives 0.66 to 0.84 of the true sigma.
      - high
      - Every device of the buf_8 ring is perturbed, and the stage 1 against stage 4 test runs on every ring that uses the symmetry shortcut.
-     - ``stage-4-hd-0.90``, ``stage-4-hd-1.80``, ``stage-4-hdll-0.90`` and ``stage-4-hdll-1.80`` in ``tests/sensitivity.test`` hold stage 4 of the INV-STD ring to stage 1 within 2% at both ends of its allowed sweep; the worst was 1.48% (hd nMOS dF/dL at 0.90 V). The buf_8 ring is pending as ``unbuilt:cell/hd/buf_8`` and ``unbuilt:cell/hdll/buf_8``.
+     - ``stage-4-hd-0.90``, ``stage-4-hd-1.80``, ``stage-4-hdll-0.90`` and ``stage-4-hdll-1.80`` in ``tests/sensitivity.test`` hold stage 4 of the INV-STD ring to stage 1 within 2% at both ends of its allowed sweep; on the extracted layouts the worst was -1.046% (hdll nMOS dF/dL at 0.90 V) in the ``.ci/run`` of commit 9575fed, and 1.48% (hd nMOS dF/dL at 0.90 V) on the plain netlists before. The buf_8 ring is pending as ``unbuilt:cell/hd/buf_8`` and ``unbuilt:cell/hdll/buf_8``.
    * - 3
      - The rebuilt pair set a two-cell CI build against the whole committed libraries, so the signoff check of file names and groups would fail on every landing.
      - high

@@ -18,7 +18,7 @@ make test     # extract the kit layouts, then run the tests; the last line reads
 
 A test that fails today stands in `signoff/pending` as `miss:test/FILE/NAME` with its measured error. `make test` prints it as a listed miss and does not fail on it, but fails on any other failure and on a listed test that passes or does not run. An accuracy gate can't stand on the list. The list holds no such row today.
 
-`make sample` is the build that CI runs: the kit layouts extracted, the inv_1 libraries and their 1.2 V check libraries, the rings, the sensitivities at the supplies of the gated comparisons (0.90 and 1.80 V, which are also the ends of every allowed sweep, where the step checks run), Eq. (6) and the Monte Carlo of the gated comparisons alone, with its reports in `build/reports/`, so that the committed reports in `reports/` stay those of `make`. `.ci/run` installs what is missing, runs `make sample` and `make test`, runs `signoff run` on every configuration in `signoff/`, and prints the pending list. With an empty cache, `.ci/run` took 2,531 s on two cores (`taskset -c 0,1`) on a clean clone of commit f653530. The full `make` adds the range study at ss and ff and the Monte Carlo at every supply: at commit 7000217, with everything in the cache but 50 of the Monte Carlo's 60 decks, `make` took 38 min 45 s on two cores. A second build runs no simulation, because every ngspice result is cached by the sha256 of its deck, of every file the deck includes and of the ngspice version.
+`make sample` is the build that CI runs: the kit layouts extracted, the inv_1 libraries and their 1.2 V check libraries, the rings, the sensitivities at the supplies of the gated comparisons (0.90 and 1.80 V, which are also the ends of every allowed sweep, where the step checks run), Eq. (6) and the Monte Carlo of the gated comparisons alone, with its reports in `build/reports/`, so that the committed reports in `reports/` stay those of `make`. `.ci/run` installs what is missing, runs `make sample` and `make test`, runs `signoff run` on every configuration in `signoff/`, and prints the pending list. With an empty cache and an empty HOME, `.ci/run` took 2,401 s on two cores (`taskset -c 0,1`) on a clean clone of commit 9575fed, with 431 tests passed and both configurations signed off. The full `make` adds the whole sensitivity sweep, the range study at ss and ff and the Monte Carlo at every supply. It was measured in two parts on two cores each, on the working trees of commits 5b20f5e to 3997c01: the libraries and the rings took 26 min, and the range study, the sensitivities, Eq. (6) and the Monte Carlo took 84 min (60 of them the Monte Carlo), so a whole `make` from an empty cache takes about 110 min. The `make` of commit e5b38b3 that wrote the committed reports ran from that cache in 31 s. A second build runs no simulation, because every ngspice result is cached by the sha256 of its deck, of every file the deck includes and of the ngspice version.
 
 The kit must be in `$PDK_ROOT` (sky130A with sky130_fd_sc_hd, and sky130_fd_sc_hdll beside it).
 
@@ -47,7 +47,7 @@ signoff run signoff/lucidring_hd.toml
 signoff run signoff/lucidring_hdll.toml
 ```
 
-Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and it is not a sign-off.
+In the `.ci/run` of commit 9575fed both configurations ended `SIGNOFF PASS`, with a kit median error of 9.47% (hd) and 7.44% (hdll) against the extracted class's 10%. The medians of each table, taken from its `reference.tt_025C_1v80.csv` by a short script that is not part of the project, put cell_rise 26.4% (hd) and 24.6% (hdll) above the kit's tables and rise_transition 15.5% and 18.6% above, and cell_fall 3.5% and 3.4% below. The arcs check, which simulates the same extracted netlists again, passed 13 of 13 items in each. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and it is not a sign-off.
 
 ## Commands
 
@@ -95,7 +95,7 @@ The written files say `driver_model : "ramp"` for both libraries, because both a
 
 ## Rings
 
-Each ring has seven stages and starts from `.ic` values of one valid state on every stage output but the measured node, so it oscillates from the first step. The period is the mean of five consecutive periods at VDD/2 after three start-up periods. The maximum time step is the expected period divided by 200, with gear integration and `reltol=1e-5`. A window with too few crossings is retried at most three times at four times the length, and a ring that still does not oscillate stops the run with its name and supply. The inv_1 ring sweep of `reports/rings.md` is set in `config/sweep.tcl`.
+Each ring has seven stages and starts from `.ic` values of one valid state on every stage output but the measured node, so it oscillates from the first step. The period is the mean of five consecutive periods at VDD/2 after three start-up periods. The maximum time step is the expected period divided by 200, with gear integration and `reltol=1e-5`. A window with too few crossings is retried at most three times at four times the length, and a ring that still does not oscillate stops the run with its name and supply. The inv_1 ring sweep of `reports/rings.md` is set in `config/sweep.tcl`. In that report (run e5b38b3) the extracted inv_1 ring at 1.8 V is 1.424 (hd) and 1.491 (hdll) times as slow as the same ring on the plain netlists, 1.519 and 2.428 times at 1.0 V, and Eq. (1) on the written Liberty lies within -1.06% and -4.38% (hd) and -1.30% and -2.11% (hdll) of ngspice at 1.8 V and 1.2 V.
 
 The three extraction rings are listed in `config/cells.tcl`:
 
@@ -136,7 +136,7 @@ The model bin of each device is found by a probe deck that asks every bin of the
 
 One deck holds every step of one ring at one supply, with the nominal run first. The deck reads the own values of every perturbed parameter, and each run sets its parameter, runs `tran`, prints the time it reached, its period and its swing with the run's number, and puts the parameter back. A run that stopped short of its window fails the deck at once with its number. A run that reached its window with too few crossings runs again alone with a window four times longer, at most three times. The maximum time step is the nominal period that the range study measured at the same supply divided by 200, as for the ring sweeps.
 
-Two checks run on the sensitive devices of each ring at both ends of its allowed sweep. The central difference at twice the step, and the one at half the maximum time step, must each stay within 1% of the sensitivity. Every Vth check passes (worst 0.60%). Nineteen dF/dL checks of nMOS devices miss, and each stands in `signoff/pending` with its measured error. The kit's nfet current is not smooth in L at the drawn length, and `lucidring sensitivity` fails when a miss is missing from the list or a listed check passes.
+Two checks run on the sensitive devices of each ring at both ends of its allowed sweep. The central difference at twice the step, and the one at half the maximum time step, must each stay within 1% of the sensitivity. In `reports/sensitivity.md` of run e5b38b3 every Vth check passes (worst 0.60%), and nineteen dF/dL checks of nMOS devices miss, and each stands in `signoff/pending` with its measured error. The kit's nfet current is not smooth in L at the drawn length, and `lucidring sensitivity` fails when a miss is missing from the list or a listed check passes.
 
 `reports/sensitivity.md` gives the nominal frequencies, every sensitivity across the sweep in Hz/V and Hz/m, the ratio of each slow-stage device's |dF/dVth| to the median of the six inv_1 stages of the same ring, the paper's ratios beside them for comparison only, and the checks.
 
