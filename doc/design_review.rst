@@ -145,5 +145,5 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
    * - T9
      - CI ran close to its 60 minutes on the extracted layouts. In the ``.ci/run`` of commit 3997c01 on two cores, the liberty step took about 26 minutes, because the settling time after each input ramp (0.2 ns plus 50 kohm times the load) was too short at 1.2 V: the two 1.2 V check libraries retried 1,488 (hd) and 1,628 (hdll) decks with four times the settling time, about half of their points, each a whole deck. The sensitivities of all ten supplies of every ring took about 14 minutes more, and the build was stopped in its Monte Carlo with about 56 minutes expected in all.
      - medium
-     - A retried deck's results record its number of retries, and a new midpoint or lattice point starts with the longest settling time that the grid points around it ended with; a point simulated already keeps its own deck. In a run of ``nldm::characterise hd tt_025C_1v20 inv_1`` with an empty cache, outside the project's commands, the hd 1.2 V library then needed 117 retries and 262 s. ``make sample`` computes the sensitivities at the supplies of the gated comparisons, which are also the ends of every allowed sweep where the step checks run; ``make`` computes the whole sweep. No bound, sample count or retry rule was changed.
+     - A retried deck's results record its number of retries, and a new midpoint or lattice point starts with the longest settling time that the grid points around it ended with; a point simulated already keeps its own deck. In a run of ``nldm::characterise hd tt_025C_1v20 inv_1`` with an empty cache, outside the project's commands, the hd 1.2 V library then needed 117 retries and 262 s, and in the ``.ci/run`` of commit 9575fed the two 1.2 V libraries retried 117 (hd) and 153 (hdll) decks and the whole run took 2,401 s. ``make sample`` computes the sensitivities at the supplies of the gated comparisons, which are also the ends of every allowed sweep where the step checks run; ``make`` computes the whole sweep. No bound, sample count or retry rule was changed.
      - ``pool-retry-tries`` in ``tests/engine.test``, ``settle-known``, ``settle-new``, ``settle-order`` and ``settle-factor-deck`` in ``tests/nldm.test``, ``enclosing-*`` in ``tests/table.test``, ``studied-*`` in ``tests/sensitivity.test``, and the time of ``.ci/run`` in the README.

@@ -77,7 +77,7 @@ Each cell arc is simulated on the kit cell's own grid of input slew and output l
 
 The maximum time step of a deck is a fiftieth of the expected output edge, which is the larger of a 5 kohm drive into the load and the input ramp divided by 20 (the cell's gain sharpens a slow ramp). The input crossings need no step of their own, because the corners of the ramp are breakpoints and the ramp is straight between them. Each run is then checked on its own measured output edge: where the time between the slew thresholds holds fewer than 25 steps, the deck is run once more with a fiftieth of that time as its step, and a deck that still falls short stops the build.
 
-The settling time after each input ramp is first estimated as 0.2 ns plus 50 kohm times the load. A deck whose output has not settled within 1% of the supply by the end of a window runs again with a settling time four times longer, at most three times, and the cached results say how many such retries it needed. At 1.2 V the extracted inv_1 needed retries at about half of its points, and each cost a whole deck. A midpoint or lattice point therefore starts with the longest settling time that the grid points around it ended with, while a point simulated already keeps its own deck, so a cached build runs the same decks.
+The settling time after each input ramp is first estimated as 0.2 ns plus 50 kohm times the load. A deck whose output has not settled within 1% of the supply by the end of a window runs again with a settling time four times longer, at most three times, and the cached results say how many such retries it needed. At 1.2 V the extracted inv_1 needed such retries at about half of its points (1,488 hd and 1,628 hdll decks in the `.ci/run` of commit 3997c01), and each cost a whole deck. A midpoint or lattice point therefore starts with the longest settling time that the grid points around it ended with, while a point simulated already keeps its own deck, so a cached build runs the same decks. In the `.ci/run` of commit 9575fed the two 1.2 V libraries retried 117 (hd) and 153 (hdll) decks.
 
 The grid is refined where bilinear interpolation would be poor. A midpoint is simulated between every pair of neighbouring index values and at the centre of every cell of the grid. Where interpolation misses a midpoint's delay or slew by more than 2% or 1 ps, whichever is larger, the midpoint joins the index. At most two rounds are run and each index holds at most 13 points. The final grid is then checked at a fixed lattice of points that are not grid points: a quarter, a half and three quarters of every interval of both indexes, on the grid lines and between them, so 2,232 points on a 13 × 13 grid. The quarter points are simulated for this check alone. Each is simulated with the same deck and compared with the bilinear value of the tables against the specification's arc bound of 5% or 2 ps, whichever is larger. An arc that misses it is left out of the written library and must stand on the pending list with its error. `reports/arc_check.md` gives each arc's final grid and the worst lattice point of each of its tables, and `build/liberty/refinement.txt` holds the same in text.
 
