@@ -6,6 +6,11 @@ set steps {vth 0.010 l 1e-9}
 # Supply step of the sweep, which runs over the allowed sweep of each ring type
 set supply_step 0.1
 
+# Simulator tolerances of the sensitivity decks, tighter than the other ring decks. The far
+# inv_1 devices of NPASS-I and PPASS-I move F by only 2 to 5e-4 of F0 over the whole step, which
+# the time-step noise of reltol 1e-5 matches; vntol follows, because it binds below reltol times VDD.
+set tolerances {reltol 1e-7 vntol 1e-9}
+
 # Stages whose devices are perturbed: only the first where all stages are equal
 set perturbed {
     inv_std {1}

@@ -17,6 +17,7 @@ set ring {
     retries 3
     retry_factor 4
     steps_per_period 200
+    tolerances {reltol 1e-5}
 }
 
 # Range study at every corner: supplies from high to low, and the period expected

@@ -15,7 +15,7 @@ ${stages}
 .control
 set num_threads=1
 set numdgt=10
-option method=gear reltol=1e-5
+option method=gear ${tolerances}
 
 * Move the delvto of shifted devices from their own values
 ${shifts}

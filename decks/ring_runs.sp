@@ -15,7 +15,7 @@ ${stages}
 .control
 set num_threads=1
 set numdgt=10
-option method=gear reltol=1e-5
+option method=gear ${tolerances}
 let window = ${window}
 print window
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Rows 1 to 11 of this table hold the findings of *Design review of the first plan*, rows S1 to S4 hold the cases of *Cases from a second review of the plan*, rows R1 to R3 hold the finds of a check of the inv_1 sample libraries at review, which drew 20 random points inside each table and simulated them directly, rows T1 to T5 hold what the sensitivity and Monte Carlo runs found, and rows T6 to T9 hold what the move to the extracted layouts found. For each one you can find its severity, its fix and the test or run that covers it, and where a part is not built yet the last column names the test that will cover it and its row key in ``signoff/pending``.
+Rows 1 to 11 of this table hold the findings of *Design review of the first plan*, rows 12 to 16 those of its *Review of the change after the first landing*, rows 17 to 20 those of its *Review of the change after the third landing*, rows S1 to S4 hold the cases of *Cases from a second review of the plan*, rows R1 to R3 hold the finds of a check of the inv_1 sample libraries at review, which drew 20 random points inside each table and simulated them directly, rows T1 to T5 hold what the sensitivity and Monte Carlo runs found, and rows T6 to T9 hold what the move to the extracted layouts found. For each one you can find its severity, its fix and the test or run that covers it, and where a part is not built yet the last column names the test that will cover it and its row key in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -67,6 +67,51 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - high
      - A probe deck with ``MC_MM_SWITCH=1`` measures the kit sigma of each instance, the kit-shaped rule scales it by the recovered k_N and k_P, and one LVF point is checked against the kit Monte Carlo.
      - The kit sigma probe is built (``reports/kit_sigma.md``). ``tests/kitsigma.test`` holds the probe of nfet_01v8 at 0.65/0.15 to the kit's mismatch expression evaluated by hand (32.19 mV) within 15%, and one pfet_01v8_hvt likewise. The LVF point against the kit Monte Carlo is pending as ``unbuilt:lvf/sample``.
+   * - 12
+     - The budget ran over when recounted. The injected Monte Carlo is 6,000 ring runs and the kit-mismatch Monte Carlo was left out, so a CI that ran ``make`` took about 64 of its 60 minutes.
+     - high
+     - Two builds: ``make`` is the whole study, and CI runs ``make sample``, a fixed sample that covers every mechanism. The committed LVF model fixes sigma L at 0, so LVF needs only the Vth runs.
+     - ``make sample`` is the CI build, with the sensitivities at the supplies of the gated comparisons and the Monte Carlo of the gated comparisons alone (row T9 and the CI time in the README). The fixed sample of inv_1 and mux2_1 at three corners with LVF is pending as ``unbuilt:build/sample-target``, and the kit-mismatch Monte Carlo as ``unbuilt:method/montecarlo``.
+   * - 13
+     - Nothing could be cut from CI, because CI ran ``make`` and ``[[rebuilt]]`` paired every committed file with a build.
+     - medium
+     - ``[[rebuilt]]`` covers only the sample files, a test holds each sample cell equal to its twin in the committed library, and a staleness digest in each committed library fails CI when anything that made it has changed.
+     - Not built yet: the committed libraries, the twin test and the staleness check are pending as ``unbuilt:library/committed`` and ``unbuilt:rule/staleness-check``.
+   * - 14
+     - The committed index was not tied to what built it, so a changed template or netlist would leave a stale index that ``[[rebuilt]]`` still passes.
+     - medium
+     - Each index file records a digest of the template, the measurement code, the netlist and the kit header, ``make`` fails on a missing, garbled or mismatched index, and the search uses the batched decks.
+     - Not built yet: ``make`` still searches every index. Pending as ``unbuilt:method/committed-indexes`` and ``unbuilt:engine/batched-decks``.
+   * - 15
+     - A failed run inside a batch could pass, because a ``tran`` that aborts after the last crossing still prints every name, or cost 85 decks, because a run that never converges looks like a short window and is retried three times at four times the length.
+     - medium
+     - Each run prints the time it reached, a shortfall fails the deck at once with the run's number, and only a run with too few crossings is retried, alone.
+     - Built for the batched ring decks: ``batch-abort-middle``, ``batch-short-alone`` and ``judge-*`` in ``tests/sensitivity.test``. The NLDM decks still hold one grid point each, pending as ``unbuilt:engine/batched-decks``.
+   * - 16
+     - The kit rule gave an m-finger card one finger's sigma, so an hdll card with m = 2 and 32 mV a finger would be drawn as 32 mV instead of 22.6 mV, and the LVF point checked against the kit's Monte Carlo would show a false miss.
+     - medium
+     - The kit rule is the kit-shaped rule with k_N = k_P = 1, computed by the same function, and the LVF sum uses each device's own sigma.
+     - ``kit-rule`` and ``kit-shaped-card`` in ``tests/variation.test``. The LVF that uses it and its check against the kit's Monte Carlo are pending as ``unbuilt:lvf/sample`` and ``unbuilt:rule/lvf-finger-sigma``.
+   * - 17
+     - CI could not hold the recovery test, and the budget counted a ring run at 0.4 s where 12,000 Monte Carlo runs took 60 minutes on two cores (0.6 s a run). Recovery over the full sweep of both libraries would take CI to about 73 minutes before any new cell, corner or LVF, and fewer supplies do not help, because sigma L at 1 nm has an expected error of 101% (hd) with only 0.90 and 1.80 V.
+     - high
+     - CI runs the resolvable recovery on hd at six supplies at most, and ``make`` runs both libraries on the full sweep. Ring runs start from the nominal ring's saved state and measure two periods, with a test that holds the period to the long window's within 0.01%. The quarter lattice moves into the index search, ``make`` checks the half lattice and CI the sample's cell centres.
+     - Not built yet: the saved-state ring runs are pending as ``unbuilt:engine/ring-saved-state``, the recovery as ``unbuilt:method/extraction``, and the index search with its lattice as ``unbuilt:method/committed-indexes``.
+   * - 18
+     - A 3 × 3 LVF sub-grid misses by up to 25%. On the plain hd inv_1 cell_fall, bilinear sigma from slews {0.01, 0.282, 1.5} ns and loads {0.5, 9.5, 181} fF was +25.4% off a direct computation at (0.467 ns, 67.9 fF), in the band where the input slew and the output edge are alike.
+     - high
+     - The sub-grid is a design step (``lucidring lvf-index``) that starts at 3 × 3, checks every written point, adds points where 5% of sigma is missed and is committed with a digest. Builds compute sigma only on it, and CI checks fixed unseen points.
+     - Not built yet, pending as ``unbuilt:lvf/sample``.
+   * - 19
+     - POCV path sigma sits 13% to 14% below Monte Carlo by construction, because an LVF arc keeps only a device's effect on its own stage, while a path also carries it through the output slew into the next stage and through the input load into the previous one. A 15% gate would fail about 31% of the time per library.
+     - high
+     - POCV against Monte Carlo is reported with the measured coupling share, not gated. The gates are POCV against a hand root-sum-square of the written LVF (1%) and the path's Monte Carlo against its path-level Eq. (6) over every device (15%).
+     - Not built yet, pending as ``unbuilt:design/mapped``.
+   * - 20
+     - One slowest-state table per arc breaks the xor2_1 ring and mapped paths. From the kit's hd tt tables at 0.053 ns and 3.57 fF, the xor2_1 ring's own state (B = 1) gives 203.3 ps of rise plus fall where the slowest of both states gives 299.1 ps, so Eq. (1) would be 47% long. mux2_1 S positive-unate rise is 130.8 ps against 197.8 ps negative-unate.
+     - high
+     - Side states of the same sense share a group with the slowest of them, opposite senses are separate groups with ``when`` and ``sdf_cond`` as the kit writes them, rings are timed with ``set_case_analysis`` on their tied pins, and path simulations hold side inputs at the state of the group that OpenSTA reports.
+     - Not built yet: mux2_1 and xor2_1 are pending as ``unbuilt:cell/*/mux2_1`` and ``unbuilt:cell/*/xor2_1``, and the rule as ``unbuilt:rule/timing-group-per-sense``.
    * - S1
      - The committed LVF needs a resolved sigma L from kit data that has no L variation. The fit returns a negative sigma L² about half the time, so no LVF is written and fixed seeds never clear it, or else a small positive value that is only noise.
      - high

@@ -12,7 +12,7 @@ namespace eval ring {
 # Return the ring run settings of config/sweep.tcl
 proc ring::settings {} {
     set settings [lucidring::config sweep ring]
-    foreach key {stages startup_periods measured_periods window_periods retries retry_factor steps_per_period} {
+    foreach key {stages startup_periods measured_periods window_periods retries retry_factor steps_per_period tolerances} {
         if {![dict exists $settings $key]} {
             error "ring: config/sweep.tcl gives no ring $key"
         }
@@ -201,7 +201,7 @@ proc ring::shift_lines {shifts} {
 # Read the options of a ring run
 proc ring::options {arguments} {
     set options [dict create -step_fraction [dict get [settings] steps_per_period] -cell inv_1 -ring "" \
-        -shifts {} -share 0 -view extracted]
+        -shifts {} -share 0 -view extracted -tolerances [dict get [settings] tolerances]]
     if {[llength $arguments] % 2} {
         error "ring: option [lindex $arguments end] has no value"
     }
@@ -221,7 +221,23 @@ proc ring::options {arguments} {
     if {[llength [dict get $options -shifts]] % 2} {
         error "ring: the shifts must be pairs of a device path and a delvto shift"
     }
+    tolerance_line [dict get $options -tolerances]
     return $options
+}
+
+# Write the simulator tolerances of a ring deck as option assignments
+proc ring::tolerance_line {tolerances} {
+    if {![llength $tolerances] || [llength $tolerances] % 2} {
+        error "ring: the tolerances must be pairs of an option name and a value, not '$tolerances'"
+    }
+    set words {}
+    foreach {name value} $tolerances {
+        if {$name ni {reltol vntol abstol chgtol} || ![string is double -strict $value] || $value <= 0} {
+            error "ring: the tolerance '$name $value' is not reltol, vntol, abstol or chgtol with a positive value"
+        }
+        lappend words $name=$value
+    }
+    return [join $words]
 }
 
 # Describe a ring for messages
@@ -254,6 +270,7 @@ proc ring::common {library corner vdd estimate options} {
         title "$name ring, [dict get [kit::table] $library prefix] $view netlists, $corner, [format %.2f $vdd] V" \
         models [dict get $context models] subckt [dict get $context subckt] \
         vdd $vdd stages $instances state $state ring stage$count middle [expr {$vdd / 2.0}] \
+        tolerances [tolerance_line [dict get $options -tolerances]] \
         first $first last [expr {$first + 2 * $periods}] periods $periods \
         step [format %.10g [expr {$estimate / $fraction}]] \
         window [format %.10g [expr {[dict get $settings window_periods] * $estimate}]]]

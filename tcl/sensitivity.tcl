@@ -178,15 +178,15 @@ proc sensitivity::own_values {devices} {
     return $own
 }
 
-# Build the run list: the nominal run, then plus and minus each step on every device
-proc sensitivity::runs {devices scale} {
+# Build the run list: the nominal run, then plus and minus each step of some parameters on every device
+proc sensitivity::runs {devices scale {parameters {vth l}}} {
     set runs [list [dict create label nominal set {} restore {}]]
     set number 0
     foreach device $devices {
         incr number
         set path [dict get $device path]
         set card [dict get $device card]
-        foreach parameter {vth l} {
+        foreach parameter $parameters {
             set step [expr {$scale * [step $parameter]}]
             foreach sign {1 -1} {
                 set shift [expr {$sign * $step}]
@@ -230,8 +230,13 @@ proc sensitivity::perturbed {type count} {
 
 # Build the batched job of one ring at one supply: every step of every device of some stages
 proc sensitivity::job {library corner type vdd estimate stages bins args} {
-    set options [dict merge {-scale 1 -step_fraction ""} $args]
+    set options [dict merge {-scale 1 -step_fraction "" -parameters {vth l}} $args]
     set scale [dict get $options -scale]
+    set parameters [dict get $options -parameters]
+    if {![llength $parameters] || [llength [lsort -unique $parameters]] != [llength $parameters]
+            || [llength [lmap parameter $parameters {expr {$parameter in {vth l} ? [continue] : $parameter}}]]} {
+        error "sensitivity: the perturbed parameters must be vth, l or both, not '$parameters'"
+    }
     set fraction [dict get $options -step_fraction]
     if {$fraction eq ""} {
         set fraction [dict get [ring::settings] steps_per_period]
@@ -246,15 +251,19 @@ proc sensitivity::job {library corner type vdd estimate stages bins args} {
             error "sensitivity: the $library $type ring has no device among [join $wanted {, }]"
         }
     }
-    set runs [runs $devices $scale]
+    set runs [runs $devices $scale $parameters]
     set tag "sens-x$scale-stages[join $stages -]"
+    if {$parameters ne {vth l}} {
+        append tag "-[join $parameters ,]"
+    }
     if {[dict exists $options -devices]} {
         append tag "-[join [dict get $options -devices] ,]"
     }
     set job [ring::batch_job $library $corner $vdd $estimate $runs -ring $type -step_fraction $fraction \
-        -own [own_values $devices] -tag $tag]
+        -own [own_values $devices] -tag $tag -tolerances [setting tolerances]]
     dict set job devices $devices
     dict set job type $type
+    dict set job parameters $parameters
     return $job
 }
 
@@ -274,7 +283,7 @@ proc sensitivity::result {job results} {
     set number 0
     foreach device [dict get $job devices] {
         incr number
-        foreach parameter {vth l} {
+        foreach parameter [dict get $job parameters] {
             set entry [dict get $frequencies $number $parameter]
             dict set device s_$parameter [difference [dict get $entry 1] [dict get $entry -1] [dict get $entry step]]
         }
@@ -566,7 +575,8 @@ proc sensitivity::study {corner libraries types} {
     return [dict create corner $corner points $points checks $checks]
 }
 
-# Check the sensitive devices at both ends of each allowed sweep: at twice the step, and at half the maximum time step
+# Check at both ends of each allowed sweep, at twice the step and at half the maximum time step: both
+# parameters of the sensitive devices, and dF/dVth of every other perturbed device, which the ratios use
 proc sensitivity::checks {corner libraries types periods bins points} {
     set fraction [dict get [ring::settings] steps_per_period]
     set jobs {}
@@ -574,14 +584,28 @@ proc sensitivity::checks {corner libraries types periods bins points} {
         foreach type $types {
             set cells [ring::stage_cells [ring::options [list -ring $type]]]
             set context [ring::context $library $corner $cells]
-            set keys [lmap device [ring::sensitive $context 1] {string cat stage1. [dict get $device name]}]
+            set stages [perturbed $type [llength $cells]]
+            set sensitive [lmap device [ring::sensitive $context 1] {string cat stage1. [dict get $device name]}]
+            set others {}
+            foreach device [devices $context $stages [dict get $bins $library]] {
+                if {[dict get $device key] ni $sensitive} {
+                    lappend others [dict get $device key]
+                }
+            }
+            set groups [list {1} $sensitive {vth l}]
+            if {[llength $others]} {
+                lappend groups $stages $others {vth}
+            }
             set supplies [supplies $library $type]
             foreach vdd [lsort -unique [list [lindex $supplies 0] [lindex $supplies end]]] {
                 set period [dict get $periods $library $type $vdd]
                 foreach {kind options} [list step {-scale 2} timestep [list -step_fraction [expr {2 * $fraction}]]] {
-                    set job [job $library $corner $type $vdd $period {1} [dict get $bins $library] {*}$options -devices $keys]
-                    dict set job check [dict create library $library type $type vdd $vdd kind $kind]
-                    lappend jobs $job
+                    foreach {group_stages keys parameters} $groups {
+                        set job [job $library $corner $type $vdd $period $group_stages [dict get $bins $library] \
+                            {*}$options -devices $keys -parameters $parameters]
+                        dict set job check [dict create library $library type $type vdd $vdd kind $kind]
+                        lappend jobs $job
+                    }
                 }
             }
         }
@@ -595,7 +619,10 @@ proc sensitivity::checks {corner libraries types periods bins points} {
         foreach device [dict get $outcome devices] {
             set key [dict get $device key]
             set match [lmap entry $reference {expr {[dict get $entry key] eq $key ? $entry : [continue]}}]
-            foreach parameter {vth l} {
+            if {[llength $match] != 1} {
+                error "sensitivity: the check of [dict get $job name] has device $key, which the study has [llength $match] times"
+            }
+            foreach parameter [dict get $job parameters] {
                 set base [dict get [lindex $match 0] s_$parameter]
                 set value [dict get $device s_$parameter]
                 set agreement [agreement $base $value [limit [dict get $check kind]]]
@@ -620,7 +647,7 @@ proc sensitivity::report {path study command run} {
     set vth [format %g [expr {1e3 * [step vth]}]]
     set l [format %g [expr {1e9 * [step l]}]]
     set lines [list "# Transistor sensitivities" "" \
-        "The sensitivity of the ring frequency F to each device is a central difference after Eq. (5) of *Inhomogeneous Ring Oscillator for Within-Die Variability and RTN Characterization*. The threshold step is ±$vth mV on the instance's `delvto`, set to its own value plus the step, the own value being read first because the kit gives some flavours a non-zero one. The length step is ±$l nm on `xl` of the instance's own model copy, whose bin a probe run finds, because the devices sit at the smallest bin and a shorter drawn length has no model. Every step of one ring at one supply runs in one deck, with the nominal run first, at $corner ([dict get [lucidring::config corners corners] $corner temp] C), with a maximum time step of one [dict get [ring::settings] steps_per_period]th of the nominal period that the range study measured at the same supply. The INV-STD ring has seven equal stages, so only stage 1 is perturbed and its sensitivities stand for each stage. Every device of the NPASS-I and PPASS-I rings is perturbed. The inv_1 stages are the kit cell's layout, extracted by `signoff extract`, where every finger is its own device. The project's own cells are simulated from their schematics, because they have no layout." "" \
+        "The sensitivity of the ring frequency F to each device is a central difference after Eq. (5) of *Inhomogeneous Ring Oscillator for Within-Die Variability and RTN Characterization*. The threshold step is ±$vth mV on the instance's `delvto`, set to its own value plus the step, the own value being read first because the kit gives some flavours a non-zero one. The length step is ±$l nm on `xl` of the instance's own model copy, whose bin a probe run finds, because the devices sit at the smallest bin and a shorter drawn length has no model. Every step of one ring at one supply runs in one deck, with the nominal run first, at $corner ([dict get [lucidring::config corners corners] $corner temp] C), with a maximum time step of one [dict get [ring::settings] steps_per_period]th of the nominal period that the range study measured at the same supply and the simulator tolerances [ring::tolerance_line [setting tolerances]], tighter than the ring sweeps' [ring::tolerance_line [dict get [ring::settings] tolerances]], because a far inv_1 device moves F by only a few parts in 10^4 over its step. The INV-STD ring has seven equal stages, so only stage 1 is perturbed and its sensitivities stand for each stage. Every device of the NPASS-I and PPASS-I rings is perturbed. The inv_1 stages are the kit cell's layout, extracted by `signoff extract`, where every finger is its own device. The project's own cells are simulated from their schematics, because they have no layout." "" \
         "A positive `delvto` raises an nMOS threshold and lowers a pMOS |Vth|, because the pMOS models carry a negative `vth0`. An nMOS that slows the ring therefore has a negative dF/dVth and a pMOS a positive one. [supplies_sentence]" ""]
 
     # Tabulate the nominal frequencies
@@ -685,7 +712,7 @@ proc sensitivity::report {path study command run} {
 
     # Compare the slow stage with the standard stages
     lappend lines "" "## Each device against the standard stages" "" \
-        "Each ratio is the device's |dF/dVth| over the median |dF/dVth| of every perturbed device of the inv_1 stages of the same ring and supply: the six after the slow stage in NPASS-I and PPASS-I, and stage 1, which stands for all seven, in INV-STD." "" \
+        "Each ratio is the device's |dF/dVth| over the median |dF/dVth| of every perturbed device of the inv_1 stages of the same ring and supply: the six after the slow stage in NPASS-I and PPASS-I, and stage 1, which stands for all seven, in INV-STD. Every dF/dVth that a ratio or its median uses is checked at both ends of each sweep (see the last section), and a check that misses is listed in `signoff/pending`." "" \
         "The paper's figures are printed for comparison only and are never a pass mark: its INV-NPASS-O ring at 1.2 V gives 18 for the pass gate and the nMOSFET and 7 for the pMOSFET, more than 100 at 0.8 V, and its INV-NPASS-I ring about 50 for the nMOSFETs of the slow stage. Its rings, process and supplies differ from these." ""
     foreach library $libraries {
         foreach type [dict keys [dict get $points $library]] {
@@ -718,7 +745,7 @@ proc sensitivity::report {path study command run} {
 
     # List the step and time-step checks
     lappend lines "## Step and time-step checks" "" \
-        "The sensitive devices of each ring (both devices of INV-STD stage 1, the pass gate and the inverter device of the slow edge in the project's cells) are run again at both ends of each allowed sweep: once at twice the step, and once at half the maximum time step. Each sensitivity must stay within [limit step]% and [limit timestep]% of its own, as a share of the own magnitude." "" \
+        "The sensitive devices of each ring (both devices of INV-STD stage 1, the pass gate and the inverter device of the slow edge in the project's cells) are run again at both ends of each allowed sweep, in dF/dVth and dF/dL: once at twice the step, and once at half the maximum time step. Every other perturbed device of NPASS-I and PPASS-I, whose dF/dVth the ratios above use, is run again the same way in dF/dVth. Each sensitivity must stay within [limit step]% and [limit timestep]% of its own, as a share of the own magnitude." "" \
         "| Library | Ring | Supply (V) | Device | Parameter | Check | Sensitivity | Checked | Change (%) | Within |" \
         "|---|---|---|---|---|---|---|---|---|---|"
     foreach check [dict get $study checks] {

@@ -34,7 +34,29 @@ test deck-title {the deck starts with its title and closes the ring on stage 7} 
 
 test bad-option {an unknown option fails} -body {
     ring::job hd $corner 1.8 1e-9 -steps 200
-} -returnCodes error -result {ring: unknown option -steps; use -step_fraction, -cell, -ring, -shifts, -share, -view}
+} -returnCodes error -result {ring: unknown option -steps; use -step_fraction, -cell, -ring, -shifts, -share, -view, -tolerances}
+
+test tolerance-line {the tolerances are written as option assignments in their order} -body {
+    ring::tolerance_line {reltol 1e-7 vntol 1e-9}
+} -result {reltol=1e-7 vntol=1e-9}
+
+test tolerance-deck {a ring deck carries its tolerances beside gear integration} -body {
+    set text [deck::fill ring [dict get [ring::job hd $corner 1.8 1e-9 -tolerances {reltol 1e-7 vntol 1e-9}] values]]
+    list [regexp -line {^option method=gear reltol=1e-7 vntol=1e-9$} $text] \
+        [regexp -line {^option method=gear reltol=1e-5$} [deck::fill ring [dict get [ring::job hd $corner 1.8 1e-9] values]]]
+} -result {1 1}
+
+foreach {name tolerances} {
+    odd {reltol}
+    unknown {gmin 1e-12}
+    zero {reltol 0}
+    garbled {reltol 1e-7x}
+    empty {}
+} {
+    test tolerance-$name "the tolerances '$tolerances' are refused" -body {
+        ring::job hd $corner 1.8 1e-9 -tolerances $tolerances
+    } -returnCodes error -match glob -result {ring: the tolerance*}
+}
 
 test bad-estimate {a period estimate that is not positive fails} -body {
     ring::job hd $corner 1.8 0

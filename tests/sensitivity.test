@@ -97,6 +97,20 @@ test perturbed-all "every stage of an inhomogeneous ring is perturbed" -body {
     sensitivity::perturbed npass_i 7
 } -result {1 2 3 4 5 6 7}
 
+test job-parameters "a job of dF/dVth alone holds the nominal run and two runs a device, with the sensitivity decks' tolerances" -body {
+    set bins {inv_1 {X0 sky130_fd_pr__nfet_01v8__model.0 X1 sky130_fd_pr__pfet_01v8_hvt__model.0}}
+    set job [sensitivity::job hd $corner inv_std 1.8 0.5e-9 {1} $bins -parameters {vth}]
+    list [llength [dict get $job values run_list]] [dict get $job parameters] \
+        [regexp -line {^option method=gear reltol=1e-7 vntol=1e-9$} [deck::fill ring_runs [dict get $job values]]]
+} -result {5 vth 1}
+
+foreach {name parameters} {unknown {vth q} twice {vth vth} none {}} {
+    test job-parameters-$name "the perturbed parameters '$parameters' are refused" -body {
+        set bins {inv_1 {X0 sky130_fd_pr__nfet_01v8__model.0 X1 sky130_fd_pr__pfet_01v8_hvt__model.0}}
+        sensitivity::job hd $corner inv_std 1.8 0.5e-9 {1} $bins -parameters $parameters
+    } -returnCodes error -result "sensitivity: the perturbed parameters must be vth, l or both, not '$parameters'"
+}
+
 test model-unknown "a device with no binned models fails" -body {
     sensitivity::model_names sky130_fd_pr__nokit
 } -returnCodes error -match glob -result {sensitivity: the device model file * has no binned models for sky130_fd_pr__nokit}
@@ -264,8 +278,9 @@ test second-simulation "the batched nMOS dF/dVth equals two single ring decks wi
     set job [sensitivity::job hd $corner inv_std 1.2 $period {1} $bins]
     set devices [dict get [sensitivity::result $job [dict get [ring::run_batches [list $job]] [dict get $job name]]] devices]
     set path m.xstage1.x0.msky130_fd_pr__nfet_01v8
-    set plus [ring::period hd $corner 1.2 $period -ring inv_std -shifts [list $path 0.01]]
-    set minus [ring::period hd $corner 1.2 $period -ring inv_std -shifts [list $path -0.01]]
+    set tolerances [sensitivity::setting tolerances]
+    set plus [ring::period hd $corner 1.2 $period -ring inv_std -shifts [list $path 0.01] -tolerances $tolerances]
+    set minus [ring::period hd $corner 1.2 $period -ring inv_std -shifts [list $path -0.01] -tolerances $tolerances]
     set single [sensitivity::difference [dict get $plus frequency] [dict get $minus frequency] 0.01]
     set batched [dict get [lindex $devices 0] s_vth]
     puts [format "  batched %.5e Hz/V, single decks %.5e Hz/V" $batched $single]

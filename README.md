@@ -134,9 +134,9 @@ The range rule allows a supply when the nominal ring oscillates there and at eve
 
 The model bin of each device is found by a probe deck that asks every bin of the device's model for its `lmin`, and only the bin that ngspice chose answers. The probe's result is cached with the deck, which holds the netlist. INV-STD has seven equal stages, so only stage 1 is perturbed and its sensitivities stand for each stage. Every device of the NPASS-I and PPASS-I rings is perturbed. In the extracted netlists every finger is its own device, so each finger has its own sensitivity. A card with `m=k`, as in the plain hdll netlists and test `card-fingers`, is one ngspice device, so its step moves all k fingers and its sensitivity is that of the card.
 
-One deck holds every step of one ring at one supply, with the nominal run first. The deck reads the own values of every perturbed parameter, and each run sets its parameter, runs `tran`, prints the time it reached, its period and its swing with the run's number, and puts the parameter back. A run that stopped short of its window fails the deck at once with its number. A run that reached its window with too few crossings runs again alone with a window four times longer, at most three times. The maximum time step is the nominal period that the range study measured at the same supply divided by 200, as for the ring sweeps.
+One deck holds every step of one ring at one supply, with the nominal run first. The deck reads the own values of every perturbed parameter, and each run sets its parameter, runs `tran`, prints the time it reached, its period and its swing with the run's number, and puts the parameter back. A run that stopped short of its window fails the deck at once with its number. A run that reached its window with too few crossings runs again alone with a window four times longer, at most three times. The maximum time step is the nominal period that the range study measured at the same supply divided by 200, as for the ring sweeps, but the simulator tolerances are tighter (`reltol=1e-7 vntol=1e-9` against the sweeps' `reltol=1e-5`, set in `config/sensitivity.tcl`). An inv_1 stage far from the slow stage of NPASS-I or PPASS-I moves F by only 2 to 5 parts in 10^4 over its ±10 mV step, and at `reltol=1e-5` the time-step noise of the period was of the same order.
 
-Two checks run on the sensitive devices of each ring at both ends of its allowed sweep. The central difference at twice the step, and the one at half the maximum time step, must each stay within 1% of the sensitivity. In `reports/sensitivity.md` of run e5b38b3 every Vth check passes (worst 0.60%), and nineteen dF/dL checks of nMOS devices miss, and each stands in `signoff/pending` with its measured error. The kit's nfet current is not smooth in L at the drawn length, and `lucidring sensitivity` fails when a miss is missing from the list or a listed check passes.
+Two checks run at both ends of each allowed sweep, on dF/dVth and dF/dL of the sensitive devices of each ring and on dF/dVth of every other perturbed device, which the ratios of the report use. The central difference at twice the step, and the one at half the maximum time step, must each stay within 1% of the sensitivity. In `reports/sensitivity.md` of run e5b38b3 every Vth check passes (worst 0.60%), and nineteen dF/dL checks of nMOS devices miss, and each stands in `signoff/pending` with its measured error. The kit's nfet current is not smooth in L at the drawn length, and `lucidring sensitivity` fails when a miss is missing from the list or a listed check passes.
 
 `reports/sensitivity.md` gives the nominal frequencies, every sensitivity across the sweep in Hz/V and Hz/m, the ratio of each slow-stage device's |dF/dVth| to the median of the six inv_1 stages of the same ring, the paper's ratios beside them for comparison only, and the checks.
 
