@@ -15,6 +15,11 @@ proc lucidring::read_config {name} {
     if {![file readable $path]} {
         error "config: cannot read $path"
     }
+    return [read_variables $path]
+}
+
+# Source a file in a safe interpreter and return its scalar variables as a dict
+proc lucidring::read_variables {path} {
     set interp [interp create -safe]
     try {
         $interp invokehidden source $path

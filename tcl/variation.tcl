@@ -19,17 +19,7 @@ proc variation::model {name} {
     if {![file readable $path]} {
         error "variation: no model $path"
     }
-    set interp [interp create -safe]
-    try {
-        $interp invokehidden source $path
-        set model [dict create name $name]
-        foreach var [$interp eval {info vars}] {
-            if {[$interp eval [list array exists $var]]} continue
-            dict set model $var [$interp eval [list set $var]]
-        }
-    } finally {
-        interp delete $interp
-    }
+    set model [dict merge [dict create name $name] [lucidring::read_variables $path]]
     dict set models $path [check $path $model]
     return [dict get $models $path]
 }
