@@ -8,7 +8,6 @@ set libraries {
         liberty {$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__${corner}.lib}
         lef {$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef}
         verilog {$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v}
-        signoff_kit sky130hd
         signoff_config signoff/lucidring_hd.toml
     }
     hdll {
@@ -18,7 +17,6 @@ set libraries {
         liberty {$PDK_ROOT/sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__${corner}.lib.gz}
         lef {$PDK_ROOT/sky130_fd_sc_hdll/lef/sky130_fd_sc_hdll_merged.lef}
         verilog {$PDK_ROOT/sky130_fd_sc_hdll/verilog/sky130_fd_sc_hdll.v}
-        signoff_kit sky130hdll
         signoff_config signoff/lucidring_hdll.toml
     }
 }
