@@ -203,15 +203,8 @@ test batch-short-alone "a run with too few crossings runs again alone with a lon
 # Judge made-up printed output of a batched deck
 proc judge_made_up {text runs} {
     set job [dict create runs $runs run_expect {period swing} tries 0 \
-        expect [list window {*}[lmap run [lseq $runs] {string cat reached_r [incr run]}]] optional {period_r* swing_r*}]
+        expect [list window {*}[lmap run [montecarlo::lseq $runs] {string cat reached_r [incr run]}]] optional {period_r* swing_r*}]
     return [pool::judge $job $text ok]
-}
-proc lseq {count} {
-    set list {}
-    for {set index 0} {$index < $count} {incr index} {
-        lappend list $index
-    }
-    return $list
 }
 
 test judge-reached "a run that reached its window is kept" -body {
