@@ -3,6 +3,9 @@
 namespace eval deck {
     # Template folder, decks/ unless set
     variable folder ""
+
+    # FET model files, each read once per process
+    variable fet_files [dict create]
 }
 
 # Return the model and corner lines that every deck starts with
@@ -57,4 +60,42 @@ proc deck::includes {text} {
         }
     }
     return $files
+}
+
+# Read a FET model file once: the binned model names inside each device subcircuit, and the
+# subcircuits that draw mismatch through an AGAUSS call outside a comment
+proc deck::fet_models {path} {
+    variable fet_files
+    if {[dict exists $fet_files $path]} {
+        return [dict get $fet_files $path]
+    }
+    if {![file readable $path]} {
+        error "deck: missing device model file $path"
+    }
+
+    # Walk the subcircuits
+    set bins [dict create]
+    set drawn {}
+    set subckt ""
+    set channel [open $path r]
+    while {[gets $channel line] >= 0} {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> subckt]} {
+            continue
+        }
+        if {[regexp -nocase {^\s*\.ends\M} $line]} {
+            set subckt ""
+            continue
+        }
+        if {$subckt eq ""} continue
+        if {[regexp -nocase {^\s*\.model\s+(\S+)} $line -> name]} {
+            dict lappend bins [string tolower $subckt] [string tolower $name]
+        }
+        if {$subckt ni $drawn && [string index [string trimleft $line] 0] ne "*"
+            && [string match -nocase *agauss(* $line]} {
+            lappend drawn $subckt
+        }
+    }
+    close $channel
+    dict set fet_files $path [dict create bins $bins drawn $drawn]
+    return [dict get $fet_files $path]
 }

@@ -7,9 +7,6 @@ namespace eval kitsigma {
     # Corner of the probe decks
     variable corner tt_025C_1v80
 
-    # Kit device models that draw mismatch, by model file, read once per process
-    variable drawn [dict create]
-
     # Largest seed that ngspice takes
     variable seed_limit 2147483647
 }
@@ -37,35 +34,11 @@ proc kitsigma::models {} {
 
 # Return the device models of the kit model files that draw mismatch
 proc kitsigma::drawn_models {models} {
-    variable drawn
     set path [lsearch -inline -glob [deck::includes $models] */models_fet.spice]
     if {$path eq ""} {
         error "kitsigma: the model lines include no models_fet.spice"
     }
-    if {[dict exists $drawn $path]} {
-        return [dict get $drawn $path]
-    }
-
-    # Keep each subcircuit with an AGAUSS call outside a comment
-    set names {}
-    set subckt ""
-    set channel [open $path r]
-    while {[gets $channel line] >= 0} {
-        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> subckt]} {
-            continue
-        }
-        if {[regexp -nocase {^\s*\.ends\M} $line]} {
-            set subckt ""
-            continue
-        }
-        if {$subckt ne "" && $subckt ni $names && [string index [string trimleft $line] 0] ne "*"
-            && [string match -nocase *agauss(* $line]} {
-            lappend names $subckt
-        }
-    }
-    close $channel
-    dict set drawn $path $names
-    return $names
+    return [dict get [deck::fet_models $path] drawn]
 }
 
 # Round a length in microns to 0.1 nm, so that both netlist forms give one key

@@ -1,9 +1,6 @@
 # Transistor sensitivities, Eq. (5)
 
 namespace eval sensitivity {
-    # Model names of each device subcircuit, by model file
-    variable cards [dict create]
-
     # Supplies that a build names as {library type vdd} entries: make sample names the gated
     # comparisons. Empty means the whole allowed sweep.
     variable only {}
@@ -36,35 +33,15 @@ proc sensitivity::limit {name} {
     return [dict get $limits $name]
 }
 
-# Read the binned model names inside each device subcircuit of the continuous model file
+# Return the binned model names inside a device subcircuit of the continuous model file
 proc sensitivity::model_names {device} {
-    variable cards
     set path [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous models_fet.spice]
-    if {![dict exists $cards $path]} {
-        if {![file readable $path]} {
-            error "sensitivity: missing device model file $path"
-        }
-        set handle [open $path r]
-        set text [read $handle]
-        close $handle
-        set names [dict create]
-        set current ""
-        foreach line [split $text \n] {
-            if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
-                set current [string tolower $name]
-            } elseif {[regexp -nocase {^\s*\.ends} $line]} {
-                set current ""
-            } elseif {$current ne "" && [regexp -nocase {^\s*\.model\s+(\S+)} $line -> name]} {
-                dict lappend names $current [string tolower $name]
-            }
-        }
-        dict set cards $path $names
-    }
+    set bins [dict get [deck::fet_models $path] bins]
     set device [string tolower $device]
-    if {![dict exists $cards $path $device]} {
+    if {![dict exists $bins $device]} {
         error "sensitivity: the device model file $path has no binned models for $device"
     }
-    return [dict get $cards $path $device]
+    return [dict get $bins $device]
 }
 
 # Build a probe job that asks every bin of each device's model. Each device gives
