@@ -305,10 +305,14 @@ proc study::rings {command run} {
     }
 }
 
-# Probe the kit's own sigma of every device that the cells use
+# Compute the sensitivities of every ring type of both libraries at tt
+proc study::sensitivity_study {} {
+    return [sensitivity::study tt_025C_1v80 [kit::libraries] [dict keys [lucidring::config cells ring_types]]]
+}
+
+# Compute the sensitivities, write their report, check the step and time-step checks and return the study
 proc study::sensitivity {command run} {
-    set corner tt_025C_1v80
-    set study [sensitivity::study $corner [kit::libraries] [dict keys [lucidring::config cells ring_types]]]
+    set study [sensitivity_study]
     set path [sensitivity::report [lucidring::report_path sensitivity.md] $study $command $run]
     puts "sensitivity: wrote $path"
     set outcome [sensitivity::check_checks [dict get $study checks] [pending_keys]]
@@ -316,18 +320,18 @@ proc study::sensitivity {command run} {
     return $study
 }
 
-proc study::eq6 {command run} {
-    set study [sensitivity::study tt_025C_1v80 [kit::libraries] [dict keys [lucidring::config cells ring_types]]]
+# Predict the frequency variance of every variation model with Eq. (6) from a sensitivity study
+proc study::eq6 {command run study} {
     set models [lmap path [lsort [glob -directory [lucidring::path config variation] *.tcl]] {file rootname [file tail $path]}]
     set predictions [eq6::predict $study $models [kitsigma::sigmas]]
     set path [eq6::report [lucidring::report_path eq6.md] $predictions $command $run]
     puts "eq6: wrote $path"
 }
 
-proc study::montecarlo {command run scope samples} {
+# Run the injected Monte Carlo on the supplies of a scope, all or gated, and compare it with a sensitivity study
+proc study::montecarlo {command run sensitivity scope samples} {
     set corner tt_025C_1v80
     set types [dict keys [lucidring::config cells ring_types]]
-    set sensitivity [sensitivity::study $corner [kit::libraries] $types]
 
     # Plan every supply of the sweep, or only those of the gated comparisons
     set plan [dict create]
