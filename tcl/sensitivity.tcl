@@ -1,10 +1,6 @@
 # Transistor sensitivities, Eq. (5)
 
-namespace eval sensitivity {
-    # Supplies that a build names as {library type vdd} entries: make sample names the gated
-    # comparisons. Empty means the whole allowed sweep.
-    variable only {}
-}
+namespace eval sensitivity {}
 
 # Return one setting of config/sensitivity.tcl
 proc sensitivity::setting {name} {
@@ -304,26 +300,25 @@ proc sensitivity::supplies {library type} {
     return $supplies
 }
 
-# Say which supplies the study ran
-proc sensitivity::supplies_sentence {} {
-    variable only
+# Say which supplies the study ran under a scope
+proc sensitivity::supplies_sentence {scope} {
     set sentence "The supplies are the allowed sweep of each ring type in steps of [setting supply_step] V"
-    if {[llength $only]} {
+    if {[llength $scope]} {
         return "$sentence, kept to the supplies of the gated comparisons and the two ends of each sweep, as this build names them."
     }
     return "$sentence."
 }
 
-# Return the supplies that the study runs for one ring: the allowed sweep, or where a build
-# names some supplies, those and the two ends of the sweep, where the checks run
-proc sensitivity::studied {library type} {
-    variable only
+# Return the supplies that the study runs for one ring under a scope of {library type vdd} entries:
+# the allowed sweep for an empty scope, or else the supplies that the scope names and the two ends
+# of the sweep, where the checks run. make sample scopes the study to the gated comparisons.
+proc sensitivity::studied {library type scope} {
     set supplies [supplies $library $type]
-    if {![llength $only]} {
+    if {![llength $scope]} {
         return $supplies
     }
     set kept [list [lindex $supplies 0] [lindex $supplies end]]
-    foreach entry $only {
+    foreach entry $scope {
         lassign $entry named_library named_type vdd
         if {$named_library ne $library || $named_type ne $type} continue
         if {![string is double -strict $vdd] || [format %.3f $vdd] ni $supplies} {
@@ -490,13 +485,13 @@ proc sensitivity::bench_check {type result step limit_percent} {
 
 # Take the nominal period of each ring type, library and supply from the range study's sweep at the
 # corner, whose decks are cached wherever the range study has run
-proc sensitivity::nominal {corner libraries types} {
+proc sensitivity::nominal {corner libraries types scope} {
     set sweeps [range::study [list $corner] $libraries $types [kitsigma::sigmas]]
     set periods [dict create]
     foreach library $libraries {
         foreach type $types {
             set points [dict get $sweeps [list $library $type $corner] points]
-            foreach vdd [studied $library $type] {
+            foreach vdd [studied $library $type $scope] {
                 set found [lmap point $points {expr {abs([dict get $point vdd] - $vdd) < 1e-6 ? $point : [continue]}}]
                 if {[llength $found] != 1} {
                     error "sensitivity: the range study of the $library $type ring has no point at $vdd V"
@@ -508,9 +503,10 @@ proc sensitivity::nominal {corner libraries types} {
     return $periods
 }
 
-# Compute the sensitivities of every ring type of every library over its allowed sweep
-proc sensitivity::study {corner libraries types} {
-    set periods [nominal $corner $libraries $types]
+# Compute the sensitivities of every ring type of every library over its allowed sweep, or the
+# supplies of a scope
+proc sensitivity::study {corner libraries types scope} {
+    set periods [nominal $corner $libraries $types $scope]
 
     # Find the model bins once for each library
     set bins [dict create]
@@ -540,7 +536,7 @@ proc sensitivity::study {corner libraries types} {
         dict set points [lindex [split [dict get $job name] /] 0] [dict get $job type] [format %.3f [dict get $job vdd]] $point
     }
     set checks [checks $corner $libraries $types $periods $bins $points]
-    return [dict create corner $corner points $points checks $checks]
+    return [dict create corner $corner scope $scope points $points checks $checks]
 }
 
 # Check the sensitive devices at both ends of each allowed sweep: at twice the step, and at half the maximum time step
@@ -598,7 +594,7 @@ proc sensitivity::report {path study command run} {
     set l [format %g [expr {1e9 * [step l]}]]
     set lines [list "# Transistor sensitivities" "" \
         "The sensitivity of the ring frequency F to each device is a central difference after Eq. (5) of *Inhomogeneous Ring Oscillator for Within-Die Variability and RTN Characterization*. The threshold step is ±$vth mV on the instance's `delvto`, set to its own value plus the step, the own value being read first because the kit gives some flavours a non-zero one. The length step is ±$l nm on `xl` of the instance's own model copy, whose bin a probe run finds, because the devices sit at the smallest bin and a shorter drawn length has no model. Every step of one ring at one supply runs in one deck, with the nominal run first, at $corner ([dict get [lucidring::config corners corners] $corner temp] C), with a maximum time step of one [dict get [ring::settings] steps_per_period]th of the nominal period that the range study measured at the same supply. The INV-STD ring has seven equal stages, so only stage 1 is perturbed and its sensitivities stand for each stage. Every device of the NPASS-I and PPASS-I rings is perturbed. The inv_1 stages are the kit cell's layout, extracted by `signoff extract`, where every finger is its own device. The project's own cells are simulated from their schematics, because they have no layout." "" \
-        "A positive `delvto` raises an nMOS threshold and lowers a pMOS |Vth|, because the pMOS models carry a negative `vth0`. An nMOS that slows the ring therefore has a negative dF/dVth and a pMOS a positive one. [supplies_sentence]" ""]
+        "A positive `delvto` raises an nMOS threshold and lowers a pMOS |Vth|, because the pMOS models carry a negative `vth0`. An nMOS that slows the ring therefore has a negative dF/dVth and a pMOS a positive one. [supplies_sentence [dict get $study scope]]" ""]
 
     # Tabulate the nominal frequencies
     set libraries [dict keys $points]

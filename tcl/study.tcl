@@ -305,14 +305,15 @@ proc study::rings {command run} {
     }
 }
 
-# Compute the sensitivities of every ring type of both libraries at tt
-proc study::sensitivity_study {} {
-    return [sensitivity::study tt_025C_1v80 [kit::libraries] [dict keys [lucidring::config cells ring_types]]]
+# Compute the sensitivities of every ring type of both libraries at tt, over the allowed sweep
+# or the supplies of a scope of {library type vdd} entries
+proc study::sensitivity_study {scope} {
+    return [sensitivity::study tt_025C_1v80 [kit::libraries] [dict keys [lucidring::config cells ring_types]] $scope]
 }
 
 # Compute the sensitivities, write their report, check the step and time-step checks and return the study
-proc study::sensitivity {command run} {
-    set study [sensitivity_study]
+proc study::sensitivity {command run scope} {
+    set study [sensitivity_study $scope]
     set path [sensitivity::report [lucidring::report_path sensitivity.md] $study $command $run]
     puts "sensitivity: wrote $path"
     set outcome [sensitivity::check_checks [dict get $study checks] [pending_keys]]

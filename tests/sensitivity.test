@@ -120,34 +120,20 @@ test check-stale "a pending row whose check now passes stops the study" -body {
 
 puts "sensitivity: model bins"
 test studied-all "with no supplies named the study runs the whole allowed sweep" -body {
-    sensitivity::studied hd npass_i
+    sensitivity::studied hd npass_i {}
 } -result {1.800 1.700 1.600 1.500 1.400 1.300 1.200 1.100 1.000 0.900}
 
 test studied-named "named supplies are kept with the two ends of the sweep, in the sweep's order" -body {
-    set sensitivity::only {{hd npass_i 1.2} {hd inv_std 1.5} {hd npass_i 0.9}}
-    try {
-        list [sensitivity::studied hd npass_i] [sensitivity::studied hd inv_std] [sensitivity::studied hdll npass_i]
-    } finally {
-        set sensitivity::only {}
-    }
+    set scope {{hd npass_i 1.2} {hd inv_std 1.5} {hd npass_i 0.9}}
+    list [sensitivity::studied hd npass_i $scope] [sensitivity::studied hd inv_std $scope] [sensitivity::studied hdll npass_i $scope]
 } -result {{1.800 1.200 0.900} {1.800 1.500 0.900} {1.800 0.900}}
 
 test studied-outside "a named supply outside the sweep fails with the ring's name" -body {
-    set sensitivity::only {{hd npass_i 0.5}}
-    try {
-        sensitivity::studied hd npass_i
-    } finally {
-        set sensitivity::only {}
-    }
+    sensitivity::studied hd npass_i {{hd npass_i 0.5}}
 } -returnCodes error -result {sensitivity: 0.5 V is not a supply of the hd npass_i sweep (1.800, 1.700, 1.600, 1.500, 1.400, 1.300, 1.200, 1.100, 1.000, 0.900)}
 
 test studied-garbled "a named supply that is not a number fails" -body {
-    set sensitivity::only {{hd npass_i nokit}}
-    try {
-        sensitivity::studied hd npass_i
-    } finally {
-        set sensitivity::only {}
-    }
+    sensitivity::studied hd npass_i {{hd npass_i nokit}}
 } -returnCodes error -match glob -result {sensitivity: nokit V is not a supply of the hd npass_i sweep*}
 
 test bins-hd "the probe finds one bin for each device of the hd inv_1 and the NPASS-I cell" -body {
