@@ -261,15 +261,10 @@ proc study::rings {command run} {
     }
     set results [ring::sweeps $corner $plan]
 
-    # Sweep the same rings on the plain netlists for comparison, from a plain run at the
-    # highest supply whose expected period is the extracted ring's Eq. (1) period
-    set plain_plan [dict create]
-    dict for {library entry} $plan {
-        set top [lindex [lsort -real -decreasing [dict get $entry supplies]] 0]
-        set first [ring::period $library $corner $top [dict get $entry estimate] -view plain]
-        dict set plain_plan $library [dict create supplies [dict get $entry supplies] estimate [dict get $first period]]
-    }
-    set plain [ring::sweeps $corner $plain_plan -view plain]
+    # Sweep the same rings on the plain netlists for comparison, from the extracted ring's Eq. (1)
+    # period. That estimate is longer than the plain period, so the highest supply takes a
+    # coarser time step than the supplies below it.
+    set plain [ring::sweeps $corner $plan -view plain]
 
     # Compare the ngspice periods with Eq. (1)
     set lines [list "## Eq. (1) against ngspice" "" \
