@@ -261,15 +261,10 @@ proc study::rings {command run} {
     }
     set results [ring::sweeps $corner $plan]
 
-    # Sweep the same rings on the plain netlists for comparison, from a plain run at the
-    # highest supply whose expected period is the extracted ring's Eq. (1) period
-    set plain_plan [dict create]
-    dict for {library entry} $plan {
-        set top [lindex [lsort -real -decreasing [dict get $entry supplies]] 0]
-        set first [ring::period $library $corner $top [dict get $entry estimate] -view plain]
-        dict set plain_plan $library [dict create supplies [dict get $entry supplies] estimate [dict get $first period]]
-    }
-    set plain [ring::sweeps $corner $plain_plan -view plain]
+    # Sweep the same rings on the plain netlists for comparison, from the extracted ring's Eq. (1)
+    # period. That estimate is longer than the plain period, so the highest supply takes a
+    # coarser time step than the supplies below it.
+    set plain [ring::sweeps $corner $plan -view plain]
 
     # Compare the ngspice periods with Eq. (1)
     set lines [list "## Eq. (1) against ngspice" "" \
@@ -305,10 +300,15 @@ proc study::rings {command run} {
     }
 }
 
-# Probe the kit's own sigma of every device that the cells use
-proc study::sensitivity {command run} {
-    set corner tt_025C_1v80
-    set study [sensitivity::study $corner [kit::libraries] [dict keys [lucidring::config cells ring_types]]]
+# Compute the sensitivities of every ring type of both libraries at tt, over the allowed sweep
+# or the supplies of a scope of {library type vdd} entries
+proc study::sensitivity_study {scope} {
+    return [sensitivity::study tt_025C_1v80 [kit::libraries] [dict keys [lucidring::config cells ring_types]] $scope]
+}
+
+# Compute the sensitivities, write their report, check the step and time-step checks and return the study
+proc study::sensitivity {command run scope} {
+    set study [sensitivity_study $scope]
     set path [sensitivity::report [lucidring::report_path sensitivity.md] $study $command $run]
     puts "sensitivity: wrote $path"
     set outcome [sensitivity::check_checks [dict get $study checks] [pending_keys]]
@@ -316,18 +316,18 @@ proc study::sensitivity {command run} {
     return $study
 }
 
-proc study::eq6 {command run} {
-    set study [sensitivity::study tt_025C_1v80 [kit::libraries] [dict keys [lucidring::config cells ring_types]]]
+# Predict the frequency variance of every variation model with Eq. (6) from a sensitivity study
+proc study::eq6 {command run study} {
     set models [lmap path [lsort [glob -directory [lucidring::path config variation] *.tcl]] {file rootname [file tail $path]}]
     set predictions [eq6::predict $study $models [kitsigma::sigmas]]
     set path [eq6::report [lucidring::report_path eq6.md] $predictions $command $run]
     puts "eq6: wrote $path"
 }
 
-proc study::montecarlo {command run scope samples} {
+# Run the injected Monte Carlo on the supplies of a scope, all or gated, and compare it with a sensitivity study
+proc study::montecarlo {command run sensitivity scope samples} {
     set corner tt_025C_1v80
     set types [dict keys [lucidring::config cells ring_types]]
-    set sensitivity [sensitivity::study $corner [kit::libraries] $types]
 
     # Plan every supply of the sweep, or only those of the gated comparisons
     set plan [dict create]
