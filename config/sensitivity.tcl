@@ -22,3 +22,11 @@ set limits {step 1.0 timestep 1.0 stage 2.0}
 # overdrive, which puts the shift of a kit device 15% to 18% beyond gm times the step;
 # the limit still fails a factor of 2 (-50% or +100%) and a swapped sign (-200%).
 set bench {vdd 1.8 limit 30.0}
+
+# Drain current shift in percent that the kit CDL's sa, sb and sd give an inv_1 device on the
+# bench, by model, as direct ngspice runs of the hd inv_1 devices gave it, and the limit in
+# percent of each shift's magnitude, which fails half or twice a shift and a swapped sign
+set stress_bench {
+    shifts {sky130_fd_pr__nfet_01v8 -5.9 sky130_fd_pr__pfet_01v8_hvt 15.7}
+    limit 30.0
+}

@@ -1,11 +1,12 @@
 # Kit views
 
 namespace eval kit {
-    variable views {netlist liberty lef verilog}
+    variable views {netlist cdl liberty lef verilog}
     variable power_pins {VPWR VGND VPB VNB}
     variable kept_keys {w l m mult sa sb sd}
     variable dropped_keys {topography area perim}
     variable extracted_keys {w l ad pd as ps}
+    variable stress_keys {sa sb sd}
 
     # Folder of the extracted netlists that signoff extract writes; empty means build/extracted.
     # Tests point it at their own cases.
@@ -229,6 +230,7 @@ proc kit::netlist_device {path form cell card} {
     variable kept_keys
     variable dropped_keys
     variable extracted_keys
+    variable stress_keys
     set words [regexp -all -inline {\S+} $card]
     set name [lindex $words 0]
 
@@ -307,10 +309,18 @@ proc kit::netlist_device {path form cell card} {
         set line $card
     }
 
+    # Keep the stress keys that the card gives
+    set stress [dict create]
+    foreach key $stress_keys {
+        if {[dict exists $values $key]} {
+            dict set stress $key [dict get $values $key]
+        }
+    }
+
     lassign $nodes drain gate source bulk
     set device [dict create name $instance drain $drain gate $gate source $source bulk $bulk \
         model $full type $type w [dict get $values w] l [dict get $values l] \
-        m [dict get $values m] mult [dict get $values mult]]
+        m [dict get $values m] mult [dict get $values mult] stress $stress]
     return [list $device $line]
 }
 

@@ -395,7 +395,8 @@ proc sensitivity::median {values} {
     return [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
 }
 
-# Write the netlist lines of bench devices: the gate and drain of each at the rail opposite its source
+# Write the netlist lines of bench devices: the gate and drain of each at the rail opposite its
+# source. A device may carry more instance keys, such as sa, sb and sd, as a dict under keys.
 proc sensitivity::bench_netlist {vdd devices} {
     set lines {}
     set number 0
@@ -406,9 +407,24 @@ proc sensitivity::bench_netlist {vdd devices} {
         } else {
             lassign [list $vdd 0 0] source gate drain
         }
+        set card "xdut_$number drain_$number gate_$number source_$number source_$number [dict get $device model] w=[dict get $device w] l=[dict get $device l]"
+
+        # Add the extra instance keys
+        if {[dict exists $device keys]} {
+            set keys [dict get $device keys]
+            if {[llength $keys] % 2} {
+                error "sensitivity: the bench keys of [dict get $device key] must be pairs of a name and a value, not '$keys'"
+            }
+            foreach {name value} $keys {
+                if {![regexp {^[a-z][a-z0-9_]*$} $name] || $name in {w l}} {
+                    error "sensitivity: '$name' is not an extra instance key of bench device [dict get $device key]"
+                }
+                check_number $value
+                append card " $name=[format %.10g $value]"
+            }
+        }
         lappend lines "vsource_$number source_$number 0 $source" "vgate_$number gate_$number 0 $gate" \
-            "vdrain_$number drain_$number 0 $drain" \
-            "xdut_$number drain_$number gate_$number source_$number source_$number [dict get $device model] w=[dict get $device w] l=[dict get $device l]"
+            "vdrain_$number drain_$number 0 $drain" $card
     }
     return [join $lines \n]
 }
@@ -509,6 +525,31 @@ proc sensitivity::bench_check {type result step limit_percent} {
     set measured [expr {[dict get $result id_shifted] - [dict get $result id_nominal]}]
     set percent [expr {100.0 * ($measured - $hand) / abs($hand)}]
     return [dict create measured $measured hand $hand error_percent $percent passed [expr {abs($percent) <= $limit_percent}]]
+}
+
+# Compare a device's measured current shift, in percent of its current without the stress keys,
+# with an expected shift, within a limit in percent of the expected shift's magnitude
+proc sensitivity::stress_check {result expected_percent limit_percent} {
+    foreach name {id_plain id_stress} {
+        if {![dict exists $result $name]} {
+            error "sensitivity: the stress bench result gives no $name"
+        }
+        check_number [dict get $result $name]
+    }
+    foreach number [list $expected_percent $limit_percent] {
+        check_number $number
+    }
+    set plain [dict get $result id_plain]
+    if {$plain <= 0} {
+        error "sensitivity: the current without the stress keys is $plain, so the bench has no shift to give"
+    }
+    if {$expected_percent == 0} {
+        error "sensitivity: an expected shift of zero has no magnitude to compare with"
+    }
+    set measured [expr {100.0 * ([dict get $result id_stress] - $plain) / $plain}]
+    set percent [expr {100.0 * ($measured - $expected_percent) / abs($expected_percent)}]
+    return [dict create measured_percent $measured expected_percent $expected_percent \
+        error_percent $percent passed [expr {abs($percent) <= $limit_percent}]]
 }
 
 # Take the nominal period of each ring type, library and supply from the range study's sweep at the

@@ -89,6 +89,89 @@ test xl-not-smooth "the nfet_01v8 current is not smooth in xl at the drawn lengt
     expr {$second / $first > 1.2}
 } -result 1
 
+puts "bench: the stress keys of the kit CDL on the inv_1 devices"
+set stress_settings [lucidring::config sensitivity stress_bench]
+set stress_limit [dict get $stress_settings limit]
+set schematic [kit::read_netlist_file [kit::path hd cdl] cdl [kit::cell_name hd inv_1]]
+set stress_devices {}
+foreach device [dict get $schematic devices] {
+    set type [dict get $device type]
+    foreach {view keys} [list plain {} stress [dict get $device stress]] {
+        lappend stress_devices [dict create key ${type}_$view model [dict get $device model] type $type \
+            w [dict get $device w] l [dict get $device l] keys $keys parameter vth shift 0]
+    }
+}
+
+test stress-cdl "the hd CDL gives inv_1 one nfet_01v8 and one pfet_01v8_hvt, each with sa, sb and sd" -body {
+    lmap device [dict get $schematic devices] {
+        list [dict get $device model] [dict get $device w] [dict get $device l] [dict keys [dict get $device stress]]
+    }
+} -result {{sky130_fd_pr__nfet_01v8 0.65 0.15 {sa sb sd}} {sky130_fd_pr__pfet_01v8_hvt 1.0 0.15 {sa sb sd}}}
+
+test stress-deck "the bench writes the stress keys on the stressed devices alone" -body {
+    set lines [split [sensitivity::bench_netlist $vdd $stress_devices] \n]
+    lmap line $lines {expr {[string match xdut_* $line] ? [lrange $line 5 end] : [continue]}}
+} -result {{sky130_fd_pr__nfet_01v8 w=0.65 l=0.15} {sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 sa=0.265 sb=0.265 sd=0.28} {sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15} {sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15 sa=0.265 sb=0.265 sd=0.28}}
+
+set stress_bench [sensitivity::bench $corner $vdd $stress_devices]
+foreach device [dict get $schematic devices] {
+    set type [dict get $device type]
+    set model [dict get $device model]
+    set expected [dict get $stress_settings shifts $model]
+    test stress-shift-$type "the stress keys move the $model current by $expected% within $stress_limit% of that shift" -body {
+        set result [dict create id_plain [dict get $stress_bench ${type}_plain id_nominal] \
+            id_stress [dict get $stress_bench ${type}_stress id_nominal]]
+        set check [sensitivity::stress_check $result $expected $stress_limit]
+        puts [format "  %s w %g l %g: %.5e A without the stress keys, %.5e A with them, shift %+.2f%% against %+.1f%% (%+.1f%% of it)" \
+            $model [dict get $device w] [dict get $device l] [dict get $result id_plain] [dict get $result id_stress] \
+            [dict get $check measured_percent] $expected [dict get $check error_percent]]
+        dict get $check passed
+    } -result 1
+}
+
+puts "bench: the stress comparison on made-up currents"
+foreach {name expected measured passed} {
+    inside-above-p 15.7 20.38 1
+    past-above-p 15.7 20.44 0
+    inside-below-p 15.7 11.02 1
+    past-below-p 15.7 10.96 0
+    inside-above-n -5.9 -7.66 1
+    past-above-n -5.9 -7.68 0
+    inside-below-n -5.9 -4.14 1
+    past-below-n -5.9 -4.12 0
+    half-p 15.7 7.85 0
+    double-p 15.7 31.4 0
+    swapped-p 15.7 -15.7 0
+    half-n -5.9 -2.95 0
+    double-n -5.9 -11.8 0
+    swapped-n -5.9 5.9 0
+} {
+    test stress-check-$name "a shift of $measured% against $expected%, limit 30% of its magnitude" -body {
+        set result [dict create id_plain 1e-4 id_stress [expr {1e-4 * (1 + $measured / 100.0)}]]
+        dict get [sensitivity::stress_check $result $expected 30.0] passed
+    } -result $passed
+}
+
+test stress-check-missing "a result without the stressed current fails" -body {
+    sensitivity::stress_check {id_plain 1e-4} 15.7 30.0
+} -returnCodes error -result {sensitivity: the stress bench result gives no id_stress}
+
+test stress-check-garbled "a garbled current fails" -body {
+    sensitivity::stress_check {id_plain 1e-4 id_stress nan} 15.7 30.0
+} -returnCodes error -result {sensitivity: 'nan' is not a number}
+
+test stress-check-garbled-expected "a garbled expected shift fails" -body {
+    sensitivity::stress_check {id_plain 1e-4 id_stress 1.1e-4} fifteen 30.0
+} -returnCodes error -result {sensitivity: 'fifteen' is not a number}
+
+test stress-check-zero "an expected shift of zero fails" -body {
+    sensitivity::stress_check {id_plain 1e-4 id_stress 1.1e-4} 0 30.0
+} -returnCodes error -result {sensitivity: an expected shift of zero has no magnitude to compare with}
+
+test stress-deck-garbled "a garbled stress key value fails" -body {
+    sensitivity::bench_netlist 1.8 {{key bad model sky130_fd_pr__nfet_01v8 type n w 0.65 l 0.15 keys {sa 0.2x6}}}
+} -returnCodes error -result {sensitivity: '0.2x6' is not a number}
+
 puts "bench: the comparison on made-up currents"
 foreach {name type measured passed} {
     inside n -1.29e-6 1

@@ -47,7 +47,7 @@ test kit-tables-3 {cell names gain the library prefix once} -body {
 test kit-tables-4 {every view of both libraries resolves to a file} -body {
     set missing {}
     foreach library [kit::libraries] {
-        foreach view {netlist lef verilog} {
+        foreach view {netlist cdl lef verilog} {
             if {![file exists [kit::path $library $view]]} {
                 lappend missing $library/$view
             }
@@ -120,6 +120,31 @@ test kit-netlist-8 {a cell is parsed once and then served from the cache} -body 
     set seconds [lindex [time {kit::subckt hdll nand2_2 plain} 10] 0]
     list [string equal $first [kit::subckt hdll sky130_fd_sc_hdll__nand2_2 plain]] [expr {$seconds < 1000}]
 } -result {1 1}
+
+test kit-netlist-9 {the CDL of both libraries gives each inv_1 device its numeric sa, sb and sd} -body {
+    set result {}
+    foreach library {hd hdll} {
+        set subckt [kit::read_netlist_file [kit::path $library cdl] cdl [kit::cell_name $library inv_1]]
+        foreach device [dict get $subckt devices] {
+            lappend result [dict get $device name] [dict get $device stress]
+        }
+    }
+    set result
+} -result {XMMIN1 {sa 0.265 sb 0.265 sd 0.28} XMMIP1 {sa 0.265 sb 0.265 sd 0.28} XMMIN1 {sa 0.265 sb 0.265 sd 0.28} XMMIP1 {sa 0.265 sb 0.265 sd 0.28}}
+
+test kit-netlist-10 {the hd cdl view is the kit CDL and the hdll one is its plain netlist} -body {
+    list [file tail [kit::path hd cdl]] [string equal [kit::path hdll cdl] [kit::path hdll netlist]]
+} -result {sky130_fd_sc_hd.cdl 1}
+
+test kit-netlist-11 {extracted and hd SPICE devices carry no stress keys} -body {
+    lmap view {extracted plain} {
+        lsort -unique [lmap device [dict get [kit::subckt hd inv_1 $view] devices] {dict get $device stress}]
+    }
+} -result {{{}} {{}}}
+
+test kit-error-13 {a non-numeric sa in the CDL names the file, cell, device and value} -body {
+    kit::read_netlist_file [file join $cases netlist_bad_stress.cdl] cdl nokit__inv_1
+} -returnCodes error -match glob -result {kit: */netlist_bad_stress.cdl cell nokit__inv_1 device MMIN1 has a bad value sa=0.2x65}
 
 # Netlist reader, extracted form
 

@@ -142,6 +142,8 @@ Two checks run on the sensitive devices of each ring at both ends of its allowed
 
 The Vth step is checked against a single-device DC bench (`tests/bench.test`), which writes its deviation with the same deck writer. The drain current at Vgs = Vds = VDD moves by gm × 10 mV within 30%, with the sense of the device type. The shift is 15% to 18% beyond gm × 10 mV, because BSIM4's mobility degradation follows Vth as well as the overdrive, and the 30% still fails a factor of 2 or a swapped sign. The planted fault `tests/faults/delvto_millivolts.patch` writes the deviation in millivolts, and the bench fails it with a shift about 90 times gm × 10 mV. The same bench shows that 1 nm of `xl` equals a drawn length 1 nm longer at 0.16 um to four digits. For pfet_01v8_hvt that holds only when the kit's length-dependent `delvto` is held, which `xl` leaves out and which changes the current step of 1 nm by 3.3%.
 
+The same bench measures what the stress keys of the kit CDL (`sa`, `sb` and `sd`, which the extracted netlists do not carry) do to the two inv_1 devices of the hd CDL, with the sizes and values read from the CDL. At |Vgs| = |Vds| = 1.8 V they lower the nfet_01v8 current by 5.87% and raise the pfet_01v8_hvt current by 15.71%. Each shift must stay within 30% of its expected value in `config/sensitivity.tcl` (-5.9% and +15.7%), so half or twice a shift and a swapped sign fail.
+
 ## Variation models and Eq. (6)
 
 A variation model in `config/variation/` gives every device its sigma of Vth and of L by one of three rules.
