@@ -421,8 +421,83 @@ proc kit::read_extracted_file {path cell ports} {
     return $result
 }
 
-# Return a kit cell's netlist: its extracted layout (every deck), or the plain netlist of the
-# kit (for comparison)
+# Tell whether an extracted device sits where a schematic device does: the same model, gate
+# and bulk, and the same drain and source nets in either order. Nets are compared without
+# case, as SPICE reads them, because Magic writes the CDL's sndA as snda.
+proc kit::same_place {device other} {
+    foreach key {model gate bulk} {
+        if {![string equal -nocase [dict get $device $key] [dict get $other $key]]} {
+            return 0
+        }
+    }
+    set nets [lsort [string tolower [list [dict get $device drain] [dict get $device source]]]]
+    return [expr {$nets eq [lsort [string tolower [list [dict get $other drain] [dict get $other source]]]]}]
+}
+
+# Read the extracted netlist of one cell with the sa, sb and sd of the kit CDL added to each
+# device. Every extracted device must match CDL devices of one set of stress keys.
+proc kit::read_stress_file {path cdl_path cell ports} {
+    variable subckts
+    variable stress_keys
+    set key [list $path $cdl_path stress $cell]
+    if {[dict exists $subckts $key]} {
+        return [dict get $subckts $key]
+    }
+    set extracted [read_extracted_file $path $cell $ports]
+    set schematic [read_netlist_file $cdl_path cdl $cell]
+
+    # Find the stress keys of each extracted device
+    set added [dict create]
+    set devices {}
+    foreach device [dict get $extracted devices] {
+        set name [dict get $device name]
+        set place [format "%s, gate %s, bulk %s, drain and source %s %s" [dict get $device model] \
+            [dict get $device gate] [dict get $device bulk] [dict get $device drain] [dict get $device source]]
+        set found [dict create]
+        foreach other [dict get $schematic devices] {
+            if {[same_place $device $other]} {
+                dict lappend found [dict get $other stress] [dict get $other name]
+            }
+        }
+        if {![dict size $found]} {
+            error "kit: device $name of cell $cell in $path matches no device of $cdl_path ($place)"
+        }
+        if {[dict size $found] > 1} {
+            set listed [lmap {stress names} $found {
+                format "%s with %s" [join $names {, }] [join [lmap {stress_key value} $stress {string cat $stress_key = $value}]]
+            }]
+            error "kit: device $name of cell $cell in $path matches devices of $cdl_path with different stress keys: [join $listed {; }]"
+        }
+        set stress [lindex [dict keys $found] 0]
+        foreach stress_key $stress_keys {
+            if {![dict exists $stress $stress_key]} {
+                error "kit: device $name of cell $cell in $path matches [join [dict get $found $stress] {, }] of $cdl_path, which has no $stress_key"
+            }
+        }
+        dict set added $name [join [lmap stress_key $stress_keys {
+            format %s=%.10g $stress_key [dict get $stress $stress_key]
+        }]]
+        dict set device stress $stress
+        lappend devices $device
+    }
+
+    # Add the keys to each device card
+    set lines {}
+    foreach line [split [dict get $extracted text] \n] {
+        set first [lindex [split $line] 0]
+        if {[dict exists $added $first]} {
+            append line " [dict get $added $first]"
+        }
+        lappend lines $line
+    }
+
+    set result [dict merge $extracted [dict create text [join $lines \n] devices $devices view stress]]
+    dict set subckts $key $result
+    return $result
+}
+
+# Return a kit cell's netlist: its extracted layout (every deck), the same with the stress keys
+# of the kit CDL (for the shuttle team), or the plain netlist of the kit (for comparison)
 proc kit::subckt {library cell {view extracted}} {
     set name [cell_name $library $cell]
     set form [dict get [table] $library netlist_form]
@@ -434,8 +509,11 @@ proc kit::subckt {library cell {view extracted}} {
         extracted {
             return [read_extracted_file [extracted_path $name] $name [dict get $plain ports]]
         }
+        stress {
+            return [read_stress_file [extracted_path $name] [path $library cdl] $name [dict get $plain ports]]
+        }
         default {
-            error "kit: unknown netlist view $view; use extracted or plain"
+            error "kit: unknown netlist view $view; use extracted, stress or plain"
         }
     }
 }

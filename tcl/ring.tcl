@@ -42,8 +42,9 @@ proc ring::stage_cells {options} {
     return [dict get $types $type]
 }
 
-# Read the netlist of one ring cell: a kit cell's extracted layout (or its plain netlist, for
-# comparison), or the schematic of one of the project's own cells, which have no layout
+# Read the netlist of one ring cell: a kit cell's extracted layout (or the same with the kit
+# CDL's stress keys, or its plain netlist, for comparison), or the schematic of one of the
+# project's own cells, which have no layout
 proc ring::cell_view {library cell {view extracted}} {
     set ring_cells [lucidring::config cells ring_cells]
     if {![dict exists $ring_cells $cell]} {
@@ -215,8 +216,8 @@ proc ring::options {arguments} {
     if {![string is double -strict $fraction] || $fraction <= 0} {
         error "ring: the step fraction must be a positive number, not '$fraction'"
     }
-    if {[dict get $options -view] ni {extracted plain}} {
-        error "ring: the netlist view must be extracted or plain, not '[dict get $options -view]'"
+    if {[dict get $options -view] ni {extracted stress plain}} {
+        error "ring: the netlist view must be extracted, stress or plain, not '[dict get $options -view]'"
     }
     if {[llength [dict get $options -shifts]] % 2} {
         error "ring: the shifts must be pairs of a device path and a delvto shift"
@@ -564,9 +565,9 @@ proc ring::compare {reference value limit_percent key} {
     return [dict create $key $percent passed [expr {abs($percent) <= $limit_percent}]]
 }
 
-# Write the Markdown report of the inv_1 rings, with the periods of the plain netlists beside
-# those of the extracted ones where they were run
-proc ring::report {path corner results command run {sections {}} {plain {}}} {
+# Write the Markdown report of the inv_1 rings, with the periods of the stress view and of the
+# plain netlists beside those of the extracted ones where they were run
+proc ring::report {path corner results command run {sections {}} {plain {}} {stress {}}} {
     set corners [lucidring::config corners corners]
     if {![dict exists $corners $corner]} {
         error "ring: unknown corner $corner"
@@ -584,13 +585,15 @@ proc ring::report {path corner results command run {sections {}} {plain {}}} {
             dict set table [format %.3f [dict get $point vdd]] $library $point
         }
     }
-    set plain_table [dict create]
-    dict for {library points} $plain {
-        if {$library ni $libraries} {
-            error "ring: plain periods of $library, which has no extracted ring"
-        }
-        foreach point $points {
-            dict set plain_table [format %.3f [dict get $point vdd]] $library $point
+    set other_tables [dict create plain [dict create] stress [dict create]]
+    foreach {view other} [list plain $plain stress $stress] {
+        dict for {library points} $other {
+            if {$library ni $libraries} {
+                error "ring: $view periods of $library, which has no extracted ring"
+            }
+            foreach point $points {
+                dict set other_tables $view [format %.3f [dict get $point vdd]] $library $point
+            }
         }
     }
     set supplies [lsort -real -decreasing [dict keys $table]]
@@ -600,6 +603,9 @@ proc ring::report {path corner results command run {sections {}} {plain {}}} {
     set lines [list "# inv_1 rings" ""]
     lappend lines "Each ring has [dict get $settings stages] inv_1 stages of the kit library and is simulated in ngspice at $corner ([dict get $corners $corner process], $temp C). Each stage is the cell's own layout, extracted by `signoff extract` with the drain and source areas and perimeters of its devices and its wiring capacitance. It starts from one valid logic state on every stage output but the ring input node, so it oscillates from the first step. The period is the mean of [dict get $settings measured_periods] consecutive periods of the ring input node at VDD/2, taken after [dict get $settings startup_periods] start-up periods, and the frequency is its inverse. The supplies are run from high to low. The expected period of the highest supply comes from Eq. (1) on the written Liberty, that of every lower supply is extrapolated from the points above it, and the maximum time step is the expected period divided by [dict get $settings steps_per_period]." ""
 
+    if {[dict size $stress]} {
+        lappend lines "The libraries and this study simulate the extracted netlists as written, because signoff's arcs check simulates exactly those with `parasitics = \"c\"`. The extracted netlists carry no stress parameters, while every device card of the kit CDL carries `sa`, `sb` and `sd`. The stress columns give the same rings on the stress view, which is the extracted netlist with the CDL's `sa`, `sb` and `sd` added to each device. Silicon carries the stress, so the ring periods that the shuttle team predicts from the extracted columns move by the stress / extracted ratio. The first expected period of a stress sweep is the extracted ring's period at the highest supply." ""
+    }
     if {[dict size $plain]} {
         lappend lines "The plain columns give the same rings on the kit's plain netlists, which have neither junction nor wiring capacitance, for comparison. Their first expected period is that of a plain run at the highest supply whose own expected period was the extracted ring's Eq. (1) period." ""
     }
@@ -610,32 +616,44 @@ proc ring::report {path corner results command run {sections {}} {plain {}}} {
     foreach library $libraries {
         append head " $library period (ns) | $library frequency (MHz) |"
         append rule "---|---|"
-        if {[dict exists $plain $library]} {
-            append head " $library plain period (ns) | $library extracted / plain |"
-            append rule "---|---|"
+        foreach {view other} [list stress $stress plain $plain] {
+            if {[dict exists $other $library]} {
+                append head [expr {$view eq "stress" ? " $library stress period (ns) | $library stress / extracted |"
+                    : " $library plain period (ns) | $library extracted / plain |"}]
+                append rule "---|---|"
+            }
         }
     }
     lappend lines $head $rule
     foreach supply $supplies {
         set row "| [format %.2f $supply] |"
         foreach library $libraries {
+            set extracted {}
             if {[dict exists $table $supply $library]} {
                 set point [dict get $table $supply $library]
-                append row [format " %.4f | %.1f |" [expr {[dict get $point period] * 1e9}] [expr {[dict get $point frequency] * 1e-6}]]
+                set extracted [dict get $point period]
+                append row [format " %.4f | %.1f |" [expr {$extracted * 1e9}] [expr {[dict get $point frequency] * 1e-6}]]
             } else {
                 append row " | |"
             }
-            if {![dict exists $plain $library]} {
-                continue
-            }
-            if {[dict exists $plain_table $supply $library] && [dict exists $table $supply $library]} {
-                set plain_period [dict get $plain_table $supply $library period]
-                append row [format " %.4f | %.3f |" [expr {$plain_period * 1e9}] \
-                    [expr {[dict get $table $supply $library period] / $plain_period}]]
-            } elseif {[dict exists $plain_table $supply $library]} {
-                append row [format " %.4f | |" [expr {[dict get $plain_table $supply $library period] * 1e9}]]
-            } else {
-                append row " | |"
+
+            # Add the stress and plain periods with their ratios to the extracted one
+            foreach {view other} [list stress $stress plain $plain] {
+                if {![dict exists $other $library]} {
+                    continue
+                }
+                if {![dict exists $other_tables $view $supply $library]} {
+                    append row " | |"
+                    continue
+                }
+                set period [dict get $other_tables $view $supply $library period]
+                if {$extracted eq ""} {
+                    append row [format " %.4f | |" [expr {$period * 1e9}]]
+                } elseif {$view eq "stress"} {
+                    append row [format " %.4f | %.3f |" [expr {$period * 1e9}] [expr {$period / $extracted}]]
+                } else {
+                    append row [format " %.4f | %.3f |" [expr {$period * 1e9}] [expr {$extracted / $period}]]
+                }
             }
         }
         lappend lines $row

@@ -271,6 +271,22 @@ proc study::rings {command run} {
     }
     set plain [ring::sweeps $corner $plain_plan -view plain]
 
+    # Sweep the same rings on the stress view for the shuttle team, from the extracted ring's
+    # period at the highest supply
+    set stress_plan [dict create]
+    dict for {library entry} $plan {
+        dict set stress_plan $library [dict create supplies [dict get $entry supplies] \
+            estimate [dict get [lindex [dict get $results $library] 0] period]]
+    }
+    set stress [ring::sweeps $corner $stress_plan -view stress]
+    dict for {library points} $stress {
+        foreach point $points extracted [dict get $results $library] {
+            puts [format "rings: %s %.2f V, extracted %.4f ns, stress %.4f ns, stress / extracted %.3f" $library \
+                [dict get $point vdd] [expr {[dict get $extracted period] * 1e9}] [expr {[dict get $point period] * 1e9}] \
+                [expr {[dict get $point period] / [dict get $extracted period]}]]
+        }
+    }
+
     # Compare the ngspice periods with Eq. (1)
     set lines [list "## Eq. (1) against ngspice" "" \
         "Eq. (1) is evaluated by OpenSTA on the written inv_1 Liberty of each library: a chain of seven stages, each loading the next, whose input slew is set to its own output slew. The 1.20 V library is written only for this check. The bound is 10%." "" \
@@ -298,7 +314,7 @@ proc study::rings {command run} {
         }
     }
     set path [lucidring::report_path rings.md]
-    ring::report $path $corner $results $command $run [list $lines] $plain
+    ring::report $path $corner $results $command $run [list $lines] $plain $stress
     puts "rings: wrote $path"
     if {[llength $misses]} {
         error "Eq. (1) misses the ring period by more than 10%: [join $misses {, }]"

@@ -230,7 +230,87 @@ test kit-extracted-10 {an unknown cell fails in signoff extract, which is named 
 
 test kit-extracted-11 {an unknown netlist view is refused} -body {
     kit::subckt hd inv_1 nokit
-} -returnCodes error -result {kit: unknown netlist view nokit; use extracted or plain}
+} -returnCodes error -result {kit: unknown netlist view nokit; use extracted, stress or plain}
+
+# Stress view
+
+# Read a stress view case of tests/cases/kit/stress, and return its subcircuit or error message
+proc stress_case {folder cell} {
+    set base [file join $::cases stress $folder cell]
+    set ports {A VGND VNB VPB VPWR}
+    lappend ports [expr {[string match *buf* $cell] ? "X" : "Y"}]
+    catch {kit::read_stress_file $base.spice $base.cdl $cell $ports} result
+    return $result
+}
+
+test kit-stress-1 {the stress view of inv_1 is the extracted netlist with exactly the CDL's sa, sb and sd added to each device} -body {
+    set result {}
+    foreach library {hd hdll} {
+        set extracted [split [dict get [kit::subckt $library inv_1] text] \n]
+        set stress [split [dict get [kit::subckt $library inv_1 stress] text] \n]
+        set schematic [kit::read_netlist_file [kit::path $library cdl] cdl [kit::cell_name $library inv_1]]
+        set added {}
+        set other 0
+        foreach plain_line $extracted stress_line $stress {
+            if {![string match X* $plain_line]} {
+                incr other [expr {$plain_line ne $stress_line}]
+                continue
+            }
+            if {[string first "$plain_line " $stress_line] != 0} {
+                lappend added "$plain_line is not the start of $stress_line"
+                continue
+            }
+
+            # Compare the added keys with those of the CDL device on the same nets
+            set words [lrange [split $plain_line] 1 2]
+            set device [lmap other_device [dict get $schematic devices] {
+                expr {[list [dict get $other_device drain] [dict get $other_device gate]] eq $words ? $other_device : [continue]}
+            }]
+            set expected [join [lmap {key value} [dict get [lindex $device 0] stress] {format %s=%.10g $key $value}]]
+            lappend added [expr {[string range $stress_line [string length $plain_line]+1 end] eq $expected}] $expected
+        }
+        puts "    $library: [llength $extracted] cards in both, $other other cards changed"
+        lappend result $library [llength $extracted] [llength $stress] $other $added \
+            [dict get [kit::subckt $library inv_1 stress] view]
+    }
+    set result
+} -result {hd 19 19 0 {1 {sa=0.265 sb=0.265 sd=0.28} 1 {sa=0.265 sb=0.265 sd=0.28}} stress hdll 19 19 0 {1 {sa=0.265 sb=0.265 sd=0.28} 1 {sa=0.265 sb=0.265 sd=0.28}} stress}
+
+test kit-stress-2 {the stress view keeps the extracted devices and gives each its CDL stress keys} -body {
+    set stress [kit::subckt hd inv_1 stress]
+    set extracted [kit::subckt hd inv_1]
+    list [lmap device [dict get $stress devices] {dict get $device name}] \
+        [lmap device [dict get $stress devices] {dict get $device stress}] \
+        [string equal [lmap device [dict get $stress devices] {dict remove $device stress}] \
+            [lmap device [dict get $extracted devices] {dict remove $device stress}]] \
+        [dict get $stress capacitors] [dict get $stress ports]
+} -result {{X0 X1} {{sa 0.265 sb 0.265 sd 0.28} {sa 0.265 sb 0.265 sd 0.28}} 1 15 {A VGND VNB VPB VPWR Y}}
+
+test kit-stress-3 {fingers that match CDL devices of equal stress keys, in either drain and source order, take them} -body {
+    set subckt [stress_case shared nokit__inv_2]
+    regexp -all -line { sa=0.265 sb=0.265 sd=0.28$} [dict get $subckt text]
+} -result 4
+
+test kit-stress-4 {a device on a net that the CDL names otherwise names the cell and the device} -body {
+    stress_case unmatched nokit__buf_1
+} -match glob -result {kit: device X0 of cell nokit__buf_1 in */unmatched/cell.spice matches no device of */unmatched/cell.cdl (sky130_fd_pr__nfet_01v8, gate A, bulk VNB, drain and source a_27_47 VGND)}
+
+test kit-stress-5 {a device that matches CDL devices of different stress keys names the cell and both} -body {
+    stress_case conflict nokit__inv_2
+} -match glob -result {kit: device X0 of cell nokit__inv_2 in */conflict/cell.spice matches devices of */conflict/cell.cdl with different stress keys: XMMIN1 with sa=0.265 sb=0.545 sd=0.28; XMMIN2 with sa=0.545 sb=0.265 sd=0.28}
+
+test kit-stress-6 {a CDL device without sd names the cell and the key} -body {
+    stress_case nostress nokit__inv_2
+} -match glob -result {kit: device X0 of cell nokit__inv_2 in */nostress/cell.spice matches XMMIN1 of */nostress/cell.cdl, which has no sd}
+
+test kit-stress-8 {the hdll nand2_2 matches its CDL although Magic writes the internal net sndA as snda} -body {
+    set text [dict get [kit::subckt hdll nand2_2 stress] text]
+    list [regexp -all -line {^X\S+ .* sa=0.265 sb=0.265 sd=0.28$} $text] [regexp -all -line {^X\S+ .*\msnda\M} $text]
+} -result {8 4}
+
+test kit-stress-7 {a hd cell whose internal nets the layout names otherwise has no stress view} -body {
+    message_of {kit::subckt hd nand2_2 stress}
+} -match glob -result {kit: device * of cell sky130_fd_sc_hd__nand2_2 in */sky130_fd_sc_hd__nand2_2.spice matches no device of */sky130_fd_sc_hd.cdl (*)}
 
 # Liberty header reader
 

@@ -171,7 +171,7 @@ test deck-view {the deck title names the netlist view, and an unknown view is re
     set plain [dict get [ring::job hd $corner 1.2 1e-9 -view plain] values title]
     set extracted [dict get [ring::job hd $corner 1.2 1e-9] values title]
     list $extracted $plain [catch {ring::job hd $corner 1.2 1e-9 -view nokit} message] $message
-} -result {{inv_1 ring, sky130_fd_sc_hd extracted netlists, tt_025C_1v80, 1.20 V} {inv_1 ring, sky130_fd_sc_hd plain netlists, tt_025C_1v80, 1.20 V} 1 {ring: the netlist view must be extracted or plain, not 'nokit'}}
+} -result {{inv_1 ring, sky130_fd_sc_hd extracted netlists, tt_025C_1v80, 1.20 V} {inv_1 ring, sky130_fd_sc_hd plain netlists, tt_025C_1v80, 1.20 V} 1 {ring: the netlist view must be extracted, stress or plain, not 'nokit'}}
 
 test deck-extracted-key {the deck holds the extracted netlist with its capacitors, so the cache key follows its text} -body {
     set job [ring::job hd $corner 1.2 1e-9]
@@ -196,6 +196,45 @@ test report-plain {the report gives the plain period and the ratio beside each e
         [expr {[string first [format "| %.4f | %.3f |" [expr {$hd_plain * 1e9}] [expr {$hd / $hd_plain}]] $text] > 0}] \
         [regexp -line {^\| 1\.70 \| [0-9.]+ \| [0-9.]+ \| \| \| [0-9.]+ \| [0-9.]+ \| \| \|$} $text]
 } -result {1 1 1}
+
+test deck-stress {the stress deck is the extracted deck with the CDL's sa, sb and sd on each device card and its view in the title} -body {
+    set extracted [pool::deck_text [ring::job hd $corner 1.2 1e-9]]
+    set stress [pool::deck_text [ring::job hd $corner 1.2 1e-9 -view stress]]
+    set back [string map {" sa=0.265 sb=0.265 sd=0.28" "" "hd stress netlists" "hd extracted netlists"} $stress]
+    list [regexp -all -line {^X\S+ .* sa=0.265 sb=0.265 sd=0.28$} $stress] [string equal $back $extracted] \
+        [lindex [split $stress \n] 0]
+} -result {2 1 {* inv_1 ring, sky130_fd_sc_hd stress netlists, tt_025C_1v80, 1.20 V}}
+
+test stress-ring {the inv_1 ring of both libraries oscillates on the stress view at 1.8 V} -body {
+    set oscillates {}
+    foreach library {hd hdll} {
+        set extracted [dict get [lindex [dict get $results $library] 0] period]
+        set stress [dict get [ring::period $library $corner 1.8 $extracted -view stress] period]
+        puts [format "ring: %s inv_1 at 1.8 V, extracted %.4f ns, stress %.4f ns, stress / extracted %.4f" $library \
+            [expr {$extracted * 1e9}] [expr {$stress * 1e9}] [expr {$stress / $extracted}]]
+        dict set stress_results $library [list [dict create vdd 1.8 period $stress frequency [expr {1.0 / $stress}]]]
+        lappend oscillates [expr {$stress > 0.1e-9 && $stress < 2e-9}]
+    }
+    set oscillates
+} -result {1 1}
+
+test report-stress {the report gives the stress period and the stress / extracted ratio beside each extracted one, and says which view the libraries use} -body {
+    set path [ring::report [file join $work rings_stress.md] $corner $results "lucidring rings" "test run" {} $plain_results $stress_results]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set hd [dict get [lindex [dict get $results hd] 0] period]
+    set hd_stress [dict get [lindex [dict get $stress_results hd] 0] period]
+    list [regexp -line {^\| Supply \(V\) \| hd period \(ns\) \| hd frequency \(MHz\) \| hd stress period \(ns\) \| hd stress / extracted \| hd plain period \(ns\) \| hd extracted / plain \| hdll period} $text] \
+        [expr {[string first [format "| %.4f | %.3f |" [expr {$hd_stress * 1e9}] [expr {$hd_stress / $hd}]] $text] > 0}] \
+        [regexp -line {^\| 1\.70 \| [0-9.]+ \| [0-9.]+ \| \| \| \| \| [0-9.]+ \| [0-9.]+ \| \| \| \| \|$} $text] \
+        [regexp {The libraries and this study simulate the extracted netlists as written, because signoff's arcs check simulates exactly those with `parasitics = "c"`} $text] \
+        [regexp {Silicon carries the stress, so the ring periods that the shuttle team predicts from the extracted columns move by the stress / extracted ratio} $text]
+} -result {1 1 1 1 1}
+
+test report-stress-unknown {stress periods of a library with no extracted ring are refused} -body {
+    ring::report [file join $work rings_bad.md] $corner [dict create hd [dict get $results hd]] "lucidring rings" "test run" {} {} $stress_results
+} -returnCodes error -result {ring: stress periods of hdll, which has no extracted ring}
 
 test report-plain-unknown {plain periods of a library with no extracted ring are refused} -body {
     ring::report [file join $work rings_bad.md] $corner [dict create hd [dict get $results hd]] "lucidring rings" "test run" {} $plain_results
