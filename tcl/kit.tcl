@@ -923,6 +923,92 @@ proc kit::grid {library corner cell} {
     return [read_grid_file [path $library liberty $corner] [cell_name $library $cell]]
 }
 
+# Read one timing table of a cell's arc from related to pin, with index_1 and the values in
+# seconds and index_2 in farads. The kit writes a transition as the time between the slew
+# thresholds divided by slew_derate_from_library, as the project writes its slew.
+proc kit::read_table_file {path cell pin related table} {
+    set header [read_header_file $path]
+    set time [unit_scale [dict get $header time_unit]]
+    set capacitance [unit_scale [dict get $header capacitive_load_unit]]
+
+    # Parse the cell group alone; the text after it may close the library
+    set text [liberty_cell_text $path $cell]
+    liberty_tokens $path $text
+    set group [liberty_statement 0 0]
+    set label "$table of $cell from $related to $pin in $path"
+
+    # Find the timing group of the arc
+    set timings {}
+    foreach statement [children_named $group pin $pin] {
+        foreach timing [children_named $statement timing] {
+            foreach child [dict get $timing children] {
+                if {[dict get $child kind] eq "simple" && [dict get $child name] eq "related_pin"
+                    && [dict get $child value] eq $related} {
+                    lappend timings $timing
+                }
+            }
+        }
+    }
+    if {[llength $timings] != 1} {
+        error "kit: cell $cell in $path has [llength $timings] timing groups from $related to $pin, not one"
+    }
+    set found [children_named [lindex $timings 0] $table]
+    if {[llength $found] != 1} {
+        error "kit: cell $cell in $path has no $table table from $related to $pin"
+    }
+
+    # Read the indexes and the rows
+    set attributes [dict create]
+    foreach child [dict get [lindex $found 0] children] {
+        if {[dict get $child kind] eq "complex"} {
+            dict set attributes [dict get $child name] [dict get $child arguments]
+        }
+    }
+    set result [dict create]
+    foreach {name scale} [list index_1 $time index_2 $capacitance] {
+        if {![dict exists $attributes $name] || [llength [dict get $attributes $name]] != 1} {
+            error "kit: $label has no single $name"
+        }
+        dict set result $name [table_numbers $label [lindex [dict get $attributes $name] 0] $scale]
+    }
+    if {![dict exists $attributes values]} {
+        error "kit: $label has no values"
+    }
+    set rows [lmap row [dict get $attributes values] {table_numbers $label $row $time}]
+    set columns [llength [dict get $result index_2]]
+    if {[llength $rows] != [llength [dict get $result index_1]]
+        || [llength [lsort -unique [lmap row $rows {llength $row}]]] != 1 || [llength [lindex $rows 0]] != $columns} {
+        error "kit: $label has [llength $rows] rows of [lsort -unique [lmap row $rows {llength $row}]] values, not [llength [dict get $result index_1]] of $columns"
+    }
+    dict set result values $rows
+    return $result
+}
+
+# Return the child groups of a Liberty group with a name and, where given, a first argument
+proc kit::children_named {group name {argument {}}} {
+    return [lmap child [dict get $group children] {
+        expr {[dict get $child kind] eq "group" && [dict get $child name] eq $name
+            && ($argument eq "" || [lindex [dict get $child arguments] 0] eq $argument) ? $child : [continue]}
+    }]
+}
+
+# Convert a comma-separated list of Liberty numbers by a unit
+proc kit::table_numbers {label text scale} {
+    set numbers {}
+    foreach value [split $text ,] {
+        set value [string trim $value]
+        if {![string is double -strict $value]} {
+            error "kit: $label has a bad value '$value'"
+        }
+        lappend numbers [expr {double($value) * $scale}]
+    }
+    return $numbers
+}
+
+proc kit::timing_table {library corner cell pin related table} {
+    return [read_table_file [path $library liberty $corner] [cell_name $library $cell] $pin $related $table]
+}
+
 # LEF reader
 
 proc kit::read_area_file {path cell} {

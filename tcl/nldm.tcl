@@ -38,8 +38,8 @@ namespace eval nldm {
     variable outlier_limit 1.0
 }
 
-# Gather what every deck of a cell needs
-proc nldm::context {library corner cell} {
+# Gather what every deck of a cell needs, on a netlist view of kit::subckt
+proc nldm::context {library corner cell {view extracted}} {
     set corners [lucidring::config corners corners]
     if {![dict exists $corners $corner]} {
         error "nldm: unknown corner $corner"
@@ -58,7 +58,7 @@ proc nldm::context {library corner cell} {
     if {abs($vdd - [dict get $header nom_voltage]) > 1e-9} {
         error "nldm: corner $corner is at $vdd V, but the kit Liberty says [dict get $header nom_voltage] V"
     }
-    set subckt [kit::subckt $library $cell]
+    set subckt [kit::subckt $library $cell $view]
     set name [dict get $subckt name]
 
     # Take the kit grid into seconds and farads
@@ -68,9 +68,21 @@ proc nldm::context {library corner cell} {
     set grid [dict create \
         index_1 [lmap value [dict get $grid index_1] {expr {$value * $time}}] \
         index_2 [lmap value [dict get $grid index_2] {expr {$value * $capacitance}}]]
-    return [dict create library $library corner $corner cell $name vdd $vdd \
+    return [dict create library $library corner $corner cell $name vdd $vdd view $view \
         header $header subckt $subckt function [kit::function $library $cell] \
         grid $grid models [deck::models $corner]]
+}
+
+# Name a view other than the extracted one in deck titles and job names. The extracted view
+# adds nothing, so that its decks and their cache keys stay as they were.
+proc nldm::view_label {context {form title}} {
+    if {![dict exists $context view] || [dict get $context view] eq "extracted"} {
+        return ""
+    }
+    if {$form eq "title"} {
+        return ", [dict get $context view] view"
+    }
+    return "/[dict get $context view]"
 }
 
 # Move a kit header to another supply and temperature
@@ -214,7 +226,7 @@ proc nldm::arc_job {context arc state slew load {settle_factor 1}} {
         set edges {fall rise}
     }
     set values [dict create \
-        title "[dict get $context cell] [dict get $arc input] to [dict get $arc output] [state_label $state], [dict get $context library], [dict get $context corner], slew $slew load $load" \
+        title "[dict get $context cell] [dict get $arc input] to [dict get $arc output] [state_label $state], [dict get $context library][view_label $context], [dict get $context corner], slew $slew load $load" \
         models [dict get $context models] subckt [dict get $context subckt text] \
         cell [dict get $context cell] vdd $vdd \
         sides [side_sources $context [dict get $state sides]] \
@@ -259,8 +271,9 @@ proc nldm::settle_retry {context} {
 
 # Name a job after its cell, arc, state and point
 proc nldm::job_name {context arc state kind slew load} {
-    return [format "%s/%s/%s/%s-%s/%s/%s/%.6g/%.6g" [dict get $context library] [dict get $context corner] \
-        [dict get $context cell] [dict get $arc input] [dict get $arc output] [state_label $state] $kind $slew $load]
+    return [format "%s%s/%s/%s/%s-%s/%s/%s/%.6g/%.6g" [dict get $context library] [view_label $context name] \
+        [dict get $context corner] [dict get $context cell] [dict get $arc input] [dict get $arc output] \
+        [state_label $state] $kind $slew $load]
 }
 
 # Label a side state, such as B=1
@@ -750,7 +763,7 @@ proc nldm::pin_jobs {context} {
             lappend jobs [dict create name [job_name $context $arc $state capacitance $slew $load] \
                 template pincap input $input expect {capacitance_rise capacitance_fall} \
                 retry [settle_retry $context] values [timing_values [dict merge $window [dict create \
-                    title "[dict get $context cell] pin $input capacitance [state_label $state], [dict get $context library], [dict get $context corner]" \
+                    title "[dict get $context cell] pin $input capacitance [state_label $state], [dict get $context library][view_label $context], [dict get $context corner]" \
                     models [dict get $context models] subckt [dict get $context subckt text] \
                     cell [dict get $context cell] vdd $vdd sides [side_sources $context $sides_state] \
                     connections [connections $context $input $output] load $load \
@@ -781,7 +794,7 @@ proc nldm::leakage {context} {
         set arc [dict create input all output state]
         lappend jobs [dict create name [job_name $context $arc [dict create sides $state] leakage 0 0] \
             template leakage when $when expect leakage values [dict create \
-                title "[dict get $context cell] leakage $when, [dict get $context library], [dict get $context corner]" \
+                title "[dict get $context cell] leakage $when, [dict get $context library][view_label $context], [dict get $context corner]" \
                 models [dict get $context models] subckt [dict get $context subckt text] \
                 cell [dict get $context cell] vdd $vdd sources [join $sources \n] \
                 connections [connections $context "" ""] power [join $power " + "]]]

@@ -369,6 +369,21 @@ proc study::montecarlo {command run scope samples} {
     puts "montecarlo: [montecarlo::check_gated $study [montecarlo::gated]] gated comparisons within the Eq. (6) bound"
 }
 
+# Compare inv_1 of both libraries with the kit's own tables on the extracted and stress views
+proc study::kit_tables {command run} {
+    set entries [kittables::study tt_025C_1v80 [kit::libraries] inv_1]
+    set path [kittables::report [lucidring::report_path kit_tables.md] $entries $command $run]
+    foreach entry $entries {
+        foreach view $kittables::views {
+            dict for {name figures} [dict get $entry views $view] {
+                puts [format "kit tables: %s %s %s %-16s median %+.2f%%, worst %+.2f%%" [dict get $entry library] \
+                    [dict get $entry cell] $view $name [dict get $figures median] [dict get $figures worst percent]]
+            }
+        }
+    }
+    puts "kit tables: wrote $path"
+}
+
 proc study::kit_sigma {command run} {
     set sigmas [kitsigma::study $command $run]
     puts "kit sigma: wrote [lucidring::report_path kit_sigma.md]"
