@@ -9,9 +9,9 @@ The method is described in the architecture and its design review. This guide co
 On a fresh machine two commands do all the set-up and work:
 
 ```
-make          # the whole study: extract the kit layouts, characterise, write the libraries, sweep
-              # the rings, compute the sensitivities, run the Monte Carlo at every supply and
-              # write the reports
+make          # the whole study: extract the kit layouts, characterise, write the libraries, compare
+              # inv_1 with the kit's tables, sweep the rings, compute the sensitivities, run the
+              # Monte Carlo at every supply and write the reports
 make test     # extract the kit layouts, then run the tests; the last line reads
               # "N passed, N failed, N listed misses"
 ```
@@ -94,11 +94,15 @@ The plain netlists stay for comparison: `reports/rings.md` gives the inv_1 rings
 
 The extracted netlists carry no stress parameters, while every device card of the kit CDL carries `sa`, `sb` and `sd`, which the device models use. The `cdl` view of `config/libraries.tcl` names the kit CDL of each library (for hdll it is the file of the plain netlists). The stress view (`kit::subckt LIBRARY CELL stress`) is the extracted netlist with the CDL's `sa`, `sb` and `sd` added to each device card, which is otherwise unchanged. An extracted device takes the keys of the CDL devices with its model, gate and bulk and the same drain and source nets in either order, with net names compared without case as SPICE reads them. A device that matches no CDL device, or matches CDL devices with different keys, stops the read with the cell's name. Every hdll kit cell and the hd inv_1 have a stress view. The other hd cells have none, because Magic names their internal nets otherwise than the CDL (test `kit-stress-7`). The libraries and every study use the extracted netlists as written, because signoff's arcs check simulates exactly those with `parasitics = "c"`. The stress view is reported beside them in `reports/rings.md` and `reports/kit_tables.md`, because silicon carries the stress.
 
+### Kit tables
+
+`lucidring kit-tables` measures how far the extracted inv_1 lies from the kit's own timing tables, and how much of that the stress keys account for. It simulates inv_1 of both libraries at tt_025C_1v80 at the 49 points of the kit's own 7 x 7 grid, with the same arc decks as the libraries, on the extracted view and on the stress view. Each simulated cell_rise, cell_fall, rise_transition and fall_transition is compared with the kit's table of the same arc, read in seconds by the units of the kit's header. The kit writes a transition as the time between the slew thresholds divided by `slew_derate_from_library`, as the project writes its slew, so the two compare directly. In `reports/kit_tables.md` of run 54e0cfb the median cell_rise error is +25.76% (hd) and +24.59% (hdll) on the extracted view and +9.62% and +8.35% on the stress view, so the stress keys remove 63% and 66% of the median excess. The median rise_transition error falls from +29.55% and +26.93% to +13.18% and +11.06% (55% and 59% removed). The falling edge moves the other way, from -3.91% and -3.99% to +2.60% and +3.03% for cell_fall, because the stress keys lower the nfet_01v8 current.
+
 The written files say `driver_model : "ramp"` for both libraries, because both are characterised with a straight ramp, as signoff simulates them.
 
 ## Rings
 
-Each ring has seven stages and starts from `.ic` values of one valid state on every stage output but the measured node, so it oscillates from the first step. The period is the mean of five consecutive periods at VDD/2 after three start-up periods. The maximum time step is the expected period divided by 200, with gear integration and `reltol=1e-5`. A window with too few crossings is retried at most three times at four times the length, and a ring that still does not oscillate stops the run with its name and supply. The inv_1 ring sweep of `reports/rings.md` is set in `config/sweep.tcl`. In that report (run e5b38b3) the extracted inv_1 ring at 1.8 V is 1.424 (hd) and 1.491 (hdll) times as slow as the same ring on the plain netlists, 1.519 and 2.428 times at 1.0 V, and Eq. (1) on the written Liberty lies within -1.06% and -4.38% (hd) and -1.30% and -2.11% (hdll) of ngspice at 1.8 V and 1.2 V.
+Each ring has seven stages and starts from `.ic` values of one valid state on every stage output but the measured node, so it oscillates from the first step. The period is the mean of five consecutive periods at VDD/2 after three start-up periods. The maximum time step is the expected period divided by 200, with gear integration and `reltol=1e-5`. A window with too few crossings is retried at most three times at four times the length, and a ring that still does not oscillate stops the run with its name and supply. The inv_1 ring sweep of `reports/rings.md` is set in `config/sweep.tcl`. In that report (run e5b38b3) the extracted inv_1 ring at 1.8 V is 1.424 (hd) and 1.491 (hdll) times as slow as the same ring on the plain netlists, 1.519 and 2.428 times at 1.0 V, and Eq. (1) on the written Liberty lies within -1.06% and -4.38% (hd) and -1.30% and -2.11% (hdll) of ngspice at 1.8 V and 1.2 V. The same report of run 54e0cfb gives the rings on the stress view at 0.951 (hd) and 0.948 (hdll) times the extracted period at 1.8 V, and 0.684 and 0.617 times at 1.0 V. Silicon carries the stress, so the shuttle team's ring predictions from the extracted netlists move by that ratio.
 
 The three extraction rings are listed in `config/cells.tcl`:
 
