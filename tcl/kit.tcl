@@ -1,11 +1,12 @@
 # Kit views
 
 namespace eval kit {
-    variable views {netlist liberty lef verilog}
+    variable views {netlist cdl liberty lef verilog}
     variable power_pins {VPWR VGND VPB VNB}
     variable kept_keys {w l m mult sa sb sd}
     variable dropped_keys {topography area perim}
     variable extracted_keys {w l ad pd as ps}
+    variable stress_keys {sa sb sd}
 
     # Folder of the extracted netlists that signoff extract writes; empty means build/extracted.
     # Tests point it at their own cases.
@@ -229,6 +230,7 @@ proc kit::netlist_device {path form cell card} {
     variable kept_keys
     variable dropped_keys
     variable extracted_keys
+    variable stress_keys
     set words [regexp -all -inline {\S+} $card]
     set name [lindex $words 0]
 
@@ -307,10 +309,18 @@ proc kit::netlist_device {path form cell card} {
         set line $card
     }
 
+    # Keep the stress keys that the card gives
+    set stress [dict create]
+    foreach key $stress_keys {
+        if {[dict exists $values $key]} {
+            dict set stress $key [dict get $values $key]
+        }
+    }
+
     lassign $nodes drain gate source bulk
     set device [dict create name $instance drain $drain gate $gate source $source bulk $bulk \
         model $full type $type w [dict get $values w] l [dict get $values l] \
-        m [dict get $values m] mult [dict get $values mult]]
+        m [dict get $values m] mult [dict get $values mult] stress $stress]
     return [list $device $line]
 }
 
@@ -411,8 +421,83 @@ proc kit::read_extracted_file {path cell ports} {
     return $result
 }
 
-# Return a kit cell's netlist: its extracted layout (every deck), or the plain netlist of the
-# kit (for comparison)
+# Tell whether an extracted device sits where a schematic device does: the same model, gate
+# and bulk, and the same drain and source nets in either order. Nets are compared without
+# case, as SPICE reads them, because Magic writes the CDL's sndA as snda.
+proc kit::same_place {device other} {
+    foreach key {model gate bulk} {
+        if {![string equal -nocase [dict get $device $key] [dict get $other $key]]} {
+            return 0
+        }
+    }
+    set nets [lsort [string tolower [list [dict get $device drain] [dict get $device source]]]]
+    return [expr {$nets eq [lsort [string tolower [list [dict get $other drain] [dict get $other source]]]]}]
+}
+
+# Read the extracted netlist of one cell with the sa, sb and sd of the kit CDL added to each
+# device. Every extracted device must match CDL devices of one set of stress keys.
+proc kit::read_stress_file {path cdl_path cell ports} {
+    variable subckts
+    variable stress_keys
+    set key [list $path $cdl_path stress $cell]
+    if {[dict exists $subckts $key]} {
+        return [dict get $subckts $key]
+    }
+    set extracted [read_extracted_file $path $cell $ports]
+    set schematic [read_netlist_file $cdl_path cdl $cell]
+
+    # Find the stress keys of each extracted device
+    set added [dict create]
+    set devices {}
+    foreach device [dict get $extracted devices] {
+        set name [dict get $device name]
+        set place [format "%s, gate %s, bulk %s, drain and source %s %s" [dict get $device model] \
+            [dict get $device gate] [dict get $device bulk] [dict get $device drain] [dict get $device source]]
+        set found [dict create]
+        foreach other [dict get $schematic devices] {
+            if {[same_place $device $other]} {
+                dict lappend found [dict get $other stress] [dict get $other name]
+            }
+        }
+        if {![dict size $found]} {
+            error "kit: device $name of cell $cell in $path matches no device of $cdl_path ($place)"
+        }
+        if {[dict size $found] > 1} {
+            set listed [lmap {stress names} $found {
+                format "%s with %s" [join $names {, }] [join [lmap {stress_key value} $stress {string cat $stress_key = $value}]]
+            }]
+            error "kit: device $name of cell $cell in $path matches devices of $cdl_path with different stress keys: [join $listed {; }]"
+        }
+        set stress [lindex [dict keys $found] 0]
+        foreach stress_key $stress_keys {
+            if {![dict exists $stress $stress_key]} {
+                error "kit: device $name of cell $cell in $path matches [join [dict get $found $stress] {, }] of $cdl_path, which has no $stress_key"
+            }
+        }
+        dict set added $name [join [lmap stress_key $stress_keys {
+            format %s=%.10g $stress_key [dict get $stress $stress_key]
+        }]]
+        dict set device stress $stress
+        lappend devices $device
+    }
+
+    # Add the keys to each device card
+    set lines {}
+    foreach line [split [dict get $extracted text] \n] {
+        set first [lindex [split $line] 0]
+        if {[dict exists $added $first]} {
+            append line " [dict get $added $first]"
+        }
+        lappend lines $line
+    }
+
+    set result [dict merge $extracted [dict create text [join $lines \n] devices $devices view stress]]
+    dict set subckts $key $result
+    return $result
+}
+
+# Return a kit cell's netlist: its extracted layout (every deck), the same with the stress keys
+# of the kit CDL (for the shuttle team), or the plain netlist of the kit (for comparison)
 proc kit::subckt {library cell {view extracted}} {
     set name [cell_name $library $cell]
     set form [dict get [table] $library netlist_form]
@@ -424,8 +509,11 @@ proc kit::subckt {library cell {view extracted}} {
         extracted {
             return [read_extracted_file [extracted_path $name] $name [dict get $plain ports]]
         }
+        stress {
+            return [read_stress_file [extracted_path $name] [path $library cdl] $name [dict get $plain ports]]
+        }
         default {
-            error "kit: unknown netlist view $view; use extracted or plain"
+            error "kit: unknown netlist view $view; use extracted, stress or plain"
         }
     }
 }
@@ -833,6 +921,92 @@ proc kit::read_grid_file {path cell} {
 
 proc kit::grid {library corner cell} {
     return [read_grid_file [path $library liberty $corner] [cell_name $library $cell]]
+}
+
+# Read one timing table of a cell's arc from related to pin, with index_1 and the values in
+# seconds and index_2 in farads. The kit writes a transition as the time between the slew
+# thresholds divided by slew_derate_from_library, as the project writes its slew.
+proc kit::read_table_file {path cell pin related table} {
+    set header [read_header_file $path]
+    set time [unit_scale [dict get $header time_unit]]
+    set capacitance [unit_scale [dict get $header capacitive_load_unit]]
+
+    # Parse the cell group alone; the text after it may close the library
+    set text [liberty_cell_text $path $cell]
+    liberty_tokens $path $text
+    set group [liberty_statement 0 0]
+    set label "$table of $cell from $related to $pin in $path"
+
+    # Find the timing group of the arc
+    set timings {}
+    foreach statement [children_named $group pin $pin] {
+        foreach timing [children_named $statement timing] {
+            foreach child [dict get $timing children] {
+                if {[dict get $child kind] eq "simple" && [dict get $child name] eq "related_pin"
+                    && [dict get $child value] eq $related} {
+                    lappend timings $timing
+                }
+            }
+        }
+    }
+    if {[llength $timings] != 1} {
+        error "kit: cell $cell in $path has [llength $timings] timing groups from $related to $pin, not one"
+    }
+    set found [children_named [lindex $timings 0] $table]
+    if {[llength $found] != 1} {
+        error "kit: cell $cell in $path has no $table table from $related to $pin"
+    }
+
+    # Read the indexes and the rows
+    set attributes [dict create]
+    foreach child [dict get [lindex $found 0] children] {
+        if {[dict get $child kind] eq "complex"} {
+            dict set attributes [dict get $child name] [dict get $child arguments]
+        }
+    }
+    set result [dict create]
+    foreach {name scale} [list index_1 $time index_2 $capacitance] {
+        if {![dict exists $attributes $name] || [llength [dict get $attributes $name]] != 1} {
+            error "kit: $label has no single $name"
+        }
+        dict set result $name [table_numbers $label [lindex [dict get $attributes $name] 0] $scale]
+    }
+    if {![dict exists $attributes values]} {
+        error "kit: $label has no values"
+    }
+    set rows [lmap row [dict get $attributes values] {table_numbers $label $row $time}]
+    set columns [llength [dict get $result index_2]]
+    if {[llength $rows] != [llength [dict get $result index_1]]
+        || [llength [lsort -unique [lmap row $rows {llength $row}]]] != 1 || [llength [lindex $rows 0]] != $columns} {
+        error "kit: $label has [llength $rows] rows of [lsort -unique [lmap row $rows {llength $row}]] values, not [llength [dict get $result index_1]] of $columns"
+    }
+    dict set result values $rows
+    return $result
+}
+
+# Return the child groups of a Liberty group with a name and, where given, a first argument
+proc kit::children_named {group name {argument {}}} {
+    return [lmap child [dict get $group children] {
+        expr {[dict get $child kind] eq "group" && [dict get $child name] eq $name
+            && ($argument eq "" || [lindex [dict get $child arguments] 0] eq $argument) ? $child : [continue]}
+    }]
+}
+
+# Convert a comma-separated list of Liberty numbers by a unit
+proc kit::table_numbers {label text scale} {
+    set numbers {}
+    foreach value [split $text ,] {
+        set value [string trim $value]
+        if {![string is double -strict $value]} {
+            error "kit: $label has a bad value '$value'"
+        }
+        lappend numbers [expr {double($value) * $scale}]
+    }
+    return $numbers
+}
+
+proc kit::timing_table {library corner cell pin related table} {
+    return [read_table_file [path $library liberty $corner] [cell_name $library $cell] $pin $related $table]
 }
 
 # LEF reader

@@ -266,6 +266,22 @@ proc study::rings {command run} {
     # coarser time step than the supplies below it.
     set plain [ring::sweeps $corner $plan -view plain]
 
+    # Sweep the same rings on the stress view for the shuttle team, from the extracted ring's
+    # period at the highest supply
+    set stress_plan [dict create]
+    dict for {library entry} $plan {
+        dict set stress_plan $library [dict create supplies [dict get $entry supplies] \
+            estimate [dict get [lindex [dict get $results $library] 0] period]]
+    }
+    set stress [ring::sweeps $corner $stress_plan -view stress]
+    dict for {library points} $stress {
+        foreach point $points extracted [dict get $results $library] {
+            puts [format "rings: %s %.2f V, extracted %.4f ns, stress %.4f ns, stress / extracted %.3f" $library \
+                [dict get $point vdd] [expr {[dict get $extracted period] * 1e9}] [expr {[dict get $point period] * 1e9}] \
+                [expr {[dict get $point period] / [dict get $extracted period]}]]
+        }
+    }
+
     # Compare the ngspice periods with Eq. (1)
     set lines [list "## Eq. (1) against ngspice" "" \
         "Eq. (1) is evaluated by OpenSTA on the written inv_1 Liberty of each library: a chain of seven stages, each loading the next, whose input slew is set to its own output slew. The 1.20 V library is written only for this check. The bound is 10%." "" \
@@ -293,7 +309,7 @@ proc study::rings {command run} {
         }
     }
     set path [lucidring::report_path rings.md]
-    ring::report $path $corner $results $command $run [list $lines] $plain
+    ring::report $path $corner $results $command $run [list $lines] $plain $stress
     puts "rings: wrote $path"
     if {[llength $misses]} {
         error "Eq. (1) misses the ring period by more than 10%: [join $misses {, }]"
@@ -351,6 +367,21 @@ proc study::montecarlo {command run sensitivity scope samples} {
     set path [montecarlo::report [lucidring::report_path montecarlo.md] $study [lucidring::path build plots] $command $run]
     puts "montecarlo: wrote $path"
     puts "montecarlo: [montecarlo::check_gated $study [montecarlo::gated]] gated comparisons within the Eq. (6) bound"
+}
+
+# Compare inv_1 of both libraries with the kit's own tables on the extracted and stress views
+proc study::kit_tables {command run} {
+    set entries [kittables::study tt_025C_1v80 [kit::libraries] inv_1]
+    set path [kittables::report [lucidring::report_path kit_tables.md] $entries $command $run]
+    foreach entry $entries {
+        foreach view $kittables::views {
+            dict for {name figures} [dict get $entry views $view] {
+                puts [format "kit tables: %s %s %s %-16s median %+.2f%%, worst %+.2f%%" [dict get $entry library] \
+                    [dict get $entry cell] $view $name [dict get $figures median] [dict get $figures worst percent]]
+            }
+        }
+    }
+    puts "kit tables: wrote $path"
 }
 
 proc study::kit_sigma {command run} {

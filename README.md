@@ -9,9 +9,9 @@ The method is described in the architecture and its design review. This guide co
 On a fresh machine two commands do all the set-up and work:
 
 ```
-make          # the whole study: extract the kit layouts, characterise, write the libraries, sweep
-              # the rings, compute the sensitivities, run the Monte Carlo at every supply and
-              # write the reports
+make          # the whole study: extract the kit layouts, characterise, write the libraries, compare
+              # inv_1 with the kit's tables, sweep the rings, compute the sensitivities, run the
+              # Monte Carlo at every supply and write the reports
 make test     # extract the kit layouts, then run the tests; the last line reads
               # "N passed, N failed, N listed misses"
 ```
@@ -55,7 +55,8 @@ In the `.ci/run` of commit 9575fed both configurations ended `SIGNOFF PASS`, wit
 |---|---|
 | `bin/lucidring extract` | runs `signoff extract` on the layout of each of the six kit cells of both libraries and reads each netlist back from `build/extracted/` |
 | `bin/lucidring liberty` | characterises the sample cells of both libraries and writes `build/liberty/sample/`, the Eq. (1) check libraries in `build/liberty/check/` and `reports/arc_check.md` |
-| `bin/lucidring rings` | sweeps the inv_1 rings of both libraries, compares two supplies with Eq. (1), sweeps the same rings on the plain netlists for comparison, and writes `reports/rings.md` |
+| `bin/lucidring kit-tables` | simulates inv_1 of both libraries at tt_025C_1v80 on the kit's own 7 x 7 grid on the extracted and the stress view, compares each with the kit's own timing tables and writes `reports/kit_tables.md` |
+| `bin/lucidring rings` | sweeps the inv_1 rings of both libraries, compares two supplies with Eq. (1), sweeps the same rings on the stress view and on the plain netlists for comparison, and writes `reports/rings.md` |
 | `bin/lucidring kit-sigma` | probes the kit's own sigma of every device geometry and writes `reports/kit_sigma.md` |
 | `bin/lucidring range` | probes the kit sigma, runs the range study at tt, ss and ff, writes `reports/ring_range.md` and checks the allowed sweep of `config/sweep.tcl` |
 | `bin/lucidring sizing` | sweeps the candidate slow stages of `config/sizing.tcl`, writes `reports/cell_sizing.md` and checks `cells/` against the first candidate (a design step, not part of `make`) |
@@ -64,7 +65,7 @@ In the `.ci/run` of commit 9575fed both configurations ended `SIGNOFF PASS`, wit
 | `bin/lucidring lattice LIBRARY CORNER FILE` | judges the timing tables of a written Liberty file at the check lattice of its own grids |
 | `bin/lucidring montecarlo` | runs the injected Monte Carlo of the three extraction rings of both libraries at every supply of the sweep, compares it with Eq. (6), checks the gated comparisons and writes `reports/montecarlo.md` and the plots in `build/plots/` |
 | `bin/lucidring quick` | the Monte Carlo of the gated comparisons with 50 samples, reported in `build/reports/` |
-| `bin/lucidring run` | `extract`, `liberty`, `rings`, `range`, `sensitivity`, `eq6` and `montecarlo` (`make`) |
+| `bin/lucidring run` | `extract`, `liberty`, `kit-tables`, `rings`, `range`, `sensitivity`, `eq6` and `montecarlo` (`make`) |
 | `bin/lucidring sample` | `extract`, `liberty`, `rings`, `sensitivity` and `eq6` at the supplies of the gated comparisons, and the Monte Carlo of the gated comparisons, reported in `build/reports/` (`make sample`, which CI runs) |
 | `bin/lucidring keep-sample` | copies the built sample libraries into `liberty/sample/` |
 | `bin/lucidring pending` | checks and prints `signoff/pending` |
@@ -91,11 +92,17 @@ Every deck simulates the kit cell's own layout. `lucidring extract` runs `signof
 
 The plain netlists stay for comparison: `reports/rings.md` gives the inv_1 rings on them beside the extracted ones. They have no junction or wiring capacitance. The hd netlists are read from the kit SPICE as they are. The hdll CDL cards become X instances of the `sky130_fd_pr__` devices with their `w`, `l`, `m`, `mult`, `sa`, `sb` and `sd`. The stress keys `sa`, `sb` and `sd` lower an hdll nMOS current against the same hd device, which has none. In the `.ci/run` of commit 544b979, test `kit-ngspice-1` printed an hdll/hd current ratio of 0.9413 for inv_1 and 0.9363 for nand2_2 at Vgs = Vds = 1.8 V, and 1.0000 for both with the stress keys removed. So the two libraries differ by more than their drawn sizes.
 
+The extracted netlists carry no stress parameters, while every device card of the kit CDL carries `sa`, `sb` and `sd`, which the device models use. The `cdl` view of `config/libraries.tcl` names the kit CDL of each library (for hdll it is the file of the plain netlists). The stress view (`kit::subckt LIBRARY CELL stress`) is the extracted netlist with the CDL's `sa`, `sb` and `sd` added to each device card, which is otherwise unchanged. An extracted device takes the keys of the CDL devices with its model, gate and bulk and the same drain and source nets in either order, with net names compared without case as SPICE reads them. A device that matches no CDL device, or matches CDL devices with different keys, stops the read with the cell's name. Every hdll kit cell and the hd inv_1 have a stress view. The other hd cells have none, because Magic names their internal nets otherwise than the CDL (test `kit-stress-7`). The libraries and every study use the extracted netlists as written, because signoff's arcs check simulates exactly those with `parasitics = "c"`. The stress view is reported beside them in `reports/rings.md` and `reports/kit_tables.md`, because silicon carries the stress.
+
+### Kit tables
+
+`lucidring kit-tables` measures how far the extracted inv_1 lies from the kit's own timing tables, and how much of that the stress keys account for. It simulates inv_1 of both libraries at tt_025C_1v80 at the 49 points of the kit's own 7 x 7 grid, with the same arc decks as the libraries, on the extracted view and on the stress view. Each simulated cell_rise, cell_fall, rise_transition and fall_transition is compared with the kit's table of the same arc, read in seconds by the units of the kit's header. The kit writes a transition as the time between the slew thresholds divided by `slew_derate_from_library`, as the project writes its slew, so the two compare directly. In `reports/kit_tables.md` of run 54e0cfb the median cell_rise error is +25.76% (hd) and +24.59% (hdll) on the extracted view and +9.62% and +8.35% on the stress view, so the stress keys remove 63% and 66% of the median excess. The median rise_transition error falls from +29.55% and +26.93% to +13.18% and +11.06% (55% and 59% removed). The falling edge moves the other way, from -3.91% and -3.99% to +2.60% and +3.03% for cell_fall, because the stress keys lower the nfet_01v8 current.
+
 The written files say `driver_model : "ramp"` for both libraries, because both are characterised with a straight ramp, as signoff simulates them.
 
 ## Rings
 
-Each ring has seven stages and starts from `.ic` values of one valid state on every stage output but the measured node, so it oscillates from the first step. The period is the mean of five consecutive periods at VDD/2 after three start-up periods. The maximum time step is the expected period divided by 200, with gear integration and `reltol=1e-5`. A window with too few crossings is retried at most three times at four times the length, and a ring that still does not oscillate stops the run with its name and supply. The inv_1 ring sweep of `reports/rings.md` is set in `config/sweep.tcl`. In that report (run e5b38b3) the extracted inv_1 ring at 1.8 V is 1.424 (hd) and 1.491 (hdll) times as slow as the same ring on the plain netlists, 1.519 and 2.428 times at 1.0 V, and Eq. (1) on the written Liberty lies within -1.06% and -4.38% (hd) and -1.30% and -2.11% (hdll) of ngspice at 1.8 V and 1.2 V.
+Each ring has seven stages and starts from `.ic` values of one valid state on every stage output but the measured node, so it oscillates from the first step. The period is the mean of five consecutive periods at VDD/2 after three start-up periods. The maximum time step is the expected period divided by 200, with gear integration and `reltol=1e-5`. A window with too few crossings is retried at most three times at four times the length, and a ring that still does not oscillate stops the run with its name and supply. The inv_1 ring sweep of `reports/rings.md` is set in `config/sweep.tcl`. In that report (run e5b38b3) the extracted inv_1 ring at 1.8 V is 1.424 (hd) and 1.491 (hdll) times as slow as the same ring on the plain netlists, 1.519 and 2.428 times at 1.0 V, and Eq. (1) on the written Liberty lies within -1.06% and -4.38% (hd) and -1.30% and -2.11% (hdll) of ngspice at 1.8 V and 1.2 V. The same report of run 54e0cfb gives the rings on the stress view at 0.951 (hd) and 0.948 (hdll) times the extracted period at 1.8 V, and 0.684 and 0.617 times at 1.0 V. Silicon carries the stress, so the shuttle team's ring predictions from the extracted netlists move by that ratio.
 
 The three extraction rings are listed in `config/cells.tcl`:
 
@@ -142,6 +149,8 @@ Two checks run at both ends of each allowed sweep, on dF/dVth and dF/dL of the s
 
 The Vth step is checked against a single-device DC bench (`tests/bench.test`), which writes its deviation with the same deck writer. The drain current at Vgs = Vds = VDD moves by gm × 10 mV within 30%, with the sense of the device type. The shift is 15% to 18% beyond gm × 10 mV, because BSIM4's mobility degradation follows Vth as well as the overdrive, and the 30% still fails a factor of 2 or a swapped sign. The planted fault `tests/faults/delvto_millivolts.patch` writes the deviation in millivolts, and the bench fails it with a shift about 90 times gm × 10 mV. The same bench shows that 1 nm of `xl` equals a drawn length 1 nm longer at 0.16 um to four digits. For pfet_01v8_hvt that holds only when the kit's length-dependent `delvto` is held, which `xl` leaves out and which changes the current step of 1 nm by 3.3%.
 
+The same bench measures what the stress keys of the kit CDL (`sa`, `sb` and `sd`, which the extracted netlists do not carry) do to the two inv_1 devices of the hd CDL, with the sizes and values read from the CDL. At |Vgs| = |Vds| = 1.8 V they lower the nfet_01v8 current by 5.87% and raise the pfet_01v8_hvt current by 15.71%. Each shift must stay within 30% of its expected value in `config/sensitivity.tcl` (-5.9% and +15.7%), so half or twice a shift and a swapped sign fail.
+
 ## Variation models and Eq. (6)
 
 A variation model in `config/variation/` gives every device its sigma of Vth and of L by one of three rules.
@@ -168,7 +177,8 @@ Each ring and supply is compared with Eq. (6) on variances, and `reports/monteca
 |---|---|
 | `liberty/sample/` | the committed sample libraries, generated by `make` or `make sample` and copied by `lucidring keep-sample` |
 | `reports/arc_check.md` | each written arc's final grid and the worst point of each table at the check lattice |
-| `reports/rings.md` | the inv_1 ring periods of both libraries on the extracted netlists, the plain periods beside them, and the Eq. (1) comparison |
+| `reports/rings.md` | the inv_1 ring periods of both libraries on the extracted netlists, the stress and plain periods beside them, and the Eq. (1) comparison |
+| `reports/kit_tables.md` | the median and worst error of the inv_1 timing tables of both libraries against the kit's own, on the extracted and the stress view, and the share of the excess that the stress keys remove |
 | `reports/kit_sigma.md` | the kit's own sigma of delvto of every device geometry |
 | `reports/ring_range.md` | the range of each extraction ring at tt, ss and ff, with periods, slow-stage shares and shifted slowdowns |
 | `reports/cell_sizing.md` | the candidate slow stages and the one chosen for `cells/` |
