@@ -1,7 +1,7 @@
 Design review
 =============
 
-Rows 1 to 11 of this table hold the findings of *Design review of the first plan*, rows 12 to 16 those of its *Review of the change after the first landing*, rows 17 to 20 those of its *Review of the change after the third landing*, rows S1 to S4 hold the cases of *Cases from a second review of the plan*, rows R1 to R3 hold the finds of a check of the inv_1 sample libraries at review, which drew 20 random points inside each table and simulated them directly, rows T1 to T5 hold what the sensitivity and Monte Carlo runs found, and rows T6 to T9 hold what the move to the extracted layouts found. For each one you can find its severity, its fix and the test or run that covers it, and where a part is not built yet the last column names the test that will cover it and its row key in ``signoff/pending``.
+Rows 1 to 11 of this table hold the findings of *Design review of the first plan*, rows 12 to 16 those of its *Review of the change after the first landing*, rows 17 to 20 those of its *Review of the change after the third landing*, rows S1 to S4 hold the cases of *Cases from a second review of the plan*, rows R1 to R3 hold the finds of a check of the inv_1 sample libraries at review, which drew 20 random points inside each table and simulated them directly, rows T1 to T5 hold what the sensitivity and Monte Carlo runs found, rows T6 to T9 hold what the move to the extracted layouts found, and rows T10 and T11 hold the rising-edge gap to the kit's tables and the noise of the small sensitivities. For each one you can find its severity, its fix and the test or run that covers it, and where a part is not built yet the last column names the test that will cover it and its row key in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -192,3 +192,8 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - medium
      - A retried deck's results record its number of retries, and a new midpoint or lattice point starts with the longest settling time that the grid points around it ended with; a point simulated already keeps its own deck. In a run of ``nldm::characterise hd tt_025C_1v20 inv_1`` with an empty cache, outside the project's commands, the hd 1.2 V library then needed 117 retries and 262 s, and in the ``.ci/run`` of commit 9575fed the two 1.2 V libraries retried 117 (hd) and 153 (hdll) decks and the whole run took 2,401 s. ``make sample`` computes the sensitivities at the supplies of the gated comparisons, which are also the ends of every allowed sweep where the step checks run; ``make`` computes the whole sweep. No bound, sample count or retry rule was changed.
      - ``pool-retry-tries`` in ``tests/engine.test``, ``settle-known``, ``settle-new``, ``settle-order`` and ``settle-factor-deck`` in ``tests/nldm.test``, ``enclosing-*`` in ``tests/table.test``, ``studied-*`` in ``tests/sensitivity.test``, and the time of ``.ci/run`` in the README.
+   * - T10
+     - The rising edge of the extracted inv_1 lies far above the kit's tables. At the 49 points of the kit's grid the median cell_rise error is +25.76% (hd) and +24.59% (hdll) and the median rise_transition error +29.55% and +26.93%, while cell_fall lies at -3.91% and -3.99% (``reports/kit_tables.md`` of run 54e0cfb). Every device card of the kit CDL carries the stress keys ``sa``, ``sb`` and ``sd``, which the device models use, and the extracted netlists that signoff simulates carry none.
+     - medium
+     - The libraries are still characterised on the extracted netlists as written, because signoff judges exactly those. A stress view (the extracted netlist with the CDL's keys on each matched device) is measured beside them. On it the median cell_rise error falls to +9.62% and +8.35% and the rise_transition error to +13.18% and +11.06%, so the stress keys remove 63% and 66% of the cell_rise excess and 55% and 59% of the rise_transition excess. The rest is not explained. The inv_1 rings on the stress view run at 0.951 (hd) and 0.948 (hdll) times the extracted period at 1.8 V and 0.684 and 0.617 times at 1.0 V (``reports/rings.md`` of run 54e0cfb), which the shuttle team's predictions must take into account. signoff's per-table medians of rise_transition (+15.5% and +18.6% in the ``.ci/run`` of commit 9575fed) are lower because between the kit's grid points signoff compares with the kit's bilinear interpolation; read at the 49 kit points alone, its hd file of the sample of commit 2fae12d gives the same medians as ``reports/kit_tables.md``.
+     - ``stress-shift-n`` and ``stress-shift-p`` in ``tests/bench.test`` (the current shift of the hd CDL's inv_1 devices with and without the stress keys, -5.87% and +15.71%, each within 30% of -5.9% and +15.7%) with ``stress-check-*`` for the limits, the ``kit-stress-*`` tests in ``tests/kit.test`` (the view differs from the extracted netlist only in the three keys, and an unmatched or conflicting device stops the read with the cell's name), ``tests/kittables.test`` (the kit table reader against the raw kit text, and one point of the report against a separate deck by hand), and ``lucidring kit-tables`` and ``lucidring rings`` in ``make``.

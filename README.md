@@ -47,7 +47,7 @@ signoff run signoff/lucidring_hd.toml
 signoff run signoff/lucidring_hdll.toml
 ```
 
-In the `.ci/run` of commit 9575fed both configurations ended `SIGNOFF PASS`, with a kit median error of 9.47% (hd) and 7.44% (hdll) against the extracted class's 10%. The medians of each table, taken from its `reference.tt_025C_1v80.csv` by a short script that is not part of the project, put cell_rise 26.4% (hd) and 24.6% (hdll) above the kit's tables and rise_transition 15.5% and 18.6% above, and cell_fall 3.5% and 3.4% below. The arcs check, which simulates the same extracted netlists again, passed 13 of 13 items in each. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and it is not a sign-off.
+In the `.ci/run` of commit 9575fed both configurations ended `SIGNOFF PASS`, with a kit median error of 9.47% (hd) and 7.44% (hdll) against the extracted class's 10%. The kit median mixes the four tables, which differ. At the 49 points of the kit's own grid, `reports/kit_tables.md` (run 54e0cfb) puts the extracted inv_1 cell_rise +25.76% (hd) and +24.59% (hdll) from the kit's tables, rise_transition +29.55% and +26.93%, cell_fall -3.91% and -3.99% and fall_transition -1.69% and -1.95% (medians). signoff's `reference.tt_025C_1v80.csv` compares the written 13 × 13 tables with the kit's tables at every point of the written grid, and between the kit's grid points it takes the kit's bilinear interpolation, which lies above the kit's own convex rise_transition. Read at the 49 kit points alone, the hd file of `signoff run signoff/lucidring_hd.toml --only reference` on the sample of commit 2fae12d gives the same four medians to two decimals, and at the other 120 points it gives rise_transition +12.76%, so the per-table medians depend on where they are taken. The arcs check, which simulates the same extracted netlists again, passed 13 of 13 items in each. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and it is not a sign-off.
 
 ## Commands
 
@@ -97,6 +97,8 @@ The extracted netlists carry no stress parameters, while every device card of th
 ### Kit tables
 
 `lucidring kit-tables` measures how far the extracted inv_1 lies from the kit's own timing tables, and how much of that the stress keys account for. It simulates inv_1 of both libraries at tt_025C_1v80 at the 49 points of the kit's own 7 x 7 grid, with the same arc decks as the libraries, on the extracted view and on the stress view. Each simulated cell_rise, cell_fall, rise_transition and fall_transition is compared with the kit's table of the same arc, read in seconds by the units of the kit's header. The kit writes a transition as the time between the slew thresholds divided by `slew_derate_from_library`, as the project writes its slew, so the two compare directly. In `reports/kit_tables.md` of run 54e0cfb the median cell_rise error is +25.76% (hd) and +24.59% (hdll) on the extracted view and +9.62% and +8.35% on the stress view, so the stress keys remove 63% and 66% of the median excess. The median rise_transition error falls from +29.55% and +26.93% to +13.18% and +11.06% (55% and 59% removed). The falling edge moves the other way, from -3.91% and -3.99% to +2.60% and +3.03% for cell_fall, because the stress keys lower the nfet_01v8 current.
+
+So the stress keys explain about two thirds of the rising gap, and the rest is not explained. On the stress view the rising edge still lies about 9% (cell_rise) and 11% to 13% (rise_transition) above the kit's tables, while the falling edge lies within about 3% of them. A probe at review found that model corner, model set, input shape, thresholds, temperature and supply do not account for it, and nothing in this project has looked further. The libraries are still characterised on the extracted netlists as written, because signoff judges exactly those, and they pass its extracted class.
 
 The written files say `driver_model : "ramp"` for both libraries, because both are characterised with a straight ramp, as signoff simulates them.
 
