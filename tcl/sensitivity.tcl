@@ -203,7 +203,7 @@ proc sensitivity::perturbed {type count} {
 
 # Build the batched job of one ring at one supply: every step of every device of some stages
 proc sensitivity::job {library corner type vdd estimate stages bins args} {
-    set options [dict merge {-scale 1 -step_fraction "" -parameters {vth l}} $args]
+    set options [dict merge [dict create -scale 1 -step_fraction "" -parameters {vth l} -tolerances [setting tolerances]] $args]
     set scale [dict get $options -scale]
     set parameters [dict get $options -parameters]
     if {![llength $parameters] || [llength [lsort -unique $parameters]] != [llength $parameters]
@@ -229,11 +229,14 @@ proc sensitivity::job {library corner type vdd estimate stages bins args} {
     if {$parameters ne {vth l}} {
         append tag "-[join $parameters ,]"
     }
+    if {[dict get $options -tolerances] ne [setting tolerances]} {
+        append tag "-[join [dict get $options -tolerances] {}]"
+    }
     if {[dict exists $options -devices]} {
         append tag "-[join [dict get $options -devices] ,]"
     }
     set job [ring::batch_job $library $corner $vdd $estimate $runs -ring $type -step_fraction $fraction \
-        -own [own_values $devices] -tag $tag -tolerances [setting tolerances]]
+        -own [own_values $devices] -tag $tag -tolerances [dict get $options -tolerances]]
     dict set job devices $devices
     dict set job type $type
     dict set job parameters $parameters
@@ -586,7 +589,57 @@ proc sensitivity::study {corner libraries types scope} {
         dict set points [lindex [split [dict get $job name] /] 0] [dict get $job type] [format %.3f [dict get $job vdd]] $point
     }
     set checks [checks $corner $libraries $types $periods $bins $points]
-    return [dict create corner $corner scope $scope points $points checks $checks]
+    set loose [loose $corner $libraries $types $periods $bins $points]
+    return [dict create corner $corner scope $scope points $points checks $checks loose $loose]
+}
+
+# Compare every dF/dVth at both ends of each allowed sweep with the one at the ring sweeps'
+# looser tolerances, to show which devices need the tighter ones. Reported, not a check.
+proc sensitivity::loose {corner libraries types periods bins points} {
+    set tolerances [dict get [ring::settings] tolerances]
+    set jobs {}
+    foreach library $libraries {
+        foreach type $types {
+            set count [llength [ring::stage_cells [ring::options [list -ring $type]]]]
+            set supplies [supplies $library $type]
+            foreach vdd [lsort -unique [list [lindex $supplies 0] [lindex $supplies end]]] {
+                set job [job $library $corner $type $vdd [dict get $periods $library $type $vdd] [perturbed $type $count] \
+                    [dict get $bins $library] -parameters {vth} -tolerances $tolerances]
+                dict set job compared [dict create library $library type $type vdd $vdd]
+                lappend jobs $job
+            }
+        }
+    }
+    set results [ring::run_batches $jobs]
+    set entries {}
+    foreach job $jobs {
+        set compared [dict get $job compared]
+        set reference [dict get $points [dict get $compared library] [dict get $compared type] [dict get $compared vdd] devices]
+        foreach device [dict get [result $job [dict get $results [dict get $job name]]] devices] reference_device $reference {
+            if {[dict get $device key] ne [dict get $reference_device key]} {
+                error "sensitivity: the loose-tolerance deck of [dict get $job name] lists [dict get $device key] where the study has [dict get $reference_device key]"
+            }
+            set base [dict get $reference_device s_vth]
+            set value [dict get $device s_vth]
+            lappend entries [dict merge $compared [dict create device [dict get $device key] cell [dict get $device cell] \
+                reference $base value $value change_percent [dict get [agreement $base $value 0] change_percent]]]
+        }
+    }
+    return $entries
+}
+
+# Return the greatest change in magnitude of some entries, with its sign; ties keep the first
+proc sensitivity::largest_change {entries} {
+    if {![llength $entries]} {
+        error "sensitivity: no changes to pick from"
+    }
+    set largest [lindex $entries 0]
+    foreach entry [lrange $entries 1 end] {
+        if {abs([check_number [dict get $entry change_percent]]) > abs([check_number [dict get $largest change_percent]])} {
+            set largest $entry
+        }
+    }
+    return $largest
 }
 
 # Check at both ends of each allowed sweep, at twice the step and at half the maximum time step: both
@@ -768,6 +821,33 @@ proc sensitivity::report {path study command run} {
             [dict get {step "twice the step" timestep "half the time step"} [dict get $check kind]] \
             [dict get $check reference] [dict get $check value] [dict get $check change_percent] \
             [expr {[dict get $check passed] ? "yes" : "no"}]]
+    }
+    # Compare with the ring sweeps' tolerances
+    if {[dict exists $study loose] && [llength [dict get $study loose]]} {
+        set own_cells [lmap {cell pins} [lucidring::config cells ring_cells] {expr {[dict exists $pins own] ? $cell : [continue]}}]
+        lappend lines "" "## The tighter tolerances" "" \
+            "Every dF/dVth of each ring at both ends of its allowed sweep is run again at the ring sweeps' tolerances [ring::tolerance_line [dict get [ring::settings] tolerances]]. The table gives, for the slow stage and for the inv_1 stages apart, the device whose dF/dVth moves most from the one above, as a share of its magnitude. The slow stage carries almost all of the Eq. (6) variance of NPASS-I and PPASS-I, so a small change there leaves Eq. (6) as it was, while a large change among the inv_1 stages would move the ratios, whose median they form." "" \
+            "| Library | Ring | Supply (V) | Slow stage: device | Change (%) | inv_1 stages: device | Change (%) |" \
+            "|---|---|---|---|---|---|---|"
+        set groups [dict create]
+        foreach entry [dict get $study loose] {
+            set side [expr {[dict get $entry cell] in $own_cells ? "slow" : "standard"}]
+            dict lappend groups [list [dict get $entry library] [dict get $entry type] [dict get $entry vdd]] [dict set entry side $side]
+        }
+        dict for {group entries} $groups {
+            lassign $group library type vdd
+            set row [format "| %s | %s | %.2f |" $library [ring_title $type] $vdd]
+            foreach side {slow standard} {
+                set chosen [lmap entry $entries {expr {[dict get $entry side] eq $side ? $entry : [continue]}}]
+                if {[llength $chosen]} {
+                    set largest [largest_change $chosen]
+                    append row [format " %s | %+.3f |" [dict get $largest device] [dict get $largest change_percent]]
+                } else {
+                    append row " none | |"
+                }
+            }
+            lappend lines $row
+        }
     }
     lappend lines "" "This report was made by `$command` in run $run."
     return [lucidring::write_report $path $lines]

@@ -111,6 +111,28 @@ foreach {name parameters} {unknown {vth q} twice {vth vth} none {}} {
     } -returnCodes error -result "sensitivity: the perturbed parameters must be vth, l or both, not '$parameters'"
 }
 
+test largest-change "the greatest change in magnitude is picked with its sign, in either order" -body {
+    set small {device a change_percent 0.4}
+    set large {device b change_percent -2.5}
+    list [dict get [sensitivity::largest_change [list $small $large]] device] \
+        [dict get [sensitivity::largest_change [list $large $small]] device]
+} -result {b b}
+
+test largest-change-empty "no changes to pick from fails" -body {
+    sensitivity::largest_change {}
+} -returnCodes error -result {sensitivity: no changes to pick from}
+
+test largest-change-garbled "a garbled change fails" -body {
+    sensitivity::largest_change {{device a change_percent 0.4} {device b change_percent nan}}
+} -returnCodes error -result {sensitivity: 'nan' is not a number}
+
+test job-tolerances "a job at other tolerances carries them in its deck and its name" -body {
+    set bins {inv_1 {X0 sky130_fd_pr__nfet_01v8__model.0 X1 sky130_fd_pr__pfet_01v8_hvt__model.0}}
+    set job [sensitivity::job hd $corner inv_std 1.8 0.5e-9 {1} $bins -parameters {vth} -tolerances {reltol 1e-5}]
+    list [regexp -line {^option method=gear reltol=1e-5$} [deck::fill ring_runs [dict get $job values]]] \
+        [string match *-vth-reltol1e-5 [dict get $job name]]
+} -result {1 1}
+
 test model-unknown "a device with no binned models fails" -body {
     sensitivity::model_names sky130_fd_pr__nokit
 } -returnCodes error -match glob -result {sensitivity: the device model file * has no binned models for sky130_fd_pr__nokit}
