@@ -600,12 +600,14 @@ proc sensitivity::loose {corner libraries types periods bins points} {
     set jobs {}
     foreach library $libraries {
         foreach type $types {
-            set count [llength [ring::stage_cells [ring::options [list -ring $type]]]]
+            set cells [ring::stage_cells [ring::options [list -ring $type]]]
+            set context [ring::context $library $corner $cells]
+            set sensitive [lmap device [ring::sensitive $context 1] {string cat stage1. [dict get $device name]}]
             set supplies [supplies $library $type]
             foreach vdd [lsort -unique [list [lindex $supplies 0] [lindex $supplies end]]] {
-                set job [job $library $corner $type $vdd [dict get $periods $library $type $vdd] [perturbed $type $count] \
+                set job [job $library $corner $type $vdd [dict get $periods $library $type $vdd] [perturbed $type [llength $cells]] \
                     [dict get $bins $library] -parameters {vth} -tolerances $tolerances]
-                dict set job compared [dict create library $library type $type vdd $vdd]
+                dict set job compared [dict create library $library type $type vdd $vdd sensitive $sensitive]
                 lappend jobs $job
             }
         }
@@ -621,7 +623,9 @@ proc sensitivity::loose {corner libraries types periods bins points} {
             }
             set base [dict get $reference_device s_vth]
             set value [dict get $device s_vth]
-            lappend entries [dict merge $compared [dict create device [dict get $device key] cell [dict get $device cell] \
+            set key [dict get $device key]
+            lappend entries [dict merge [dict remove $compared sensitive] [dict create device $key \
+                sensitive [expr {$key in [dict get $compared sensitive]}] \
                 reference $base value $value change_percent [dict get [agreement $base $value 0] change_percent]]]
         }
     }
@@ -824,21 +828,19 @@ proc sensitivity::report {path study command run} {
     }
     # Compare with the ring sweeps' tolerances
     if {[dict exists $study loose] && [llength [dict get $study loose]]} {
-        set own_cells [lmap {cell pins} [lucidring::config cells ring_cells] {expr {[dict exists $pins own] ? $cell : [continue]}}]
         lappend lines "" "## The tighter tolerances" "" \
-            "Every dF/dVth of each ring at both ends of its allowed sweep is run again at the ring sweeps' tolerances [ring::tolerance_line [dict get [ring::settings] tolerances]]. The table gives, for the slow stage and for the inv_1 stages apart, the device whose dF/dVth moves most from the one above, as a share of its magnitude. The slow stage carries almost all of the Eq. (6) variance of NPASS-I and PPASS-I, so a small change there leaves Eq. (6) as it was, while a large change among the inv_1 stages would move the ratios, whose median they form." "" \
-            "| Library | Ring | Supply (V) | Slow stage: device | Change (%) | inv_1 stages: device | Change (%) |" \
+            "Every dF/dVth of each ring at both ends of its allowed sweep is run again at the ring sweeps' tolerances [ring::tolerance_line [dict get [ring::settings] tolerances]]. The table gives, for the sensitive devices (both devices of INV-STD stage 1, the pass gate and the inverter device of the slow edge in NPASS-I and PPASS-I) and for every other device apart, the device whose dF/dVth moves most from the one above, as a share of its magnitude. The sensitive devices carry almost all of the Eq. (6) variance of NPASS-I and PPASS-I, so a small change there leaves Eq. (6) as it was, while the other devices form the median of the ratios above." "" \
+            "| Library | Ring | Supply (V) | Sensitive: device | Change (%) | Others: device | Change (%) |" \
             "|---|---|---|---|---|---|---|"
         set groups [dict create]
         foreach entry [dict get $study loose] {
-            set side [expr {[dict get $entry cell] in $own_cells ? "slow" : "standard"}]
-            dict lappend groups [list [dict get $entry library] [dict get $entry type] [dict get $entry vdd]] [dict set entry side $side]
+            dict lappend groups [list [dict get $entry library] [dict get $entry type] [dict get $entry vdd]] $entry
         }
         dict for {group entries} $groups {
             lassign $group library type vdd
             set row [format "| %s | %s | %.2f |" $library [ring_title $type] $vdd]
-            foreach side {slow standard} {
-                set chosen [lmap entry $entries {expr {[dict get $entry side] eq $side ? $entry : [continue]}}]
+            foreach side {1 0} {
+                set chosen [lmap entry $entries {expr {[dict get $entry sensitive] == $side ? $entry : [continue]}}]
                 if {[llength $chosen]} {
                     set largest [largest_change $chosen]
                     append row [format " %s | %+.3f |" [dict get $largest device] [dict get $largest change_percent]]
