@@ -251,13 +251,18 @@ proc pool::lengthen {job} {
     return $job
 }
 
-# Judge a deck of several runs. A run that stopped short of its window fails the
-# deck at once. A run that reached it with too few crossings is named as short;
-# a deck of one run is retried with a longer window instead.
+# Judge a deck of several runs, each with the deck's window or one of its own. A run
+# that stopped short of its window fails the deck at once. A run that reached it
+# without every figure it prints (too few crossings, or an output that did not settle)
+# is named as short; a deck of one run is retried with a longer window instead.
 proc pool::judge_runs {job output results} {
-    set window [dict get $results window]
     set short {}
     for {set run 1} {$run <= [dict get $job runs]} {incr run} {
+        if {[dict exists $results window_r$run]} {
+            set window [dict get $results window_r$run]
+        } else {
+            set window [dict get $results window]
+        }
         set reached [dict get $results reached_r$run]
         if {$reached < $window * (1 - 1e-9)} {
             set reason "run $run stopped at [format %.6g $reached] s of its [format %.6g $window] s window"

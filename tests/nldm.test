@@ -387,6 +387,17 @@ test finer-step-past "an output edge holding 24.9 steps is run again with 50 ste
     expr {abs([span_job 24.9] - 24.9e-12 / 50.0) < 1e-20}
 } -result 1
 
+# Runs that each reach a window of their own
+test judge-window-own-within "a run that reached its own window, longer than the first run's, is kept" -body {
+    set job [dict create runs 2 run_expect {delay_1} tries 0 expect {reached_r1 window_r1 reached_r2 window_r2} optional {delay_*}]
+    lindex [pool::judge $job "reached_r1 = 5e-09\nwindow_r1 = 5e-09\ndelay_1_r1 = 1e-11\nreached_r2 = 1e-08\nwindow_r2 = 1e-08\ndelay_1_r2 = 1e-11\n" ok] 0
+} -result ok
+
+test judge-window-own-past "a run past the first run's window but 1 ppm short of its own fails the deck" -body {
+    set job [dict create runs 2 run_expect {delay_1} tries 0 expect {reached_r1 window_r1 reached_r2 window_r2} optional {delay_*}]
+    pool::judge $job "reached_r1 = 5e-09\nwindow_r1 = 5e-09\ndelay_1_r1 = 1e-11\nreached_r2 = 0.999999e-08\nwindow_r2 = 1e-08\ndelay_1_r2 = 1e-11\n" ok
+} -result {fail {run 2 stopped at 9.99999e-09 s of its 1e-08 s window}}
+
 # Internal energy and leakage, against second simulations
 proc heavy_job {} {
     set context [nldm::context hd tt_025C_1v80 inv_1]
