@@ -209,15 +209,11 @@ proc nldm::window {header slew load} {
     return [dict create start $start rise $rise fall $fall settle $settle step $step]
 }
 
-# Build the job of one arc, side state and grid point
-proc nldm::arc_job {context arc state slew load {settle_factor 1}} {
+# Gather the deck values of one arc and side state that every load shares
+proc nldm::arc_values {context arc state} {
     variable settle_share
     set header [dict get $context header]
     set vdd [dict get $context vdd]
-    set window [window $header $slew $load]
-    if {$settle_factor != 1} {
-        dict set window settle [expr {$settle_factor * [dict get $window settle]}]
-    }
 
     # Output edges follow the state's sense
     if {[dict get $state sense] eq "positive"} {
@@ -226,12 +222,12 @@ proc nldm::arc_job {context arc state slew load {settle_factor 1}} {
         set edges {fall rise}
     }
     set values [dict create \
-        title "[dict get $context cell] [dict get $arc input] to [dict get $arc output] [state_label $state], [dict get $context library][view_label $context], [dict get $context corner], slew $slew load $load" \
+        label "[dict get $context cell] [dict get $arc input] to [dict get $arc output] [state_label $state], [dict get $context library][view_label $context], [dict get $context corner]" \
         models [dict get $context models] subckt [dict get $context subckt text] \
         cell [dict get $context cell] vdd $vdd \
         sides [side_sources $context [dict get $state sides]] \
         connections [connections $context [dict get $arc input] [dict get $arc output]] \
-        load $load settle_limit [expr {$settle_share * $vdd}] \
+        settle_limit [expr {$settle_share * $vdd}] \
         derate [dict get $header slew_derate_from_library] \
         input_rise [expr {$vdd * [dict get $header input_threshold_pct_rise] / 100.0}] \
         input_fall [expr {$vdd * [dict get $header input_threshold_pct_fall] / 100.0}]]
@@ -242,10 +238,135 @@ proc nldm::arc_job {context arc state slew load {settle_factor 1}} {
         dict set values upper_$number [expr {$vdd * [dict get $header slew_upper_threshold_pct_$edge] / 100.0}]
         dict set values final_$number [expr {$edge eq "rise" ? $vdd : 0}]
     }
+    return [list $values $edges]
+}
+
+# Build the job of one arc, side state and grid point in a deck of its own
+proc nldm::arc_job {context arc state slew load {settle_factor 1}} {
+    set window [window [dict get $context header] $slew $load]
+    if {$settle_factor != 1} {
+        dict set window settle [expr {$settle_factor * [dict get $window settle]}]
+    }
+    lassign [arc_values $context $arc $state] values edges
+    dict set values title "[dict get $values label], slew $slew load $load"
+    dict set values load $load
     set values [timing_values [dict merge $values $window]]
     return [dict create name [job_name $context $arc $state arc $slew $load] template arc values $values \
         expect {delay_1 slew_1 supply_1 swing_1 delay_2 slew_2 supply_2 swing_2 static_high static_low} \
         retry [settle_retry $context] edges $edges]
+}
+
+# Build the batched job of one arc, side state and slew: one run for each entry of a list
+# of loads, each a load and the factor on its first settling time
+proc nldm::batch_job {context arc state slew loads} {
+    if {![llength $loads]} {
+        error "nldm: a batched arc job needs at least one load"
+    }
+    set header [dict get $context header]
+    lassign [arc_values $context $arc $state] values edges
+    set run_list {}
+    foreach pair $loads {
+        lassign $pair load factor
+        set window [window $header $slew $load]
+        lappend run_list [dict create load $load step [dict get $window step] \
+            settle [expr {$factor * [dict get $window settle]}]]
+    }
+
+    # The ramps depend on the slew alone, so every run shares them
+    set window [window $header $slew [lindex $loads 0 0]]
+    foreach key {start rise fall} {
+        dict set values $key [dict get $window $key]
+    }
+    dict set values slew $slew
+    dict set values run_list $run_list
+    dict set values settle_scale 1
+    set runs [llength $run_list]
+    set expect {static_high static_low}
+    for {set run 1} {$run <= $runs} {incr run} {
+        lappend expect reached_r$run window_r$run
+    }
+    set retry [settle_retry $context]
+    dict set retry var settle_scale
+    dict set retry refill nldm::fill_runs
+    return [dict create name [job_name $context $arc $state runs $slew] template arc_runs \
+        values [fill_runs $values] expect $expect optional {delay_* slew_* supply_* swing_*} \
+        runs $runs run_expect {delay_1 slew_1 supply_1 swing_1 delay_2 slew_2 supply_2 swing_2} \
+        retry $retry edges $edges]
+}
+
+# Return the values of one run of a batched arc deck, with its own timing
+proc nldm::run_values {values number} {
+    set run [lindex [dict get $values run_list] $number-1]
+    set values [dict merge $values $run]
+    dict set values settle [expr {[dict get $values settle_scale] * [dict get $run settle]}]
+    return [timing_values $values]
+}
+
+# Write the title, the first run's netlist values and the control lines of every run of a
+# batched arc deck from its values
+proc nldm::fill_runs {values} {
+    set vdd [dict get $values vdd]
+    set count [llength [dict get $values run_list]]
+    set lines {}
+    for {set number 1} {$number <= $count} {incr number} {
+        set run [run_values $values $number]
+        foreach key {load step start rise_end second fall_end stop finish input_rise input_fall derate
+                     settle_limit edge_1 edge_2 output_1 output_2 lower_1 lower_2 upper_1 upper_2 final_1 final_2} {
+            set $key [dict get $run $key]
+        }
+        set ramp "0 0 $start 0 $rise_end $vdd $second $vdd $fall_end 0"
+        if {$number == 1} {
+            dict set values ramp $ramp
+            dict set values load $load
+        }
+        set tag _r$number
+        lappend lines "" "* Run $number, load $load" \
+            "alter cload $load" \
+            "alter @vin\[pwl\] = \[ $ramp \]" \
+            "tran $step $finish 0 $step" \
+            "let reached$tag = time\[length(time)-1\]" \
+            "let window$tag = $finish" \
+            "print reached$tag window$tag" \
+            "meas tran in_1$tag when v(in)=$input_rise rise=1" \
+            "meas tran out_1$tag when v(out)=$output_1 $edge_1=1" \
+            "meas tran lower_1$tag when v(out)=$lower_1 $edge_1=1" \
+            "meas tran upper_1$tag when v(out)=$upper_1 $edge_1=1" \
+            "meas tran charge_1$tag integ i(vdd) from=$start to=$second" \
+            "meas tran begin_1$tag find v(out) at=$start" \
+            "meas tran end_1$tag find v(out) at=$second" \
+            "meas tran in_2$tag when v(in)=$input_fall fall=1 td=$second" \
+            "meas tran out_2$tag when v(out)=$output_2 $edge_2=1 td=$second" \
+            "meas tran lower_2$tag when v(out)=$lower_2 $edge_2=1 td=$second" \
+            "meas tran upper_2$tag when v(out)=$upper_2 $edge_2=1 td=$second" \
+            "meas tran charge_2$tag integ i(vdd) from=$second to=$stop" \
+            "meas tran end_2$tag find v(out) at=$stop" \
+            "let settle_1$tag = abs(end_1$tag - $final_1)" \
+            "let settle_2$tag = abs(end_2$tag - $final_2)" \
+            "if settle_1$tag < $settle_limit" \
+            "  if settle_2$tag < $settle_limit" \
+            "    let delay_1$tag = out_1$tag - in_1$tag" \
+            "    let delay_2$tag = out_2$tag - in_2$tag" \
+            "    let slew_1$tag = abs(upper_1$tag - lower_1$tag) / $derate" \
+            "    let slew_2$tag = abs(upper_2$tag - lower_2$tag) / $derate" \
+            "    let supply_1$tag = -$vdd * charge_1$tag" \
+            "    let supply_2$tag = -$vdd * charge_2$tag" \
+            "    let swing_1$tag = end_1$tag - begin_1$tag" \
+            "    let swing_2$tag = end_2$tag - end_1$tag" \
+            "    print delay_1$tag slew_1$tag supply_1$tag swing_1$tag delay_2$tag slew_2$tag supply_2$tag swing_2$tag" \
+            "  end" \
+            "end" \
+            "destroy all"
+    }
+    dict set values runs [join $lines \n]
+
+    # Name the load of a deck of one run, and the count of a longer one
+    set slew [dict get $values slew]
+    if {$count == 1} {
+        dict set values title "[dict get $values label], slew $slew load [dict get $values load]"
+    } else {
+        dict set values title "[dict get $values label], slew $slew, $count loads"
+    }
+    return $values
 }
 
 # Place the two edges of a deck from its ramps and settling time
@@ -269,11 +390,15 @@ proc nldm::settle_retry {context} {
         message "the output of [dict get $context cell] did not settle"]
 }
 
-# Name a job after its cell, arc, state and point
-proc nldm::job_name {context arc state kind slew load} {
-    return [format "%s%s/%s/%s/%s-%s/%s/%s/%.6g/%.6g" [dict get $context library] [view_label $context name] \
+# Name a job after its cell, arc, state and point, or its slew alone for a batched job
+proc nldm::job_name {context arc state kind slew {load ""}} {
+    set name [format "%s%s/%s/%s/%s-%s/%s/%s/%.6g" [dict get $context library] [view_label $context name] \
         [dict get $context corner] [dict get $context cell] [dict get $arc input] [dict get $arc output] \
-        [state_label $state] $kind $slew $load]
+        [state_label $state] $kind $slew]
+    if {$load ne ""} {
+        append name [format /%.6g $load]
+    }
+    return $name
 }
 
 # Label a side state, such as B=1
@@ -362,29 +487,108 @@ proc nldm::slowest {candidates} {
     return $best
 }
 
-# Run arc jobs, and once more with a finer step those whose output edge held too few steps
-proc nldm::run_fine {jobs} {
-    variable span_steps
-    set results [pool::run $jobs]
-    set again {}
-    foreach job $jobs {
-        set name [dict get $job name]
-        set step [finer_step $job [dict get $results $name]]
-        if {$step ne ""} {
-            dict set job values step $step
-            lappend again $job
+# Make a job of one run of a batched arc job, its settling time a factor longer, with the
+# settle retries that the run has not used yet
+proc nldm::single_run {job number factor used} {
+    variable settle_retries
+    set values [dict get $job values]
+    set run [lindex [dict get $values run_list] $number-1]
+    dict set run settle [expr {$factor * [dict get $values settle_scale] * [dict get $run settle]}]
+    dict set values run_list [list $run]
+    dict set values settle_scale 1
+    dict set job values [fill_runs $values]
+    dict set job name "[dict get $job name]/run$number"
+    dict set job runs 1
+    dict set job expect {static_high static_low reached_r1 window_r1}
+    dict set job retry count [expr {$settle_retries - $used}]
+    return $job
+}
+
+# Return the job of one run of a batched arc job, as edge_results and finer_step read it
+proc nldm::run_job {job number} {
+    return [dict create name "[dict get $job name]/run$number" values [run_values [dict get $job values] $number] \
+        edges [dict get $job edges]]
+}
+
+# Return the figures of one run of a batched arc job under the names of a deck of its own,
+# with the number of longer settling times that the run needed
+proc nldm::run_results {job results number} {
+    set out [dict create static_high [dict get $results static_high] static_low [dict get $results static_low]]
+    foreach name [dict get $job run_expect] {
+        if {![dict exists $results ${name}_r$number]} {
+            error "nldm: run $number of job [dict get $job name] gives no $name"
         }
+        dict set out $name [dict get $results ${name}_r$number]
     }
-    if {![llength $again]} {
+    dict set out tries [expr {[dict exists $results tries_r$number] ? [dict get $results tries_r$number] : 0}]
+    return $out
+}
+
+# Run single-run jobs and put their figures into the results of their batched jobs, adding
+# the longer settling times that each needed to those that the run had used
+proc nldm::merge_singles {results singles} {
+    if {![llength $singles]} {
         return $results
     }
-    set finer [pool::run $again]
-    foreach job $again {
-        set name [dict get $job name]
-        if {[finer_step $job [dict get $finer $name]] ne ""} {
-            error "nldm: job $name still holds fewer than $span_steps steps across its output edge at a step of [dict get $job values step] s"
+    set more [pool::run [lmap entry $singles {lindex $entry 3}]]
+    foreach entry $singles {
+        lassign $entry name number used single
+        set figures [dict get $more [dict get $single name]]
+        foreach item [dict get $single run_expect] {
+            if {![dict exists $figures ${item}_r1]} {
+                error "nldm: job [dict get $single name] gives no $item"
+            }
+            dict set results $name ${item}_r$number [dict get $figures ${item}_r1]
         }
-        dict set results $name [dict get $finer $name]
+        set tries [expr {[dict exists $figures tries] ? [dict get $figures tries] : 0}]
+        dict set results $name tries_r$number [expr {$used + $tries}]
+    }
+    return $results
+}
+
+# Run batched arc jobs. A run whose output did not settle runs again alone with a longer
+# settling time, and then a run whose output edge held too few steps runs again alone
+# with a finer step and the settling time that it ended with.
+proc nldm::run_batches {jobs} {
+    variable settle_retry_factor
+    variable span_steps
+    set results [pool::run $jobs]
+
+    # Rerun alone each run whose output did not settle
+    set singles {}
+    foreach job $jobs {
+        set name [dict get $job name]
+        foreach number [dict get $results $name short] {
+            lappend singles [list $name $number 1 [single_run $job $number $settle_retry_factor 1]]
+        }
+    }
+    set results [merge_singles $results $singles]
+
+    # Rerun alone with a finer step each run whose output edge held too few steps
+    set singles {}
+    foreach job $jobs {
+        set name [dict get $job name]
+        for {set number 1} {$number <= [dict get $job runs]} {incr number} {
+            set figures [run_results $job [dict get $results $name] $number]
+            set step [finer_step [run_job $job $number] $figures]
+            if {$step eq ""} continue
+            set used [dict get $figures tries]
+            set single [single_run $job $number [expr {$settle_retry_factor ** $used}] $used]
+            set values [dict get $single values]
+            set run [lindex [dict get $values run_list] 0]
+            dict set run step $step
+            dict set values run_list [list $run]
+            dict set single values [fill_runs $values]
+            dict set single name "[dict get $single name]/finer"
+            lappend singles [list $name $number $used $single]
+        }
+    }
+    set results [merge_singles $results $singles]
+    foreach entry $singles {
+        lassign $entry name number used single
+        if {[finer_step [run_job $single 1] [run_results $single [dict get $results $name] $number]] ne ""} {
+            error "nldm: job [dict get $single name] still holds fewer than $span_steps steps across its output edge at a step of [dict get [lindex [dict get $single values run_list] 0] step] s"
+        }
     }
     return $results
 }
@@ -393,8 +597,8 @@ proc nldm::run_fine {jobs} {
 # time; return arc -> point -> edge -> figures, with the point's settle factor and the
 # greatest number of longer windows that a state of it needed
 proc nldm::simulate {context arcs requests} {
-    set jobs {}
-    set owners {}
+    # Gather the loads of each arc and slew in the order asked
+    set groups [dict create]
     set index 0
     foreach arc $arcs {
         foreach request [dict get $requests $index] {
@@ -402,38 +606,53 @@ proc nldm::simulate {context arcs requests} {
             if {$factor eq ""} {
                 set factor 1
             }
-            set point [list $slew $load]
-            foreach state [dict get $arc states] {
-                set job [arc_job $context $arc $state $slew $load $factor]
-                set name [dict get $job name]
-                if {[dict exists $owners $name]} {
-                    continue
-                }
-                dict set owners $name [list $index $point $job $factor]
-                lappend jobs $job
+            set key [list $index $slew]
+            if {![dict exists $groups $key $load]} {
+                dict set groups $key $load $factor
             }
         }
         incr index
     }
-    set results [run_fine $jobs]
+
+    # Build one deck for each arc, side state and slew
+    set jobs {}
+    set owners [dict create]
+    dict for {key loads} $groups {
+        lassign $key index slew
+        set arc [lindex $arcs $index]
+        foreach state [dict get $arc states] {
+            set job [batch_job $context $arc $state $slew [lmap {load factor} $loads {list $load $factor}]]
+            dict set owners [dict get $job name] [list $index $slew $job]
+            lappend jobs $job
+        }
+    }
+    set results [run_batches $jobs]
 
     # Keep the slowest state at each point and edge
     set collected [dict create]
     set settling [dict create]
     dict for {name owner} $owners {
-        lassign $owner index point job factor
-        set result [dict get $results $name]
-        set figures [edge_results $job $result]
-        dict for {edge values} $figures {
-            dict lappend collected [list $index $point $edge] [dict merge $values [dict create state $name]]
-        }
-        set tries [expr {[dict exists $result tries] ? [dict get $result tries] : 0}]
-        set key [list $index $point]
-        if {![dict exists $settling $key] || $tries > [lindex [dict get $settling $key] 1]} {
-            dict set settling $key [list $factor $tries]
+        lassign $owner index slew job
+        set number 0
+        foreach {load factor} [dict get $groups [list $index $slew]] {
+            incr number
+            set point [list $slew $load]
+            set result [run_results $job [dict get $results $name] $number]
+            set figures [edge_results [run_job $job $number] $result]
+            dict for {edge values} $figures {
+                dict lappend collected [list $index $point $edge] [dict merge $values [dict create state $name/run$number]]
+            }
+            set tries [dict get $result tries]
+            set key [list $index $point]
+            if {![dict exists $settling $key] || $tries > [lindex [dict get $settling $key] 1]} {
+                dict set settling $key [list $factor $tries]
+            }
         }
     }
     set points [dict create]
+    for {set index 0} {$index < [llength $arcs]} {incr index} {
+        dict set points $index [dict create]
+    }
     dict for {key candidates} $collected {
         lassign $key index point edge
         dict set points $index $point $edge [slowest $candidates]
@@ -447,19 +666,18 @@ proc nldm::simulate {context arcs requests} {
     return $points
 }
 
-# Return the factor on the first settling time of each requested point. A point already
-# simulated keeps its own, so that its deck is the same one. A new point takes the
-# greatest settling time that the grid points around it ended with, because a settling
-# time too short costs a whole deck before the longer window.
+# Return the factor on the first settling time of each requested point that is not yet
+# simulated. A point already simulated is left out and keeps the figures of its own deck,
+# because a deck holds every load of a slew, and asking for the point again in another list
+# of loads would make another deck. A new point takes the greatest settling time that the
+# grid points around it ended with, because a settling time too short costs a deck of its
+# own before the longer window.
 proc nldm::settle_requests {points first second requested} {
     variable settle_retry_factor
     set requests {}
     foreach point $requested {
         lassign $point x y
-        if {[dict exists $points [list $x $y] settle_factor]} {
-            lappend requests [list $x $y [dict get $points [list $x $y] settle_factor]]
-            continue
-        }
+        if {[dict exists $points [list $x $y] settle_factor]} continue
         set factor 1
         foreach corner_x [table::enclosing $first $x] {
             foreach corner_y [table::enclosing $second $y] {

@@ -15,6 +15,13 @@ set ::cache::folder [file join $work cache]
 set ::pool::folder [file join $work run]
 set ::pool::quiet 1
 
+# Return an hd inv_1 context whose cell is a made-up netlist of the same ports
+proc made_up_context {lines} {
+    set context [nldm::context hd tt_025C_1v80 inv_1]
+    dict set context subckt text [join [list ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y" {*}$lines ".ends"] \n]
+    return $context
+}
+
 # Build points of a made-up arc on a 2 x 2 grid with one centre point
 proc made_up_points {centre_delay} {
     set points [dict create]
@@ -163,36 +170,33 @@ test pin-capacitance-hand "a 2 fF capacitor added at the pin adds 2 fF, within 1
 
 # Settling limit of 1% of the supply, on a first-order cell whose residue is known
 proc settle_job {share} {
-    set context [nldm::context hd tt_025C_1v80 inv_1]
-    dict set context subckt text [join {
-        ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y"
-        "bdrive drive VGND v=1.8-v(A)"
-        "rdrive drive Y 10k"
-        "cinner Y VGND 10f"
-        ".ends"
-    } \n]
+    set context [made_up_context {"bdrive drive VGND v=1.8-v(A)" "rdrive drive Y 10k" "cinner Y VGND 10f"}]
     set arc [lindex [nldm::arcs [dict get $context function]] 0]
-    set job [nldm::arc_job $context $arc [lindex [dict get $arc states] 0] 10e-12 5e-16]
+    set job [nldm::batch_job $context $arc [lindex [dict get $arc states] 0] 10e-12 {{5e-16 1}}]
     dict unset job retry
 
     # Place the window end where the output is the given share of the supply from its rail
     set tau [expr {10e3 * (10e-15 + 5e-16)}]
     set ramp [dict get $job values rise]
     set settle [expr {$tau * log($tau / $ramp * (1.0 - exp(-$ramp / $tau)) / $share)}]
-    dict set job values settle $settle
-    dict set job values [nldm::timing_values [dict get $job values]]
+    set values [dict get $job values]
+    dict set values run_list [list [dict replace [lindex [dict get $values run_list] 0] settle $settle]]
+    dict set job values [nldm::fill_runs $values]
     dict set job name "settle [format %.4f $share]"
     return $job
 }
 
 test settle-within "an output 0.95% of the supply from its rail has settled" -body {
     set job [settle_job 0.0095]
-    dict exists [pool::run [list $job]] [dict get $job name] delay_1
-} -result 1
+    set results [dict get [pool::run [list $job]] [dict get $job name]]
+    list [dict get $results short] [dict exists $results delay_1_r1]
+} -result {{} 1}
 
-test settle-past "an output 1.05% of the supply from its rail has not settled" -body {
-    pool::run [list [settle_job 0.0105]]
-} -returnCodes error -match glob -result {job settle 0.0105 failed: measure: missing delay_1*}
+test settle-past "an output 1.05% of the supply from its rail has not settled, so its run is named as short" -body {
+    set job [settle_job 0.0105]
+    set results [dict get [pool::run [list $job]] [dict get $job name]]
+    list [dict get $results short] [dict exists $results delay_1_r1]
+} -result {1 0}
 
 # Pin capacitance, against the charge that its own deck prints
 test pin-capacitance-deck "the rise capacitance is the deck's charge over the 1.8 V swing" -body {
@@ -288,9 +292,8 @@ test unseen-hd-cell-fall "the written hd inv_1 cell_fall holds 0.84631 ns and 1.
     # Simulate the point with the method's own deck
     set context [nldm::context hd tt_025C_1v80 inv_1]
     set arc [lindex [nldm::arcs [dict get $context function]] 0]
-    set job [nldm::arc_job $context $arc [lindex [dict get $arc states] 0] 0.84631e-9 1.674e-15]
-    set results [dict get [nldm::run_fine [list $job]] [dict get $job name]]
-    set simulated [dict get [nldm::edge_results $job $results] fall delay]
+    set points [dict get [nldm::simulate $context [list $arc] [dict create 0 {{0.84631e-9 1.674e-15}}]] 0]
+    set simulated [dict get $points {0.84631e-9 1.674e-15} fall delay]
     set error [expr {abs($written - $simulated)}]
     puts [format "unseen point: table %.3f ps, ngspice %.3f ps, error %.3f ps" [expr {$written * 1e12}] \
         [expr {$simulated * 1e12}] [expr {$error * 1e12}]]
@@ -301,7 +304,6 @@ test unseen-hd-cell-fall "the written hd inv_1 cell_fall holds 0.84631 ns and 1.
 proc halved_change {library corner_name} {
     set context [nldm::context $library tt_025C_1v80 inv_1]
     set arc [lindex [nldm::arcs [dict get $context function]] 0]
-    set state [lindex [dict get $arc states] 0]
     set grid [dict get $context grid]
     if {$corner_name eq "slow-light"} {
         lassign [list [lindex [dict get $grid index_1] end] [lindex [dict get $grid index_2] 0]] slew load
@@ -312,10 +314,12 @@ proc halved_change {library corner_name} {
     foreach steps [list $nldm::edge_steps [expr {2 * $nldm::edge_steps}]] {
         set saved $nldm::edge_steps
         set nldm::edge_steps $steps
-        set job [nldm::arc_job $context $arc $state $slew $load]
-        set nldm::edge_steps $saved
-        set results [dict get [nldm::run_fine [list $job]] [dict get $job name]]
-        lappend figures [nldm::edge_results $job $results]
+        try {
+            set points [dict get [nldm::simulate $context [list $arc] [dict create 0 [list [list $slew $load]]]] 0]
+        } finally {
+            set nldm::edge_steps $saved
+        }
+        lappend figures [dict get $points [list $slew $load]]
     }
     lassign [nldm::step_change {*}$figures] worst change
     puts [format "step: %s %s, halving the step moves the %s %s by %.3g of the limit" $library $corner_name \
@@ -387,6 +391,163 @@ test finer-step-past "an output edge holding 24.9 steps is run again with 50 ste
     expr {abs([span_job 24.9] - 24.9e-12 / 50.0) < 1e-20}
 } -result 1
 
+# Batched decks, each holding every load of one arc, side state and slew
+puts "nldm: batched decks"
+
+# Return the hd inv_1 slews and loads of the committed sample library, in seconds and farads
+proc committed_grid {} {
+    set path [lucidring::path liberty sample lucidring_sky130_fd_sc_hd__tt_025C_1v80.lib]
+    set header [kit::read_header_file $path]
+    set time [kit::unit_scale [dict get $header time_unit]]
+    set capacitance [kit::unit_scale [dict get $header capacitive_load_unit]]
+    set table [dict get [lindex [liberty::read_tables $path] 0] table]
+    return [list [lmap value [dict get $table index_1] {expr {$value * $time}}] \
+        [lmap value [dict get $table index_2] {expr {$value * $capacitance}}]]
+}
+
+# Return the hd inv_1 arc, its state and the batched job of the 13 committed loads at the middle slew
+proc committed_batch {} {
+    set context [nldm::context hd tt_025C_1v80 inv_1]
+    set arc [lindex [nldm::arcs [dict get $context function]] 0]
+    set state [lindex [dict get $arc states] 0]
+    lassign [committed_grid] slews loads
+    set slew [lindex $slews 6]
+    return [list $context $arc $state $slew $loads \
+        [nldm::batch_job $context $arc $state $slew [lmap load $loads {list $load 1}]]]
+}
+
+# The last digits of an ngspice run move with the control commands that run before its tran,
+# and one alter of its unchanged load moves a deck of its own to the batched figure (test
+# batch-alter-digits). The supply charge, a small net of far larger currents, shows them
+# first, so it is held to 1e-5 of itself and every other figure to its printed digits.
+test batch-equal-single "a deck of the 13 committed loads of one slew gives the delays, slews, swings and static powers of 13 decks of their own, and their supply charges within 1e-5" -body {
+    lassign [committed_batch] context arc state slew loads batch
+    set singles [lmap load $loads {nldm::arc_job $context $arc $state $slew $load}]
+    set results [pool::run [list $batch {*}$singles]]
+    set batched [dict get $results [dict get $batch name]]
+    set unequal {}
+    set equal 0
+    set worst 0.0
+    set number 0
+    foreach single $singles {
+        incr number
+        set alone [dict get $results [dict get $single name]]
+        foreach name [dict get $batch run_expect] {
+            set value [dict get $alone $name]
+            set other [dict get $batched ${name}_r$number]
+            if {[string match supply_* $name]} {
+                set worst [expr {max($worst, abs($other - $value) / abs($value))}]
+            } elseif {$value == $other} {
+                incr equal
+            } else {
+                lappend unequal "run $number $name $value $other"
+            }
+        }
+        foreach name {static_high static_low} {
+            if {[dict get $alone $name] == [dict get $batched $name]} {
+                incr equal
+            } else {
+                lappend unequal "run $number $name [dict get $alone $name] [dict get $batched $name]"
+            }
+        }
+    }
+    puts [format "  slew %.6g s: %d figures equal as printed, supply charges within %.2e of themselves" $slew $equal $worst]
+    list $unequal [expr {$worst <= 1e-5}]
+} -result {{} 1}
+
+test batch-alter-digits "one alter of its unchanged load before the tran moves a deck of its own to the supply charge of the batched run" -body {
+    lassign [committed_batch] context arc state slew loads batch
+    set batched [dict get [pool::run [list $batch]] [dict get $batch name]]
+    set load [lindex $loads 8]
+    set single [nldm::arc_job $context $arc $state $slew $load]
+    set altered $single
+    set text [pool::deck_text $single]
+    set at [string first "\ntran " $text]
+    dict set altered deck [string cat [string range $text 0 $at] "alter cload $load\n" [string range $text $at+1 end]]
+    dict set altered name "[dict get $single name]/altered"
+    set results [pool::run [list $single $altered]]
+    set plain [dict get $results [dict get $single name] supply_1]
+    set moved [dict get $results [dict get $altered name] supply_1]
+    puts [format "  run 9: alone %.8g J, with one alter %.8g J, batched %.8g J" $plain $moved [dict get $batched supply_1_r9]]
+    list [expr {$moved == [dict get $batched supply_1_r9]}] [expr {$plain != $moved}]
+} -result {1 1}
+
+test batch-abort-middle "a middle run that stops short of its window fails the deck at once with its number" -body {
+    lassign [committed_batch] context arc state slew loads batch
+    set job [nldm::batch_job $context $arc $state $slew [lmap load [lrange $loads 0 2] {list $load 1}]]
+    set text [pool::deck_text $job]
+    regsub {\n\* Run 2, [^\n]*\n} $text "&stop when time > 1e-10\n" text
+    dict set job deck $text
+    nldm::run_batches [list $job]
+} -returnCodes error -match glob -result {job hd/tt_025C_1v80/sky130_fd_sc_hd__inv_1/A-Y/alone/runs/2.82311e-10 failed: run 2 stopped at 1.0*e-10 s of its *e-09 s window*}
+
+# A first-order cell whose settling time at 0.5 fF is short of its 1% limit, and long enough at 10 fF and 100 fF
+proc slow_context {} {
+    return [made_up_context {"bdrive drive VGND v=1.8-v(A)" "rdrive drive Y 5k" "cinner Y VGND 12f"}]
+}
+
+test batch-settle-alone "a middle run whose output did not settle runs again alone with four times its settling time, and the other runs keep the deck's figures" -body {
+    set context [slow_context]
+    set arc [lindex [nldm::arcs [dict get $context function]] 0]
+    set state [lindex [dict get $arc states] 0]
+    set job [nldm::batch_job $context $arc $state 10e-12 {{1e-14 1} {5e-16 1} {1e-13 1}}]
+    set name [dict get $job name]
+    set first [dict get [pool::run [list $job]] $name]
+    set results [dict get [nldm::run_batches [list $job]] $name]
+    set single [nldm::arc_job $context $arc $state 10e-12 5e-16 4]
+    set alone [dict get [pool::run [list $single]] [dict get $single name]]
+    set points [dict get [nldm::simulate $context [list $arc] [dict create 0 {{10e-12 1e-14} {10e-12 5e-16} {10e-12 1e-13}}]] 0]
+    puts [format "  short runs %s; run 2 delay %.7g s alone at four times the settling time, %.7g s in the results" \
+        [dict get $first short] [dict get $alone delay_1] [dict get $results delay_1_r2]]
+    list [dict get $first short] [expr {[dict get $results delay_1_r2] == [dict get $alone delay_1]}] \
+        [expr {[dict get $results delay_1_r1] == [dict get $first delay_1_r1] && [dict get $results delay_1_r3] == [dict get $first delay_1_r3]}] \
+        [lmap load {1e-14 5e-16 1e-13} {dict get $points [list 10e-12 $load] tries}]
+} -result {2 1 1 {0 1 0}}
+
+# A cell of high gain whose output edge at 1 fF is far sharper than its 1 ns input ramp
+proc sharp_context {} {
+    return [made_up_context {"bdrive drive VGND v=0.9-0.9*tanh(40*(v(A)-0.9))" "rdrive drive Y 3k" "cinner Y VGND 1f"}]
+}
+
+test batch-finer-alone "a middle run whose output edge holds fewer than 25 steps runs again alone with 50 steps across it, and the other runs keep the deck's figures" -body {
+    set context [sharp_context]
+    set arc [lindex [nldm::arcs [dict get $context function]] 0]
+    set state [lindex [dict get $arc states] 0]
+    set job [nldm::batch_job $context $arc $state 1e-9 {{1e-13 1} {1e-15 1} {1e-12 1}}]
+    set name [dict get $job name]
+    set first [dict get [pool::run [list $job]] $name]
+    set steps {}
+    set finer {}
+    for {set number 1} {$number <= 3} {incr number} {
+        set run [nldm::run_job $job $number]
+        set figures [nldm::run_results $job $first $number]
+        set span [expr {min([dict get $figures slew_1], [dict get $figures slew_2]) * [dict get $run values derate]}]
+        lappend steps [format %.1f [expr {$span / [dict get $run values step]}]]
+        lappend finer [expr {[nldm::finer_step $run $figures] ne ""}]
+    }
+    set step [nldm::finer_step [nldm::run_job $job 2] [nldm::run_results $job $first 2]]
+    set results [dict get [nldm::run_batches [list $job]] $name]
+    set fine [nldm::finer_step [dict create values [dict create step $step derate [dict get $job values derate]]] \
+        [nldm::run_results $job $results 2]]
+    puts [format "  steps across the output edges %s; run 2 slew %.7g s at its first step, %.7g s at 50 steps" \
+        $steps [dict get $first slew_1_r2] [dict get $results slew_1_r2]]
+    list $finer [expr {[dict get $results slew_1_r2] != [dict get $first slew_1_r2]}] $fine \
+        [expr {[dict get $results slew_1_r1] == [dict get $first slew_1_r1] && [dict get $results slew_1_r3] == [dict get $first slew_1_r3]}]
+} -result {{0 1 0} 1 {} 1}
+
+test batch-rebuild "a second refinement of the same arc simulates no new deck and gives the same tables" -body {
+    set context [nldm::context hd tt_025C_1v80 inv_1]
+    dict set context grid [dict create index_1 {2e-11 4e-10} index_2 {1e-15 2e-14}]
+    set first [nldm::arc_tables $context]
+    set before [llength [glob -nocomplain -directory $::cache::folder */*]]
+    set second [nldm::arc_tables $context]
+    set after [llength [glob -nocomplain -directory $::cache::folder */*]]
+    set check [dict get [lindex $first 0] check]
+    puts [format "  final grid %dx%d, %d check points, %d cache entries after the first and %d after the second" \
+        [dict get $check first] [dict get $check second] [dict get $check points] $before $after]
+    list [expr {$after == $before}] [expr {$first eq $second}]
+} -result {1 1}
+
 # Runs that each reach a window of their own
 test judge-window-own-within "a run that reached its own window, longer than the first run's, is kept" -body {
     set job [dict create runs 2 run_expect {delay_1} tries 0 expect {reached_r1 window_r1 reached_r2 window_r2} optional {delay_*}]
@@ -397,6 +558,11 @@ test judge-window-own-past "a run past the first run's window but 1 ppm short of
     set job [dict create runs 2 run_expect {delay_1} tries 0 expect {reached_r1 window_r1 reached_r2 window_r2} optional {delay_*}]
     pool::judge $job "reached_r1 = 5e-09\nwindow_r1 = 5e-09\ndelay_1_r1 = 1e-11\nreached_r2 = 0.999999e-08\nwindow_r2 = 1e-08\ndelay_1_r2 = 1e-11\n" ok
 } -result {fail {run 2 stopped at 9.99999e-09 s of its 1e-08 s window}}
+
+test batch-no-load "a batched job of no load fails" -body {
+    lassign [committed_batch] context arc state slew
+    nldm::batch_job $context $arc $state $slew {}
+} -returnCodes error -result {nldm: a batched arc job needs at least one load}
 
 # Internal energy and leakage, against second simulations
 proc heavy_job {} {
@@ -417,11 +583,11 @@ proc settled_points {tries} {
 }
 set no_tries {{1 10} 0 {1 20} 0 {2 10} 0 {2 20} 0 {3 10} 0 {3 20} 0}
 
-test settle-known "a point already simulated keeps its own settle factor" -body {
+test settle-known "a point already simulated is not asked for again, and a new point beside it takes its settle factor" -body {
     set points [settled_points $no_tries]
     dict set points {2 20} settle_factor 4
-    nldm::settle_requests $points {1 2 3} {10 20} {{2 20} {1 10}}
-} -result {{2 20 4} {1 10 1}}
+    nldm::settle_requests $points {1 2 3} {10 20} {{2 20} {1.5 15} {1 10}}
+} -result {{1.5 15 4}}
 
 test settle-new "a new point takes the greatest settling that the grid points around it ended with" -body {
     set points [settled_points [dict replace $no_tries {2 20} 1 {3 10} 2]]

@@ -74,15 +74,17 @@ A command that fails prints the job, cell or file at fault. A failed ngspice job
 
 ## How a library is characterised
 
-Each cell arc is simulated on the kit cell's own grid of input slew and output load. One deck holds a rising and a falling input edge, so it gives both output edges. The input is a straight ramp whose time between the slew thresholds is the index value times `slew_derate_from_library` (1.0 for hd, 0.75 for hdll). Delay runs from the input threshold to the output threshold, and the written slew is the output time between the slew thresholds divided by the derate. The thresholds, units and operating conditions are read from the kit Liberty of the same library and corner, and never typed into the project.
+Each cell arc is simulated on the kit cell's own grid of input slew and output load. One deck covers every load of one input slew of one arc and side state, because loading the device models costs more than a short transient. Its control block runs the loads in turn and changes only what differs between them: the load (with `alter`), the timing of the input source, and the step and window, which depend on the load. Each run prints its figures with its number (`delay_1_r7`) and the simulation time it reached, and the plot is destroyed before the next run. Each run holds a rising and a falling input edge, so it gives both output edges. The input is a straight ramp whose time between the slew thresholds is the index value times `slew_derate_from_library` (1.0 for hd, 0.75 for hdll). Delay runs from the input threshold to the output threshold, and the written slew is the output time between the slew thresholds divided by the derate. The thresholds, units and operating conditions are read from the kit Liberty of the same library and corner, and never typed into the project.
 
-The maximum time step of a deck is a fiftieth of the expected output edge, which is the larger of a 5 kohm drive into the load and the input ramp divided by 20 (the cell's gain sharpens a slow ramp). The input crossings need no step of their own, because the corners of the ramp are breakpoints and the ramp is straight between them. Each run is then checked on its own measured output edge: where the time between the slew thresholds holds fewer than 25 steps, the deck is run once more with a fiftieth of that time as its step, and a deck that still falls short stops the build.
+The maximum time step of a run is a fiftieth of the expected output edge, which is the larger of a 5 kohm drive into the load and the input ramp divided by 20 (the cell's gain sharpens a slow ramp). The input crossings need no step of their own, because the corners of the ramp are breakpoints and the ramp is straight between them. Each run is then checked on its own measured output edge: where the time between the slew thresholds holds fewer than 25 steps, the run is simulated again alone, in a deck of its own, with a fiftieth of that time as its step and the settling time that it ended with, and a run that still falls short stops the build.
 
-The settling time after each input ramp is first estimated as 0.2 ns plus 50 kohm times the load. A deck whose output has not settled within 1% of the supply by the end of a window runs again with a settling time four times longer, at most three times, and the cached results say how many such retries it needed. At 1.2 V the extracted inv_1 needed such retries at about half of its points (1,488 hd and 1,628 hdll decks in the `.ci/run` of commit 3997c01), and each cost a whole deck. A midpoint or lattice point therefore starts with the longest settling time that the grid points around it ended with, while a point simulated already keeps its own deck, so a cached build runs the same decks. In the `.ci/run` of commit 9575fed the two 1.2 V libraries retried 117 (hd) and 153 (hdll) decks.
+A run that stopped short of its window (no convergence, a timestep too small) fails the whole deck at once with the run's number, and is never retried. The settling time after each input ramp is first estimated as 0.2 ns plus 50 kohm times the load. A run whose output has not settled within 1% of the supply by the end of a window runs again alone, in a deck of its own, with a settling time four times longer, at most three times in all, and the cached results say how many such retries it needed. At 1.2 V the extracted inv_1 needed such retries at about half of its points (1,488 hd and 1,628 hdll decks in the `.ci/run` of commit 3997c01), and each cost a whole deck. A midpoint or lattice point therefore starts with the longest settling time that the grid points around it ended with. A point simulated already is not asked for again and keeps the figures of its own deck, so a cached build runs the same decks. In the `.ci/run` of commit 9575fed the two 1.2 V libraries retried 117 (hd) and 153 (hdll) decks.
+
+A batched deck gives the figures of single decks to their printed digits, except for last digits that ngspice moves with the control commands it runs before a `tran`. On hd inv_1 at tt_025C_1v80, a deck of the 13 committed loads at the middle slew (0.282 ns) gave the same delays, slews, swings and static powers as 13 decks of their own, and supply charges within 2.2e-6 of themselves (test `batch-equal-single`). A deck of its own that runs one `alter` of its unchanged load before the `tran` gives the supply charge of the batched run exactly (test `batch-alter-digits`), so the difference is not one of the circuit. The supply charge of a falling output is a small net of far larger currents, so it shows these digits first. At the first, fourth, tenth and last slew of the same table, one delay differed in the last of its seven printed digits (0.1 fs in 71 ps) and the supply charges differed by at most 5.8e-6 of themselves.
 
 The grid is refined where bilinear interpolation would be poor. A midpoint is simulated between every pair of neighbouring index values and at the centre of every cell of the grid. Where interpolation misses a midpoint's delay or slew by more than 2% or 1 ps, whichever is larger, the midpoint joins the index. At most two rounds are run and each index holds at most 13 points. The final grid is then checked at a fixed lattice of points that are not grid points: a quarter, a half and three quarters of every interval of both indexes, on the grid lines and between them, so 2,232 points on a 13 × 13 grid. The quarter points are simulated for this check alone. Each is simulated with the same deck and compared with the bilinear value of the tables against the specification's arc bound of 5% or 2 ps, whichever is larger. An arc that misses it is left out of the written library and must stand on the pending list with its error. `reports/arc_check.md` gives each arc's final grid and the worst lattice point of each of its tables, and `build/liberty/refinement.txt` holds the same in text.
 
-Where a cell has side inputs, every side state that sensitises an arc is simulated and the table holds the slowest. Pin capacitance is the charge into the pin over the swing, rise and fall separately. Leakage is the power from every source in each input state. Internal energy is the supply energy of an edge less the leakage of its window and, for a rising output, the energy that the supply gave the load, which is VDD × C × the output's swing over the window. The leakage of a window is the static supply power of the input level that the edge ends in, from an operating point at the end of the same deck, times the window's length.
+Where a cell has side inputs, every side state that sensitises an arc is simulated and the table holds the slowest. Pin capacitance is the charge into the pin over the swing, rise and fall separately. Leakage is the power from every source in each input state. Internal energy is the supply energy of an edge less the leakage of its window and, for a rising output, the energy that the supply gave the load, which is VDD × C × the output's swing over the window. The leakage of a window is the static supply power of the input level that the edge ends in, times the window's length. It comes from two operating points at the end of the deck, one at each input level, which every run of the deck shares because they do not depend on the load.
 
 Every written table is then searched for a point far off its neighbours, along its rows and its columns. An inner point is judged against the line through its two neighbours, and an end point against the nearest two inner points that passed. A point further from that line than its larger neighbour's magnitude (so twice its equal neighbours, or of the opposite sign) stops the build with its table, row and column, because it marks a broken measurement and not a property of the cell.
 
