@@ -200,6 +200,60 @@ proc study::lattice_report {library corner path} {
     close $handle
 }
 
+# Time an arc point of hd inv_1 as decks of their own through the pool and as runs of one
+# batched deck, on the loads of one slew of the committed table
+proc study::bench {} {
+    set library hd
+    set corner tt_025C_1v80
+    set context [nldm::context $library $corner inv_1]
+    set arc [lindex [nldm::arcs [dict get $context function]] 0]
+    set state [lindex [dict get $arc states] 0]
+
+    # Take the loads and the middle slew of the committed table
+    set path [lucidring::path liberty sample [library_name $library $corner].lib]
+    set header [kit::read_header_file $path]
+    set time [kit::unit_scale [dict get $header time_unit]]
+    set capacitance [kit::unit_scale [dict get $header capacitive_load_unit]]
+    set table [dict get [lindex [liberty::read_tables $path] 0] table]
+    set slews [dict get $table index_1]
+    set slew [expr {[lindex $slews [expr {[llength $slews] / 2}]] * $time}]
+    set loads [lmap value [dict get $table index_2] {expr {$value * $capacitance}}]
+    set count [llength $loads]
+    set singles [lmap load $loads {nldm::arc_job $context $arc $state $slew $load}]
+    set batch [nldm::batch_job $context $arc $state $slew [lmap load $loads {list $load 1}]]
+    puts [format "bench: %s inv_1 at %s, slew %.6g ns, the %d loads of the committed table" $library $corner \
+        [expr {$slew * 1e9}] $count]
+
+    # Simulate into a cache of its own, so that neither side finds its decks cached
+    set folder [lucidring::path build bench]
+    file delete -force $folder
+    set saved [list $::cache::folder $::pool::folder]
+    set ::cache::folder [file join $folder cache]
+    set ::pool::folder [file join $folder run]
+    try {
+        # Hash the model files before the clock starts
+        cache::key [pool::deck_text $batch]
+
+        # Time both sides
+        set start [clock milliseconds]
+        pool::run $singles
+        set single_seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+        set start [clock milliseconds]
+        pool::run [list $batch]
+        set batch_seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    } finally {
+        lassign $saved ::cache::folder ::pool::folder
+    }
+
+    # Count both workers for the whole of the pool's time
+    set single_point [expr {$single_seconds * $::pool::size / $count}]
+    set batch_point [expr {$batch_seconds / $count}]
+    puts [format "bench: %d decks of their own through the pool on %d workers: %.2f s, %.3f worker-seconds a point" \
+        $count $::pool::size $single_seconds $single_point]
+    puts [format "bench: one deck of %d runs in one ngspice: %.2f s, %.3f s a point" $count $batch_seconds $batch_point]
+    puts [format "bench: a point costs %.2f times as much in a deck of its own" [expr {$single_point / $batch_point}]]
+}
+
 # Read the keys of signoff/pending
 proc study::pending_keys {} {
     return [lmap row [pending::read [lucidring::path signoff pending]] {lindex $row 0}]

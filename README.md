@@ -67,6 +67,7 @@ In the `.ci/run` of commit 9575fed both configurations ended `SIGNOFF PASS`, wit
 | `bin/lucidring quick` | the Monte Carlo of the gated comparisons with 50 samples, reported in `build/reports/` |
 | `bin/lucidring run` | `extract`, `liberty`, `kit-tables`, `rings`, `range`, `sensitivity`, `eq6` and `montecarlo` (`make`) |
 | `bin/lucidring sample` | `extract`, `liberty`, `rings`, `sensitivity` and `eq6` at the supplies of the gated comparisons, and the Monte Carlo of the gated comparisons, reported in `build/reports/` (`make sample`, which CI runs) |
+| `bin/lucidring bench` | times an arc point of hd inv_1 at tt_025C_1v80 on the 13 loads of the committed table's middle slew, as 13 decks of their own through the pool and as one batched deck in one ngspice, in a cache of its own under `build/bench/`, and prints the cost of a point of each and their ratio (the pool's time counts both workers) |
 | `bin/lucidring keep-sample` | copies the built sample libraries into `liberty/sample/` |
 | `bin/lucidring pending` | checks and prints `signoff/pending` |
 
