@@ -501,6 +501,7 @@ proc nldm::single_run {job number factor used} {
     dict set job runs 1
     dict set job expect {static_high static_low reached_r1 window_r1}
     dict set job retry count [expr {$settle_retries - $used}]
+    dict set job retry message "[dict get $job retry message] in run $number, alone after its batched deck"
     return $job
 }
 
@@ -511,7 +512,8 @@ proc nldm::run_job {job number} {
 }
 
 # Return the figures of one run of a batched arc job under the names of a deck of its own,
-# with the number of longer settling times that the run needed
+# with the number of longer settling times that the run needed. The pool retries a deck of
+# one run as a whole, so its count is the deck's own.
 proc nldm::run_results {job results number} {
     set out [dict create static_high [dict get $results static_high] static_low [dict get $results static_low]]
     foreach name [dict get $job run_expect] {
@@ -520,7 +522,13 @@ proc nldm::run_results {job results number} {
         }
         dict set out $name [dict get $results ${name}_r$number]
     }
-    dict set out tries [expr {[dict exists $results tries_r$number] ? [dict get $results tries_r$number] : 0}]
+    if {[dict exists $results tries_r$number]} {
+        dict set out tries [dict get $results tries_r$number]
+    } elseif {[dict get $job runs] == 1 && [dict exists $results tries]} {
+        dict set out tries [dict get $results tries]
+    } else {
+        dict set out tries 0
+    }
     return $out
 }
 

@@ -504,6 +504,26 @@ test batch-settle-alone "a middle run whose output did not settle runs again alo
         [lmap load {1e-14 5e-16 1e-13} {dict get $points [list 10e-12 $load] tries}]
 } -result {2 1 1 {0 1 0}}
 
+# Return the tries of the points of a first-order cell of 10 fF behind a given resistance
+proc settle_tries {resistance loads} {
+    set context [made_up_context [list "bdrive drive VGND v=1.8-v(A)" "rdrive drive Y $resistance" "cinner Y VGND 10f"]]
+    set arc [lindex [nldm::arcs [dict get $context function]] 0]
+    set points [dict get [nldm::simulate $context [list $arc] [dict create 0 [lmap load $loads {list 10e-12 $load}]]] 0]
+    return [lmap load $loads {dict get $points [list 10e-12 $load] tries}]
+}
+
+test batch-settle-third "a run that settles only at 64 times its settling time takes the third and last retry, in a deck of one load and in a deck of two" -body {
+    list [settle_tries 150k {5e-16}] [settle_tries 150k {1e-15 2e-15}]
+} -result {3 {3 3}}
+
+test batch-settle-never-alone "a deck of one load that has not settled at 64 times its settling time stops the build" -body {
+    settle_tries 1meg {5e-16}
+} -returnCodes error -match glob -result {job hd/tt_025C_1v80/sky130_fd_sc_hd__inv_1/A-Y/alone/runs/1e-11 failed: the output of sky130_fd_sc_hd__inv_1 did not settle: 3 retries with a 4 times longer window did not help*}
+
+test batch-settle-never "a run of a longer deck that has not settled at 64 times its settling time stops the build with its number" -body {
+    settle_tries 1meg {1e-15 2e-15}
+} -returnCodes error -match glob -result {job hd/tt_025C_1v80/sky130_fd_sc_hd__inv_1/A-Y/alone/runs/1e-11/run? failed: the output of sky130_fd_sc_hd__inv_1 did not settle in run ?, alone after its batched deck: 2 retries with a 4 times longer window did not help*}
+
 # A cell of high gain whose output edge at 1 fF is far sharper than its 1 ns input ramp
 proc sharp_context {} {
     return [made_up_context {"bdrive drive VGND v=0.9-0.9*tanh(40*(v(A)-0.9))" "rdrive drive Y 3k" "cinner Y VGND 1f"}]
