@@ -46,7 +46,7 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - At T/200 the inv_1 ring period moves 0.097% per halving of the step against the 0.02% asked, and passing would need T/800 at four times the cost. The sensitivity is already converged at T/200.
      - medium
      - The maximum step stays at T/200 with ten printed digits, F must move by less than 0.2% when the step is halved, and each central difference must hold within 1%. This is built for the ring frequency.
-     - ``step-guard``, ``step-check-inside`` and ``step-check-past`` in ``tests/ring.test``. ``lucidring sensitivity`` runs the central differences of the sensitive devices again at half the maximum time step and at twice the step, at both ends of each allowed sweep, and ``reports/sensitivity.md`` lists all 96. On the extracted layouts every Vth check holds within 1% (worst 0.60%), and the 19 dF/dL checks that miss stand in ``signoff/pending`` under ``miss:sensitivity/`` with their errors (row T1).
+     - ``step-guard``, ``step-check-inside`` and ``step-check-past`` in ``tests/ring.test``. ``lucidring sensitivity`` runs the central differences again at half the maximum time step and at twice the step, at both ends of each allowed sweep, for both parameters of the sensitive devices and for dF/dVth of every other perturbed device (row T11), and ``reports/sensitivity.md`` lists all 304. The 26 checks that miss stand in ``signoff/pending`` under ``miss:sensitivity/`` with their errors (rows T1 and T11).
    * - 8
      - LVF was missing from the time budget. The 114 arc-device pairs of the hd cells need 44,688 transients per library and corner on the 7 × 7 grid, which is 6.4 h in all.
      - high
@@ -148,9 +148,9 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - The leakage of a window is the static supply power of the input level that the edge ends in, from operating points at the end of the same deck, and the energy given to a rising load is VDD × C × the output's measured swing. Every written table is searched for a point further from its neighbours' line than its larger neighbour's magnitude, which stops the build. In the hd sample of run 41dd68b35c56 the first row of fall_power reads -0.00132 to -0.00130 pJ from the 9th to the 13th load.
      - ``energy-window`` (the energies within 1% of a second run with the window doubled and the step halved), ``leakage-static`` (the operating points against the leakage decks within 0.1%), ``outlier-written`` (a point planted three times its row in a written table is caught, and the written tables are clean) and ``outlier-arc`` in ``tests/nldm.test``, and the ``outlier-*`` tests in ``tests/table.test``.
    * - T1
-     - dF/dL of an nMOS moves by more than 1% between the ±1 nm and ±2 nm central differences, and in some rings between T/200 and T/400. On the plain netlists 9 checks missed, the worst being the INV-STD nMOS at 0.90 V (-5.2% hd, -4.2% hdll at twice the step). On the extracted layouts, with the cells sized again (row T8), 19 miss, all of them nMOS lengths: the worst are the NPASS-I inverter nMOS at 1.80 V (-17.1% hd, -18.9% hdll at twice the step) and the hd INV-STD nMOS at 0.90 V (+6.6% at half the time step). The nfet_01v8 drain current at Vgs = Vds = 1.8 V moves 1.38 times more from -0.5 to -1 nm of ``xl`` than from 0 to -0.5 nm, so the model is not smooth in L at the drawn length, and where dF/dL is small the time-step noise shows as well: a change of the period estimate in the seventh digit moved the hdll pass gate's check at twice the step from +11.5% to +3.7%.
+     - dF/dL of an nMOS moves by more than 1% between the ±1 nm and ±2 nm central differences, and in some rings between T/200 and T/400. On the plain netlists 9 checks missed, the worst being the INV-STD nMOS at 0.90 V (-5.2% hd, -4.2% hdll at twice the step). On the extracted layouts, with the cells sized again (row T8), 19 miss, all of them nMOS lengths: the worst are the NPASS-I inverter nMOS at 1.80 V (-17.1% hd, -18.9% hdll at twice the step) and the hd INV-STD nMOS at 0.90 V (+6.6% at half the time step). With the tighter tolerances of row T11 the time-step misses are gone and 12 dF/dL misses remain at twice the step, the worst -15.1% (hdll NPASS-I inverter nMOS at 1.80 V). The nfet_01v8 drain current at Vgs = Vds = 1.8 V moves 1.38 times more from -0.5 to -1 nm of ``xl`` than from 0 to -0.5 nm, so the model is not smooth in L at the drawn length, and where dF/dL is small the time-step noise shows as well: a change of the period estimate in the seventh digit moved the hdll pass gate's check at twice the step from +11.5% to +3.7%.
      - medium
-     - The steps stay at ±1 nm, and each of the 19 checks that miss stands in ``signoff/pending`` with its error. ``lucidring sensitivity`` fails when a miss is not listed or a listed check passes. L carries a small share of the ring variance at kit-like spreads, so the effect on Eq. (6) is measured when the Monte Carlo is built.
+     - The steps stay at ±1 nm, and each check that misses stands in ``signoff/pending`` with its error. ``lucidring sensitivity`` fails when a miss is not listed or a listed check passes. L carries a small share of the ring variance at kit-like spreads, so the effect on Eq. (6) is measured when the Monte Carlo is built.
      - ``xl-not-smooth`` in ``tests/bench.test`` (the ratio of 1.38), ``check-listed``, ``check-unlisted`` and ``check-stale`` in ``tests/sensitivity.test``, and the checks of ``reports/sensitivity.md``.
    * - T2
      - A +10 mV ``delvto`` moves the drain current at Vgs = Vds = 1.8 V by 17.7% more than gm × 10 mV for nfet_01v8 0.65/0.15, and by 14.6% more for pfet_01v8_hvt 1.0/0.15, because BSIM4's mobility degradation follows Vth as well as the overdrive. A bench limit of a few percent would fail on the kit itself.
@@ -197,3 +197,8 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - medium
      - The libraries are still characterised on the extracted netlists as written, because signoff judges exactly those. A stress view (the extracted netlist with the CDL's keys on each matched device) is measured beside them. On it the median cell_rise error falls to +9.62% and +8.35% and the rise_transition error to +13.18% and +11.06%, so the stress keys remove 63% and 66% of the cell_rise excess and 55% and 59% of the rise_transition excess. The rest is not explained. The inv_1 rings on the stress view run at 0.951 (hd) and 0.948 (hdll) times the extracted period at 1.8 V and 0.684 and 0.617 times at 1.0 V (``reports/rings.md`` of run 54e0cfb), which the shuttle team's predictions must take into account. signoff's per-table medians of rise_transition (+15.5% and +18.6% in the ``.ci/run`` of commit 9575fed) are lower because between the kit's grid points signoff compares with the kit's bilinear interpolation; read at the 49 kit points alone, its hd file of the sample of commit 2fae12d gives the same medians as ``reports/kit_tables.md``.
      - ``stress-shift-n`` and ``stress-shift-p`` in ``tests/bench.test`` (the current shift of the hd CDL's inv_1 devices with and without the stress keys, -5.87% and +15.71%, each within 30% of -5.9% and +15.7%) with ``stress-check-*`` for the limits, the ``kit-stress-*`` tests in ``tests/kit.test`` (the view differs from the extracted netlist only in the three keys, and an unmatched or conflicting device stops the read with the cell's name), ``tests/kittables.test`` (the kit table reader against the raw kit text, and one point of the report against a separate deck by hand), and ``lucidring kit-tables`` and ``lucidring rings`` in ``make``.
+   * - T11
+     - The ratios of ``reports/sensitivity.md`` carried the noise of their smallest sensitivities. A probe at review ran the step and time-step checks on the far inv_1 nMOS devices of the hd NPASS-I ring at 1.2 V and 0.9 V, and they missed the 1% limit by 1% to 30%, because each moves F by only 2 to 5 × 10^-4 of F0 over its step, while equal stages scattered by up to 2.5 times at 0.9 V. These devices form the median of every ratio. In probe decks of the hd NPASS-I ring at 0.90 V outside the project's commands, on the tree of commit 2fae12d, the dF/dVth of stages 4 to 7 moved by up to 29% between ``reltol=1e-5`` and ``reltol=1e-7``, and by less than 2% between ``reltol=1e-7`` and ``reltol=1e-8``.
+     - medium
+     - The sensitivity decks run at ``reltol=1e-7 vntol=1e-9`` (``config/sensitivity.tcl``), while the ring sweeps, the range study and the Monte Carlo keep ``reltol=1e-5``. In the same probe a deck of 49 runs took 105 s instead of 38 s. The step and time-step checks run on every device that a ratio or its median uses, at both ends of each sweep, and the report runs every dF/dVth again at ``reltol=1e-5``, so that it shows which devices need the tighter tolerances. In ``reports/sensitivity.md`` of run RUNID the sensitive devices moved by at most 0.62% (NPASS-I and PPASS-I) and 0.93% (INV-STD) between the two tolerances, so Eq. (6) is not affected, and the other devices by up to 30%. Of 304 checks 26 miss and are listed (row T1). All time-step checks of dF/dL now pass, and one time-step check of dF/dVth misses (hdll NPASS-I stage1.Xp, -1.108%), a device whose dF/dVth is below 1% of the slow stage's.
+     - ``job-parameters``, ``job-tolerances``, ``largest-change`` and ``largest-change-*`` in ``tests/sensitivity.test``, ``tolerance-*`` in ``tests/ring.test``, the ``stage-4-*`` tests (stage 4 against stage 1 of INV-STD, now within 0.72%), and ``lucidring sensitivity``, which fails when a missed check is not listed or a listed one passes.
