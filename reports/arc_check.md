@@ -18,7 +18,7 @@ Each arc is characterised on the kit cell's grid, refined by the midpoint rule, 
 | hdll | tt_025C_1v80 | sky130_fd_sc_hdll__inv_1 | A-Y | 13x13 | 2232 | fall_transition | 0.374 | 0.038092 | 3.7518 | 30.472 | 29.723 | 2.52 |
 | hdll | tt_025C_1v20 | sky130_fd_sc_hdll__inv_1 | A-Y | 11x12 | 1713 | cell_rise | 0.102 | 0.86306 | 0.68902 | 512.228 | 514.862 | 0.51 |
 | hdll | tt_025C_1v20 | sky130_fd_sc_hdll__inv_1 | A-Y | 11x12 | 1713 | cell_fall | 0.227 | 0.86306 | 10.923 | 425.348 | 430.226 | 1.13 |
-| hdll | tt_025C_1v20 | sky130_fd_sc_hdll__inv_1 | A-Y | 11x12 | 1713 | rise_transition | 0.355 | 0.86306 | 1.4935 | 209.208 | 205.555 | 1.78 |
+| hdll | tt_025C_1v20 | sky130_fd_sc_hdll__inv_1 | A-Y | 11x12 | 1713 | rise_transition | 0.356 | 0.86306 | 1.4935 | 209.208 | 205.553 | 1.78 |
 | hdll | tt_025C_1v20 | sky130_fd_sc_hdll__inv_1 | A-Y | 11x12 | 1713 | fall_transition | 0.417 | 1.3938 | 68.934 | 873.840 | 856.003 | 2.08 |
 
-This report was made by `lucidring run` in run e5b38b330929, 2026-12-20 09:15 UTC.
+This report was made by `lucidring run` in run 74563a7b2137, 2026-12-20 18:09 UTC.

@@ -4,11 +4,11 @@ Each ring has 7 inv_1 stages of the kit library and is simulated in ngspice at t
 
 The libraries and this study simulate the extracted netlists as written, because signoff's arcs check simulates exactly those with `parasitics = "c"`. The extracted netlists carry no stress parameters, while every device card of the kit CDL carries `sa`, `sb` and `sd`. The stress columns give the same rings on the stress view, which is the extracted netlist with the CDL's `sa`, `sb` and `sd` added to each device. Silicon carries the stress, so the ring periods that the shuttle team predicts from the extracted columns move by the stress / extracted ratio. The first expected period of a stress sweep is the extracted ring's period at the highest supply.
 
-The plain columns give the same rings on the kit's plain netlists, which have neither junction nor wiring capacitance, for comparison. Their first expected period is that of a plain run at the highest supply whose own expected period was the extracted ring's Eq. (1) period.
+The plain columns give the same rings on the kit's plain netlists, which have neither junction nor wiring capacitance, for comparison. Their first expected period is the extracted ring's Eq. (1) period, which is longer than their own, so at the highest supply their maximum time step is a larger share of the period than at the other supplies.
 
 | Supply (V) | hd period (ns) | hd frequency (MHz) | hd stress period (ns) | hd stress / extracted | hd plain period (ns) | hd extracted / plain | hdll period (ns) | hdll frequency (MHz) | hdll stress period (ns) | hdll stress / extracted | hdll plain period (ns) | hdll extracted / plain |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1.80 | 0.5283 | 1892.9 | 0.5024 | 0.951 | 0.3711 | 1.424 | 0.6022 | 1660.7 | 0.5711 | 0.948 | 0.4039 | 1.491 |
+| 1.80 | 0.5283 | 1892.9 | 0.5024 | 0.951 | 0.3714 | 1.422 | 0.6022 | 1660.7 | 0.5711 | 0.948 | 0.4042 | 1.490 |
 | 1.70 | 0.5898 | 1695.5 | 0.5583 | 0.947 | 0.4124 | 1.430 | 0.6801 | 1470.4 | 0.6406 | 0.942 | 0.4513 | 1.507 |
 | 1.60 | 0.6737 | 1484.2 | 0.6336 | 0.940 | 0.4688 | 1.437 | 0.7876 | 1269.8 | 0.7347 | 0.933 | 0.5152 | 1.529 |
 | 1.50 | 0.7924 | 1262.0 | 0.7376 | 0.931 | 0.5482 | 1.446 | 0.9414 | 1062.2 | 0.8658 | 0.920 | 0.6039 | 1.559 |
@@ -29,4 +29,4 @@ Eq. (1) is evaluated by OpenSTA on the written inv_1 Liberty of each library: a 
 | hdll | 1.80 | 0.6022 | 0.5943 | -1.30 | yes |
 | hdll | 1.20 | 2.2638 | 2.2161 | -2.11 | yes |
 
-This report was made by `lucidring rings` in run 54e0cfbf837c, 2026-12-20 17:05 UTC.
+This report was made by `lucidring run` in run 74563a7b2137, 2026-12-20 18:09 UTC.
