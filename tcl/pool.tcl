@@ -251,13 +251,22 @@ proc pool::lengthen {job} {
     return $job
 }
 
-# Judge a deck of several runs. A run that stopped short of its window fails the
-# deck at once. A run that reached it with too few crossings is named as short;
-# a deck of one run is retried with a longer window instead.
+# Judge a deck of several runs, numbered from 1 unless the job lists their numbers.
+# A run that stopped short of its window fails the deck at once. A run that reached
+# it with too few crossings is named as short; a deck of one run is retried with a
+# longer window instead.
 proc pool::judge_runs {job output results} {
     set window [dict get $results window]
+    if {[dict exists $job numbers]} {
+        set numbers [dict get $job numbers]
+    } else {
+        set numbers {}
+        for {set run 1} {$run <= [dict get $job runs]} {incr run} {
+            lappend numbers $run
+        }
+    }
     set short {}
-    for {set run 1} {$run <= [dict get $job runs]} {incr run} {
+    foreach run $numbers {
         set reached [dict get $results reached_r$run]
         if {$reached < $window * (1 - 1e-9)} {
             set reason "run $run stopped at [format %.6g $reached] s of its [format %.6g $window] s window"

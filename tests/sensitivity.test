@@ -227,6 +227,21 @@ test judge-missing "a run that printed no reached time fails" -body {
     judge_made_up "window = 1e-08\nreached_r1 = 1e-08\n" 2
 } -result {fail {measure: missing reached_r2}}
 
+# Judge made-up printed output of a deck of runs 2 and 3
+proc judge_numbered {text} {
+    set job [dict create runs 2 numbers {2 3} run_expect {period swing} tries 0 \
+        expect {window reached_r2 reached_r3} optional {period_r* swing_r*}]
+    return [pool::judge $job $text ok]
+}
+
+test judge-numbered-short "a deck of runs 2 and 3 names run 3, which gave no period, as short" -body {
+    judge_numbered "window = 1e-08\nreached_r2 = 1e-08\nperiod_r2 = 1e-9\nswing_r2 = 1.8\nreached_r3 = 1e-08\n"
+} -result {ok {window 1e-8 reached_r2 1e-8 period_r2 1e-9 swing_r2 1.8 reached_r3 1e-8 short 3}}
+
+test judge-numbered-stopped "a deck of runs 2 and 3 fails with the number of the run that stopped" -body {
+    judge_numbered "window = 1e-08\nreached_r2 = 1e-08\nperiod_r2 = 1e-9\nswing_r2 = 1.8\nreached_r3 = 0.5e-08\n"
+} -result {fail {run 3 stopped at 5e-09 s of its 1e-08 s window}}
+
 puts "sensitivity: stage 1 against stage 4, a second simulation and cards of two fingers"
 foreach library {hd hdll} {
     set bins [sensitivity::bins $library $corner {inv_1}]
