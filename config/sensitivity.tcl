@@ -19,8 +19,9 @@ set perturbed {
 }
 
 # Limits in percent: a sensitivity against the one at twice the step, against the one
-# at half the maximum time step, and stage 1 against stage 4 of an equal-stage ring
-set limits {step 1.0 timestep 1.0 stage 2.0}
+# at half the maximum time step, stage 1 against stage 4 of an equal-stage ring, and one
+# from runs that start from a saved state against the same from the long window
+set limits {step 1.0 timestep 1.0 stage 2.0 window 1.0}
 
 # Supply of the single-device DC bench, and the limit in percent on its current shift
 # against gm times the step. BSIM4's mobility degradation follows Vth as well as the

@@ -8,7 +8,10 @@ set supplies {
     }
 }
 
-# Ring run settings
+# Ring run settings. Every run of a batched deck after the first starts from the first
+# run's state at a crossing, with its own settling, measured and window periods. It settles
+# for two periods, because after one the dF/dVth of the far inv_1 nMOS of the hdll NPASS-I
+# ring at 0.90 V lay 1.49% from the long window's.
 set ring {
     stages 7
     startup_periods 3
@@ -18,6 +21,9 @@ set ring {
     retry_factor 4
     steps_per_period 200
     tolerances {reltol 1e-5}
+    saved_settling_periods 2
+    saved_measured_periods 2
+    saved_window_periods 5
 }
 
 # Range study at every corner: supplies from high to low, and the period expected

@@ -9,8 +9,8 @@ vdd vpwr 0 ${vdd}
 * Stages, each reading the output of the stage before it
 ${stages}
 
-* One valid logic state on every stage output but the ring input node
-.ic ${state}
+* ${initial_note}
+${initial}
 
 .control
 set num_threads=1

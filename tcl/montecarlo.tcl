@@ -94,8 +94,9 @@ proc montecarlo::devices {library corner type bins model kit_sigmas} {
     }]
 }
 
-# Build one library's jobs: one deck for each ring type and supply, holding every sample.
-# The plan gives each ring type its supplies and the expected period at each.
+# Build one library's jobs: one batched job for each ring type and supply, holding a run at
+# the own values and then every sample. The plan gives each ring type its supplies and the
+# expected period at each.
 proc montecarlo::jobs {library corner plan model kit_sigmas samples} {
     set cells {}
     dict for {type supplies} $plan {
@@ -114,10 +115,11 @@ proc montecarlo::jobs {library corner plan model kit_sigmas samples} {
         lappend draws [draws $base $sample $rings]
     }
 
+    # Lead each deck with a run at the own values, whose state every sample starts from
     set jobs {}
     dict for {type supplies} $plan {
         set devices [dict get $rings $type]
-        set runs {}
+        set runs [list [dict create label nominal set {} restore {}]]
         set sample 0
         foreach draw $draws {
             lappend runs [run [incr sample] $devices [dict get $draw $type]]
@@ -273,7 +275,8 @@ proc montecarlo::study {corner sensitivity plan model_name samples} {
     foreach job $jobs {
         set entry [dict get $job montecarlo]
         dict with entry {}
-        set frequencies [lmap run [ring::batch_results $job [dict get $results [dict get $job name]]] {dict get $run frequency}]
+        set runs [ring::batch_results $job [dict get $results [dict get $job name]]]
+        set frequencies [lmap run [lrange $runs 1 end] {dict get $run frequency}]
         set point [dict get $sensitivity points $library $type $vdd]
         set stands_for [eq6::stands_for $type]
         set predicted [eq6::variance [eq6::devices [dict get $point devices] $model $kit_sigmas $stands_for]]

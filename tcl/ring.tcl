@@ -7,12 +7,14 @@ namespace eval ring {
     # Comparison limits in percent
     variable eq1_limit 10.0
     variable step_limit 0.2
+    variable saved_limit 0.01
 }
 
 # Return the ring run settings of config/sweep.tcl
 proc ring::settings {} {
     set settings [lucidring::config sweep ring]
-    foreach key {stages startup_periods measured_periods window_periods retries retry_factor steps_per_period tolerances} {
+    foreach key {stages startup_periods measured_periods window_periods retries retry_factor steps_per_period tolerances
+            saved_settling_periods saved_measured_periods saved_window_periods} {
         if {![dict exists $settings $key]} {
             error "ring: config/sweep.tcl gives no ring $key"
         }
@@ -276,12 +278,53 @@ proc ring::common {library corner vdd estimate options} {
         step [format %.10g [expr {$estimate / $fraction}]] \
         window [format %.10g [expr {[dict get $settings window_periods] * $estimate}]]]
     set retry [dict create var window factor [dict get $settings retry_factor] count [dict get $settings retries]]
-    return [dict create name $name count $count label $label values $values retry $retry]
+    return [dict create name $name count $count label $label values $values retry $retry context $context]
+}
+
+# List the nodes whose voltages hold a ring's state: every stage output and the inner nets of every stage
+proc ring::state_nodes {context} {
+    set cells [dict get $context cells]
+    set nodes {}
+    for {set stage 1} {$stage <= [llength $cells]} {incr stage} {
+        lappend nodes stage$stage
+    }
+    for {set stage 1} {$stage <= [llength $cells]} {incr stage} {
+        foreach net [inner_nets [dict get $context views [lindex $cells $stage-1] subckt]] {
+            lappend nodes xstage$stage.$net
+        }
+    }
+    return $nodes
+}
+
+# Return the nets of a subcircuit that are none of its ports, in lower case as ngspice names them.
+# An element other than a device or a capacitor fails, because a net that it alone reaches would
+# be left out of the saved state.
+proc ring::inner_nets {subckt} {
+    set nets {}
+    foreach device [dict get $subckt devices] {
+        foreach terminal {drain gate source bulk} {
+            lappend nets [dict get $device $terminal]
+        }
+    }
+    foreach line [split [dict get $subckt text] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        switch -glob -- [string tolower [lindex $words 0]] {
+            "" - .* - x* { continue }
+            c* { lappend nets {*}[lrange $words 1 2] }
+            default { error "ring: [dict get $subckt name] has the element '$line', whose nets the saved state cannot name" }
+        }
+    }
+    set ports [lmap port [dict get $subckt ports] {string tolower $port}]
+    return [lsort -unique [lmap net $nets {
+        set net [string tolower $net]
+        expr {$net in $ports || $net eq "0" ? [continue] : $net}
+    }]]
 }
 
 # Write the message of a ring that shows too few crossings
 proc ring::short_message {label values} {
-    return "$label shows fewer than [dict get $values last] crossings of VDD/2, so it does not oscillate or its period is far beyond the estimate"
+    set from [expr {[dict exists $values delay] ? " from the saved state" : ""}]
+    return "$label shows fewer than [dict get $values last] crossings of VDD/2$from, so it does not oscillate or its period is far beyond the estimate"
 }
 
 # Build the job of one ring at one supply
@@ -356,7 +399,8 @@ proc ring::period {library corner vdd estimate args} {
     return [result $job [dict get $results [dict get $job name]]]
 }
 
-# Write the control lines of every run of a batched ring deck from its values
+# Write the control lines of every run of a batched ring deck from its values. Each run keeps
+# its number in the batch, and a deck that saves the state measures it after its one run.
 proc ring::fill_runs {values} {
     set ring [dict get $values ring]
     set middle [dict get $values middle]
@@ -364,25 +408,38 @@ proc ring::fill_runs {values} {
     set last [dict get $values last]
     set step [dict get $values step]
     set window [dict get $values window]
+    set delay [expr {[dict exists $values delay] ? " td=[dict get $values delay]" : ""}]
+    set nodes [expr {[dict exists $values save_nodes] ? [dict get $values save_nodes] : {}}]
+    if {[llength $nodes] && [llength [dict get $values run_list]] != 1} {
+        error "ring: a deck that saves the state holds one run, not [llength [dict get $values run_list]]"
+    }
     set lines {}
-    set number 0
+    set index 0
     foreach run [dict get $values run_list] {
-        incr number
+        incr index
+        set number [expr {[dict exists $run number] ? [dict get $run number] : $index}]
         lappend lines "" "* Run $number, [dict get $run label]" {*}[dict get $run set] \
             "tran $step $window 0 $step" \
             "let reached_r$number = time\[length(time)-1\]" \
             "print reached_r$number" \
-            "meas tran first_r$number when v($ring)=$middle cross=$first" \
-            "meas tran last_r$number when v($ring)=$middle cross=$last" \
-            "meas tran span_r$number trig v($ring) val=$middle cross=$first targ v($ring) val=$middle cross=$last" \
+            "meas tran first_r$number when v($ring)=$middle$delay cross=$first" \
+            "meas tran last_r$number when v($ring)=$middle$delay cross=$last" \
+            "meas tran span_r$number trig v($ring) val=$middle$delay cross=$first targ v($ring) val=$middle$delay cross=$last" \
             "meas tran highest_r$number max v($ring) from=\$&first_r$number to=\$&last_r$number" \
             "meas tran lowest_r$number min v($ring) from=\$&first_r$number to=\$&last_r$number" \
             "let period_r$number = span_r$number / [dict get $values periods]" \
             "let swing_r$number = highest_r$number - lowest_r$number" \
             "print period_r$number" \
-            "print swing_r$number" \
-            {*}[dict get $run restore] \
-            "destroy all"
+            "print swing_r$number"
+
+        # Measure every state node at the last crossing
+        set node_index 0
+        foreach node $nodes {
+            incr node_index
+            lappend lines "meas tran node_$node_index find v($node) at=\$&last_r$number" \
+                "let state_$node_index = node_$node_index" "print state_$node_index"
+        }
+        lappend lines {*}[dict get $run restore] "destroy all"
     }
     dict set values runs [join $lines \n]
     return $values
@@ -391,6 +448,8 @@ proc ring::fill_runs {values} {
 # Build a job that runs one ring at one supply once for each entry of a run list.
 # Each run gives its label and the control lines that set and restore its parameters;
 # -own names the values read before the first run, as pairs of a name and an expression.
+# The job itself runs every run the long way from the logic state, while ring::run_batches
+# runs the first run that way and every other run from the first run's state at a crossing.
 proc ring::batch_job {library corner vdd estimate run_list args} {
     set own {}
     set tag runs
@@ -419,9 +478,16 @@ proc ring::batch_job {library corner vdd estimate run_list args} {
     for {set run 1} {$run <= [llength $run_list]} {incr run} {
         lappend expect reached_r$run
     }
+
+    # Number the runs in batch order
+    set number 0
+    set run_list [lmap run $run_list {dict set run number [incr number]}]
+    set title [dict get $values title]
     dict append values title ", [llength $run_list] runs"
     dict set values own [join $own_lines \n]
     dict set values run_list $run_list
+    dict set values initial ".ic [dict get $values state]"
+    dict set values initial_note "One valid logic state on every stage output but the ring input node"
     set retry [dict get $common retry]
     dict set retry message [short_message [dict get $common label] $values]
     dict set retry refill ring::fill_runs
@@ -429,42 +495,145 @@ proc ring::batch_job {library corner vdd estimate run_list args} {
         name [format "%s/%s/%s/runs/%.3fV/step%s/%s" $library $corner [dict get $common name] $vdd [dict get $options -step_fraction] $tag] \
         template ring_runs values [fill_runs $values] expect $expect optional {period_r* swing_r*} \
         runs [llength $run_list] run_expect {period swing} own [dict keys $own] \
-        retry $retry label [dict get $common label] vdd $vdd]
+        title $title nodes [state_nodes [dict get $common context]] retry $retry label [dict get $common label] vdd $vdd]
 }
 
-# Make a job of one run of a batched job, with a window the retry factor longer
+# Make the deck of a batched job's first run, which runs the long way from the logic state
+# and measures every state node at its last crossing
+proc ring::nominal_job {job} {
+    set values [dict get $job values]
+    dict set values run_list [lrange [dict get $values run_list] 0 0]
+    dict set values save_nodes [dict get $job nodes]
+    dict set values title "[dict get $job title], run 1 of [dict get $job runs], saving its state"
+    return [dict merge $job [dict create name [dict get $job name]/nominal values [fill_runs $values] \
+        expect [list window {*}[dict get $job own] reached_r1] optional {period_r* swing_r* state_*} \
+        runs 1 numbers 1]]
+}
+
+# Make the deck of every other run of a batched job, each starting from the state that the
+# first run gave at its last crossing, then settling and measuring for fewer periods
+proc ring::saved_job {job nominal} {
+    set settings [settings]
+    set label [dict get $job label]
+    set values [dict get $job values]
+    set run_list [lrange [dict get $values run_list] 1 end]
+    if {![llength $run_list]} {
+        error "ring: $label has no run after the first to start from its state"
+    }
+    if {![dict exists $nominal period_r1] || ![string is double -strict [dict get $nominal period_r1]]
+            || [dict get $nominal period_r1] <= 0} {
+        error "ring: the first run of $label gives no period for the runs from its state"
+    }
+    set period [dict get $nominal period_r1]
+
+    # Hold every state node at its value at the first run's last crossing
+    set lines {}
+    set index 0
+    foreach node [dict get $job nodes] {
+        incr index
+        if {![dict exists $nominal state_$index] || ![string is double -strict [dict get $nominal state_$index]]} {
+            error "ring: the first run of $label gives no state of node $node"
+        }
+        lappend lines ".ic v($node)=[format %.10g [dict get $nominal state_$index]]"
+    }
+    dict set values initial [join $lines \n]
+    dict set values initial_note "State of run 1 at crossing [dict get $values last] of the ring input node"
+
+    # Count crossings from a quarter period on, so that the saved crossing at time zero is never
+    # counted and the first two crossings settle one period
+    set first [expr {2 * [dict get $settings saved_settling_periods]}]
+    set periods [dict get $settings saved_measured_periods]
+    dict set values first $first
+    dict set values last [expr {$first + 2 * $periods}]
+    dict set values periods $periods
+    dict set values delay [format %.10g [expr {$period / 4.0}]]
+    dict set values window [format %.10g [expr {[dict get $settings saved_window_periods] * $period}]]
+    dict set values run_list $run_list
+    dict set values title "[dict get $job title], runs 2 to [dict get $job runs] from the state of run 1"
+
+    set numbers [lmap run $run_list {dict get $run number}]
+    set retry [dict get $job retry]
+    dict set retry message [short_message $label $values]
+    return [dict merge $job [dict create name [dict get $job name]/saved values [fill_runs $values] \
+        expect [list window {*}[dict get $job own] {*}[lmap number $numbers {string cat reached_r $number}]] \
+        optional {period_r* swing_r*} runs [llength $run_list] numbers $numbers retry $retry]]
+}
+
+# Make a job of one run of a batched deck, with a window the retry factor longer
 proc ring::single_run {job run} {
     set retry [dict get $job retry]
     set values [dict get $job values]
-    dict set values run_list [list [lindex [dict get $values run_list] $run-1]]
+    set index [lsearch -exact [dict get $job numbers] $run]
+    if {$index < 0} {
+        error "ring: [dict get $job name] has no run $run"
+    }
+    dict set values run_list [list [lindex [dict get $values run_list] $index]]
     dict set values window [format %.10g [expr {[dict get $values window] * [dict get $retry factor]}]]
+    dict append values title ", run $run alone"
     dict set job values [fill_runs $values]
     dict set job name "[dict get $job name]/run$run"
     dict set job runs 1
-    dict set job expect [list window {*}[dict get $job own] reached_r1]
+    dict set job numbers [list $run]
+    dict set job expect [list window {*}[dict get $job own] reached_r$run]
     dict set job retry count [expr {[dict get $retry count] - 1}]
     return $job
 }
 
-# Run batched ring jobs, then run each run that showed too few crossings again alone
+# Run batched ring jobs: the first run of each from the logic state, every other run from the
+# first run's saved state, and each of those that showed too few crossings again alone
 proc ring::run_batches {jobs} {
-    set results [pool::run $jobs]
-    set again [dict create]
-    foreach job $jobs {
-        set name [dict get $job name]
-        foreach run [dict get $results $name short] {
-            set single [single_run $job $run]
-            dict set again [dict get $single name] [list $name $run $single]
+    set nominal_jobs [lmap job $jobs {nominal_job $job}]
+    set nominal [pool::run $nominal_jobs]
+
+    # Run the other runs from each saved state
+    set saved_jobs [dict create]
+    foreach job $jobs first $nominal_jobs {
+        if {[dict get $job runs] > 1} {
+            dict set saved_jobs [dict get $job name] [saved_job $job [dict get $nominal [dict get $first name]]]
         }
     }
-    if {[dict size $again]} {
-        set more [pool::run [lmap {key entry} $again {lindex $entry 2}]]
-        dict for {key entry} $again {
-            lassign $entry name run single
-            foreach item [dict get $single run_expect] {
-                dict set results $name ${item}_r$run [dict get $more $key ${item}_r1]
+    set saved [dict create]
+    if {[dict size $saved_jobs]} {
+        set saved [pool::run [dict values $saved_jobs]]
+    }
+
+    # Run each short run again alone
+    set singles [dict create]
+    dict for {name job} $saved_jobs {
+        foreach run [dict get $saved [dict get $job name] short] {
+            dict set singles $name $run [single_run $job $run]
+        }
+    }
+    set more [dict create]
+    if {[dict size $singles]} {
+        set more [pool::run [concat {*}[lmap {name runs} $singles {dict values $runs}]]]
+    }
+
+    # Gather every run's figures under its batched job's name
+    set results [dict create]
+    foreach job $jobs first $nominal_jobs {
+        set name [dict get $job name]
+        set result [dict remove [dict get $nominal [dict get $first name]] short]
+        foreach key [dict keys $result state_*] {
+            dict unset result $key
+        }
+        if {[dict exists $saved_jobs $name]} {
+            set found [dict get $saved [dict get $saved_jobs $name name]]
+            dict set result saved_window [dict get $found window]
+            foreach key [dict keys $found] {
+                if {[regexp {^(reached|period|swing)_r\d+$} $key]} {
+                    dict set result $key [dict get $found $key]
+                }
             }
         }
+        if {[dict exists $singles $name]} {
+            dict for {run single} [dict get $singles $name] {
+                foreach item [dict get $single run_expect] {
+                    dict set result ${item}_r$run [dict get $more [dict get $single name] ${item}_r$run]
+                }
+            }
+        }
+        dict set results $name $result
     }
     return $results
 }
@@ -566,6 +735,15 @@ proc ring::step_check {frequency_1 frequency_2 {limit_percent ""}} {
         set limit_percent $step_limit
     }
     return [compare $frequency_1 $frequency_2 $limit_percent change_percent]
+}
+
+# Compare the period of a run from a saved state with the same run's period in the long window
+proc ring::saved_check {period_long period_saved {limit_percent ""}} {
+    variable saved_limit
+    if {$limit_percent eq ""} {
+        set limit_percent $saved_limit
+    }
+    return [compare $period_long $period_saved $limit_percent change_percent]
 }
 
 # Return the signed difference in percent of a reference and whether it is within a limit

@@ -182,9 +182,24 @@ dict set ::lucidring::config cells ring_cells inv_npass_off \
     {input A output Y ties {} own tests/cases/ring/inv_npass_off.spice sensitive {Xpass Xn}}
 dict set ::lucidring::config cells ring_types npass_off [concat inv_npass_off [lrepeat 6 inv_1]]
 
-test sample-stops "a sample whose ring stops fails its job and the study, naming the ring" -body {
+# The run at the own values leads every deck and runs in a deck of its own, so a ring that
+# cannot oscillate stops there, before any sample
+test nominal-stops "a ring that stops at its own values fails the deck of its first run and the study, naming the ring" -body {
     set jobs [montecarlo::jobs hd $corner [dict create npass_off [dict create 1.800 0.5e-9]] [variation::model uniform] {} 2]
     ring::run_batches $jobs
-} -returnCodes error -match glob -result {job hd/tt_025C_1v80/npass_off/runs/1.800V/step200/mc-uniform-2/run? failed: the hd npass_off ring at 1.8 V (tt_025C_1v80) shows fewer than 17 crossings*}
+} -returnCodes error -match glob -result {job hd/tt_025C_1v80/npass_off/runs/1.800V/step200/mc-uniform-2/nominal failed: the hd npass_off ring at 1.8 V (tt_025C_1v80) shows fewer than 17 crossings*}
+
+test sample-stops "a sample whose pass gate is held off fails its job and the study, naming the ring and the run" -body {
+    set job [lindex [montecarlo::jobs hd $corner [dict create npass_i [dict create 1.800 0.5984e-9]] [variation::model uniform] {} 2] 0]
+    set devices [dict get $job montecarlo devices]
+    set number [lsearch -exact [lmap device $devices {dict get $device key}] stage1.Xpass]
+    set pass [lindex $devices $number]
+    set values [dict get $job values]
+    set runs [dict get $values run_list]
+    lset runs 2 [dict replace [lindex $runs 2] set \
+        [list {*}[dict get [lindex $runs 2] set] [ring::delvto_line [dict get $pass path] own_vth_[incr number] 1.5]]]
+    dict set job values [ring::fill_runs [dict replace $values run_list $runs]]
+    ring::run_batches [list $job]
+} -returnCodes error -match glob -result {job hd/tt_025C_1v80/npass_i/runs/1.800V/step200/mc-uniform-2/saved/run3 failed: the hd npass_i ring at 1.8 V (tt_025C_1v80) shows fewer than 8 crossings of VDD/2 from the saved state*}
 
 cleanupTests

@@ -175,13 +175,15 @@ proc nmos_run {label shift {extra {}}} {
 }
 set own_n {own_n @m.xstage1.x0.msky130_fd_pr__nfet_01v8[delvto]}
 
-test batch-equal-single "the nominal run of a batched deck equals the single ring deck, and a restored run equals the first" -body {
+# The runs after the first start from its saved state and measure a shorter window, so a
+# restored run is compared with a saved-state run of the same parameters
+test batch-equal-single "the first run of a batched deck equals the single ring deck, and a restored run equals a saved-state run of the same parameters" -body {
     set single [ring::period hd $corner 1.8 0.53e-9 -ring inv_std]
     set periods [run_periods [ring::batch_job hd $corner 1.8 0.53e-9 \
-        [list [nmos_run nominal 0] [nmos_run up 0.01] [nmos_run again 0]] -ring inv_std -own $own_n -tag equal]]
+        [list [nmos_run nominal 0] [nmos_run same 0] [nmos_run up 0.01] [nmos_run again 0]] -ring inv_std -own $own_n -tag equal]]
     puts "  single [dict get $single period] s, batched $periods"
-    list [expr {[lindex $periods 0] == [dict get $single period]}] [expr {[lindex $periods 2] == [lindex $periods 0]}] \
-        [expr {[lindex $periods 1] > [lindex $periods 0]}]
+    list [expr {[lindex $periods 0] == [dict get $single period]}] [expr {[lindex $periods 3] == [lindex $periods 1]}] \
+        [expr {[lindex $periods 2] > [lindex $periods 1]}]
 } -result {1 1 1}
 
 test batch-abort-middle "a middle run that stops short of its window fails the deck at once with its number" -body {
@@ -189,15 +191,17 @@ test batch-abort-middle "a middle run that stops short of its window fails the d
         [list [nmos_run first 0] [nmos_run cut 0 {"stop when time > 1e-9"}] [nmos_run last 0]] \
         -ring inv_std -own $own_n -tag abort]
     run_periods $job
-} -returnCodes error -match glob -result {job hd/tt_025C_1v80/inv_std/runs/1.800V/step200/abort failed: run 2 stopped at 1.0* s of its 6.36e-09 s window*}
+} -returnCodes error -match glob -result {job hd/tt_025C_1v80/inv_std/runs/1.800V/step200/abort/saved failed: run 2 stopped at 1.0* s of its 2.64*e-09 s window*}
 
-test batch-short-alone "a run with too few crossings runs again alone with a longer window" -body {
+test batch-short-alone "a run with too few crossings from the saved state runs again alone with a longer window" -body {
     set job [ring::batch_job hd $corner 1.8 0.53e-9 \
         [list [nmos_run nominal 0] [nmos_run slow 0.9] [nmos_run last 0]] -ring inv_std -own $own_n -tag short]
-    set first [dict get [pool::run [list $job]] [dict get $job name] short]
+    set nominal [pool::run [list [ring::nominal_job $job]]]
+    set saved [ring::saved_job $job [dict get $nominal [dict get $job name]/nominal]]
+    set first [dict get [pool::run [list $saved]] [dict get $saved name] short]
     set periods [run_periods $job]
     puts "  short runs $first, periods $periods"
-    list $first [expr {[lindex $periods 1] > 1.5 * [lindex $periods 0]}] [expr {[lindex $periods 2] == [lindex $periods 0]}]
+    list $first [expr {[lindex $periods 1] > 1.5 * [lindex $periods 0]}] [dict get [ring::saved_check [lindex $periods 0] [lindex $periods 2]] passed]
 } -result {2 1 1}
 
 # Judge made-up printed output of a batched deck
