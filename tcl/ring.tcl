@@ -737,6 +737,13 @@ proc ring::step_check {frequency_1 frequency_2 {limit_percent ""}} {
     return [compare $frequency_1 $frequency_2 $limit_percent change_percent]
 }
 
+# Describe the first run of a batched deck and the runs from its saved state, for reports
+proc ring::saved_sentence {} {
+    variable saved_limit
+    set settings [settings]
+    return "The first run of each ring and supply starts from one valid logic state and takes the mean of [dict get $settings measured_periods] periods after [dict get $settings startup_periods] start-up periods. Every other run starts from the first run's voltage at every node at its last measured crossing, settles for [dict get $settings saved_settling_periods] periods and takes the mean of the next [dict get $settings saved_measured_periods], which a test holds within [format %g $saved_limit]% of the same run's period in the long window."
+}
+
 # Compare the period of a run from a saved state with the same run's period in the long window
 proc ring::saved_check {period_long period_saved {limit_percent ""}} {
     variable saved_limit
