@@ -165,7 +165,9 @@ puts "saved: sensitivities from the saved state against the long window"
 foreach library {hd hdll} {
     test sensitivity-window-$library "dF/dVth of the $library NPASS-I pass gate and of the stage 4 nMOS at 0.90 V from the saved state lie within 1% of the long window's" -body {
         set bins [sensitivity::bins $library $corner {inv_npass_i inv_1}]
-        set estimate [lindex [dict get $estimates $library npass_i] 1]
+
+        # Take the expected period from a ring deck of its own, as the study takes it from the range study
+        set estimate [dict get [ring::period $library $corner 0.90 [lindex [dict get $estimates $library npass_i] 1] -ring npass_i] period]
         set job [sensitivity::job $library $corner npass_i 0.90 $estimate {1 4} $bins -parameters vth -devices {stage1.Xpass stage4.X0}]
         set long [dict get [sensitivity::result $job [dict get [pool::run [list $job]] [dict get $job name]]] devices]
         set saved [dict get [sensitivity::result $job [dict get [ring::run_batches [list $job]] [dict get $job name]]] devices]
