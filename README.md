@@ -116,6 +116,14 @@ The three extraction rings are listed in `config/cells.tcl`:
 
 The slow stage comes first, so that the measured node is the output of an inv_1, which restores the levels that the slow stage leaves short of the rails.
 
+### Runs from a saved state
+
+The sensitivity and Monte Carlo decks run one ring at one supply many times with different device parameters. The first run of such a batch starts from the logic state and runs the long way, as above, and its voltage at every stage output and at every inner net of each stage is measured at its last measured crossing. Every other run starts from those voltages (`.ic` in a second deck), settles for two periods and takes the mean of the next two, in a window of five periods of the first run. Crossings are counted from a quarter of the first run's period on, so the crossing at time zero is never counted. A run that stops short of its window fails its deck at once with its number. A run with too few crossings runs again alone from the same state, with a window four times longer, at most three times. The settling, measured and window periods are set in `config/sweep.tcl`.
+
+The test file `tests/saved.test` holds the period of a run from the saved state to the same run's period in the long window within 0.01%. The run has the first sensitive device of stage 1 shifted by 10 mV, on each extraction ring of both libraries at 0.90 V and 1.80 V. At the sensitivity decks' tolerances the worst case is -0.00023%, and at the Monte Carlo decks' `reltol=1e-5` it is +0.00709% (hd PPASS-I at 0.90 V). The same file holds dF/dVth of the NPASS-I pass gate and of the stage 4 nMOS at 0.90 V to the long window's within 1%, and the stage 4 nMOS gives -0.270% (hd) and -0.326% (hdll). The runs settle for two periods, because after one settling period the stage 4 nMOS of hdll gave +1.49%.
+
+Measured on one worker, an NPASS-I sensitivity deck of 61 runs at 0.90 V or 1.80 V costs 1.02 s to 1.26 s a run in either library, of which the 60 runs from the saved state take 0.99 s to 1.21 s each, against 2.39 s to 2.91 s a run the long way. A Monte Carlo deck of 50 samples of the hd INV-STD or NPASS-I ring costs 0.28 s to 0.32 s a sample against 0.53 s to 0.61 s, except NPASS-I at 0.90 V (0.62 s against 0.95 s), where 8 of the 50 samples are too slow for the window and run again alone.
+
 ### The project's cells
 
 INV-NPASS-I and INV-PPASS-I are in `cells/`, built from `sky130_fd_pr` devices. In INV-NPASS-I an nfet pass gate with its gate at VPWR drives the gate of an inverter, so the inverter's input rises only to VPWR less the pass gate's threshold, and its falling output is slow. INV-PPASS-I is the mirror image with a pfet pass gate at VGND and a slow rising output. The sensitive devices are the pass gate and the inverter device of the slow edge. These cells have no layout, so they are simulated from their schematics.
@@ -143,7 +151,7 @@ The range rule allows a supply when the nominal ring oscillates there and at eve
 
 The model bin of each device is found by a probe deck that asks every bin of the device's model for its `lmin`, and only the bin that ngspice chose answers. The probe's result is cached with the deck, which holds the netlist. INV-STD has seven equal stages, so only stage 1 is perturbed and its sensitivities stand for each stage. Every device of the NPASS-I and PPASS-I rings is perturbed. In the extracted netlists every finger is its own device, so each finger has its own sensitivity. A card with `m=k`, as in the plain hdll netlists and test `card-fingers`, is one ngspice device, so its step moves all k fingers and its sensitivity is that of the card.
 
-One deck holds every step of one ring at one supply, with the nominal run first. The deck reads the own values of every perturbed parameter, and each run sets its parameter, runs `tran`, prints the time it reached, its period and its swing with the run's number, and puts the parameter back. A run that stopped short of its window fails the deck at once with its number. A run that reached its window with too few crossings runs again alone with a window four times longer, at most three times. The maximum time step is the nominal period that the range study measured at the same supply divided by 200, as for the ring sweeps, but the simulator tolerances are tighter (`reltol=1e-7 vntol=1e-9` against the sweeps' `reltol=1e-5`, set in `config/sensitivity.tcl`). An inv_1 stage far from the slow stage of NPASS-I or PPASS-I moves F by only 2 to 5 parts in 10^4 over its ±10 mV step, and at `reltol=1e-5` the time-step noise of the period was of the same order.
+Every step of one ring at one supply follows the nominal run and starts from its saved state (see Runs from a saved state). Each deck reads the own values of every perturbed parameter, and each run sets its parameter, runs `tran`, prints the time it reached, its period and its swing with the run's number, and puts the parameter back. The maximum time step is the nominal period that the range study measured at the same supply divided by 200, as for the ring sweeps, but the simulator tolerances are tighter (`reltol=1e-7 vntol=1e-9` against the sweeps' `reltol=1e-5`, set in `config/sensitivity.tcl`). An inv_1 stage far from the slow stage of NPASS-I or PPASS-I moves F by only 2 to 5 parts in 10^4 over its ±10 mV step, and at `reltol=1e-5` the time-step noise of the period was of the same order.
 
 Two checks run at both ends of each allowed sweep, on dF/dVth and dF/dL of the sensitive devices of each ring and on dF/dVth of every other perturbed device, which the ratios of the report use. The central difference at twice the step, and the one at half the maximum time step, must each stay within 1% of the sensitivity. In `reports/sensitivity.md` of run e5b38b3 every Vth check passes (worst 0.60%), and nineteen dF/dL checks of nMOS devices miss, and each stands in `signoff/pending` with its measured error. The kit's nfet current is not smooth in L at the drawn length, and `lucidring sensitivity` fails when a miss is missing from the list or a listed check passes.
 
@@ -169,7 +177,7 @@ The kit's own sigma of one finger comes from the kit sigma probe. A card of k fi
 
 ## Monte Carlo
 
-`lucidring montecarlo` runs 200 samples of the three extraction rings of both libraries at every supply of the sweep, with the variation model named in `config/montecarlo.tcl` (`uniform`: 15 mV for an nMOS and 10 mV for a pMOS, the kit's own sigma of the slow-stage inverter devices as the cells were first sized, and 1 nm for L). Each sample draws a Gaussian `delvto` and `xl` deviation for every device of every stage in Tcl, under the base seed of `config/seeds.tcl` plus the sample number, in sorted order of ring type and device, so a sample keeps its draws when a ring type sorted after the others is added. The deviates come from SplitMix64, because Tcl's own `rand` gives nearly equal first draws after seeds one apart. One deck holds every sample of one ring at one supply, since a deck's initial state follows its supply, and every ring and supply of a sample shares its draws. A run sets every device to its own values plus its deviations with `alter` and `altermod`. A sample whose ring stops fails its deck and the study.
+`lucidring montecarlo` runs 200 samples of the three extraction rings of both libraries at every supply of the sweep, with the variation model named in `config/montecarlo.tcl` (`uniform`: 15 mV for an nMOS and 10 mV for a pMOS, the kit's own sigma of the slow-stage inverter devices as the cells were first sized, and 1 nm for L). Each sample draws a Gaussian `delvto` and `xl` deviation for every device of every stage in Tcl, under the base seed of `config/seeds.tcl` plus the sample number, in sorted order of ring type and device, so a sample keeps its draws when a ring type sorted after the others is added. The deviates come from SplitMix64, because Tcl's own `rand` gives nearly equal first draws after seeds one apart. The samples of one ring at one supply follow a run at the own values and start from its saved state (see Runs from a saved state), and every ring and supply of a sample shares its draws. A sample sets every device to its own values plus its deviations with `alter` and `altermod`. A sample whose ring stops fails its deck and the study.
 
 Each ring and supply is compared with Eq. (6) on variances, and `reports/montecarlo.md` gives three figures for each: the Eq. (6) error of sigma, the paired error (the sigma of the linear model F0 + Σ S_i Δ_i on the same draws against the Monte Carlo sigma, which has no sampling term), and the chi-square probability of a sigma ratio at least as far from 1 with 199 degrees of freedom. The gated comparisons of `config/comparisons.tcl` (the three rings of each library at 0.90 V and 1.80 V) must hold the Eq. (6) error within 15%, and the study stops where one misses. A ring and supply whose paired error passes 5% is outside the linear range, and the report names it. The report also gives a histogram of each ring and library by (F - mean) / sigma at every supply, and gnuplot draws the same as PNG plots in `build/plots/`.
 
