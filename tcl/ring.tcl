@@ -540,7 +540,7 @@ proc ring::saved_job {job nominal} {
     dict set values initial_note "State of run 1 at crossing [dict get $values last] of the ring input node"
 
     # Count crossings from a quarter period on, so that the saved crossing at time zero is never
-    # counted and the first two crossings settle one period
+    # counted and each two crossings settle one period
     set first [expr {2 * [dict get $settings saved_settling_periods]}]
     set periods [dict get $settings saved_measured_periods]
     dict set values first $first
