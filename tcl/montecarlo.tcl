@@ -94,8 +94,9 @@ proc montecarlo::devices {library corner type bins model kit_sigmas} {
     }]
 }
 
-# Build one library's jobs: one deck for each ring type and supply, holding every sample.
-# The plan gives each ring type its supplies and the expected period at each.
+# Build one library's jobs: one batched job for each ring type and supply, holding a run at
+# the own values and then every sample. The plan gives each ring type its supplies and the
+# expected period at each.
 proc montecarlo::jobs {library corner plan model kit_sigmas samples} {
     set cells {}
     dict for {type supplies} $plan {
@@ -114,10 +115,11 @@ proc montecarlo::jobs {library corner plan model kit_sigmas samples} {
         lappend draws [draws $base $sample $rings]
     }
 
+    # Lead each deck with a run at the own values, whose state every sample starts from
     set jobs {}
     dict for {type supplies} $plan {
         set devices [dict get $rings $type]
-        set runs {}
+        set runs [list [dict create label nominal set {} restore {}]]
         set sample 0
         foreach draw $draws {
             lappend runs [run [incr sample] $devices [dict get $draw $type]]
@@ -273,7 +275,8 @@ proc montecarlo::study {corner sensitivity plan model_name samples} {
     foreach job $jobs {
         set entry [dict get $job montecarlo]
         dict with entry {}
-        set frequencies [lmap run [ring::batch_results $job [dict get $results [dict get $job name]]] {dict get $run frequency}]
+        set runs [ring::batch_results $job [dict get $results [dict get $job name]]]
+        set frequencies [lmap run [lrange $runs 1 end] {dict get $run frequency}]
         set point [dict get $sensitivity points $library $type $vdd]
         set stands_for [eq6::stands_for $type]
         set predicted [eq6::variance [eq6::devices [dict get $point devices] $model $kit_sigmas $stands_for]]
@@ -372,7 +375,7 @@ proc montecarlo::report {path study plots_folder command run} {
     set gated [lmap entry [gated] {list [lindex $entry 0] [lindex $entry 1] [format %.3f [lindex $entry 2]]}]
     set model [variation::model [dict get $study model]]
     set lines [list "# Monte Carlo and Eq. (6)" "" \
-        "Each sample draws a Gaussian `delvto` and `xl` deviation for every device of the three extraction rings in Tcl, under the base seed of config/seeds.tcl plus the sample number, in sorted order of ring type and device. The deviations come from the variation model `[dict get $study model]` ([format "%g mV for an nMOS, %g mV for a pMOS and %g nm for L" [expr {1e3 * [dict get $model sigma_vth n]}] [expr {1e3 * [dict get $model sigma_vth p]}] [expr {1e9 * [dict get $model sigma_l]}]], each over the root of a card's fingers). One deck holds every sample of one ring at one supply, and every ring and supply of a sample shares its draws. Each run sets every device to its own values plus the deviations with `alter` and `altermod`. A sample whose ring stops fails its deck and the study. [dict get $study samples] samples were run at [dict get $study corner]." "" \
+        "Each sample draws a Gaussian `delvto` and `xl` deviation for every device of the three extraction rings in Tcl, under the base seed of config/seeds.tcl plus the sample number, in sorted order of ring type and device. The deviations come from the variation model `[dict get $study model]` ([format "%g mV for an nMOS, %g mV for a pMOS and %g nm for L" [expr {1e3 * [dict get $model sigma_vth n]}] [expr {1e3 * [dict get $model sigma_vth p]}] [expr {1e9 * [dict get $model sigma_l]}]], each over the root of a card's fingers). The samples of one ring at one supply follow a run at the own values, and every ring and supply of a sample shares its draws. [ring::saved_sentence] Each sample sets every device to its own values plus the deviations with `alter` and `altermod`. A sample whose ring stops fails its deck and the study. [dict get $study samples] samples were run at [dict get $study corner]." "" \
         "| Figure | Definition | Bound |" "|---|---|---|" \
         "| Eq. (6) error | Eq. (6) sigma, from the sensitivity report, against the Monte Carlo sigma | [dict get $limits eq6]% on the gated comparisons of config/comparisons.tcl |" \
         "| paired error | sigma of the linear model F0 + sum of S_i times the deviations on the same draws, against the Monte Carlo sigma | [dict get $limits paired]%; beyond it the ring and supply are outside the linear range |" \

@@ -251,13 +251,22 @@ proc pool::lengthen {job} {
     return $job
 }
 
-# Judge a deck of several runs, each with the deck's window or one of its own. A run
-# that stopped short of its window fails the deck at once. A run that reached it
-# without every figure it prints (too few crossings, or an output that did not settle)
-# is named as short; a deck of one run is retried with a longer window instead.
+# Judge a deck of several runs, numbered from 1 unless the job lists their numbers, each with
+# the deck's window or one of its own. A run that stopped short of its window fails the deck
+# at once. A run that reached it without every figure it prints (too few crossings, or an
+# output that did not settle) is named as short; a deck of one run is retried with a longer
+# window instead.
 proc pool::judge_runs {job output results} {
+    if {[dict exists $job numbers]} {
+        set numbers [dict get $job numbers]
+    } else {
+        set numbers {}
+        for {set run 1} {$run <= [dict get $job runs]} {incr run} {
+            lappend numbers $run
+        }
+    }
     set short {}
-    for {set run 1} {$run <= [dict get $job runs]} {incr run} {
+    foreach run $numbers {
         if {[dict exists $results window_r$run]} {
             set window [dict get $results window_r$run]
         } else {

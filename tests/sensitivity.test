@@ -197,13 +197,15 @@ proc nmos_run {label shift {extra {}}} {
 }
 set own_n {own_n @m.xstage1.x0.msky130_fd_pr__nfet_01v8[delvto]}
 
-test batch-equal-single "the nominal run of a batched deck equals the single ring deck, and a restored run equals the first" -body {
+# The runs after the first start from its saved state and measure a shorter window, so a
+# restored run is compared with a saved-state run of the same parameters
+test batch-equal-single "the first run of a batched deck equals the single ring deck, and a restored run equals a saved-state run of the same parameters" -body {
     set single [ring::period hd $corner 1.8 0.53e-9 -ring inv_std]
     set periods [run_periods [ring::batch_job hd $corner 1.8 0.53e-9 \
-        [list [nmos_run nominal 0] [nmos_run up 0.01] [nmos_run again 0]] -ring inv_std -own $own_n -tag equal]]
+        [list [nmos_run nominal 0] [nmos_run same 0] [nmos_run up 0.01] [nmos_run again 0]] -ring inv_std -own $own_n -tag equal]]
     puts "  single [dict get $single period] s, batched $periods"
-    list [expr {[lindex $periods 0] == [dict get $single period]}] [expr {[lindex $periods 2] == [lindex $periods 0]}] \
-        [expr {[lindex $periods 1] > [lindex $periods 0]}]
+    list [expr {[lindex $periods 0] == [dict get $single period]}] [expr {[lindex $periods 3] == [lindex $periods 1]}] \
+        [expr {[lindex $periods 2] > [lindex $periods 1]}]
 } -result {1 1 1}
 
 test batch-abort-middle "a middle run that stops short of its window fails the deck at once with its number" -body {
@@ -211,15 +213,17 @@ test batch-abort-middle "a middle run that stops short of its window fails the d
         [list [nmos_run first 0] [nmos_run cut 0 {"stop when time > 1e-9"}] [nmos_run last 0]] \
         -ring inv_std -own $own_n -tag abort]
     run_periods $job
-} -returnCodes error -match glob -result {job hd/tt_025C_1v80/inv_std/runs/1.800V/step200/abort failed: run 2 stopped at 1.0* s of its 6.36e-09 s window*}
+} -returnCodes error -match glob -result {job hd/tt_025C_1v80/inv_std/runs/1.800V/step200/abort/saved failed: run 2 stopped at 1.0* s of its 2.64*e-09 s window*}
 
-test batch-short-alone "a run with too few crossings runs again alone with a longer window" -body {
+test batch-short-alone "a run with too few crossings from the saved state runs again alone with a longer window" -body {
     set job [ring::batch_job hd $corner 1.8 0.53e-9 \
         [list [nmos_run nominal 0] [nmos_run slow 0.9] [nmos_run last 0]] -ring inv_std -own $own_n -tag short]
-    set first [dict get [pool::run [list $job]] [dict get $job name] short]
+    set nominal [pool::run [list [ring::nominal_job $job]]]
+    set saved [ring::saved_job $job [dict get $nominal [dict get $job name]/nominal]]
+    set first [dict get [pool::run [list $saved]] [dict get $saved name] short]
     set periods [run_periods $job]
     puts "  short runs $first, periods $periods"
-    list $first [expr {[lindex $periods 1] > 1.5 * [lindex $periods 0]}] [expr {[lindex $periods 2] == [lindex $periods 0]}]
+    list $first [expr {[lindex $periods 1] > 1.5 * [lindex $periods 0]}] [dict get [ring::saved_check [lindex $periods 0] [lindex $periods 2]] passed]
 } -result {2 1 1}
 
 # Judge made-up printed output of a batched deck
@@ -248,6 +252,21 @@ test judge-garbled "a garbled reached time fails" -body {
 test judge-missing "a run that printed no reached time fails" -body {
     judge_made_up "window = 1e-08\nreached_r1 = 1e-08\n" 2
 } -result {fail {measure: missing reached_r2}}
+
+# Judge made-up printed output of a deck of runs 2 and 3
+proc judge_numbered {text} {
+    set job [dict create runs 2 numbers {2 3} run_expect {period swing} tries 0 \
+        expect {window reached_r2 reached_r3} optional {period_r* swing_r*}]
+    return [pool::judge $job $text ok]
+}
+
+test judge-numbered-short "a deck of runs 2 and 3 names run 3, which gave no period, as short" -body {
+    judge_numbered "window = 1e-08\nreached_r2 = 1e-08\nperiod_r2 = 1e-9\nswing_r2 = 1.8\nreached_r3 = 1e-08\n"
+} -result {ok {window 1e-8 reached_r2 1e-8 period_r2 1e-9 swing_r2 1.8 reached_r3 1e-8 short 3}}
+
+test judge-numbered-stopped "a deck of runs 2 and 3 fails with the number of the run that stopped" -body {
+    judge_numbered "window = 1e-08\nreached_r2 = 1e-08\nperiod_r2 = 1e-9\nswing_r2 = 1.8\nreached_r3 = 0.5e-08\n"
+} -result {fail {run 3 stopped at 5e-09 s of its 1e-08 s window}}
 
 puts "sensitivity: stage 1 against stage 4, a second simulation and cards of two fingers"
 foreach library {hd hdll} {
