@@ -81,12 +81,12 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - The committed index was not tied to what built it, so a changed template or netlist would leave a stale index that ``[[rebuilt]]`` still passes.
      - medium
      - Each index file records a digest of the template, the measurement code, the netlist and the kit header, ``make`` fails on a missing, garbled or mismatched index, and the search uses the batched decks.
-     - Not built yet: ``make`` still searches every index. Pending as ``unbuilt:method/committed-indexes`` and ``unbuilt:engine/batched-decks``.
+     - Not built yet: ``make`` still searches every index, now on the batched decks of row 15. Pending as ``unbuilt:method/committed-indexes``.
    * - 15
      - A failed run inside a batch could pass, because a ``tran`` that aborts after the last crossing still prints every name, or cost 85 decks, because a run that never converges looks like a short window and is retried three times at four times the length.
      - medium
      - Each run prints the time it reached, a shortfall fails the deck at once with the run's number, and only a run with too few crossings is retried, alone.
-     - Built for the batched ring decks: ``batch-abort-middle``, ``batch-short-alone`` and ``judge-*`` in ``tests/sensitivity.test``. The NLDM decks still hold one grid point each, pending as ``unbuilt:engine/batched-decks``.
+     - Built for the batched ring decks and the batched NLDM decks, where one deck covers every load of one slew of one arc and side state and a run whose output did not settle, or whose edge holds too few steps, runs again alone: ``batch-abort-middle``, ``batch-short-alone``, ``judge-*`` and ``judge-window-own-*`` in ``tests/sensitivity.test`` and ``tests/engine.test``, and ``batch-equal-single`` (13 loads in one deck against 13 decks of their own, equal to the printed digits except supply charges within 2.2e-6 of themselves, which ngspice moves with the control commands run before a ``tran``, as ``batch-alter-digits`` shows), ``batch-abort-middle``, ``batch-settle-*``, ``batch-finer-alone`` and ``batch-rebuild`` in ``tests/nldm.test``.
    * - 16
      - The kit rule gave an m-finger card one finger's sigma, so an hdll card with m = 2 and 32 mV a finger would be drawn as 32 mV instead of 22.6 mV, and the LVF point checked against the kit's Monte Carlo would show a false miss.
      - medium
@@ -96,7 +96,7 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - CI could not hold the recovery test, and the budget counted a ring run at 0.4 s where 12,000 Monte Carlo runs took 60 minutes on two cores (0.6 s a run). Recovery over the full sweep of both libraries would take CI to about 73 minutes before any new cell, corner or LVF, and fewer supplies do not help, because sigma L at 1 nm has an expected error of 101% (hd) with only 0.90 and 1.80 V.
      - high
      - CI runs the resolvable recovery on hd at six supplies at most, and ``make`` runs both libraries on the full sweep. Ring runs start from the nominal ring's saved state and measure two periods, with a test that holds the period to the long window's within 0.01%. The quarter lattice moves into the index search, ``make`` checks the half lattice and CI the sample's cell centres.
-     - Not built yet: the saved-state ring runs are pending as ``unbuilt:engine/ring-saved-state``, the recovery as ``unbuilt:method/extraction``, and the index search with its lattice as ``unbuilt:method/committed-indexes``.
+     - The saved-state ring runs are built for the sensitivity and Monte Carlo decks, with two settling periods instead of one: with one, the hdll NPASS-I stage 4 nMOS dF/dVth at 0.90 V moved +1.49% from the long window, past the 1% sensitivity limit, and with two the worst of 120 sensitivities moved 0.61%. ``tests/saved.test`` holds a perturbed run of each extraction ring of both libraries at 0.90 V and 1.80 V to its long-window period within 0.01% (worst -0.00023% at the sensitivity tolerances and +0.00709% at the Monte Carlo ones) and two sensitivities at 0.90 V within 1%. One Monte Carlo sample of a probe missed the 0.01% at the Monte Carlo tolerances, pending as ``miss:engine/saved-state-montecarlo-sample``. The recovery is pending as ``unbuilt:method/extraction``, and the index search with its lattice as ``unbuilt:method/committed-indexes``.
    * - 18
      - A 3 × 3 LVF sub-grid misses by up to 25%. On the plain hd inv_1 cell_fall, bilinear sigma from slews {0.01, 0.282, 1.5} ns and loads {0.5, 9.5, 181} fF was +25.4% off a direct computation at (0.467 ns, 67.9 fF), in the band where the input slew and the output edge are alike.
      - high

@@ -81,7 +81,7 @@ The maximum time step of a run is a fiftieth of the expected output edge, which 
 
 A run that stopped short of its window (no convergence, a timestep too small) fails the whole deck at once with the run's number, and is never retried. The settling time after each input ramp is first estimated as 0.2 ns plus 50 kohm times the load. A run whose output has not settled within 1% of the supply by the end of a window runs again alone, in a deck of its own, with a settling time four times longer, at most three times in all, and the cached results say how many such retries it needed. At 1.2 V the extracted inv_1 needed such retries at about half of its points (1,488 hd and 1,628 hdll decks in the `.ci/run` of commit 3997c01), and each cost a whole deck. A midpoint or lattice point therefore starts with the longest settling time that the grid points around it ended with. A point simulated already is not asked for again and keeps the figures of its own deck, so a cached build runs the same decks. In the `.ci/run` of commit 9575fed the two 1.2 V libraries retried 117 (hd) and 153 (hdll) decks.
 
-A batched deck gives the figures of single decks to their printed digits, except for last digits that ngspice moves with the control commands it runs before a `tran`. On hd inv_1 at tt_025C_1v80, a deck of the 13 committed loads at the middle slew (0.282 ns) gave the same delays, slews, swings and static powers as 13 decks of their own, and supply charges within 2.2e-6 of themselves (test `batch-equal-single`). A deck of its own that runs one `alter` of its unchanged load before the `tran` gives the supply charge of the batched run exactly (test `batch-alter-digits`), so the difference is not one of the circuit. The supply charge of a falling output is a small net of far larger currents, so it shows these digits first. At the first, fourth, tenth and last slew of the same table, one delay differed in the last of its seven printed digits (0.1 fs in 71 ps) and the supply charges differed by at most 5.8e-6 of themselves.
+A batched deck gives the figures of single decks to their printed digits, except for last digits that ngspice moves with the control commands it runs before a `tran`. On hd inv_1 at tt_025C_1v80, a deck of the 13 committed loads at the middle slew (0.282 ns) gave the same delays, slews, swings and static powers as 13 decks of their own, and supply charges within 2.2e-6 of themselves (test `batch-equal-single`). A deck of its own that runs one `alter` of its unchanged load before the `tran` gives the supply charge of the batched run exactly (test `batch-alter-digits`), so the difference is not one of the circuit. The supply charge of a falling output is a small net of far larger currents, so it shows these digits first. At the first, fourth, tenth and last slew of the same table, one delay differed in the last of its seven printed digits (0.1 fs in 71 ps) and the supply charges differed by at most 5.8e-6 of themselves. `lucidring bench` times the same 13 points both ways. In its run at commit 2bdde70, on a machine loaded by other ngspice runs, a point cost 0.326 worker-seconds as a deck of its own through the pool and 0.085 s in one batched deck, a ratio of 3.84.
 
 The grid is refined where bilinear interpolation would be poor. A midpoint is simulated between every pair of neighbouring index values and at the centre of every cell of the grid. Where interpolation misses a midpoint's delay or slew by more than 2% or 1 ps, whichever is larger, the midpoint joins the index. At most two rounds are run and each index holds at most 13 points. The final grid is then checked at a fixed lattice of points that are not grid points: a quarter, a half and three quarters of every interval of both indexes, on the grid lines and between them, so 2,232 points on a 13 × 13 grid. The quarter points are simulated for this check alone. Each is simulated with the same deck and compared with the bilinear value of the tables against the specification's arc bound of 5% or 2 ps, whichever is larger. An arc that misses it is left out of the written library and must stand on the pending list with its error. `reports/arc_check.md` gives each arc's final grid and the worst lattice point of each of its tables, and `build/liberty/refinement.txt` holds the same in text.
 
