@@ -21,4 +21,4 @@ Each arc is characterised on the kit cell's grid, refined by the midpoint rule, 
 | hdll | tt_025C_1v20 | sky130_fd_sc_hdll__inv_1 | A-Y | 11x12 | 1713 | rise_transition | 0.356 | 0.86306 | 1.4935 | 209.208 | 205.553 | 1.78 |
 | hdll | tt_025C_1v20 | sky130_fd_sc_hdll__inv_1 | A-Y | 11x12 | 1713 | fall_transition | 0.417 | 1.3938 | 68.934 | 873.840 | 856.003 | 2.08 |
 
-This report was made by `lucidring liberty` in run d171d2051027, 2026-12-20 18:14 UTC.
+This report was made by `lucidring run` in run bb1a81003aee, 2026-12-20 19:37 UTC.

@@ -29,4 +29,4 @@ Eq. (1) is evaluated by OpenSTA on the written inv_1 Liberty of each library: a 
 | hdll | 1.80 | 0.6022 | 0.5943 | -1.30 | yes |
 | hdll | 1.20 | 2.2638 | 2.2161 | -2.11 | yes |
 
-This report was made by `lucidring run` in run 74563a7b2137, 2026-12-20 18:09 UTC.
+This report was made by `lucidring run` in run bb1a81003aee, 2026-12-20 19:37 UTC.
