@@ -173,7 +173,7 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - One deck holds every sample of one ring at one supply, and the draws of a sample come from Tcl, so every ring and supply of a sample still shares them.
      - ``draws-seed``, ``draws-order`` and ``draws-added-ring`` in ``tests/montecarlo.test``.
    * - T6
-     - The kit's plain netlists have no junction or wiring capacitance, while the kit's tables and the shuttle's silicon have both. On the extracted layouts of ``signoff extract`` the inv_1 ring at 1.8 V is 1.424 times (hd) and 1.491 times (hdll) as slow as on the plain netlists (``reports/rings.md`` of run e5b38b3, and 1.422 and 1.490 in run 74563a7, whose plain sweep takes the extracted ring's Eq. (1) period as the first expected period), and in ``make test`` on the working tree that became commit 5b20f5e the hd inv_1 cell_fall at 0.84631 ns and 1.674 fF simulated 48.91 ps where the table characterised on the plain netlist gave 26.01 ps.
+     - The kit's plain netlists have no junction or wiring capacitance, while the kit's tables and the shuttle's silicon have both. On the extracted layouts of ``signoff extract`` the inv_1 ring at 1.8 V is 1.424 times (hd) and 1.491 times (hdll) as slow as on the plain netlists (``reports/rings.md`` of run e5b38b3, and 1.422 and 1.490 in run bb1a810, whose plain sweep takes the extracted ring's Eq. (1) period as the first expected period), and in ``make test`` on the working tree that became commit 5b20f5e the hd inv_1 cell_fall at 0.84631 ns and 1.674 fF simulated 48.91 ps where the table characterised on the plain netlist gave 26.01 ps.
      - high
      - Every deck of a kit cell reads ``build/extracted/CELL.spice``, which ``make``, ``make sample`` and ``make test`` write with ``signoff extract``. The reader takes only the extracted form and stops on anything else with the cell's name. Both signoff configurations set ``parasitics = "c"``, so the libraries are judged in the extracted class (a kit median of at most 10%). The plain netlists stay for comparison in ``reports/rings.md``.
      - ``kit-extracted-1`` to ``kit-extracted-13`` in ``tests/kit.test`` (the form, the ports, a missing file, a stray card, a cut file, a bad capacitor, an unknown key, no device, two subcircuits and a failed extraction), ``deck-extracted-key``, ``deck-view`` and ``plain-slower-less`` in ``tests/ring.test``, and the reference check of ``signoff run`` on both configurations.
@@ -193,12 +193,12 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - A retried deck's results record its number of retries, and a new midpoint or lattice point starts with the longest settling time that the grid points around it ended with; a point simulated already keeps its own deck. In a run of ``nldm::characterise hd tt_025C_1v20 inv_1`` with an empty cache, outside the project's commands, the hd 1.2 V library then needed 117 retries and 262 s, and in the ``.ci/run`` of commit 9575fed the two 1.2 V libraries retried 117 (hd) and 153 (hdll) decks and the whole run took 2,401 s. ``make sample`` computes the sensitivities at the supplies of the gated comparisons, which are also the ends of every allowed sweep where the step checks run; ``make`` computes the whole sweep. No bound, sample count or retry rule was changed.
      - ``pool-retry-tries`` in ``tests/engine.test``, ``settle-known``, ``settle-new``, ``settle-order`` and ``settle-factor-deck`` in ``tests/nldm.test``, ``enclosing-*`` in ``tests/table.test``, ``studied-*`` in ``tests/sensitivity.test``, and the time of ``.ci/run`` in the README.
    * - T10
-     - The rising edge of the extracted inv_1 lies far above the kit's tables. At the 49 points of the kit's grid the median cell_rise error is +25.76% (hd) and +24.59% (hdll) and the median rise_transition error +29.55% and +26.93%, while cell_fall lies at -3.91% and -3.99% (``reports/kit_tables.md`` of run 74563a7). Every device card of the kit CDL carries the stress keys ``sa``, ``sb`` and ``sd``, which the device models use, and the extracted netlists that signoff simulates carry none.
+     - The rising edge of the extracted inv_1 lies far above the kit's tables. At the 49 points of the kit's grid the median cell_rise error is +25.76% (hd) and +24.59% (hdll) and the median rise_transition error +29.55% and +26.93%, while cell_fall lies at -3.91% and -3.99% (``reports/kit_tables.md`` of run bb1a810). Every device card of the kit CDL carries the stress keys ``sa``, ``sb`` and ``sd``, which the device models use, and the extracted netlists that signoff simulates carry none.
      - medium
-     - The libraries are still characterised on the extracted netlists as written, because signoff judges exactly those. A stress view (the extracted netlist with the CDL's keys on each matched device) is measured beside them. On it the median cell_rise error falls to +9.62% and +8.35% and the rise_transition error to +13.18% and +11.06%, so the stress keys remove 63% and 66% of the cell_rise excess and 55% and 59% of the rise_transition excess. The rest is not explained. The inv_1 rings on the stress view run at 0.951 (hd) and 0.948 (hdll) times the extracted period at 1.8 V and 0.684 and 0.617 times at 1.0 V (``reports/rings.md`` of run 74563a7), which the shuttle team's predictions must take into account. signoff's per-table medians of rise_transition (+15.5% and +18.6% in the ``.ci/run`` of commit 9575fed) are lower because between the kit's grid points signoff compares with the kit's bilinear interpolation; read at the 49 kit points alone, its hd file of the sample of commit 2fae12d gives the same medians as ``reports/kit_tables.md``.
+     - The libraries are still characterised on the extracted netlists as written, because signoff judges exactly those. A stress view (the extracted netlist with the CDL's keys on each matched device) is measured beside them. On it the median cell_rise error falls to +9.62% and +8.35% and the rise_transition error to +13.18% and +11.06%, so the stress keys remove 63% and 66% of the cell_rise excess and 55% and 59% of the rise_transition excess. The rest is not explained. The inv_1 rings on the stress view run at 0.951 (hd) and 0.948 (hdll) times the extracted period at 1.8 V and 0.684 and 0.617 times at 1.0 V (``reports/rings.md`` of run bb1a810), which the shuttle team's predictions must take into account. signoff's per-table medians of rise_transition (+15.5% and +18.6% in the ``.ci/run`` of commit 9575fed) are lower because between the kit's grid points signoff compares with the kit's bilinear interpolation; read at the 49 kit points alone, its hd file of the sample of commit 2fae12d gives the same medians as ``reports/kit_tables.md``.
      - ``stress-shift-n`` and ``stress-shift-p`` in ``tests/bench.test`` (the current shift of the hd CDL's inv_1 devices with and without the stress keys, -5.87% and +15.71%, each within 30% of -5.9% and +15.7%) with ``stress-check-*`` for the limits, the ``kit-stress-*`` tests in ``tests/kit.test`` (the view differs from the extracted netlist only in the three keys, and an unmatched or conflicting device stops the read with the cell's name), ``tests/kittables.test`` (the kit table reader against the raw kit text, and one point of the report against a separate deck by hand), and ``lucidring kit-tables`` and ``lucidring rings`` in ``make``.
    * - T11
      - The ratios of ``reports/sensitivity.md`` carried the noise of their smallest sensitivities. A probe at review ran the step and time-step checks on the far inv_1 nMOS devices of the hd NPASS-I ring at 1.2 V and 0.9 V, and they missed the 1% limit by 1% to 30%, because each moves F by only 2 to 5 × 10^-4 of F0 over its step, while equal stages scattered by up to 2.5 times at 0.9 V. These devices form the median of every ratio. In probe decks of the hd NPASS-I ring at 0.90 V outside the project's commands, on the tree of commit 2fae12d, the dF/dVth of stages 4 to 7 moved by up to 29% between ``reltol=1e-5`` and ``reltol=1e-7``, and by less than 2% between ``reltol=1e-7`` and ``reltol=1e-8``.
      - medium
-     - The sensitivity decks run at ``reltol=1e-7 vntol=1e-9`` (``config/sensitivity.tcl``), while the ring sweeps, the range study and the Monte Carlo keep ``reltol=1e-5``. In the same probe a deck of 49 runs took 105 s instead of 38 s. The step and time-step checks run on every device that a ratio or its median uses, at both ends of each sweep, and the report runs every dF/dVth again at ``reltol=1e-5``, so that it shows which devices need the tighter tolerances. In ``reports/sensitivity.md`` of run 74563a7 the sensitive devices moved by at most 0.62% (NPASS-I and PPASS-I) and 0.93% (INV-STD) between the two tolerances, so Eq. (6) is not affected, and the other devices by up to 30%. Of 304 checks 26 miss and are listed (row T1). All time-step checks of dF/dL now pass, and one time-step check of dF/dVth misses (hdll NPASS-I stage1.Xp, -1.108%), a device whose dF/dVth is below 1% of the slow stage's.
+     - The sensitivity decks run at ``reltol=1e-7 vntol=1e-9`` (``config/sensitivity.tcl``), while the ring sweeps, the range study and the Monte Carlo keep ``reltol=1e-5``. In the same probe a deck of 49 runs took 105 s instead of 38 s. The step and time-step checks run on every device that a ratio or its median uses, at both ends of each sweep, and the report runs every dF/dVth again at ``reltol=1e-5``, so that it shows which devices need the tighter tolerances. In ``reports/sensitivity.md`` of run 74563a7, on runs of the long window, the sensitive devices moved by at most 0.62% (NPASS-I and PPASS-I) and 0.93% (INV-STD) between the two tolerances, so Eq. (6) is not affected, and the other devices by up to 30%; of 304 checks 26 missed, one of them at half the time step. The runs from a saved state (row 17) measure two periods instead of five. In ``reports/sensitivity.md`` of run bb1a810, on those runs, the sensitive devices move by at most 0.50% (NPASS-I and PPASS-I) and 1.43% (INV-STD), the other devices by up to 31%, and of 304 checks 31 miss and are listed (row T1), three of them at half the time step (1.1% to 1.6%).
      - ``job-parameters``, ``job-tolerances``, ``largest-change`` and ``largest-change-*`` in ``tests/sensitivity.test``, ``tolerance-*`` in ``tests/ring.test``, the ``stage-4-*`` tests (stage 4 against stage 1 of INV-STD, now within 0.72%), and ``lucidring sensitivity``, which fails when a missed check is not listed or a listed one passes.
