@@ -18,7 +18,7 @@ make test     # extract the kit layouts, then run the tests; the last line reads
 
 A test that fails today stands in `signoff/pending` as `miss:test/FILE/NAME` with its measured error. `make test` prints it as a listed miss and does not fail on it, but fails on any other failure and on a listed test that passes or does not run. An accuracy gate can't stand on the list. The list holds no such row today.
 
-`make sample` is the build that CI runs: the kit layouts extracted, the inv_1 libraries and their 1.2 V check libraries, the rings, the sensitivities at the supplies of the gated comparisons (0.90 and 1.80 V, which are also the ends of every allowed sweep, where the step checks run), Eq. (6) and the Monte Carlo of the gated comparisons alone, with its reports in `build/reports/`, so that the committed reports in `reports/` stay those of `make`. `.ci/run` installs what is missing, runs `make sample` and `make test`, runs `signoff run` on every configuration in `signoff/`, and prints the pending list. With an empty cache and an empty HOME, `.ci/run` took 2,401 s on two cores (`taskset -c 0,1`) on a clean clone of commit 9575fed, with 431 tests passed and both configurations signed off. The full `make` adds the whole sensitivity sweep, the range study at ss and ff and the Monte Carlo at every supply. It was measured in two parts on two cores each, on the working trees of commits 5b20f5e to 3997c01: the libraries and the rings took 26 min, and the range study, the sensitivities, Eq. (6) and the Monte Carlo took 84 min (60 of them the Monte Carlo), so a whole `make` from an empty cache takes about 110 min. The `make` of commit e5b38b3 that wrote the committed reports ran from that cache in 31 s. A second build runs no simulation, because every ngspice result is cached by the sha256 of its deck, of every file the deck includes and of the ngspice version.
+`make sample` is the build that CI runs: the kit layouts extracted, the inv_1 libraries and their 1.2 V check libraries, the rings, the sensitivities at the supplies of the gated comparisons (0.90 and 1.80 V, which are also the ends of every allowed sweep, where the step checks run), Eq. (6) and the Monte Carlo of the gated comparisons alone, with its reports in `build/reports/`, so that the committed reports in `reports/` stay those of `make`. `.ci/run` installs what is missing, runs `make sample` and `make test`, runs `signoff run` on every configuration in `signoff/`, and prints the pending list. With an empty cache and an empty HOME, `.ci/run` took 2,967 s on two cores (`taskset -c 0,1`) on a clean clone of commit bb1a810, with 566 tests passed and both configurations signed off. In that run the libraries were written 12 min after the start, the sensitivities 30 min after it and the Monte Carlo report 39 min after it. The whole `make` from an empty cache was not timed after the batched arc decks and the runs from a saved state; its parts ran on this machine as cache warm-ups with five workers, and the `make` of commit bb1a810 that wrote the committed reports then ran from the cache in 38 s. A second build runs no simulation, because every ngspice result is cached by the sha256 of its deck, of every file the deck includes and of the ngspice version.
 
 The kit must be in `$PDK_ROOT` (sky130A with sky130_fd_sc_hd, and sky130_fd_sc_hdll beside it).
 
@@ -47,7 +47,7 @@ signoff run signoff/lucidring_hd.toml
 signoff run signoff/lucidring_hdll.toml
 ```
 
-In the `.ci/run` of commit 9575fed both configurations ended `SIGNOFF PASS`, with a kit median error of 9.47% (hd) and 7.44% (hdll) against the extracted class's 10%. The kit median mixes the four tables, which differ. At the 49 points of the kit's own grid, `reports/kit_tables.md` (run bb1a810) puts the extracted inv_1 cell_rise +25.76% (hd) and +24.59% (hdll) from the kit's tables, rise_transition +29.55% and +26.93%, cell_fall -3.91% and -3.99% and fall_transition -1.69% and -1.95% (medians). signoff's `reference.tt_025C_1v80.csv` compares the written 13 × 13 tables with the kit's tables at every point of the written grid, and between the kit's grid points it takes the kit's bilinear interpolation, which lies above the kit's own convex rise_transition. Read at the 49 kit points alone, the hd file of `signoff run signoff/lucidring_hd.toml --only reference` on the sample of commit 2fae12d gives the same four medians to two decimals, and at the other 120 points it gives rise_transition +12.76%, so the per-table medians depend on where they are taken. The arcs check, which simulates the same extracted netlists again, passed 13 of 13 items in each. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and it is not a sign-off.
+In the `.ci/run` of commit bb1a810 both configurations ended `SIGNOFF PASS`, faults 2 of 2, with a kit median error of 9.47% (hd) and 7.44% (hdll) against the extracted class's 10%. The kit median mixes the four tables, which differ. At the 49 points of the kit's own grid, `reports/kit_tables.md` (run bb1a810) puts the extracted inv_1 cell_rise +25.76% (hd) and +24.59% (hdll) from the kit's tables, rise_transition +29.55% and +26.93%, cell_fall -3.91% and -3.99% and fall_transition -1.69% and -1.95% (medians). signoff's `reference.tt_025C_1v80.csv` compares the written 13 × 13 tables with the kit's tables at every point of the written grid, and between the kit's grid points it takes the kit's bilinear interpolation, which lies above the kit's own convex rise_transition. Read at the 49 kit points alone, the hd file of `signoff run signoff/lucidring_hd.toml --only reference` on the sample of commit 2fae12d gives the same four medians to two decimals, and at the other 120 points it gives rise_transition +12.76%, so the per-table medians depend on where they are taken. The arcs check, which simulates the same extracted netlists again, passed 13 of 13 items in each. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and it is not a sign-off.
 
 ## Commands
 
