@@ -123,9 +123,9 @@ The slow stage comes first, so that the measured node is the output of an inv_1,
 
 The sensitivity and Monte Carlo decks run one ring at one supply many times with different device parameters. The first run of such a batch starts from the logic state and runs the long way, as above, and its voltage at every stage output and at every inner net of each stage is measured at its last measured crossing. Every other run starts from those voltages (`.ic` in a second deck), settles for two periods and takes the mean of the next two, in a window of five periods of the first run. Crossings are counted from a quarter of the first run's period on, so the crossing at time zero is never counted. A run that stops short of its window fails its deck at once with its number. A run with too few crossings runs again alone from the same state, with a window four times longer, at most three times. The settling, measured and window periods are set in `config/sweep.tcl`.
 
-The test file `tests/saved.test` holds the period of a run from the saved state to the same run's period in the long window within 0.01%. The run has the first sensitive device of stage 1 shifted by 10 mV, on each extraction ring of both libraries at 0.90 V and 1.80 V. At the sensitivity decks' tolerances the worst case is -0.00023%, and at the Monte Carlo decks' `reltol=1e-5` it is +0.00709% (hd PPASS-I at 0.90 V). The same file holds dF/dVth of the NPASS-I pass gate and of the stage 4 nMOS at 0.90 V to the long window's within 1%, and the stage 4 nMOS gives -0.270% (hd) and -0.326% (hdll). The runs settle for two periods, because after one settling period the stage 4 nMOS of hdll gave +1.49%.
+In the `.ci/run` of commit fec3882, the test file `tests/saved.test` held the period of a run from the saved state to the same run's period in the long window within 0.01%. The run has the first sensitive device of stage 1 shifted by 10 mV, on each extraction ring of both libraries at 0.90 V and 1.80 V. At the sensitivity decks' tolerances the worst case is -0.00023%, and at the Monte Carlo decks' `reltol=1e-5` it is +0.00709% (hd PPASS-I at 0.90 V). The same file holds dF/dVth of the NPASS-I pass gate and of the stage 4 nMOS at 0.90 V to the long window's within 1%, and the stage 4 nMOS gives -0.270% (hd) and -0.326% (hdll). The runs settle for two periods, because after one settling period the stage 4 nMOS of hdll gave +1.49%.
 
-Measured on one worker, an NPASS-I sensitivity deck of 61 runs at 0.90 V or 1.80 V costs 1.02 s to 1.26 s a run in either library, of which the 60 runs from the saved state take 0.99 s to 1.21 s each, against 2.39 s to 2.91 s a run the long way. A Monte Carlo deck of 50 samples of the hd INV-STD or NPASS-I ring costs 0.28 s to 0.32 s a sample against 0.53 s to 0.61 s, except NPASS-I at 0.90 V (0.62 s against 0.95 s), where 8 of the 50 samples are too slow for the window and run again alone.
+Measured on one worker in probe decks outside the project's commands, on the tree of commit e5fdb96 and with a cache of their own, an NPASS-I sensitivity deck of 61 runs at 0.90 V or 1.80 V costs 1.02 s to 1.26 s a run in either library, of which the 60 runs from the saved state take 0.99 s to 1.21 s each, against 2.39 s to 2.91 s a run the long way. A Monte Carlo deck of 50 samples of the hd INV-STD or NPASS-I ring costs 0.28 s to 0.32 s a sample against 0.53 s to 0.61 s, except NPASS-I at 0.90 V (0.62 s against 0.95 s), where 8 of the 50 samples are too slow for the window and run again alone.
 
 ### The project's cells
 
