@@ -31,8 +31,8 @@ proc deck::models {corner} {
     return [join $lines \n]
 }
 
-# Fill a template from decks/ with a dict of values
-proc deck::fill {template values} {
+# Return the text of a template from decks/
+proc deck::template_text {template} {
     variable folder
     set path [file join [expr {$folder eq "" ? [lucidring::path decks] : $folder}] $template.sp]
     if {![file readable $path]} {
@@ -41,6 +41,12 @@ proc deck::fill {template values} {
     set handle [open $path r]
     set text [read $handle]
     close $handle
+    return $text
+}
+
+# Fill a template from decks/ with a dict of values
+proc deck::fill {template values} {
+    set text [template_text $template]
     set filled [apply {{__text __values} {
         dict with __values {}
         subst -nocommands $__text

@@ -25,7 +25,7 @@ namespace eval liberty {
         name direction function capacitance rise_capacitance fall_capacitance
         max_capacitance max_transition timing internal_power
     }
-    variable timing_keys {related_pin timing_sense timing_type when tables ocv}
+    variable timing_keys {related_pin timing_sense timing_type when sdf_cond tables ocv}
     variable power_keys {related_pin when rise_power fall_power}
     variable delay_tables {cell_rise cell_fall rise_transition fall_transition}
     variable sigma_tables {
@@ -227,6 +227,9 @@ proc liberty::timing {arc units context} {
     }
     if {[dict exists $arc when] && [dict get $arc when] ne {}} {
         emit "when : \"[dict get $arc when]\";"
+    }
+    if {[dict exists $arc sdf_cond] && [dict get $arc sdf_cond] ne {}} {
+        emit "sdf_cond : \"[dict get $arc sdf_cond]\";"
     }
     foreach name $delay_tables {
         if {[dict exists $tables $name]} {

@@ -105,15 +105,16 @@ proc nldm::header_at {header corner vdd temp} {
     return $header
 }
 
-# List the arcs of a function, each with its sensitising side states
+# List the arcs of a function, each with its sensitising side states. States of one sense
+# share an arc; where states give opposite senses, each sense is an arc of its own with the
+# condition of its states.
 proc nldm::arcs {function} {
     set inputs [dict get $function inputs]
     set arcs {}
     dict for {output expression} [dict get $function outputs] {
         foreach input $inputs {
             set sides [lmap pin $inputs {expr {$pin eq $input ? [continue] : $pin}}]
-            set states {}
-            set senses {}
+            set by_sense [dict create]
             foreach state [side_states $sides] {
                 set low [kit::evaluate $expression [dict merge $state [dict create $input 0]]]
                 set high [kit::evaluate $expression [dict merge $state [dict create $input 1]]]
@@ -121,18 +122,45 @@ proc nldm::arcs {function} {
                     continue
                 }
                 set sense [expr {$high > $low ? "positive" : "negative"}]
-                lappend states [dict create sides $state sense $sense]
-                lappend senses $sense
+                dict lappend by_sense $sense [dict create sides $state sense $sense]
             }
-            if {![llength $states]} {
-                continue
+            set split [expr {[dict size $by_sense] > 1}]
+            foreach sense {positive negative} {
+                if {![dict exists $by_sense $sense]} continue
+                set states [dict get $by_sense $sense]
+                set arc [dict create input $input output $output sense ${sense}_unate states $states \
+                    when "" sdf_cond "" name $input-$output]
+                if {$split} {
+                    dict set arc when [condition $states when]
+                    dict set arc sdf_cond [condition $states sdf_cond]
+                    dict set arc name $input-$output/$sense
+                }
+                lappend arcs $arc
             }
-            set senses [lsort -unique $senses]
-            set sense [expr {[llength $senses] > 1 ? "non_unate" : "[lindex $senses 0]_unate"}]
-            lappend arcs [dict create input $input output $output sense $sense states $states]
         }
     }
     return $arcs
+}
+
+# Write the side states of an arc as a Liberty when or sdf_cond expression
+proc nldm::condition {states form} {
+    set terms {}
+    foreach state $states {
+        set factors {}
+        dict for {pin value} [dict get $state sides] {
+            if {$form eq "when"} {
+                lappend factors [expr {$value ? $pin : "!$pin"}]
+            } else {
+                lappend factors "$pin==1'b$value"
+            }
+        }
+        lappend terms [join $factors [expr {$form eq "when" ? "&" : "&&"}]]
+    }
+    if {[llength $terms] == 1} {
+        return [lindex $terms 0]
+    }
+    set joined [lmap term $terms {string cat ( $term )}]
+    return [join $joined [expr {$form eq "when" ? "|" : "||"}]]
 }
 
 # Enumerate every assignment of a list of pins
@@ -291,7 +319,7 @@ proc nldm::batch_job {context arc state slew loads} {
     return [dict create name [job_name $context $arc $state runs $slew] template arc_runs \
         values [fill_runs $values] expect $expect optional {delay_* slew_* supply_* swing_*} \
         runs $runs run_expect {delay_1 slew_1 supply_1 swing_1 delay_2 slew_2 supply_2 swing_2} \
-        retry $retry edges $edges]
+        retry $retry edges $edges state $state]
 }
 
 # Return the values of one run of a batched arc deck, with its own timing
@@ -648,7 +676,8 @@ proc nldm::simulate {context arcs requests} {
             set result [run_results $job [dict get $results $name] $number]
             set figures [edge_results [run_job $job $number] $result]
             dict for {edge values} $figures {
-                dict lappend collected [list $index $point $edge] [dict merge $values [dict create state $name/run$number]]
+                dict lappend collected [list $index $point $edge] [dict merge $values \
+                    [dict create state $name/run$number label [state_label [dict get $job state]]]]
             }
             set tries [dict get $result tries]
             set key [list $index $point]
@@ -822,14 +851,17 @@ proc nldm::check_points {first second} {
 }
 
 # Judge the check lattice against every table; return each table's worst and the arc's
-proc nldm::final_check {points first second percent seconds} {
-    return [lattice_check [timing_tables $points $first $second] $points $first $second $percent $seconds]
+proc nldm::final_check {points first second percent seconds {check {}}} {
+    return [lattice_check [timing_tables $points $first $second] $points $first $second $percent $seconds $check]
 }
 
-# Judge given timing tables at the check lattice of their grid
-proc nldm::lattice_check {tables points first second percent seconds} {
+# Judge given timing tables at the check lattice of their grid, or at a given list of points
+proc nldm::lattice_check {tables points first second percent seconds {check {}}} {
+    if {![llength $check]} {
+        set check [check_points $first $second]
+    }
     set worst_tables [dict create]
-    foreach point [check_points $first $second] {
+    foreach point $check {
         dict for {name error} [point_errors $tables $points $point $percent $seconds] {
             if {![dict exists $worst_tables $name] || [dict get $error excess] > [dict get $worst_tables $name excess]} {
                 dict set worst_tables $name $error
@@ -837,12 +869,13 @@ proc nldm::lattice_check {tables points first second percent seconds} {
         }
     }
     lassign [worst_error $worst_tables] worst error
-    return [dict create first [llength $first] second [llength $second] points [llength [check_points $first $second]] \
+    return [dict create first [llength $first] second [llength $second] points [llength $check] \
         worst $worst error $error tables $worst_tables passed [expr {$worst <= 1.0}]]
 }
 
-# Characterise every arc of a cell on its refined grid
-proc nldm::arc_tables {context} {
+# Refine the index of every arc of a cell by the midpoint rule and check the final grid at
+# the quarter-point lattice; return each arc with its index, check and slowest side states
+proc nldm::search {context} {
     variable refine_percent
     variable refine_seconds
     variable refine_rounds
@@ -895,7 +928,7 @@ proc nldm::arc_tables {context} {
         }
     }
 
-    # Check the final grid at the check lattice against the arc bound
+    # Check the final grid at the quarter-point lattice against the arc bound
     set requests [dict create]
     for {set index 0} {$index < $count} {incr index} {
         lassign [lindex $grids $index] first second
@@ -903,24 +936,121 @@ proc nldm::arc_tables {context} {
             [concat [grid_points $first $second] [check_points $first $second]]]
     }
     set points [merge_points $points [simulate $context $arcs $requests] $count]
-    set log [dict create]
-    for {set index 0} {$index < $count} {incr index} {
-        lassign [lindex $grids $index] first second
-        dict set log $index [final_check [dict get $points $index] $first $second $arc_percent $arc_seconds]
-    }
-
-    # Gather the tables of each arc
     set out {}
     for {set index 0} {$index < $count} {incr index} {
         lassign [lindex $grids $index] first second
-        set arc [lindex $arcs $index]
         set arc_points [dict get $points $index]
+        lappend out [dict merge [lindex $arcs $index] [dict create index_1 $first index_2 $second \
+            check [final_check $arc_points $first $second $arc_percent $arc_seconds] \
+            slowest [slowest_states $arc_points $first $second]]]
+    }
+    return $out
+}
+
+# Count, for each output edge, the grid points at which each side state was the slowest
+proc nldm::slowest_states {points first second} {
+    set counts [dict create]
+    foreach edge {rise fall} {
+        set edge_counts [dict create]
+        foreach point [grid_points $first $second] {
+            dict incr edge_counts [dict get $points $point $edge label]
+        }
+        dict set counts $edge $edge_counts
+    }
+    return $counts
+}
+
+# Return the check points of a build: every edge midpoint and cell centre of the final grid
+# (half), or every cell centre and the edge midpoints of the last interval of each axis (centres)
+proc nldm::build_check_points {first second kind} {
+    switch -- $kind {
+        half {
+            return [lmap point [midpoints $first $second] {lrange $point 0 1}]
+        }
+        centres {
+            set middle_first [table::midpoints $first]
+            set middle_second [table::midpoints $second]
+            set points {}
+            foreach x $middle_first {
+                foreach y $middle_second {
+                    lappend points [list $x $y]
+                }
+            }
+            if {[llength $middle_first]} {
+                foreach y $second {
+                    lappend points [list [lindex $middle_first end] $y]
+                }
+            }
+            if {[llength $middle_second]} {
+                foreach x $first {
+                    lappend points [list $x [lindex $middle_second end]]
+                }
+            }
+            return $points
+        }
+        default {
+            error "nldm: unknown check kind $kind; use half or centres"
+        }
+    }
+}
+
+# Characterise every arc of a cell on its committed index. The grid points run in decks of
+# their own, apart from the check points, so that every build of the same index simulates
+# the same grid decks. An arc whose committed search check missed stays failed.
+proc nldm::arc_tables {context index kind} {
+    variable arc_percent
+    variable arc_seconds
+    set arcs [arcs [dict get $context function]]
+    set count [llength $arcs]
+    set names [lmap arc $arcs {dict get $arc name}]
+    set committed [dict keys [dict get $index arcs]]
+    if {[lsort $names] ne [lsort $committed]} {
+        error "index: the index [dict get $index path] of [dict get $context cell] holds the arcs\
+            [join $committed {, }] where the function gives [join $names {, }]"
+    }
+
+    # Simulate the grids, then the check points
+    set grids {}
+    set requests [dict create]
+    set index_number 0
+    foreach arc $arcs {
+        set entry [dict get $index arcs [dict get $arc name]]
+        set first [dict get $entry index_1]
+        set second [dict get $entry index_2]
+        lappend grids [list $first $second]
+        dict set requests $index_number [grid_points $first $second]
+        incr index_number
+    }
+    set points [simulate $context $arcs $requests]
+    set requests [dict create]
+    for {set number 0} {$number < $count} {incr number} {
+        lassign [lindex $grids $number] first second
+        dict set requests $number [settle_requests [dict get $points $number] $first $second \
+            [build_check_points $first $second $kind]]
+    }
+    set points [merge_points $points [simulate $context $arcs $requests] $count]
+
+    # Judge and gather the tables of each arc
+    set out {}
+    for {set number 0} {$number < $count} {incr number} {
+        lassign [lindex $grids $number] first second
+        set arc [lindex $arcs $number]
+        set arc_points [dict get $points $number]
+        set check [final_check $arc_points $first $second $arc_percent $arc_seconds \
+            [build_check_points $first $second $kind]]
+        dict set check kind $kind
+        set search [dict get $index checks [dict get $arc name] check]
+        if {![dict get $search passed]} {
+            dict set check passed 0
+            dict set check search $search
+        }
         set tables [dict create]
         foreach {name edge figure} {cell_rise rise delay cell_fall fall delay rise_transition rise slew
                                     fall_transition fall slew rise_power rise energy fall_power fall energy} {
             dict set tables $name [build_table $arc_points $first $second $edge $figure]
         }
-        lappend out [dict merge $arc [dict create tables $tables check [dict get $log $index]]]
+        lappend out [dict merge $arc [dict create tables $tables check $check \
+            slowest [dict get $index checks [dict get $arc name] slowest]]]
     }
     return $out
 }
@@ -1058,11 +1188,12 @@ proc nldm::check_outliers {context arc} {
     }
 }
 
-# Characterise one cell into the writer's cell dict and a check record
-proc nldm::characterise {library corner cell} {
+# Characterise one cell on its committed index into the writer's cell dict and a check record
+proc nldm::characterise {library corner cell {kind half}} {
     set context [context $library $corner $cell]
     set function [dict get $context function]
-    set arcs [arc_tables $context]
+    set index [index::read $context]
+    set arcs [arc_tables $context $index $kind]
     foreach arc $arcs {
         check_outliers $context $arc
     }
@@ -1091,13 +1222,13 @@ proc nldm::characterise {library corner cell} {
             lappend loads {*}[dict get $tables cell_rise index_2]
             if {![dict get $arc check passed]} {
                 lappend left_out [dict create library $library corner $corner cell [dict get $context cell] \
-                    arc "[dict get $arc input]-$output" check [dict get $arc check]]
+                    arc [dict get $arc name] check [dict get $arc check]]
                 continue
             }
             lappend timing [dict create related_pin [dict get $arc input] timing_sense [dict get $arc sense] \
-                timing_type combinational when "" ocv {} \
+                timing_type combinational when [dict get $arc when] sdf_cond [dict get $arc sdf_cond] ocv {} \
                 tables [dict filter $tables key cell_* *_transition]]
-            lappend power [dict create related_pin [dict get $arc input] \
+            lappend power [dict create related_pin [dict get $arc input] when [dict get $arc when] \
                 rise_power [dict get $tables rise_power] fall_power [dict get $tables fall_power]]
         }
         lappend pins [dict create name $output direction output function "($expression)" \
@@ -1107,5 +1238,5 @@ proc nldm::characterise {library corner cell} {
         leakage $leakage cell_leakage_power [mean [lmap state $leakage {dict get $state power}]] \
         pg_pins {VGND primary_ground VNB pwell VPB nwell VPWR primary_power} pins $pins]
     return [dict create cell $cell_dict arcs [lmap arc $arcs {dict remove $arc tables}] left_out $left_out \
-        header [dict get $context header]]
+        header [dict get $context header] index [dict get $index path] digest [index::digest $context]]
 }

@@ -48,10 +48,33 @@ test arcs-nand "each nand2 input is sensitised only with the other input high" -
     }
 } -result {{A negative_unate {{B 1}}} {B negative_unate {{A 1}}}}
 
-test arcs-xor "an xor2 input is non-unate with two side states" -body {
-    set arc [lindex [nldm::arcs {inputs {A B} outputs {X A^B}}] 0]
-    list [dict get $arc sense] [lmap state [dict get $arc states] {dict get $state sense}]
-} -result {non_unate {positive negative}}
+test arcs-xor "each xor2 input is two arcs of opposite sense, each with its side state as when and sdf_cond" -body {
+    lmap arc [nldm::arcs {inputs {A B} outputs {X A^B}}] {
+        list [dict get $arc name] [dict get $arc sense] [dict get $arc when] [dict get $arc sdf_cond]
+    }
+} -result {{A-X/positive positive_unate !B B==1'b0} {A-X/negative negative_unate B B==1'b1} {B-X/positive positive_unate !A A==1'b0} {B-X/negative negative_unate A A==1'b1}}
+
+test arcs-mux-select "the mux2 select is positive unate with A0 low and A1 high, negative unate the other way" -body {
+    lmap arc [nldm::arcs {inputs {A0 A1 S} outputs {X {(A0&!S) | (A1&S)}}}] {
+        if {[dict get $arc input] ne "S"} continue
+        list [dict get $arc sense] [dict get $arc when] [dict get $arc sdf_cond]
+    }
+} -result {{positive_unate !A0&A1 A0==1'b0&&A1==1'b1} {negative_unate A0&!A1 A0==1'b1&&A1==1'b0}}
+
+test arcs-mux-data "a mux2 data input is one positive unate arc over both states of the other data input, with no when" -body {
+    set arc [lindex [nldm::arcs {inputs {A0 A1 S} outputs {X {(A0&!S) | (A1&S)}}}] 0]
+    list [dict get $arc name] [dict get $arc sense] [dict get $arc when] [lmap state [dict get $arc states] {dict get $state sides}]
+} -result {A0-X positive_unate {} {{A1 0 S 0} {A1 1 S 0}}}
+
+test arcs-a21oi "the a21oi B1 arc holds its three sensitising states in one negative unate group" -body {
+    set arc [lindex [nldm::arcs {inputs {A1 A2 B1} outputs {Y !(B1|(A1&A2))}}] 2]
+    list [dict get $arc name] [dict get $arc sense] [llength [dict get $arc states]] [dict get $arc when]
+} -result {B1-Y negative_unate 3 {}}
+
+test condition-two-states "a group of two states is written as an or of both" -body {
+    set states [list [dict create sides {A 1 B 0}] [dict create sides {A 0 B 1}]]
+    list [nldm::condition $states when] [nldm::condition $states sdf_cond]
+} -result {(A&!B)|(!A&B) (A==1'b1&&B==1'b0)||(A==1'b0&&B==1'b1)}
 
 test arcs-buffer "a buffer is positive unate" -body {
     dict get [lindex [nldm::arcs {inputs A outputs {X A}}] 0] sense
@@ -69,6 +92,15 @@ test slowest-second "the slower state wins when it comes second" -body {
 test slowest-none "picking from no state fails" -body {
     nldm::slowest {}
 } -returnCodes error -result {nldm: no side state to pick from}
+
+test slowest-states-count "each grid point counts its slowest state, rise and fall apart" -body {
+    set points [dict create]
+    foreach point {{1 1} {1 2} {2 1} {2 2}} label {B=0 B=1 B=1 B=1} {
+        dict set points $point rise label $label
+        dict set points $point fall label [expr {$label eq "B=0" ? "B=1" : "B=0"}]
+    }
+    nldm::slowest_states $points {1 2} {1 2}
+} -result {rise {B=0 1 B=1 3} fall {B=1 1 B=0 3}}
 
 # Midpoint rule: 2% or 1 ps, whichever is larger
 test refine-within "a centre 1.99% off the bilinear value stays out of the index" -body {
@@ -226,6 +258,21 @@ test check-points "a 3 x 3 grid has 9 x 9 lattice points less its 9 grid points"
 test check-points-last "the lattice reaches into the last interval of both axes" -body {
     expr {{10.0 2.75} in [nldm::check_points {0.0 4.0 12.0} {1.0 2.0 3.0}]}
 } -result 1
+
+test build-check-half "the half lattice of a 3 x 3 grid holds its 12 edge midpoints and 4 cell centres" -body {
+    set points [nldm::build_check_points {0.0 4.0 12.0} {1.0 2.0 3.0} half]
+    list [llength $points] [expr {{2.0 1.5} in $points}] [expr {{8.0 2.0} in $points}] [expr {{0.0 2.5} in $points}]
+} -result {16 1 1 1}
+
+test build-check-centres "the sample check holds every cell centre and the edge midpoints of both last intervals" -body {
+    set points [nldm::build_check_points {0.0 4.0 12.0} {1.0 2.0 3.0} centres]
+    list [llength $points] [expr {{2.0 1.5} in $points}] [expr {{8.0 2.5} in $points}] [expr {{8.0 1.0} in $points}] \
+        [expr {{0.0 2.5} in $points}] [expr {{2.0 1.0} in $points}] [expr {{0.0 1.5} in $points}]
+} -result {10 1 1 1 1 0 0}
+
+test build-check-unknown "an unknown check kind fails" -body {
+    nldm::build_check_points {0.0 4.0} {1.0 2.0} quarter
+} -returnCodes error -result {nldm: unknown check kind quarter; use half or centres}
 
 # Build points of a bilinear made-up arc on the lattice of a 2 x 2 grid
 proc lattice_points {} {
@@ -555,12 +602,12 @@ test batch-finer-alone "a middle run whose output edge holds fewer than 25 steps
         [expr {[dict get $results slew_1_r1] == [dict get $first slew_1_r1] && [dict get $results slew_1_r3] == [dict get $first slew_1_r3]}]
 } -result {{0 1 0} 1 {} 1}
 
-test batch-rebuild "a second refinement of the same arc simulates no new deck and gives the same tables" -body {
+test batch-rebuild "a second search of the same arc simulates no new deck and gives the same tables" -body {
     set context [nldm::context hd tt_025C_1v80 inv_1]
     dict set context grid [dict create index_1 {2e-11 4e-10} index_2 {1e-15 2e-14}]
-    set first [nldm::arc_tables $context]
+    set first [nldm::search $context]
     set before [llength [glob -nocomplain -directory $::cache::folder */*]]
-    set second [nldm::arc_tables $context]
+    set second [nldm::search $context]
     set after [llength [glob -nocomplain -directory $::cache::folder */*]]
     set check [dict get [lindex $first 0] check]
     puts [format "  final grid %dx%d, %d check points, %d cache entries after the first and %d after the second" \
