@@ -1061,6 +1061,8 @@ proc nldm::check_outliers {context arc} {
 # Characterise one cell into the writer's cell dict and a check record
 proc nldm::characterise {library corner cell} {
     set context [context $library $corner $cell]
+    # Stop a cell whose netlist disagrees with its function
+    truth::table $context
     set function [dict get $context function]
     set arcs [arc_tables $context]
     foreach arc $arcs {

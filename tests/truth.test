@@ -160,4 +160,17 @@ test deck-op-missing "a state without its own operating point fails rather than 
     edited_table hd mux2_1 {"alter vpin_S dc=1.8\nop\nlet out_x_r2" "alter vpin_S dc=1.8\nlet out_x_r2"}
 } -returnCodes error -match glob -result {job hd/tt_025C_1v80/sky130_fd_sc_hd__mux2_1/truth failed: measure: missing out_x_r2*}
 
+# Characterisation stops a cell whose netlist disagrees with its function
+test characterise-stops "characterising an inv_1 netlist that buffers stops before any arc is simulated" -setup {
+    rename nldm::arc_tables nldm::saved_arc_tables
+    proc nldm::arc_tables {context} {
+        error "nldm: the arcs of [dict get $context cell] were simulated"
+    }
+} -body {
+    with_extracted [file join $cases buffer] {nldm::characterise hd $corner inv_1}
+} -cleanup {
+    rename nldm::arc_tables {}
+    rename nldm::saved_arc_tables nldm::arc_tables
+} -returnCodes error -match glob -result {truth: hd tt_025C_1v80 sky130_fd_sc_hd__inv_1 state A=0: Y is 0 at * V, where the function !A gives 1}
+
 cleanupTests
