@@ -75,6 +75,8 @@ A command that fails prints the job, cell or file at fault. A failed ngspice job
 
 ## How a library is characterised
 
+Before any arc is simulated, the cell's function, which the Liberty writer takes from the kit Verilog, is checked against a DC truth table of its extracted netlist. One deck sets every input to 0 or VDD in each input state in turn, finds the operating point and prints every output voltage. The plot is destroyed before the next state, because a state whose operating point made no plot would otherwise print the voltage of the state before it. An output above 90% of VDD is a 1 and one below 10% is a 0. An output between the two levels, or at the level opposite to the function, stops the build with the library, cell, input state and voltage, so such a cell is never written. `tests/truth.test` holds nand2_2, a21oi_1 and mux2_1 of both libraries to their kit functions at tt_025C_1v80. It fails a mux with A0 and A1 swapped, a nor function on nand2_2, an inv_1 netlist that buffers, and an inv_1 netlist whose output a second pull-down holds at 0.38 V.
+
 Each cell arc is simulated on the kit cell's own grid of input slew and output load. One deck covers every load of one input slew of one arc and side state, because loading the device models costs more than a short transient. Its control block runs the loads in turn and changes only what differs between them: the load (with `alter`), the timing of the input source, and the step and window, which depend on the load. Each run prints its figures with its number (`delay_1_r7`) and the simulation time it reached, and the plot is destroyed before the next run. Each run holds a rising and a falling input edge, so it gives both output edges. The input is a straight ramp whose time between the slew thresholds is the index value times `slew_derate_from_library` (1.0 for hd, 0.75 for hdll). Delay runs from the input threshold to the output threshold, and the written slew is the output time between the slew thresholds divided by the derate. The thresholds, units and operating conditions are read from the kit Liberty of the same library and corner, and never typed into the project.
 
 The maximum time step of a run is a fiftieth of the expected output edge, which is the larger of a 5 kohm drive into the load and the input ramp divided by 20 (the cell's gain sharpens a slow ramp). The input crossings need no step of their own, because the corners of the ramp are breakpoints and the ramp is straight between them. Each run is then checked on its own measured output edge: where the time between the slew thresholds holds fewer than 25 steps, the run is simulated again alone, in a deck of its own, with a fiftieth of that time as its step and the settling time that it ended with, and a run that still falls short stops the build.
