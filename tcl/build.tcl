@@ -4,8 +4,8 @@ package require sha256
 
 namespace eval build {
     # Tcl files of the characteriser and the deck templates that a library depends on
-    variable characteriser_files {kit deck cache measure pool table nldm index liberty build}
-    variable templates {arc_runs pincap leakage}
+    variable characteriser_files {kit deck cache measure pool table nldm truth index liberty build}
+    variable templates {arc_runs pincap leakage truth}
 
     # Committed library folder: liberty unless a test sets another
     variable folder ""

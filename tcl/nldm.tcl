@@ -1191,6 +1191,8 @@ proc nldm::check_outliers {context arc} {
 # Characterise one cell on its committed index into the writer's cell dict and a check record
 proc nldm::characterise {library corner cell {kind half}} {
     set context [context $library $corner $cell]
+    # Stop a cell whose netlist disagrees with its function
+    truth::table $context
     set function [dict get $context function]
     set index [index::read $context]
     set arcs [arc_tables $context $index $kind]
