@@ -8,7 +8,7 @@ namespace eval index {
 
     # Procedures whose text decides what the index search simulates and measures
     variable measurement_procs {
-        nldm::arcs nldm::condition nldm::side_states nldm::connections nldm::side_sources nldm::ramp
+        nldm::arcs nldm::ring_arcs nldm::context_arcs nldm::condition nldm::side_states nldm::connections nldm::side_sources nldm::ramp
         nldm::window nldm::arc_values nldm::batch_job nldm::run_values nldm::fill_runs nldm::timing_values
         nldm::settle_retry nldm::edge_results nldm::finer_step nldm::slowest nldm::single_run nldm::run_results
         nldm::merge_singles nldm::run_batches nldm::simulate nldm::settle_requests nldm::grid_points
@@ -53,6 +53,7 @@ proc index::digest_text {context} {
         "header [dict get $context header]" \
         "grid [dict get $context grid]" \
         "function [dict get $context function]" \
+        "only [dict get $context only]" \
         "corner [dict get $context corner] [dict get [lucidring::config corners corners] [dict get $context corner]]"
     return [join $parts \n]
 }
@@ -181,7 +182,7 @@ proc index::report {path command run} {
         set context [nldm::context $library $corner $cell]
         set current [expr {![catch {read $context}]}]
         set variables [lucidring::read_variables $file]
-        set arcs [nldm::arcs [dict get $context function]]
+        set arcs [nldm::context_arcs $context]
         dict for {name entry} [dict get $variables arcs] {
             set check [dict get $variables checks $name check]
             set slowest [dict get $variables checks $name slowest]

@@ -571,8 +571,8 @@ proc liberty::tables_below {path statement scope} {
         cell - pin { dict set scope $name [lindex $arguments 0] }
     }
     foreach child [dict get $statement children] {
-        if {[dict get $child kind] eq "simple" && [dict get $child name] eq "related_pin"} {
-            dict set scope related_pin [dict get $child value]
+        if {[dict get $child kind] eq "simple" && [dict get $child name] in {related_pin when}} {
+            dict set scope [dict get $child name] [dict get $child value]
         }
     }
     set table [dict create]

@@ -68,9 +68,54 @@ proc nldm::context {library corner cell {view extracted}} {
     set grid [dict create \
         index_1 [lmap value [dict get $grid index_1] {expr {$value * $time}}] \
         index_2 [lmap value [dict get $grid index_2] {expr {$value * $capacitance}}]]
-    return [dict create library $library corner $corner cell $name vdd $vdd view $view \
+    set context [dict create library $library corner $corner cell $name vdd $vdd view $view \
         header $header subckt $subckt function [kit::function $library $cell] \
-        grid $grid models [deck::models $corner]]
+        grid $grid models [deck::models $corner] only {}]
+
+    # Keep only the ring arc at a corner that is written for the Eq. (1) check alone
+    if {[dict exists $corners $corner arcs] && [dict get $corners $corner arcs] eq "ring"} {
+        dict set context only [ring_arcs $context $cell]
+    }
+    return $context
+}
+
+# Return the name of the arc that a ring of a cell times: its ring pin to its output, in the
+# group whose side states hold the ring's ties
+proc nldm::ring_arcs {context cell} {
+    set ring_cells [lucidring::config cells ring_cells]
+    if {![dict exists $ring_cells $cell]} {
+        error "nldm: $cell has no ring in config/cells.tcl, so it has no ring arc at [dict get $context corner]"
+    }
+    set pins [dict get $ring_cells $cell]
+    set names {}
+    foreach arc [arcs [dict get $context function]] {
+        if {[dict get $arc input] ne [dict get $pins input] || [dict get $arc output] ne [dict get $pins output]} continue
+        foreach state [dict get $arc states] {
+            set held 1
+            dict for {pin value} [dict get $pins ties] {
+                if {![dict exists $state sides $pin] || [dict get $state sides $pin] != $value} {
+                    set held 0
+                }
+            }
+            if {$held} {
+                lappend names [dict get $arc name]
+                break
+            }
+        }
+    }
+    if {[llength $names] != 1} {
+        error "nldm: the ring of $cell gives [llength $names] arcs from [dict get $pins input] to [dict get $pins output] with its ties instead of one"
+    }
+    return $names
+}
+
+# Return the arcs of a context: every arc of its function, or those it keeps
+proc nldm::context_arcs {context} {
+    set arcs [arcs [dict get $context function]]
+    if {![dict exists $context only] || ![llength [dict get $context only]]} {
+        return $arcs
+    }
+    return [lmap arc $arcs {expr {[dict get $arc name] in [dict get $context only] ? $arc : [continue]}}]
 }
 
 # Name a view other than the extracted one in deck titles and job names. The extracted view
@@ -883,7 +928,7 @@ proc nldm::search {context} {
     variable arc_percent
     variable arc_seconds
 
-    set arcs [arcs [dict get $context function]]
+    set arcs [context_arcs $context]
     set count [llength $arcs]
     set grids {}
     foreach arc $arcs {
@@ -1000,7 +1045,7 @@ proc nldm::build_check_points {first second kind} {
 proc nldm::arc_tables {context index kind} {
     variable arc_percent
     variable arc_seconds
-    set arcs [arcs [dict get $context function]]
+    set arcs [context_arcs $context]
     set count [llength $arcs]
     set names [lmap arc $arcs {dict get $arc name}]
     set committed [dict keys [dict get $index arcs]]

@@ -214,7 +214,8 @@ proc study::lattice {library corner path} {
         dict set table values [lmap row [dict get $table values] {lmap value $row {expr {$value * $time}}}]
         set edge [expr {[string match *rise* $name] ? "rise" : "fall"}]
         set figure [expr {[string match cell_* $name] ? "delay" : "slew"}]
-        dict set arcs [list [dict get $entry cell] [dict get $entry related_pin] [dict get $entry pin]] $name \
+        set when [expr {[dict exists $entry when] ? [dict get $entry when] : ""}]
+        dict set arcs [list [dict get $entry cell] [dict get $entry related_pin] [dict get $entry pin] $when] $name \
             [dict create edge $edge figure $figure table $table]
     }
     if {![dict size $arcs]} {
@@ -224,23 +225,23 @@ proc study::lattice {library corner path} {
     # Simulate each arc at its lattice and judge its tables
     set checks {}
     dict for {key tables} $arcs {
-        lassign $key cell input output
+        lassign $key cell input output when
         if {![string match ${prefix}__* $cell]} {
             error "$path holds $cell, which is not a $library cell"
         }
         set context [nldm::context $library $corner [string range $cell [string length ${prefix}__] end]]
-        set matching [lmap arc [nldm::arcs [dict get $context function]] {
-            expr {[dict get $arc input] eq $input && [dict get $arc output] eq $output ? $arc : [continue]}
+        set matching [lmap arc [nldm::context_arcs $context] {
+            expr {[dict get $arc input] eq $input && [dict get $arc output] eq $output && [dict get $arc when] eq $when ? $arc : [continue]}
         }]
         if {[llength $matching] != 1} {
-            error "$path has an arc $input to $output of $cell that its function does not have"
+            error "$path has an arc $input to $output of $cell[expr {$when eq "" ? "" : " when $when"}] that its function does not have"
         }
         set grid [dict get [lindex [dict values $tables] 0] table]
         set first [dict get $grid index_1]
         set second [dict get $grid index_2]
         set requests [dict create 0 [nldm::check_points $first $second]]
         set points [dict get [nldm::simulate $context $matching $requests] 0]
-        lappend checks [dict create library $library corner $corner cell $cell arc $input-$output \
+        lappend checks [dict create library $library corner $corner cell $cell arc [dict get [lindex $matching 0] name] \
             check [nldm::lattice_check $tables $points $first $second $arc_percent $arc_seconds]]
     }
     return $checks
