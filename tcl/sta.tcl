@@ -14,6 +14,18 @@ read_liberty @liberty@
 read_verilog @netlist@
 link_design ring_chain
 
+# Hold the side pins of every stage at the ring's ties
+@ties@
+
+# Disable every arc that the ties leave constant. OpenSTA 3.1.0 times a path through
+# the timing group whose when holds, but merges the output slews of every group of
+# the arc, so the other group's slews would drive the next stage.
+foreach edge [concat {*}[get_timing_edges -of_objects [get_cells *]]] {
+    if {[$edge is_disabled_constant]} {
+        set_disable_timing $edge
+    }
+}
+
 # Report the wire capacitance of every net
 foreach net [get_nets *] {
     puts "lucidring wire [get_full_name $net] [$net wire_capacitance [sta::cmd_scene] max]"
@@ -72,21 +84,58 @@ proc sta::check_name {kind name} {
     }
 }
 
-# Write a chain of stages, the last loaded by one more instance of the cell
-proc sta::chain_netlist {cell input output stages} {
+# Write a chain of stages, the last loaded by one more instance of the cell, with each
+# side pin on a net of its own
+proc sta::chain_netlist {cell input output stages {ties {}}} {
     set lines [list "module ring_chain (ring_in, ring_out);" "  input ring_in;" "  output ring_out;"]
     set wires [list spare]
     for {set stage 1} {$stage < $stages} {incr stage} {
         lappend wires node$stage
     }
+    set side {}
+    foreach pin [dict keys $ties] {
+        lappend wires tie_$pin
+        append side ", .$pin\(tie_$pin\)"
+    }
     lappend lines "  wire [join $wires {, }];"
     for {set stage 1} {$stage <= $stages} {incr stage} {
         set from [expr {$stage == 1 ? "ring_in" : "node[expr {$stage - 1}]"}]
         set to [expr {$stage == $stages ? "ring_out" : "node$stage"}]
-        lappend lines "  $cell stage$stage (.$input\($from\), .$output\($to\));"
+        lappend lines "  $cell stage$stage (.$input\($from\)$side, .$output\($to\));"
     }
-    lappend lines "  $cell load (.$input\(ring_out\), .$output\(spare\));" "endmodule"
+    lappend lines "  $cell load (.$input\(ring_out\)$side, .$output\(spare\));" "endmodule"
     return [join $lines \n]\n
+}
+
+# Write the case analysis that holds each side pin of every instance of the chain at its tie
+proc sta::tie_lines {ties stages} {
+    set instances {}
+    for {set stage 1} {$stage <= $stages} {incr stage} {
+        lappend instances stage$stage
+    }
+    lappend instances load
+    return [join [lmap {pin value} $ties {
+        format "set_case_analysis %d \[get_pins {%s}\]" $value [join [lmap instance $instances {string cat $instance / $pin}]]
+    }] \n]
+}
+
+# Check that the ties are pairs of a side pin and 0 or 1, on neither the ring pin nor the output
+proc sta::check_ties {ties input output} {
+    if {[llength $ties] % 2} {
+        error "sta: the ties must be pairs of a pin and 0 or 1, not '$ties'"
+    }
+    foreach {pin value} $ties {
+        check_name pin $pin
+        if {$value ni {0 1}} {
+            error "sta: the tie of pin $pin must be 0 or 1, not '$value'"
+        }
+        if {$pin in [list $input $output]} {
+            error "sta: pin $pin is the chain's [expr {$pin eq $input ? "input" : "output"}] and cannot be tied"
+        }
+    }
+    if {[llength [lsort -unique [dict keys $ties]]] != [llength $ties] / 2} {
+        error "sta: the ties name a pin twice: '$ties'"
+    }
 }
 
 # Run OpenSTA on a script and return its output lines
@@ -138,8 +187,9 @@ proc sta::parse_chain {lines script_path} {
     return $parsed
 }
 
-# Predict a ring's period from a Liberty file by Eq. (1)
-proc sta::ring_period {liberty cell input output {stages 7}} {
+# Predict a ring's period from a Liberty file by Eq. (1), with the side pins of every stage
+# held at the ties, a dict of pin to 0 or 1
+proc sta::ring_period {liberty cell input output {ties {}} {stages 7}} {
     variable chain_script
     variable slew_rounds
     variable slew_tolerance
@@ -149,20 +199,25 @@ proc sta::ring_period {liberty cell input output {stages 7}} {
     foreach {kind name} [list cell $cell pin $input pin $output] {
         check_name $kind $name
     }
+    check_ties $ties $input $output
     if {![string is integer -strict $stages] || $stages < 1} {
         error "sta: the stage count must be a positive integer, not '$stages'"
     }
 
     # Write the chain and its script
     set library [regsub -all {[^A-Za-z0-9_]} [file tail $liberty] _]
-    set run [file join [folder] ${library}__${cell}__$stages]
+    set name ${library}__${cell}__$stages
+    foreach {pin value} $ties {
+        append name __$pin$value
+    }
+    set run [file join [folder] $name]
     file mkdir $run
     set netlist [file join $run chain.v]
     set channel [open $netlist w]
-    puts -nonewline $channel [chain_netlist $cell $input $output $stages]
+    puts -nonewline $channel [chain_netlist $cell $input $output $stages $ties]
     close $channel
     set script [string map [list @liberty@ [list [file normalize $liberty]] @netlist@ [list $netlist] \
-        @last@ stage$stages/$output @rounds@ $slew_rounds @tolerance@ $slew_tolerance] \
+        @ties@ [tie_lines $ties $stages] @last@ stage$stages/$output @rounds@ $slew_rounds @tolerance@ $slew_tolerance] \
         $chain_script]
     set script_path [file join $run chain.tcl]
     set channel [open $script_path w]
@@ -170,18 +225,19 @@ proc sta::ring_period {liberty cell input output {stages 7}} {
     close $channel
 
     # Run OpenSTA and check its output
-    return [chain_period [run $script_path] $script_path $cell $stages]
+    return [chain_period [run $script_path] $script_path $cell $stages [llength [dict keys $ties]]]
 }
 
 # Check a chain run's output and return the period of Eq. (1)
-proc sta::chain_period {lines script_path cell stages} {
+proc sta::chain_period {lines script_path cell stages {tie_nets 0}} {
     variable slew_rounds
     set parsed [parse_chain $lines $script_path]
 
     # Require every net of the chain and no wire capacitance on any
     set wires [dict get $parsed wires]
-    if {[dict size $wires] != $stages + 2} {
-        error "sta: $script_path reports [dict size $wires] nets instead of [expr {$stages + 2}]"
+    set nets [expr {$stages + 2 + $tie_nets}]
+    if {[dict size $wires] != $nets} {
+        error "sta: $script_path reports [dict size $wires] nets instead of $nets"
     }
     dict for {net capacitance} $wires {
         if {$capacitance != 0} {

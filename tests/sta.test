@@ -18,12 +18,16 @@ proc near {value expected} {
 }
 
 # Solve the self-consistent slews and return the Eq. (1) period of a linear-table cell
-proc hand_period {stages load inverting} {
+# whose tables are those of linear.lib with the constant and load terms scaled
+proc hand_period {stages load inverting {scale 1}} {
     # Tables of linear.lib in ns and pF: constant, load and slew coefficients
     lassign {0.010 2.0 0.1} rise_a rise_b rise_c
     lassign {0.008 1.5 0.2} fall_a fall_b fall_c
     lassign {0.020 3.0 0.25} rise_slew_a rise_slew_b rise_slew_c
     lassign {0.015 2.0 0.25} fall_slew_a fall_slew_b fall_slew_c
+    foreach name {rise_a rise_b fall_a fall_b rise_slew_a rise_slew_b fall_slew_a fall_slew_b} {
+        set $name [expr {[set $name] * $scale}]
+    }
     set rise_base [expr {$rise_slew_a + $rise_slew_b * $load}]
     set fall_base [expr {$fall_slew_a + $fall_slew_b * $load}]
 
@@ -67,7 +71,7 @@ test constant-seven {constant tables give 7 x (0.010 + 0.020) ns} -body {
 } -result 1
 
 test constant-three {the stage count sets the chain length} -body {
-    near [sta::ring_period [file join $cases constant.lib] test_inverter A Y 3] 0.090e-9
+    near [sta::ring_period [file join $cases constant.lib] test_inverter A Y {} 3] 0.090e-9
 } -result 1
 
 test wire-load-none {a default wire load in the library adds no wire capacitance} -body {
@@ -89,9 +93,52 @@ test linear-buffer {a non-inverting cell adds the rise and fall of every stage t
     near $period $expected
 } -result 1
 
+test linear-inverter-no-ties {an inverter chain with an empty tie dict has no side pin to hold and matches the hand calculation} -body {
+    near [sta::ring_period [file join $cases linear.lib] test_inverter A Y {}] [hand_period 7 0.005 1]
+} -result 1
+
 test slew-drift {a slew that never settles fails after the round limit} -body {
     sta::ring_period [file join $cases linear.lib] test_drift A Y
 } -returnCodes error -match glob -result {sta: the input slew of the test_drift chain did not converge in 20 rounds*}
+
+# test_select of when.lib is Y = A xor B with two timing groups on A: positive unate
+# with the tables of linear.lib when B is low, negative unate with three times their
+# constant and load terms when B is high. test_select_swapped has the two groups'
+# tables the other way round.
+puts "sta: conditional timing groups held by the ties"
+test when-tie-high {B tied to 1 times the chain by the negative-unate group, with three times the constant and load terms, as an inverter chain} -body {
+    set period [sta::ring_period [file join $cases when.lib] test_select A Y {B 1}]
+    set expected [hand_period 7 0.005 1 3]
+    puts "sta: test_select with B = 1, Eq. (1) period $period s, by hand $expected s"
+    near $period $expected
+} -result 1
+
+test when-tie-low {B tied to 0 times the chain by the positive-unate group alone, its delays and its own slews, as a buffer chain} -body {
+    set period [sta::ring_period [file join $cases when.lib] test_select A Y {B 0}]
+    set expected [hand_period 7 0.005 0 1]
+    puts "sta: test_select with B = 0, Eq. (1) period $period s, by hand $expected s"
+    near $period $expected
+} -result 1
+
+test when-swapped-high {with the groups' tables swapped, B tied to 1 times the chain by the faster negative-unate group} -body {
+    set period [sta::ring_period [file join $cases when.lib] test_select_swapped A Y {B 1}]
+    set expected [hand_period 7 0.005 1 1]
+    puts "sta: test_select_swapped with B = 1, Eq. (1) period $period s, by hand $expected s"
+    near $period $expected
+} -result 1
+
+test when-swapped-low {with the groups' tables swapped, B tied to 0 times the chain by the slower positive-unate group} -body {
+    set period [sta::ring_period [file join $cases when.lib] test_select_swapped A Y {B 0}]
+    set expected [hand_period 7 0.005 0 3]
+    puts "sta: test_select_swapped with B = 0, Eq. (1) period $period s, by hand $expected s"
+    near $period $expected
+} -result 1
+
+test when-untied {with B free OpenSTA takes the slower group, which neither tie gives alone} -body {
+    set untied [sta::ring_period [file join $cases when.lib] test_select A Y]
+    list [near $untied [sta::ring_period [file join $cases when.lib] test_select A Y {B 0}]] \
+        [near $untied [sta::ring_period [file join $cases when.lib] test_select_swapped A Y {B 1}]]
+} -result {0 0}
 
 puts "sta: failures"
 test missing-liberty {a missing Liberty file fails} -body {
@@ -106,9 +153,37 @@ test bad-name {a cell name that is not an identifier fails} -body {
     sta::ring_period [file join $cases constant.lib] {test inverter} A Y
 } -returnCodes error -result {sta: the cell name 'test inverter' is not a plain identifier}
 
+test tie-value {a tie to 2 is refused} -body {
+    sta::ring_period [file join $cases when.lib] test_select A Y {B 2}
+} -returnCodes error -result {sta: the tie of pin B must be 0 or 1, not '2'}
+
+test tie-garbled {a tie without its value is refused} -body {
+    sta::ring_period [file join $cases when.lib] test_select A Y {B}
+} -returnCodes error -result {sta: the ties must be pairs of a pin and 0 or 1, not 'B'}
+
+test tie-ring-pin {a tie on the ring pin is refused} -body {
+    sta::ring_period [file join $cases when.lib] test_select A Y {A 1}
+} -returnCodes error -result {sta: pin A is the chain's input and cannot be tied}
+
+test tie-twice {a pin tied twice is refused} -body {
+    sta::ring_period [file join $cases when.lib] test_select A Y {B 1 B 0}
+} -returnCodes error -result {sta: the ties name a pin twice: 'B 1 B 0'}
+
+test tie-missing-pin {a tie on a pin the cell lacks fails on the OpenSTA warning} -body {
+    sta::ring_period [file join $cases when.lib] test_select A Y {C 1}
+} -returnCodes error -match glob -result {sta: OpenSTA reports on *: Warning*instance stage1 port C not found*}
+
 test parse-good {well-formed output gives the sum of the two arrivals} -body {
     near [sta::chain_period [good_lines] chain.tcl test_inverter 7] 2.1e-10
 } -result 1
+
+test parse-tie-net {a chain with one tie reports its tie net beside the chain's nets} -body {
+    near [sta::chain_period [linsert [good_lines] 0 "lucidring wire tie_B 0.0"] chain.tcl test_select 7 1] 2.1e-10
+} -result 1
+
+test parse-tie-net-missing {a chain with one tie whose tie net is not reported fails} -body {
+    sta::chain_period [good_lines] chain.tcl test_select 7 1
+} -returnCodes error -result {sta: chain.tcl reports 9 nets instead of 10}
 
 test parse-wire {a wire capacitance fails} -body {
     sta::chain_period [lreplace [good_lines] 3 3 "lucidring wire node3 1e-15"] chain.tcl test_inverter 7
