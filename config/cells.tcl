@@ -12,9 +12,16 @@ set sample_cells {inv_1}
 # range rule shifts. The project's own cells name their netlist too.
 set ring_cells {
     inv_1 {input A output Y ties {} sensitive *}
+    nand2_2 {input A output Y ties {B 1} sensitive *}
+    a21oi_1 {input A1 output Y ties {A2 1 B1 0} sensitive *}
+    mux2_1 {input S output X ties {A0 1 A1 0} sensitive *}
     inv_npass_i {input A output Y ties {} own cells/inv_npass_i.spice sensitive {Xpass Xn}}
     inv_ppass_i {input A output Y ties {} own cells/inv_ppass_i.spice sensitive {Xpass Xp}}
 }
+
+# Homogeneous rings, seven stages of one kit cell, that make and make sample sweep
+set homogeneous_rings {inv_1 nand2_2 a21oi_1 mux2_1}
+set sample_homogeneous_rings {inv_1 mux2_1}
 
 # Stages of each extraction ring, in ring order. The last stage drives the measured
 # node, so the slow stage comes first and an inv_1 restores its output levels.

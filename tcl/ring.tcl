@@ -243,9 +243,87 @@ proc ring::tolerance_line {tolerances} {
     return [join $words]
 }
 
-# Describe a ring for messages
-proc ring::label {library cell corner vdd} {
-    return "the $library $cell ring at [format %.3g $vdd] V ($corner)"
+# Describe a ring for messages, with the ties of a ring of one cell that has side pins
+proc ring::label {library cell corner vdd {ties {}}} {
+    set wiring [expr {[llength $ties] ? " with [tie_text $ties]" : ""}]
+    return "the $library $cell ring$wiring at [format %.3g $vdd] V ($corner)"
+}
+
+# Write ties as pin = level pairs
+proc ring::tie_text {ties} {
+    return [join [lmap {pin value} $ties {string cat $pin " = " $value}] {, }]
+}
+
+# Check that a stage of a ring of one kit cell inverts with its ties of config/cells.tcl: the
+# kit's function of the cell, with the side pins at their ties, must give the inverse of the
+# ring pin at both of its levels. Return the ring's wiring for progress lines.
+proc ring::check_stage {library cell} {
+    set ring_cells [lucidring::config cells ring_cells]
+    if {![dict exists $ring_cells $cell]} {
+        error "ring: $cell is not a ring cell of config/cells.tcl"
+    }
+    set pins [dict get $ring_cells $cell]
+    set name "the $library $cell ring"
+    if {[dict exists $pins own]} {
+        error "ring: $cell is one of the project's own cells, which have no kit function, so $name cannot be checked"
+    }
+    foreach key {input output ties} {
+        if {![dict exists $pins $key]} {
+            error "ring: config/cells.tcl gives $name no $key"
+        }
+    }
+    set input [dict get $pins input]
+    set output [dict get $pins output]
+    set ties [dict get $pins ties]
+    if {[llength $ties] % 2} {
+        error "ring: config/cells.tcl gives $name the ties '$ties', which are not pairs of a pin and 0 or 1"
+    }
+
+    # Read the kit function and match its pins with the configuration
+    if {[catch {kit::function $library $cell} function]} {
+        error "ring: cannot read the function of $name: $function"
+    }
+    set kit_name [kit::cell_name $library $cell]
+    set inputs [dict get $function inputs]
+    if {![dict exists [dict get $function outputs] $output]} {
+        error "ring: $output is not an output of $kit_name, so it cannot close $name"
+    }
+    if {$input ni $inputs} {
+        error "ring: $input is not an input of $kit_name, so it cannot be the ring pin of $name"
+    }
+    foreach {pin value} $ties {
+        if {$pin ni $inputs || $pin eq $input} {
+            error "ring: config/cells.tcl ties pin $pin of $name, which is not a side input of $kit_name ([join $inputs {, }])"
+        }
+        if {$value ni {0 1}} {
+            error "ring: config/cells.tcl ties pin $pin of $name to '$value', not 0 or 1"
+        }
+    }
+    foreach pin $inputs {
+        if {$pin ne $input && ![dict exists $ties $pin]} {
+            error "ring: pin $pin of $name is neither its ring pin nor tied in config/cells.tcl"
+        }
+    }
+
+    # Evaluate the output at both levels of the ring pin
+    set expression [dict get $function outputs $output]
+    set levels [lmap level {0 1} {kit::evaluate $expression [dict merge $ties [dict create $input $level]]}]
+    if {$levels ne {1 0}} {
+        set wiring [expr {[llength $ties] ? "the ties [tie_text $ties]" : "no ties"}]
+        error "ring: $name does not invert with $wiring of config/cells.tcl: $output = $expression gives $output = [lindex $levels 0] at $input = 0 and $output = [lindex $levels 1] at $input = 1"
+    }
+    return "$library $cell: $output = !$input with [expr {[llength $ties] ? [tie_text $ties] : {no ties}}]"
+}
+
+# Check the stages of the rings of some kit cells in some libraries before any deck is built
+proc ring::check_stages {libraries cells} {
+    set checked {}
+    foreach cell $cells {
+        foreach library $libraries {
+            lappend checked [check_stage $library $cell]
+        }
+    }
+    return $checked
 }
 
 # Gather the deck values that every ring job shares: the netlist, the crossings, the step and the window
@@ -268,7 +346,11 @@ proc ring::common {library corner vdd estimate options} {
     # Count crossings both ways, two to a period
     set first [expr {2 * [dict get $settings startup_periods] + 1}]
     set periods [dict get $settings measured_periods]
-    set label [label $library $name $corner $vdd]
+    set ties {}
+    if {[dict get $options -ring] eq ""} {
+        set ties [dict get $context views [dict get $options -cell] pins ties]
+    }
+    set label [label $library $name $corner $vdd $ties]
     set values [dict create \
         title "$name ring, [dict get [kit::table] $library prefix] $view netlists, $corner, [format %.2f $vdd] V" \
         models [dict get $context models] subckt [dict get $context subckt] \
@@ -767,18 +849,122 @@ proc ring::compare {reference value limit_percent key} {
     return [dict create $key $percent passed [expr {abs($percent) <= $limit_percent}]]
 }
 
-# Write the Markdown report of the inv_1 rings, with the periods of the stress view and of the
-# plain netlists beside those of the extracted ones where they were run
+# Match each Eq. (1) period with the ngspice period of the same ring and supply. The results
+# and the predictions are dicts of cell, then library, of points and of supply to period.
+proc ring::eq1_rows {results predicted} {
+    set rows {}
+    dict for {cell libraries} $predicted {
+        dict for {library supplies} $libraries {
+            if {![dict exists $results $cell $library]} {
+                error "ring: the $library $cell ring has no sweep for the Eq. (1) check"
+            }
+            dict for {vdd eq1} $supplies {
+                set points [lmap point [dict get $results $cell $library] {
+                    expr {abs([dict get $point vdd] - $vdd) < 1e-6 ? $point : [continue]}
+                }]
+                if {[llength $points] != 1} {
+                    error "ring: the $library $cell ring sweep has no point at $vdd V for the Eq. (1) check"
+                }
+                set period [dict get [lindex $points 0] period]
+                set check [eq1_check $period $eq1]
+                lappend rows [dict create cell $cell library $library vdd $vdd period $period eq1 $eq1 \
+                    error [dict get $check error_percent] passed [dict get $check passed]]
+            }
+        }
+    }
+    return $rows
+}
+
+# Write the Eq. (1) section of the ring report
+proc ring::eq1_section {rows} {
+    variable eq1_limit
+    set limit [format %g $eq1_limit]
+    set lines [list "## Eq. (1) against ngspice" "" \
+        "Eq. (1) is evaluated by OpenSTA on the written Liberty of each library: a chain of [dict get [settings] stages] stages of the ring's cell, each loading the next, whose input slew is set to its own output slew. The side pins of every stage are held at the ring's ties with `set_case_analysis`, so that an arc with timing groups under `when` conditions is timed by the group of the ring's own state. OpenSTA 3.1.0 times the path through that group but merges the output slews of every group of the arc, so every arc that the ties leave constant is also disabled. The 1.20 V library is written only for this check. The bound is $limit%." "" \
+        "| Cell | Library | Supply (V) | ngspice period (ns) | Eq. (1) period (ns) | Error (%) | Within $limit% |" \
+        "|---|---|---|---|---|---|---|"]
+    foreach row $rows {
+        lappend lines [format "| %s | %s | %.2f | %.4f | %.4f | %+.2f | %s |" [dict get $row cell] [dict get $row library] \
+            [dict get $row vdd] [expr {[dict get $row period] * 1e9}] [expr {[dict get $row eq1] * 1e9}] \
+            [dict get $row error] [expr {[dict get $row passed] ? "yes" : "no"}]]
+    }
+    return $lines
+}
+
+# Describe the side pins of a ring cell for reports
+proc ring::side_text {ties} {
+    if {![llength $ties]} {
+        return none
+    }
+    return [join [lmap {pin value} $ties {string cat $pin " to " [expr {$value ? "VPWR" : "VGND"}]}] {, }]
+}
+
+# Write the Markdown report of the rings of one kit cell each. The results are a dict of
+# cell, then library, of points. The periods of the inv_1 rings on the stress view and on
+# the plain netlists stand beside the extracted ones where they were run.
 proc ring::report {path corner results command run {sections {}} {plain {}} {stress {}}} {
     set corners [lucidring::config corners corners]
     if {![dict exists $corners $corner]} {
         error "ring: unknown corner $corner"
     }
     set settings [settings]
-    set libraries [dict keys $results]
-    if {![llength $libraries]} {
+    set cells [dict keys $results]
+    if {![llength $cells]} {
         error "ring: no results to report"
     }
+    set ring_cells [lucidring::config cells ring_cells]
+    foreach cell $cells {
+        if {![dict exists $ring_cells $cell]} {
+            error "ring: $cell is not a ring cell of config/cells.tcl"
+        }
+        if {![dict size [dict get $results $cell]]} {
+            error "ring: no results of the $cell rings to report"
+        }
+    }
+    foreach {view other} [list plain $plain stress $stress] {
+        dict for {library points} $other {
+            if {![dict exists $results inv_1 $library]} {
+                error "ring: $view periods of $library, which has no extracted inv_1 ring"
+            }
+        }
+    }
+
+    # Describe the method and the wiring of each cell
+    set temp [dict get $corners $corner temp]
+    set stages [dict get $settings stages]
+    set lines [list "# Homogeneous rings" ""]
+    lappend lines "Each ring has $stages stages of one kit cell ([join $cells {, }]) and is simulated in ngspice at $corner ([dict get $corners $corner process], $temp C). Each stage reads the output of the stage before it on its ring pin, and its side pins are tied to the supply or to ground so that it inverts, as the table below gives from `config/cells.tcl`. Before any deck is built, the kit's function of each cell is evaluated with these ties at both levels of the ring pin, and a cell that does not give the inverse stops the study with the ring's name." ""
+    lappend lines "| Cell | Ring pin | Side pins | Output |" "|---|---|---|---|"
+    foreach cell $cells {
+        set pins [dict get $ring_cells $cell]
+        lappend lines "| $cell | [dict get $pins input] | [side_text [dict get $pins ties]] | [dict get $pins output] |"
+    }
+    lappend lines "" "Each stage is the cell's own layout, extracted by `signoff extract` with the drain and source areas and perimeters of its devices and its wiring capacitance. A ring starts from one valid logic state on every stage output but the ring input node, so it oscillates from the first step. The period is the mean of [dict get $settings measured_periods] consecutive periods of the ring input node at VDD/2, taken after [dict get $settings startup_periods] start-up periods, and the frequency is its inverse. The supplies are run from high to low. The expected period of the highest supply comes from Eq. (1) on the written Liberty, that of every lower supply is extrapolated from the points above it, and the maximum time step is the expected period divided by [dict get $settings steps_per_period]." ""
+
+    # Tabulate the periods and frequencies of each cell
+    foreach cell $cells {
+        set cell_plain [expr {$cell eq "inv_1" ? $plain : {}}]
+        set cell_stress [expr {$cell eq "inv_1" ? $stress : {}}]
+        lappend lines "## $cell" ""
+        if {[dict size $cell_stress]} {
+            lappend lines "The libraries and this study simulate the extracted netlists as written, because signoff's arcs check simulates exactly those with `parasitics = \"c\"`. The extracted netlists carry no stress parameters, while every device card of the kit CDL carries `sa`, `sb` and `sd`. The stress columns give the same rings on the stress view, which is the extracted netlist with the CDL's `sa`, `sb` and `sd` added to each device. Silicon carries the stress, so the ring periods that the shuttle team predicts from the extracted columns move by the stress / extracted ratio. The first expected period of a stress sweep is the extracted ring's period at the highest supply." ""
+        }
+        if {[dict size $cell_plain]} {
+            lappend lines "The plain columns give the same rings on the kit's plain netlists, which have neither junction nor wiring capacitance, for comparison. Their first expected period is the extracted ring's Eq. (1) period, which is longer than their own, so at the highest supply their maximum time step is a larger share of the period than at the other supplies." ""
+        }
+        lappend lines {*}[period_table [dict get $results $cell] $cell_plain $cell_stress] ""
+    }
+    foreach section $sections {
+        lappend lines {*}$section ""
+    }
+    lappend lines "This report was made by `$command` in run $run."
+    return [lucidring::write_report $path $lines]
+}
+
+# Tabulate the periods and frequencies of one cell's rings by supply, with the stress and plain
+# periods and their ratios to the extracted one beside them where given
+proc ring::period_table {results plain stress} {
+    set libraries [dict keys $results]
 
     # Collect the points of every library by supply
     set table [dict create]
@@ -790,9 +976,6 @@ proc ring::report {path corner results command run {sections {}} {plain {}} {str
     set other_tables [dict create plain [dict create] stress [dict create]]
     foreach {view other} [list plain $plain stress $stress] {
         dict for {library points} $other {
-            if {$library ni $libraries} {
-                error "ring: $view periods of $library, which has no extracted ring"
-            }
             foreach point $points {
                 dict set other_tables $view [format %.3f [dict get $point vdd]] $library $point
             }
@@ -800,19 +983,6 @@ proc ring::report {path corner results command run {sections {}} {plain {}} {str
     }
     set supplies [lsort -real -decreasing [dict keys $table]]
 
-    # Describe the method
-    set temp [dict get $corners $corner temp]
-    set lines [list "# inv_1 rings" ""]
-    lappend lines "Each ring has [dict get $settings stages] inv_1 stages of the kit library and is simulated in ngspice at $corner ([dict get $corners $corner process], $temp C). Each stage is the cell's own layout, extracted by `signoff extract` with the drain and source areas and perimeters of its devices and its wiring capacitance. It starts from one valid logic state on every stage output but the ring input node, so it oscillates from the first step. The period is the mean of [dict get $settings measured_periods] consecutive periods of the ring input node at VDD/2, taken after [dict get $settings startup_periods] start-up periods, and the frequency is its inverse. The supplies are run from high to low. The expected period of the highest supply comes from Eq. (1) on the written Liberty, that of every lower supply is extrapolated from the points above it, and the maximum time step is the expected period divided by [dict get $settings steps_per_period]." ""
-
-    if {[dict size $stress]} {
-        lappend lines "The libraries and this study simulate the extracted netlists as written, because signoff's arcs check simulates exactly those with `parasitics = \"c\"`. The extracted netlists carry no stress parameters, while every device card of the kit CDL carries `sa`, `sb` and `sd`. The stress columns give the same rings on the stress view, which is the extracted netlist with the CDL's `sa`, `sb` and `sd` added to each device. Silicon carries the stress, so the ring periods that the shuttle team predicts from the extracted columns move by the stress / extracted ratio. The first expected period of a stress sweep is the extracted ring's period at the highest supply." ""
-    }
-    if {[dict size $plain]} {
-        lappend lines "The plain columns give the same rings on the kit's plain netlists, which have neither junction nor wiring capacitance, for comparison. Their first expected period is the extracted ring's Eq. (1) period, which is longer than their own, so at the highest supply their maximum time step is a larger share of the period than at the other supplies." ""
-    }
-
-    # Tabulate the periods and frequencies
     set head "| Supply (V) |"
     set rule "|---|"
     foreach library $libraries {
@@ -826,7 +996,7 @@ proc ring::report {path corner results command run {sections {}} {plain {}} {str
             }
         }
     }
-    lappend lines $head $rule
+    set lines [list $head $rule]
     foreach supply $supplies {
         set row "| [format %.2f $supply] |"
         foreach library $libraries {
@@ -860,9 +1030,5 @@ proc ring::report {path corner results command run {sections {}} {plain {}} {str
         }
         lappend lines $row
     }
-    foreach section $sections {
-        lappend lines "" {*}$section
-    }
-    lappend lines "" "This report was made by `$command` in run $run."
-    return [lucidring::write_report $path $lines]
+    return $lines
 }

@@ -283,24 +283,33 @@ proc study::keep_sample {} {
     }
 }
 
-# Return the Eq. (1) period of a written inv_1 library
-proc study::eq1_period {path library} {
-    set ring_cell [dict get [lucidring::config cells ring_cells] inv_1]
-    set cell [kit::cell_name $library inv_1]
-    return [sta::ring_period $path $cell [dict get $ring_cell input] [dict get $ring_cell output]]
+# Return the Eq. (1) period of a ring cell in a written library, with its side pins held at the ring's ties
+proc study::eq1_period {path library cell} {
+    set ring_cell [dict get [lucidring::config cells ring_cells] $cell]
+    return [sta::ring_period $path [kit::cell_name $library $cell] [dict get $ring_cell input] \
+        [dict get $ring_cell output] [dict get $ring_cell ties]]
 }
 
-# Sweep the inv_1 rings and compare two supplies with Eq. (1)
-proc study::rings {command run} {
-    set folder [lucidring::path build liberty]
+# Sweep the rings of one kit cell each in both libraries and compare two supplies with Eq. (1).
+# The written libraries are read from a folder that holds sample/ at the top supply and check/
+# at the check corner.
+proc study::rings {command run cells folder} {
     set corner tt_025C_1v80
+    set corners [lucidring::config corners corners]
     set check_corner [lindex [lucidring::config corners check_corners] 0]
-    set check_vdd [dict get [lucidring::config corners corners] $check_corner vdd]
+    set check_vdd [dict get $corners $check_corner vdd]
+    set vdd [dict get $corners $corner vdd]
+    set libraries [kit::libraries]
+
+    # Check that every stage inverts with its ties before any deck is built
+    foreach line [ring::check_stages $libraries $cells] {
+        puts "rings: $line"
+    }
 
     # Predict the periods from the written libraries
-    set plan [dict create]
+    set plans [dict create]
     set predicted [dict create]
-    foreach library [kit::libraries] {
+    foreach library $libraries {
         set sample [file join $folder sample [library_name $library $corner].lib]
         set check [file join $folder check [library_name $library $check_corner].lib]
         foreach path [list $sample $check] {
@@ -308,65 +317,66 @@ proc study::rings {command run} {
                 error "no written library $path; run lucidring liberty first"
             }
         }
-        set top [eq1_period $sample $library]
-        set vdd [dict get [lucidring::config corners corners] $corner vdd]
-        dict set predicted $library [dict create $vdd $top $check_vdd [eq1_period $check $library]]
-        dict set plan $library [dict create supplies [ring::supplies $library] estimate $top]
+        foreach cell $cells {
+            set top [eq1_period $sample $library $cell]
+            set low [eq1_period $check $library $cell]
+            puts [format "rings: %s %s, Eq. (1) %.4f ns at %.2f V and %.4f ns at %.2f V" $library $cell \
+                [expr {$top * 1e9}] $vdd [expr {$low * 1e9}] $check_vdd]
+            dict set predicted $cell $library [dict create $vdd $top $check_vdd $low]
+            dict set plans $cell $library [dict create supplies [ring::supplies $library $cell] estimate $top]
+        }
     }
-    set results [ring::sweeps $corner $plan]
 
-    # Sweep the same rings on the plain netlists for comparison, from the extracted ring's Eq. (1)
+    # Sweep each cell's rings of both libraries together
+    set results [dict create]
+    foreach cell $cells {
+        puts "rings: sweeping the $cell rings of [join $libraries { and }]"
+        dict set results $cell [ring::sweeps $corner [dict get $plans $cell] -cell $cell]
+    }
+
+    # Sweep the inv_1 rings on the plain netlists for comparison, from the extracted ring's Eq. (1)
     # period. That estimate is longer than the plain period, so the highest supply takes a
     # coarser time step than the supplies below it.
-    set plain [ring::sweeps $corner $plan -view plain]
+    set plain {}
+    set stress {}
+    if {"inv_1" in $cells} {
+        set plan [dict get $plans inv_1]
+        set plain [ring::sweeps $corner $plan -view plain]
 
-    # Sweep the same rings on the stress view for the shuttle team, from the extracted ring's
-    # period at the highest supply
-    set stress_plan [dict create]
-    dict for {library entry} $plan {
-        dict set stress_plan $library [dict create supplies [dict get $entry supplies] \
-            estimate [dict get [lindex [dict get $results $library] 0] period]]
-    }
-    set stress [ring::sweeps $corner $stress_plan -view stress]
-    dict for {library points} $stress {
-        foreach point $points extracted [dict get $results $library] {
-            puts [format "rings: %s %.2f V, extracted %.4f ns, stress %.4f ns, stress / extracted %.3f" $library \
-                [dict get $point vdd] [expr {[dict get $extracted period] * 1e9}] [expr {[dict get $point period] * 1e9}] \
-                [expr {[dict get $point period] / [dict get $extracted period]}]]
+        # Sweep the same rings on the stress view for the shuttle team, from the extracted ring's
+        # period at the highest supply
+        set stress_plan [dict create]
+        dict for {library entry} $plan {
+            dict set stress_plan $library [dict create supplies [dict get $entry supplies] \
+                estimate [dict get [lindex [dict get $results inv_1 $library] 0] period]]
+        }
+        set stress [ring::sweeps $corner $stress_plan -view stress]
+        dict for {library points} $stress {
+            foreach point $points extracted [dict get $results inv_1 $library] {
+                puts [format "rings: %s inv_1 %.2f V, extracted %.4f ns, stress %.4f ns, stress / extracted %.3f" $library \
+                    [dict get $point vdd] [expr {[dict get $extracted period] * 1e9}] [expr {[dict get $point period] * 1e9}] \
+                    [expr {[dict get $point period] / [dict get $extracted period]}]]
+            }
         }
     }
 
     # Compare the ngspice periods with Eq. (1)
-    set lines [list "## Eq. (1) against ngspice" "" \
-        "Eq. (1) is evaluated by OpenSTA on the written inv_1 Liberty of each library: a chain of seven stages, each loading the next, whose input slew is set to its own output slew. The 1.20 V library is written only for this check. The bound is 10%." "" \
-        "| Library | Supply (V) | ngspice period (ns) | Eq. (1) period (ns) | Error (%) | Within 10% |" \
-        "|---|---|---|---|---|---|"]
+    set rows [ring::eq1_rows $results $predicted]
     set misses {}
-    dict for {library supplies} $predicted {
-        dict for {vdd eq1} $supplies {
-            set points [lmap point [dict get $results $library] {
-                expr {abs([dict get $point vdd] - $vdd) < 1e-6 ? $point : [continue]}
-            }]
-            if {[llength $points] != 1} {
-                error "the $library ring sweep has no point at $vdd V for the Eq. (1) check"
-            }
-            set period [dict get [lindex $points 0] period]
-            set check [ring::eq1_check $period $eq1]
-            set error [dict get $check error_percent]
-            lappend lines [format "| %s | %.2f | %.4f | %.4f | %+.2f | %s |" $library $vdd \
-                [expr {$period * 1e9}] [expr {$eq1 * 1e9}] $error [expr {[dict get $check passed] ? "yes" : "no"}]]
-            puts [format "rings: %s %.2f V, ngspice %.4f ns, Eq. (1) %.4f ns, %+.2f%%" $library $vdd \
-                [expr {$period * 1e9}] [expr {$eq1 * 1e9}] $error]
-            if {![dict get $check passed]} {
-                lappend misses "$library at $vdd V ([format %+.2f $error]%)"
-            }
+    foreach row $rows {
+        puts [format "rings: %s %s %.2f V, ngspice %.4f ns, Eq. (1) %.4f ns, %+.2f%%" [dict get $row library] \
+            [dict get $row cell] [dict get $row vdd] [expr {[dict get $row period] * 1e9}] \
+            [expr {[dict get $row eq1] * 1e9}] [dict get $row error]]
+        if {![dict get $row passed]} {
+            lappend misses [format "%s %s at %g V (%+.2f%%)" [dict get $row library] [dict get $row cell] \
+                [dict get $row vdd] [dict get $row error]]
         }
     }
     set path [lucidring::report_path rings.md]
-    ring::report $path $corner $results $command $run [list $lines] $plain $stress
+    ring::report $path $corner $results $command $run [list [ring::eq1_section $rows]] $plain $stress
     puts "rings: wrote $path"
     if {[llength $misses]} {
-        error "Eq. (1) misses the ring period by more than 10%: [join $misses {, }]"
+        error "Eq. (1) misses the ring period by more than [format %g $::ring::eq1_limit]%: [join $misses {, }]"
     }
 }
 

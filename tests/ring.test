@@ -11,10 +11,124 @@ file mkdir $work
 set cache::folder [file join $work cache]
 set corner tt_025C_1v80
 
+# Keep the configured ring cells, which the wiring tests change in memory
+set ring_cells [lucidring::config cells ring_cells]
+proc restore_ring_cells {} {
+    dict set ::lucidring::config cells ring_cells $::ring_cells
+}
+
+# Tie the side pins of one ring cell otherwise in memory
+proc tie {cell ties} {
+    dict set ::lucidring::config cells ring_cells $cell ties $ties
+}
+
 puts "ring: settings and decks"
 test supplies {both libraries sweep 1.8 V down to 1.0 V in 0.1 V steps} -body {
     list [ring::supplies hd] [ring::supplies hdll]
 } -result {{1.8 1.7 1.6 1.5 1.4 1.3 1.2 1.1 1.0} {1.8 1.7 1.6 1.5 1.4 1.3 1.2 1.1 1.0}}
+
+test ring-cells {make sweeps the rings of four kit cells and make sample those of inv_1 and mux2_1} -body {
+    list [lucidring::config cells homogeneous_rings] [lucidring::config cells sample_homogeneous_rings]
+} -result {{inv_1 nand2_2 a21oi_1 mux2_1} {inv_1 mux2_1}}
+
+test supplies-every-cell {every ring cell sweeps 1.8 V down to 1.0 V in 0.1 V steps in both libraries} -body {
+    lsort -unique [concat {*}[lmap cell [lucidring::config cells homogeneous_rings] {
+        list [ring::supplies hd $cell] [ring::supplies hdll $cell]
+    }]]
+} -result {{1.8 1.7 1.6 1.5 1.4 1.3 1.2 1.1 1.0}}
+
+test supplies-missing {a ring cell with no supplies fails with its name} -body {
+    ring::supplies hd xor2_1
+} -returnCodes error -result {ring: config/sweep.tcl gives no supplies for the hd xor2_1 ring}
+
+puts "ring: stage wiring against the kit function"
+test wiring-rows {the four configured rings invert in both libraries} -body {
+    ring::check_stages {hd hdll} [lucidring::config cells homogeneous_rings]
+} -result {{hd inv_1: Y = !A with no ties} {hdll inv_1: Y = !A with no ties} {hd nand2_2: Y = !A with B = 1} {hdll nand2_2: Y = !A with B = 1} {hd a21oi_1: Y = !A1 with A2 = 1, B1 = 0} {hdll a21oi_1: Y = !A1 with A2 = 1, B1 = 0} {hd mux2_1: X = !S with A0 = 1, A1 = 0} {hdll mux2_1: X = !S with A0 = 1, A1 = 0}}
+
+test wiring-study-passes {the four rings pass the check in study::rings, which then stops at the first missing library} -body {
+    study::rings "lucidring rings" "test run" [lucidring::config cells homogeneous_rings] [file join $work noliberty]
+} -returnCodes error -result "no written library [file join $work noliberty sample lucidring_sky130_fd_sc_hd__tt_025C_1v80.lib]; run lucidring liberty first"
+
+test wiring-mux-both-low {mux2_1 with A0 and A1 both tied to 0 stops study::rings with the ring's name and ties before any deck} -setup {
+    tie mux2_1 {A0 0 A1 0}
+} -body {
+    study::rings "lucidring rings" "test run" {inv_1 mux2_1} [file join $work noliberty]
+} -cleanup restore_ring_cells -returnCodes error -result {ring: the hd mux2_1 ring does not invert with the ties A0 = 0, A1 = 0 of config/cells.tcl: X = (A0&!S) | (A1&S) gives X = 0 at S = 0 and X = 0 at S = 1}
+
+test wiring-mux-swapped {mux2_1 with A0 tied to 0 and A1 to 1 follows S and stops study::rings} -setup {
+    tie mux2_1 {A0 0 A1 1}
+} -body {
+    study::rings "lucidring rings" "test run" {mux2_1} [file join $work noliberty]
+} -cleanup restore_ring_cells -returnCodes error -result {ring: the hd mux2_1 ring does not invert with the ties A0 = 0, A1 = 1 of config/cells.tcl: X = (A0&!S) | (A1&S) gives X = 0 at S = 0 and X = 1 at S = 1}
+
+test wiring-nand-low {nand2_2 with B tied to 0 stops study::rings with the ring's name and tie} -setup {
+    tie nand2_2 {B 0}
+} -body {
+    study::rings "lucidring rings" "test run" {nand2_2} [file join $work noliberty]
+} -cleanup restore_ring_cells -returnCodes error -result {ring: the hd nand2_2 ring does not invert with the ties B = 0 of config/cells.tcl: Y = !(B&A) gives Y = 1 at A = 0 and Y = 1 at A = 1}
+
+test wiring-a21oi-b1-high {a21oi_1 with B1 tied to 1 stops the check with the ring's name and ties} -setup {
+    tie a21oi_1 {A2 1 B1 1}
+} -body {
+    ring::check_stages {hd} {a21oi_1}
+} -cleanup restore_ring_cells -returnCodes error -result {ring: the hd a21oi_1 ring does not invert with the ties A2 = 1, B1 = 1 of config/cells.tcl: Y = !(B1|(A1&A2)) gives Y = 0 at A1 = 0 and Y = 0 at A1 = 1}
+
+test wiring-untied {a side pin left untied fails} -setup {
+    tie nand2_2 {}
+} -body {
+    ring::check_stages {hdll} {nand2_2}
+} -cleanup restore_ring_cells -returnCodes error -result {ring: pin B of the hdll nand2_2 ring is neither its ring pin nor tied in config/cells.tcl}
+
+test wiring-garbled-level {a tie to a level other than 0 or 1 fails} -setup {
+    tie nand2_2 {B high}
+} -body {
+    ring::check_stages {hd} {nand2_2}
+} -cleanup restore_ring_cells -returnCodes error -result {ring: config/cells.tcl ties pin B of the hd nand2_2 ring to 'high', not 0 or 1}
+
+test wiring-garbled-pairs {ties that are not pairs fail} -setup {
+    tie nand2_2 {B}
+} -body {
+    ring::check_stages {hd} {nand2_2}
+} -cleanup restore_ring_cells -returnCodes error -result {ring: config/cells.tcl gives the hd nand2_2 ring the ties 'B', which are not pairs of a pin and 0 or 1}
+
+test wiring-unknown-pin {a tie on a pin the cell lacks fails} -setup {
+    tie nand2_2 {B 1 C 1}
+} -body {
+    ring::check_stages {hd} {nand2_2}
+} -cleanup restore_ring_cells -returnCodes error -result {ring: config/cells.tcl ties pin C of the hd nand2_2 ring, which is not a side input of sky130_fd_sc_hd__nand2_2 (A, B)}
+
+test wiring-ring-pin-tied {a tie on the ring pin fails} -setup {
+    tie nand2_2 {A 1 B 1}
+} -body {
+    ring::check_stages {hd} {nand2_2}
+} -cleanup restore_ring_cells -returnCodes error -result {ring: config/cells.tcl ties pin A of the hd nand2_2 ring, which is not a side input of sky130_fd_sc_hd__nand2_2 (A, B)}
+
+test wiring-missing-ties {a ring cell without ties in the configuration fails} -setup {
+    dict set ::lucidring::config cells ring_cells nand2_2 {input A output Y sensitive *}
+} -body {
+    ring::check_stages {hd} {nand2_2}
+} -cleanup restore_ring_cells -returnCodes error -result {ring: config/cells.tcl gives the hd nand2_2 ring no ties}
+
+test wiring-missing-cell {a cell that is not a ring cell fails} -body {
+    ring::check_stages {hd} {nokit}
+} -returnCodes error -result {ring: nokit is not a ring cell of config/cells.tcl}
+
+test wiring-own-cell {one of the project's own cells has no kit function and fails} -body {
+    ring::check_stages {hd} {inv_npass_i}
+} -returnCodes error -result {ring: inv_npass_i is one of the project's own cells, which have no kit function, so the hd inv_npass_i ring cannot be checked}
+
+test deck-ties {a nand2_2 ring ties B of every stage to the supply and names the tie in its label} -body {
+    set job [ring::job hd $corner 1.2 1e-9 -cell nand2_2]
+    set text [deck::fill ring [dict get $job values]]
+    list [regexp -all -line {^xstage[1-7] stage[1-7] vpwr 0 0 vpwr vpwr stage[1-7] sky130_fd_sc_hd__nand2_2$} $text] \
+        [regexp -line {^xstage1 stage7 vpwr 0 0 vpwr vpwr stage1 } $text] [dict get $job label]
+} -result {7 1 {the hd nand2_2 ring with B = 1 at 1.2 V (tt_025C_1v80)}}
+
+test deck-ties-mux {a mux2_1 ring ties A0 to the supply and A1 to ground and reads S} -body {
+    set text [deck::fill ring [dict get [ring::job hdll $corner 1.2 1e-9 -cell mux2_1] values]]
+    regexp -all -line {^xstage[1-7] vpwr 0 stage[1-7] 0 0 vpwr vpwr stage[1-7] sky130_fd_sc_hdll__mux2_1$} $text
+} -result 7
 
 test deck-state {seven stages, and every output but the ring input node starts at a logic level} -body {
     set job [ring::job hd $corner 1.2 1e-9]
@@ -148,6 +262,17 @@ test swing-past {a swing of 79% of the supply fails} -body {
     ring::result $job {period 1e-9 swing 0.948 window 1.2e-8}
 } -returnCodes error -match glob -result {ring: the hd inv_1 ring at 1.2 V (tt_025C_1v80) does not oscillate*}
 
+# Run the wrong tie at a coarse step fraction to keep it short, as the retry cases do
+puts "ring: a ring deck with a wrong tie"
+test wrong-tie-deck {a nand2_2 ring deck with B tied to 0 fails as a job naming the ring and its tie after three retries} -setup {
+    tie nand2_2 {B 0}
+} -body {
+    set start [clock milliseconds]
+    set status [catch {ring::period hd $corner 1.8 1e-9 -cell nand2_2 -step_fraction 50} message]
+    puts "ring: hd nand2_2 with B = 0 at 1.8 V failed after [expr {([clock milliseconds] - $start) / 1000.0}] s"
+    list $status [string match {job hd/tt_025C_1v80/nand2_2/ring/1.800V/step50 failed: the hd nand2_2 ring with B = 0 at 1.8 V (tt_025C_1v80) shows fewer than 17 crossings of VDD/2, so it does not oscillate*; 3 retries with a 4 times longer window did not help; deck and log in *} $message]
+} -cleanup restore_ring_cells -result {1 1}
+
 puts "ring: both libraries at 1.8 V and 1.7 V"
 test sweep-both {a sweep runs both libraries together from high to low supply} -body {
     set plan [dict create hd [dict create supplies {1.7 1.8} estimate $period] \
@@ -167,7 +292,7 @@ test sweep-both {a sweep runs both libraries together from high to low supply} -
 } -result {hd {1.8 1.7} 1 hdll {1.8 1.7} 1}
 
 test report {the report tabulates both libraries by supply} -body {
-    set path [ring::report [file join $work rings.md] $corner $results "lucidring rings" "test run"]
+    set path [ring::report [file join $work rings.md] $corner [dict create inv_1 $results] "lucidring rings" "test run"]
     set channel [open $path]
     set text [read $channel]
     close $channel
@@ -208,7 +333,7 @@ test deck-extracted-key {the deck holds the extracted netlist with its capacitor
 } -result {15 0 0 0 0}
 
 test report-plain {the report gives the plain period and the ratio beside each extracted one} -body {
-    set path [ring::report [file join $work rings_plain.md] $corner $results "lucidring rings" "test run" {} $plain_results]
+    set path [ring::report [file join $work rings_plain.md] $corner [dict create inv_1 $results] "lucidring rings" "test run" {} $plain_results]
     set channel [open $path]
     set text [read $channel]
     close $channel
@@ -241,7 +366,7 @@ test stress-ring {the inv_1 ring of both libraries oscillates on the stress view
 } -result {1 1}
 
 test report-stress {the report gives the stress period and the stress / extracted ratio beside each extracted one, and says which view the libraries use} -body {
-    set path [ring::report [file join $work rings_stress.md] $corner $results "lucidring rings" "test run" {} $plain_results $stress_results]
+    set path [ring::report [file join $work rings_stress.md] $corner [dict create inv_1 $results] "lucidring rings" "test run" {} $plain_results $stress_results]
     set channel [open $path]
     set text [read $channel]
     close $channel
@@ -255,11 +380,68 @@ test report-stress {the report gives the stress period and the stress / extracte
 } -result {1 1 1 1 1}
 
 test report-stress-unknown {stress periods of a library with no extracted ring are refused} -body {
-    ring::report [file join $work rings_bad.md] $corner [dict create hd [dict get $results hd]] "lucidring rings" "test run" {} {} $stress_results
-} -returnCodes error -result {ring: stress periods of hdll, which has no extracted ring}
+    ring::report [file join $work rings_bad.md] $corner [dict create inv_1 [dict create hd [dict get $results hd]]] "lucidring rings" "test run" {} {} $stress_results
+} -returnCodes error -result {ring: stress periods of hdll, which has no extracted inv_1 ring}
 
 test report-plain-unknown {plain periods of a library with no extracted ring are refused} -body {
-    ring::report [file join $work rings_bad.md] $corner [dict create hd [dict get $results hd]] "lucidring rings" "test run" {} $plain_results
-} -returnCodes error -result {ring: plain periods of hdll, which has no extracted ring}
+    ring::report [file join $work rings_bad.md] $corner [dict create inv_1 [dict create hd [dict get $results hd]]] "lucidring rings" "test run" {} $plain_results
+} -returnCodes error -result {ring: plain periods of hdll, which has no extracted inv_1 ring}
+
+test report-stress-no-inv {stress periods without an inv_1 sweep are refused} -body {
+    ring::report [file join $work rings_bad.md] $corner [dict create nand2_2 $results] "lucidring rings" "test run" {} {} $stress_results
+} -returnCodes error -result {ring: stress periods of hd, which has no extracted inv_1 ring}
+
+# Made-up nand2_2 points stand beside the inv_1 sweep to check the layout of the report
+puts "ring: report of several cells and the Eq. (1) table"
+set made_up [dict create]
+foreach library {hd hdll} base {0.66e-9 0.75e-9} {
+    dict set made_up $library [list [dict create vdd 1.8 period $base frequency [expr {1.0 / $base}]] \
+        [dict create vdd 1.2 period [expr {3 * $base}] frequency [expr {1.0 / (3 * $base)}]]]
+}
+set predicted [dict create nand2_2 [dict create hd {1.80 0.65e-9 1.20 2.0e-9} hdll {1.80 0.74e-9 1.20 2.26e-9}]]
+
+test eq1-rows {every cell, library and supply gives one Eq. (1) row, in order, with its error and verdict} -body {
+    set rows [ring::eq1_rows [dict create nand2_2 $made_up] $predicted]
+    lmap row $rows {format "%s %s %.2f %+.2f %d" [dict get $row cell] [dict get $row library] [dict get $row vdd] \
+        [dict get $row error] [dict get $row passed]}
+} -result {{nand2_2 hd 1.80 -1.52 1} {nand2_2 hd 1.20 +1.01 1} {nand2_2 hdll 1.80 -1.33 1} {nand2_2 hdll 1.20 +0.44 1}}
+
+test eq1-rows-past {an Eq. (1) period 10.01% above ngspice is a row that missed} -body {
+    set rows [ring::eq1_rows [dict create nand2_2 $made_up] [dict create nand2_2 [dict create hd {1.80 0.726066e-9}]]]
+    list [format %.2f [dict get [lindex $rows 0] error]] [dict get [lindex $rows 0] passed]
+} -result {10.01 0}
+
+test eq1-rows-missing-point {a supply the sweep did not run fails with the ring's name} -body {
+    ring::eq1_rows [dict create nand2_2 $made_up] [dict create nand2_2 [dict create hd {1.30 1e-9}]]
+} -returnCodes error -result {ring: the hd nand2_2 ring sweep has no point at 1.30 V for the Eq. (1) check}
+
+test eq1-rows-missing-sweep {a prediction of a ring that was not swept fails} -body {
+    ring::eq1_rows [dict create nand2_2 $made_up] [dict create mux2_1 [dict create hd {1.80 1e-9}]]
+} -returnCodes error -result {ring: the hd mux2_1 ring has no sweep for the Eq. (1) check}
+
+test report-cells {the report gives each cell's table, its wiring from config/cells.tcl and the Eq. (1) rows of every cell} -body {
+    set all [dict create inv_1 $results nand2_2 $made_up]
+    set rows [ring::eq1_rows $all [dict merge $predicted [dict create inv_1 [dict create hd {1.80 0.52e-9} hdll {1.80 0.60e-9}]]]]
+    set path [ring::report [file join $work rings_cells.md] $corner $all "lucidring rings" "test run" \
+        [list [ring::eq1_section $rows]] $plain_results $stress_results]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    list [regexp -all -line {^## (inv_1|nand2_2)$} $text] \
+        [regexp -line {^\| inv_1 \| A \| none \| Y \|$} $text] [regexp -line {^\| nand2_2 \| A \| B to VPWR \| Y \|$} $text] \
+        [regexp -all -line {^\| Supply \(V\) \| hd period \(ns\) \| hd frequency \(MHz\) \| hd stress period} $text] \
+        [regexp -all -line {^\| Supply \(V\) \| hd period \(ns\) \| hd frequency \(MHz\) \| hdll period \(ns\) \| hdll frequency \(MHz\) \|$} $text] \
+        [regexp -all -line {^\| (inv_1|nand2_2) \| hdl?l? \| 1\.[28]0 \| [0-9.]+ \| [0-9.]+ \| [-+][0-9.]+ \| (yes|no) \|$} $text] \
+        [regexp {made by `lucidring rings` in run test run\.$} [string trimright $text]]
+} -result {2 1 1 1 1 6 1}
+
+test report-wiring-mux {the wiring table follows the configuration of each cell} -body {
+    set path [ring::report [file join $work rings_mux.md] $corner [dict create mux2_1 $made_up a21oi_1 $made_up] "lucidring rings" "test run"]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    list [regexp -line {^\| mux2_1 \| S \| A0 to VPWR, A1 to VGND \| X \|$} $text] \
+        [regexp -line {^\| a21oi_1 \| A1 \| A2 to VPWR, B1 to VGND \| Y \|$} $text] [regexp {stress} $text]
+} -result {1 1 0}
 
 tcltest::cleanupTests
