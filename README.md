@@ -18,7 +18,7 @@ make test     # extract the kit layouts, then run the tests; the last line reads
 
 A test that fails today stands in `signoff/pending` as `miss:test/FILE/NAME` with its measured error. `make test` prints it as a listed miss and does not fail on it, but fails on any other failure and on a listed test that passes or does not run. An accuracy gate can't stand on the list. The list holds no such row today.
 
-`make sample` is the build that CI runs: the kit layouts extracted, the inv_1 libraries and their 1.2 V check libraries, the rings, the sensitivities at the supplies of the gated comparisons (0.90 and 1.80 V, which are also the ends of every allowed sweep, where the step checks run), Eq. (6) and the Monte Carlo of the gated comparisons alone, with its reports in `build/reports/`, so that the committed reports in `reports/` stay those of `make`. `.ci/run` installs what is missing, runs `make sample` and `make test`, runs `signoff run` on every configuration in `signoff/`, and prints the pending list. With an empty cache and an empty HOME, `.ci/run` took 2,967 s on two cores (`taskset -c 0,1`) on a clean clone of commit bb1a810, with 566 tests passed and both configurations signed off. In that run the libraries were written 12 min after the start, the sensitivities 30 min after it and the Monte Carlo report 39 min after it. The whole `make` from an empty cache was not timed after the batched arc decks and the runs from a saved state; its parts ran on this machine as cache warm-ups with five workers, and the `make` of commit bb1a810 that wrote the committed reports then ran from the cache in 38 s. A second build runs no simulation, because every ngspice result is cached by the sha256 of its deck, of every file the deck includes and of the ngspice version.
+`make sample` is the build that CI runs: the kit layouts extracted, the inv_1 libraries and their 1.2 V check libraries, the inv_1 and mux2_1 rings, the sensitivities at the supplies of the gated comparisons (0.90 and 1.80 V, which are also the ends of every allowed sweep, where the step checks run), Eq. (6) and the Monte Carlo of the gated comparisons alone, with its reports in `build/reports/`, so that the committed reports in `reports/` stay those of `make`. `.ci/run` installs what is missing, runs `make sample` and `make test`, runs `signoff run` on every configuration in `signoff/`, and prints the pending list. With an empty cache and an empty HOME, `.ci/run` took 2,967 s on two cores (`taskset -c 0,1`) on a clean clone of commit bb1a810, with 566 tests passed and both configurations signed off. In that run the libraries were written 12 min after the start, the sensitivities 30 min after it and the Monte Carlo report 39 min after it. The whole `make` from an empty cache was not timed after the batched arc decks and the runs from a saved state; its parts ran on this machine as cache warm-ups with five workers, and the `make` of commit bb1a810 that wrote the committed reports then ran from the cache in 38 s. A second build runs no simulation, because every ngspice result is cached by the sha256 of its deck, of every file the deck includes and of the ngspice version.
 
 The kit must be in `$PDK_ROOT` (sky130A with sky130_fd_sc_hd, and sky130_fd_sc_hdll beside it).
 
@@ -56,7 +56,7 @@ In the `.ci/run` of commit bb1a810 both configurations ended `SIGNOFF PASS`, fau
 | `bin/lucidring extract` | runs `signoff extract` on the layout of each of the six kit cells of both libraries and reads each netlist back from `build/extracted/` |
 | `bin/lucidring liberty` | characterises the sample cells of both libraries and writes `build/liberty/sample/`, the Eq. (1) check libraries in `build/liberty/check/` and `reports/arc_check.md` |
 | `bin/lucidring kit-tables` | simulates inv_1 of both libraries at tt_025C_1v80 on the kit's own 7 x 7 grid on the extracted and the stress view, compares each with the kit's own timing tables and writes `reports/kit_tables.md` |
-| `bin/lucidring rings` | sweeps the inv_1 rings of both libraries, compares two supplies with Eq. (1), sweeps the same rings on the stress view and on the plain netlists for comparison, and writes `reports/rings.md` |
+| `bin/lucidring rings` | checks that every stage of the rings of `homogeneous_rings` in `config/cells.tcl` inverts with its ties, sweeps those rings of both libraries, compares two supplies of every ring with Eq. (1), sweeps the inv_1 rings on the stress view and on the plain netlists for comparison, and writes `reports/rings.md` |
 | `bin/lucidring kit-sigma` | probes the kit's own sigma of every device geometry and writes `reports/kit_sigma.md` |
 | `bin/lucidring range` | probes the kit sigma, runs the range study at tt, ss and ff, writes `reports/ring_range.md` and checks the allowed sweep of `config/sweep.tcl` |
 | `bin/lucidring sizing` | sweeps the candidate slow stages of `config/sizing.tcl`, writes `reports/cell_sizing.md` and checks `cells/` against the first candidate (a design step, not part of `make`) |
@@ -66,7 +66,7 @@ In the `.ci/run` of commit bb1a810 both configurations ended `SIGNOFF PASS`, fau
 | `bin/lucidring montecarlo` | runs the injected Monte Carlo of the three extraction rings of both libraries at every supply of the sweep, compares it with Eq. (6), checks the gated comparisons and writes `reports/montecarlo.md` and the plots in `build/plots/` |
 | `bin/lucidring quick` | the Monte Carlo of the gated comparisons with 50 samples, reported in `build/reports/` |
 | `bin/lucidring run` | `extract`, `liberty`, `kit-tables`, `rings`, `range`, `sensitivity`, `eq6` and `montecarlo` (`make`) |
-| `bin/lucidring sample` | `extract`, `liberty`, `rings`, `sensitivity` and `eq6` at the supplies of the gated comparisons, and the Monte Carlo of the gated comparisons, reported in `build/reports/` (`make sample`, which CI runs) |
+| `bin/lucidring sample` | `extract`, `liberty`, `rings` (the inv_1 and mux2_1 rings), `sensitivity` and `eq6` at the supplies of the gated comparisons, and the Monte Carlo of the gated comparisons, reported in `build/reports/` (`make sample`, which CI runs) |
 | `bin/lucidring bench` | times an arc point of hd inv_1 at tt_025C_1v80 on the 13 loads of the committed table's middle slew, as 13 decks of their own through the pool and as one batched deck in one ngspice, in a cache of its own under `build/bench/`, and prints the cost of a point of each and their ratio (the pool's time counts both workers) |
 | `bin/lucidring keep-sample` | copies the built sample libraries into `liberty/sample/` |
 | `bin/lucidring pending` | checks and prints `signoff/pending` |
@@ -107,7 +107,24 @@ The written files say `driver_model : "ramp"` for both libraries, because both a
 
 ## Rings
 
-Each ring has seven stages and starts from `.ic` values of one valid state on every stage output but the measured node, so it oscillates from the first step. The period is the mean of five consecutive periods at VDD/2 after three start-up periods. The maximum time step is the expected period divided by 200, with gear integration and `reltol=1e-5`. A window with too few crossings is retried at most three times at four times the length, and a ring that still does not oscillate stops the run with its name and supply. The inv_1 ring sweep of `reports/rings.md` is set in `config/sweep.tcl`. In that report (run bb1a810) the extracted inv_1 ring at 1.8 V is 1.422 (hd) and 1.490 (hdll) times as slow as the same ring on the plain netlists, 1.519 and 2.428 times at 1.0 V, and Eq. (1) on the written Liberty lies within -1.06% and -4.38% (hd) and -1.30% and -2.11% (hdll) of ngspice at 1.8 V and 1.2 V. The same report gives the rings on the stress view at 0.951 (hd) and 0.948 (hdll) times the extracted period at 1.8 V, and 0.684 and 0.617 times at 1.0 V. Silicon carries the stress, so the shuttle team's ring predictions from the extracted netlists move by that ratio.
+Each ring has seven stages and starts from `.ic` values of one valid state on every stage output but the measured node, so it oscillates from the first step. The period is the mean of five consecutive periods at VDD/2 after three start-up periods. The maximum time step is the expected period divided by 200, with gear integration and `reltol=1e-5`. A window with too few crossings is retried at most three times at four times the length, and a ring that still does not oscillate stops the run with its name and supply. The supplies of every ring sweep of `reports/rings.md` are set in `config/sweep.tcl`. In that report (run bb1a810, inv_1 rings only) the extracted inv_1 ring at 1.8 V is 1.422 (hd) and 1.490 (hdll) times as slow as the same ring on the plain netlists, 1.519 and 2.428 times at 1.0 V, and Eq. (1) on the written Liberty lies within -1.06% and -4.38% (hd) and -1.30% and -2.11% (hdll) of ngspice at 1.8 V and 1.2 V. The same report gives the rings on the stress view at 0.951 (hd) and 0.948 (hdll) times the extracted period at 1.8 V, and 0.684 and 0.617 times at 1.0 V. Silicon carries the stress, so the shuttle team's ring predictions from the extracted netlists move by that ratio.
+
+### Rings of one kit cell
+
+`lucidring rings` sweeps rings of seven equal stages of one kit cell. Each stage reads the output of the stage before it on its ring pin, and its side pins are tied to VPWR or VGND so that it inverts:
+
+| Cell | Ring pin | Side pins | Stage |
+|---|---|---|---|
+| inv_1 | A | none | Y = !A |
+| nand2_2 | A | B to VPWR | Y = !A |
+| a21oi_1 | A1 | A2 to VPWR, B1 to VGND | Y = !A1 |
+| mux2_1 | S | A0 to VPWR, A1 to VGND | X = !S |
+
+The pins and ties are set in `ring_cells` of `config/cells.tcl`. `homogeneous_rings` names the cells that `make` sweeps (all four) and `sample_homogeneous_rings` those of `make sample` (inv_1 and mux2_1). Before any deck is built, the kit's function of each cell is evaluated with its ties at both levels of the ring pin, and a stage that does not invert stops the run with the ring's library, cell and ties. A side pin tied the wrong way holds every stage output at one level, and such a deck would otherwise fail only after its three retries (test `wrong-tie-deck`, 28 s for hd nand2_2 with B tied to VGND at a coarse step). The stress and plain comparisons are run for inv_1 alone.
+
+Eq. (1) holds the side pins of every stage of its OpenSTA chain at the ring's ties with `set_case_analysis`, so that an arc with timing groups under `when` conditions is timed by the group of the ring's own state. OpenSTA 3.1.0 times the path through that group but merges the output slews of every group of the arc, so the chain script also disables every arc that the ties leave constant. The tests of Eq. (1) hold a chain of a two-input cell, whose two groups on one pin differ threefold in their constant and load terms, to the period worked by hand in both tie orders.
+
+### Extraction rings
 
 The three extraction rings are listed in `config/cells.tcl`:
 
@@ -190,7 +207,7 @@ Each ring and supply is compared with Eq. (6) on variances, and `reports/monteca
 |---|---|
 | `liberty/sample/` | the committed sample libraries, generated by `make` or `make sample` and copied by `lucidring keep-sample` |
 | `reports/arc_check.md` | each written arc's final grid and the worst point of each table at the check lattice |
-| `reports/rings.md` | the inv_1 ring periods of both libraries on the extracted netlists, the stress and plain periods beside them, and the Eq. (1) comparison |
+| `reports/rings.md` | the wiring of each ring cell, the ring periods of every swept cell in both libraries on the extracted netlists, the inv_1 stress and plain periods beside them, and the Eq. (1) comparison of every ring |
 | `reports/kit_tables.md` | the median and worst error of the inv_1 timing tables of both libraries against the kit's own, on the extracted and the stress view, and the share of the excess that the stress keys remove |
 | `reports/kit_sigma.md` | the kit's own sigma of delvto of every device geometry |
 | `reports/ring_range.md` | the range of each extraction ring at tt, ss and ff, with periods, slow-stage shares and shifted slowdowns |
