@@ -19,6 +19,10 @@ set ring_cells {
     inv_ppass_i {input A output Y ties {} own cells/inv_ppass_i.spice sensitive {Xpass Xp}}
 }
 
+# Homogeneous rings, seven stages of one kit cell, that make and make sample sweep
+set homogeneous_rings {inv_1 nand2_2 a21oi_1 mux2_1}
+set sample_homogeneous_rings {inv_1 mux2_1}
+
 # Stages of each extraction ring, in ring order. The last stage drives the measured
 # node, so the slow stage comes first and an inv_1 restores its output levels.
 set ring_types {
