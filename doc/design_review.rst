@@ -71,17 +71,17 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - The budget ran over when recounted. The injected Monte Carlo is 6,000 ring runs and the kit-mismatch Monte Carlo was left out, so a CI that ran ``make`` took about 64 of its 60 minutes.
      - high
      - Two builds: ``make`` is the whole study, and CI runs ``make sample``, a fixed sample that covers every mechanism. The committed LVF model fixes sigma L at 0, so LVF needs only the Vth runs.
-     - ``make sample`` is the CI build, with the sensitivities at the supplies of the gated comparisons and the Monte Carlo of the gated comparisons alone (row T9 and the CI time in the README). The fixed sample of inv_1 and mux2_1 at three corners with LVF is pending as ``unbuilt:build/sample-target``, and the kit-mismatch Monte Carlo as ``unbuilt:method/montecarlo``.
+     - ``make sample`` is the CI build: inv_1 and mux2_1 of both libraries at every written corner on their committed indexes, the sensitivities at the supplies of the gated comparisons and the Monte Carlo of the gated comparisons alone (row T9 and the CI time in the README). ``make`` writes the committed libraries of every built cell in ``liberty/``. The LVF of the sample, its check and the resolvable recovery are pending as ``unbuilt:build/sample-target``, the ss and ff corners as ``unbuilt:corner/*``, and the kit-mismatch Monte Carlo as ``unbuilt:method/montecarlo``.
    * - 13
      - Nothing could be cut from CI, because CI ran ``make`` and ``[[rebuilt]]`` paired every committed file with a build.
      - medium
      - ``[[rebuilt]]`` covers only the sample files, a test holds each sample cell equal to its twin in the committed library, and a staleness digest in each committed library fails CI when anything that made it has changed.
-     - Not built yet: the committed libraries, the twin test and the staleness check are pending as ``unbuilt:library/committed`` and ``unbuilt:rule/staleness-check``.
+     - ``twin-*`` in ``tests/twins.test`` holds every group of each sample cell in ``liberty/sample/`` to the same text in the committed library, and fails on one changed table value. Each committed library records in its header comment the cells and a digest of the characteriser's Tcl files, the deck templates, the corner entry and each cell's committed index, netlist and kit header, and ``lucidring stale``, run by ``.ci/run``, fails when it differs (``stale-current``, ``stale-changed-index``, ``stale-changed-code``, ``stale-missing``, ``stale-garbled`` and ``stale-no-file`` in ``tests/index.test``). ``[[rebuilt]]`` pairs only the sample files.
    * - 14
      - The committed index was not tied to what built it, so a changed template or netlist would leave a stale index that ``[[rebuilt]]`` still passes.
      - medium
      - Each index file records a digest of the template, the measurement code, the netlist and the kit header, ``make`` fails on a missing, garbled or mismatched index, and the search uses the batched decks.
-     - Not built yet: ``make`` still searches every index, now on the batched decks of row 15. Pending as ``unbuilt:method/committed-indexes``.
+     - ``lucidring index`` runs the search on the batched decks and writes ``config/index/`` with the digest, and ``make`` and ``make sample`` read it and never search. ``index-missing``, ``index-garbled-digest``, ``index-garbled-text``, ``index-garbled-axis``, ``index-other-cell``, ``index-mismatched``, ``index-changed-netlist``, ``index-changed-code`` and ``index-arcs-differ`` in ``tests/index.test``.
    * - 15
      - A failed run inside a batch could pass, because a ``tran`` that aborts after the last crossing still prints every name, or cost 85 decks, because a run that never converges looks like a short window and is retried three times at four times the length.
      - medium
@@ -96,7 +96,7 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - CI could not hold the recovery test, and the budget counted a ring run at 0.4 s where 12,000 Monte Carlo runs took 60 minutes on two cores (0.6 s a run). Recovery over the full sweep of both libraries would take CI to about 73 minutes before any new cell, corner or LVF, and fewer supplies do not help, because sigma L at 1 nm has an expected error of 101% (hd) with only 0.90 and 1.80 V.
      - high
      - CI runs the resolvable recovery on hd at six supplies at most, and ``make`` runs both libraries on the full sweep. Ring runs start from the nominal ring's saved state and measure two periods, with a test that holds the period to the long window's within 0.01%. The quarter lattice moves into the index search, ``make`` checks the half lattice and CI the sample's cell centres.
-     - The saved-state ring runs are built for the sensitivity and Monte Carlo decks, with two settling periods instead of one: with one, the hdll NPASS-I stage 4 nMOS dF/dVth at 0.90 V moved +1.49% from the long window, past the 1% sensitivity limit, and with two the worst of 120 sensitivities moved 0.61%. ``tests/saved.test`` holds a perturbed run of each extraction ring of both libraries at 0.90 V and 1.80 V to its long-window period within 0.01% (worst -0.00023% at the sensitivity tolerances and +0.00709% at the Monte Carlo ones) and two sensitivities at 0.90 V within 1%. One Monte Carlo sample of a probe missed the 0.01% at the Monte Carlo tolerances, pending as ``miss:engine/saved-state-montecarlo-sample``. The recovery is pending as ``unbuilt:method/extraction``, and the index search with its lattice as ``unbuilt:method/committed-indexes``.
+     - The saved-state ring runs are built for the sensitivity and Monte Carlo decks, with two settling periods instead of one: with one, the hdll NPASS-I stage 4 nMOS dF/dVth at 0.90 V moved +1.49% from the long window, past the 1% sensitivity limit, and with two the worst of 120 sensitivities moved 0.61%. ``tests/saved.test`` holds a perturbed run of each extraction ring of both libraries at 0.90 V and 1.80 V to its long-window period within 0.01% (worst -0.00023% at the sensitivity tolerances and +0.00709% at the Monte Carlo ones) and two sensitivities at 0.90 V within 1%. One Monte Carlo sample of a probe missed the 0.01% at the Monte Carlo tolerances, pending as ``miss:engine/saved-state-montecarlo-sample``. The quarter-point lattice runs in the index search alone (``reports/index.md``), ``make`` checks the half-point lattice and ``make sample`` every cell centre and the last intervals (``build-check-half`` and ``build-check-centres`` in ``tests/nldm.test``, and ``reports/arc_check.md``). The recovery is pending as ``unbuilt:method/extraction``.
    * - 18
      - A 3 × 3 LVF sub-grid misses by up to 25%. On the plain hd inv_1 cell_fall, bilinear sigma from slews {0.01, 0.282, 1.5} ns and loads {0.5, 9.5, 181} fF was +25.4% off a direct computation at (0.467 ns, 67.9 fF), in the band where the input slew and the output edge are alike.
      - high
@@ -111,7 +111,7 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - One slowest-state table per arc breaks the xor2_1 ring and mapped paths. From the kit's hd tt tables at 0.053 ns and 3.57 fF, the xor2_1 ring's own state (B = 1) gives 203.3 ps of rise plus fall where the slowest of both states gives 299.1 ps, so Eq. (1) would be 47% long. mux2_1 S positive-unate rise is 130.8 ps against 197.8 ps negative-unate.
      - high
      - Side states of the same sense share a group with the slowest of them, opposite senses are separate groups with ``when`` and ``sdf_cond`` as the kit writes them, rings are timed with ``set_case_analysis`` on their tied pins, and path simulations hold side inputs at the state of the group that OpenSTA reports.
-     - Not built yet: mux2_1 and xor2_1 are pending as ``unbuilt:cell/*/mux2_1`` and ``unbuilt:cell/*/xor2_1``, and the rule as ``unbuilt:rule/timing-group-per-sense``.
+     - ``nldm::arcs`` splits an input into one arc per sense where side states give opposite senses, each with its ``when`` and ``sdf_cond`` (``arcs-xor``, ``arcs-mux-select``, ``arcs-mux-data`` and ``condition-two-states`` in ``tests/nldm.test``), and the mux2_1 S groups are written in both libraries. ``sta::ring_period`` holds the tied pins with ``set_case_analysis`` and disables the arcs that the ties leave constant, because OpenSTA 3.1.0 otherwise takes the output slew from both groups (``when-tie-high``, ``when-tie-low``, ``when-swapped-high`` and ``when-swapped-low`` in ``tests/sta.test``, against a hand period). The xor2_1 groups wait for the cell, pending as ``unbuilt:cell/*/xor2_1``, and the path simulations at the group's state as ``unbuilt:design/mapped``.
    * - S1
      - The committed LVF needs a resolved sigma L from kit data that has no L variation. The fit returns a negative sigma L² about half the time, so no LVF is written and fixed seeds never clear it, or else a small positive value that is only noise.
      - high
@@ -126,7 +126,7 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - CI judges the old committed libraries instead of what it has just built, so a broken mux2_1 side state or ss temperature would pass on old files.
      - medium
      - CI builds every cell and corner of the committed libraries on the committed indexes without the midpoint search, with a few LVF points each, and signoff runs on that build.
-     - The only committed library today is the inv_1 sample at tt, which CI rebuilds before both signoff configurations read it from ``build/liberty/sample/``, so the case does not arise yet. The rule stands as ``unbuilt:rule/ci-rebuild-all`` for the full libraries.
+     - The plan replaced this fix after finding 12: CI rebuilds the fixed sample (inv_1 and mux2_1, which cover side states and both senses of a non-unate arc) and signoff judges that build, while the twin test and the staleness digest of row 13 tie the committed libraries to what built them. A commit that breaks a mux2_1 side state fails on the sample, and one that changes the characteriser fails ``lucidring stale`` until ``make`` is run and its libraries committed.
    * - S4
      - The L column of the extraction omits the 1/m of the injected L deviations, so it is twice too large for hdll nand2_2 (m=2) and eight times too large for buf_8 (m=8).
      - medium

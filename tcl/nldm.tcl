@@ -546,7 +546,9 @@ proc nldm::step_change {coarse fine} {
     return [list $worst $worst_change]
 }
 
-# Pick the side state with the greatest delay; ties keep the first
+# Pick the side state with the greatest delay; ties keep the first. The slew is the greatest
+# of every state's, because the states' slews cross at other loads than their delays, so the
+# slew of the slowest state alone would jump where the slowest state changes.
 proc nldm::slowest {candidates} {
     if {![llength $candidates]} {
         error "nldm: no side state to pick from"
@@ -556,6 +558,19 @@ proc nldm::slowest {candidates} {
         if {[dict get $candidate delay] > [dict get $best delay]} {
             set best $candidate
         }
+    }
+    if {![dict exists $best slew]} {
+        return $best
+    }
+    set widest [lindex $candidates 0]
+    foreach candidate [lrange $candidates 1 end] {
+        if {[dict get $candidate slew] > [dict get $widest slew]} {
+            set widest $candidate
+        }
+    }
+    dict set best slew [dict get $widest slew]
+    if {[dict exists $widest label]} {
+        dict set best slew_label [dict get $widest label]
     }
     return $best
 }

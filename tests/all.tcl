@@ -32,6 +32,7 @@ foreach file [lsort [glob -directory $here $pattern]] {
     set name [file tail $file]
     puts "== $name"
     flush stdout
+    set started [clock seconds]
     set pipe [open [list | [info nameofexecutable] $file 2>@1] r]
     set counted 0
     set file_passed 0
@@ -56,6 +57,7 @@ foreach file [lsort [glob -directory $here $pattern]] {
         }
     }
     set closed [catch {close $pipe} message]
+    puts "== $name took [expr {[clock seconds] - $started}] s"
     if {$closed && (!$counted || ![string match "*child process exited abnormally*" $message])} {
         puts "broken: $name: $message"
         incr failed

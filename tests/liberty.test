@@ -108,6 +108,16 @@ test comments-only {a rebuild with other comments differs only in the comment} -
     list [expr {$other eq $text}] [expr {[without_comment $other] eq [without_comment $text]}]
 } -result {0 1}
 
+test timing-condition {a timing group of one sense writes its when and sdf_cond} -body {
+    set arc [dict create related_pin S timing_sense negative_unate timing_type combinational \
+        when "A0&!A1" sdf_cond "A0==1'b1&&A1==1'b0" tables [dict create cell_rise $inverter_rise]]
+    set liberty::lines {}
+    set liberty::depth 0
+    liberty::timing $arc {time 1e-9 capacitance 1e-12} "cell test pin X"
+    set written [join $liberty::lines \n]
+    list [regexp {when : "A0&!A1";} $written] [regexp {sdf_cond : "A0==1'b1&&A1==1'b0";} $written]
+} -result {1 1}
+
 puts "liberty: reading it with OpenSTA and Yosys"
 test sta-read {OpenSTA reads the library without a warning} -body {
     set output [run_sta read "read_liberty $path"]

@@ -71,6 +71,30 @@ test arcs-a21oi "the a21oi B1 arc holds its three sensitising states in one nega
     list [dict get $arc name] [dict get $arc sense] [llength [dict get $arc states]] [dict get $arc when]
 } -result {B1-Y negative_unate 3 {}}
 
+test ring-arcs-check-corner "the Eq. (1) check corner keeps only the arc that each ring times" -body {
+    lmap cell {inv_1 nand2_2 a21oi_1 mux2_1} {
+        set context [nldm::context hd tt_025C_1v20 $cell]
+        list $cell [lmap arc [nldm::context_arcs $context] {dict get $arc name}]
+    }
+} -result {{inv_1 A-Y} {nand2_2 A-Y} {a21oi_1 A1-Y} {mux2_1 S-X/negative}}
+
+test ring-arcs-written-corner "a written corner keeps every arc" -body {
+    lmap arc [nldm::context_arcs [nldm::context hd tt_025C_1v80 mux2_1]] {dict get $arc name}
+} -result {A0-X A1-X S-X/positive S-X/negative}
+
+test ring-arcs-no-ring "a cell with no ring has no ring arc at the check corner" -body {
+    nldm::context hd tt_025C_1v20 xor2_1
+} -returnCodes error -result {nldm: xor2_1 has no ring in config/cells.tcl, so it has no ring arc at tt_025C_1v20}
+
+test ring-arcs-no-state "ties that sensitise no arc of the ring pin give no ring arc" -setup {
+    set saved [lucidring::config cells ring_cells]
+    dict set ::lucidring::config cells ring_cells mux2_1 {input S output X ties {A0 1 A1 1} sensitive *}
+} -body {
+    nldm::context hd tt_025C_1v20 mux2_1
+} -cleanup {
+    dict set ::lucidring::config cells ring_cells $saved
+} -returnCodes error -result {nldm: the ring of mux2_1 gives 0 arcs from S to X with its ties instead of one}
+
 test condition-two-states "a group of two states is written as an or of both" -body {
     set states [list [dict create sides {A 1 B 0}] [dict create sides {A 0 B 1}]]
     list [nldm::condition $states when] [nldm::condition $states sdf_cond]
@@ -88,6 +112,16 @@ test slowest-first "the slower state wins when it comes first" -body {
 test slowest-second "the slower state wins when it comes second" -body {
     dict get [nldm::slowest {{delay 2e-11 state a} {delay 3e-11 state b}}] state
 } -result b
+
+test slowest-slew-first "the greater slew is kept when it comes first, from another state than the greater delay" -body {
+    set best [nldm::slowest {{delay 2e-11 slew 9e-11 label a} {delay 3e-11 slew 8e-11 label b}}]
+    list [dict get $best label] [dict get $best delay] [dict get $best slew] [dict get $best slew_label]
+} -result {b 3e-11 9e-11 a}
+
+test slowest-slew-second "the greater slew is kept when it comes second, from another state than the greater delay" -body {
+    set best [nldm::slowest {{delay 3e-11 slew 8e-11 label a} {delay 2e-11 slew 9e-11 label b}}]
+    list [dict get $best label] [dict get $best delay] [dict get $best slew] [dict get $best slew_label]
+} -result {a 3e-11 9e-11 b}
 
 test slowest-none "picking from no state fails" -body {
     nldm::slowest {}

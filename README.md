@@ -54,7 +54,9 @@ In the `.ci/run` of commit bb1a810 both configurations ended `SIGNOFF PASS`, fau
 | Command | What it does |
 |---|---|
 | `bin/lucidring extract` | runs `signoff extract` on the layout of each of the six kit cells of both libraries and reads each netlist back from `build/extracted/` |
-| `bin/lucidring liberty` | characterises the sample cells of both libraries and writes `build/liberty/sample/`, the Eq. (1) check libraries in `build/liberty/check/` and `reports/arc_check.md` |
+| `bin/lucidring index CELL [LIBRARY [CORNER]]` | runs the index search of a cell in both libraries (or one) at the written corner and the Eq. (1) check corner (or one), writes `config/index/` and `reports/index.md` (a design step, not part of `make`) |
+| `bin/lucidring liberty [sample\|full]` | characterises the cells of a build on their committed indexes: `sample` (the default) writes inv_1 and mux2_1 of both libraries to `build/liberty/sample/` and its report to `build/reports/`, and `full` writes every built cell to the committed libraries in `liberty/` and `reports/arc_check.md`; both write the Eq. (1) check libraries to `build/liberty/check/` |
+| `bin/lucidring stale` | fails when a committed library in `liberty/` is missing, holds other cells than `config/cells.tcl`, or records a digest that differs from that of its current characteriser files, deck templates, corner entry, indexes, netlists and kit header |
 | `bin/lucidring kit-tables` | simulates inv_1 of both libraries at tt_025C_1v80 on the kit's own 7 x 7 grid on the extracted and the stress view, compares each with the kit's own timing tables and writes `reports/kit_tables.md` |
 | `bin/lucidring rings` | checks that every stage of the rings of `homogeneous_rings` in `config/cells.tcl` inverts with its ties, sweeps those rings of both libraries, compares two supplies of every ring with Eq. (1), sweeps the inv_1 rings on the stress view and on the plain netlists for comparison, and writes `reports/rings.md` |
 | `bin/lucidring kit-sigma` | probes the kit's own sigma of every device geometry and writes `reports/kit_sigma.md` |
@@ -65,8 +67,8 @@ In the `.ci/run` of commit bb1a810 both configurations ended `SIGNOFF PASS`, fau
 | `bin/lucidring lattice LIBRARY CORNER FILE` | judges the timing tables of a written Liberty file at the check lattice of its own grids |
 | `bin/lucidring montecarlo` | runs the injected Monte Carlo of the three extraction rings of both libraries at every supply of the sweep, compares it with Eq. (6), checks the gated comparisons and writes `reports/montecarlo.md` and the plots in `build/plots/` |
 | `bin/lucidring quick` | the Monte Carlo of the gated comparisons with 50 samples, reported in `build/reports/` |
-| `bin/lucidring run` | `extract`, `liberty`, `kit-tables`, `rings`, `range`, `sensitivity`, `eq6` and `montecarlo` (`make`) |
-| `bin/lucidring sample` | `extract`, `liberty`, `rings` (the inv_1 and mux2_1 rings), `sensitivity` and `eq6` at the supplies of the gated comparisons, and the Monte Carlo of the gated comparisons, reported in `build/reports/` (`make sample`, which CI runs) |
+| `bin/lucidring run` | `extract`, `liberty full`, `kit-tables`, `rings`, `range`, `sensitivity`, `eq6` and `montecarlo` (`make`) |
+| `bin/lucidring sample` | `extract`, `liberty sample`, `rings` (the inv_1 and mux2_1 rings), `sensitivity` and `eq6` at the supplies of the gated comparisons, and the Monte Carlo of the gated comparisons, reported in `build/reports/` (`make sample`, which CI runs) |
 | `bin/lucidring bench` | times an arc point of hd inv_1 at tt_025C_1v80 on the 13 loads of the committed table's middle slew, as 13 decks of their own through the pool and as one batched deck in one ngspice, in a cache of its own under `build/bench/`, and prints the cost of a point of each and their ratio (the pool's time counts both workers) |
 | `bin/lucidring keep-sample` | copies the built sample libraries into `liberty/sample/` |
 | `bin/lucidring pending` | checks and prints `signoff/pending` |
@@ -85,9 +87,11 @@ A run that stopped short of its window (no convergence, a timestep too small) fa
 
 A batched deck gives the figures of single decks to their printed digits, except for last digits that ngspice moves with the control commands it runs before a `tran`. On hd inv_1 at tt_025C_1v80, a deck of the 13 committed loads at the middle slew (0.282 ns) gave the same delays, slews, swings and static powers as 13 decks of their own, and supply charges within 2.2e-6 of themselves (test `batch-equal-single`). A deck of its own that runs one `alter` of its unchanged load before the `tran` gives the supply charge of the batched run exactly (test `batch-alter-digits`), so the difference is not one of the circuit. The supply charge of a falling output is a small net of far larger currents, so it shows these digits first. At the first, fourth, tenth and last slew of the same table, one delay differed in the last of its seven printed digits (0.1 fs in 71 ps) and the supply charges differed by at most 5.8e-6 of themselves. `lucidring bench` times the same 13 points both ways. In its run at commit 2bdde70, on a machine loaded by other ngspice runs, a point cost 0.326 worker-seconds as a deck of its own through the pool and 0.085 s in one batched deck, a ratio of 3.84.
 
-The grid is refined where bilinear interpolation would be poor. A midpoint is simulated between every pair of neighbouring index values and at the centre of every cell of the grid. Where interpolation misses a midpoint's delay or slew by more than 2% or 1 ps, whichever is larger, the midpoint joins the index. At most two rounds are run and each index holds at most 13 points. The final grid is then checked at a fixed lattice of points that are not grid points: a quarter, a half and three quarters of every interval of both indexes, on the grid lines and between them, so 2,232 points on a 13 × 13 grid. The quarter points are simulated for this check alone. Each is simulated with the same deck and compared with the bilinear value of the tables against the specification's arc bound of 5% or 2 ps, whichever is larger. An arc that misses it is left out of the written library and must stand on the pending list with its error. `reports/arc_check.md` gives each arc's final grid and the worst lattice point of each of its tables, and `build/liberty/refinement.txt` holds the same in text.
+The grid of each arc is found once, by the index search, and committed. `lucidring index CELL` refines the kit cell's grid where bilinear interpolation would be poor. A midpoint is simulated between every pair of neighbouring index values and at the centre of every cell of the grid. Where interpolation misses a midpoint's delay or slew by more than 2% or 1 ps, whichever is larger, the midpoint joins the index. At most two rounds are run and each index holds at most 13 points. The final grid is then checked at the quarter-point lattice, a fixed set of points that are not grid points: a quarter, a half and three quarters of every interval of both indexes, on the grid lines and between them, so 2,232 points on a 13 × 13 grid. Each is simulated with the same batched decks and compared with the bilinear value of the tables against the specification's arc bound of 5% or 2 ps, whichever is larger. The search writes `config/index/LIBRARY/CORNER/CELL.tcl`, a generated file that names its command and run and holds each arc's index, its lattice check and the side state that was slowest at each grid point, and `reports/index.md`, which gathers them. The search is a design step. It runs on the developer's machine when a cell or corner is added and is not part of `make` or CI.
 
-Where a cell has side inputs, every side state that sensitises an arc is simulated and the table holds the slowest. Pin capacitance is the charge into the pin over the swing, rise and fall separately. Leakage is the power from every source in each input state. Internal energy is the supply energy of an edge less the leakage of its window and, for a rising output, the energy that the supply gave the load, which is VDD × C × the output's swing over the window. The leakage of a window is the static supply power of the input level that the edge ends in, times the window's length. It comes from two operating points at the end of the deck, one at each input level, which every run of the deck shares because they do not depend on the load.
+Each index file records a digest of what the search depended on: the batched deck template, the text of every procedure that builds, runs or measures the decks or judges the search, the rule values, the cell's extracted netlist, the kit header and grid, the corner entry and the arcs kept. `make` and `make sample` characterise every cell on its committed index and never search. A missing index, one that does not read as Tcl or holds a bad axis, or one whose digest differs from the current one, stops the build with the cell and file (tests `index-missing`, `index-garbled-*`, `index-mismatched`, `index-changed-netlist` and `index-changed-code` in `tests/index.test`), so a changed template or netlist forces a new search. A build runs the grid points in decks of their own and its check points in others, so that `make` and `make sample` simulate the same grid decks. `make` checks the committed libraries at the half-point lattice of every final grid (every edge midpoint and every cell centre, 456 points on 13 × 13, where bilinear error peaks on a smooth table). `make sample` checks the sample at every cell centre and at the edge midpoints of the last interval of each axis. An arc that misses its check, here or in its index search, is left out of the written library and must stand on the pending list with its error. `reports/arc_check.md` gives the worst check point of each table of each written arc, and `build/liberty/refinement.txt` holds the same in text.
+
+Where a cell has side inputs, every side state that sensitises an arc is simulated. States that give the same sense share one timing group. At every point its delay tables hold the greatest delay of its states and its slew tables the greatest slew, and `reports/index.md` counts the grid points at which each state had the greatest delay. The slews are taken apart from the delays because the states' slews cross at other loads: on hd mux2_1 A0 to X at a 1.5 ns input slew, the rise delays of A1 = 0 and A1 = 1 cross near 4.9 fF, where their rise slews differ by 10% (92.6 ps against 102.6 ps in a probe deck), so a slew table that followed the slowest delay jumped there and its first index search missed the arc bound by 8.4% at the quarter-point lattice. Where side states give opposite senses (the S input of mux2_1), each sense is a timing group of its own with its `when` and `sdf_cond` (S is `positive_unate` when `!A0&A1` and `negative_unate` when `A0&!A1`), as the kit writes them. The 1.2 V check libraries hold only the arc that each cell's ring times, because they serve the Eq. (1) check alone. Pin capacitance is the charge into the pin over the swing, rise and fall separately. Leakage is the power from every source in each input state. Internal energy is the supply energy of an edge less the leakage of its window and, for a rising output, the energy that the supply gave the load, which is VDD × C × the output's swing over the window. The leakage of a window is the static supply power of the input level that the edge ends in, times the window's length. It comes from two operating points at the end of the deck, one at each input level, which every run of the deck shares because they do not depend on the load.
 
 Every written table is then searched for a point far off its neighbours, along its rows and its columns. An inner point is judged against the line through its two neighbours, and an end point against the nearest two inner points that passed. A point further from that line than its larger neighbour's magnitude (so twice its equal neighbours, or of the opposite sign) stops the build with its table, row and column, because it marks a broken measurement and not a property of the cell.
 
@@ -207,7 +211,10 @@ Each ring and supply is compared with Eq. (6) on variances, and `reports/monteca
 
 | Path | Contents |
 |---|---|
-| `liberty/sample/` | the committed sample libraries, generated by `make` or `make sample` and copied by `lucidring keep-sample` |
+| `liberty/` | the committed libraries, one file for each library and written corner with every built cell, generated by `make` |
+| `liberty/sample/` | the committed sample libraries (inv_1 and mux2_1), generated by `make sample` and copied by `lucidring keep-sample` |
+| `config/index/` | the committed index of every arc of every built cell, generated by `lucidring index` |
+| `reports/index.md` | each committed index, its quarter-point lattice check and the slowest side state of each timing group |
 | `reports/arc_check.md` | each written arc's final grid and the worst point of each table at the check lattice |
 | `reports/rings.md` | the wiring of each ring cell, the ring periods of every swept cell in both libraries on the extracted netlists, the inv_1 stress and plain periods beside them, and the Eq. (1) comparison of every ring |
 | `reports/kit_tables.md` | the median and worst error of the inv_1 timing tables of both libraries against the kit's own, on the extracted and the stress view, and the share of the excess that the stress keys remove |
