@@ -589,7 +589,12 @@ proc sensitivity::study {corner libraries types scope} {
         dict set points [lindex [split [dict get $job name] /] 0] [dict get $job type] [format %.3f [dict get $job vdd]] $point
     }
     set checks [checks $corner $libraries $types $periods $bins $points]
-    set loose [loose $corner $libraries $types $periods $bins $points]
+
+    # Compare with the looser tolerances in the whole study alone, because it is a report and not a check
+    set loose {}
+    if {![llength $scope]} {
+        set loose [loose $corner $libraries $types $periods $bins $points]
+    }
     return [dict create corner $corner scope $scope points $points checks $checks loose $loose]
 }
 
@@ -827,7 +832,10 @@ proc sensitivity::report {path study command run} {
             [expr {[dict get $check passed] ? "yes" : "no"}]]
     }
     # Compare with the ring sweeps' tolerances
-    if {[dict exists $study loose] && [llength [dict get $study loose]]} {
+    if {[llength [dict get $study scope]]} {
+        lappend lines "" "## The tighter tolerances" "" \
+            "The comparison with the ring sweeps' tolerances runs in the whole study (`make`) alone, so this build did not run it."
+    } elseif {[dict exists $study loose] && [llength [dict get $study loose]]} {
         lappend lines "" "## The tighter tolerances" "" \
             "Every dF/dVth of each ring at both ends of its allowed sweep is run again at the ring sweeps' tolerances [ring::tolerance_line [dict get [ring::settings] tolerances]]. The table gives, for the sensitive devices (both devices of INV-STD stage 1, the pass gate and the inverter device of the slow edge in NPASS-I and PPASS-I) and for every other device apart, the device whose dF/dVth moves most from the one above, as a share of its magnitude. The sensitive devices carry almost all of the Eq. (6) variance of NPASS-I and PPASS-I, so a small change there leaves Eq. (6) as it was, while the other devices form the median of the ratios above." "" \
             "| Library | Ring | Supply (V) | Sensitive: device | Change (%) | Others: device | Change (%) |" \

@@ -179,7 +179,7 @@ The model bin of each device is found by a probe deck that asks every bin of the
 
 Every step of one ring at one supply follows the nominal run and starts from its saved state (see Runs from a saved state). Each deck reads the own values of every perturbed parameter, and each run sets its parameter, runs `tran`, prints the time it reached, its period and its swing with the run's number, and puts the parameter back. The maximum time step is the nominal period that the range study measured at the same supply divided by 200, as for the ring sweeps, but the simulator tolerances are tighter (`reltol=1e-7 vntol=1e-9` against the sweeps' `reltol=1e-5`, set in `config/sensitivity.tcl`). An inv_1 stage far from the slow stage of NPASS-I or PPASS-I moves F by only 2 to 5 parts in 10^4 over its ±10 mV step, and at `reltol=1e-5` the time-step noise of the period was of the same order.
 
-Two checks run at both ends of each allowed sweep, on dF/dVth and dF/dL of the sensitive devices of each ring and on dF/dVth of every other perturbed device, which the ratios of the report use. The central difference at twice the step, and the one at half the maximum time step, must each stay within 1% of the sensitivity. In `reports/sensitivity.md` of run bb1a810, 304 checks run and 31 miss, each standing in `signoff/pending` with its measured error. Twelve are dF/dL checks of nMOS lengths at twice the step, because the kit's nfet current is not smooth in L at the drawn length. Sixteen are dF/dVth checks at twice the step at 0.90 V, where twice the step shows the curvature of F in Vth. Three are time-step checks between 1.1% and 1.6% (hd INV-STD dF/dL at 1.80 V, hd NPASS-I stage6.X0 and hdll NPASS-I stage7.X1 dF/dVth at 0.90 V). The largest misses fall on devices whose dF/dVth is below 1% of the slow stage's. `lucidring sensitivity` fails when a miss is missing from the list or a listed check passes. The report's last table runs every dF/dVth at the ends of each sweep again at the sweeps' `reltol=1e-5`. The sensitive devices of NPASS-I and PPASS-I move by at most 0.50%, so their Eq. (6) is not affected, and those of INV-STD by at most 1.43%, while the other devices of NPASS-I and PPASS-I move by up to 31%, which is why the ratios need the tighter tolerances.
+Two checks run at both ends of each allowed sweep, on dF/dVth and dF/dL of the sensitive devices of each ring and on dF/dVth of every other perturbed device, which the ratios of the report use. The central difference at twice the step, and the one at half the maximum time step, must each stay within 1% of the sensitivity. In `reports/sensitivity.md` of run bb1a810, 304 checks run and 31 miss, each standing in `signoff/pending` with its measured error. Twelve are dF/dL checks of nMOS lengths at twice the step, because the kit's nfet current is not smooth in L at the drawn length. Sixteen are dF/dVth checks at twice the step at 0.90 V, where twice the step shows the curvature of F in Vth. Three are time-step checks between 1.1% and 1.6% (hd INV-STD dF/dL at 1.80 V, hd NPASS-I stage6.X0 and hdll NPASS-I stage7.X1 dF/dVth at 0.90 V). The largest misses fall on devices whose dF/dVth is below 1% of the slow stage's. `lucidring sensitivity` fails when a miss is missing from the list or a listed check passes. The report's last table runs every dF/dVth at the ends of each sweep again at the sweeps' `reltol=1e-5`. It is a report and not a check, so only `make` runs it, and the report of `make sample` says that it was not run. The sensitive devices of NPASS-I and PPASS-I move by at most 0.50%, so their Eq. (6) is not affected, and those of INV-STD by at most 1.43%, while the other devices of NPASS-I and PPASS-I move by up to 31%, which is why the ratios need the tighter tolerances.
 
 `reports/sensitivity.md` gives the nominal frequencies, every sensitivity across the sweep in Hz/V and Hz/m, the ratio of each slow-stage device's |dF/dVth| to the median of the six inv_1 stages of the same ring, the paper's ratios beside them for comparison only, and the checks.
 
