@@ -50,6 +50,9 @@ proc pool::run {jobs} {
             lappend queue [dict merge $job [dict create text $text key $key first_key $key]]
         }
     }
+    if {[llength $queue]} {
+        claim
+    }
     set state [dict create queue $queue results $results failure "" running 0 \
         done [dict size $results] total [llength $jobs] free {}]
     for {set worker $size} {$worker >= 1} {incr worker -1} {
@@ -69,6 +72,45 @@ proc pool::run {jobs} {
         error $failure
     }
     return $results
+}
+
+# Claim the parent of the worker run folders for this process. Two processes that share the
+# folders would overwrite each other's decks between writing one and ngspice reading it.
+proc pool::claim {} {
+    variable folder
+    set parent [expr {$folder eq "" ? [lucidring::path build run] : $folder}]
+    file mkdir $parent
+    set owner [file join $parent owner]
+    if {[file exists $owner]} {
+        set handle [open $owner r]
+        set pid [string trim [read $handle]]
+        close $handle
+        if {$pid eq [pid]} {
+            return
+        }
+        if {[string is integer -strict $pid] && [file exists /proc/$pid]} {
+            error "pool: the run folders in $parent belong to process $pid, which is still running; run one lucidring process at a time or give this one other run folders"
+        }
+    }
+    set temporary $owner.[pid].tmp
+    set handle [open $temporary w]
+    puts $handle [pid]
+    close $handle
+    file rename -force $temporary $owner
+}
+
+# Return the circuit title that ngspice printed, or nothing
+proc pool::circuit_title {output} {
+    if {![regexp -line {^Circuit: (.*)$} $output -> title]} {
+        return ""
+    }
+    return [string trim $title]
+}
+
+# Tell whether ngspice's output names the circuit of a deck, whose title ngspice prints in lower case
+proc pool::same_circuit {text output} {
+    set title [string trim [lindex [split $text \n] 0]]
+    return [string equal -nocase [circuit_title $output] $title]
 }
 
 # Start queued jobs on idle workers
@@ -157,6 +199,13 @@ proc pool::finish {job pipe folder output} {
     close $log
 
     set name [dict get $job name]
+
+    # Fail a run whose output names another deck's circuit
+    if {![same_circuit [dict get $job text] $output]} {
+        fail "job $name failed: ngspice printed the circuit '[circuit_title $output]' where its deck is\
+            '[string trim [lindex [split [dict get $job text] \n] 0]]'; deck and log in $folder"
+        return
+    }
     set outcome [judge $job $output $status]
     switch -- [lindex $outcome 0] {
         ok {

@@ -166,6 +166,44 @@ test pool-failed-leaves-deck "the failed job's deck and log stay in its worker f
     list [file exists [file join $folder job.sp]] [file exists [file join $folder job.log]]
 } -result {1 1}
 
+test pool-circuit-same "an output that names the deck's title in lower case is the deck's own" -body {
+    pool::same_circuit "* Divider, Two Volts\nv1 a 0 2" "\nCircuit: * divider, two volts\n\ncurrent = 2e-3"
+} -result 1
+
+test pool-circuit-other "an output that names another deck's title is not the deck's own" -body {
+    pool::same_circuit "* Divider, Two Volts\nv1 a 0 2" "\nCircuit: * divider, three volts\n\ncurrent = 3e-3"
+} -result 0
+
+test pool-circuit-missing "an output that names no circuit is not the deck's own" -body {
+    pool::same_circuit "* Divider, Two Volts\nv1 a 0 2" "current = 2e-3"
+} -result 0
+
+test pool-claim-live "run folders that a running process owns are refused" -setup {
+    set saved $::pool::folder
+    set ::pool::folder [file join $work claimed]
+    file mkdir $::pool::folder
+    set sleeper [exec sleep 30 &]
+    set handle [open [file join $::pool::folder owner] w]; puts $handle $sleeper; close $handle
+} -body {
+    pool::run [list [divider_job claimed 7]]
+} -cleanup {
+    exec kill $sleeper
+    set ::pool::folder $saved
+} -returnCodes error -match glob -result "pool: the run folders in */claimed belong to process *, which is still running*"
+
+test pool-claim-stale "run folders whose owner has ended are taken over" -setup {
+    set saved $::pool::folder
+    set ::pool::folder [file join $work stale]
+    file mkdir $::pool::folder
+    set handle [open [file join $::pool::folder owner] w]; puts $handle 999999999; close $handle
+} -body {
+    set current [dict get [pool::run [list [divider_job stale 5]]] stale current]
+    set handle [open [file join $::pool::folder owner] r]; set owner [string trim [read $handle]]; close $handle
+    list $current [expr {$owner == [pid]}]
+} -cleanup {
+    set ::pool::folder $saved
+} -result {0.005 1}
+
 test pool-retry-within "a window that needs three retries passes" -body {
     dict get [pool::run [list [window_job within 64]]] within current
 } -result 0.001
