@@ -1,7 +1,7 @@
 Design review
 =============
 
-Rows 1 to 11 of this table hold the findings of *Design review of the first plan*, rows 12 to 16 those of its *Review of the change after the first landing*, rows 17 to 20 those of its *Review of the change after the third landing*, rows S1 to S4 hold the cases of *Cases from a second review of the plan*, rows R1 to R3 hold the finds of a check of the inv_1 sample libraries at review, which drew 20 random points inside each table and simulated them directly, rows T1 to T5 hold what the sensitivity and Monte Carlo runs found, rows T6 to T9 hold what the move to the extracted layouts found, and rows T10 and T11 hold the rising-edge gap to the kit's tables and the noise of the small sensitivities. For each one you can find its severity, its fix and the test or run that covers it, and where a part is not built yet the last column names the test that will cover it and its row key in ``signoff/pending``.
+Rows 1 to 11 of this table hold the findings of *Design review of the first plan*, rows 12 to 16 those of its *Review of the change after the first landing*, rows 17 to 20 those of its *Review of the change after the third landing*, rows S1 to S4 hold the cases of *Cases from a second review of the plan*, rows R1 to R3 hold the finds of a check of the inv_1 sample libraries at review, which drew 20 random points inside each table and simulated them directly, rows T1 to T5 hold what the sensitivity and Monte Carlo runs found, rows T6 to T9 hold what the move to the extracted layouts found, and rows T10 and T11 hold the rising-edge gap to the kit's tables and the noise of the small sensitivities, and row T12 holds a fault of the job pool found while the indexes were searched. For each one you can find its severity, its fix and the test or run that covers it, and where a part is not built yet the last column names the test that will cover it and its row key in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -202,3 +202,8 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - medium
      - The sensitivity decks run at ``reltol=1e-7 vntol=1e-9`` (``config/sensitivity.tcl``), while the ring sweeps, the range study and the Monte Carlo keep ``reltol=1e-5``. In the same probe a deck of 49 runs took 105 s instead of 38 s. The step and time-step checks run on every device that a ratio or its median uses, at both ends of each sweep, and the report runs every dF/dVth again at ``reltol=1e-5``, so that it shows which devices need the tighter tolerances. In ``reports/sensitivity.md`` of run 74563a7, on runs of the long window, the sensitive devices moved by at most 0.62% (NPASS-I and PPASS-I) and 0.93% (INV-STD) between the two tolerances, so Eq. (6) is not affected, and the other devices by up to 30%; of 304 checks 26 missed, one of them at half the time step. The runs from a saved state (row 17) measure two periods instead of five. In ``reports/sensitivity.md`` of run bb1a810, on those runs, the sensitive devices move by at most 0.50% (NPASS-I and PPASS-I) and 1.43% (INV-STD), the other devices by up to 31%, and of 304 checks 31 miss and are listed (row T1), three of them at half the time step (1.1% to 1.6%).
      - ``job-parameters``, ``job-tolerances``, ``largest-change`` and ``largest-change-*`` in ``tests/sensitivity.test``, ``tolerance-*`` in ``tests/ring.test``, the ``stage-4-*`` tests (stage 4 against stage 1 of INV-STD, now within 0.72%), and ``lucidring sensitivity``, which fails when a missed check is not listed or a listed one passes.
+   * - T12
+     - Two lucidring processes that share ``build/run`` can run each other's decks. A cache warm-up started beside an index search used the same worker folders, and one of its batched decks printed only its first run: between the warm-up writing ``job.sp`` and ngspice reading it, the search deleted the folder and wrote its own one-run deck. The other way round, a job whose expected names all appear in another deck's output would have cached that deck's figures under its own key.
+     - high
+     - The pool claims the parent of its worker folders for its process (``build/run/owner`` with the process id) and refuses folders whose owner still runs. Every run's output must name its own deck's circuit title, or the job fails. The cache entries written while the two processes overlapped were deleted and their decks run again.
+     - ``pool-claim-live``, ``pool-claim-stale``, ``pool-circuit-same``, ``pool-circuit-other`` and ``pool-circuit-missing`` in ``tests/engine.test``.

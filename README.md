@@ -73,7 +73,7 @@ In the `.ci/run` of commit bb1a810 both configurations ended `SIGNOFF PASS`, fau
 | `bin/lucidring keep-sample` | copies the built sample libraries into `liberty/sample/` |
 | `bin/lucidring pending` | checks and prints `signoff/pending` |
 
-A command that fails prints the job, cell or file at fault. A failed ngspice job leaves its deck and log in its worker folder (`build/run/worker1` or `build/run/worker2`) and nothing is cached for it.
+A command that fails prints the job, cell or file at fault. A failed ngspice job leaves its deck and log in its worker folder (`build/run/worker1` or `build/run/worker2`) and nothing is cached for it. One process at a time may run ngspice jobs in `build/run`: the pool records its process id in `build/run/owner`, a second process stops with that id while the first still runs, and a run whose output names another deck's circuit title fails its job.
 
 ## How a library is characterised
 
