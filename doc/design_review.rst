@@ -1,7 +1,7 @@
 Design review
 =============
 
-Rows 1 to 11 of this table hold the findings of *Design review of the first plan*, rows 12 to 16 those of its *Review of the change after the first landing*, rows 17 to 20 those of its *Review of the change after the third landing*, rows S1 to S4 hold the cases of *Cases from a second review of the plan*, rows R1 to R3 hold the finds of a check of the inv_1 sample libraries at review, which drew 20 random points inside each table and simulated them directly, rows T1 to T5 hold what the sensitivity and Monte Carlo runs found, rows T6 to T9 hold what the move to the extracted layouts found, and rows T10 and T11 hold the rising-edge gap to the kit's tables and the noise of the small sensitivities, and row T12 holds a fault of the job pool found while the indexes were searched. For each one you can find its severity, its fix and the test or run that covers it, and where a part is not built yet the last column names the test that will cover it and its row key in ``signoff/pending``.
+Rows 1 to 11 of this table hold the findings of *Design review of the first plan*, rows 12 to 16 those of its *Review of the change after the first landing*, rows 17 to 20 those of its *Review of the change after the third landing*, rows S1 to S4 hold the cases of *Cases from a second review of the plan*, rows R1 to R3 hold the finds of a check of the inv_1 sample libraries at review, which drew 20 random points inside each table and simulated them directly, rows T1 to T5 hold what the sensitivity and Monte Carlo runs found, rows T6 to T9 hold what the move to the extracted layouts found, and rows T10 and T11 hold the rising-edge gap to the kit's tables and the noise of the small sensitivities, and rows T12 and T13 hold a fault of the job pool found while the indexes were searched and a false stop of the outlier check on hd nand2_2. For each one you can find its severity, its fix and the test or run that covers it, and where a part is not built yet the last column names the test that will cover it and its row key in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -207,3 +207,8 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - high
      - The pool claims the parent of its worker folders for its process (``build/run/owner`` with the process id) and refuses folders whose owner still runs. Every run's output must name its own deck's circuit title, or the job fails. The cache entries written while the two processes overlapped were deleted and their decks run again.
      - ``pool-claim-live``, ``pool-claim-stale``, ``pool-circuit-same``, ``pool-circuit-other`` and ``pool-circuit-missing`` in ``tests/engine.test``.
+   * - T13
+     - The outlier check stopped the hd nand2_2 build on a smooth table. Its falling-output energy lies between -1.1 fJ and +3.1 fJ and crosses zero along most of its rows and columns, and over the first, short slew interval it bends strongly, so the first point of its second column lay 0.25 fJ off the line through the two points below it, past the 0.23 fJ that the line's own magnitudes allow.
+     - medium
+     - An energy table is judged on at least a quarter of its whole spread, because an energy is the small difference of larger supply terms. Timing tables keep the scale of their own lines.
+     - ``outlier-energy-zero`` (the table that the build wrote passes on its spread and fails on its lines' scale), ``outlier-energy-spike`` and ``outlier-timing-own-line`` in ``tests/nldm.test``, and ``outlier-floor-within`` and ``outlier-floor-past`` in ``tests/table.test``.

@@ -1231,12 +1231,25 @@ proc nldm::mean {values} {
     return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
 }
 
+# Return the points of a written table far off their rows or columns. An energy table is judged
+# on a quarter of its whole spread, because an energy is the small difference of larger supply
+# terms, and its rows and columns may cross zero with a strong bend.
+proc nldm::table_outliers {name table} {
+    variable outlier_limit
+    set least 0.0
+    if {[string match *_power $name]} {
+        set values [concat {*}[dict get $table values]]
+        set least [expr {([tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]) / 4.0}]
+    }
+    return [table::outliers $table $outlier_limit $least]
+}
+
 # Fail on a table point far off its row or column, which marks a broken measurement
 proc nldm::check_outliers {context arc} {
     variable outlier_limit
     set found {}
     dict for {name table} [dict get $arc tables] {
-        foreach hit [table::outliers $table $outlier_limit] {
+        foreach hit [table_outliers $name $table] {
             lappend found [format "%s row %d column %d is %.6g where its %s gives %.6g" $name \
                 [expr {[dict get $hit row] + 1}] [expr {[dict get $hit column] + 1}] \
                 [dict get $hit value] [dict get $hit along] [dict get $hit reference]]

@@ -179,12 +179,12 @@ proc table::line {x x1 y1 x2 y2} {
 # so with LIMIT 2 a point three times its equal neighbours is off. A quarter of the line's
 # median magnitude is the least scale, so that the small values where a line crosses zero do
 # not flag their neighbours.
-proc table::line_outliers {index values limit} {
+proc table::line_outliers {index values limit {least 0.0}} {
     set count [llength $values]
     if {$count < 3} {
         error "table: a line of $count values is too short to judge"
     }
-    set floor [expr {[median [lmap value $values {expr {abs($value)}}]] / 4.0}]
+    set floor [expr {max([median [lmap value $values {expr {abs($value)}}]] / 4.0, $least)}]
 
     # Judge the inner points
     set found {}
@@ -227,7 +227,7 @@ proc table::line_outliers {index values limit} {
 }
 
 # Return every point of a table that lies far off its row or its column
-proc table::outliers {table {limit 2.0}} {
+proc table::outliers {table {limit 2.0} {least 0.0}} {
     check $table
     set index_1 [dict get $table index_1]
     set index_2 [dict get $table index_2]
@@ -235,7 +235,7 @@ proc table::outliers {table {limit 2.0}} {
     set found {}
     set row 0
     foreach values $rows {
-        foreach hit [line_outliers $index_2 $values $limit] {
+        foreach hit [line_outliers $index_2 $values $limit $least] {
             lassign $hit column value reference
             lappend found [dict create row $row column $column along row value $value reference $reference]
         }
@@ -243,7 +243,7 @@ proc table::outliers {table {limit 2.0}} {
     }
     for {set column 0} {$column < [llength $index_2]} {incr column} {
         set values [lmap values $rows {lindex $values $column}]
-        foreach hit [line_outliers $index_1 $values $limit] {
+        foreach hit [line_outliers $index_1 $values $limit $least] {
             lassign $hit row value reference
             lappend found [dict create row $row column $column along column value $value reference $reference]
         }

@@ -773,11 +773,31 @@ test outlier-arc "an internal power point three times its row stops the cell wit
     nldm::check_outliers {library hd corner tt_025C_1v80 cell sky130_fd_sc_hd__inv_1} $arc
 } -returnCodes error -match glob -result {nldm: hd tt_025C_1v80 sky130_fd_sc_hd__inv_1 A to Y has points far off their neighbours: fall_power row 1 column 3 is -4.3e-15 where its row gives -1.3e-15*}
 
+# Falling-output energy of hd nand2_2 A to Y at tt_025C_1v80 on its committed index
+source [file join $here cases nldm nand2_2_fall_power.tcl]
+set nand_energy [dict create index_1 $index_1 index_2 $index_2 values $values]
+
+test outlier-energy-zero "a smooth energy table that crosses zero passes on its spread, and fails on its own lines' scale" -body {
+    list [llength [nldm::table_outliers fall_power $nand_energy]] [llength [table::outliers $nand_energy $nldm::outlier_limit]]
+} -result {0 1}
+
+test outlier-energy-spike "an energy point moved by the table's whole spread still stops the cell" -body {
+    set table $nand_energy
+    set values [dict get $table values]
+    lset values 6 6 [expr {[lindex $values 6 6] + 6.3e-15}]
+    dict set table values $values
+    lmap hit [nldm::table_outliers fall_power $table] {list [dict get $hit along] [dict get $hit row] [dict get $hit column]}
+} -result {{row 6 6} {column 6 6}}
+
+test outlier-timing-own-line "a timing table keeps its own lines' scale" -body {
+    llength [nldm::table_outliers cell_fall $nand_energy]
+} -result 1
+
 test outlier-written "a written table passes, and a point planted three times its row is caught" -body {
     set path [lucidring::path liberty sample lucidring_sky130_fd_sc_hd__tt_025C_1v80.lib]
     set clean 0
     foreach entry [liberty::read_tables $path] {
-        incr clean [llength [table::outliers [dict get $entry table] $nldm::outlier_limit]]
+        incr clean [llength [nldm::table_outliers [dict get $entry name] [dict get $entry table]]]
         if {[dict get $entry name] eq "fall_power"} {
             set table [dict get $entry table]
         }

@@ -163,6 +163,14 @@ test outlier-inner-within {an inner point 1.99 times its equal neighbours stays}
     table::outliers [flat_table 1 2 1.99e-15] 1.0
 } -result {}
 
+test outlier-floor-within {an inner point 1.01e-15 off its line stays under a floor of 1.02e-15} -body {
+    table::outliers [flat_table 1 2 2.01e-15] 1.0 1.02e-15
+} -result {}
+
+test outlier-floor-past {an inner point 1.01e-15 off its line is off under a floor of 1.00e-15} -body {
+    llength [table::outliers [flat_table 1 2 2.01e-15] 1.0 1.00e-15]
+} -result 2
+
 test outlier-end-past {an end point 2.01 times its neighbour is off its row} -body {
     lmap hit [table::outliers [flat_table 0 4 2.01e-15] 1.0] {
         list [dict get $hit along] [dict get $hit row] [dict get $hit column]

@@ -18,7 +18,11 @@ make test     # extract the kit layouts, then run the tests; the last line reads
 
 A test that fails today stands in `signoff/pending` as `miss:test/FILE/NAME` with its measured error. `make test` prints it as a listed miss and does not fail on it, but fails on any other failure and on a listed test that passes or does not run. An accuracy gate can't stand on the list. The list holds no such row today.
 
-`make sample` is the build that CI runs: the kit layouts extracted, the inv_1 libraries and their 1.2 V check libraries, the inv_1 and mux2_1 rings, the sensitivities at the supplies of the gated comparisons (0.90 and 1.80 V, which are also the ends of every allowed sweep, where the step checks run), Eq. (6) and the Monte Carlo of the gated comparisons alone, with its reports in `build/reports/`, so that the committed reports in `reports/` stay those of `make`. `.ci/run` installs what is missing, runs `make sample` and `make test`, runs `signoff run` on every configuration in `signoff/`, and prints the pending list. With an empty cache and an empty HOME, `.ci/run` took 2,967 s on two cores (`taskset -c 0,1`) on a clean clone of commit bb1a810, with 566 tests passed and both configurations signed off. In that run the libraries were written 12 min after the start, the sensitivities 30 min after it and the Monte Carlo report 39 min after it. The whole `make` from an empty cache was not timed after the batched arc decks and the runs from a saved state; its parts ran on this machine as cache warm-ups with five workers, and the `make` of commit bb1a810 that wrote the committed reports then ran from the cache in 38 s. A second build runs no simulation, because every ngspice result is cached by the sha256 of its deck, of every file the deck includes and of the ngspice version.
+There are two builds. `make` is the whole study: it characterises every built cell (inv_1, nand2_2, a21oi_1 and mux2_1) of both libraries on the committed indexes into the committed libraries in `liberty/`, checks them at the half-point lattice, and writes the committed reports in `reports/`. `make sample` is the build that CI runs: the kit layouts extracted, inv_1 and mux2_1 of both libraries at every written corner in `build/liberty/sample/` with their 1.2 V check libraries, the inv_1 and mux2_1 rings, the sensitivities at the supplies of the gated comparisons (0.90 and 1.80 V, which are also the ends of every allowed sweep, where the step checks run), Eq. (6) and the Monte Carlo of the gated comparisons alone, with its reports in `build/reports/`, so that the committed reports in `reports/` stay those of `make`. `liberty/sample/` holds the committed sample, copied from a `make sample` by `lucidring keep-sample`. The index search (`lucidring index`) is in neither build.
+
+`.ci/run` installs what is missing, runs `make sample` and `make test`, runs `signoff run` on every configuration in `signoff/`, runs `lucidring stale` and prints the pending list. CI proves three things about the committed libraries. signoff's `[[rebuilt]]` holds every committed sample file to the sample that CI has just built. `tests/twins.test` holds every group of each sample cell to the same cell in the committed library. Each committed library records in its header comment a digest of everything that made it (the characteriser's Tcl files, the deck templates, the corner entry, and each cell's committed index, netlist and kit header), and `lucidring stale` fails when any of them has changed since, so a change to the characteriser fails CI until `make` is run and its libraries committed.
+
+@@BUDGET@@
 
 The kit must be in `$PDK_ROOT` (sky130A with sky130_fd_sc_hd, and sky130_fd_sc_hdll beside it).
 
@@ -40,14 +44,16 @@ Every package that the specification names is served.
 
 ### Sign-off
 
-`signoff` is a tool that the project needs and does not write. It reads a configuration in `signoff/`, simulates the kit cells again, and judges the written libraries. Both configurations set `parasitics = "c"`, so signoff extracts the kit layout itself and simulates the same extracted netlist that the project characterises, and the libraries are judged in the specification's extracted class (a kit median error of at most 10%). Run it from the project's root after `make`:
+`signoff` is a tool that the project needs and does not write. It reads a configuration in `signoff/`, simulates the kit cells again, and judges the written libraries. Every configuration sets `parasitics = "c"`, so signoff extracts the kit layout itself and simulates the same extracted netlist that the project characterises, and the libraries are judged in the specification's extracted class (a kit median error of at most 10%). There are two configurations for each library. `lucidring_hd.toml` and `lucidring_hdll.toml` judge the sample that `make sample` has just built in `build/liberty/sample/`, with a `[[rebuilt]]` entry that pairs it with the committed sample in `liberty/sample/`, and they hold the planted faults. `lucidring_hd_full.toml` and `lucidring_hdll_full.toml` judge the committed libraries in `liberty/`. Run them from the project's root after `make sample`:
 
 ```
 signoff run signoff/lucidring_hd.toml
 signoff run signoff/lucidring_hdll.toml
+signoff run signoff/lucidring_hd_full.toml
+signoff run signoff/lucidring_hdll_full.toml
 ```
 
-In the `.ci/run` of commit bb1a810 both configurations ended `SIGNOFF PASS`, faults 2 of 2, with a kit median error of 9.47% (hd) and 7.44% (hdll) against the extracted class's 10%. The kit median mixes the four tables, which differ. At the 49 points of the kit's own grid, `reports/kit_tables.md` (run bb1a810) puts the extracted inv_1 cell_rise +25.76% (hd) and +24.59% (hdll) from the kit's tables, rise_transition +29.55% and +26.93%, cell_fall -3.91% and -3.99% and fall_transition -1.69% and -1.95% (medians). signoff's `reference.tt_025C_1v80.csv` compares the written 13 × 13 tables with the kit's tables at every point of the written grid, and between the kit's grid points it takes the kit's bilinear interpolation, which lies above the kit's own convex rise_transition. Read at the 49 kit points alone, the hd file of `signoff run signoff/lucidring_hd.toml --only reference` on the sample of commit 2fae12d gives the same four medians to two decimals, and at the other 120 points it gives rise_transition +12.76%, so the per-table medians depend on where they are taken. The arcs check, which simulates the same extracted netlists again, passed 13 of 13 items in each. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and it is not a sign-off.
+@@SIGNOFF@@ In the `.ci/run` of commit bb1a810, with inv_1 alone, both sample configurations ended `SIGNOFF PASS`, faults 2 of 2, with a kit median error of 9.47% (hd) and 7.44% (hdll) against the extracted class's 10%. The kit median mixes the four tables, which differ. At the 49 points of the kit's own grid, `reports/kit_tables.md` (run bb1a810) puts the extracted inv_1 cell_rise +25.76% (hd) and +24.59% (hdll) from the kit's tables, rise_transition +29.55% and +26.93%, cell_fall -3.91% and -3.99% and fall_transition -1.69% and -1.95% (medians). signoff's `reference.tt_025C_1v80.csv` compares the written 13 × 13 tables with the kit's tables at every point of the written grid, and between the kit's grid points it takes the kit's bilinear interpolation, which lies above the kit's own convex rise_transition. Read at the 49 kit points alone, the hd file of `signoff run signoff/lucidring_hd.toml --only reference` on the sample of commit 2fae12d gives the same four medians to two decimals, and at the other 120 points it gives rise_transition +12.76%, so the per-table medians depend on where they are taken. The arcs check, which simulates the same extracted netlists again, passed 13 of 13 items in each. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and it is not a sign-off.
 
 ## Commands
 
@@ -93,7 +99,7 @@ Each index file records a digest of what the search depended on: the batched dec
 
 Where a cell has side inputs, every side state that sensitises an arc is simulated. States that give the same sense share one timing group. At every point its delay tables hold the greatest delay of its states and its slew tables the greatest slew, and `reports/index.md` counts the grid points at which each state had the greatest delay. The slews are taken apart from the delays because the states' slews cross at other loads: on hd mux2_1 A0 to X at a 1.5 ns input slew, the rise delays of A1 = 0 and A1 = 1 cross near 4.9 fF, where their rise slews differ by 10% (92.6 ps against 102.6 ps in a probe deck), so a slew table that followed the slowest delay jumped there and its first index search missed the arc bound by 8.4% at the quarter-point lattice. Where side states give opposite senses (the S input of mux2_1), each sense is a timing group of its own with its `when` and `sdf_cond` (S is `positive_unate` when `!A0&A1` and `negative_unate` when `A0&!A1`), as the kit writes them. The 1.2 V check libraries hold only the arc that each cell's ring times, because they serve the Eq. (1) check alone. Pin capacitance is the charge into the pin over the swing, rise and fall separately. Leakage is the power from every source in each input state. Internal energy is the supply energy of an edge less the leakage of its window and, for a rising output, the energy that the supply gave the load, which is VDD × C × the output's swing over the window. The leakage of a window is the static supply power of the input level that the edge ends in, times the window's length. It comes from two operating points at the end of the deck, one at each input level, which every run of the deck shares because they do not depend on the load.
 
-Every written table is then searched for a point far off its neighbours, along its rows and its columns. An inner point is judged against the line through its two neighbours, and an end point against the nearest two inner points that passed. A point further from that line than its larger neighbour's magnitude (so twice its equal neighbours, or of the opposite sign) stops the build with its table, row and column, because it marks a broken measurement and not a property of the cell.
+Every written table is then searched for a point far off its neighbours, along its rows and its columns. An inner point is judged against the line through its two neighbours, and an end point against the nearest two inner points that passed. A point further from that line than its larger neighbour's magnitude (so twice its equal neighbours, or of the opposite sign) stops the build with its table, row and column, because it marks a broken measurement and not a property of the cell. An energy table is judged on at least a quarter of its whole spread (its greatest value less its least), because an energy is the small difference of larger supply terms. The falling-output energy of hd nand2_2 A to Y lies between -1.1 fJ and +3.1 fJ, crosses zero along most rows and columns and bends strongly over the first slew interval, so the first point of its second column lay 0.25 fJ off the line through the two below it, past that line's own scale of 0.23 fJ, although the table is smooth (test `outlier-energy-zero`, on the table that the build wrote, in `tests/cases/nldm/`). A point moved by the table's whole spread is still caught (`outlier-energy-spike`).
 
 ### Netlists
 
@@ -126,7 +132,7 @@ Each ring has seven stages and starts from `.ic` values of one valid state on ev
 | a21oi_1 | A1 | A2 to VPWR, B1 to VGND | Y = !A1 |
 | mux2_1 | S | A0 to VPWR, A1 to VGND | X = !S |
 
-The pins and ties are set in `ring_cells` of `config/cells.tcl`. `homogeneous_rings` names the cells that `make` sweeps (all four) and `sample_homogeneous_rings` those of `make sample` (inv_1 and mux2_1). Before any deck is built, the kit's function of each cell is evaluated with its ties at both levels of the ring pin, and a stage that does not invert stops the run with the ring's library, cell and ties. A side pin tied the wrong way holds every stage output at one level, and such a deck would otherwise fail only after its three retries (test `wrong-tie-deck`, 28 s for hd nand2_2 with B tied to VGND at a coarse step). The stress and plain comparisons are run for inv_1 alone.
+The pins and ties are set in `ring_cells` of `config/cells.tcl`. `homogeneous_rings` names the cells that `make` sweeps (all four) and `sample_homogeneous_rings` those of `make sample` (inv_1 and mux2_1). Before any deck is built, the kit's function of each cell is evaluated with its ties at both levels of the ring pin, and a stage that does not invert stops the run with the ring's library, cell and ties. A side pin tied the wrong way holds every stage output at one level, and such a deck would otherwise fail only after its three retries (test `wrong-tie-deck`, 28 s for hd nand2_2 with B tied to VGND at a coarse step). The stress and plain comparisons are run for inv_1 alone. @@RINGS@@
 
 Eq. (1) holds the side pins of every stage of its OpenSTA chain at the ring's ties with `set_case_analysis`, so that an arc with timing groups under `when` conditions is timed by the group of the ring's own state. OpenSTA 3.1.0 times the path through that group but merges the output slews of every group of the arc, so the chain script also disables every arc that the ties leave constant. The tests of Eq. (1) hold a chain of a two-input cell, whose two groups on one pin differ threefold in their constant and load terms, to the period worked by hand in both tie orders.
 
