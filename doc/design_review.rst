@@ -1,7 +1,7 @@
 Design review
 =============
 
-Rows 1 to 11 of this table hold the findings of *Design review of the first plan*, rows 12 to 16 those of its *Review of the change after the first landing*, rows 17 to 20 those of its *Review of the change after the third landing*, rows S1 to S4 hold the cases of *Cases from a second review of the plan*, rows R1 to R3 hold the finds of a check of the inv_1 sample libraries at review, which drew 20 random points inside each table and simulated them directly, rows T1 to T5 hold what the sensitivity and Monte Carlo runs found, rows T6 to T9 hold what the move to the extracted layouts found, and rows T10 and T11 hold the rising-edge gap to the kit's tables and the noise of the small sensitivities, and rows T12 and T13 hold a fault of the job pool found while the indexes were searched and a false stop of the outlier check on hd nand2_2. For each one you can find its severity, its fix and the test or run that covers it, and where a part is not built yet the last column names the test that will cover it and its row key in ``signoff/pending``.
+Rows 1 to 11 of this table hold the findings of *Design review of the first plan*, rows 12 to 16 those of its *Review of the change after the first landing*, rows 17 to 20 those of its *Review of the change after the third landing*, rows S1 to S4 hold the cases of *Cases from a second review of the plan*, rows R1 to R3 hold the finds of a check of the inv_1 sample libraries at review, which drew 20 random points inside each table and simulated them directly, rows T1 to T5 hold what the sensitivity and Monte Carlo runs found, rows T6 to T9 hold what the move to the extracted layouts found, and rows T10 and T11 hold the rising-edge gap to the kit's tables and the noise of the small sensitivities, and rows T12 to T14 hold a fault of the job pool found while the indexes were searched, a false stop of the outlier check on hd nand2_2 and the pin capacitance that Eq. (1) of the nand2_2 ring needs. For each one you can find its severity, its fix and the test or run that covers it, and where a part is not built yet the last column names the test that will cover it and its row key in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -212,3 +212,8 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - medium
      - An energy table is judged on at least a quarter of its whole spread, because an energy is the small difference of larger supply terms. Timing tables keep the scale of their own lines.
      - ``outlier-energy-zero`` (the table that the build wrote passes on its spread and fails on its lines' scale), ``outlier-energy-spike`` and ``outlier-timing-own-line`` in ``tests/nldm.test``, and ``outlier-floor-within`` and ``outlier-floor-past`` in ``tests/table.test``.
+   * - T14
+     - Eq. (1) of the nand2_2 ring missed its 10% bound. With the pin capacitance taken as the mean over the pin's side states, Eq. (1) gave 0.5961 ns (hd) and 0.6716 ns (hdll) at 1.8 V where ngspice gave 0.6624 ns and 0.7514 ns, and the a21oi_1 ring lay about 5% short. The hd nand2_2 A pin takes 4.83 fF with B high, where the output swings and couples charge back through the gate, and 3.38 fF (rise) with B low, and the ring drives it with B high.
+     - high
+     - The written pin capacitance, rise and fall apart, is the greatest over the pin's side states. With it Eq. (1) gave 0.6452 ns and 0.7244 ns for the same rings, and signoff's capacitance items, which span the states, passed for every pin.
+     - ``pin-capacitance-first``, ``pin-capacitance-second`` and ``pin-capacitance-none`` in ``tests/nldm.test``, and the Eq. (1) table of ``reports/rings.md``.

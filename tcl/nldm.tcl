@@ -1141,7 +1141,7 @@ proc nldm::pin_capacitance {context} {
     set jobs [pin_jobs $context]
     set results [pool::run $jobs]
 
-    # Average over the side states of each pin
+    # Take the greatest over the side states of each pin
     set capacitance [dict create]
     foreach job $jobs {
         set figures [dict get $results [dict get $job name]]
@@ -1149,11 +1149,22 @@ proc nldm::pin_capacitance {context} {
     }
     set out [dict create]
     dict for {input list} $capacitance {
-        set rise [mean [lmap figures $list {dict get $figures capacitance_rise}]]
-        set fall [mean [lmap figures $list {dict get $figures capacitance_fall}]]
-        dict set out $input [dict create rise $rise fall $fall capacitance [expr {($rise + $fall) / 2.0}]]
+        dict set out $input [greatest_capacitance $list]
     }
     return $out
+}
+
+# Return the greatest rise and fall capacitance of a pin over its side states, and their mean.
+# A state that sensitises the pin's arc adds the charge that the output swing couples back
+# through the gate, and a ring or path drives the pin in such a state, so the mean over every
+# state would understate the load.
+proc nldm::greatest_capacitance {figures_list} {
+    if {![llength $figures_list]} {
+        error "nldm: no side state to take a pin capacitance from"
+    }
+    set rise [tcl::mathfunc::max {*}[lmap figures $figures_list {dict get $figures capacitance_rise}]]
+    set fall [tcl::mathfunc::max {*}[lmap figures $figures_list {dict get $figures capacitance_fall}]]
+    return [dict create rise $rise fall $fall capacitance [expr {($rise + $fall) / 2.0}]]
 }
 
 # Build the capacitance job of every input pin and side state

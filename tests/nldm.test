@@ -136,6 +136,18 @@ test slowest-states-count "each grid point counts its slowest state, rise and fa
     nldm::slowest_states $points {1 2} {1 2}
 } -result {rise {B=0 1 B=1 3} fall {B=1 1 B=0 3}}
 
+test pin-capacitance-first "the greater capacitance of two side states is kept when it comes first, rise and fall apart" -body {
+    nldm::greatest_capacitance {{capacitance_rise 4.8e-15 capacitance_fall 3.5e-15} {capacitance_rise 3.4e-15 capacitance_fall 4.6e-15}}
+} -result {rise 4.8e-15 fall 4.6e-15 capacitance 4.7e-15}
+
+test pin-capacitance-second "the greater capacitance of two side states is kept when it comes second, rise and fall apart" -body {
+    nldm::greatest_capacitance {{capacitance_rise 3.4e-15 capacitance_fall 4.6e-15} {capacitance_rise 4.8e-15 capacitance_fall 3.5e-15}}
+} -result {rise 4.8e-15 fall 4.6e-15 capacitance 4.7e-15}
+
+test pin-capacitance-none "a pin with no side state to measure fails" -body {
+    nldm::greatest_capacitance {}
+} -returnCodes error -result {nldm: no side state to take a pin capacitance from}
+
 # Midpoint rule: 2% or 1 ps, whichever is larger
 test refine-within "a centre 1.99% off the bilinear value stays out of the index" -body {
     set points [made_up_points [expr {400e-12 / 1.0199}]]
