@@ -1,6 +1,17 @@
-# inv_1 rings
+# Homogeneous rings
 
-Each ring has 7 inv_1 stages of the kit library and is simulated in ngspice at tt_025C_1v80 (tt, 25 C). Each stage is the cell's own layout, extracted by `signoff extract` with the drain and source areas and perimeters of its devices and its wiring capacitance. It starts from one valid logic state on every stage output but the ring input node, so it oscillates from the first step. The period is the mean of 5 consecutive periods of the ring input node at VDD/2, taken after 3 start-up periods, and the frequency is its inverse. The supplies are run from high to low. The expected period of the highest supply comes from Eq. (1) on the written Liberty, that of every lower supply is extrapolated from the points above it, and the maximum time step is the expected period divided by 200.
+Each ring has 7 stages of one kit cell (inv_1, nand2_2, a21oi_1, mux2_1) and is simulated in ngspice at tt_025C_1v80 (tt, 25 C). Each stage reads the output of the stage before it on its ring pin, and its side pins are tied to the supply or to ground so that it inverts, as the table below gives from `config/cells.tcl`. Before any deck is built, the kit's function of each cell is evaluated with these ties at both levels of the ring pin, and a cell that does not give the inverse stops the study with the ring's name.
+
+| Cell | Ring pin | Side pins | Output |
+|---|---|---|---|
+| inv_1 | A | none | Y |
+| nand2_2 | A | B to VPWR | Y |
+| a21oi_1 | A1 | A2 to VPWR, B1 to VGND | Y |
+| mux2_1 | S | A0 to VPWR, A1 to VGND | X |
+
+Each stage is the cell's own layout, extracted by `signoff extract` with the drain and source areas and perimeters of its devices and its wiring capacitance. A ring starts from one valid logic state on every stage output but the ring input node, so it oscillates from the first step. The period is the mean of 5 consecutive periods of the ring input node at VDD/2, taken after 3 start-up periods, and the frequency is its inverse. The supplies are run from high to low. The expected period of the highest supply comes from Eq. (1) on the written Liberty, that of every lower supply is extrapolated from the points above it, and the maximum time step is the expected period divided by 200.
+
+## inv_1
 
 The libraries and this study simulate the extracted netlists as written, because signoff's arcs check simulates exactly those with `parasitics = "c"`. The extracted netlists carry no stress parameters, while every device card of the kit CDL carries `sa`, `sb` and `sd`. The stress columns give the same rings on the stress view, which is the extracted netlist with the CDL's `sa`, `sb` and `sd` added to each device. Silicon carries the stress, so the ring periods that the shuttle team predicts from the extracted columns move by the stress / extracted ratio. The first expected period of a stress sweep is the extracted ring's period at the highest supply.
 
@@ -18,15 +29,69 @@ The plain columns give the same rings on the kit's plain netlists, which have ne
 | 1.10 | 2.7883 | 358.6 | 2.2026 | 0.790 | 1.8611 | 1.498 | 3.8088 | 262.6 | 2.8278 | 0.742 | 1.9092 | 1.995 |
 | 1.00 | 5.4771 | 182.6 | 3.7461 | 0.684 | 3.6069 | 1.519 | 8.2097 | 121.8 | 5.0695 | 0.617 | 3.3806 | 2.428 |
 
+## nand2_2
+
+| Supply (V) | hd period (ns) | hd frequency (MHz) | hdll period (ns) | hdll frequency (MHz) |
+|---|---|---|---|---|
+| 1.80 | 0.6623 | 1509.8 | 0.7513 | 1331.0 |
+| 1.70 | 0.7413 | 1348.9 | 0.8486 | 1178.5 |
+| 1.60 | 0.8482 | 1179.0 | 0.9812 | 1019.1 |
+| 1.50 | 0.9977 | 1002.3 | 1.1690 | 855.4 |
+| 1.40 | 1.2177 | 821.2 | 1.4502 | 689.6 |
+| 1.30 | 1.5648 | 639.1 | 1.9044 | 525.1 |
+| 1.20 | 2.1682 | 461.2 | 2.7239 | 367.1 |
+| 1.10 | 3.3817 | 295.7 | 4.4710 | 223.7 |
+| 1.00 | 6.4312 | 155.5 | 9.2881 | 107.7 |
+
+## a21oi_1
+
+| Supply (V) | hd period (ns) | hd frequency (MHz) | hdll period (ns) | hdll frequency (MHz) |
+|---|---|---|---|---|
+| 1.80 | 1.3161 | 759.8 | 1.5115 | 661.6 |
+| 1.70 | 1.4842 | 673.8 | 1.7191 | 581.7 |
+| 1.60 | 1.7139 | 583.5 | 2.0046 | 498.9 |
+| 1.50 | 2.0406 | 490.1 | 2.4156 | 414.0 |
+| 1.40 | 2.5311 | 395.1 | 3.0425 | 328.7 |
+| 1.30 | 3.3239 | 300.9 | 4.0787 | 245.2 |
+| 1.20 | 4.7434 | 210.8 | 5.9990 | 166.7 |
+| 1.10 | 7.6980 | 129.9 | 10.2032 | 98.0 |
+| 1.00 | 15.3614 | 65.1 | 21.9535 | 45.6 |
+
+## mux2_1
+
+| Supply (V) | hd period (ns) | hd frequency (MHz) | hdll period (ns) | hdll frequency (MHz) |
+|---|---|---|---|---|
+| 1.80 | 3.8451 | 260.1 | 4.3804 | 228.3 |
+| 1.70 | 4.3593 | 229.4 | 4.9982 | 200.1 |
+| 1.60 | 5.0584 | 197.7 | 5.8428 | 171.2 |
+| 1.50 | 6.0510 | 165.3 | 7.0595 | 141.7 |
+| 1.40 | 7.5327 | 132.8 | 8.8996 | 112.4 |
+| 1.30 | 9.9003 | 101.0 | 11.9104 | 84.0 |
+| 1.20 | 14.0633 | 71.1 | 17.3568 | 57.6 |
+| 1.10 | 22.4697 | 44.5 | 28.8774 | 34.6 |
+| 1.00 | 43.2291 | 23.1 | 59.2522 | 16.9 |
+
 ## Eq. (1) against ngspice
 
-Eq. (1) is evaluated by OpenSTA on the written inv_1 Liberty of each library: a chain of seven stages, each loading the next, whose input slew is set to its own output slew. The 1.20 V library is written only for this check. The bound is 10%.
+Eq. (1) is evaluated by OpenSTA on the written Liberty of each library: a chain of 7 stages of the ring's cell, each loading the next, whose input slew is set to its own output slew. The side pins of every stage are held at the ring's ties with `set_case_analysis`, so that an arc with timing groups under `when` conditions is timed by the group of the ring's own state. OpenSTA 3.1.0 times the path through that group but merges the output slews of every group of the arc, so every arc that the ties leave constant is also disabled. The 1.20 V library is written only for this check. The bound is 10%.
 
-| Library | Supply (V) | ngspice period (ns) | Eq. (1) period (ns) | Error (%) | Within 10% |
-|---|---|---|---|---|---|
-| hd | 1.80 | 0.5283 | 0.5227 | -1.06 | yes |
-| hd | 1.20 | 1.7539 | 1.6771 | -4.38 | yes |
-| hdll | 1.80 | 0.6022 | 0.5943 | -1.30 | yes |
-| hdll | 1.20 | 2.2638 | 2.2161 | -2.11 | yes |
+| Cell | Library | Supply (V) | ngspice period (ns) | Eq. (1) period (ns) | Error (%) | Within 10% |
+|---|---|---|---|---|---|---|
+| inv_1 | hd | 1.80 | 0.5283 | 0.5227 | -1.06 | yes |
+| inv_1 | hd | 1.20 | 1.7539 | 1.6771 | -4.38 | yes |
+| inv_1 | hdll | 1.80 | 0.6022 | 0.5943 | -1.30 | yes |
+| inv_1 | hdll | 1.20 | 2.2638 | 2.2161 | -2.11 | yes |
+| nand2_2 | hd | 1.80 | 0.6623 | 0.6452 | -2.59 | yes |
+| nand2_2 | hd | 1.20 | 2.1682 | 2.0279 | -6.47 | yes |
+| nand2_2 | hdll | 1.80 | 0.7513 | 0.7244 | -3.59 | yes |
+| nand2_2 | hdll | 1.20 | 2.7239 | 2.5978 | -4.63 | yes |
+| a21oi_1 | hd | 1.80 | 1.3161 | 1.3221 | +0.45 | yes |
+| a21oi_1 | hd | 1.20 | 4.7434 | 4.6731 | -1.48 | yes |
+| a21oi_1 | hdll | 1.80 | 1.5115 | 1.5281 | +1.10 | yes |
+| a21oi_1 | hdll | 1.20 | 5.9990 | 5.9870 | -0.20 | yes |
+| mux2_1 | hd | 1.80 | 3.8451 | 3.9044 | +1.54 | yes |
+| mux2_1 | hd | 1.20 | 14.0633 | 14.2430 | +1.28 | yes |
+| mux2_1 | hdll | 1.80 | 4.3804 | 4.4725 | +2.10 | yes |
+| mux2_1 | hdll | 1.20 | 17.3568 | 17.6806 | +1.87 | yes |
 
-This report was made by `lucidring run` in run bb1a81003aee, 2026-12-20 19:37 UTC.
+This report was made by `lucidring run` in run 969bcb17b596, 2026-12-21 00:11 UTC.
