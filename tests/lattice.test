@@ -22,6 +22,7 @@ proc coarse_library {path} {
     set sample [lucidring::path liberty sample lucidring_sky130_fd_sc_hd__tt_025C_1v80.lib]
     set tables [dict create]
     foreach entry [liberty::read_tables $sample] {
+        if {[dict get $entry cell] ne "sky130_fd_sc_hd__inv_1"} continue
         set table [dict get $entry table]
         set pick {0 6 12}
         set rows [lmap row $pick {lmap column $pick {expr {[lindex [dict get $table values] $row $column] * 1e-9}}}]

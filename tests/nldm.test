@@ -375,10 +375,10 @@ test worst-error-orders "the greater excess wins whether it comes first or secon
 test unseen-hd-cell-fall "the written hd inv_1 cell_fall holds 0.84631 ns and 1.674 fF within 5% or 2 ps" -body {
     set path [lucidring::path liberty sample lucidring_sky130_fd_sc_hd__tt_025C_1v80.lib]
     set tables [lmap entry [liberty::read_tables $path] {
-        expr {[dict get $entry name] eq "cell_fall" ? [dict get $entry table] : [continue]}
+        expr {[dict get $entry name] eq "cell_fall" && [dict get $entry cell] eq "sky130_fd_sc_hd__inv_1" ? [dict get $entry table] : [continue]}
     }]
     if {[llength $tables] != 1} {
-        error "$path holds [llength $tables] cell_fall tables"
+        error "$path holds [llength $tables] cell_fall tables of inv_1"
     }
     set written [expr {[table::bilinear [lindex $tables 0] 0.84631 0.001674] * 1e-9}]
 
