@@ -14,7 +14,7 @@ namespace eval index {
         nldm::merge_singles nldm::run_batches nldm::simulate nldm::settle_requests nldm::grid_points
         nldm::midpoints nldm::build_table nldm::timing_tables nldm::point_errors nldm::worst_error
         nldm::check_axis nldm::check_points nldm::lattice_check nldm::search nldm::grow nldm::merge_points
-        nldm::slowest_states table::bilinear table::midpoints table::between table::merge_index
+        nldm::slowest_states nldm::settle_factors table::bilinear table::midpoints table::between table::merge_index
     }
 
     # Rule values of the search
@@ -72,7 +72,8 @@ proc index::write {context arcs command run} {
     set entries {}
     set checks {}
     foreach arc $arcs {
-        lappend entries [dict get $arc name] [dict create index_1 [dict get $arc index_1] index_2 [dict get $arc index_2]]
+        lappend entries [dict get $arc name] [dict create index_1 [dict get $arc index_1] index_2 [dict get $arc index_2] \
+            settle [dict get $arc settle]]
         lappend checks [dict get $arc name] [dict create check [dict get $arc check] slowest [dict get $arc slowest]]
     }
     set lines [list "# Index of $cell, $library, $corner" \
@@ -83,7 +84,8 @@ proc index::write {context arcs command run} {
         "set cell $cell" \
         "set digest [digest $context]" \
         "" \
-        "# Refined index of each arc, in seconds and farads" \
+        "# Refined index of each arc, in seconds and farads, and the factor on the first settling" \
+        "# time that each grid point ended with, row by row" \
         "set arcs \{"]
     foreach {name entry} $entries {
         lappend lines "    [list $name $entry]"
@@ -143,6 +145,11 @@ proc index::read {context} {
         }
         if {![dict exists $checks $name check passed]} {
             error "index: the index $path of $cell is garbled: arc $name has no final check"
+        }
+        set count [expr {[llength [dict get $entry index_1]] * [llength [dict get $entry index_2]]}]
+        if {![dict exists $entry settle] || [llength [dict get $entry settle]] != $count
+                || [llength [lmap factor [dict get $entry settle] {expr {[table::is_number $factor] && $factor >= 1 ? $factor : [continue]}}]] != $count} {
+            error "index: the index $path of $cell is garbled: arc $name has no settling factor of at least 1 for each of its $count grid points"
         }
     }
     if {[dict get $variables digest] ne [digest $context]} {

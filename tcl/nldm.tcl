@@ -1001,10 +1001,21 @@ proc nldm::search {context} {
         lassign [lindex $grids $index] first second
         set arc_points [dict get $points $index]
         lappend out [dict merge [lindex $arcs $index] [dict create index_1 $first index_2 $second \
+            settle [settle_factors $arc_points $first $second] \
             check [final_check $arc_points $first $second $arc_percent $arc_seconds] \
             slowest [slowest_states $arc_points $first $second]]]
     }
     return $out
+}
+
+# Return the factor on the first settling time that each grid point ended with, row by row,
+# so that a build starts each point where the search found its output settled
+proc nldm::settle_factors {points first second} {
+    variable settle_retry_factor
+    return [lmap point [grid_points $first $second] {
+        set entry [dict get $points $point]
+        expr {[dict get $entry settle_factor] * $settle_retry_factor ** [dict get $entry tries]}
+    }]
 }
 
 # Count, for each output edge, the grid points at which each side state was the slowest
@@ -1048,15 +1059,19 @@ proc nldm::build_check_points {first second kind} {
             }
             return $points
         }
+        none {
+            return {}
+        }
         default {
-            error "nldm: unknown check kind $kind; use half or centres"
+            error "nldm: unknown check kind $kind; use half, centres or none"
         }
     }
 }
 
 # Characterise every arc of a cell on its committed index. The grid points run in decks of
 # their own, apart from the check points, so that every build of the same index simulates
-# the same grid decks. An arc whose committed search check missed stays failed.
+# the same grid decks. An arc whose committed search check missed stays failed. A check kind
+# of none simulates no check point and keeps the committed search check.
 proc nldm::arc_tables {context index kind} {
     variable arc_percent
     variable arc_seconds
@@ -1078,17 +1093,21 @@ proc nldm::arc_tables {context index kind} {
         set first [dict get $entry index_1]
         set second [dict get $entry index_2]
         lappend grids [list $first $second]
-        dict set requests $index_number [grid_points $first $second]
+        dict set requests $index_number [lmap point [grid_points $first $second] factor [dict get $entry settle] {
+            list {*}$point $factor
+        }]
         incr index_number
     }
     set points [simulate $context $arcs $requests]
-    set requests [dict create]
-    for {set number 0} {$number < $count} {incr number} {
-        lassign [lindex $grids $number] first second
-        dict set requests $number [settle_requests [dict get $points $number] $first $second \
-            [build_check_points $first $second $kind]]
+    if {$kind ne "none"} {
+        set requests [dict create]
+        for {set number 0} {$number < $count} {incr number} {
+            lassign [lindex $grids $number] first second
+            dict set requests $number [settle_requests [dict get $points $number] $first $second \
+                [build_check_points $first $second $kind]]
+        }
+        set points [merge_points $points [simulate $context $arcs $requests] $count]
     }
-    set points [merge_points $points [simulate $context $arcs $requests] $count]
 
     # Judge and gather the tables of each arc
     set out {}
@@ -1096,14 +1115,18 @@ proc nldm::arc_tables {context index kind} {
         lassign [lindex $grids $number] first second
         set arc [lindex $arcs $number]
         set arc_points [dict get $points $number]
-        set check [final_check $arc_points $first $second $arc_percent $arc_seconds \
-            [build_check_points $first $second $kind]]
-        dict set check kind $kind
         set search [dict get $index checks [dict get $arc name] check]
-        if {![dict get $search passed]} {
-            dict set check passed 0
-            dict set check search $search
+        if {$kind eq "none"} {
+            set check $search
+        } else {
+            set check [final_check $arc_points $first $second $arc_percent $arc_seconds \
+                [build_check_points $first $second $kind]]
+            if {![dict get $search passed]} {
+                dict set check passed 0
+                dict set check search $search
+            }
         }
+        dict set check kind $kind
         set tables [dict create]
         foreach {name edge figure} {cell_rise rise delay cell_fall fall delay rise_transition rise slew
                                     fall_transition fall slew rise_power rise energy fall_power fall energy} {

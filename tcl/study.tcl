@@ -54,8 +54,10 @@ proc study::liberty {command run build} {
                 lappend checks {*}[arc_checks $library $corner $record]
             }
         }
+        # Check the Eq. (1) libraries by their index search alone, because they are neither
+        # written nor the sample, and Eq. (1) judges them end to end
         foreach corner [lucidring::config corners check_corners] {
-            set built [build::library_data $library $corner $cells $kind $command $run]
+            set built [build::library_data $library $corner $cells none $command $run]
             set path [file join $check_folder [library_name $library $corner].lib]
             liberty::write $path [dict get $built data]
             puts "liberty: wrote $path"
@@ -141,7 +143,7 @@ proc study::write_arc_report {path checks kind command run} {
         centres "every cell centre of the committed grid and the edge midpoints of the last interval of each axis"
     } $kind]
     set lines [list "# Check of the written arcs" "" \
-        "Each arc is characterised on its committed index (the kit cell's grid refined by the midpoint rule in the index search, whose quarter-point lattice check is given in the index report). This build checked each arc at $where. At each point the tables are interpolated bilinearly and compared with a fresh ngspice run of the same deck, with the slowest side state of the arc's timing group. The bound is the specification's 5% or 2 ps, whichever is larger, and the figure given is the worst error as a share of it. An arc over 1 here or in its index search is left out of the written library. The 1.20 V libraries are written only for the Eq. (1) check of the rings." "" \
+        "Each arc is characterised on its committed index (the kit cell's grid refined by the midpoint rule in the index search, whose quarter-point lattice check is given in the index report). This build checked each arc at $where. At each point the tables are interpolated bilinearly and compared with a fresh ngspice run of the same deck, with the slowest side state of the arc's timing group. The bound is the specification's 5% or 2 ps, whichever is larger, and the figure given is the worst error as a share of it. An arc over 1 here or in its index search is left out of the written library. The 1.20 V libraries are written only for the Eq. (1) check of the rings, hold only the arc that each ring times, and are not checked again by a build: their rows give the quarter-point lattice check of their index search." "" \
         "| Library | Corner | Cell | Arc | Index | Check points | Table | Worst (of the bound) | Slew (ns) | Load (fF) | Table (ps) | ngspice (ps) | Error (%) |" \
         "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     foreach check $checks {

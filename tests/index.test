@@ -20,7 +20,7 @@ proc write_index {} {
     global context
     set check [dict create first 2 second 2 points 21 worst 0.5 passed 1 \
         error [dict create table_name cell_rise excess 0.5] tables {}]
-    set arc [dict create name A-Y index_1 {1e-11 1e-10} index_2 {1e-15 1e-14} check $check \
+    set arc [dict create name A-Y index_1 {1e-11 1e-10} index_2 {1e-15 1e-14} settle {1 1 4 1} check $check \
         slowest {rise {alone 4} fall {alone 4}}]
     return [index::write $context [list $arc] "lucidring index inv_1" "test run"]
 }
@@ -72,6 +72,18 @@ test index-garbled-axis "an index whose axis is not increasing fails as garbled"
     edit_file $path {1e-11 1e-10} {1e-10 1e-11}
     index::read $context
 } -returnCodes error -match glob -result "index: the index */inv_1.tcl of sky130_fd_sc_hd__inv_1 is garbled: arc A-Y has no valid index_1"
+
+test index-garbled-settle "an index with a settling factor below 1 fails as garbled" -body {
+    set path [write_index]
+    edit_file $path {settle \{1 1 4 1\}} {settle {1 1 0.5 1}}
+    index::read $context
+} -returnCodes error -match glob -result "index: the index */inv_1.tcl of sky130_fd_sc_hd__inv_1 is garbled: arc A-Y has no settling factor of at least 1 for each of its 4 grid points"
+
+test index-short-settle "an index with too few settling factors fails as garbled" -body {
+    set path [write_index]
+    edit_file $path {settle \{1 1 4 1\}} {settle {1 1 4}}
+    index::read $context
+} -returnCodes error -match glob -result "index: the index */inv_1.tcl of sky130_fd_sc_hd__inv_1 is garbled: arc A-Y has no settling factor of at least 1 for each of its 4 grid points"
 
 test index-other-cell "an index of another cell fails" -body {
     set path [write_index]

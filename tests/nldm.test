@@ -127,6 +127,14 @@ test slowest-none "picking from no state fails" -body {
     nldm::slowest {}
 } -returnCodes error -result {nldm: no side state to pick from}
 
+test settle-factors "each grid point ends at its first factor times four for each longer window it needed, row by row" -body {
+    set points [dict create]
+    foreach point {{1 1} {1 2} {2 1} {2 2}} factor {1 4 1 1} tries {0 1 2 0} {
+        dict set points $point [dict create settle_factor $factor tries $tries]
+    }
+    nldm::settle_factors $points {1 2} {1 2}
+} -result {1 16 16 1}
+
 test slowest-states-count "each grid point counts its slowest state, rise and fall apart" -body {
     set points [dict create]
     foreach point {{1 1} {1 2} {2 1} {2 2}} label {B=0 B=1 B=1 B=1} {
@@ -316,9 +324,13 @@ test build-check-centres "the sample check holds every cell centre and the edge 
         [expr {{0.0 2.5} in $points}] [expr {{2.0 1.0} in $points}] [expr {{0.0 1.5} in $points}]
 } -result {10 1 1 1 1 0 0}
 
+test build-check-none "a build of kind none has no check point" -body {
+    nldm::build_check_points {0.0 4.0 12.0} {1.0 2.0 3.0} none
+} -result {}
+
 test build-check-unknown "an unknown check kind fails" -body {
     nldm::build_check_points {0.0 4.0} {1.0 2.0} quarter
-} -returnCodes error -result {nldm: unknown check kind quarter; use half or centres}
+} -returnCodes error -result {nldm: unknown check kind quarter; use half, centres or none}
 
 # Build points of a bilinear made-up arc on the lattice of a 2 x 2 grid
 proc lattice_points {} {
