@@ -89,13 +89,13 @@ Each cell arc is simulated on the kit cell's own grid of input slew and output l
 
 The maximum time step of a run is a fiftieth of the expected output edge, which is the larger of a 5 kohm drive into the load and the input ramp divided by 20 (the cell's gain sharpens a slow ramp). The input crossings need no step of their own, because the corners of the ramp are breakpoints and the ramp is straight between them. Each run is then checked on its own measured output edge: where the time between the slew thresholds holds fewer than 25 steps, the run is simulated again alone, in a deck of its own, with a fiftieth of that time as its step and the settling time that it ended with, and a run that still falls short stops the build.
 
-A run that stopped short of its window (no convergence, a timestep too small) fails the whole deck at once with the run's number, and is never retried. The settling time after each input ramp is first estimated as 0.2 ns plus 50 kohm times the load. A run whose output has not settled within 1% of the supply by the end of a window runs again alone, in a deck of its own, with a settling time four times longer, at most three times in all, and the cached results say how many such retries it needed. At 1.2 V the extracted inv_1 needed such retries at about half of its points (1,488 hd and 1,628 hdll decks in the `.ci/run` of commit 3997c01), and each cost a whole deck. A midpoint or lattice point therefore starts with the longest settling time that the grid points around it ended with. A point simulated already is not asked for again and keeps the figures of its own deck, so a cached build runs the same decks. In the `.ci/run` of commit 9575fed the two 1.2 V libraries retried 117 (hd) and 153 (hdll) decks.
+A run that stopped short of its window (no convergence, a timestep too small) fails the whole deck at once with the run's number, and is never retried. The settling time after each input ramp is first estimated as 0.2 ns plus 50 kohm times the load. A run whose output has not settled within 1% of the supply by the end of a window runs again alone, in a deck of its own, with a settling time four times longer, at most three times in all, and the cached results say how many such retries it needed. At 1.2 V the extracted inv_1 needed such retries at about half of its points (1,488 hd and 1,628 hdll decks in the `.ci/run` of commit 3997c01), and each cost a whole deck. A midpoint or lattice point therefore starts with the longest settling time that the grid points around it ended with. The index search records in the index file the factor on the first settling time that each grid point ended with, and a build starts every grid point there, so that it does not pay again for the windows that the search found too short. In the `.ci/run` of commit 05563e4, before builds started there, the hd sample alone reran 326 runs in decks of their own (112 for mux2_1 at tt_025C_1v80, and 104 for inv_1 and 110 for mux2_1 at 1.20 V). A point simulated already is not asked for again and keeps the figures of its own deck, so a cached build runs the same decks. In the `.ci/run` of commit 9575fed the two 1.2 V libraries retried 117 (hd) and 153 (hdll) decks.
 
 A batched deck gives the figures of single decks to their printed digits, except for last digits that ngspice moves with the control commands it runs before a `tran`. On hd inv_1 at tt_025C_1v80, a deck of the 13 committed loads at the middle slew (0.282 ns) gave the same delays, slews, swings and static powers as 13 decks of their own, and supply charges within 2.2e-6 of themselves (test `batch-equal-single`). A deck of its own that runs one `alter` of its unchanged load before the `tran` gives the supply charge of the batched run exactly (test `batch-alter-digits`), so the difference is not one of the circuit. The supply charge of a falling output is a small net of far larger currents, so it shows these digits first. At the first, fourth, tenth and last slew of the same table, one delay differed in the last of its seven printed digits (0.1 fs in 71 ps) and the supply charges differed by at most 5.8e-6 of themselves. `lucidring bench` times the same 13 points both ways. In its run at commit 2bdde70, on a machine loaded by other ngspice runs, a point cost 0.326 worker-seconds as a deck of its own through the pool and 0.085 s in one batched deck, a ratio of 3.84.
 
 The grid of each arc is found once, by the index search, and committed. `lucidring index CELL` refines the kit cell's grid where bilinear interpolation would be poor. A midpoint is simulated between every pair of neighbouring index values and at the centre of every cell of the grid. Where interpolation misses a midpoint's delay or slew by more than 2% or 1 ps, whichever is larger, the midpoint joins the index. At most two rounds are run and each index holds at most 13 points. The final grid is then checked at the quarter-point lattice, a fixed set of points that are not grid points: a quarter, a half and three quarters of every interval of both indexes, on the grid lines and between them, so 2,232 points on a 13 × 13 grid. Each is simulated with the same batched decks and compared with the bilinear value of the tables against the specification's arc bound of 5% or 2 ps, whichever is larger. The search writes `config/index/LIBRARY/CORNER/CELL.tcl`, a generated file that names its command and run and holds each arc's index, its lattice check and the side state that was slowest at each grid point, and `reports/index.md`, which gathers them. The search is a design step. It runs on the developer's machine when a cell or corner is added and is not part of `make` or CI.
 
-Each index file records a digest of what the search depended on: the batched deck template, the text of every procedure that builds, runs or measures the decks or judges the search, the rule values, the cell's extracted netlist, the kit header and grid, the corner entry and the arcs kept. `make` and `make sample` characterise every cell on its committed index and never search. A missing index, one that does not read as Tcl or holds a bad axis, or one whose digest differs from the current one, stops the build with the cell and file (tests `index-missing`, `index-garbled-*`, `index-mismatched`, `index-changed-netlist` and `index-changed-code` in `tests/index.test`), so a changed template or netlist forces a new search. A build runs the grid points in decks of their own and its check points in others, so that `make` and `make sample` simulate the same grid decks. `make` checks the committed libraries at the half-point lattice of every final grid (every edge midpoint and every cell centre, 456 points on 13 × 13, where bilinear error peaks on a smooth table). `make sample` checks the sample at every cell centre and at the edge midpoints of the last interval of each axis. An arc that misses its check, here or in its index search, is left out of the written library and must stand on the pending list with its error. `reports/arc_check.md` gives the worst check point of each table of each written arc, and `build/liberty/refinement.txt` holds the same in text. Every arc of the four cells passed. The worst quarter-lattice point of `reports/index.md` lies at 0.915 of the bound and the worst half-lattice point of `reports/arc_check.md` (run 969bcb1) at 0.614, both on the cell_rise of hd mux2_1 S to X in its negative-unate group.
+Each index file records a digest of what the search depended on: the batched deck template, the text of every procedure that builds, runs or measures the decks or judges the search, the rule values, the cell's extracted netlist, the kit header and grid, the corner entry and the arcs kept. `make` and `make sample` characterise every cell on its committed index and never search. A missing index, one that does not read as Tcl or holds a bad axis, or one whose digest differs from the current one, stops the build with the cell and file (tests `index-missing`, `index-garbled-*`, `index-mismatched`, `index-changed-netlist` and `index-changed-code` in `tests/index.test`), so a changed template or netlist forces a new search. A build runs the grid points in decks of their own and its check points in others, so that `make` and `make sample` simulate the same grid decks. `make` checks the committed libraries at the half-point lattice of every final grid (every edge midpoint and every cell centre, 456 points on 13 × 13, where bilinear error peaks on a smooth table). `make sample` checks the sample at every cell centre and at the edge midpoints of the last interval of each axis. The 1.2 V check libraries are neither written libraries nor the sample, so no build checks them again: they keep the quarter-point lattice check of their index search, and Eq. (1) judges them against the ring. An arc that misses its check, here or in its index search, is left out of the written library and must stand on the pending list with its error. `reports/arc_check.md` gives the worst check point of each table of each written arc, and `build/liberty/refinement.txt` holds the same in text. Every arc of the four cells passed. The worst quarter-lattice point of `reports/index.md` lies at 0.915 of the bound and the worst half-lattice point of `reports/arc_check.md` (run 969bcb1) at 0.614, both on the cell_rise of hd mux2_1 S to X in its negative-unate group.
 
 Where a cell has side inputs, every side state that sensitises an arc is simulated. States that give the same sense share one timing group. At every point its delay tables hold the greatest delay of its states and its slew tables the greatest slew, and `reports/index.md` counts the grid points at which each state had the greatest delay. The slews are taken apart from the delays because the states' slews cross at other loads: on hd mux2_1 A0 to X at a 1.5 ns input slew, the rise delays of A1 = 0 and A1 = 1 cross near 4.9 fF, where their rise slews differ by 10% (92.6 ps against 102.6 ps in a probe deck), so a slew table that followed the slowest delay jumped there and its first index search missed the arc bound by 8.4% at the quarter-point lattice. Where side states give opposite senses (the S input of mux2_1), each sense is a timing group of its own with its `when` and `sdf_cond` (S is `positive_unate` when `!A0&A1` and `negative_unate` when `A0&!A1`), as the kit writes them. The 1.2 V check libraries hold only the arc that each cell's ring times, because they serve the Eq. (1) check alone. Pin capacitance is the charge into the pin over the swing, rise and fall separately, and the written value is the greatest over the pin's side states. A state that sensitises the pin's arc adds the charge that the output swing couples back through the gate, and a ring or path drives the pin in such a state: the hd nand2_2 A pin takes 4.83 fF with B high and 3.38 fF (rise) with B low. With the mean over both states, Eq. (1) of the nand2_2 ring at 1.8 V was 10.0% (hd) and 10.6% (hdll) short of ngspice in a warm-up of this build, and the a21oi_1 ring about 5% short. Leakage is the power from every source in each input state. Internal energy is the supply energy of an edge less the leakage of its window and, for a rising output, the energy that the supply gave the load, which is VDD × C × the output's swing over the window. The leakage of a window is the static supply power of the input level that the edge ends in, times the window's length. It comes from two operating points at the end of the deck, one at each input level, which every run of the deck shares because they do not depend on the load.
 
