@@ -89,7 +89,7 @@ Each cell arc is simulated on the kit cell's own grid of input slew and output l
 
 The maximum time step of a run is a fiftieth of the expected output edge, which is the larger of a 5 kohm drive into the load and the input ramp divided by 20 (the cell's gain sharpens a slow ramp). The input crossings need no step of their own, because the corners of the ramp are breakpoints and the ramp is straight between them. Each run is then checked on its own measured output edge: where the time between the slew thresholds holds fewer than 25 steps, the run is simulated again alone, in a deck of its own, with a fiftieth of that time as its step and the settling time that it ended with, and a run that still falls short stops the build.
 
-A run that stopped short of its window (no convergence, a timestep too small) fails the whole deck at once with the run's number, and is never retried. The settling time after each input ramp is first estimated as 0.2 ns plus 50 kohm times the load. A run whose output has not settled within 1% of the supply by the end of a window runs again alone, in a deck of its own, with a settling time four times longer, at most three times in all, and the cached results say how many such retries it needed. At 1.2 V the extracted inv_1 needed such retries at about half of its points (1,488 hd and 1,628 hdll decks in the `.ci/run` of commit 3997c01), and each cost a whole deck. A midpoint or lattice point therefore starts with the longest settling time that the grid points around it ended with. The index search records in the index file the factor on the first settling time that each grid point ended with, and a build starts every grid point there, so that it does not pay again for the windows that the search found too short. In the `.ci/run` of commit 05563e4, before builds started there, the hd sample alone reran 326 runs in decks of their own (112 for mux2_1 at tt_025C_1v80, and 104 for inv_1 and 110 for mux2_1 at 1.20 V). A point simulated already is not asked for again and keeps the figures of its own deck, so a cached build runs the same decks. In the `.ci/run` of commit 9575fed the two 1.2 V libraries retried 117 (hd) and 153 (hdll) decks.
+A run that stopped short of its window (no convergence, a timestep too small) fails the whole deck at once with the run's number, and is never retried. The settling time after each input ramp is first estimated as 0.2 ns plus 50 kohm times the load. A run whose output has not settled within 1% of the supply by the end of a window runs again alone, in a deck of its own, with a settling time four times longer, at most three times in all, and the cached results say how many such retries it needed. At 1.2 V the extracted inv_1 needed such retries at about half of its points (1,488 hd and 1,628 hdll decks in the `.ci/run` of commit 3997c01), and each cost a whole deck. A midpoint or lattice point therefore starts with the longest settling time that the grid points around it ended with. The index search records in the index file the factor on the first settling time that each grid point ended with, and a build starts every grid point there, so that it does not pay again for the windows that the search found too short. In a `.ci/run` of commit 05563e4, before builds started there and stopped after its hd libraries, the hd sample reran 326 runs in decks of their own (112 for mux2_1 at tt_025C_1v80, and 104 for inv_1 and 110 for mux2_1 at 1.20 V). A point simulated already is not asked for again and keeps the figures of its own deck, so a cached build runs the same decks. In the `.ci/run` of commit 9575fed the two 1.2 V libraries retried 117 (hd) and 153 (hdll) decks.
 
 A batched deck gives the figures of single decks to their printed digits, except for last digits that ngspice moves with the control commands it runs before a `tran`. On hd inv_1 at tt_025C_1v80, a deck of the 13 committed loads at the middle slew (0.282 ns) gave the same delays, slews, swings and static powers as 13 decks of their own, and supply charges within 2.2e-6 of themselves (test `batch-equal-single`). A deck of its own that runs one `alter` of its unchanged load before the `tran` gives the supply charge of the batched run exactly (test `batch-alter-digits`), so the difference is not one of the circuit. The supply charge of a falling output is a small net of far larger currents, so it shows these digits first. At the first, fourth, tenth and last slew of the same table, one delay differed in the last of its seven printed digits (0.1 fs in 71 ps) and the supply charges differed by at most 5.8e-6 of themselves. `lucidring bench` times the same 13 points both ways. In its run at commit 2bdde70, on a machine loaded by other ngspice runs, a point cost 0.326 worker-seconds as a deck of its own through the pool and 0.085 s in one batched deck, a ratio of 3.84.
 

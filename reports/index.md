@@ -33,4 +33,4 @@ Each arc's index is the kit cell's grid refined by the midpoint rule: a midpoint
 | hdll | tt_025C_1v80 | nand2_2 | A-Y | none | 12x13 | 2049 | 0.432 | fall_transition | B=1 156; B=1 156 | yes |
 | hdll | tt_025C_1v80 | nand2_2 | B-Y | none | 12x13 | 2049 | 0.341 | cell_fall | A=1 156; A=1 156 | yes |
 
-The index files were made by `lucidring index a21oi_1` in run e806c257b0f3, 2026-12-20 23:26 UTC, `lucidring index inv_1` in run e806c257b0f3 with uncommitted changes, 2026-12-20 23:55 UTC, `lucidring index mux2_1` in run df63c2e5896f, 2026-12-20 23:01 UTC, `lucidring index nand2_2` in run e806c257b0f3, 2026-12-20 23:18 UTC. This report was made by `lucidring index inv_1` in run e806c257b0f3 with uncommitted changes, 2026-12-20 23:55 UTC.
+The index files were made by `lucidring index a21oi_1` in run 54c068f152d2 with uncommitted changes, 2026-12-21 00:33 UTC, `lucidring index inv_1` in run 54c068f152d2, 2026-12-21 00:32 UTC, `lucidring index mux2_1` in run 54c068f152d2 with uncommitted changes, 2026-12-21 00:34 UTC, `lucidring index nand2_2` in run 54c068f152d2 with uncommitted changes, 2026-12-21 00:33 UTC. This report was made by `lucidring index mux2_1` in run 54c068f152d2 with uncommitted changes, 2026-12-21 00:34 UTC.
