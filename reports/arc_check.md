@@ -1,6 +1,6 @@
 # Check of the written arcs
 
-Each arc is characterised on its committed index (the kit cell's grid refined by the midpoint rule in the index search, whose quarter-point lattice check is given in the index report). This build checked each arc at every edge midpoint and every cell centre of the committed grid (the half-point lattice). At each point the tables are interpolated bilinearly and compared with a fresh ngspice run of the same deck, with the slowest side state of the arc's timing group. The bound is the specification's 5% or 2 ps, whichever is larger, and the figure given is the worst error as a share of it. An arc over 1 here or in its index search is left out of the written library. The 1.20 V libraries are written only for the Eq. (1) check of the rings.
+Each arc is characterised on its committed index (the kit cell's grid refined by the midpoint rule in the index search, whose quarter-point lattice check is given in the index report). This build checked each arc at every edge midpoint and every cell centre of the committed grid (the half-point lattice). At each point the tables are interpolated bilinearly and compared with a fresh ngspice run of the same deck, with the slowest side state of the arc's timing group. The bound is the specification's 5% or 2 ps, whichever is larger, and the figure given is the worst error as a share of it. An arc over 1 here or in its index search is left out of the written library. The 1.20 V libraries are written only for the Eq. (1) check of the rings, hold only the arc that each ring times, and are not checked again by a build: their rows give the quarter-point lattice check of their index search.
 
 | Library | Corner | Cell | Arc | Index | Check points | Table | Worst (of the bound) | Slew (ns) | Load (fF) | Table (ps) | ngspice (ps) | Error (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -44,22 +44,22 @@ Each arc is characterised on its committed index (the kit cell's grid refined by
 | hd | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | S-X/negative | 12x9 | 283 | cell_fall | 0.361 | 1.0754 | 16.974 | 460.915 | 469.381 | 1.80 |
 | hd | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | S-X/negative | 12x9 | 283 | rise_transition | 0.079 | 0.46653 | 6.4061 | 88.035 | 87.687 | 0.40 |
 | hd | tt_025C_1v80 | sky130_fd_sc_hd__mux2_1 | S-X/negative | 12x9 | 283 | fall_transition | 0.301 | 0.46653 | 0.5 | 44.471 | 43.812 | 1.50 |
-| hd | tt_025C_1v20 | sky130_fd_sc_hd__inv_1 | A-Y | 12x13 | 419 | cell_rise | 0.123 | 1.2877 | 5.0542 | 978.806 | 984.885 | 0.62 |
-| hd | tt_025C_1v20 | sky130_fd_sc_hd__inv_1 | A-Y | 12x13 | 419 | cell_fall | 0.213 | 0.37442 | 5.0542 | 242.138 | 244.747 | 1.07 |
-| hd | tt_025C_1v20 | sky130_fd_sc_hd__inv_1 | A-Y | 12x13 | 419 | rise_transition | 0.345 | 0.37442 | 0.70879 | 93.557 | 91.970 | 1.73 |
-| hd | tt_025C_1v20 | sky130_fd_sc_hd__inv_1 | A-Y | 12x13 | 419 | fall_transition | 0.399 | 0.37442 | 13.496 | 153.078 | 150.082 | 2.00 |
-| hd | tt_025C_1v20 | sky130_fd_sc_hd__nand2_2 | A-Y | 11x12 | 351 | cell_rise | 0.156 | 0.86306 | 6.1878 | 670.827 | 676.117 | 0.78 |
-| hd | tt_025C_1v20 | sky130_fd_sc_hd__nand2_2 | A-Y | 11x12 | 351 | cell_fall | 0.269 | 0.86306 | 17.927 | 569.927 | 577.705 | 1.35 |
-| hd | tt_025C_1v20 | sky130_fd_sc_hd__nand2_2 | A-Y | 11x12 | 351 | rise_transition | 0.366 | 0.86306 | 6.1878 | 221.836 | 217.848 | 1.83 |
-| hd | tt_025C_1v20 | sky130_fd_sc_hd__nand2_2 | A-Y | 11x12 | 351 | fall_transition | 0.367 | 0.86306 | 51.94 | 505.362 | 496.254 | 1.84 |
-| hd | tt_025C_1v20 | sky130_fd_sc_hd__a21oi_1 | A1-Y | 10x12 | 317 | cell_rise | 0.050 | 0.087803 | 0.5 | 289.400 | 288.676 | 0.25 |
-| hd | tt_025C_1v20 | sky130_fd_sc_hd__a21oi_1 | A1-Y | 10x12 | 317 | cell_fall | 0.184 | 0.86306 | 8.07 | 586.168 | 591.620 | 0.92 |
-| hd | tt_025C_1v20 | sky130_fd_sc_hd__a21oi_1 | A1-Y | 10x12 | 317 | rise_transition | 0.206 | 0.86306 | 0.6626 | 212.010 | 209.853 | 1.03 |
-| hd | tt_025C_1v20 | sky130_fd_sc_hd__a21oi_1 | A1-Y | 10x12 | 317 | fall_transition | 0.309 | 0.16243 | 0.5 | 53.827 | 53.008 | 1.55 |
-| hd | tt_025C_1v20 | sky130_fd_sc_hd__mux2_1 | S-X/negative | 11x10 | 289 | cell_rise | 0.533 | 0.021419 | 2.6909 | 617.860 | 634.775 | 2.66 |
-| hd | tt_025C_1v20 | sky130_fd_sc_hd__mux2_1 | S-X/negative | 11x10 | 289 | cell_fall | 0.169 | 1.0754 | 16.974 | 1797.556 | 1812.876 | 0.85 |
-| hd | tt_025C_1v20 | sky130_fd_sc_hd__mux2_1 | S-X/negative | 11x10 | 289 | rise_transition | 0.037 | 0.014894 | 6.4061 | 291.710 | 291.176 | 0.18 |
-| hd | tt_025C_1v20 | sky130_fd_sc_hd__mux2_1 | S-X/negative | 11x10 | 289 | fall_transition | 0.135 | 0.01 | 6.4061 | 206.123 | 207.523 | 0.67 |
+| hd | tt_025C_1v20 | sky130_fd_sc_hd__inv_1 | A-Y | 12x13 | 2049 | cell_rise | 0.123 | 1.2877 | 5.0542 | 978.806 | 984.885 | 0.62 |
+| hd | tt_025C_1v20 | sky130_fd_sc_hd__inv_1 | A-Y | 12x13 | 2049 | cell_fall | 0.213 | 0.37442 | 5.0542 | 242.138 | 244.747 | 1.07 |
+| hd | tt_025C_1v20 | sky130_fd_sc_hd__inv_1 | A-Y | 12x13 | 2049 | rise_transition | 0.347 | 0.37442 | 0.6044 | 90.872 | 89.321 | 1.74 |
+| hd | tt_025C_1v20 | sky130_fd_sc_hd__inv_1 | A-Y | 12x13 | 2049 | fall_transition | 0.399 | 0.37442 | 13.496 | 153.078 | 150.082 | 2.00 |
+| hd | tt_025C_1v20 | sky130_fd_sc_hd__nand2_2 | A-Y | 11x12 | 1713 | cell_rise | 0.156 | 0.86306 | 6.1878 | 670.827 | 676.117 | 0.78 |
+| hd | tt_025C_1v20 | sky130_fd_sc_hd__nand2_2 | A-Y | 11x12 | 1713 | cell_fall | 0.269 | 0.86306 | 17.927 | 569.927 | 577.705 | 1.35 |
+| hd | tt_025C_1v20 | sky130_fd_sc_hd__nand2_2 | A-Y | 11x12 | 1713 | rise_transition | 0.370 | 0.86306 | 15.044 | 345.449 | 339.175 | 1.85 |
+| hd | tt_025C_1v20 | sky130_fd_sc_hd__nand2_2 | A-Y | 11x12 | 1713 | fall_transition | 0.372 | 0.86306 | 43.585 | 442.046 | 433.983 | 1.86 |
+| hd | tt_025C_1v20 | sky130_fd_sc_hd__a21oi_1 | A1-Y | 10x12 | 1545 | cell_rise | 0.050 | 0.087803 | 0.5 | 289.400 | 288.676 | 0.25 |
+| hd | tt_025C_1v20 | sky130_fd_sc_hd__a21oi_1 | A1-Y | 10x12 | 1545 | cell_fall | 0.184 | 0.86306 | 8.07 | 586.168 | 591.620 | 0.92 |
+| hd | tt_025C_1v20 | sky130_fd_sc_hd__a21oi_1 | A1-Y | 10x12 | 1545 | rise_transition | 0.206 | 0.86306 | 0.5813 | 206.006 | 203.908 | 1.03 |
+| hd | tt_025C_1v20 | sky130_fd_sc_hd__a21oi_1 | A1-Y | 10x12 | 1545 | fall_transition | 0.327 | 1.3938 | 42.719 | 823.126 | 809.897 | 1.63 |
+| hd | tt_025C_1v20 | sky130_fd_sc_hd__mux2_1 | S-X/negative | 11x10 | 1407 | cell_rise | 0.717 | 0.01 | 2.2811 | 596.659 | 618.854 | 3.59 |
+| hd | tt_025C_1v20 | sky130_fd_sc_hd__mux2_1 | S-X/negative | 11x10 | 1407 | cell_fall | 0.169 | 1.0754 | 16.974 | 1797.556 | 1812.876 | 0.85 |
+| hd | tt_025C_1v20 | sky130_fd_sc_hd__mux2_1 | S-X/negative | 11x10 | 1407 | rise_transition | 0.039 | 0.014078 | 4.9583 | 240.703 | 240.232 | 0.20 |
+| hd | tt_025C_1v20 | sky130_fd_sc_hd__mux2_1 | S-X/negative | 11x10 | 1407 | fall_transition | 0.140 | 0.020604 | 92.242 | 918.849 | 912.449 | 0.70 |
 | hdll | tt_025C_1v80 | sky130_fd_sc_hdll__inv_1 | A-Y | 13x13 | 456 | cell_rise | 0.228 | 0.37442 | 4.3482 | 183.816 | 185.938 | 1.14 |
 | hdll | tt_025C_1v80 | sky130_fd_sc_hdll__inv_1 | A-Y | 13x13 | 456 | cell_fall | 0.376 | 0.37442 | 10.923 | 125.787 | 128.199 | 1.88 |
 | hdll | tt_025C_1v80 | sky130_fd_sc_hdll__inv_1 | A-Y | 13x13 | 456 | rise_transition | 0.311 | 0.37442 | 10.923 | 205.324 | 202.181 | 1.55 |
@@ -100,21 +100,21 @@ Each arc is characterised on its committed index (the kit cell's grid refined by
 | hdll | tt_025C_1v80 | sky130_fd_sc_hdll__mux2_1 | S-X/negative | 12x9 | 283 | cell_fall | 0.306 | 1.0754 | 13.444 | 494.957 | 502.652 | 1.53 |
 | hdll | tt_025C_1v80 | sky130_fd_sc_hdll__mux2_1 | S-X/negative | 12x9 | 283 | rise_transition | 0.086 | 1.0754 | 13.444 | 228.159 | 227.179 | 0.43 |
 | hdll | tt_025C_1v80 | sky130_fd_sc_hdll__mux2_1 | S-X/negative | 12x9 | 283 | fall_transition | 0.283 | 0.46653 | 2.1706 | 80.368 | 81.523 | 1.42 |
-| hdll | tt_025C_1v20 | sky130_fd_sc_hdll__inv_1 | A-Y | 11x12 | 351 | cell_rise | 0.102 | 0.86306 | 0.68902 | 512.228 | 514.862 | 0.51 |
-| hdll | tt_025C_1v20 | sky130_fd_sc_hdll__inv_1 | A-Y | 11x12 | 351 | cell_fall | 0.227 | 0.86306 | 10.923 | 425.348 | 430.226 | 1.13 |
-| hdll | tt_025C_1v20 | sky130_fd_sc_hdll__inv_1 | A-Y | 11x12 | 351 | rise_transition | 0.353 | 0.86306 | 1.7309 | 220.449 | 216.621 | 1.77 |
-| hdll | tt_025C_1v20 | sky130_fd_sc_hdll__inv_1 | A-Y | 11x12 | 351 | fall_transition | 0.387 | 1.5 | 87.845 | 1091.054 | 1070.329 | 1.94 |
-| hdll | tt_025C_1v20 | sky130_fd_sc_hdll__nand2_2 | A-Y | 10x12 | 317 | cell_rise | 0.099 | 0.86306 | 1.1457 | 513.387 | 515.947 | 0.50 |
-| hdll | tt_025C_1v20 | sky130_fd_sc_hdll__nand2_2 | A-Y | 10x12 | 317 | cell_fall | 0.237 | 0.86306 | 14.42 | 449.334 | 454.713 | 1.18 |
-| hdll | tt_025C_1v20 | sky130_fd_sc_hdll__nand2_2 | A-Y | 10x12 | 317 | rise_transition | 0.376 | 0.86306 | 1.9466 | 189.731 | 186.233 | 1.88 |
-| hdll | tt_025C_1v20 | sky130_fd_sc_hdll__nand2_2 | A-Y | 10x12 | 317 | fall_transition | 0.346 | 0.16243 | 0.5 | 49.529 | 48.688 | 1.73 |
-| hdll | tt_025C_1v20 | sky130_fd_sc_hdll__a21oi_1 | A1-Y | 10x12 | 317 | cell_rise | 0.124 | 0.16243 | 9.1796 | 1110.751 | 1117.680 | 0.62 |
-| hdll | tt_025C_1v20 | sky130_fd_sc_hdll__a21oi_1 | A1-Y | 10x12 | 317 | cell_fall | 0.165 | 0.86306 | 6.3517 | 463.609 | 467.462 | 0.82 |
-| hdll | tt_025C_1v20 | sky130_fd_sc_hdll__a21oi_1 | A1-Y | 10x12 | 317 | rise_transition | 0.124 | 1.2877 | 0.64318 | 346.453 | 344.321 | 0.62 |
-| hdll | tt_025C_1v20 | sky130_fd_sc_hdll__a21oi_1 | A1-Y | 10x12 | 317 | fall_transition | 0.300 | 0.37442 | 1.6871 | 111.819 | 110.165 | 1.50 |
-| hdll | tt_025C_1v20 | sky130_fd_sc_hdll__mux2_1 | S-X/negative | 7x7 | 120 | cell_rise | 0.070 | 0.01 | 5.402 | 844.270 | 847.250 | 0.35 |
-| hdll | tt_025C_1v20 | sky130_fd_sc_hdll__mux2_1 | S-X/negative | 7x7 | 120 | cell_fall | 0.141 | 1.0754 | 33.458 | 2181.967 | 2197.415 | 0.70 |
-| hdll | tt_025C_1v20 | sky130_fd_sc_hdll__mux2_1 | S-X/negative | 7x7 | 120 | rise_transition | 0.022 | 1.0754 | 5.402 | 430.309 | 429.827 | 0.11 |
-| hdll | tt_025C_1v20 | sky130_fd_sc_hdll__mux2_1 | S-X/negative | 7x7 | 120 | fall_transition | 0.123 | 0.01 | 13.444 | 399.729 | 402.195 | 0.61 |
+| hdll | tt_025C_1v20 | sky130_fd_sc_hdll__inv_1 | A-Y | 11x12 | 1713 | cell_rise | 0.102 | 0.86306 | 0.68902 | 512.228 | 514.862 | 0.51 |
+| hdll | tt_025C_1v20 | sky130_fd_sc_hdll__inv_1 | A-Y | 11x12 | 1713 | cell_fall | 0.227 | 0.86306 | 10.923 | 425.348 | 430.226 | 1.13 |
+| hdll | tt_025C_1v20 | sky130_fd_sc_hdll__inv_1 | A-Y | 11x12 | 1713 | rise_transition | 0.356 | 0.86306 | 1.4935 | 209.208 | 205.553 | 1.78 |
+| hdll | tt_025C_1v20 | sky130_fd_sc_hdll__inv_1 | A-Y | 11x12 | 1713 | fall_transition | 0.417 | 1.3938 | 68.934 | 873.840 | 856.003 | 2.08 |
+| hdll | tt_025C_1v20 | sky130_fd_sc_hdll__nand2_2 | A-Y | 10x12 | 1545 | cell_rise | 0.099 | 0.86306 | 1.1457 | 513.387 | 515.947 | 0.50 |
+| hdll | tt_025C_1v20 | sky130_fd_sc_hdll__nand2_2 | A-Y | 10x12 | 1545 | cell_fall | 0.237 | 0.86306 | 14.42 | 449.334 | 454.713 | 1.18 |
+| hdll | tt_025C_1v20 | sky130_fd_sc_hdll__nand2_2 | A-Y | 10x12 | 1545 | rise_transition | 0.377 | 0.86306 | 1.6538 | 183.448 | 180.052 | 1.89 |
+| hdll | tt_025C_1v20 | sky130_fd_sc_hdll__nand2_2 | A-Y | 10x12 | 1545 | fall_transition | 0.346 | 0.16243 | 0.5 | 49.529 | 48.688 | 1.73 |
+| hdll | tt_025C_1v20 | sky130_fd_sc_hdll__a21oi_1 | A1-Y | 10x12 | 1545 | cell_rise | 0.162 | 0.18241 | 8.4726 | 1059.962 | 1068.630 | 0.81 |
+| hdll | tt_025C_1v20 | sky130_fd_sc_hdll__a21oi_1 | A1-Y | 10x12 | 1545 | cell_fall | 0.165 | 0.86306 | 6.3517 | 463.609 | 467.462 | 0.82 |
+| hdll | tt_025C_1v20 | sky130_fd_sc_hdll__a21oi_1 | A1-Y | 10x12 | 1545 | rise_transition | 0.124 | 1.2877 | 0.71476 | 355.797 | 353.607 | 0.62 |
+| hdll | tt_025C_1v20 | sky130_fd_sc_hdll__a21oi_1 | A1-Y | 10x12 | 1545 | fall_transition | 0.303 | 0.37442 | 1.8407 | 114.745 | 113.033 | 1.51 |
+| hdll | tt_025C_1v20 | sky130_fd_sc_hdll__mux2_1 | S-X/negative | 7x7 | 576 | cell_rise | 0.319 | 0.01 | 5.402 | 844.270 | 831.014 | 1.60 |
+| hdll | tt_025C_1v20 | sky130_fd_sc_hdll__mux2_1 | S-X/negative | 7x7 | 576 | cell_fall | 0.141 | 1.0754 | 33.458 | 2181.967 | 2197.415 | 0.70 |
+| hdll | tt_025C_1v20 | sky130_fd_sc_hdll__mux2_1 | S-X/negative | 7x7 | 576 | rise_transition | 0.023 | 1.0754 | 4.2494 | 361.376 | 360.965 | 0.11 |
+| hdll | tt_025C_1v20 | sky130_fd_sc_hdll__mux2_1 | S-X/negative | 7x7 | 576 | fall_transition | 0.123 | 0.01 | 13.444 | 399.729 | 402.195 | 0.61 |
 
-This report was made by `lucidring run` in run 969bcb17b596, 2026-12-21 00:11 UTC.
+This report was made by `lucidring run` in run 103932a13aab, 2026-12-21 00:43 UTC.
