@@ -22,7 +22,22 @@ There are two builds. `make` is the whole study: it characterises every built ce
 
 `.ci/run` installs what is missing, runs `make sample` and `make test`, runs `signoff run` on every configuration in `signoff/`, runs `lucidring stale` and prints the pending list. CI proves three things about the committed libraries. signoff's `[[rebuilt]]` holds every committed sample file to the sample that CI has just built. `tests/twins.test` holds every group of each sample cell to the same cell in the committed library. Each committed library records in its header comment a digest of everything that made it (the characteriser's Tcl files, the deck templates, the corner entry, and each cell's committed index, netlist and kit header), and `lucidring stale` fails when any of them has changed since, so a change to the characteriser fails CI until `make` is run and its libraries committed.
 
-The CI time of this build is given below under Budgets.
+### Budgets
+
+CI must end within 60 minutes on two cores. With an empty cache and an empty HOME, `.ci/run` took 3,018 s on two cores (`taskset -c 0,1`) on a clean clone of commit a3c90c3, with 683 tests passed, all four configurations signed off and both committed libraries current:
+
+| Part of that run | Finished after |
+|---|---|
+| hd sample library (inv_1 and mux2_1 at tt_025C_1v80) | 5.7 min |
+| hd 1.2 V check library | 8.0 min |
+| hdll sample and 1.2 V check libraries | 16.3 min |
+| inv_1 and mux2_1 rings | 17.7 min |
+| sensitivities at 0.90 and 1.80 V | 31.3 min |
+| Monte Carlo of the 12 gated comparisons | 39.0 min |
+| `make test` (the file times add up to 566 s) | about 49 min |
+| four signoff runs, the staleness check and the pending list | 50.3 min |
+
+The index search is a design step and is in neither build. The searches of this commit ran on this machine with seven workers, from a cache that held earlier decks, and were not timed as a whole. A batched lattice deck of hd mux2_1 A0 to X (49 loads at a 0.222 ns input slew), run by hand with ngspice outside the project's commands on a machine loaded by other ngspice runs, took 16.7 s, so a mux2_1 arc point costs about 0.34 s, against about 0.1 s for an inv_1 point. The whole `make` from an empty cache was not timed after the committed indexes. Its parts ran on this machine as cache warm-ups with six or seven workers, and the `make` that wrote the committed libraries and reports (run 103932a) then ran from the cache in under a minute (28 s for the same build a minute before). A second build runs no simulation, because every ngspice result is cached by the sha256 of its deck, of every file the deck includes and of the ngspice version.
 
 The kit must be in `$PDK_ROOT` (sky130A with sky130_fd_sc_hd, and sky130_fd_sc_hdll beside it).
 
@@ -53,7 +68,7 @@ signoff run signoff/lucidring_hd_full.toml
 signoff run signoff/lucidring_hdll_full.toml
 ```
 
-On the committed libraries and the sample of commit 05563e4 (run 969bcb1), run from the project's root on this machine, all four configurations ended `SIGNOFF PASS`. The kit median error was 8.78% (hd) and 7.55% (hdll) on the sample of inv_1 and mux2_1, and 5.68% and 5.38% on the four cells of the committed libraries. The arcs check passed 53 of 53 items on each sample and 107 of 107 on each committed library, the capacitance items among them, and the faults 2 of 2. In the `.ci/run` of commit bb1a810, with inv_1 alone, both sample configurations ended `SIGNOFF PASS`, faults 2 of 2, with a kit median error of 9.47% (hd) and 7.44% (hdll) against the extracted class's 10%. The kit median mixes the four tables, which differ. At the 49 points of the kit's own grid, `reports/kit_tables.md` (run bb1a810) puts the extracted inv_1 cell_rise +25.76% (hd) and +24.59% (hdll) from the kit's tables, rise_transition +29.55% and +26.93%, cell_fall -3.91% and -3.99% and fall_transition -1.69% and -1.95% (medians). signoff's `reference.tt_025C_1v80.csv` compares the written 13 × 13 tables with the kit's tables at every point of the written grid, and between the kit's grid points it takes the kit's bilinear interpolation, which lies above the kit's own convex rise_transition. Read at the 49 kit points alone, the hd file of `signoff run signoff/lucidring_hd.toml --only reference` on the sample of commit 2fae12d gives the same four medians to two decimals, and at the other 120 points it gives rise_transition +12.76%, so the per-table medians depend on where they are taken. The arcs check, which simulates the same extracted netlists again, passed 13 of 13 items in each. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and it is not a sign-off.
+On the committed libraries (run 103932a) and the sample (run 61be6c5) of commit a3c90c3, run from the project's root on this machine, all four configurations ended `SIGNOFF PASS`. The kit median error was 8.80% (hd) and 7.55% (hdll) on the sample of inv_1 and mux2_1, and 5.68% and 5.38% on the four cells of the committed libraries. The arcs check passed 53 of 53 items on each sample and 107 of 107 on each committed library, the capacitance items among them, and the faults 2 of 2. In the `.ci/run` of commit bb1a810, with inv_1 alone, both sample configurations ended `SIGNOFF PASS`, faults 2 of 2, with a kit median error of 9.47% (hd) and 7.44% (hdll) against the extracted class's 10%. The kit median mixes the four tables, which differ. At the 49 points of the kit's own grid, `reports/kit_tables.md` (run bb1a810) puts the extracted inv_1 cell_rise +25.76% (hd) and +24.59% (hdll) from the kit's tables, rise_transition +29.55% and +26.93%, cell_fall -3.91% and -3.99% and fall_transition -1.69% and -1.95% (medians). signoff's `reference.tt_025C_1v80.csv` compares the written 13 × 13 tables with the kit's tables at every point of the written grid, and between the kit's grid points it takes the kit's bilinear interpolation, which lies above the kit's own convex rise_transition. Read at the 49 kit points alone, the hd file of `signoff run signoff/lucidring_hd.toml --only reference` on the sample of commit 2fae12d gives the same four medians to two decimals, and at the other 120 points it gives rise_transition +12.76%, so the per-table medians depend on where they are taken. The arcs check, which simulates the same extracted netlists again, passed 13 of 13 items in each. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and it is not a sign-off.
 
 ## Commands
 
@@ -95,7 +110,7 @@ A batched deck gives the figures of single decks to their printed digits, except
 
 The grid of each arc is found once, by the index search, and committed. `lucidring index CELL` refines the kit cell's grid where bilinear interpolation would be poor. A midpoint is simulated between every pair of neighbouring index values and at the centre of every cell of the grid. Where interpolation misses a midpoint's delay or slew by more than 2% or 1 ps, whichever is larger, the midpoint joins the index. At most two rounds are run and each index holds at most 13 points. The final grid is then checked at the quarter-point lattice, a fixed set of points that are not grid points: a quarter, a half and three quarters of every interval of both indexes, on the grid lines and between them, so 2,232 points on a 13 × 13 grid. Each is simulated with the same batched decks and compared with the bilinear value of the tables against the specification's arc bound of 5% or 2 ps, whichever is larger. The search writes `config/index/LIBRARY/CORNER/CELL.tcl`, a generated file that names its command and run and holds each arc's index, its lattice check and the side state that was slowest at each grid point, and `reports/index.md`, which gathers them. The search is a design step. It runs on the developer's machine when a cell or corner is added and is not part of `make` or CI.
 
-Each index file records a digest of what the search depended on: the batched deck template, the text of every procedure that builds, runs or measures the decks or judges the search, the rule values, the cell's extracted netlist, the kit header and grid, the corner entry and the arcs kept. `make` and `make sample` characterise every cell on its committed index and never search. A missing index, one that does not read as Tcl or holds a bad axis, or one whose digest differs from the current one, stops the build with the cell and file (tests `index-missing`, `index-garbled-*`, `index-mismatched`, `index-changed-netlist` and `index-changed-code` in `tests/index.test`), so a changed template or netlist forces a new search. A build runs the grid points in decks of their own and its check points in others, so that `make` and `make sample` simulate the same grid decks. `make` checks the committed libraries at the half-point lattice of every final grid (every edge midpoint and every cell centre, 456 points on 13 × 13, where bilinear error peaks on a smooth table). `make sample` checks the sample at every cell centre and at the edge midpoints of the last interval of each axis. The 1.2 V check libraries are neither written libraries nor the sample, so no build checks them again: they keep the quarter-point lattice check of their index search, and Eq. (1) judges them against the ring. An arc that misses its check, here or in its index search, is left out of the written library and must stand on the pending list with its error. `reports/arc_check.md` gives the worst check point of each table of each written arc, and `build/liberty/refinement.txt` holds the same in text. Every arc of the four cells passed. The worst quarter-lattice point of `reports/index.md` lies at 0.915 of the bound and the worst half-lattice point of `reports/arc_check.md` (run 969bcb1) at 0.614, both on the cell_rise of hd mux2_1 S to X in its negative-unate group.
+Each index file records a digest of what the search depended on: the batched deck template, the text of every procedure that builds, runs or measures the decks or judges the search, the rule values, the cell's extracted netlist, the kit header and grid, the corner entry and the arcs kept. `make` and `make sample` characterise every cell on its committed index and never search. A missing index, one that does not read as Tcl or holds a bad axis, or one whose digest differs from the current one, stops the build with the cell and file (tests `index-missing`, `index-garbled-*`, `index-mismatched`, `index-changed-netlist` and `index-changed-code` in `tests/index.test`), so a changed template or netlist forces a new search. A build runs the grid points in decks of their own and its check points in others, so that `make` and `make sample` simulate the same grid decks. `make` checks the committed libraries at the half-point lattice of every final grid (every edge midpoint and every cell centre, 456 points on 13 × 13, where bilinear error peaks on a smooth table). `make sample` checks the sample at every cell centre and at the edge midpoints of the last interval of each axis. The 1.2 V check libraries are neither written libraries nor the sample, so no build checks them again: they keep the quarter-point lattice check of their index search, and Eq. (1) judges them against the ring. An arc that misses its check, here or in its index search, is left out of the written library and must stand on the pending list with its error. `reports/arc_check.md` gives the worst check point of each table of each written arc, and `build/liberty/refinement.txt` holds the same in text. Every arc of the four cells passed. The worst quarter-lattice point of `reports/index.md` lies at 0.915 of the bound and the worst half-lattice point of `reports/arc_check.md` (run 103932a) at 0.614, both on the cell_rise of hd mux2_1 S to X in its negative-unate group.
 
 Where a cell has side inputs, every side state that sensitises an arc is simulated. States that give the same sense share one timing group. At every point its delay tables hold the greatest delay of its states and its slew tables the greatest slew, and `reports/index.md` counts the grid points at which each state had the greatest delay. The slews are taken apart from the delays because the states' slews cross at other loads: on hd mux2_1 A0 to X at a 1.5 ns input slew, the rise delays of A1 = 0 and A1 = 1 cross near 4.9 fF, where their rise slews differ by 10% (92.6 ps against 102.6 ps in a probe deck), so a slew table that followed the slowest delay jumped there and its first index search missed the arc bound by 8.4% at the quarter-point lattice. Where side states give opposite senses (the S input of mux2_1), each sense is a timing group of its own with its `when` and `sdf_cond` (S is `positive_unate` when `!A0&A1` and `negative_unate` when `A0&!A1`), as the kit writes them. The 1.2 V check libraries hold only the arc that each cell's ring times, because they serve the Eq. (1) check alone. Pin capacitance is the charge into the pin over the swing, rise and fall separately, and the written value is the greatest over the pin's side states. A state that sensitises the pin's arc adds the charge that the output swing couples back through the gate, and a ring or path drives the pin in such a state: the hd nand2_2 A pin takes 4.83 fF with B high and 3.38 fF (rise) with B low. With the mean over both states, Eq. (1) of the nand2_2 ring at 1.8 V was 10.0% (hd) and 10.6% (hdll) short of ngspice in a warm-up of this build, and the a21oi_1 ring about 5% short. Leakage is the power from every source in each input state. Internal energy is the supply energy of an edge less the leakage of its window and, for a rising output, the energy that the supply gave the load, which is VDD × C × the output's swing over the window. The leakage of a window is the static supply power of the input level that the edge ends in, times the window's length. It comes from two operating points at the end of the deck, one at each input level, which every run of the deck shares because they do not depend on the load.
 
@@ -119,7 +134,7 @@ The written files say `driver_model : "ramp"` for both libraries, because both a
 
 ## Rings
 
-Each ring has seven stages and starts from `.ic` values of one valid state on every stage output but the measured node, so it oscillates from the first step. The period is the mean of five consecutive periods at VDD/2 after three start-up periods. The maximum time step is the expected period divided by 200, with gear integration and `reltol=1e-5`. A window with too few crossings is retried at most three times at four times the length, and a ring that still does not oscillate stops the run with its name and supply. The supplies of every ring sweep of `reports/rings.md` are set in `config/sweep.tcl`. In that report (run 969bcb1) the extracted inv_1 ring at 1.8 V is 1.422 (hd) and 1.490 (hdll) times as slow as the same ring on the plain netlists, 1.519 and 2.428 times at 1.0 V, and Eq. (1) on the written Liberty lies within -1.06% and -4.38% (hd) and -1.30% and -2.11% (hdll) of ngspice at 1.8 V and 1.2 V. The same report gives the rings on the stress view at 0.951 (hd) and 0.948 (hdll) times the extracted period at 1.8 V, and 0.684 and 0.617 times at 1.0 V. Silicon carries the stress, so the shuttle team's ring predictions from the extracted netlists move by that ratio.
+Each ring has seven stages and starts from `.ic` values of one valid state on every stage output but the measured node, so it oscillates from the first step. The period is the mean of five consecutive periods at VDD/2 after three start-up periods. The maximum time step is the expected period divided by 200, with gear integration and `reltol=1e-5`. A window with too few crossings is retried at most three times at four times the length, and a ring that still does not oscillate stops the run with its name and supply. The supplies of every ring sweep of `reports/rings.md` are set in `config/sweep.tcl`. In that report (run 103932a) the extracted inv_1 ring at 1.8 V is 1.422 (hd) and 1.490 (hdll) times as slow as the same ring on the plain netlists, 1.519 and 2.428 times at 1.0 V, and Eq. (1) on the written Liberty lies within -1.06% and -4.38% (hd) and -1.30% and -2.11% (hdll) of ngspice at 1.8 V and 1.2 V. The same report gives the rings on the stress view at 0.951 (hd) and 0.948 (hdll) times the extracted period at 1.8 V, and 0.684 and 0.617 times at 1.0 V. Silicon carries the stress, so the shuttle team's ring predictions from the extracted netlists move by that ratio.
 
 ### Rings of one kit cell
 
@@ -132,7 +147,7 @@ Each ring has seven stages and starts from `.ic` values of one valid state on ev
 | a21oi_1 | A1 | A2 to VPWR, B1 to VGND | Y = !A1 |
 | mux2_1 | S | A0 to VPWR, A1 to VGND | X = !S |
 
-The pins and ties are set in `ring_cells` of `config/cells.tcl`. `homogeneous_rings` names the cells that `make` sweeps (all four) and `sample_homogeneous_rings` those of `make sample` (inv_1 and mux2_1). Before any deck is built, the kit's function of each cell is evaluated with its ties at both levels of the ring pin, and a stage that does not invert stops the run with the ring's library, cell and ties. A side pin tied the wrong way holds every stage output at one level, and such a deck would otherwise fail only after its three retries (test `wrong-tie-deck`, 28 s for hd nand2_2 with B tied to VGND at a coarse step). The stress and plain comparisons are run for inv_1 alone. In `reports/rings.md` of run 969bcb1 every ring oscillates from 1.8 V down to 1.0 V. At 1.8 V the hd rings take 0.528 ns (inv_1), 0.662 ns (nand2_2), 1.316 ns (a21oi_1) and 3.845 ns (mux2_1), and the hdll rings 0.602, 0.751, 1.512 and 4.380 ns. Eq. (1) lies within 10% of ngspice for every ring at 1.8 V and 1.2 V: the worst is hd nand2_2 at 1.2 V, -6.47%, and mux2_1 lies at +1.28% to +2.10%.
+The pins and ties are set in `ring_cells` of `config/cells.tcl`. `homogeneous_rings` names the cells that `make` sweeps (all four) and `sample_homogeneous_rings` those of `make sample` (inv_1 and mux2_1). Before any deck is built, the kit's function of each cell is evaluated with its ties at both levels of the ring pin, and a stage that does not invert stops the run with the ring's library, cell and ties. A side pin tied the wrong way holds every stage output at one level, and such a deck would otherwise fail only after its three retries (test `wrong-tie-deck`, 28 s for hd nand2_2 with B tied to VGND at a coarse step). The stress and plain comparisons are run for inv_1 alone. In `reports/rings.md` of run 103932a every ring oscillates from 1.8 V down to 1.0 V. At 1.8 V the hd rings take 0.528 ns (inv_1), 0.662 ns (nand2_2), 1.316 ns (a21oi_1) and 3.845 ns (mux2_1), and the hdll rings 0.602, 0.751, 1.512 and 4.380 ns. Eq. (1) lies within 10% of ngspice for every ring at 1.8 V and 1.2 V: the worst is hd nand2_2 at 1.2 V, -6.47%, and mux2_1 lies at +1.28% to +2.62%.
 
 Eq. (1) holds the side pins of every stage of its OpenSTA chain at the ring's ties with `set_case_analysis`, so that an arc with timing groups under `when` conditions is timed by the group of the ring's own state. OpenSTA 3.1.0 times the path through that group but merges the output slews of every group of the arc, so the chain script also disables every arc that the ties leave constant. The tests of Eq. (1) hold a chain of a two-input cell, whose two groups on one pin differ threefold in their constant and load terms, to the period worked by hand in both tie orders.
 
