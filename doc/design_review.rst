@@ -208,12 +208,12 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - The pool claims the parent of its worker folders for its process (``build/run/owner`` with the process id) and refuses folders whose owner still runs. Every run's output must name its own deck's circuit title, or the job fails. The cache entries written while the two processes overlapped were deleted and their decks run again.
      - ``pool-claim-live``, ``pool-claim-stale``, ``pool-circuit-same``, ``pool-circuit-other`` and ``pool-circuit-missing`` in ``tests/engine.test``.
    * - T13
-     - The outlier check stopped the hd nand2_2 build on a smooth table. Its falling-output energy lies between -1.1 fJ and +3.1 fJ and crosses zero along most of its rows and columns, and over the first, short slew interval it bends strongly, so the first point of its second column lay 0.25 fJ off the line through the two points below it, past the 0.23 fJ that the line's own magnitudes allow.
+     - The outlier check stopped the hd nand2_2 build on a smooth table. Its falling-output energy (the table in ``tests/cases/nldm/``, characterised on the index of run e806c257b0f3) lies between -1.1 fJ and +3.1 fJ and crosses zero along most of its rows and columns, and over the first, short slew interval it bends strongly, so the first point of its second column lay 0.25 fJ off the line through the two points below it, past the 0.23 fJ that the line's own magnitudes allow.
      - medium
      - An energy table is judged on at least a quarter of its whole spread, because an energy is the small difference of larger supply terms. Timing tables keep the scale of their own lines.
      - ``outlier-energy-zero`` (the table that the build wrote passes on its spread and fails on its lines' scale), ``outlier-energy-spike`` and ``outlier-timing-own-line`` in ``tests/nldm.test``, and ``outlier-floor-within`` and ``outlier-floor-past`` in ``tests/table.test``.
    * - T14
-     - Eq. (1) of the nand2_2 ring missed its 10% bound. With the pin capacitance taken as the mean over the pin's side states, Eq. (1) gave 0.5961 ns (hd) and 0.6716 ns (hdll) at 1.8 V where ngspice gave 0.6624 ns and 0.7514 ns, and the a21oi_1 ring lay about 5% short. The hd nand2_2 A pin takes 4.83 fF with B high, where the output swings and couples charge back through the gate, and 3.38 fF (rise) with B low, and the ring drives it with B high.
+     - Eq. (1) of the nand2_2 ring missed its 10% bound. With the pin capacitance taken as the mean over the pin's side states, in a cache warm-up of the ring study outside the project's commands on the tree of commit 440393a, Eq. (1) gave 0.5961 ns (hd) and 0.6716 ns (hdll) at 1.8 V where ngspice gave 0.6624 ns and 0.7514 ns, and the a21oi_1 ring lay about 5% short. The hd nand2_2 A pin takes 4.83 fF with B high, where the output swings and couples charge back through the gate, and 3.38 fF (rise) with B low, and the ring drives it with B high.
      - high
-     - The written pin capacitance, rise and fall apart, is the greatest over the pin's side states. With it Eq. (1) gave 0.6452 ns and 0.7244 ns for the same rings, and signoff's capacitance items, which span the states, passed for every pin.
+     - The written pin capacitance, rise and fall apart, is the greatest over the pin's side states. With it Eq. (1) gave 0.6452 ns and 0.7244 ns for the same rings (``reports/rings.md`` of run 103932a), and signoff's capacitance items, which span the states, passed for every pin.
      - ``pin-capacitance-first``, ``pin-capacitance-second`` and ``pin-capacitance-none`` in ``tests/nldm.test``, and the Eq. (1) table of ``reports/rings.md``.

@@ -350,8 +350,7 @@ proc study::eq1_period {path library cell} {
 }
 
 # Sweep the rings of one kit cell each in both libraries and compare two supplies with Eq. (1).
-# The written libraries are read from a folder that holds sample/ at the top supply and check/
-# at the check corner.
+# The written libraries are read from one folder at the top supply and another at the check corner.
 proc study::rings {command run cells folder check_folder} {
     set corner tt_025C_1v80
     set corners [lucidring::config corners corners]

@@ -1,5 +1,5 @@
-# Falling-output energy of hd nand2_2 A to Y at tt_025C_1v80 in joules, on its committed
-# index, as lucidring characterised it from the index file of run e806c257b0f3
+# Falling-output energy of hd nand2_2 A to Y at tt_025C_1v80 in joules, on the index of run
+# e806c257b0f3, characterised by nldm::arc_tables in a probe outside the project's commands
 set index_1 {1.0000000000000001e-11 2.30506e-11 5.31329e-11 8.780345000000001e-11 1.22474e-10 2.0239249999999998e-10 2.82311e-10 4.66527e-10 6.50743e-10 8.630572500000001e-10 1.0753715e-9 1.28768575e-9 1.5000000000000002e-9}
 set index_2 {5e-16 9.743150000000001e-16 1.44863e-15 2.822835e-15 4.19704e-15 8.17847e-15 1.21599e-14 2.3695049999999998e-14 3.52302e-14 6.865060000000001e-14 1.02071e-13 1.98898e-13 2.9572500000000003e-13}
 set values {
