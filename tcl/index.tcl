@@ -9,7 +9,7 @@ namespace eval index {
     # Procedures whose text decides what the index search simulates and measures
     variable measurement_procs {
         nldm::arcs nldm::ring_arcs nldm::context_arcs nldm::condition nldm::side_states nldm::connections nldm::side_sources nldm::ramp
-        nldm::window nldm::arc_values nldm::batch_job nldm::run_values nldm::fill_runs nldm::timing_values
+        nldm::window nldm::window_step nldm::arc_values nldm::batch_job nldm::run_values nldm::fill_runs nldm::timing_values
         nldm::settle_retry nldm::edge_results nldm::finer_step nldm::slowest nldm::single_run nldm::run_results
         nldm::merge_singles nldm::run_batches nldm::simulate nldm::settle_requests nldm::grid_points
         nldm::midpoints nldm::build_table nldm::timing_tables nldm::point_errors nldm::worst_error
@@ -20,7 +20,7 @@ namespace eval index {
     # Rule values of the search
     variable measurement_variables {
         refine_percent refine_seconds refine_rounds refine_points arc_percent arc_seconds start
-        settle_share settle_retry_factor settle_retries edge_steps ramp_gain span_steps check_fractions
+        settle_share settle_retry_factor settle_retries edge_steps window_steps ramp_gain span_steps check_fractions
     }
 }
 

@@ -24,6 +24,11 @@ namespace eval nldm {
     variable edge_steps 50
     variable ramp_gain 20.0
 
+    # Fewest steps in a whole window. A long window comes from a long settling time, and
+    # its output edge is slow, so the step from the expected edge would hold tens of
+    # thousands of steps in one run where a few thousand resolve the edge.
+    variable window_steps 4000
+
     # Fewest steps across a measured output edge between the slew thresholds
     variable span_steps 25
 
@@ -282,6 +287,13 @@ proc nldm::window {header slew load} {
     return [dict create start $start rise $rise fall $fall settle $settle step $step]
 }
 
+# Return the step of a run: the expected edge's, or a window's share where that is coarser
+proc nldm::window_step {window settle} {
+    variable window_steps
+    set length [expr {[dict get $window start] + [dict get $window rise] + [dict get $window fall] + 2.01 * $settle}]
+    return [expr {max([dict get $window step], $length / $window_steps)}]
+}
+
 # Gather the deck values of one arc and side state that every load shares
 proc nldm::arc_values {context arc state} {
     variable settle_share
@@ -341,8 +353,8 @@ proc nldm::batch_job {context arc state slew loads} {
     foreach pair $loads {
         lassign $pair load factor
         set window [window $header $slew $load]
-        lappend run_list [dict create load $load step [dict get $window step] \
-            settle [expr {$factor * [dict get $window settle]}]]
+        set settle [expr {$factor * [dict get $window settle]}]
+        lappend run_list [dict create load $load step [window_step $window $settle] settle $settle]
     }
 
     # The ramps depend on the slew alone, so every run shares them

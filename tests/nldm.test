@@ -440,6 +440,73 @@ foreach library {hd hdll} {
     }
 }
 
+# Time step where a long window sets it: the mux2_1 ring arc at 1.2 V, fastest slew and
+# lightest load, at the settling factor of 16 that its index search ended with
+proc halved_window_change {library} {
+    set context [nldm::context $library tt_025C_1v20 mux2_1]
+    set arc [lindex [lmap arc [nldm::context_arcs $context] {expr {[dict get $arc name] eq "S-X/negative" ? $arc : [continue]}}] 0]
+    set grid [dict get $context grid]
+    set point [list [lindex [dict get $grid index_1] 0] [lindex [dict get $grid index_2] 0]]
+    set window [nldm::window [dict get $context header] {*}$point]
+    set settle [expr {16 * [dict get $window settle]}]
+    if {[nldm::window_step $window $settle] <= [dict get $window step]} {
+        error "the window does not set the step of this point"
+    }
+    set figures {}
+    foreach scale {1 2} {
+        set saved [list $nldm::edge_steps $nldm::window_steps]
+        set nldm::edge_steps [expr {$scale * $nldm::edge_steps}]
+        set nldm::window_steps [expr {$scale * $nldm::window_steps}]
+        try {
+            set points [dict get [nldm::simulate $context [list $arc] [dict create 0 [list [list {*}$point 16]]]] 0]
+        } finally {
+            lassign $saved nldm::edge_steps nldm::window_steps
+        }
+        lappend figures [dict get $points $point]
+    }
+    lassign [nldm::step_change {*}$figures] worst change
+    puts [format "step: %s mux2_1 at 1.2 V, a step set by the window, halving it moves the %s %s by %.3g of the limit" \
+        $library [dict get $change edge] [dict get $change figure] $worst]
+    return [expr {$worst < 1.0}]
+}
+
+foreach library {hd hdll} {
+    test step-halved-window-$library "$library mux2_1 at 1.2 V, 0.01 ns and 0.5 fF with a 16 times longer settling time, where the window sets the step: halving it moves every delay and slew by less than 0.2% or 0.1 ps" -body {
+        halved_window_change $library
+    } -result 1
+}
+
+# Step of a run: the expected edge's, or the window's share where that is coarser
+proc step_window {step start rise fall} {
+    return [dict create step $step start $start rise $rise fall $fall]
+}
+test window-step-edge "a window of 3999 edge steps keeps the edge's step" -body {
+    set window [step_window 1e-12 0 0 0]
+    expr {[nldm::window_step $window [expr {$nldm::window_steps * 1e-12 * (1.0 - 1.0 / $nldm::window_steps) / 2.01}]] == 1e-12}
+} -result 1
+test window-step-window "a window of 4001 edge steps takes a 4000th of the window" -body {
+    set window [step_window 1e-12 0 0 0]
+    set settle [expr {($nldm::window_steps + 1) * 1e-12 / 2.01}]
+    expr {abs([nldm::window_step $window $settle] / 1e-12 - ($nldm::window_steps + 1.0) / $nldm::window_steps) < 1e-12}
+} -result 1
+test window-step-length "the window counts the start, both ramps and both settling times with the margin past the last" -body {
+    set window [step_window 1e-15 1e-9 2e-9 3e-9]
+    expr {abs([nldm::window_step $window 1e-9] - (1e-9 + 2e-9 + 3e-9 + 2.01e-9) / $nldm::window_steps) < 1e-24}
+} -result 1
+test window-step-batched "a batched deck's first run takes the window's step, as its tran line shows" -body {
+    set context [nldm::context hd tt_025C_1v20 mux2_1]
+    set arc [lindex [lmap arc [nldm::context_arcs $context] {expr {[dict get $arc name] eq "S-X/negative" ? $arc : [continue]}}] 0]
+    set grid [dict get $context grid]
+    set slew [lindex [dict get $grid index_1] 0]
+    set load [lindex [dict get $grid index_2] 0]
+    set job [nldm::batch_job $context $arc [lindex [dict get $arc states] 0] $slew [list [list $load 16]]]
+    set window [nldm::window [dict get $context header] $slew $load]
+    set expected [nldm::window_step $window [expr {16 * [dict get $window settle]}]]
+    regexp -line {^tran (\S+) (\S+) 0 (\S+)$} [pool::deck_text $job] -> step finish most
+    list [expr {$expected > [dict get $window step]}] [expr {$step == $expected && $most == $expected}] \
+        [expr {abs($finish / $nldm::window_steps - $expected) < 1e-9 * $expected}]
+} -result {1 1 1}
+
 # Step change limits: 0.2% or 0.1 ps, whichever is larger
 proc step_pair {value change} {
     set coarse [dict create rise [dict create delay $value slew $value] fall [dict create delay $value slew $value]]
