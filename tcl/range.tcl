@@ -65,10 +65,30 @@ proc range::outcome {job results} {
     }
 }
 
-# Sweep every ring from high to low supply, with and without the slow shifts
-proc range::study {corners libraries types sigmas} {
+# Sweep every ring from high to low supply, with and without the slow shifts. A build that
+# needs the nominal periods and not the range rule gives -shifts 0 and a -floor in volts
+# where the sweep ends; every deck that it runs is the whole study's own.
+proc range::study {corners libraries types sigmas args} {
     variable sigma_multiple
+    set options [dict merge [dict create -shifts 1 -floor ""] $args]
+    if {[dict size $options] != 2} {
+        error "range: unknown option among [join [dict keys $args] {, }]"
+    }
+    set with_shifts [dict get $options -shifts]
+    if {$with_shifts ni {0 1}} {
+        error "range: -shifts must be 0 or 1, not '$with_shifts'"
+    }
+    set floor [dict get $options -floor]
+    if {$floor ne "" && (![string is double -strict $floor] || $floor <= 0)} {
+        error "range: the floor of a sweep must be a supply in volts, not '$floor'"
+    }
     set supplies [supplies]
+    if {$floor ne ""} {
+        set supplies [lmap vdd $supplies {expr {$vdd >= $floor - 1e-9 ? $vdd : [continue]}}]
+        if {![llength $supplies]} {
+            error "range: no supply of the study lies at or above the floor of $floor V"
+        }
+    }
     set first_estimate [dict get [lucidring::config sweep range_study] first_estimate]
 
     # Start every sweep, each keyed by library, type and corner
@@ -111,6 +131,7 @@ proc range::study {corners libraries types sigmas} {
         # and no higher supply failed
         set jobs [dict create]
         dict for {key sweep} $sweeps {
+            if {!$with_shifts} break
             if {![dict exists $nominal $key] || [dict exists $nominal $key stopped] || ![dict get $sweep shifted_live]} continue
             lassign $key library type corner
             if {$vdd > [dict get [lucidring::config corners corners] $corner vdd] + 1e-9} continue

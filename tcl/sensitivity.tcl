@@ -539,7 +539,18 @@ proc sensitivity::stress_check {result expected_percent limit_percent} {
 # Take the nominal period of each ring type, library and supply from the range study's sweep at the
 # corner, whose decks are cached wherever the range study has run
 proc sensitivity::nominal {corner libraries types scope} {
-    set sweeps [range::study [list $corner] $libraries $types [kitsigma::sigmas]]
+    # Sweep the nominal rings alone down to the lowest studied supply under a scope
+    set options {}
+    if {[llength $scope]} {
+        set lowest {}
+        foreach library $libraries {
+            foreach type $types {
+                lappend lowest {*}[studied $library $type $scope]
+            }
+        }
+        set options [list -shifts 0 -floor [lindex [lsort -real $lowest] 0]]
+    }
+    set sweeps [range::study [list $corner] $libraries $types [kitsigma::sigmas] {*}$options]
     set periods [dict create]
     foreach library $libraries {
         foreach type $types {

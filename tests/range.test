@@ -104,6 +104,40 @@ test slow-shifts-missing "a device with no probed sigma fails with its key" -bod
     range::slow_shifts hd $corner npass_i {} 4.0
 } -returnCodes error -match glob -result {variation: the kit sigma probe gives no sigma for *}
 
+puts "range: nominal sweeps for a build that needs the periods alone"
+proc made_up_sigmas {library type} {
+    set sigmas [dict create]
+    foreach device [ring::sensitive [ring::context $library $::corner [ring::stage_cells [ring::options [list -ring $type]]]] 1] {
+        dict set sigmas [kitsigma::key [dict get $device model] [dict get $device w] [dict get $device l]] 0.03
+    }
+    return $sigmas
+}
+test nominal-same-periods "a nominal sweep to 1.80 V gives the whole study's periods at every supply, and runs no shifted ring" -body {
+    set sigmas [made_up_sigmas hd inv_std]
+    set key [list hd inv_std $corner]
+    set whole [dict get [range::study [list $corner] hd inv_std $sigmas -floor 1.80] $key points]
+    set nominal [dict get [range::study [list $corner] hd inv_std $sigmas -shifts 0 -floor 1.80] $key points]
+    foreach point $whole other $nominal {
+        puts [format "  %.2f V: whole study %.7e s, nominal sweep %.7e s" [dict get $point vdd] [dict get $point period] [dict get $other period]]
+    }
+    list [lmap point $whole {dict get $point vdd}] [lmap point $nominal {dict get $point vdd}] \
+        [expr {[lmap point $whole {dict get $point period}] eq [lmap point $nominal {dict get $point period}]}] \
+        [llength [lmap point $whole {expr {[dict exists $point shifted] ? 1 : [continue]}}]] \
+        [llength [lmap point $nominal {expr {[dict exists $point shifted] ? 1 : [continue]}}]]
+} -result {{1.95 1.9 1.85 1.8} {1.95 1.9 1.85 1.8} 1 1 0}
+test nominal-floor-garbled "a garbled floor fails" -body {
+    range::study [list $corner] hd inv_std {} -shifts 0 -floor 0.9x
+} -returnCodes error -result {range: the floor of a sweep must be a supply in volts, not '0.9x'}
+test nominal-floor-above "a floor above the study's highest supply fails" -body {
+    range::study [list $corner] hd inv_std {} -shifts 0 -floor 1.96
+} -returnCodes error -result {range: no supply of the study lies at or above the floor of 1.96 V}
+test nominal-shifts-garbled "a shifts setting other than 0 or 1 fails" -body {
+    range::study [list $corner] hd inv_std {} -shifts yes
+} -returnCodes error -result {range: -shifts must be 0 or 1, not 'yes'}
+test nominal-unknown-option "an unknown option fails" -body {
+    range::study [list $corner] hd inv_std {} -lowest 0.9
+} -returnCodes error -result {range: unknown option among -lowest}
+
 puts "range: ranking of candidates"
 test rank-orders "the candidate with the lower range wins whichever comes first" -body {
     set a {usable 1 lowest 0.9 second_lowest 1.2 share 0.6}

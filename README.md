@@ -16,7 +16,7 @@ make test     # extract the kit layouts, then run the tests; the last line reads
               # "N passed, N failed, N listed misses"
 ```
 
-A test that fails today stands in `signoff/pending` as `miss:test/FILE/NAME` with its measured error. `make test` prints it as a listed miss and does not fail on it, but fails on any other failure and on a listed test that passes or does not run. An accuracy gate can't stand on the list. The list holds no such row today.
+`make test` runs the test files two at a time, each in its own process with its own cache and run folders, and prints each file's output whole when the file ends (`LUCIDRING_TEST_JOBS` sets another count). A test that fails today stands in `signoff/pending` as `miss:test/FILE/NAME` with its measured error. `make test` prints it as a listed miss and does not fail on it, but fails on any other failure and on a listed test that passes or does not run. An accuracy gate can't stand on the list. The list holds no such row today.
 
 There are two builds. `make` is the whole study: it characterises every built cell (inv_1, nand2_2, a21oi_1 and mux2_1) of both libraries on the committed indexes into the committed libraries in `liberty/`, checks them at the half-point lattice, and writes the committed reports in `reports/`. `make sample` is the build that CI runs: the kit layouts extracted, inv_1 and mux2_1 of both libraries at every written corner in `build/liberty/sample/` with their 1.2 V check libraries, the inv_1 and mux2_1 rings, the sensitivities at the supplies of the gated comparisons (0.90 and 1.80 V, which are also the ends of every allowed sweep, where the step checks run), Eq. (6) and the Monte Carlo of the gated comparisons alone, with its reports in `build/reports/`, so that the committed reports in `reports/` stay those of `make`. `liberty/sample/` holds the committed sample, copied from a `make sample` by `lucidring keep-sample`. The index search (`lucidring index`) is in neither build.
 
@@ -102,7 +102,7 @@ Before any arc is simulated, the cell's function, which the Liberty writer takes
 
 Each cell arc is simulated on the kit cell's own grid of input slew and output load. One deck covers every load of one input slew of one arc and side state, because loading the device models costs more than a short transient. Its control block runs the loads in turn and changes only what differs between them: the load (with `alter`), the timing of the input source, and the step and window, which depend on the load. Each run prints its figures with its number (`delay_1_r7`) and the simulation time it reached, and the plot is destroyed before the next run. Each run holds a rising and a falling input edge, so it gives both output edges. The input is a straight ramp whose time between the slew thresholds is the index value times `slew_derate_from_library` (1.0 for hd, 0.75 for hdll). Delay runs from the input threshold to the output threshold, and the written slew is the output time between the slew thresholds divided by the derate. The thresholds, units and operating conditions are read from the kit Liberty of the same library and corner, and never typed into the project.
 
-The maximum time step of a run is a fiftieth of the expected output edge, which is the larger of a 5 kohm drive into the load and the input ramp divided by 20 (the cell's gain sharpens a slow ramp). The input crossings need no step of their own, because the corners of the ramp are breakpoints and the ramp is straight between them. Each run is then checked on its own measured output edge: where the time between the slew thresholds holds fewer than 25 steps, the run is simulated again alone, in a deck of its own, with a fiftieth of that time as its step and the settling time that it ended with, and a run that still falls short stops the build.
+The maximum time step of a run is a fiftieth of the expected output edge, which is the larger of a 5 kohm drive into the load and the input ramp divided by 20 (the cell's gain sharpens a slow ramp), or a 4000th of the run's whole window where that is coarser. The input crossings need no step of their own, because the corners of the ramp are breakpoints and the ramp is straight between them. The window sets the step only where the settling time is long, which is where a cell of two stages at a low supply needed settling times 16 times the first estimate: its output edge is then slow, and a fiftieth of the expected edge filled one run with tens of thousands of steps. A batched deck of hd mux2_1 S to X at 1.2 V (0.088 ns, ten loads), run by hand with ngspice outside the project's commands, held 691 steps across its first output edge at the lightest load with the edge's step and 69 with a tenth as many steps in the window, took 29 s with the edge's step and 7.1 s with the window's, and moved no delay, slew or supply charge by more than 0.019%. Tests `step-halved-window-hd` and `step-halved-window-hdll` in `tests/nldm.test` halve such a step at 1.2 V, and every delay and slew moves by at most 0.048 of the limit of 0.2% or 0.1 ps (0.029 hd and 0.048 hdll). Each run is then checked on its own measured output edge: where the time between the slew thresholds holds fewer than 25 steps, the run is simulated again alone, in a deck of its own, with a fiftieth of that time as its step and the settling time that it ended with, and a run that still falls short stops the build.
 
 A run that stopped short of its window (no convergence, a timestep too small) fails the whole deck at once with the run's number, and is never retried. The settling time after each input ramp is first estimated as 0.2 ns plus 50 kohm times the load. A run whose output has not settled within 1% of the supply by the end of a window runs again alone, in a deck of its own, with a settling time four times longer, at most three times in all, and the cached results say how many such retries it needed. At 1.2 V the extracted inv_1 needed such retries at about half of its points (1,488 hd and 1,628 hdll decks in the `.ci/run` of commit 3997c01), and each cost a whole deck. A midpoint or lattice point therefore starts with the longest settling time that the grid points around it ended with. The index search records in the index file the factor on the first settling time that each grid point ended with, and a build starts every grid point there, so that it does not pay again for the windows that the search found too short. In a `.ci/run` of commit 05563e4, before builds started there and stopped after its hd libraries, the hd sample reran 326 runs in decks of their own (112 for mux2_1 at tt_025C_1v80, and 104 for inv_1 and 110 for mux2_1 at 1.20 V). A point simulated already is not asked for again and keeps the figures of its own deck, so a cached build runs the same decks. In the `.ci/run` of commit 9575fed the two 1.2 V libraries retried 117 (hd) and 153 (hdll) decks.
 
@@ -198,7 +198,7 @@ The range rule allows a supply when the nominal ring oscillates there and at eve
 
 The model bin of each device is found by a probe deck that asks every bin of the device's model for its `lmin`, and only the bin that ngspice chose answers. The probe's result is cached with the deck, which holds the netlist. INV-STD has seven equal stages, so only stage 1 is perturbed and its sensitivities stand for each stage. Every device of the NPASS-I and PPASS-I rings is perturbed. In the extracted netlists every finger is its own device, so each finger has its own sensitivity. A card with `m=k`, as in the plain hdll netlists and test `card-fingers`, is one ngspice device, so its step moves all k fingers and its sensitivity is that of the card.
 
-Every step of one ring at one supply follows the nominal run and starts from its saved state (see Runs from a saved state). Each deck reads the own values of every perturbed parameter, and each run sets its parameter, runs `tran`, prints the time it reached, its period and its swing with the run's number, and puts the parameter back. The maximum time step is the nominal period that the range study measured at the same supply divided by 200, as for the ring sweeps, but the simulator tolerances are tighter (`reltol=1e-7 vntol=1e-9` against the sweeps' `reltol=1e-5`, set in `config/sensitivity.tcl`). An inv_1 stage far from the slow stage of NPASS-I or PPASS-I moves F by only 2 to 5 parts in 10^4 over its ±10 mV step, and at `reltol=1e-5` the time-step noise of the period was of the same order.
+Every step of one ring at one supply follows the nominal run and starts from its saved state (see Runs from a saved state). Each deck reads the own values of every perturbed parameter, and each run sets its parameter, runs `tran`, prints the time it reached, its period and its swing with the run's number, and puts the parameter back. The maximum time step is the nominal period that the range study measured at the same supply divided by 200, as for the ring sweeps. `make sample` needs those periods and not the range rule, so it sweeps the nominal rings alone from the top of the range study down to its lowest studied supply, with the range study's own decks, and runs none of the shifted rings (test `nominal-same-periods` in `tests/range.test` holds the periods of such a sweep equal to the whole study's). The simulator tolerances of the sensitivity decks are tighter (`reltol=1e-7 vntol=1e-9` against the sweeps' `reltol=1e-5`, set in `config/sensitivity.tcl`). An inv_1 stage far from the slow stage of NPASS-I or PPASS-I moves F by only 2 to 5 parts in 10^4 over its ±10 mV step, and at `reltol=1e-5` the time-step noise of the period was of the same order.
 
 Two checks run at both ends of each allowed sweep, on dF/dVth and dF/dL of the sensitive devices of each ring and on dF/dVth of every other perturbed device, which the ratios of the report use. The central difference at twice the step, and the one at half the maximum time step, must each stay within 1% of the sensitivity. In `reports/sensitivity.md` of run bb1a810, 304 checks run and 31 miss, each standing in `signoff/pending` with its measured error. Twelve are dF/dL checks of nMOS lengths at twice the step, because the kit's nfet current is not smooth in L at the drawn length. Sixteen are dF/dVth checks at twice the step at 0.90 V, where twice the step shows the curvature of F in Vth. Three are time-step checks between 1.1% and 1.6% (hd INV-STD dF/dL at 1.80 V, hd NPASS-I stage6.X0 and hdll NPASS-I stage7.X1 dF/dVth at 0.90 V). The largest misses fall on devices whose dF/dVth is below 1% of the slow stage's. `lucidring sensitivity` fails when a miss is missing from the list or a listed check passes. The report's last table runs every dF/dVth at the ends of each sweep again at the sweeps' `reltol=1e-5`. It is a report and not a check, so only `make` runs it, and the report of `make sample` says that it was not run. The sensitive devices of NPASS-I and PPASS-I move by at most 0.50%, so their Eq. (6) is not affected, and those of INV-STD by at most 1.43%, while the other devices of NPASS-I and PPASS-I move by up to 31%, which is why the ratios need the tighter tolerances.
 
