@@ -18,6 +18,14 @@ set supplies {
         hd {1.8 1.7 1.6 1.5 1.4 1.3 1.2 1.1 1.0}
         hdll {1.8 1.7 1.6 1.5 1.4 1.3 1.2 1.1 1.0}
     }
+    xor2_1 {
+        hd {1.8 1.7 1.6 1.5 1.4 1.3 1.2 1.1 1.0}
+        hdll {1.8 1.7 1.6 1.5 1.4 1.3 1.2 1.1 1.0}
+    }
+    buf_8 {
+        hd {1.8 1.7 1.6 1.5 1.4 1.3 1.2 1.1 1.0}
+        hdll {1.8 1.7 1.6 1.5 1.4 1.3 1.2 1.1 1.0}
+    }
 }
 
 # Ring run settings. Every run of a batched deck after the first starts from the first

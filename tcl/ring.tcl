@@ -31,17 +31,38 @@ proc ring::supplies {library {cell inv_1}} {
     return [dict get $supplies $cell $library]
 }
 
-# Return the cells of a ring in stage order: a ring type of config/cells.tcl, or one cell throughout
+# Return the cells of a ring in stage order: a ring type of config/cells.tcl, or one cell
+# throughout. The closing cell of a follower is stage 1, so that it reads the last stage and
+# the ring's measured node stays the last stage's output.
 proc ring::stage_cells {options} {
     set type [dict get $options -ring]
     if {$type eq ""} {
-        return [lrepeat [dict get [settings] stages] [dict get $options -cell]]
+        set cell [dict get $options -cell]
+        set cells [lrepeat [dict get [settings] stages] $cell]
+        set closing [closing $cell]
+        if {$closing ne ""} {
+            set cells [linsert $cells 0 $closing]
+        }
+        return $cells
     }
     set types [lucidring::config cells ring_types]
     if {![dict exists $types $type]} {
         error "ring: $type is not a ring type of config/cells.tcl; use [join [dict keys $types] {, }]"
     }
     return [dict get $types $type]
+}
+
+# Return the cell that closes the ring of a cell that follows its ring pin, or nothing
+proc ring::closing {cell} {
+    set ring_cells [lucidring::config cells ring_cells]
+    if {![dict exists $ring_cells $cell closing]} {
+        return ""
+    }
+    set closing [dict get $ring_cells $cell closing]
+    if {![dict exists $ring_cells $closing]} {
+        error "ring: config/cells.tcl closes the $cell ring with $closing, which is not a ring cell"
+    }
+    return $closing
 }
 
 # Read the netlist of one ring cell: a kit cell's extracted layout (or the same with the kit
@@ -93,10 +114,28 @@ proc ring::context {library corner cells {view extracted}} {
     set views [dict create]
     foreach cell [lsort -unique $cells] {
         dict set views $cell [cell_view $library $cell $view]
+        dict set views $cell follows [follows $library $cell]
     }
     return [dict create library $library corner $corner cells $cells views $views view $view \
         subckt [join [lmap cell [dict keys $views] {dict get $views $cell subckt text}] \n] \
         models [deck::models $corner]]
+}
+
+# Tell whether a ring cell follows its ring pin with its ties, by the kit function. The
+# project's own cells have no kit function and are taken as inverting stages.
+proc ring::follows {library cell} {
+    set pins [dict get [lucidring::config cells ring_cells] $cell]
+    if {[dict exists $pins own]} {
+        return 0
+    }
+    return [expr {[levels [kit::function $library $cell] $pins] eq {0 1}}]
+}
+
+# Evaluate the output of a ring cell with its ties at both levels of its ring pin
+proc ring::levels {function pins} {
+    set input [dict get $pins input]
+    set expression [dict get $function outputs [dict get $pins output]]
+    return [lmap level {0 1} {kit::evaluate $expression [dict merge [dict get $pins ties] [dict create $input $level]]}]
 }
 
 # Connect the ports of one stage to the ring nodes
@@ -128,14 +167,20 @@ proc ring::stages {context vdd} {
     set count [llength $cells]
     set lines {}
     set state {}
+    set level 0
     for {set stage 1} {$stage <= $count} {incr stage} {
         set view [dict get $context views [lindex $cells $stage-1]]
         set input stage[expr {$stage == 1 ? $count : $stage - 1}]
         lappend lines "xstage$stage [connections $view $input stage$stage] [dict get $view name]"
 
-        # Hold every stage output but the last at alternating levels
+        # Hold every stage output but the last at the level that a low ring input node gives it:
+        # a follower's at its input's level, every other stage's at the inverse. The ring inverts,
+        # so the last stage drives the ring input node high, which starts the ring.
+        if {![dict get $view follows]} {
+            set level [expr {!$level}]
+        }
         if {$stage < $count} {
-            lappend state "v(stage$stage)=[expr {$stage % 2 ? $vdd : 0}]"
+            lappend state "v(stage$stage)=[expr {$level ? $vdd : 0}]"
         }
     }
     return [list [join $lines \n] [join $state]]
@@ -254,16 +299,15 @@ proc ring::tie_text {ties} {
     return [join [lmap {pin value} $ties {string cat $pin " = " $value}] {, }]
 }
 
-# Check that a stage of a ring of one kit cell inverts with its ties of config/cells.tcl: the
-# kit's function of the cell, with the side pins at their ties, must give the inverse of the
-# ring pin at both of its levels. Return the ring's wiring for progress lines.
-proc ring::check_stage {library cell} {
+# Read the kit function of a ring cell and check its pins and ties of config/cells.tcl, naming
+# the ring in every message. Return the pins, the output's expression and its levels at both
+# levels of the ring pin.
+proc ring::stage_function {library cell name} {
     set ring_cells [lucidring::config cells ring_cells]
     if {![dict exists $ring_cells $cell]} {
         error "ring: $cell is not a ring cell of config/cells.tcl"
     }
     set pins [dict get $ring_cells $cell]
-    set name "the $library $cell ring"
     if {[dict exists $pins own]} {
         error "ring: $cell is one of the project's own cells, which have no kit function, so $name cannot be checked"
     }
@@ -306,13 +350,62 @@ proc ring::check_stage {library cell} {
     }
 
     # Evaluate the output at both levels of the ring pin
-    set expression [dict get $function outputs $output]
-    set levels [lmap level {0 1} {kit::evaluate $expression [dict merge $ties [dict create $input $level]]}]
-    if {$levels ne {1 0}} {
-        set wiring [expr {[llength $ties] ? "the ties [tie_text $ties]" : "no ties"}]
-        error "ring: $name does not invert with $wiring of config/cells.tcl: $output = $expression gives $output = [lindex $levels 0] at $input = 0 and $output = [lindex $levels 1] at $input = 1"
+    return [dict create input $input output $output ties $ties \
+        expression [dict get $function outputs $output] levels [levels $function $pins]]
+}
+
+# Describe the ties of a checked stage
+proc ring::wiring_text {stage} {
+    set ties [dict get $stage ties]
+    return [expr {[llength $ties] ? "the ties [tie_text $ties]" : "no ties"}]
+}
+
+# Describe the output of a checked stage at both levels of its ring pin
+proc ring::levels_text {stage} {
+    set input [dict get $stage input]
+    set output [dict get $stage output]
+    lassign [dict get $stage levels] low high
+    return "$output = [dict get $stage expression] gives $output = $low at $input = 0 and $output = $high at $input = 1"
+}
+
+# Describe the function of a stage that inverts or follows its ring pin, with its ties
+proc ring::function_text {stage} {
+    set ties [dict get $stage ties]
+    set sign [expr {[dict get $stage levels] eq {1 0} ? "!" : ""}]
+    return "[dict get $stage output] = $sign[dict get $stage input] with [expr {[llength $ties] ? [tie_text $ties] : {no ties}}]"
+}
+
+# Check that a ring of one kit cell inverts with its ties of config/cells.tcl, by the kit's
+# function of each cell at both levels of the ring pin. A ring of one cell throughout needs a
+# cell that inverts. A follower's ring closes through its closing cell, and an odd number of
+# its stages must then invert. Return the ring's wiring for progress lines.
+proc ring::check_stage {library cell} {
+    set name "the $library $cell ring"
+    set stage [stage_function $library $cell $name]
+    set closing [closing $cell]
+    if {$closing eq ""} {
+        if {[dict get $stage levels] ne {1 0}} {
+            error "ring: $name does not invert with [wiring_text $stage] of config/cells.tcl: [levels_text $stage]"
+        }
+        return "$library $cell: [function_text $stage]"
     }
-    return "$library $cell: $output = !$input with [expr {[llength $ties] ? [tie_text $ties] : {no ties}}]"
+
+    # Check the closing cell, and that each cell inverts or follows
+    set closing_name "the closing $closing of $name"
+    set closing_stage [stage_function $library $closing $closing_name]
+    foreach {label entry} [list $name $stage $closing_name $closing_stage] {
+        if {[dict get $entry levels] ni {{1 0} {0 1}}} {
+            error "ring: $label neither inverts nor follows [dict get $entry input] with [wiring_text $entry] of config/cells.tcl: [levels_text $entry]"
+        }
+    }
+
+    # Count the inverting stages of the whole ring
+    set stages [dict get [settings] stages]
+    set inversions [expr {$stages * ([dict get $stage levels] eq {1 0}) + ([dict get $closing_stage levels] eq {1 0})}]
+    if {$inversions % 2 == 0} {
+        error "ring: $name does not invert: its $stages stages of $cell ([function_text $stage]) and its closing $closing ([function_text $closing_stage]) make $inversions inversions, an even number"
+    }
+    return "$library $cell: [function_text $stage], closed by $closing: [function_text $closing_stage]"
 }
 
 # Check the stages of the rings of some kit cells in some libraries before any deck is built
@@ -880,7 +973,7 @@ proc ring::eq1_section {rows} {
     variable eq1_limit
     set limit [format %g $eq1_limit]
     set lines [list "## Eq. (1) against ngspice" "" \
-        "Eq. (1) is evaluated by OpenSTA on the written Liberty of each library: a chain of [dict get [settings] stages] stages of the ring's cell, each loading the next, whose input slew is set to its own output slew. The side pins of every stage are held at the ring's ties with `set_case_analysis`, so that an arc with timing groups under `when` conditions is timed by the group of the ring's own state. OpenSTA 3.1.0 times the path through that group but merges the output slews of every group of the arc, so every arc that the ties leave constant is also disabled. The 1.20 V library is written only for this check. The bound is $limit%." "" \
+        "Eq. (1) is evaluated by OpenSTA on the written Liberty of each library: a chain of [dict get [settings] stages] stages of the ring's cell, each loading the next, whose input slew is set to its own output slew.[closing_chain_text $rows] The side pins of every stage are held at the ring's ties with `set_case_analysis`, so that an arc with timing groups under `when` conditions is timed by the group of the ring's own state. OpenSTA 3.1.0 times the path through that group but merges the output slews of every group of the arc, so every arc that the ties leave constant is also disabled. The 1.20 V library is written only for this check. The bound is $limit%." "" \
         "| Cell | Library | Supply (V) | ngspice period (ns) | Eq. (1) period (ns) | Error (%) | Within $limit% |" \
         "|---|---|---|---|---|---|---|"]
     foreach row $rows {
@@ -889,6 +982,18 @@ proc ring::eq1_section {rows} {
             [dict get $row error] [expr {[dict get $row passed] ? "yes" : "no"}]]
     }
     return $lines
+}
+
+# Describe the chain of each ring with a closing cell among some Eq. (1) rows, for reports
+proc ring::closing_chain_text {rows} {
+    set text ""
+    foreach cell [lsort -unique [lmap row $rows {dict get $row cell}]] {
+        set closing [closing $cell]
+        if {$closing ne ""} {
+            append text " The $cell chain holds its closing $closing as its first stage, as the ring does, and one more $closing loads its last $cell."
+        }
+    }
+    return $text
 }
 
 # Describe the side pins of a ring cell for reports
@@ -939,6 +1044,12 @@ proc ring::report {path corner results command run {sections {}} {plain {}} {str
         set pins [dict get $ring_cells $cell]
         lappend lines "| $cell | [dict get $pins input] | [side_text [dict get $pins ties]] | [dict get $pins output] |"
     }
+    foreach cell $cells {
+        set closing [closing $cell]
+        if {$closing ne ""} {
+            lappend lines "" "The $cell ring is the exception. $cell follows its ring pin, so its ring closes through one $closing of the same library, which is placed as stage 1 and reads the output of the last $cell. Its check requires each of the two cells to invert or follow its ring pin and an odd number of its [expr {$stages + 1}] stages to invert, and its initial logic state holds each $cell output at the level of its input."
+        }
+    }
     lappend lines "" "Each stage is the cell's own layout, extracted by `signoff extract` with the drain and source areas and perimeters of its devices and its wiring capacitance. A ring starts from one valid logic state on every stage output but the ring input node, so it oscillates from the first step. The period is the mean of [dict get $settings measured_periods] consecutive periods of the ring input node at VDD/2, taken after [dict get $settings startup_periods] start-up periods, and the frequency is its inverse. The supplies are run from high to low. The expected period of the highest supply comes from Eq. (1) on the written Liberty, that of every lower supply is extrapolated from the points above it, and the maximum time step is the expected period divided by [dict get $settings steps_per_period]." ""
 
     # Tabulate the periods and frequencies of each cell
@@ -953,12 +1064,52 @@ proc ring::report {path corner results command run {sections {}} {plain {}} {str
             lappend lines "The plain columns give the same rings on the kit's plain netlists, which have neither junction nor wiring capacitance, for comparison. Their first expected period is the extracted ring's Eq. (1) period, which is longer than their own, so at the highest supply their maximum time step is a larger share of the period than at the other supplies." ""
         }
         lappend lines {*}[period_table [dict get $results $cell] $cell_plain $cell_stress] ""
+        set closing [closing $cell]
+        if {$closing ne ""} {
+            lappend lines "The closing $closing takes the share of the period below: its delay over one falling and one rising edge of its input, each from VDD/2 at its input to VDD/2 at its output, divided by the period. An equal share of the [expr {$stages + 1}] stages would be [format %.1f [expr {100.0 / ($stages + 1)}]]%." ""
+            lappend lines {*}[share_table $cell [dict get $results $cell]] ""
+        }
     }
     foreach section $sections {
         lappend lines {*}$section ""
     }
     lappend lines "This report was made by `$command` in run $run."
     return [lucidring::write_report $path $lines]
+}
+
+# Tabulate the share of the period that the closing cell of each library's ring takes, by supply
+proc ring::share_table {cell results} {
+    set closing [closing $cell]
+    set libraries [dict keys $results]
+    set table [dict create]
+    dict for {library points} $results {
+        foreach point $points {
+            if {![dict exists $point share]} {
+                error "ring: the $library $cell ring at [format %.2f [dict get $point vdd]] V gives no share of its closing $closing"
+            }
+            dict set table [format %.3f [dict get $point vdd]] $library [dict get $point share]
+        }
+    }
+
+    set head "| Supply (V) |"
+    set rule "|---|"
+    foreach library $libraries {
+        append head " $library $closing share (%) |"
+        append rule "---|"
+    }
+    set lines [list $head $rule]
+    foreach supply [lsort -real -decreasing [dict keys $table]] {
+        set row "| [format %.2f $supply] |"
+        foreach library $libraries {
+            if {[dict exists $table $supply $library]} {
+                append row [format " %.2f |" [expr {100.0 * [dict get $table $supply $library]}]]
+            } else {
+                append row " |"
+            }
+        }
+        lappend lines $row
+    }
+    return $lines
 }
 
 # Tabulate the periods and frequencies of one cell's rings by supply, with the stress and plain

@@ -190,9 +190,6 @@ proc sta::parse_chain {lines script_path} {
 # Predict a ring's period from a Liberty file by Eq. (1), with the side pins of every stage
 # held at the ties, a dict of pin to 0 or 1
 proc sta::ring_period {liberty cell input output {ties {}} {stages 7}} {
-    variable chain_script
-    variable slew_rounds
-    variable slew_tolerance
     if {![file readable $liberty]} {
         error "sta: cannot read the Liberty file $liberty"
     }
@@ -210,22 +207,100 @@ proc sta::ring_period {liberty cell input output {ties {}} {stages 7}} {
     foreach {pin value} $ties {
         append name __$pin$value
     }
+    set script_path [write_chain $liberty $name [chain_netlist $cell $input $output $stages $ties] \
+        [tie_lines $ties $stages] stage$stages/$output]
+
+    # Run OpenSTA and check its output
+    return [chain_period [run $script_path] $script_path $cell $stages [llength [dict keys $ties]]]
+}
+
+# Write a chain's netlist and script into a run folder of its own and return the script's path
+proc sta::write_chain {liberty name netlist_text tie_text last} {
+    variable chain_script
+    variable slew_rounds
+    variable slew_tolerance
     set run [file join [folder] $name]
     file mkdir $run
     set netlist [file join $run chain.v]
     set channel [open $netlist w]
-    puts -nonewline $channel [chain_netlist $cell $input $output $stages $ties]
+    puts -nonewline $channel $netlist_text
     close $channel
     set script [string map [list @liberty@ [list [file normalize $liberty]] @netlist@ [list $netlist] \
-        @ties@ [tie_lines $ties $stages] @last@ stage$stages/$output @rounds@ $slew_rounds @tolerance@ $slew_tolerance] \
+        @ties@ $tie_text @last@ $last @rounds@ $slew_rounds @tolerance@ $slew_tolerance] \
         $chain_script]
     set script_path [file join $run chain.tcl]
     set channel [open $script_path w]
     puts -nonewline $channel $script
     close $channel
+    return $script_path
+}
 
-    # Run OpenSTA and check its output
-    return [chain_period [run $script_path] $script_path $cell $stages [llength [dict keys $ties]]]
+# Write a chain of stages of several cells in ring order, each stage a cell with its input and
+# output pin. The last stage is loaded by one more instance of the first stage's cell, which
+# it drives in the ring.
+proc sta::mixed_netlist {stages} {
+    set count [llength $stages]
+    set lines [list "module ring_chain (ring_in, ring_out);" "  input ring_in;" "  output ring_out;"]
+    set wires [list spare]
+    for {set stage 1} {$stage < $count} {incr stage} {
+        lappend wires node$stage
+    }
+    lappend lines "  wire [join $wires {, }];"
+    for {set stage 1} {$stage <= $count} {incr stage} {
+        lassign [lindex $stages $stage-1] cell input output
+        set from [expr {$stage == 1 ? "ring_in" : "node[expr {$stage - 1}]"}]
+        set to [expr {$stage == $count ? "ring_out" : "node$stage"}]
+        lappend lines "  $cell stage$stage (.$input\($from\), .$output\($to\));"
+    }
+    lassign [lindex $stages 0] cell input output
+    lappend lines "  $cell load (.$input\(ring_out\), .$output\(spare\));" "endmodule"
+    return [join $lines \n]\n
+}
+
+# Predict by Eq. (1) the period of a ring whose stages are not all of one cell, from a Liberty
+# file. The stages are in ring order, each a list of a cell, its input pin and its output pin,
+# and none has a side pin.
+proc sta::mixed_ring_period {liberty stages} {
+    if {![file readable $liberty]} {
+        error "sta: cannot read the Liberty file $liberty"
+    }
+    if {![llength $stages]} {
+        error "sta: a chain of mixed cells needs at least one stage"
+    }
+    foreach stage $stages {
+        if {[llength $stage] != 3} {
+            error "sta: the stage '$stage' is not a cell, an input pin and an output pin"
+        }
+        lassign $stage cell input output
+        foreach {kind name} [list cell $cell pin $input pin $output] {
+            check_name $kind $name
+        }
+        if {$input eq $output} {
+            error "sta: the stage '$stage' reads and drives the same pin"
+        }
+    }
+
+    # Name the run by its cells in order, each run of one cell with its count
+    set runs {}
+    foreach stage $stages {
+        set cell [lindex $stage 0]
+        if {[llength $runs] && [lindex $runs end 0] eq $cell} {
+            lset runs end 1 [expr {[lindex $runs end 1] + 1}]
+        } else {
+            lappend runs [list $cell 1]
+        }
+    }
+    set library [regsub -all {[^A-Za-z0-9_]} [file tail $liberty] _]
+    set name ${library}__mixed__[join [lmap run $runs {
+        lassign $run cell repeats
+        expr {$repeats > 1 ? "${cell}x$repeats" : $cell}
+    }] __]
+
+    # Write the chain and its script, then run OpenSTA and check its output
+    set count [llength $stages]
+    set script_path [write_chain $liberty $name [mixed_netlist $stages] "" stage$count/[lindex $stages end 2]]
+    set cells [join [lsort -unique [lmap stage $stages {lindex $stage 0}]] " and "]
+    return [chain_period [run $script_path] $script_path $cells $count]
 }
 
 # Check a chain run's output and return the period of Eq. (1)

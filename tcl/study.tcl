@@ -342,11 +342,36 @@ proc study::keep_sample {} {
     }
 }
 
-# Return the Eq. (1) period of a ring cell in a written library, with its side pins held at the ring's ties
+# Return the Eq. (1) period of a ring cell in a written library, with its side pins held at the ring's ties.
+# A ring with a closing cell is timed as a chain of its own stages in ring order.
 proc study::eq1_period {path library cell} {
-    set ring_cell [dict get [lucidring::config cells ring_cells] $cell]
-    return [sta::ring_period $path [kit::cell_name $library $cell] [dict get $ring_cell input] \
-        [dict get $ring_cell output] [dict get $ring_cell ties]]
+    set ring_cells [lucidring::config cells ring_cells]
+    set ring_cell [dict get $ring_cells $cell]
+    if {[ring::closing $cell] eq ""} {
+        return [sta::ring_period $path [kit::cell_name $library $cell] [dict get $ring_cell input] \
+            [dict get $ring_cell output] [dict get $ring_cell ties]]
+    }
+
+    # List the ring's stages with their own pins
+    set stages {}
+    foreach name [ring::stage_cells [ring::options [list -cell $cell]]] {
+        set pins [dict get $ring_cells $name]
+        if {[llength [dict get $pins ties]]} {
+            error "study: the $name stage of the $cell ring has side pins, which a chain of mixed cells cannot hold"
+        }
+        lappend stages [list [kit::cell_name $library $name] [dict get $pins input] [dict get $pins output]]
+    }
+    return [sta::mixed_ring_period $path $stages]
+}
+
+# Return the ring options of a cell in the study. A ring with a closing cell times that cell,
+# its stage 1, so that its share of the period can be reported.
+proc study::ring_options {cell} {
+    set options [list -cell $cell]
+    if {[ring::closing $cell] ne ""} {
+        lappend options -share 1
+    }
+    return $options
 }
 
 # Sweep the rings of one kit cell each in both libraries and compare two supplies with Eq. (1).
@@ -359,7 +384,7 @@ proc study::rings {command run cells folder check_folder} {
     set vdd [dict get $corners $corner vdd]
     set libraries [kit::libraries]
 
-    # Check that every stage inverts with its ties before any deck is built
+    # Check that every ring inverts with its ties before any deck is built
     foreach line [ring::check_stages $libraries $cells] {
         puts "rings: $line"
     }
@@ -389,7 +414,17 @@ proc study::rings {command run cells folder check_folder} {
     set results [dict create]
     foreach cell $cells {
         puts "rings: sweeping the $cell rings of [join $libraries { and }]"
-        dict set results $cell [ring::sweeps $corner [dict get $plans $cell] -cell $cell]
+        dict set results $cell [ring::sweeps $corner [dict get $plans $cell] {*}[ring_options $cell]]
+
+        # Print the share of the closing cell at every supply
+        set closing [ring::closing $cell]
+        if {$closing eq ""} continue
+        dict for {library points} [dict get $results $cell] {
+            foreach point $points {
+                puts [format "rings: %s %s %.2f V, the closing %s takes %.2f%% of the period" $library $cell \
+                    [dict get $point vdd] $closing [expr {100.0 * [dict get $point share]}]]
+            }
+        }
     }
 
     # Sweep the inv_1 rings on the plain netlists for comparison, from the extracted ring's Eq. (1)

@@ -82,8 +82,19 @@ test ring-arcs-written-corner "a written corner keeps every arc" -body {
     lmap arc [nldm::context_arcs [nldm::context hd tt_025C_1v80 mux2_1]] {dict get $arc name}
 } -result {A0-X A1-X S-X/positive S-X/negative}
 
-test ring-arcs-no-ring "a cell with no ring has no ring arc at the check corner" -body {
+test ring-arcs-new-rings "the check corner keeps the A to X arc of the xor2_1 ring in its negative-unate group and that of the buf_8 ring, in both libraries" -body {
+    lmap {library cell} {hd xor2_1 hdll xor2_1 hd buf_8 hdll buf_8} {
+        list $library $cell [lmap arc [nldm::context_arcs [nldm::context $library tt_025C_1v20 $cell]] {dict get $arc name}]
+    }
+} -result {{hd xor2_1 A-X/negative} {hdll xor2_1 A-X/negative} {hd buf_8 A-X} {hdll buf_8 A-X}}
+
+test ring-arcs-no-ring "a cell with no ring has no ring arc at the check corner" -setup {
+    set saved [lucidring::config cells ring_cells]
+    dict unset ::lucidring::config cells ring_cells xor2_1
+} -body {
     nldm::context hd tt_025C_1v20 xor2_1
+} -cleanup {
+    dict set ::lucidring::config cells ring_cells $saved
 } -returnCodes error -result {nldm: xor2_1 has no ring in config/cells.tcl, so it has no ring arc at tt_025C_1v20}
 
 test ring-arcs-no-state "ties that sensitise no arc of the ring pin give no ring arc" -setup {

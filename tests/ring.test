@@ -27,9 +27,9 @@ test supplies {both libraries sweep 1.8 V down to 1.0 V in 0.1 V steps} -body {
     list [ring::supplies hd] [ring::supplies hdll]
 } -result {{1.8 1.7 1.6 1.5 1.4 1.3 1.2 1.1 1.0} {1.8 1.7 1.6 1.5 1.4 1.3 1.2 1.1 1.0}}
 
-test ring-cells {make sweeps the rings of four kit cells and make sample those of inv_1 and mux2_1} -body {
+test ring-cells {make sweeps the rings of six kit cells and make sample those of inv_1 and mux2_1} -body {
     list [lucidring::config cells homogeneous_rings] [lucidring::config cells sample_homogeneous_rings]
-} -result {{inv_1 nand2_2 a21oi_1 mux2_1} {inv_1 mux2_1}}
+} -result {{inv_1 nand2_2 a21oi_1 mux2_1 xor2_1 buf_8} {inv_1 mux2_1}}
 
 test supplies-every-cell {every ring cell sweeps 1.8 V down to 1.0 V in 0.1 V steps in both libraries} -body {
     lsort -unique [concat {*}[lmap cell [lucidring::config cells homogeneous_rings] {
@@ -38,15 +38,15 @@ test supplies-every-cell {every ring cell sweeps 1.8 V down to 1.0 V in 0.1 V st
 } -result {{1.8 1.7 1.6 1.5 1.4 1.3 1.2 1.1 1.0}}
 
 test supplies-missing {a ring cell with no supplies fails with its name} -body {
-    ring::supplies hd xor2_1
-} -returnCodes error -result {ring: config/sweep.tcl gives no supplies for the hd xor2_1 ring}
+    ring::supplies hd inv_npass_i
+} -returnCodes error -result {ring: config/sweep.tcl gives no supplies for the hd inv_npass_i ring}
 
 puts "ring: stage wiring against the kit function"
-test wiring-rows {the four configured rings invert in both libraries} -body {
+test wiring-rows {the six configured rings invert in both libraries, buf_8 through its closing inv_1} -body {
     ring::check_stages {hd hdll} [lucidring::config cells homogeneous_rings]
-} -result {{hd inv_1: Y = !A with no ties} {hdll inv_1: Y = !A with no ties} {hd nand2_2: Y = !A with B = 1} {hdll nand2_2: Y = !A with B = 1} {hd a21oi_1: Y = !A1 with A2 = 1, B1 = 0} {hdll a21oi_1: Y = !A1 with A2 = 1, B1 = 0} {hd mux2_1: X = !S with A0 = 1, A1 = 0} {hdll mux2_1: X = !S with A0 = 1, A1 = 0}}
+} -result {{hd inv_1: Y = !A with no ties} {hdll inv_1: Y = !A with no ties} {hd nand2_2: Y = !A with B = 1} {hdll nand2_2: Y = !A with B = 1} {hd a21oi_1: Y = !A1 with A2 = 1, B1 = 0} {hdll a21oi_1: Y = !A1 with A2 = 1, B1 = 0} {hd mux2_1: X = !S with A0 = 1, A1 = 0} {hdll mux2_1: X = !S with A0 = 1, A1 = 0} {hd xor2_1: X = !A with B = 1} {hdll xor2_1: X = !A with B = 1} {hd buf_8: X = A with no ties, closed by inv_1: Y = !A with no ties} {hdll buf_8: X = A with no ties, closed by inv_1: Y = !A with no ties}}
 
-test wiring-study-passes {the four rings pass the check in study::rings, which then stops at the first missing library} -body {
+test wiring-study-passes {the six rings pass the check in study::rings, which then stops at the first missing library} -body {
     study::rings "lucidring rings" "test run" [lucidring::config cells homogeneous_rings] [file join $work noliberty] [file join $work noliberty]
 } -returnCodes error -result "no written library [file join $work noliberty lucidring_sky130_fd_sc_hd__tt_025C_1v80.lib]; run lucidring liberty first"
 
@@ -73,6 +73,12 @@ test wiring-a21oi-b1-high {a21oi_1 with B1 tied to 1 stops the check with the ri
 } -body {
     ring::check_stages {hd} {a21oi_1}
 } -cleanup restore_ring_cells -returnCodes error -result {ring: the hd a21oi_1 ring does not invert with the ties A2 = 1, B1 = 1 of config/cells.tcl: Y = !(B1|(A1&A2)) gives Y = 0 at A1 = 0 and Y = 0 at A1 = 1}
+
+test wiring-xor-low {xor2_1 with B tied to 0 follows A, so its ring of seven does not invert, and stops study::rings with the ring's name and tie before any deck} -setup {
+    tie xor2_1 {B 0}
+} -body {
+    study::rings "lucidring rings" "test run" {inv_1 xor2_1} [file join $work noliberty] [file join $work noliberty]
+} -cleanup restore_ring_cells -returnCodes error -result {ring: the hd xor2_1 ring does not invert with the ties B = 0 of config/cells.tcl: X = B^A gives X = 0 at A = 0 and X = 1 at A = 1}
 
 test wiring-untied {a side pin left untied fails} -setup {
     tie nand2_2 {}
@@ -118,6 +124,60 @@ test wiring-own-cell {one of the project's own cells has no kit function and fai
     ring::check_stages {hd} {inv_npass_i}
 } -returnCodes error -result {ring: inv_npass_i is one of the project's own cells, which have no kit function, so the hd inv_npass_i ring cannot be checked}
 
+# Close a ring cell's ring with another cell in memory, or leave it open
+proc close_with {cell closing} {
+    if {$closing eq ""} {
+        dict unset ::lucidring::config cells ring_cells $cell closing
+    } else {
+        dict set ::lucidring::config cells ring_cells $cell closing $closing
+    }
+}
+
+puts "ring: rings closed through a stage of another cell"
+test closing-nand {buf_8 closed by nand2_2 with B = 1, an inverter of another cell, passes with both cells' wiring} -setup {
+    close_with buf_8 nand2_2
+} -body {
+    ring::check_stages {hd} {buf_8}
+} -cleanup restore_ring_cells -result {{hd buf_8: X = A with no ties, closed by nand2_2: Y = !A with B = 1}}
+
+test closing-none {buf_8 without its closing cell is seven followers and stops with the ring's name} -setup {
+    close_with buf_8 ""
+} -body {
+    ring::check_stages {hd} {buf_8}
+} -cleanup restore_ring_cells -returnCodes error -result {ring: the hd buf_8 ring does not invert with no ties of config/cells.tcl: X = A gives X = 0 at A = 0 and X = 1 at A = 1}
+
+test closing-follower {buf_8 closed by another buf_8 makes no inversion and stops} -setup {
+    close_with buf_8 buf_8
+} -body {
+    ring::check_stages {hdll} {buf_8}
+} -cleanup restore_ring_cells -returnCodes error -result {ring: the hdll buf_8 ring does not invert: its 7 stages of buf_8 (X = A with no ties) and its closing buf_8 (X = A with no ties) make 0 inversions, an even number}
+
+test closing-eight-inverters {xor2_1 with B = 1 closed by inv_1 makes eight inversions and stops} -setup {
+    close_with xor2_1 inv_1
+} -body {
+    ring::check_stages {hd} {xor2_1}
+} -cleanup restore_ring_cells -returnCodes error -result {ring: the hd xor2_1 ring does not invert: its 7 stages of xor2_1 (X = !A with B = 1) and its closing inv_1 (Y = !A with no ties) make 8 inversions, an even number}
+
+test closing-constant {a closing nand2_2 with B = 0, whose output is constant, stops with the closing cell and the ring named} -setup {
+    close_with buf_8 nand2_2
+    tie nand2_2 {B 0}
+} -body {
+    ring::check_stages {hd} {buf_8}
+} -cleanup restore_ring_cells -returnCodes error -result {ring: the closing nand2_2 of the hd buf_8 ring neither inverts nor follows A with the ties B = 0 of config/cells.tcl: Y = !(B&A) gives Y = 1 at A = 0 and Y = 1 at A = 1}
+
+test closing-unknown {a closing cell that is not a ring cell fails} -setup {
+    close_with buf_8 nokit
+} -body {
+    ring::check_stages {hd} {buf_8}
+} -cleanup restore_ring_cells -returnCodes error -result {ring: config/cells.tcl closes the buf_8 ring with nokit, which is not a ring cell}
+
+test closing-own {a closing cell of the project's own, which has no kit function, cannot be checked} -setup {
+    close_with buf_8 inv_npass_i
+} -body {
+    ring::check_stages {hd} {buf_8}
+} -cleanup restore_ring_cells -returnCodes error -result {ring: inv_npass_i is one of the project's own cells, which have no kit function, so the closing inv_npass_i of the hd buf_8 ring cannot be checked}
+
+puts "ring: decks of each ring"
 test deck-ties {a nand2_2 ring ties B of every stage to the supply and names the tie in its label} -body {
     set job [ring::job hd $corner 1.2 1e-9 -cell nand2_2]
     set text [deck::fill ring [dict get $job values]]
@@ -136,6 +196,40 @@ test deck-state {seven stages, and every output but the ring input node starts a
     list [llength [split [dict get $values stages] \n]] [dict get $values state] [dict get $values ring]
 } -result {7 {v(stage1)=1.2 v(stage2)=0 v(stage3)=1.2 v(stage4)=0 v(stage5)=1.2 v(stage6)=0} stage7}
 
+test deck-xor-ties {an xor2_1 ring ties B of every stage to the supply and reads A} -body {
+    set job [ring::job hd $corner 1.2 1e-9 -cell xor2_1]
+    set text [deck::fill ring [dict get $job values]]
+    list [regexp -all -line {^xstage[1-7] stage[1-7] vpwr 0 0 vpwr vpwr stage[1-7] sky130_fd_sc_hd__xor2_1$} $text] \
+        [dict get $job values state] [dict get $job label]
+} -result {7 {v(stage1)=1.2 v(stage2)=0 v(stage3)=1.2 v(stage4)=0 v(stage5)=1.2 v(stage6)=0} {the hd xor2_1 ring with B = 1 at 1.2 V (tt_025C_1v80)}}
+
+test deck-buf8-stages {the buf_8 ring has its closing inv_1 as stage 1, reading the last of seven buf_8, whose output is the measured node} -body {
+    set job [ring::job hdll $corner 1.2 1e-9 -cell buf_8]
+    set text [deck::fill ring [dict get $job values]]
+    list [ring::stage_cells [ring::options {-cell buf_8}]] \
+        [regexp -line {^xstage1 stage8 0 0 vpwr vpwr stage1 sky130_fd_sc_hdll__inv_1$} $text] \
+        [regexp -all -line {^xstage[2-8] stage[1-7] 0 0 vpwr vpwr stage[2-8] sky130_fd_sc_hdll__buf_8$} $text] \
+        [regexp -all -line {^xstage} $text] [dict get $job values ring] [lindex [split $text \n] 0]
+} -result {{inv_1 buf_8 buf_8 buf_8 buf_8 buf_8 buf_8 buf_8} 1 7 8 stage8 {* buf_8 ring, sky130_fd_sc_hdll extracted netlists, tt_025C_1v80, 1.20 V}}
+
+test deck-buf8-state {the buf_8 ring starts with its inv_1 output high against a low ring node and every buf_8 output but the last at the level of its input} -body {
+    dict get [ring::job hd $corner 1.2 1e-9 -cell buf_8] values state
+} -result {v(stage1)=1.2 v(stage2)=1.2 v(stage3)=1.2 v(stage4)=1.2 v(stage5)=1.2 v(stage6)=1.2 v(stage7)=1.2}
+
+test deck-mixed-state {a ring type that mixes followers and inverters holds each follower at its input's level and each inverter at the inverse} -setup {
+    set saved_types [lucidring::config cells ring_types]
+    dict set ::lucidring::config cells ring_types mixed {buf_8 inv_1 buf_8 inv_1 inv_1}
+} -body {
+    dict get [ring::job hd $corner 1.8 1e-9 -ring mixed] values state
+} -cleanup {
+    dict set ::lucidring::config cells ring_types $saved_types
+} -result {v(stage1)=0 v(stage2)=1.8 v(stage3)=1.8 v(stage4)=0}
+
+test deck-buf8-share {the share of the buf_8 ring times its closing inv_1 from the measured node to stage 1} -body {
+    set values [dict get [ring::job hd $corner 1.8 1e-9 -cell buf_8 -share 1] values]
+    regexp -all -line {^meas tran (enter_[12] when v\(stage8\)|leave_[12] when v\(stage1\))=0\.9 cross=} [dict get $values measures]
+} -result 4
+
 test deck-step {the maximum step is the estimate over the step fraction} -body {
     set values [dict get [ring::job hd $corner 1.2 1e-9 -step_fraction 400] values]
     list [dict get $values step] [dict get $values window] [dict get $values first] [dict get $values last]
@@ -145,6 +239,60 @@ test deck-title {the deck starts with its title and closes the ring on stage 7} 
     set text [deck::fill ring [dict get [ring::job hdll $corner 1.2 1e-9] values]]
     list [lindex [split $text \n] 0] [regexp {xstage1 stage7 0 0 vpwr vpwr stage1 sky130_fd_sc_hdll__inv_1} $text]
 } -result {{* inv_1 ring, sky130_fd_sc_hdll extracted netlists, tt_025C_1v80, 1.20 V} 1}
+
+# Build decks in a child interpreter with the ring code and cell table of the commit before
+# the closing stage. Return whether its initial state is the old one, which knows no
+# follower, and the deck texts. The texts are compared rather than cache keys, because a key
+# hashes the text beside files that both sides share.
+set base_commit 90a91d4
+proc base_decks {requests} {
+    set root [lucidring::path]
+    set cells_path [file join $::work base_cells.tcl]
+    set channel [open $cells_path w]
+    puts $channel [exec git -C $root show $::base_commit:config/cells.tcl]
+    close $channel
+    set child [interp create]
+    try {
+        $child eval [list set auto_path $::auto_path]
+        $child eval {package require lucidring}
+        $child eval [exec git -C $root show $::base_commit:tcl/ring.tcl]
+        $child eval [list dict set ::lucidring::config cells [lucidring::read_variables $cells_path]]
+        set texts [lmap request $requests {$child eval [list pool::deck_text [$child eval $request]]}]
+        return [list [expr {[string first follows [$child eval {info body ring::stages}]] < 0}] $texts]
+    } finally {
+        interp delete $child
+    }
+}
+
+# Decks of every existing ring: each kit cell, both views, the three ring types, a share,
+# shifts, a batch and the wrongly tied nand2_2 of wrong-tie-deck
+set existing_requests [list \
+    [list ring::job hd $corner 1.2 1e-9] \
+    [list ring::job hdll $corner 1.8 4e-10 -share 7] \
+    [list ring::job hd $corner 1.2 1e-9 -view plain] \
+    [list ring::job hdll $corner 1.2 1e-9 -view stress] \
+    [list ring::job hd $corner 1.0 2e-9 -cell nand2_2] \
+    [list ring::job hdll $corner 1.5 1e-9 -cell a21oi_1] \
+    [list ring::job hd $corner 1.2 1e-9 -cell mux2_1] \
+    [list ring::job hdll $corner 1.8 7e-10 -cell mux2_1 -step_fraction 400] \
+    [list ring::job hd $corner 1.2 1e-9 -ring inv_std] \
+    [list ring::job hd $corner 0.9 8e-9 -ring npass_i -share 1 -shifts {m.xstage1.xpass.msky130_fd_pr__nfet_01v8 0.03}] \
+    [list ring::job hdll $corner 1.2 2e-9 -ring ppass_i] \
+    "ring::nominal_job \[[list ring::batch_job hd $corner 1.2 2e-9 {{label nominal set {} restore {}} {label again set {} restore {}}} -ring npass_i]\]" \
+    [list apply {{corner} {
+        dict set ::lucidring::config cells ring_cells nand2_2 ties {B 0}
+        set job [ring::job hd $corner 1.8 1e-9 -cell nand2_2 -step_fraction 50]
+        dict set ::lucidring::config cells ring_cells nand2_2 ties {B 1}
+        return $job
+    }} $corner]]
+
+test decks-unchanged {the decks of the inv_1, nand2_2, a21oi_1 and mux2_1 rings and of the three ring types are byte for byte those of the ring code and cell table of commit 90a91d4} -body {
+    lassign [base_decks $existing_requests] old_code base
+    set current [lmap request $existing_requests {pool::deck_text [eval $request]}]
+    set same [lmap text $current base_text $base {string equal $text $base_text}]
+    puts "ring: [llength $same] decks against commit $base_commit, [llength [lsearch -all $same 1]] byte for byte equal"
+    list $old_code [lsort -unique $same]
+} -result {1 1}
 
 test bad-option {an unknown option fails} -body {
     ring::job hd $corner 1.8 1e-9 -steps 200
@@ -443,5 +591,44 @@ test report-wiring-mux {the wiring table follows the configuration of each cell}
     list [regexp -line {^\| mux2_1 \| S \| A0 to VPWR, A1 to VGND \| X \|$} $text] \
         [regexp -line {^\| a21oi_1 \| A1 \| A2 to VPWR, B1 to VGND \| Y \|$} $text] [regexp {stress} $text]
 } -result {1 1 0}
+
+# Made-up buf_8 points with the share of the closing inv_1 check the layout of its report
+puts "ring: report of the buf_8 ring and its closing inv_1"
+set buf8_points [dict create]
+foreach library {hd hdll} base {1.05e-9 1.12e-9} share {0.31 0.29} {
+    dict set buf8_points $library [list \
+        [dict create vdd 1.8 period $base frequency [expr {1.0 / $base}] share $share] \
+        [dict create vdd 1.2 period [expr {2.5 * $base}] frequency [expr {1.0 / (2.5 * $base)}] share [expr {$share + 0.02}]]]
+}
+
+test report-buf8-share {the buf_8 section gives the share of its closing inv_1 at every supply, and the method names the closing stage} -body {
+    set rows [ring::eq1_rows [dict create buf_8 $buf8_points] [dict create buf_8 [dict create hd {1.80 1.0e-9}]]]
+    set path [ring::report [file join $work rings_buf8.md] $corner [dict create inv_1 $made_up buf_8 $buf8_points] \
+        "lucidring rings" "test run" [list [ring::eq1_section $rows]]]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    list [regexp -line {^\| buf_8 \| A \| none \| X \|$} $text] \
+        [regexp {The buf_8 ring is the exception\. buf_8 follows its ring pin, so its ring closes through one inv_1 of the same library, which is placed as stage 1} $text] \
+        [regexp -line {^\| Supply \(V\) \| hd inv_1 share \(%\) \| hdll inv_1 share \(%\) \|$} $text] \
+        [regexp -line {^\| 1\.80 \| 31\.00 \| 29\.00 \|$} $text] [regexp -line {^\| 1\.20 \| 33\.00 \| 31\.00 \|$} $text] \
+        [regexp {An equal share of the 8 stages would be 12\.5%} $text] \
+        [regexp {The buf_8 chain holds its closing inv_1 as its first stage} $text] \
+        [regexp -all {share \(%\)} $text]
+} -result {1 1 1 1 1 1 1 2}
+
+test report-no-closing {a report without a ring that has a closing cell names no closing stage} -body {
+    set path [ring::report [file join $work rings_plain_cells.md] $corner [dict create nand2_2 $made_up] "lucidring rings" "test run" \
+        [list [ring::eq1_section [ring::eq1_rows [dict create nand2_2 $made_up] $predicted]]]]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    regexp {closing|share} $text
+} -result 0
+
+test report-buf8-no-share {a buf_8 point without the share of its closing inv_1 is refused with the ring and supply} -body {
+    set points [dict create hd [list [dict create vdd 1.8 period 1e-9 frequency 1e9]]]
+    ring::report [file join $work rings_bad.md] $corner [dict create buf_8 $points] "lucidring rings" "test run"
+} -returnCodes error -result {ring: the hd buf_8 ring at 1.80 V gives no share of its closing inv_1}
 
 tcltest::cleanupTests

@@ -48,6 +48,64 @@ proc hand_period {stages load inverting {scale 1}} {
     return [expr {$stages * ($rise + $fall) * 1e-9}]
 }
 
+# Return a + b * load + c * slew of one table's coefficients
+proc linear {coefficients load slew} {
+    lassign $coefficients a b c
+    return [expr {$a + $b * $load + $c * $slew}]
+}
+
+# Solve the self-consistent slews and return the Eq. (1) period of a ring of mixed.lib: the
+# inverter, then the buffers, each loading the next, the last loaded by the inverter. The
+# variants swap the inverter's rise and fall tables or load the last buffer by a buffer.
+proc mixed_hand_period {buffers {variant none}} {
+    # Tables of mixed.lib in ns and pF: constant, load and slew coefficients
+    set inverter [dict create cap 0.004 rise {0.012 2.5 0.30} fall {0.009 1.6 0.05} \
+        rise_slew {0.040 6.0 0.30} fall_slew {0.010 1.5 0.10}]
+    set buffer [dict create cap 0.007 rise {0.030 0.6 0.25} fall {0.034 0.5 0.05} \
+        rise_slew {0.030 1.5 0.15} fall_slew {0.008 0.4 0.05}]
+    if {$variant eq "swapped"} {
+        set inverter [dict create cap 0.004 rise [dict get $inverter fall] fall [dict get $inverter rise] \
+            rise_slew [dict get $inverter fall_slew] fall_slew [dict get $inverter rise_slew]]
+    }
+    set loads [lrepeat $buffers [dict get $buffer cap]]
+    lset loads end [dict get [expr {$variant eq "buffer-load" ? $buffer : $inverter}] cap]
+    set inverter_load [dict get $buffer cap]
+
+    # Write each edge's slew after the buffers as p + q times its slew before them
+    foreach edge {rise fall} {
+        set p($edge) 0.0
+        set q($edge) 1.0
+        foreach load $loads {
+            lassign [dict get $buffer ${edge}_slew] a b c
+            set p($edge) [expr {$a + $b * $load + $c * $p($edge)}]
+            set q($edge) [expr {$c * $q($edge)}]
+        }
+    }
+
+    # Close the ring: the inverter's rising output follows its falling input and the other way round
+    lassign [dict get $inverter rise_slew] a b rise_c
+    set rise_base [expr {$a + $b * $inverter_load}]
+    lassign [dict get $inverter fall_slew] a b fall_c
+    set fall_base [expr {$a + $b * $inverter_load}]
+    set u [expr {$p(rise) + $q(rise) * $rise_base}]
+    set v [expr {$q(rise) * $rise_c}]
+    set w [expr {$p(fall) + $q(fall) * $fall_base}]
+    set x [expr {$q(fall) * $fall_c}]
+    set rise_in [expr {($u + $v * $w) / (1.0 - $v * $x)}]
+    set fall_in [expr {$w + $x * $rise_in}]
+
+    # Add the rise and fall of every stage on its own input slews
+    set total [expr {[linear [dict get $inverter rise] $inverter_load $fall_in] + [linear [dict get $inverter fall] $inverter_load $rise_in]}]
+    set rise_slew [linear [dict get $inverter rise_slew] $inverter_load $fall_in]
+    set fall_slew [linear [dict get $inverter fall_slew] $inverter_load $rise_in]
+    foreach load $loads {
+        set total [expr {$total + [linear [dict get $buffer rise] $load $rise_slew] + [linear [dict get $buffer fall] $load $fall_slew]}]
+        set rise_slew [linear [dict get $buffer rise_slew] $load $rise_slew]
+        set fall_slew [linear [dict get $buffer fall_slew] $load $fall_slew]
+    }
+    return [expr {$total * 1e-9}]
+}
+
 # Chain output lines that pass every check, for the parser tests
 proc good_lines {} {
     set lines {}
@@ -139,6 +197,79 @@ test when-untied {with B free OpenSTA takes the slower group, which neither tie 
     list [near $untied [sta::ring_period [file join $cases when.lib] test_select A Y {B 0}]] \
         [near $untied [sta::ring_period [file join $cases when.lib] test_select_swapped A Y {B 1}]]
 } -result {0 0}
+
+# mixed.lib holds made-up linear tables under the names of the hd inv_1 and buf_8
+puts "sta: a ring of mixed cells, as the buf_8 ring with its closing inv_1"
+set inverter {sky130_fd_sc_hd__inv_1 A Y}
+set buffer {sky130_fd_sc_hd__buf_8 A X}
+
+test mixed-ring {one inverter and seven buffers match the hand calculation with their own slews and loads} -body {
+    set period [sta::mixed_ring_period [file join $cases mixed.lib] [list $inverter {*}[lrepeat 7 $buffer]]]
+    set expected [mixed_hand_period 7]
+    puts "sta: inv_1 and seven buf_8, Eq. (1) period $period s, by hand $expected s"
+    near $period $expected
+} -result 1
+
+test mixed-three {the stage count sets the chain length: one inverter and three buffers} -body {
+    set period [sta::mixed_ring_period [file join $cases mixed.lib] [list $inverter {*}[lrepeat 3 $buffer]]]
+    set expected [mixed_hand_period 3]
+    puts "sta: inv_1 and three buf_8, Eq. (1) period $period s, by hand $expected s"
+    near $period $expected
+} -result 1
+
+test mixed-rotated {the same ring started at its last buffer gives the same period, because the last stage is loaded by the first stage's cell} -body {
+    set period [sta::mixed_ring_period [file join $cases mixed.lib] [list {*}[lrepeat 7 $buffer] $inverter]]
+    puts "sta: seven buf_8 and inv_1, Eq. (1) period $period s"
+    near $period [mixed_hand_period 7]
+} -result 1
+
+test mixed-hand-resolves {the hand period moves by more than 100 times the tolerance where the inverter's rise and fall are swapped, the last buffer is loaded by a buffer, or the period is halved} -body {
+    set expected [mixed_hand_period 7]
+    set moves {}
+    foreach {name other} [list swapped [mixed_hand_period 7 swapped] buffer-load [mixed_hand_period 7 buffer-load] \
+            halved [expr {$expected / 2}]] {
+        set percent [expr {100.0 * ($other - $expected) / $expected}]
+        puts [format "sta: hand period %s moves %+.3f%%" $name $percent]
+        lappend moves [expr {abs($percent) > 100 * 1e-3}]
+    }
+    set moves
+} -result {1 1 1}
+
+test mixed-study-buf8 {study::eq1_period times the buf_8 ring as its closing inv_1 and seven buf_8 with their pins of config/cells.tcl} -body {
+    set period [study::eq1_period [file join $cases mixed.lib] hd buf_8]
+    puts "sta: study::eq1_period of the hd buf_8 ring on mixed.lib, $period s"
+    near $period [mixed_hand_period 7]
+} -result 1
+
+test mixed-study-inv1 {study::eq1_period still times a ring without a closing cell as a chain of one cell} -body {
+    set chain [sta::ring_period [file join $cases mixed.lib] sky130_fd_sc_hd__inv_1 A Y]
+    expr {[study::eq1_period [file join $cases mixed.lib] hd inv_1] == $chain}
+} -result 1
+
+test mixed-study-tied {a stage with side pins in a ring with a closing cell is refused} -setup {
+    set saved [lucidring::config cells ring_cells]
+    dict set ::lucidring::config cells ring_cells inv_1 ties {B 1}
+} -body {
+    study::eq1_period [file join $cases mixed.lib] hd buf_8
+} -cleanup {
+    dict set ::lucidring::config cells ring_cells $saved
+} -returnCodes error -result {study: the inv_1 stage of the buf_8 ring has side pins, which a chain of mixed cells cannot hold}
+
+test mixed-empty {a chain without stages is refused} -body {
+    sta::mixed_ring_period [file join $cases mixed.lib] {}
+} -returnCodes error -result {sta: a chain of mixed cells needs at least one stage}
+
+test mixed-garbled {a stage without its output pin is refused} -body {
+    sta::mixed_ring_period [file join $cases mixed.lib] [list $inverter {sky130_fd_sc_hd__buf_8 A}]
+} -returnCodes error -result {sta: the stage 'sky130_fd_sc_hd__buf_8 A' is not a cell, an input pin and an output pin}
+
+test mixed-same-pin {a stage that reads and drives one pin is refused} -body {
+    sta::mixed_ring_period [file join $cases mixed.lib] [list $inverter {sky130_fd_sc_hd__buf_8 A A}]
+} -returnCodes error -result {sta: the stage 'sky130_fd_sc_hd__buf_8 A A' reads and drives the same pin}
+
+test mixed-wrong-pin {a stage on a pin its cell lacks fails on the OpenSTA warning} -body {
+    sta::mixed_ring_period [file join $cases mixed.lib] [list $inverter {sky130_fd_sc_hd__buf_8 A Y}]
+} -returnCodes error -match glob -result {sta: OpenSTA * on *: Warning*instance stage2 port Y not found*}
 
 puts "sta: failures"
 test missing-liberty {a missing Liberty file fails} -body {

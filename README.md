@@ -79,7 +79,7 @@ On the committed libraries (run 103932a) and the sample (run 61be6c5) of commit 
 | `bin/lucidring liberty [sample\|full]` | characterises the cells of a build on their committed indexes: `sample` (the default) writes inv_1 and mux2_1 of both libraries to `build/liberty/sample/` and its report to `build/reports/`, and `full` writes every built cell to the committed libraries in `liberty/` and `reports/arc_check.md`; both write the Eq. (1) check libraries to `build/liberty/check/` |
 | `bin/lucidring stale` | fails when a committed library in `liberty/` is missing, holds other cells than `config/cells.tcl`, or records a digest that differs from that of its current characteriser files, deck templates, corner entry, indexes, netlists and kit header |
 | `bin/lucidring kit-tables` | simulates inv_1 of both libraries at tt_025C_1v80 on the kit's own 7 x 7 grid on the extracted and the stress view, compares each with the kit's own timing tables and writes `reports/kit_tables.md` |
-| `bin/lucidring rings` | checks that every stage of the rings of `homogeneous_rings` in `config/cells.tcl` inverts with its ties, sweeps those rings of both libraries, compares two supplies of every ring with Eq. (1), sweeps the inv_1 rings on the stress view and on the plain netlists for comparison, and writes `reports/rings.md` |
+| `bin/lucidring rings` | checks that every ring of `homogeneous_rings` in `config/cells.tcl` inverts with its ties (the buf_8 ring through its closing inv_1), sweeps those rings of both libraries with the share of the period that the closing inv_1 takes, compares two supplies of every ring with Eq. (1), sweeps the inv_1 rings on the stress view and on the plain netlists for comparison, and writes `reports/rings.md` |
 | `bin/lucidring kit-sigma` | probes the kit's own sigma of every device geometry and writes `reports/kit_sigma.md` |
 | `bin/lucidring range` | probes the kit sigma, runs the range study at tt, ss and ff, writes `reports/ring_range.md` and checks the allowed sweep of `config/sweep.tcl` |
 | `bin/lucidring sizing` | sweeps the candidate slow stages of `config/sizing.tcl`, writes `reports/cell_sizing.md` and checks `cells/` against the first candidate (a design step, not part of `make`) |
