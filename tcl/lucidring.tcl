@@ -69,7 +69,7 @@ proc lucidring::path {args} {
     return [file join $root {*}$args]
 }
 
-foreach part {kit deck cache measure pool table nldm truth index build ring sensitivity variation eq6 montecarlo liberty sta kitsigma range pending kittables study} {
+foreach part {kit deck cache measure pool table nldm truth index build ring sensitivity variation eq6 montecarlo liberty sta kitsigma range pending kittables histogram study} {
     set file [file join [file dirname [info script]] $part.tcl]
     if {[file exists $file]} {
         source $file
