@@ -506,6 +506,21 @@ proc study::kit_tables {command run} {
     puts "kit tables: wrote $path"
 }
 
+# Write the error histograms of the tables that the full sign-off runs compared
+proc study::histograms {command run} {
+    set folders [histogram::folders [lucidring::path build signoff] [kit::libraries]]
+    set studies [lmap library [dict keys $folders] {histogram::read_folder [dict get $folders $library] $library}]
+    set path [histogram::report [lucidring::report_path histograms.md] $studies [lucidring::path build plots] $command $run]
+    foreach study $studies {
+        foreach kind {kit ngspice} {
+            set summary [kittables::summary [dict get $study $kind]]
+            puts [format "histograms: %s %-7s %5d points, median %+.2f%%, worst %+.2f%%" [dict get $study library] $kind \
+                [dict get $summary points] [dict get $summary median] [dict get $summary worst percent]]
+        }
+    }
+    puts "histograms: wrote $path"
+}
+
 proc study::kit_sigma {command run} {
     set sigmas [kitsigma::study $command $run]
     puts "kit sigma: wrote [lucidring::report_path kit_sigma.md]"
