@@ -32,7 +32,7 @@ proc histogram::is_number {value} {
 }
 
 # Return the signed error of a value in percent of a reference's magnitude. The magnitude keeps
-# a value above the reference positive where a kit delay is negative, at the smallest slew and load.
+# a value above the reference positive where a kit delay is negative, at the largest slew and the smallest load.
 proc histogram::error_percent {value reference} {
     foreach number [list $value $reference] {
         if {![is_number $number]} {
@@ -365,7 +365,7 @@ proc histogram::report {path studies plots_folder command run} {
     set kit [dict get $edges kit]
     set ngspice [dict get $edges ngspice]
     lappend lines "" "## Errors and bins" "" \
-        "The kit error is taken at every point of `models/reference.CORNER.csv`, where signoff lines up each written table (`own_ps`) with the kit's table at the same point (`kit_ps`). It is (own_ps - kit_ps) / |kit_ps| x 100. The magnitude is used because a few kit delays at the smallest slew and load are negative, and with it a written value above the kit's is always positive. A kit value of zero stops the report." "" \
+        "The kit error is taken at every point of `models/reference.CORNER.csv`, where signoff lines up each written table (`own_ps`) with the kit's table at the same point (`kit_ps`). It is (own_ps - kit_ps) / |kit_ps| x 100. The magnitude is used because a few kit delays at the largest slew and the smallest load are negative, and with it a written value above the kit's is always positive. A kit value of zero stops the report." "" \
         "The ngspice error is taken at every delay and slew item of signoff's arcs check that carries `table_ps`, the written table's value at the checked point. The item's `ngspice_ps` holds two values, the lowest and the highest time of signoff's ngspice runs of the arc at that point, which cover the side states that the arc's `when` allows. Both are equal when the runs agree. The error is (table_ps - highest) / highest x 100. The highest is taken because the written tables hold the slowest side state, with its greatest delay and its greatest slew. Note that the arcs check does not judge the table against the highest value alone, so an item can pass that check and still show an error here beyond its tolerance." "" \
         "| Error | Bins | Below the bins | Above the bins |" "|---|---|---|---|" \
         [format "| kit | %d of %g%% from %g%% to %+g%% | under %g%% | %+g%% and over |" [expr {[llength $kit] - 1}] \
