@@ -240,59 +240,41 @@ test deck-title {the deck starts with its title and closes the ring on stage 7} 
     list [lindex [split $text \n] 0] [regexp {xstage1 stage7 0 0 vpwr vpwr stage1 sky130_fd_sc_hdll__inv_1} $text]
 } -result {{* inv_1 ring, sky130_fd_sc_hdll extracted netlists, tt_025C_1v80, 1.20 V} 1}
 
-# Build decks in a child interpreter with the ring code and cell table of the commit before
-# the closing stage. Return whether its initial state is the old one, which knows no
-# follower, and the deck texts. The texts are compared rather than cache keys, because a key
-# hashes the text beside files that both sides share.
-set base_commit 90a91d4
-proc base_decks {requests} {
-    set root [lucidring::path]
-    set cells_path [file join $::work base_cells.tcl]
-    set channel [open $cells_path w]
-    puts $channel [exec git -C $root show $::base_commit:config/cells.tcl]
-    close $channel
-    set child [interp create]
-    try {
-        $child eval [list set auto_path $::auto_path]
-        $child eval {package require lucidring}
-        $child eval [exec git -C $root show $::base_commit:tcl/ring.tcl]
-        $child eval [list dict set ::lucidring::config cells [lucidring::read_variables $cells_path]]
-        set texts [lmap request $requests {$child eval [list pool::deck_text [$child eval $request]]}]
-        return [list [expr {[string first follows [$child eval {info body ring::stages}]] < 0}] $texts]
-    } finally {
-        interp delete $child
+# Hold the decks of every existing ring to the digests that the ring code of the commit before
+# the closing stage wrote (tests/cases/ring/existing_decks.sha256 and its generator)
+package require sha256
+set ring_cases [file normalize [file join [file dirname [info script]] cases ring]]
+source [file join $ring_cases existing_requests.tcl]
+proc existing_digests {path} {
+    if {![file readable $path]} {
+        error "ring: cannot read the deck digests $path"
     }
+    set channel [open $path r]
+    set digests [lmap line [split [string trim [read $channel]] \n] {expr {[string match #* $line] ? [continue] : $line}}]
+    close $channel
+    foreach digest $digests {
+        if {![regexp {^[0-9a-f]{64}$} $digest]} {
+            error "ring: $path holds '$digest', which is not a sha256"
+        }
+    }
+    return $digests
 }
 
-# Decks of every existing ring: each kit cell, both views, the three ring types, a share,
-# shifts, a batch and the wrongly tied nand2_2 of wrong-tie-deck
-set existing_requests [list \
-    [list ring::job hd $corner 1.2 1e-9] \
-    [list ring::job hdll $corner 1.8 4e-10 -share 7] \
-    [list ring::job hd $corner 1.2 1e-9 -view plain] \
-    [list ring::job hdll $corner 1.2 1e-9 -view stress] \
-    [list ring::job hd $corner 1.0 2e-9 -cell nand2_2] \
-    [list ring::job hdll $corner 1.5 1e-9 -cell a21oi_1] \
-    [list ring::job hd $corner 1.2 1e-9 -cell mux2_1] \
-    [list ring::job hdll $corner 1.8 7e-10 -cell mux2_1 -step_fraction 400] \
-    [list ring::job hd $corner 1.2 1e-9 -ring inv_std] \
-    [list ring::job hd $corner 0.9 8e-9 -ring npass_i -share 1 -shifts {m.xstage1.xpass.msky130_fd_pr__nfet_01v8 0.03}] \
-    [list ring::job hdll $corner 1.2 2e-9 -ring ppass_i] \
-    "ring::nominal_job \[[list ring::batch_job hd $corner 1.2 2e-9 {{label nominal set {} restore {}} {label again set {} restore {}}} -ring npass_i]\]" \
-    [list apply {{corner} {
-        dict set ::lucidring::config cells ring_cells nand2_2 ties {B 0}
-        set job [ring::job hd $corner 1.8 1e-9 -cell nand2_2 -step_fraction 50]
-        dict set ::lucidring::config cells ring_cells nand2_2 ties {B 1}
-        return $job
-    }} $corner]]
+test decks-unchanged {the decks of the inv_1, nand2_2, a21oi_1 and mux2_1 rings and of the three ring types are byte for byte those that the ring code before the closing stage wrote} -body {
+    set committed [existing_digests [file join $ring_cases existing_decks.sha256]]
+    set current [lmap request $existing_requests {sha2::sha256 -hex [pool::deck_text [eval $request]]}]
+    set same [lmap digest $current base $committed {string equal $digest $base}]
+    puts "ring: [llength $current] decks against [llength $committed] committed digests, [llength [lsearch -all $same 1]] equal"
+    list [llength $current] [llength $committed] [lsort -unique $same]
+} -result {13 13 1}
 
-test decks-unchanged {the decks of the inv_1, nand2_2, a21oi_1 and mux2_1 rings and of the three ring types are byte for byte those of the ring code and cell table of commit 90a91d4} -body {
-    lassign [base_decks $existing_requests] old_code base
-    set current [lmap request $existing_requests {pool::deck_text [eval $request]}]
-    set same [lmap text $current base_text $base {string equal $text $base_text}]
-    puts "ring: [llength $same] decks against commit $base_commit, [llength [lsearch -all $same 1]] byte for byte equal"
-    list $old_code [lsort -unique $same]
-} -result {1 1}
+test decks-digests-garbled {a digest file with a line that is not a sha256 fails with its path} -body {
+    set path [file join $work garbled.sha256]
+    set channel [open $path w]
+    puts $channel "# made up\n0123abcd"
+    close $channel
+    existing_digests $path
+} -returnCodes error -match glob -result {ring: */garbled.sha256 holds '0123abcd', which is not a sha256}
 
 test bad-option {an unknown option fails} -body {
     ring::job hd $corner 1.8 1e-9 -steps 200
