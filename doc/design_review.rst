@@ -1,7 +1,7 @@
 Design review
 =============
 
-Rows 1 to 11 of this table hold the findings of *Design review of the first plan*, rows 12 to 16 those of its *Review of the change after the first landing*, rows 17 to 20 those of its *Review of the change after the third landing*, rows S1 to S4 hold the cases of *Cases from a second review of the plan*, rows R1 to R3 hold the finds of a check of the inv_1 sample libraries at review, which drew 20 random points inside each table and simulated them directly, rows T1 to T5 hold what the sensitivity and Monte Carlo runs found, rows T6 to T9 hold what the move to the extracted layouts found, and rows T10 and T11 hold the rising-edge gap to the kit's tables and the noise of the small sensitivities, and rows T12 to T14 hold a fault of the job pool found while the indexes were searched, a false stop of the outlier check on hd nand2_2 and the pin capacitance that Eq. (1) of the nand2_2 ring needs. For each one you can find its severity, its fix and the test or run that covers it, and where a part is not built yet the last column names the test that will cover it and its row key in ``signoff/pending``.
+Rows 1 to 11 of this table hold the findings of *Design review of the first plan*, rows 12 to 16 those of its *Review of the change after the first landing*, rows 17 to 20 those of its *Review of the change after the third landing*, rows S1 to S4 hold the cases of *Cases from a second review of the plan*, rows R1 to R3 hold the finds of a check of the inv_1 sample libraries at review, which drew 20 random points inside each table and simulated them directly, rows T1 to T5 hold what the sensitivity and Monte Carlo runs found, rows T6 to T9 hold what the move to the extracted layouts found, and rows T10 and T11 hold the rising-edge gap to the kit's tables and the noise of the small sensitivities, rows T12 to T14 hold a fault of the job pool found while the indexes were searched, a false stop of the outlier check on hd nand2_2 and the pin capacitance that Eq. (1) of the nand2_2 ring needs, and row T15 holds the cost of the long settling windows of mux2_1. For each one you can find its severity, its fix and the test or run that covers it, and where a part is not built yet the last column names the test that will cover it and its row key in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -217,3 +217,8 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - high
      - The written pin capacitance, rise and fall apart, is the greatest over the pin's side states. With it Eq. (1) gave 0.6452 ns and 0.7244 ns for the same rings (``reports/rings.md`` of run 103932a), and signoff's capacitance items, which span the states, passed for every pin.
      - ``pin-capacitance-first``, ``pin-capacitance-second`` and ``pin-capacitance-none`` in ``tests/nldm.test``, and the Eq. (1) table of ``reports/rings.md``.
+   * - T15
+     - A CI run took longer than its 60 minutes on two cores (4,038 s), and the NLDM of mux2_1 was the largest part of it. At 1.2 V and at the lightest loads the index search ended with settling times 16 times the first estimate, because the cell's two stages are slow there, while the step stayed a fiftieth of the expected edge, which the 10 ps floor set to 0.2 ps. One run of the hd S to X deck at 0.088 ns and 0.5 fF then held 37,800 steps, 691 of them across its 138 ps output edge. In a ``make sample`` of commit ed51825 on two cores of a loaded machine, the hd mux2_1 grid and centre decks at tt_025C_1v80 took 411 s and its 1.2 V decks 166 s, against 24 s for inv_1 at tt_025C_1v80.
+     - medium
+     - A run's step is the expected edge's or a 4000th of its whole window, whichever is coarser. The window sets it only where the settling time is long. The indexes of every cell were searched again on the new decks, and their grids did not change.
+     - ``step-halved-window-hd`` and ``step-halved-window-hdll`` (the hd and hdll mux2_1 S to X at 1.2 V, 0.01 ns and 0.5 fF with 16 times the settling time, where the window sets the step: halving it moved every delay and slew by at most 0.029 and 0.048 of the 0.2% or 0.1 ps limit), and ``window-step-edge``, ``window-step-window``, ``window-step-length`` and ``window-step-batched`` in ``tests/nldm.test``.

@@ -4,33 +4,33 @@ Each arc's index is the kit cell's grid refined by the midpoint rule: a midpoint
 
 | Library | Corner | Cell | Arc | when | Index | Lattice points | Worst (of the bound) | Worst table | Slowest side state, rise; fall | Digest current |
 |---|---|---|---|---|---|---|---|---|---|---|
-| hd | tt_025C_1v20 | a21oi_1 | A1-Y | none | 10x12 | 1545 | 0.327 | fall_transition | A2=1,B1=0 120; A2=1,B1=0 120 | yes |
-| hd | tt_025C_1v20 | inv_1 | A-Y | none | 12x13 | 2049 | 0.399 | fall_transition | alone 156; alone 156 | yes |
-| hd | tt_025C_1v20 | mux2_1 | S-X/negative | A0&!A1 | 11x10 | 1407 | 0.717 | cell_rise | A0=1,A1=0 110; A0=1,A1=0 110 | yes |
+| hd | tt_025C_1v20 | a21oi_1 | A1-Y | none | 10x12 | 1545 | 0.326 | fall_transition | A2=1,B1=0 120; A2=1,B1=0 120 | yes |
+| hd | tt_025C_1v20 | inv_1 | A-Y | none | 12x13 | 2049 | 0.398 | fall_transition | alone 156; alone 156 | yes |
+| hd | tt_025C_1v20 | mux2_1 | S-X/negative | A0&!A1 | 11x10 | 1407 | 0.718 | cell_rise | A0=1,A1=0 110; A0=1,A1=0 110 | yes |
 | hd | tt_025C_1v20 | nand2_2 | A-Y | none | 11x12 | 1713 | 0.372 | fall_transition | B=1 132; B=1 132 | yes |
 | hd | tt_025C_1v80 | a21oi_1 | A1-Y | none | 11x13 | 1866 | 0.393 | fall_transition | A2=1,B1=0 143; A2=1,B1=0 143 | yes |
 | hd | tt_025C_1v80 | a21oi_1 | A2-Y | none | 10x13 | 1683 | 0.403 | fall_transition | A1=1,B1=0 130; A1=1,B1=0 130 | yes |
 | hd | tt_025C_1v80 | a21oi_1 | B1-Y | none | 13x13 | 2232 | 0.349 | cell_fall | A1=1,A2=0 169; A1=1,A2=0 169 | yes |
 | hd | tt_025C_1v80 | inv_1 | A-Y | none | 13x13 | 2232 | 0.445 | cell_fall | alone 169; alone 169 | yes |
-| hd | tt_025C_1v80 | mux2_1 | A0-X | none | 9x11 | 1254 | 0.360 | cell_rise | A1=0,S=0 35, A1=1,S=0 64; A1=1,S=0 99 | yes |
+| hd | tt_025C_1v80 | mux2_1 | A0-X | none | 9x11 | 1254 | 0.361 | cell_rise | A1=0,S=0 35, A1=1,S=0 64; A1=1,S=0 99 | yes |
 | hd | tt_025C_1v80 | mux2_1 | A1-X | none | 9x11 | 1254 | 0.362 | cell_rise | A0=0,S=1 37, A0=1,S=1 62; A0=1,S=1 99 | yes |
-| hd | tt_025C_1v80 | mux2_1 | S-X/positive | !A0&A1 | 9x10 | 1131 | 0.225 | cell_rise | A0=0,A1=1 90; A0=0,A1=1 90 | yes |
+| hd | tt_025C_1v80 | mux2_1 | S-X/positive | !A0&A1 | 9x10 | 1131 | 0.226 | cell_rise | A0=0,A1=1 90; A0=0,A1=1 90 | yes |
 | hd | tt_025C_1v80 | mux2_1 | S-X/negative | A0&!A1 | 12x9 | 1377 | 0.915 | cell_rise | A0=1,A1=0 108; A0=1,A1=0 108 | yes |
 | hd | tt_025C_1v80 | nand2_2 | A-Y | none | 13x13 | 2232 | 0.433 | cell_fall | B=1 169; B=1 169 | yes |
 | hd | tt_025C_1v80 | nand2_2 | B-Y | none | 13x13 | 2232 | 0.353 | cell_fall | A=1 169; A=1 169 | yes |
-| hdll | tt_025C_1v20 | a21oi_1 | A1-Y | none | 10x12 | 1545 | 0.303 | fall_transition | A2=1,B1=0 120; A2=1,B1=0 120 | yes |
-| hdll | tt_025C_1v20 | inv_1 | A-Y | none | 11x12 | 1713 | 0.417 | fall_transition | alone 132; alone 132 | yes |
+| hdll | tt_025C_1v20 | a21oi_1 | A1-Y | none | 10x12 | 1545 | 0.302 | fall_transition | A2=1,B1=0 120; A2=1,B1=0 120 | yes |
+| hdll | tt_025C_1v20 | inv_1 | A-Y | none | 11x12 | 1713 | 0.416 | fall_transition | alone 132; alone 132 | yes |
 | hdll | tt_025C_1v20 | mux2_1 | S-X/negative | A0&!A1 | 7x7 | 576 | 0.319 | cell_rise | A0=1,A1=0 49; A0=1,A1=0 49 | yes |
 | hdll | tt_025C_1v20 | nand2_2 | A-Y | none | 10x12 | 1545 | 0.377 | rise_transition | B=1 120; B=1 120 | yes |
-| hdll | tt_025C_1v80 | a21oi_1 | A1-Y | none | 11x13 | 1866 | 0.341 | cell_rise | A2=1,B1=0 143; A2=1,B1=0 143 | yes |
+| hdll | tt_025C_1v80 | a21oi_1 | A1-Y | none | 11x13 | 1866 | 0.340 | cell_rise | A2=1,B1=0 143; A2=1,B1=0 143 | yes |
 | hdll | tt_025C_1v80 | a21oi_1 | A2-Y | none | 10x13 | 1683 | 0.437 | fall_transition | A1=1,B1=0 130; A1=1,B1=0 130 | yes |
 | hdll | tt_025C_1v80 | a21oi_1 | B1-Y | none | 12x13 | 2049 | 0.376 | cell_fall | A1=1,A2=0 156; A1=1,A2=0 156 | yes |
 | hdll | tt_025C_1v80 | inv_1 | A-Y | none | 13x13 | 2232 | 0.376 | cell_fall | alone 169; alone 169 | yes |
 | hdll | tt_025C_1v80 | mux2_1 | A0-X | none | 10x12 | 1545 | 0.316 | fall_transition | A1=0,S=0 56, A1=1,S=0 64; A1=1,S=0 120 | yes |
 | hdll | tt_025C_1v80 | mux2_1 | A1-X | none | 9x13 | 1500 | 0.385 | cell_rise | A0=1,S=1 109, A0=0,S=1 8; A0=1,S=1 117 | yes |
-| hdll | tt_025C_1v80 | mux2_1 | S-X/positive | !A0&A1 | 8x10 | 993 | 0.311 | cell_rise | A0=0,A1=1 80; A0=0,A1=1 80 | yes |
-| hdll | tt_025C_1v80 | mux2_1 | S-X/negative | A0&!A1 | 12x9 | 1377 | 0.713 | cell_rise | A0=1,A1=0 108; A0=1,A1=0 108 | yes |
+| hdll | tt_025C_1v80 | mux2_1 | S-X/positive | !A0&A1 | 8x10 | 993 | 0.312 | cell_rise | A0=0,A1=1 80; A0=0,A1=1 80 | yes |
+| hdll | tt_025C_1v80 | mux2_1 | S-X/negative | A0&!A1 | 12x9 | 1377 | 0.714 | cell_rise | A0=1,A1=0 108; A0=1,A1=0 108 | yes |
 | hdll | tt_025C_1v80 | nand2_2 | A-Y | none | 12x13 | 2049 | 0.432 | fall_transition | B=1 156; B=1 156 | yes |
 | hdll | tt_025C_1v80 | nand2_2 | B-Y | none | 12x13 | 2049 | 0.341 | cell_fall | A=1 156; A=1 156 | yes |
 
-The index files were made by `lucidring index a21oi_1` in run 54c068f152d2 with uncommitted changes, 2026-12-21 00:33 UTC, `lucidring index inv_1` in run 54c068f152d2, 2026-12-21 00:32 UTC, `lucidring index mux2_1` in run 54c068f152d2 with uncommitted changes, 2026-12-21 00:34 UTC, `lucidring index nand2_2` in run 54c068f152d2 with uncommitted changes, 2026-12-21 00:33 UTC. This report was made by `lucidring index mux2_1` in run 54c068f152d2 with uncommitted changes, 2026-12-21 00:34 UTC.
+The index files were made by `lucidring index a21oi_1 hd` in run 5ae1fa80652f, 2026-12-21 04:11 UTC, `lucidring index a21oi_1 hdll` in run 90a91d43e712 with uncommitted changes, 2026-12-21 04:36 UTC, `lucidring index inv_1 hd` in run 90a91d43e712 with uncommitted changes, 2026-12-21 04:42 UTC, `lucidring index inv_1 hdll` in run 90a91d43e712 with uncommitted changes, 2026-12-21 04:47 UTC, `lucidring index mux2_1 hd` in run 5ae1fa80652f, 2026-12-21 04:11 UTC, `lucidring index mux2_1 hdll` in run 5ae1fa80652f, 2026-12-21 04:11 UTC, `lucidring index nand2_2 hd` in run 90a91d43e712 with uncommitted changes, 2026-12-21 04:37 UTC, `lucidring index nand2_2 hdll` in run 90a91d43e712 with uncommitted changes, 2026-12-21 04:41 UTC. This report was made by `lucidring index a21oi_1 hdll` in run 90a91d43e712 with uncommitted changes, 2026-12-21 04:36 UTC.
