@@ -91,7 +91,7 @@ Eq. (1) is evaluated by OpenSTA on the written Liberty of each library: a chain 
 | a21oi_1 | hdll | 1.20 | 5.9990 | 5.9870 | -0.20 | yes |
 | mux2_1 | hd | 1.80 | 3.8451 | 3.9044 | +1.54 | yes |
 | mux2_1 | hd | 1.20 | 14.0633 | 14.2430 | +1.28 | yes |
-| mux2_1 | hdll | 1.80 | 4.3803 | 4.4950 | +2.62 | yes |
-| mux2_1 | hdll | 1.20 | 17.3550 | 17.6806 | +1.88 | yes |
+| mux2_1 | hdll | 1.80 | 4.3803 | 4.4951 | +2.62 | yes |
+| mux2_1 | hdll | 1.20 | 17.3550 | 17.6804 | +1.87 | yes |
 
-This report was made by `lucidring run` in run 103932a13aab, 2026-12-21 00:43 UTC.
+This report was made by `lucidring run` in run 3ae79659f1ef, 2026-12-21 05:12 UTC.
