@@ -84,7 +84,7 @@ proc range::study {corners libraries types sigmas args} {
     }
     set supplies [supplies]
     if {$floor ne ""} {
-        set supplies [lmap vdd $supplies {expr {$vdd >= $floor - 1e-9 ? $vdd : [continue]}}]
+        set supplies [lmap vdd $supplies {if {$vdd < $floor - 1e-9} continue; set vdd}]
         if {![llength $supplies]} {
             error "range: no supply of the study lies at or above the floor of $floor V"
         }

@@ -112,7 +112,7 @@ proc made_up_sigmas {library type} {
     }
     return $sigmas
 }
-test nominal-same-periods "a nominal sweep to 1.80 V gives the whole study's periods at every supply, and runs no shifted ring" -body {
+test nominal-same-periods "a nominal sweep to 1.80 V gives the whole study's periods at every supply, with the study's own supplies, and runs no shifted ring" -body {
     set sigmas [made_up_sigmas hd inv_std]
     set key [list hd inv_std $corner]
     set whole [dict get [range::study [list $corner] hd inv_std $sigmas -floor 1.80] $key points]
@@ -124,7 +124,7 @@ test nominal-same-periods "a nominal sweep to 1.80 V gives the whole study's per
         [expr {[lmap point $whole {dict get $point period}] eq [lmap point $nominal {dict get $point period}]}] \
         [llength [lmap point $whole {expr {[dict exists $point shifted] ? 1 : [continue]}}]] \
         [llength [lmap point $nominal {expr {[dict exists $point shifted] ? 1 : [continue]}}]]
-} -result {{1.95 1.9 1.85 1.8} {1.95 1.9 1.85 1.8} 1 1 0}
+} -result {{1.950 1.900 1.850 1.800} {1.950 1.900 1.850 1.800} 1 1 0}
 test nominal-floor-garbled "a garbled floor fails" -body {
     range::study [list $corner] hd inv_std {} -shifts 0 -floor 0.9x
 } -returnCodes error -result {range: the floor of a sweep must be a supply in volts, not '0.9x'}
