@@ -36,6 +36,17 @@ proc edit_file {path pattern replacement} {
     close $channel
 }
 
+# Change the last digit of an index's digest, whatever it is
+proc flip_last_digit {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^set digest [0-9a-f]*([0-9a-f])$} $text -> last]} {
+        error "index: $path holds no digest to change"
+    }
+    edit_file $path {^(set digest [0-9a-f]*)[0-9a-f]$} "\\1[expr {$last eq "0" ? "1" : "0"}]"
+}
+
 puts "index: reading committed indexes"
 test index-read "an index written for the current netlist, template and header reads back" -body {
     write_index
@@ -50,8 +61,7 @@ test index-missing "a missing index fails and names the cell and file" -body {
 
 test index-mismatched "an index whose digest differs by one character fails and names the cell and file" -body {
     set path [write_index]
-    edit_file $path {^(set digest .*)0$} {\11}
-    edit_file $path {^(set digest .*)[1-9a-f]$} {\10}
+    flip_last_digit $path
     index::read $context
 } -returnCodes error -match glob -result "index: the index */inv_1.tcl of sky130_fd_sc_hd__inv_1 does not match its deck template, measurement code, netlist or kit header; run lucidring index inv_1 hd tt_025C_1v80"
 
