@@ -4,6 +4,9 @@
 
 all:
 	tclsh bin/lucidring run
+	signoff run signoff/lucidring_hd_full.toml
+	signoff run signoff/lucidring_hdll_full.toml
+	tclsh bin/lucidring histograms
 
 test:
 	tclsh tests/all.tcl

@@ -5,7 +5,7 @@
 set kit_cells {inv_1 nand2_2 a21oi_1 mux2_1 xor2_1 buf_8}
 
 # Cells of the written libraries and of the committed sample, by short name
-set cells {inv_1 nand2_2 a21oi_1 mux2_1}
+set cells {inv_1 nand2_2 a21oi_1 mux2_1 xor2_1 buf_8}
 set sample_cells {inv_1 mux2_1}
 
 # Ring pin, side-pin ties and output of each ring cell, and the devices that the
