@@ -47,4 +47,4 @@ Each arc's index is the kit cell's grid refined by the midpoint rule: a midpoint
 | hdll | tt_025C_1v80 | xor2_1 | B-X/positive | !A | 8x8 | 777 | 0.577 | fall_transition | A=0 64; A=0 64 | yes |
 | hdll | tt_025C_1v80 | xor2_1 | B-X/negative | A | 11x13 | 1866 | 0.289 | cell_fall | A=1 143; A=1 143 | yes |
 
-The index files were made by `lucidring index a21oi_1 hd` in run 5ae1fa80652f, 2026-12-21 04:11 UTC, `lucidring index a21oi_1 hdll` in run 90a91d43e712 with uncommitted changes, 2026-12-21 04:36 UTC, `lucidring index buf_8` in run a1fe9abdf294 with uncommitted changes, 2026-12-21 06:28 UTC, `lucidring index inv_1 hd` in run 90a91d43e712 with uncommitted changes, 2026-12-21 04:42 UTC, `lucidring index inv_1 hdll` in run 90a91d43e712 with uncommitted changes, 2026-12-21 04:47 UTC, `lucidring index mux2_1 hd` in run 5ae1fa80652f, 2026-12-21 04:11 UTC, `lucidring index mux2_1 hdll` in run 5ae1fa80652f, 2026-12-21 04:11 UTC, `lucidring index nand2_2 hd` in run 90a91d43e712 with uncommitted changes, 2026-12-21 04:37 UTC, `lucidring index nand2_2 hdll` in run 90a91d43e712 with uncommitted changes, 2026-12-21 04:41 UTC, `lucidring index xor2_1` in run a1fe9abdf294, 2026-12-21 06:28 UTC. This report was made by `lucidring index buf_8` in run a1fe9abdf294 with uncommitted changes, 2026-12-21 06:28 UTC.
+The index files were made by `lucidring index a21oi_1 hd` in run 5ae1fa80652f, 2026-12-21 04:11 UTC, `lucidring index a21oi_1 hdll` in run 90a91d43e712 with uncommitted changes, 2026-12-21 04:36 UTC, `lucidring index buf_8` in run 9934560ca7a1, 2026-12-21 06:32 UTC, `lucidring index inv_1 hd` in run 90a91d43e712 with uncommitted changes, 2026-12-21 04:42 UTC, `lucidring index inv_1 hdll` in run 90a91d43e712 with uncommitted changes, 2026-12-21 04:47 UTC, `lucidring index mux2_1 hd` in run 5ae1fa80652f, 2026-12-21 04:11 UTC, `lucidring index mux2_1 hdll` in run 5ae1fa80652f, 2026-12-21 04:11 UTC, `lucidring index nand2_2 hd` in run 90a91d43e712 with uncommitted changes, 2026-12-21 04:37 UTC, `lucidring index nand2_2 hdll` in run 90a91d43e712 with uncommitted changes, 2026-12-21 04:41 UTC, `lucidring index xor2_1` in run a1fe9abdf294, 2026-12-21 06:28 UTC. This report was made by `lucidring index buf_8` in run 9934560ca7a1, 2026-12-21 06:32 UTC.
