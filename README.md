@@ -11,16 +11,17 @@ On a fresh machine two commands do all the set-up and work:
 ```
 make          # the whole study: extract the kit layouts, characterise, write the libraries, compare
               # inv_1 with the kit's tables, sweep the rings, compute the sensitivities, run the
-              # Monte Carlo at every supply and write the reports
+              # Monte Carlo at every supply, write the reports, sign off the committed libraries
+              # and draw the histograms of their table errors
 make test     # extract the kit layouts, then run the tests; the last line reads
               # "N passed, N failed, N listed misses"
 ```
 
 `make test` runs the test files two at a time, each in its own process with its own cache and run folders, and prints each file's output whole when the file ends (`LUCIDRING_TEST_JOBS` sets another count). A test that fails today stands in `signoff/pending` as `miss:test/FILE/NAME` with its measured error. `make test` prints it as a listed miss and does not fail on it, but fails on any other failure and on a listed test that passes or does not run. An accuracy gate can't stand on the list. The list holds no such row today.
 
-There are two builds. `make` is the whole study: it characterises every built cell (inv_1, nand2_2, a21oi_1 and mux2_1) of both libraries on the committed indexes into the committed libraries in `liberty/`, checks them at the half-point lattice, and writes the committed reports in `reports/`. `make sample` is the build that CI runs: the kit layouts extracted, inv_1 and mux2_1 of both libraries at every written corner in `build/liberty/sample/` with their 1.2 V check libraries, the inv_1 and mux2_1 rings, the sensitivities at the supplies of the gated comparisons (0.90 and 1.80 V, which are also the ends of every allowed sweep, where the step checks run), Eq. (6) and the Monte Carlo of the gated comparisons alone, with its reports in `build/reports/`, so that the committed reports in `reports/` stay those of `make`. `liberty/sample/` holds the committed sample, copied from a `make sample` by `lucidring keep-sample`. The index search (`lucidring index`) is in neither build.
+There are two builds. `make` is the whole study: it characterises every built cell (inv_1, nand2_2, a21oi_1, mux2_1, xor2_1 and buf_8) of both libraries on the committed indexes into the committed libraries in `liberty/`, checks them at the half-point lattice, and writes the committed reports in `reports/`. `make sample` is the build that CI runs: the kit layouts extracted, inv_1 and mux2_1 of both libraries at every written corner in `build/liberty/sample/` with their 1.2 V check libraries, the inv_1 and mux2_1 rings, the sensitivities at the supplies of the gated comparisons (0.90 and 1.80 V, which are also the ends of every allowed sweep, where the step checks run), Eq. (6) and the Monte Carlo of the gated comparisons alone, with its reports in `build/reports/`, so that the committed reports in `reports/` stay those of `make`. `liberty/sample/` holds the committed sample, copied from a `make sample` by `lucidring keep-sample`. The index search (`lucidring index`) is in neither build.
 
-`.ci/run` installs what is missing, runs `make sample` and `make test`, runs `signoff run` on every configuration in `signoff/`, runs `lucidring stale` and prints the pending list. CI proves three things about the committed libraries. signoff's `[[rebuilt]]` holds every committed sample file to the sample that CI has just built. `tests/twins.test` holds every group of each sample cell to the same cell in the committed library. Each committed library records in its header comment a digest of everything that made it (the characteriser's Tcl files, the deck templates, the corner entry, and each cell's committed index, netlist and kit header), and `lucidring stale` fails when any of them has changed since, so a change to the characteriser fails CI until `make` is run and its libraries committed.
+`.ci/run` installs what is missing, runs `make sample` and `make test`, runs `signoff run` on every configuration in `signoff/`, draws the table-error histograms of the committed libraries from their sign-off runs with `lucidring histograms`, runs `lucidring stale` and prints the pending list. CI proves three things about the committed libraries. signoff's `[[rebuilt]]` holds every committed sample file to the sample that CI has just built. `tests/twins.test` holds every group of each sample cell to the same cell in the committed library. Each committed library records in its header comment a digest of everything that made it (the characteriser's Tcl files, the deck templates, the corner entry, and each cell's committed index, netlist and kit header), and `lucidring stale` fails when any of them has changed since, so a change to the characteriser fails CI until `make` is run and its libraries committed.
 
 ### Budgets
 
@@ -53,7 +54,7 @@ The kit must be in `$PDK_ROOT` (sky130A with sky130_fd_sc_hd, and sky130_fd_sc_h
 | OpenSTA 3.1.0 (`sta`) | Eq. (1) of the written Liberty, reading every written file | on the machine |
 | Yosys | reading every written file (through `signoff`) | on the machine |
 | `signoff` | the project's sign-off, and `signoff extract`, which writes the extracted netlist of every kit cell | on the machine |
-| gnuplot | the PNG plots of the Monte Carlo histograms | Debian `gnuplot-nox` |
+| gnuplot | the PNG plots of the Monte Carlo and table-error histograms | Debian `gnuplot-nox` |
 
 Every package that the specification names is served.
 
@@ -93,6 +94,7 @@ On the committed libraries (run 103932a) and the sample (run 61be6c5) of commit 
 | `bin/lucidring bench` | times an arc point of hd inv_1 at tt_025C_1v80 on the 13 loads of the committed table's middle slew, as 13 decks of their own through the pool and as one batched deck in one ngspice, in a cache of its own under `build/bench/`, and prints the cost of a point of each and their ratio (the pool's time counts both workers) |
 | `bin/lucidring keep-sample` | copies the built sample libraries into `liberty/sample/` |
 | `bin/lucidring pending` | checks and prints `signoff/pending` |
+| `bin/lucidring histograms` | reads the full sign-off runs in `build/signoff/lucidring_hd_full/` and `build/signoff/lucidring_hdll_full/` and writes `reports/histograms.md` and its gnuplot plots in `build/plots/`; it fails when either run or its reference file or arcs items are missing |
 
 A command that fails prints the job, cell or file at fault. A failed ngspice job leaves its deck and log in its worker folder (`build/run/worker1` or `build/run/worker2`) and nothing is cached for it. One process at a time may run ngspice jobs in `build/run`: the pool records its process id in `build/run/owner`, a second process stops with that id while the first still runs, and a run whose output names another deck's circuit title fails its job.
 
@@ -147,7 +149,7 @@ Each ring has seven stages and starts from `.ic` values of one valid state on ev
 | a21oi_1 | A1 | A2 to VPWR, B1 to VGND | Y = !A1 |
 | mux2_1 | S | A0 to VPWR, A1 to VGND | X = !S |
 
-The pins and ties are set in `ring_cells` of `config/cells.tcl`. `homogeneous_rings` names the cells that `make` sweeps (all four) and `sample_homogeneous_rings` those of `make sample` (inv_1 and mux2_1). Before any deck is built, the kit's function of each cell is evaluated with its ties at both levels of the ring pin, and a stage that does not invert stops the run with the ring's library, cell and ties. A side pin tied the wrong way holds every stage output at one level, and such a deck would otherwise fail only after its three retries (test `wrong-tie-deck`, 28 s for hd nand2_2 with B tied to VGND at a coarse step). The stress and plain comparisons are run for inv_1 alone. In `reports/rings.md` of run 103932a every ring oscillates from 1.8 V down to 1.0 V. At 1.8 V the hd rings take 0.528 ns (inv_1), 0.662 ns (nand2_2), 1.316 ns (a21oi_1) and 3.845 ns (mux2_1), and the hdll rings 0.602, 0.751, 1.512 and 4.380 ns. Eq. (1) lies within 10% of ngspice for every ring at 1.8 V and 1.2 V: the worst is hd nand2_2 at 1.2 V, -6.47%, and mux2_1 lies at +1.28% to +2.62%.
+The pins and ties are set in `ring_cells` of `config/cells.tcl`. `homogeneous_rings` names the cells that `make` sweeps (all six) and `sample_homogeneous_rings` those of `make sample` (inv_1 and mux2_1). Before any deck is built, the kit's function of each cell is evaluated with its ties at both levels of the ring pin, and a stage that does not invert stops the run with the ring's library, cell and ties. A side pin tied the wrong way holds every stage output at one level, and such a deck would otherwise fail only after its three retries (test `wrong-tie-deck`, 28 s for hd nand2_2 with B tied to VGND at a coarse step). The stress and plain comparisons are run for inv_1 alone. In `reports/rings.md` of run 103932a every ring oscillates from 1.8 V down to 1.0 V. At 1.8 V the hd rings take 0.528 ns (inv_1), 0.662 ns (nand2_2), 1.316 ns (a21oi_1) and 3.845 ns (mux2_1), and the hdll rings 0.602, 0.751, 1.512 and 4.380 ns. Eq. (1) lies within 10% of ngspice for every ring at 1.8 V and 1.2 V: the worst is hd nand2_2 at 1.2 V, -6.47%, and mux2_1 lies at +1.28% to +2.62%.
 
 Eq. (1) holds the side pins of every stage of its OpenSTA chain at the ring's ties with `set_case_analysis`, so that an arc with timing groups under `when` conditions is timed by the group of the ring's own state. OpenSTA 3.1.0 times the path through that group but merges the output slews of every group of the arc, so the chain script also disables every arc that the ties leave constant. The tests of Eq. (1) hold a chain of a two-input cell, whose two groups on one pin differ threefold in their constant and load terms, to the period worked by hand in both tie orders.
 
@@ -245,6 +247,7 @@ Each ring and supply is compared with Eq. (6) on variances, and `reports/monteca
 | `reports/sensitivity.md` | the per-transistor sensitivities of the extraction rings, the slow-stage ratios and the step checks |
 | `reports/eq6.md` | the frequency sigma that Eq. (6) predicts for each ring, library and supply under each variation model |
 | `reports/montecarlo.md` | the injected Monte Carlo of the extraction rings against Eq. (6), with its histograms |
+| `reports/histograms.md` | the error of every written timing table against the kit's own tables and against signoff's ngspice runs, by library and cell, with its text histograms (the PNG plots are in `build/plots/`) |
 | `signoff/pending` | every part of the specification that is not built or not met, with its reason |
 | `doc/design_review.rst` | the project's review table: each finding, its fix and the test or run that covers it |
 
