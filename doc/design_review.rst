@@ -21,7 +21,7 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - The buf_8 ring of seven buf_8 closed by one inv_1 was treated as seven equal stages. At tt and 1.8 V the inv_1 carries about half of the variance, so stage 1 times seven gives 0.66 to 0.84 of the true sigma.
      - high
      - Every device of the buf_8 ring is perturbed, and the stage 1 against stage 4 test runs on every ring that uses the symmetry shortcut.
-     - ``stage-4-hd-0.90``, ``stage-4-hd-1.80``, ``stage-4-hdll-0.90`` and ``stage-4-hdll-1.80`` in ``tests/sensitivity.test`` hold stage 4 of the INV-STD ring to stage 1 within 2% at both ends of its allowed sweep; on the extracted layouts the worst was -1.046% (hdll nMOS dF/dL at 0.90 V) in the ``.ci/run`` of commit 9575fed, and 1.48% (hd nMOS dF/dL at 0.90 V) on the plain netlists before. The buf_8 ring is pending as ``unbuilt:cell/hd/buf_8`` and ``unbuilt:cell/hdll/buf_8``.
+     - ``stage-4-hd-0.90``, ``stage-4-hd-1.80``, ``stage-4-hdll-0.90`` and ``stage-4-hdll-1.80`` in ``tests/sensitivity.test`` hold stage 4 of the INV-STD ring to stage 1 within 2% at both ends of its allowed sweep; on the extracted layouts the worst was -1.046% (hdll nMOS dF/dL at 0.90 V) in the ``.ci/run`` of commit 9575fed, and 1.48% (hd nMOS dF/dL at 0.90 V) on the plain netlists before. The buf_8 ring of seven buf_8 closed by one inv_1 is swept from 1.8 V to 1.0 V in both libraries, and ``reports/rings.md`` gives the closing inv_1's share of the period at every supply (8.46% hd and 8.48% hdll at 1.8 V). ``share-alone`` in ``tests/buf8.test`` holds that share to a second simulation of the inv_1 stage alone driven by the ring's own edge within 1%. The sensitivities of this ring, with every device perturbed, are pending as ``unbuilt:cell/hd/buf_8`` and ``unbuilt:cell/hdll/buf_8``.
    * - 3
      - The rebuilt pair set a two-cell CI build against the whole committed libraries, so the signoff check of file names and groups would fail on every landing.
      - high
@@ -111,7 +111,7 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - One slowest-state table per arc breaks the xor2_1 ring and mapped paths. From the kit's hd tt tables at 0.053 ns and 3.57 fF, the xor2_1 ring's own state (B = 1) gives 203.3 ps of rise plus fall where the slowest of both states gives 299.1 ps, so Eq. (1) would be 47% long. mux2_1 S positive-unate rise is 130.8 ps against 197.8 ps negative-unate.
      - high
      - Side states of the same sense share a group with the slowest of them, opposite senses are separate groups with ``when`` and ``sdf_cond`` as the kit writes them, rings are timed with ``set_case_analysis`` on their tied pins, and path simulations hold side inputs at the state of the group that OpenSTA reports.
-     - ``nldm::arcs`` splits an input into one arc per sense where side states give opposite senses, each with its ``when`` and ``sdf_cond`` (``arcs-xor``, ``arcs-mux-select``, ``arcs-mux-data`` and ``condition-two-states`` in ``tests/nldm.test``), and the mux2_1 S groups are written in both libraries. ``sta::ring_period`` holds the tied pins with ``set_case_analysis`` and disables the arcs that the ties leave constant, because OpenSTA 3.1.0 otherwise takes the output slew from both groups (``when-tie-high``, ``when-tie-low``, ``when-swapped-high`` and ``when-swapped-low`` in ``tests/sta.test``, against a hand period). The xor2_1 groups wait for the cell, pending as ``unbuilt:cell/*/xor2_1``, and the path simulations at the group's state as ``unbuilt:design/mapped``.
+     - ``nldm::arcs`` splits an input into one arc per sense where side states give opposite senses, each with its ``when`` and ``sdf_cond`` (``arcs-xor``, ``arcs-mux-select``, ``arcs-mux-data`` and ``condition-two-states`` in ``tests/nldm.test``), and the mux2_1 S groups are written in both libraries. ``sta::ring_period`` holds the tied pins with ``set_case_analysis`` and disables the arcs that the ties leave constant, because OpenSTA 3.1.0 otherwise takes the output slew from both groups (``when-tie-high``, ``when-tie-low``, ``when-swapped-high`` and ``when-swapped-low`` in ``tests/sta.test``, against a hand period). The xor2_1 A and B inputs are written as one group per sense in both libraries (``reports/index.md``), and the xor2_1 ring, timed with B held high, lies within +0.72% (hd) and +0.84% (hdll) of ngspice at 1.8 V and within -0.52% and +1.17% at 1.2 V (``reports/rings.md``). The path simulations at the group's state are pending as ``unbuilt:design/mapped``.
    * - S1
      - The committed LVF needs a resolved sigma L from kit data that has no L variation. The fit returns a negative sigma L² about half the time, so no LVF is written and fixed seeds never clear it, or else a small positive value that is only noise.
      - high
