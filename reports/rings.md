@@ -1,6 +1,6 @@
 # Homogeneous rings
 
-Each ring has 7 stages of one kit cell (inv_1, nand2_2, a21oi_1, mux2_1) and is simulated in ngspice at tt_025C_1v80 (tt, 25 C). Each stage reads the output of the stage before it on its ring pin, and its side pins are tied to the supply or to ground so that it inverts, as the table below gives from `config/cells.tcl`. Before any deck is built, the kit's function of each cell is evaluated with these ties at both levels of the ring pin, and a cell that does not give the inverse stops the study with the ring's name.
+Each ring has 7 stages of one kit cell (inv_1, nand2_2, a21oi_1, mux2_1, xor2_1, buf_8) and is simulated in ngspice at tt_025C_1v80 (tt, 25 C). Each stage reads the output of the stage before it on its ring pin, and its side pins are tied to the supply or to ground so that it inverts, as the table below gives from `config/cells.tcl`. Before any deck is built, the kit's function of each cell is evaluated with these ties at both levels of the ring pin, and a cell that does not give the inverse stops the study with the ring's name.
 
 | Cell | Ring pin | Side pins | Output |
 |---|---|---|---|
@@ -8,6 +8,10 @@ Each ring has 7 stages of one kit cell (inv_1, nand2_2, a21oi_1, mux2_1) and is 
 | nand2_2 | A | B to VPWR | Y |
 | a21oi_1 | A1 | A2 to VPWR, B1 to VGND | Y |
 | mux2_1 | S | A0 to VPWR, A1 to VGND | X |
+| xor2_1 | A | B to VPWR | X |
+| buf_8 | A | none | X |
+
+The buf_8 ring is the exception. buf_8 follows its ring pin, so its ring closes through one inv_1 of the same library, which is placed as stage 1 and reads the output of the last buf_8. Its check requires each of the two cells to invert or follow its ring pin and an odd number of its 8 stages to invert, and its initial logic state holds each buf_8 output at the level of its input.
 
 Each stage is the cell's own layout, extracted by `signoff extract` with the drain and source areas and perimeters of its devices and its wiring capacitance. A ring starts from one valid logic state on every stage output but the ring input node, so it oscillates from the first step. The period is the mean of 5 consecutive periods of the ring input node at VDD/2, taken after 3 start-up periods, and the frequency is its inverse. The supplies are run from high to low. The expected period of the highest supply comes from Eq. (1) on the written Liberty, that of every lower supply is extrapolated from the points above it, and the maximum time step is the expected period divided by 200.
 
@@ -71,9 +75,51 @@ The plain columns give the same rings on the kit's plain netlists, which have ne
 | 1.10 | 22.4697 | 44.5 | 28.8774 | 34.6 |
 | 1.00 | 43.2291 | 23.1 | 59.2509 | 16.9 |
 
+## xor2_1
+
+| Supply (V) | hd period (ns) | hd frequency (MHz) | hdll period (ns) | hdll frequency (MHz) |
+|---|---|---|---|---|
+| 1.80 | 1.9699 | 507.6 | 2.3246 | 430.2 |
+| 1.70 | 2.2271 | 449.0 | 2.6544 | 376.7 |
+| 1.60 | 2.5779 | 387.9 | 3.1082 | 321.7 |
+| 1.50 | 3.0773 | 325.0 | 3.7606 | 265.9 |
+| 1.40 | 3.8276 | 261.3 | 4.7579 | 210.2 |
+| 1.30 | 5.0427 | 198.3 | 6.4101 | 156.0 |
+| 1.20 | 7.2242 | 138.4 | 9.4772 | 105.5 |
+| 1.10 | 11.7691 | 85.0 | 16.2085 | 61.7 |
+| 1.00 | 23.5529 | 42.5 | 34.9853 | 28.6 |
+
+## buf_8
+
+| Supply (V) | hd period (ns) | hd frequency (MHz) | hdll period (ns) | hdll frequency (MHz) |
+|---|---|---|---|---|
+| 1.80 | 1.3249 | 754.8 | 1.5235 | 656.4 |
+| 1.70 | 1.4807 | 675.4 | 1.7231 | 580.3 |
+| 1.60 | 1.6923 | 590.9 | 1.9966 | 500.8 |
+| 1.50 | 1.9920 | 502.0 | 2.3895 | 418.5 |
+| 1.40 | 2.4386 | 410.1 | 2.9851 | 335.0 |
+| 1.30 | 3.1542 | 317.0 | 3.9648 | 252.2 |
+| 1.20 | 4.4239 | 226.0 | 5.7678 | 173.4 |
+| 1.10 | 7.0391 | 142.1 | 9.7130 | 103.0 |
+| 1.00 | 13.8347 | 72.3 | 20.9273 | 47.8 |
+
+The closing inv_1 takes the share of the period below: its delay over one falling and one rising edge of its input, each from VDD/2 at its input to VDD/2 at its output, divided by the period. An equal share of the 8 stages would be 12.5%.
+
+| Supply (V) | hd inv_1 share (%) | hdll inv_1 share (%) |
+|---|---|---|
+| 1.80 | 8.46 | 8.48 |
+| 1.70 | 8.31 | 8.35 |
+| 1.60 | 8.17 | 8.23 |
+| 1.50 | 8.02 | 8.11 |
+| 1.40 | 7.88 | 8.00 |
+| 1.30 | 7.74 | 7.90 |
+| 1.20 | 7.60 | 7.79 |
+| 1.10 | 7.46 | 7.69 |
+| 1.00 | 7.32 | 7.58 |
+
 ## Eq. (1) against ngspice
 
-Eq. (1) is evaluated by OpenSTA on the written Liberty of each library: a chain of 7 stages of the ring's cell, each loading the next, whose input slew is set to its own output slew. The side pins of every stage are held at the ring's ties with `set_case_analysis`, so that an arc with timing groups under `when` conditions is timed by the group of the ring's own state. OpenSTA 3.1.0 times the path through that group but merges the output slews of every group of the arc, so every arc that the ties leave constant is also disabled. The 1.20 V library is written only for this check. The bound is 10%.
+Eq. (1) is evaluated by OpenSTA on the written Liberty of each library: a chain of 7 stages of the ring's cell, each loading the next, whose input slew is set to its own output slew. The buf_8 chain holds its closing inv_1 as its first stage, as the ring does, and one more inv_1 loads its last buf_8. The side pins of every stage are held at the ring's ties with `set_case_analysis`, so that an arc with timing groups under `when` conditions is timed by the group of the ring's own state. OpenSTA 3.1.0 times the path through that group but merges the output slews of every group of the arc, so every arc that the ties leave constant is also disabled. The 1.20 V library is written only for this check. The bound is 10%.
 
 | Cell | Library | Supply (V) | ngspice period (ns) | Eq. (1) period (ns) | Error (%) | Within 10% |
 |---|---|---|---|---|---|---|
@@ -93,5 +139,13 @@ Eq. (1) is evaluated by OpenSTA on the written Liberty of each library: a chain 
 | mux2_1 | hd | 1.20 | 14.0633 | 14.2430 | +1.28 | yes |
 | mux2_1 | hdll | 1.80 | 4.3803 | 4.4951 | +2.62 | yes |
 | mux2_1 | hdll | 1.20 | 17.3550 | 17.6804 | +1.87 | yes |
+| xor2_1 | hd | 1.80 | 1.9699 | 1.9841 | +0.72 | yes |
+| xor2_1 | hd | 1.20 | 7.2242 | 7.1868 | -0.52 | yes |
+| xor2_1 | hdll | 1.80 | 2.3246 | 2.3441 | +0.84 | yes |
+| xor2_1 | hdll | 1.20 | 9.4772 | 9.5885 | +1.17 | yes |
+| buf_8 | hd | 1.80 | 1.3249 | 1.3109 | -1.05 | yes |
+| buf_8 | hd | 1.20 | 4.4239 | 4.2989 | -2.82 | yes |
+| buf_8 | hdll | 1.80 | 1.5235 | 1.5025 | -1.38 | yes |
+| buf_8 | hdll | 1.20 | 5.7678 | 5.6386 | -2.24 | yes |
 
-This report was made by `lucidring run` in run 3ae79659f1ef, 2026-12-21 05:12 UTC.
+This report was made by `lucidring run` in run a4b134716f0d, 2026-12-21 06:48 UTC.
