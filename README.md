@@ -148,8 +148,12 @@ Each ring has seven stages and starts from `.ic` values of one valid state on ev
 | nand2_2 | A | B to VPWR | Y = !A |
 | a21oi_1 | A1 | A2 to VPWR, B1 to VGND | Y = !A1 |
 | mux2_1 | S | A0 to VPWR, A1 to VGND | X = !S |
+| xor2_1 | A | B to VPWR | X = !A |
+| buf_8 | A | none | X = A, closed by one inv_1 |
 
-The pins and ties are set in `ring_cells` of `config/cells.tcl`. `homogeneous_rings` names the cells that `make` sweeps (all six) and `sample_homogeneous_rings` those of `make sample` (inv_1 and mux2_1). Before any deck is built, the kit's function of each cell is evaluated with its ties at both levels of the ring pin, and a stage that does not invert stops the run with the ring's library, cell and ties. A side pin tied the wrong way holds every stage output at one level, and such a deck would otherwise fail only after its three retries (test `wrong-tie-deck`, 28 s for hd nand2_2 with B tied to VGND at a coarse step). The stress and plain comparisons are run for inv_1 alone. In `reports/rings.md` of run 103932a every ring oscillates from 1.8 V down to 1.0 V. At 1.8 V the hd rings take 0.528 ns (inv_1), 0.662 ns (nand2_2), 1.316 ns (a21oi_1) and 3.845 ns (mux2_1), and the hdll rings 0.602, 0.751, 1.512 and 4.380 ns. Eq. (1) lies within 10% of ngspice for every ring at 1.8 V and 1.2 V: the worst is hd nand2_2 at 1.2 V, -6.47%, and mux2_1 lies at +1.28% to +2.62%.
+buf_8 follows its ring pin, so its ring closes through one inv_1 of the same library, placed as stage 1, where it reads the last buf_8, so that the measured node stays the last stage's output. Its stages are not equal, and `reports/rings.md` gives the share of the period that the closing inv_1 takes at every supply, from its own delay over a rising and a falling edge. Its Eq. (1) chain holds the inv_1 and the seven buf_8 in ring order. Test `share-alone` in `tests/buf8.test` records the inv_1's input in the hd ring at 1.8 V and drives an inv_1 alone, loaded by the next two stages, with that waveform, and its delay must lie within 1% of the same stage's in the ring. The test prints both delays.
+
+The pins and ties are set in `ring_cells` of `config/cells.tcl`. `homogeneous_rings` names the cells that `make` sweeps (all six) and `sample_homogeneous_rings` those of `make sample` (inv_1 and mux2_1). Before any deck is built, the kit's function of each cell is evaluated with its ties at both levels of the ring pin, and a stage that does not invert stops the run with the ring's library, cell and ties. A side pin tied the wrong way holds every stage output at one level, and such a deck would otherwise fail only after its three retries (test `wrong-tie-deck`, 28 s for hd nand2_2 with B tied to VGND at a coarse step). The stress and plain comparisons are run for inv_1 alone. In `reports/rings.md` of run a4b1347 every ring oscillates from 1.8 V down to 1.0 V. At 1.8 V the hd rings take 0.528 ns (inv_1), 0.662 ns (nand2_2), 1.316 ns (a21oi_1), 3.845 ns (mux2_1), 1.970 ns (xor2_1) and 1.325 ns (buf_8), and the hdll rings 0.602, 0.751, 1.512, 4.380, 2.325 and 1.524 ns. Eq. (1) lies within 10% of ngspice for every ring at 1.8 V and 1.2 V: the worst is hd nand2_2 at 1.2 V, -6.47%, xor2_1 lies at -0.52% to +1.17% and buf_8 at -1.05% to -2.82%. The closing inv_1 takes 8.46% (hd) and 8.48% (hdll) of the buf_8 ring's period at 1.8 V and 7.32% and 7.58% at 1.0 V.
 
 Eq. (1) holds the side pins of every stage of its OpenSTA chain at the ring's ties with `set_case_analysis`, so that an arc with timing groups under `when` conditions is timed by the group of the ring's own state. OpenSTA 3.1.0 times the path through that group but merges the output slews of every group of the arc, so the chain script also disables every arc that the ties leave constant. The tests of Eq. (1) hold a chain of a two-input cell, whose two groups on one pin differ threefold in their constant and load terms, to the period worked by hand in both tie orders.
 
