@@ -871,6 +871,7 @@ proc kit::liberty_index {path} {
     return $index
 }
 
+# Return the text of one cell group of a Liberty file, from its name to its closing brace
 proc kit::liberty_cell_text {path cell} {
     set index [liberty_index $path]
     if {![dict exists $index cells $cell]} {
@@ -879,13 +880,26 @@ proc kit::liberty_cell_text {path cell} {
     set start [dict get $index cells $cell start]
     set end [dict get $index cells $cell end]
     if {[file extension $path] eq ".gz"} {
-        return [string range [dict get $index text] $start $end]
+        set text [string range [dict get $index text] $start $end]
+    } else {
+        set channel [liberty_open $path]
+        seek $channel $start
+        set text [read $channel [expr {$end - $start + 1}]]
+        close $channel
     }
-    set channel [liberty_open $path]
-    seek $channel $start
-    set text [read $channel [expr {$end - $start + 1}]]
-    close $channel
-    return $text
+
+    # End at the brace that closes the group, so that the last cell leaves out the library's
+    # own closing brace and every other cell the space before the next
+    set depth 0
+    foreach position [regexp -all -indices -inline {[{}]} $text] {
+        set at [lindex $position 0]
+        if {[string index $text $at] eq "\{"} {
+            incr depth
+        } elseif {[incr depth -1] == 0} {
+            return [string range $text 0 $at]
+        }
+    }
+    error "kit: the group of cell $cell in $path does not close"
 }
 
 # Return the index values of the first delay table of a cell

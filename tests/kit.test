@@ -574,4 +574,19 @@ test kit-ngspice-1 {converted hdll cells conduct like hd apart from the stress k
     set result
 } -result {1 1 1 1 1 1}
 
+# Cell groups of a written library, each to its own closing brace
+test kit-cell-text-first {a cell before another ends at its own closing brace, not at the next cell} -body {
+    set text [kit::liberty_cell_text [file join $cases cells_two.lib] first_1]
+    list [string range $text 0 15] [string range $text end-4 end] [regexp {last_1} $text]
+} -result [list {cell ("first_1")} "    \}" 0]
+
+test kit-cell-text-last {the last cell ends at its own closing brace, without the library's} -body {
+    set text [kit::liberty_cell_text [file join $cases cells_two.lib] last_1]
+    list [string range $text end-4 end] [regexp -all {\}} $text] [regexp -all {\{} $text]
+} -result [list "    \}" 2 2]
+
+test kit-cell-text-unclosed {a cell group that never closes fails with the cell and file} -body {
+    kit::liberty_cell_text [file join $cases cells_unclosed.lib] open_1
+} -returnCodes error -match glob -result {kit: the group of cell open_1 in */cells_unclosed.lib does not close}
+
 cleanupTests
