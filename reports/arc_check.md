@@ -173,4 +173,4 @@ Each arc is characterised on its committed index (the kit cell's grid refined by
 | hdll | tt_025C_1v20 | sky130_fd_sc_hdll__buf_8 | A-X | 7x7 | 576 | rise_transition | 0.138 | 0.55863 | 0.5 | 80.977 | 80.422 | 0.69 |
 | hdll | tt_025C_1v20 | sky130_fd_sc_hdll__buf_8 | A-X | 7x7 | 576 | fall_transition | 0.181 | 1.0754 | 317.11 | 535.307 | 530.507 | 0.90 |
 
-This report was made by `lucidring run` in run a4b134716f0d, 2026-12-21 06:48 UTC.
+This report was made by `lucidring run` in run 4536ce92bbec, 2026-12-21 07:19 UTC.

@@ -98,4 +98,4 @@ Share of the variance from VthN, VthP and L (%):
 | 1.00 | 11 / 81 / 8 | 100 / 0 / 0 | 4 / 92 / 4 | 6 / 94 / 0 | 100 / 0 / 0 | 4 / 92 / 4 |
 | 0.90 | 6 / 87 / 7 | 99 / 0 / 0 | 4 / 92 / 4 | 3 / 96 / 0 | 99 / 0 / 0 | 4 / 92 / 4 |
 
-This report was made by `lucidring run` in run a4b134716f0d, 2026-12-21 06:48 UTC.
+This report was made by `lucidring run` in run 4536ce92bbec, 2026-12-21 07:19 UTC.

@@ -15,4 +15,4 @@ Each row is one device of the kit at one width and length, with one finger (m=1,
 | sky130_fd_pr__pfet_01v8_hvt | 3.0 | 0.15 | inv_ppass_i | -14.89 | 8.39 |
 | sky130_fd_pr__pfet_01v8_lvt | 0.42 | 0.35 | inv_ppass_i | -0.01 | 28.75 |
 
-This report was made by `lucidring run` in run a4b134716f0d, 2026-12-21 06:48 UTC.
+This report was made by `lucidring run` in run 4536ce92bbec, 2026-12-21 07:19 UTC.

@@ -32,4 +32,4 @@ The share of the excess removed is 1 - median_stress / median_extracted, the par
 | hdll | A to Y | cell_rise | +24.59 | +8.35 | 0.661 |
 | hdll | A to Y | rise_transition | +26.93 | +11.06 | 0.589 |
 
-This report was made by `lucidring run` in run a4b134716f0d, 2026-12-21 06:48 UTC.
+This report was made by `lucidring run` in run 4536ce92bbec, 2026-12-21 07:19 UTC.

@@ -191,4 +191,4 @@ hdll PPASS-I (montecarlo_hdll_ppass_i.png)
 | 3 to 4 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | 4 and above | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
-This report was made by `lucidring run` in run a4b134716f0d, 2026-12-21 06:48 UTC.
+This report was made by `lucidring run` in run 4536ce92bbec, 2026-12-21 07:19 UTC.

@@ -201,4 +201,4 @@ The range rule allows a supply when the nominal ring oscillates there and at eve
 | 0.850 | 51.2 | 0.14 | 1.18 | 457.1 | 0.51 | 11.67 | 135.8 | 0.46 | 2.64 |
 | 0.800 | 107.2 | 0.14 | 1.19 | 839.3 | 0.50 | 11.72 | 240.7 | 0.42 | 2.66 |
 
-This report was made by `lucidring run` in run a4b134716f0d, 2026-12-21 06:48 UTC.
+This report was made by `lucidring run` in run 4536ce92bbec, 2026-12-21 07:19 UTC.

@@ -148,4 +148,4 @@ Eq. (1) is evaluated by OpenSTA on the written Liberty of each library: a chain 
 | buf_8 | hdll | 1.80 | 1.5235 | 1.5025 | -1.38 | yes |
 | buf_8 | hdll | 1.20 | 5.7678 | 5.6386 | -2.24 | yes |
 
-This report was made by `lucidring run` in run a4b134716f0d, 2026-12-21 06:48 UTC.
+This report was made by `lucidring run` in run 4536ce92bbec, 2026-12-21 07:19 UTC.

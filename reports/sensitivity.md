@@ -625,4 +625,4 @@ Every dF/dVth of each ring at both ends of its allowed sweep is run again at the
 | hdll | PPASS-I | 0.90 | stage1.Xpass | +0.452 | stage7.X0 | -7.535 |
 | hdll | PPASS-I | 1.80 | stage1.Xpass | -0.154 | stage5.X0 | +5.321 |
 
-This report was made by `lucidring run` in run a4b134716f0d, 2026-12-21 06:48 UTC.
+This report was made by `lucidring run` in run 4536ce92bbec, 2026-12-21 07:19 UTC.
