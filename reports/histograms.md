@@ -4,8 +4,8 @@ Every timing table of the written libraries is compared twice, once with the kit
 
 | Library | Signoff folder | Signoff version | Verdict | Inputs read by signoff (SHA-256) |
 |---|---|---|---|---|
-| hd | build/signoff/lucidring_hd_full | 1.6c | PASS | liberty/lucidring_sky130_fd_sc_hd__tt_025C_1v80.lib (9b10d0a0fc38) |
-| hdll | build/signoff/lucidring_hdll_full | 1.6c | PASS | liberty/lucidring_sky130_fd_sc_hdll__tt_025C_1v80.lib (6fc28889c4a1) |
+| hd | build/signoff/lucidring_hd_full | 1.6c | PASS | liberty/lucidring_sky130_fd_sc_hd__tt_025C_1v80.lib (916260832074) |
+| hdll | build/signoff/lucidring_hdll_full | 1.6c | PASS | liberty/lucidring_sky130_fd_sc_hdll__tt_025C_1v80.lib (c53536a05eac) |
 
 ## Errors and bins
 
@@ -208,4 +208,4 @@ Points per bin (histogram_hdll_tt_025C_1v80_ngspice.png)
 | 4.5 to 5 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | 5 and above | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
-This report was made by `lucidring histograms` in run a765955f8623, 2026-12-21 06:51 UTC.
+This report was made by `lucidring histograms` in run 0d20dbc0c927, 2026-12-21 07:21 UTC.
