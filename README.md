@@ -25,20 +25,22 @@ There are two builds. `make` is the whole study: it characterises every built ce
 
 ### Budgets
 
-CI must end within 60 minutes on two cores. With an empty cache and an empty HOME, `.ci/run` took 3,018 s on two cores (`taskset -c 0,1`) on a clean clone of commit a3c90c3, with 683 tests passed, all four configurations signed off and both committed libraries current:
+CI must end within 60 minutes on two cores. The CI run that landed commit ed51825 took 4,038 s, past that budget, where a `.ci/run` of the same commit on this machine had taken 3,312 s. Three engine changes followed. A batched arc deck takes a step of at least a 4000th of each run's window (see How a library is characterised), `make sample` sweeps the nominal rings alone for the periods of its sensitivity decks (see Sensitivities), and `make test` runs two test files at a time. With an empty cache and an empty HOME, `.ci/run` then took 3,014 s on two cores (`taskset -c 0,1`) on a clean clone of commit c1d41ee, with 694 tests passed, all four configurations signed off and both committed libraries current:
 
 | Part of that run | Finished after |
 |---|---|
-| hd sample library (inv_1 and mux2_1 at tt_025C_1v80) | 5.7 min |
-| hd 1.2 V check library | 8.0 min |
-| hdll sample and 1.2 V check libraries | 16.3 min |
-| inv_1 and mux2_1 rings | 17.7 min |
-| sensitivities at 0.90 and 1.80 V | 31.3 min |
-| Monte Carlo of the 12 gated comparisons | 39.0 min |
-| `make test` (the file times add up to 566 s) | about 49 min |
-| four signoff runs, the staleness check and the pending list | 50.3 min |
+| hd sample library (inv_1 and mux2_1 at tt_025C_1v80) | 6.4 min |
+| hd 1.2 V check library | 7.7 min |
+| hdll sample and 1.2 V check libraries | 15.2 min |
+| inv_1 and mux2_1 rings | 17.0 min |
+| sensitivities at 0.90 and 1.80 V | 31.0 min |
+| Monte Carlo of the 12 gated comparisons | 40.7 min |
+| `make test` (434 s, two files at a time) | about 48 min |
+| four signoff runs, the staleness check and the pending list | 50.2 min |
 
-The index search is a design step and is in neither build. The searches of this commit ran on this machine with seven workers, from a cache that held earlier decks, and were not timed as a whole. A batched lattice deck of hd mux2_1 A0 to X (49 loads at a 0.222 ns input slew), run by hand with ngspice outside the project's commands on a machine loaded by other ngspice runs, took 16.7 s, so a mux2_1 arc point costs about 0.34 s, against about 0.1 s for an inv_1 point. The whole `make` from an empty cache was not timed after the committed indexes. Its parts ran on this machine as cache warm-ups with six or seven workers, and the `make` that wrote the committed libraries and reports (run 103932a) then ran from the cache in under a minute (28 s for the same build a minute before). A second build runs no simulation, because every ngspice result is cached by the sha256 of its deck, of every file the deck includes and of the ngspice version.
+Other work ran on the machine's other cores during part of that run (a `make` of the next commit while the hdll libraries were built, and a test run during `make test`). The same phases took 44.5 min to the end of `make sample` in a run of commit 2cf1cc9 with six other ngspice processes on the machine, against 40.7 min here, so such load moves the figures by about a tenth. Against the `.ci/run` of commit ed51825, the window step cut the 1.2 V check libraries from 2.7 min (hd) and 1.3 min (hdll) to 1.3 and 1.0 min, while at tt_025C_1v80 the mux2_1 decks are bound by their expected edges and took as long as before (the hd sample library 6.4 min in both). The nominal sweep cut the ring runs that give the sensitivity decks their periods from about 5 min to 2 min. `make test` took 434 s two files at a time, where its files took 588 s one after another in the `.ci/run` of commit ed51825.
+
+The index search is a design step and is in neither build. After the window step every index was searched again, with two workers for each of three searches at a time, from a cache that held the decks that did not change: mux2_1 took 1,566 s (hd) and 1,782 s (hdll) for both corners, a21oi_1 1,475 s and 2,079 s, nand2_2 274 s and 369 s, and inv_1 226 s and 207 s. The searches of xor2_1 and buf_8 found almost nothing in the cache: xor2_1 took 1,716 s (hd) and 3,463 s (hdll), and buf_8 4,328 s (hd) and 2,895 s (hdll). The whole `make` from an empty cache has not been timed since the committed indexes, because no two cores were free for its hours. The `make` that wrote the committed libraries and reports then ran from the cache in about a minute. A second build runs no simulation, because every ngspice result is cached by the sha256 of its deck, of every file the deck includes and of the ngspice version.
 
 The kit must be in `$PDK_ROOT` (sky130A with sky130_fd_sc_hd, and sky130_fd_sc_hdll beside it).
 
@@ -69,7 +71,7 @@ signoff run signoff/lucidring_hd_full.toml
 signoff run signoff/lucidring_hdll_full.toml
 ```
 
-On the committed libraries (run 103932a) and the sample (run 61be6c5) of commit a3c90c3, run from the project's root on this machine, all four configurations ended `SIGNOFF PASS`. The kit median error was 8.80% (hd) and 7.55% (hdll) on the sample of inv_1 and mux2_1, and 5.68% and 5.38% on the four cells of the committed libraries. The arcs check passed 53 of 53 items on each sample and 107 of 107 on each committed library, the capacitance items among them, and the faults 2 of 2. In the `.ci/run` of commit bb1a810, with inv_1 alone, both sample configurations ended `SIGNOFF PASS`, faults 2 of 2, with a kit median error of 9.47% (hd) and 7.44% (hdll) against the extracted class's 10%. The kit median mixes the four tables, which differ. At the 49 points of the kit's own grid, `reports/kit_tables.md` (run bb1a810) puts the extracted inv_1 cell_rise +25.76% (hd) and +24.59% (hdll) from the kit's tables, rise_transition +29.55% and +26.93%, cell_fall -3.91% and -3.99% and fall_transition -1.69% and -1.95% (medians). signoff's `reference.tt_025C_1v80.csv` compares the written 13 × 13 tables with the kit's tables at every point of the written grid, and between the kit's grid points it takes the kit's bilinear interpolation, which lies above the kit's own convex rise_transition. Read at the 49 kit points alone, the hd file of `signoff run signoff/lucidring_hd.toml --only reference` on the sample of commit 2fae12d gives the same four medians to two decimals, and at the other 120 points it gives rise_transition +12.76%, so the per-table medians depend on where they are taken. The arcs check, which simulates the same extracted netlists again, passed 13 of 13 items in each. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and it is not a sign-off.
+In the `.ci/run` of commit c1d41ee all four configurations ended `SIGNOFF PASS`. The kit median error was 8.81% (hd) and 7.55% (hdll) on the sample of inv_1 and mux2_1, and 5.68% and 5.38% on the four cells that its committed libraries held. The arcs check passed 53 of 53 items on each sample and 107 of 107 on each committed library, the capacitance items among them, and the faults 2 of 2. On the committed libraries of the six cells (run 4536ce9), `signoff run signoff/lucidring_hd_full.toml` and `signoff run signoff/lucidring_hdll_full.toml`, run from the project's root on this machine, ended `SIGNOFF PASS` with a kit median error of 6.36% (hd) and 6.26% (hdll) and 159 of 159 and 158 of 158 arcs items passed. `reports/histograms.md` gives the errors behind these figures by cell and table. In the `.ci/run` of commit bb1a810, with inv_1 alone, both sample configurations ended `SIGNOFF PASS`, faults 2 of 2, with a kit median error of 9.47% (hd) and 7.44% (hdll) against the extracted class's 10%. The kit median mixes the four tables, which differ. At the 49 points of the kit's own grid, `reports/kit_tables.md` (run bb1a810) puts the extracted inv_1 cell_rise +25.76% (hd) and +24.59% (hdll) from the kit's tables, rise_transition +29.55% and +26.93%, cell_fall -3.91% and -3.99% and fall_transition -1.69% and -1.95% (medians). signoff's `reference.tt_025C_1v80.csv` compares the written 13 × 13 tables with the kit's tables at every point of the written grid, and between the kit's grid points it takes the kit's bilinear interpolation, which lies above the kit's own convex rise_transition. Read at the 49 kit points alone, the hd file of `signoff run signoff/lucidring_hd.toml --only reference` on the sample of commit 2fae12d gives the same four medians to two decimals, and at the other 120 points it gives rise_transition +12.76%, so the per-table medians depend on where they are taken. The arcs check, which simulates the same extracted netlists again, passed 13 of 13 items in each. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and it is not a sign-off.
 
 ## Commands
 
@@ -104,7 +106,7 @@ Before any arc is simulated, the cell's function, which the Liberty writer takes
 
 Each cell arc is simulated on the kit cell's own grid of input slew and output load. One deck covers every load of one input slew of one arc and side state, because loading the device models costs more than a short transient. Its control block runs the loads in turn and changes only what differs between them: the load (with `alter`), the timing of the input source, and the step and window, which depend on the load. Each run prints its figures with its number (`delay_1_r7`) and the simulation time it reached, and the plot is destroyed before the next run. Each run holds a rising and a falling input edge, so it gives both output edges. The input is a straight ramp whose time between the slew thresholds is the index value times `slew_derate_from_library` (1.0 for hd, 0.75 for hdll). Delay runs from the input threshold to the output threshold, and the written slew is the output time between the slew thresholds divided by the derate. The thresholds, units and operating conditions are read from the kit Liberty of the same library and corner, and never typed into the project.
 
-The maximum time step of a run is a fiftieth of the expected output edge, which is the larger of a 5 kohm drive into the load and the input ramp divided by 20 (the cell's gain sharpens a slow ramp), or a 4000th of the run's whole window where that is coarser. The input crossings need no step of their own, because the corners of the ramp are breakpoints and the ramp is straight between them. The window sets the step only where the settling time is long, which is where a cell of two stages at a low supply needed settling times 16 times the first estimate: its output edge is then slow, and a fiftieth of the expected edge filled one run with tens of thousands of steps. A batched deck of hd mux2_1 S to X at 1.2 V (0.088 ns, ten loads), run by hand with ngspice outside the project's commands, held 691 steps across its first output edge at the lightest load with the edge's step and 69 with a tenth as many steps in the window, took 29 s with the edge's step and 7.1 s with the window's, and moved no delay, slew or supply charge by more than 0.019%. Tests `step-halved-window-hd` and `step-halved-window-hdll` in `tests/nldm.test` halve such a step at 1.2 V, and every delay and slew moves by at most 0.048 of the limit of 0.2% or 0.1 ps (0.029 hd and 0.048 hdll). Each run is then checked on its own measured output edge: where the time between the slew thresholds holds fewer than 25 steps, the run is simulated again alone, in a deck of its own, with a fiftieth of that time as its step and the settling time that it ended with, and a run that still falls short stops the build.
+The maximum time step of a run is a fiftieth of the expected output edge, which is the larger of a 5 kohm drive into the load and the input ramp divided by 20 (the cell's gain sharpens a slow ramp), or a 4000th of the run's whole window where that is coarser. The input crossings need no step of their own, because the corners of the ramp are breakpoints and the ramp is straight between them. The window sets the step only where the settling time is long, which is where a cell of two stages at a low supply needed settling times 16 times the first estimate: its output edge is then slow, and a fiftieth of the expected edge filled one run with tens of thousands of steps. A batched deck of hd mux2_1 S to X at 1.2 V (0.088 ns, ten loads), run by hand with ngspice outside the project's commands, held 691 steps across its first output edge at the lightest load with the edge's step and 69 with a tenth as many steps in the window, took 29 s with the edge's step and 7.1 s with the window's, and moved no delay, slew or supply charge by more than 0.019%. Tests `step-halved-window-hd` and `step-halved-window-hdll` in `tests/nldm.test` halve such a step at 1.2 V, and every delay and slew moves by at most 0.048 of the limit of 0.2% or 0.1 ps (0.029 hd and 0.048 hdll). Each run is then checked on its own measured output edge: where the time between the slew thresholds holds fewer than 25 steps, the run is simulated again alone, in a deck of its own, with a fiftieth of that time as its step and the settling time that it ended with, and a run that still falls short stops the build. buf_8 drives its largest loads (5 pF in hd and 0.67 pF in hdll at tt_025C_1v80) much faster than the 5 kohm drive of the expected edge. The first settling time held at every grid point of both its indexes (every settling factor is 1), and its quarter-point lattice lies within 0.560 (hd) and 0.388 (hdll) of the bound. The step from the expected edge is too coarse at its heavy loads, so the span rule ran 1,304 (hd) and 897 (hdll) runs of its index searches again alone with a finer step, and a build from an empty cache pays for them again.
 
 A run that stopped short of its window (no convergence, a timestep too small) fails the whole deck at once with the run's number, and is never retried. The settling time after each input ramp is first estimated as 0.2 ns plus 50 kohm times the load. A run whose output has not settled within 1% of the supply by the end of a window runs again alone, in a deck of its own, with a settling time four times longer, at most three times in all, and the cached results say how many such retries it needed. At 1.2 V the extracted inv_1 needed such retries at about half of its points (1,488 hd and 1,628 hdll decks in the `.ci/run` of commit 3997c01), and each cost a whole deck. A midpoint or lattice point therefore starts with the longest settling time that the grid points around it ended with. The index search records in the index file the factor on the first settling time that each grid point ended with, and a build starts every grid point there, so that it does not pay again for the windows that the search found too short. In a `.ci/run` of commit 05563e4, before builds started there and stopped after its hd libraries, the hd sample reran 326 runs in decks of their own (112 for mux2_1 at tt_025C_1v80, and 104 for inv_1 and 110 for mux2_1 at 1.20 V). A point simulated already is not asked for again and keeps the figures of its own deck, so a cached build runs the same decks. In the `.ci/run` of commit 9575fed the two 1.2 V libraries retried 117 (hd) and 153 (hdll) decks.
 
