@@ -40,6 +40,8 @@ CI must end within 60 minutes on two cores. The CI run that landed commit ed5182
 
 Other work ran on the machine's other cores during part of that run (a `make` of the next commit while the hdll libraries were built, and a test run during `make test`). The same phases took 44.5 min to the end of `make sample` in a run of commit 2cf1cc9 with six other ngspice processes on the machine, against 40.7 min here, so such load moves the figures by about a tenth. Against the `.ci/run` of commit ed51825, the window step cut the 1.2 V check libraries from 2.7 min (hd) and 1.3 min (hdll) to 1.3 and 1.0 min, while at tt_025C_1v80 the mux2_1 decks are bound by their expected edges and took as long as before (the hd sample library 6.4 min in both). The nominal sweep cut the ring runs that give the sensitivity decks their periods from about 5 min to 2 min. `make test` took 434 s two files at a time, where its files took 588 s one after another in the `.ci/run` of commit ed51825.
 
+With xor2_1 and buf_8 in the committed libraries, `.ci/run` took 2,869 s on a clean clone of commit 058a8eb, on two cores of an otherwise idle machine, with 763 tests passed, all four configurations signed off, the histograms drawn and both committed libraries current. Its sample libraries were written after 14.6 min, its rings after 16.8 min, its sensitivities after 29.4 min and its Monte Carlo after 39.0 min, and `make test` took 395 s.
+
 The index search is a design step and is in neither build. After the window step every index was searched again, with two workers for each of three searches at a time, from a cache that held the decks that did not change: mux2_1 took 1,566 s (hd) and 1,782 s (hdll) for both corners, a21oi_1 1,475 s and 2,079 s, nand2_2 274 s and 369 s, and inv_1 226 s and 207 s. The searches of xor2_1 and buf_8 found almost nothing in the cache: xor2_1 took 1,716 s (hd) and 3,463 s (hdll), and buf_8 4,328 s (hd) and 2,895 s (hdll). The whole `make` from an empty cache has not been timed since the committed indexes, because no two cores were free for its hours. The `make` that wrote the committed libraries and reports then ran from the cache in about a minute. A second build runs no simulation, because every ngspice result is cached by the sha256 of its deck, of every file the deck includes and of the ngspice version.
 
 The kit must be in `$PDK_ROOT` (sky130A with sky130_fd_sc_hd, and sky130_fd_sc_hdll beside it).
