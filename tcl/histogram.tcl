@@ -26,16 +26,11 @@ namespace eval histogram {
     variable gnuplot gnuplot
 }
 
-# Tell whether a value is a finite number
-proc histogram::is_number {value} {
-    return [expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}]
-}
-
 # Return the signed error of a value in percent of a reference's magnitude. The magnitude keeps
 # a value above the reference positive where a kit delay is negative, at the largest slew and the smallest load.
 proc histogram::error_percent {value reference} {
     foreach number [list $value $reference] {
-        if {![is_number $number]} {
+        if {![table::is_number $number]} {
             error "histogram: '$number' is not a number"
         }
     }
@@ -140,7 +135,7 @@ proc histogram::read_reference_file {path library} {
             dict set row $name [lindex $fields $position]
         }
         foreach name {own_ps kit_ps} {
-            if {![is_number [dict get $row $name]]} {
+            if {![table::is_number [dict get $row $name]]} {
                 error "histogram: $path line $number has $name '[dict get $row $name]', not a number"
             }
         }
@@ -199,10 +194,10 @@ proc histogram::read_report {folder library} {
         }
         set value [dict get $item table_ps]
         set results [expr {[dict exists $item ngspice_ps] ? [dict get $item ngspice_ps] : {}}]
-        if {![is_number $value]} {
+        if {![table::is_number $value]} {
             error "histogram: $path item $name has table_ps '$value', not a number"
         }
-        if {![llength $results] || 0 in [lmap result $results {is_number $result}]} {
+        if {![llength $results] || 0 in [lmap result $results {table::is_number $result}]} {
             error "histogram: $path item $name has ngspice_ps '$results', not a list of numbers"
         }
 
