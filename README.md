@@ -42,7 +42,7 @@ Other work ran on the machine's other cores during part of that run (a `make` of
 
 With xor2_1 and buf_8 in the committed libraries, `.ci/run` took 2,869 s on a clean clone of commit 058a8eb, on two cores of an otherwise idle machine, with 763 tests passed, all four configurations signed off, the histograms drawn and both committed libraries current. Its sample libraries were written after 14.6 min, its rings after 16.8 min, its sensitivities after 29.4 min and its Monte Carlo after 39.0 min, and `make test` took 395 s.
 
-The index search is a design step and is in neither build. After the window step every index was searched again, with two workers for each of three searches at a time, from a cache that held the decks that did not change: mux2_1 took 1,566 s (hd) and 1,782 s (hdll) for both corners, a21oi_1 1,475 s and 2,079 s, nand2_2 274 s and 369 s, and inv_1 226 s and 207 s. The searches of xor2_1 and buf_8 found almost nothing in the cache: xor2_1 took 1,716 s (hd) and 3,463 s (hdll), and buf_8 4,328 s (hd) and 2,895 s (hdll). The whole `make` from an empty cache has not been timed since the committed indexes, because no two cores were free for its hours. The `make` that wrote the committed libraries and reports then ran from the cache in about a minute. A second build runs no simulation, because every ngspice result is cached by the sha256 of its deck, of every file the deck includes and of the ngspice version.
+The index search is a design step and is in neither build. After the window step every index was searched again (the runs that `reports/index.md` names), with two workers for each of three searches at a time, from a cache that held the decks that did not change: mux2_1 took 1,566 s (hd) and 1,782 s (hdll) for both corners, a21oi_1 1,475 s and 2,079 s, nand2_2 274 s and 369 s, and inv_1 226 s and 207 s. The searches of xor2_1 and buf_8 found almost nothing in the cache: xor2_1 took 1,716 s (hd) and 3,463 s (hdll), and buf_8 4,328 s (hd) and 2,895 s (hdll). The whole `make` from an empty cache has not been timed since the committed indexes, because no two cores were free for its hours. The `make` that wrote the committed libraries and reports then ran from the cache in about a minute. A second build runs no simulation, because every ngspice result is cached by the sha256 of its deck, of every file the deck includes and of the ngspice version.
 
 The kit must be in `$PDK_ROOT` (sky130A with sky130_fd_sc_hd, and sky130_fd_sc_hdll beside it).
 
@@ -108,7 +108,7 @@ Before any arc is simulated, the cell's function, which the Liberty writer takes
 
 Each cell arc is simulated on the kit cell's own grid of input slew and output load. One deck covers every load of one input slew of one arc and side state, because loading the device models costs more than a short transient. Its control block runs the loads in turn and changes only what differs between them: the load (with `alter`), the timing of the input source, and the step and window, which depend on the load. Each run prints its figures with its number (`delay_1_r7`) and the simulation time it reached, and the plot is destroyed before the next run. Each run holds a rising and a falling input edge, so it gives both output edges. The input is a straight ramp whose time between the slew thresholds is the index value times `slew_derate_from_library` (1.0 for hd, 0.75 for hdll). Delay runs from the input threshold to the output threshold, and the written slew is the output time between the slew thresholds divided by the derate. The thresholds, units and operating conditions are read from the kit Liberty of the same library and corner, and never typed into the project.
 
-The maximum time step of a run is a fiftieth of the expected output edge, which is the larger of a 5 kohm drive into the load and the input ramp divided by 20 (the cell's gain sharpens a slow ramp), or a 4000th of the run's whole window where that is coarser. The input crossings need no step of their own, because the corners of the ramp are breakpoints and the ramp is straight between them. The window sets the step only where the settling time is long, which is where a cell of two stages at a low supply needed settling times 16 times the first estimate: its output edge is then slow, and a fiftieth of the expected edge filled one run with tens of thousands of steps. A batched deck of hd mux2_1 S to X at 1.2 V (0.088 ns, ten loads), run by hand with ngspice outside the project's commands, held 691 steps across its first output edge at the lightest load with the edge's step and 69 with a tenth as many steps in the window, took 29 s with the edge's step and 7.1 s with the window's, and moved no delay, slew or supply charge by more than 0.019%. Tests `step-halved-window-hd` and `step-halved-window-hdll` in `tests/nldm.test` halve such a step at 1.2 V, and every delay and slew moves by at most 0.048 of the limit of 0.2% or 0.1 ps (0.029 hd and 0.048 hdll). Each run is then checked on its own measured output edge: where the time between the slew thresholds holds fewer than 25 steps, the run is simulated again alone, in a deck of its own, with a fiftieth of that time as its step and the settling time that it ended with, and a run that still falls short stops the build. buf_8 drives its largest loads (5 pF in hd and 0.67 pF in hdll at tt_025C_1v80) much faster than the 5 kohm drive of the expected edge. The first settling time held at every grid point of both its indexes (every settling factor is 1), and its quarter-point lattice lies within 0.560 (hd) and 0.388 (hdll) of the bound. The step from the expected edge is too coarse at its heavy loads, so the span rule ran 1,304 (hd) and 897 (hdll) runs of its index searches again alone with a finer step, and a build from an empty cache pays for them again.
+The maximum time step of a run is a fiftieth of the expected output edge, which is the larger of a 5 kohm drive into the load and the input ramp divided by 20 (the cell's gain sharpens a slow ramp), or a 4000th of the run's whole window where that is coarser. The input crossings need no step of their own, because the corners of the ramp are breakpoints and the ramp is straight between them. The window sets the step only where the settling time is long, which is where a cell of two stages at a low supply needed settling times 16 times the first estimate: its output edge is then slow, and a fiftieth of the expected edge filled one run with tens of thousands of steps. A batched deck of hd mux2_1 S to X at 1.2 V (0.088 ns, ten loads), as commit ed51825 wrote it and as commit 5ae1fa8 writes it, run by hand with ngspice outside the project's commands, held 691 steps across its first output edge at the lightest load with the edge's step and 69 with a tenth as many steps in the window, took 29 s with the edge's step and 7.1 s with the window's, and moved no delay, slew or supply charge by more than 0.019%. Tests `step-halved-window-hd` and `step-halved-window-hdll` in `tests/nldm.test` halve such a step at 1.2 V, and every delay and slew moves by at most 0.048 of the limit of 0.2% or 0.1 ps (0.029 hd and 0.048 hdll). Each run is then checked on its own measured output edge: where the time between the slew thresholds holds fewer than 25 steps, the run is simulated again alone, in a deck of its own, with a fiftieth of that time as its step and the settling time that it ended with, and a run that still falls short stops the build. buf_8 drives its largest loads (5 pF in hd and 0.67 pF in hdll at tt_025C_1v80) much faster than the 5 kohm drive of the expected edge. The first settling time held at every grid point of both its indexes (every settling factor is 1), and its quarter-point lattice lies within 0.560 (hd) and 0.388 (hdll) of the bound. The step from the expected edge is too coarse at its heavy loads, so the span rule ran 1,304 (hd) and 897 (hdll) runs of its first index searches (on the tree of commit 90a91d4 with the ring cells of xor2_1 and buf_8 added) again alone with a finer step, and a build from an empty cache pays for them again.
 
 A run that stopped short of its window (no convergence, a timestep too small) fails the whole deck at once with the run's number, and is never retried. The settling time after each input ramp is first estimated as 0.2 ns plus 50 kohm times the load. A run whose output has not settled within 1% of the supply by the end of a window runs again alone, in a deck of its own, with a settling time four times longer, at most three times in all, and the cached results say how many such retries it needed. At 1.2 V the extracted inv_1 needed such retries at about half of its points (1,488 hd and 1,628 hdll decks in the `.ci/run` of commit 3997c01), and each cost a whole deck. A midpoint or lattice point therefore starts with the longest settling time that the grid points around it ended with. The index search records in the index file the factor on the first settling time that each grid point ended with, and a build starts every grid point there, so that it does not pay again for the windows that the search found too short. In a `.ci/run` of commit 05563e4, before builds started there and stopped after its hd libraries, the hd sample reran 326 runs in decks of their own (112 for mux2_1 at tt_025C_1v80, and 104 for inv_1 and 110 for mux2_1 at 1.20 V). A point simulated already is not asked for again and keeps the figures of its own deck, so a cached build runs the same decks. In the `.ci/run` of commit 9575fed the two 1.2 V libraries retried 117 (hd) and 153 (hdll) decks.
 
