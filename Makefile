@@ -1,18 +1,21 @@
 # lucidring
 
-.PHONY: all test sample clean
+.PHONY: all test sample setup clean
 
-all:
+all: setup
 	tclsh bin/lucidring run
 	signoff run signoff/lucidring_hd_full.toml
 	signoff run signoff/lucidring_hdll_full.toml
 	tclsh bin/lucidring histograms
 
-test:
+test: setup
 	tclsh tests/all.tcl
 
-sample:
+sample: setup
 	tclsh bin/lucidring sample
+
+setup:
+	bash bin/setup
 
 clean:
 	rm -rf build tests/work

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Rows 1 to 11 of this table hold the findings of *Design review of the first plan*, rows 12 to 16 those of its *Review of the change after the first landing*, rows 17 to 20 those of its *Review of the change after the third landing*, rows S1 to S4 hold the cases of *Cases from a second review of the plan*, rows R1 to R3 hold the finds of a check of the inv_1 sample libraries at review, which drew 20 random points inside each table and simulated them directly, rows T1 to T5 hold what the sensitivity and Monte Carlo runs found, rows T6 to T9 hold what the move to the extracted layouts found, and rows T10 and T11 hold the rising-edge gap to the kit's tables and the noise of the small sensitivities, rows T12 to T14 hold a fault of the job pool found while the indexes were searched, a false stop of the outlier check on hd nand2_2 and the pin capacitance that Eq. (1) of the nand2_2 ring needs, and row T15 holds the cost of the long settling windows of mux2_1. For each one you can find its severity, its fix and the test or run that covers it, and where a part is not built yet the last column names the test that will cover it and its row key in ``signoff/pending``.
+Rows 1 to 11 of this table hold the findings of *Design review of the first plan*, rows 12 to 16 those of its *Review of the change after the first landing*, rows 17 to 20 those of its *Review of the change after the third landing*, rows S1 to S4 hold the cases of *Cases from a second review of the plan*, rows R1 to R3 hold the finds of a check of the inv_1 sample libraries at review, which drew 20 random points inside each table and simulated them directly, rows T1 to T5 hold what the sensitivity and Monte Carlo runs found, rows T6 to T9 hold what the move to the extracted layouts found, and rows T10 and T11 hold the rising-edge gap to the kit's tables and the noise of the small sensitivities, rows T12 to T14 hold a fault of the job pool found while the indexes were searched, a false stop of the outlier check on hd nand2_2 and the pin capacitance that Eq. (1) of the nand2_2 ring needs, row T15 holds the cost of the long settling windows of mux2_1, rows 21 to 27 hold the findings of *Review of the change after issues 11, 12 and 18*, rows 28 to 33 those of its *Finding of the held-out check after issues 11, 12 and 18*, and rows P1 to P9 hold the cases of a newcomer's probe of bad input and failure handling on a clean clone. For each one you can find its severity, its fix and the test or run that covers it, and where a part is not built yet the last column names the test that will cover it and its row key in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -96,7 +96,7 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - CI could not hold the recovery test, and the budget counted a ring run at 0.4 s where 12,000 Monte Carlo runs took 60 minutes on two cores (0.6 s a run). Recovery over the full sweep of both libraries would take CI to about 73 minutes before any new cell, corner or LVF, and fewer supplies do not help, because sigma L at 1 nm has an expected error of 101% (hd) with only 0.90 and 1.80 V.
      - high
      - CI runs the resolvable recovery on hd at six supplies at most, and ``make`` runs both libraries on the full sweep. Ring runs start from the nominal ring's saved state and measure two periods, with a test that holds the period to the long window's within 0.01%. The quarter lattice moves into the index search, ``make`` checks the half lattice and CI the sample's cell centres.
-     - The saved-state ring runs are built for the sensitivity and Monte Carlo decks, with two settling periods instead of one: with one, the hdll NPASS-I stage 4 nMOS dF/dVth at 0.90 V moved +1.49% from the long window, past the 1% sensitivity limit, and with two the worst of 120 sensitivities moved 0.61%. ``tests/saved.test`` holds a perturbed run of each extraction ring of both libraries at 0.90 V and 1.80 V to its long-window period within 0.01% (worst -0.00023% at the sensitivity tolerances and +0.00709% at the Monte Carlo ones) and two sensitivities at 0.90 V within 1%. One Monte Carlo sample of a probe missed the 0.01% at the Monte Carlo tolerances, pending as ``miss:engine/saved-state-montecarlo-sample``. The quarter-point lattice runs in the index search alone (``reports/index.md``), ``make`` checks the half-point lattice and ``make sample`` every cell centre and the last intervals (``build-check-half`` and ``build-check-centres`` in ``tests/nldm.test``, and ``reports/arc_check.md``). The CI run that landed commit ed51825 took 4,038 s, past the 60 minutes. The window step of row T15, the nominal sweep that gives ``make sample`` its sensitivity periods (``nominal-same-periods`` in ``tests/range.test`` holds them equal to the whole range study's) and ``make test`` two files at a time brought ``.ci/run`` of commit c1d41ee to 3,014 s on two cores of this machine, and with xor2_1 and buf_8 added, that of commit 058a8eb took 2,869 s on an otherwise idle machine (the CI time in the README). A saved-state ring run costs about 1.1 s at the sensitivity tolerances (the 60 runs of the hd NPASS-I deck at 0.90 V took 65 s in ngspice, run by hand outside the project's commands), not the 0.2 s that the CI plan assumed, so the sensitivities and their checks take about 14 minutes of it. The recovery is pending as ``unbuilt:method/extraction``.
+     - The saved-state ring runs are built for the sensitivity and Monte Carlo decks, with two settling periods instead of one: with one, the hdll NPASS-I stage 4 nMOS dF/dVth at 0.90 V moved +1.49% from the long window, past the 1% sensitivity limit, and with two the worst of 120 sensitivities moved 0.61%. ``tests/saved.test`` holds a perturbed run of each extraction ring of both libraries at 0.90 V and 1.80 V to its long-window period within 0.01% (worst -0.00023% at the sensitivity tolerances and +0.00709% at the Monte Carlo ones) and two sensitivities at 0.90 V within 1%. One Monte Carlo sample of a probe missed the 0.01% at the Monte Carlo tolerances, pending as ``miss:engine/saved-state-montecarlo-sample``. The quarter-point lattice runs in the index search alone (``reports/index.md``), ``make`` checks the half-point lattice and ``make sample`` every cell centre and the last intervals (``build-check-half`` and ``build-check-centres`` in ``tests/nldm.test``, and ``reports/arc_check.md``). The CI run that landed commit ed51825 took 4,038 s, past the 60 minutes. The window step of row T15, the nominal sweep that gives ``make sample`` its sensitivity periods (``nominal-same-periods`` in ``tests/range.test`` holds them equal to the whole range study's) and ``make test`` two files at a time brought ``.ci/run`` of commit c1d41ee to 3,014 s on two cores of this machine, and with xor2_1 and buf_8 added, that of commit 058a8eb took 2,869 s on an otherwise idle machine (the CI time in the README and in *Builds and budgets*, section CI time). A saved-state ring run costs about 1.1 s at the sensitivity tolerances (the 60 runs of the hd NPASS-I deck at 0.90 V took 65 s in ngspice, run by hand outside the project's commands), not the 0.2 s that the CI plan assumed, so the sensitivities and their checks take about 14 minutes of it. The recovery is pending as ``unbuilt:method/extraction``.
    * - 18
      - A 3 × 3 LVF sub-grid misses by up to 25%. On the plain hd inv_1 cell_fall, bilinear sigma from slews {0.01, 0.282, 1.5} ns and loads {0.5, 9.5, 181} fF was +25.4% off a direct computation at (0.467 ns, 67.9 fF), in the band where the input slew and the output edge are alike.
      - high
@@ -222,3 +222,113 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - medium
      - A run's step is the expected edge's or a 4000th of its whole window, whichever is coarser. The window sets it only where the settling time is long. The indexes of every cell were searched again on the new decks, and their grids did not change.
      - ``step-halved-window-hd`` and ``step-halved-window-hdll`` (the hd and hdll mux2_1 S to X at 1.2 V, 0.01 ns and 0.5 fF with 16 times the settling time, where the window sets the step: halving it moved every delay and slew by at most 0.029 and 0.048 of the 0.2% or 0.1 ps limit), and ``window-step-edge``, ``window-step-window``, ``window-step-length`` and ``window-step-batched`` in ``tests/nldm.test``.
+   * - 21
+     - The recovery's budget depends on the estimator more than on the supplies. A fit that weights each row by its own variance and ignores the shared draws recovered hd sigma_VthP with a spread of 12% to 24% and sigma L at 1 nm with 70%, at two, four or ten supplies alike.
+     - high
+     - Generalised least squares with the sample row covariance and a model-error floor (row 23), and a budget found by fitting synthetic sets with the same estimator and shared draws. This is not built yet.
+     - The synthetic-recovery test of the estimator on committed sensitivities, pending as ``unbuilt:method/extraction``.
+   * - 22
+     - CI could not hold the recovery, LVF and the mapped design. The run of commit f91568b spent 14.1 min on the NLDM sample, 13.5 min on sensitivities with 304 step and time-step checks and 9.3 min on 12 Monte Carlo comparisons, 48 min in all, and the recovery over the sweep is 6,000 ring runs a library.
+     - high
+     - The sample covers each mechanism once, every committed report carries a stage digest, CI gates the committed reports that it does not rebuild, and every recomputed figure must equal its committed twin. This is not built yet.
+     - The staleness tests of every stage and the provenance check of ``.ci/run``, pending as ``unbuilt:build/stage-digests``.
+   * - 23
+     - Generalised least squares with the sample covariance alone breaks on errors far below the project's tolerances. The 30-row correlation matrix has a condition number near 1e12, and a 1% error in each row's variance sent hd sigma_VthN to -2.4 times the truth and sigma L to -13 times.
+     - high
+     - A model-error floor of at least 2% of each row on the covariance's diagonal, a budget with errors as large as the measured paired errors and the sensitivity tolerances, and a recovery case whose sigma L the budget resolves. This is not built yet.
+     - The robustness test (one row's sigma moved by 1% moves no recovered sigma by more than 2%), pending as ``unbuilt:method/extraction``.
+   * - 24
+     - Two rules for a recovery miss contradicted each other. CI failed on a recovered sigma outside 15% and also let it stand as a listed miss.
+     - medium
+     - A recovered sigma outside 15% is a listed miss with its value. CI fails on an unlisted miss, on a listed one that passes, and on a stale report. This is not built yet.
+     - Tests of a 16% miss with its row (passes), without it (fails) and a 14% result with a row (fails), pending as ``unbuilt:method/extraction``.
+   * - 25
+     - The rows were chosen after the Monte Carlo by a figure that moves with the seed. hd NPASS-I at 0.90 V had a paired error of -4.1% at seed 1000 (kept) and -5.8% at seed 4421 (dropped).
+     - medium
+     - The rows are fixed before the Monte Carlo by the curvature of the step checks at the case's spreads and written in ``config/``. A kept row past 5% paired error is a listed miss. This is not built yet.
+     - The row-selection test on the committed step checks, pending as ``unbuilt:method/extraction``.
+   * - 26
+     - A drafted second-order correction of the rows needed the unknowns and closed little of the gap. On hd NPASS-I at 0.90 V it moved sigma by +0.7% against a 4.1-point paired error.
+     - medium
+     - Dropped from the extraction work. The paired error of each row stays the measure of linearisation.
+     - The paired error column of ``reports/montecarlo.md``, which every ``make`` and ``make sample`` writes.
+   * - 27
+     - The two-unknown fit of k_N and k_P with sigma L fixed at 0 has a singular covariance, because the INV-STD block has rank 3, and the unfloored fit returned k near 0, which would write near-zero ``ocv_sigma`` tables.
+     - high
+     - The same floored estimator. LVF uses k_N and k_P only where each is resolved, within 15% of 1, with a bootstrap interval inside ±15%, and otherwise the kit rule, said in the library's header. This is not built yet.
+     - A synthetic two-unknown test (k within 15% in at least 95% of 200 sets) and a committed k of 0.3 that makes the build fall back, pending as ``unbuilt:method/extraction`` and ``unbuilt:rule/lvf-sigma-l-fixed``.
+   * - 28
+     - The tables of cells with a series stack held an arbitrary input history. hd xor2_1 B (when A) cell_rise at 0.01 ns and 0.5 fF is 76.59 ps in the table, the deck's 0.225 ns gap, against 83.41 ps from DC, and 11 of the 30 timing groups could not be reproduced at their grid corners by a run from DC within 1%.
+     - high
+     - Every measured edge is a run of its own from the DC operating point of its initial input state. This is not built yet, and signoff's arcs check passes the committed libraries today.
+     - A test of those points against single DC runs, pending as ``unbuilt:repair/input-history``.
+   * - 29
+     - A check of the second edge against a DC run at three grid corners passes arcs whose history peaks inside the grid (hdll mux2_1 A0 fall_transition +1.95% at 0.01 ns and 7.71 fF, hd mux2_1 A1 +2.62% at 9.30 fF).
+     - medium
+     - No check and no per-arc choice. Every edge is a run of its own from DC. This is not built yet.
+     - A test that those two points equal a single DC run within 0.2% (126.97 ps and 99.08 ps), pending as ``unbuilt:repair/input-history``.
+   * - 30
+     - A rerun of the missed arcs would cost CI 2 to 6 minutes. On 48 points of hd mux2_1 A1, two-edge runs took 17.1 s and two-edge plus DC runs 25.5 s.
+     - medium
+     - Split single-edge runs, which took 16.6 s on the same points. This is not built yet.
+     - ``lucidring bench`` with split against two-edge runs, pending as ``unbuilt:repair/input-history``.
+   * - 31
+     - The pin-capacitance deck keeps the history, and energy follows delay. hd a21oi_1 A2 fall capacitance is 2.3221 fF after the rise against 2.3521 fF from DC, and hd xor2_1 B (A = 1) falling-input energy 13.28 fJ against 14.49 fJ.
+     - medium
+     - The pin deck's swings are split the same way, and each edge's energy comes from its own run. This is not built yet.
+     - A test of those two figures against single DC runs, pending as ``unbuilt:repair/input-history``.
+   * - 32
+     - The DC value depends on gmin, which no deck set. xor2_1 B (A = 1) from DC moves from 83.410 ps to 84.329 ps when gmin goes from 1e-12 to 1e-15.
+     - medium
+     - ``option gmin=1e-12`` in every arc and pin deck, named in the definition and covered by the digest. This is not built yet.
+     - A test that finds the option in each generated deck, pending as ``unbuilt:repair/input-history``.
+   * - 33
+     - The report of the history effect measured the deck's shortest gap, not what a ring stage sees. hd mux2_1 S at 1.8 V moves 2.86% at the deck's 0.405 ns gap but 0.55% at the ring's half period of 1.92 ns.
+     - medium
+     - ``reports/rings.md`` gives the change from DC to each ring's own half period at its own slew and load. This is not built yet.
+     - The history table of ``reports/rings.md``, pending as ``unbuilt:repair/input-history``.
+   * - P1
+     - ``lucidring lattice LIBRARY CORNER FILE`` exited 0 when its check missed (a cell_fall value changed by hand, "worst 11.255 of the bound missed").
+     - medium
+     - A lattice check with any arc past its bound fails the command, naming the count of missed arcs and the worst. This is built.
+     - ``lattice-report-fails``, ``lattice-verdict-inside`` (0.999 of the bound), ``lattice-verdict-past`` (1.001) and ``lattice-verdict-worst-first`` and ``-worst-last`` in ``tests/lattice.test``.
+   * - P2
+     - ``lattice hd ss_n40C_1v44`` on a tt_025C_1v80 file ran 1,212 decks for about ten minutes and ended with exit 0.
+     - medium
+     - The file's ``nom_voltage``, ``nom_temperature`` and ``default_operating_conditions`` must match the corner entry before any deck runs, and a mismatch names both. This is built.
+     - ``lattice-other-corner`` (no cache entry is written) and ``lattice-check-corner`` in ``tests/lattice.test``, and ``other-corner`` in ``tests/command.test``.
+   * - P3
+     - ``lattice nokit tt_025C_1v80 FILE`` ended in Tcl's ``key "nokit" not known in dictionary``.
+     - low
+     - An unknown library, corner or cell on the command line names itself and the known ones. This is built.
+     - ``lattice-unknown-library`` and ``lattice-unknown-corner`` in ``tests/lattice.test``, and ``unknown-library``, ``unknown-index-library`` and ``unknown-cell`` in ``tests/command.test``.
+   * - P4
+     - A configuration file with a syntax error, an unknown command or a text where a number belongs gave the interpreter's message without the file.
+     - medium
+     - The one configuration reader names the file, and the line where Tcl gives one, and checks the entries that must be numbers. This is built.
+     - ``config-brace``, ``config-command``, ``config-text-number``, ``config-text-list``, ``config-text-limit`` and ``config-missing`` in ``tests/config.test``.
+   * - P5
+     - ``measure::first_error`` used ``\b``, a backspace in Tcl's expressions, so "Error on line 3 or its substitute:" was never found, and a single-run deck whose ngspice exited non-zero was retried with a longer window.
+     - medium
+     - ``\y`` ends the word, and a non-zero exit fails the job at once with ngspice's first error line, before any retry or cache write. Every deck of the project exits 0 in normal use. This is built.
+     - ``measure-error-*`` on the ngspice 45 logs in ``tests/fixtures/ngspice/``, and ``pool-exit-*`` and ``pool-judge-status`` in ``tests/engine.test``.
+   * - P6
+     - A cache entry with one digit of one figure changed was used silently.
+     - medium
+     - Each entry carries a sha256 of its key and results, checked on every read. This is built.
+     - ``cache-digit-changed``, ``cache-lines-swapped``, ``cache-copied-key``, ``cache-copied-key-renamed`` and ``cache-older-format`` in ``tests/engine.test``.
+   * - P7
+     - ``lucidring bench`` deleted its owner file before it claimed the run folders, so two bench processes ran ngspice in the same worker folders, and an owner file holding any live process id (``1``) blocked every run.
+     - medium
+     - The owner file holds the process id and its start time, is created exclusively, and a mismatch is a stale owner. Bench claims first and then clears. This is built.
+     - ``pool-claim-*`` and ``bench-live-owner`` in ``tests/engine.test``.
+   * - P8
+     - The command line ignored extra arguments (``pending extra words`` exited 0) and had no help.
+     - low
+     - ``lucidring help`` lists every command with its rough cost, ``COMMAND --help`` prints its arguments, extra arguments are an error, and every command that writes a file says where. ``make``, ``make test`` and ``.ci/run`` call ``bin/setup``, which installs only what is missing. This is built.
+     - ``help-*``, ``extra-*``, ``too-few`` and ``unknown-*`` in ``tests/command.test``, and ``setup-*`` in ``tests/setup.test``.
+   * - P9
+     - Every committed library's header said "Netlists: the kit's hd cells", where every table comes from the cells' layouts extracted by ``signoff extract`` with capacitances only.
+     - low
+     - The header names the extracted layouts of the kit library's cells, Magic and ``signoff extract``, and the models. This is built.
+     - ``header-netlists`` and ``header-committed`` in ``tests/index.test``.

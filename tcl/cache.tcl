@@ -64,7 +64,13 @@ proc cache::entry {key} {
     return [file join [folder] [string range $key 0 1] $key]
 }
 
-# Look up an entry; an empty string is a miss
+# Return the digest of an entry's body, which covers its key and its results
+proc cache::body_digest {key results} {
+    return [sha2::sha256 -hex "$key\n$results"]
+}
+
+# Look up an entry; an empty string is a miss. An entry of the older format, which carried no
+# digest of its body, is a miss too, so its job runs again and overwrites it.
 proc cache::get {key} {
     set path [entry $key]
     if {![file exists $path]} {
@@ -74,10 +80,16 @@ proc cache::get {key} {
     set text [read $handle]
     close $handle
     set lines [split [string trimright $text \n] \n]
-    if {[llength $lines] != 3 || [lindex $lines 0] ne "lucidring-cache 1 $key" || [lindex $lines 2] ne "end"} {
+    if {[lindex $lines 0] eq "lucidring-cache 1 $key"} {
+        return ""
+    }
+    if {[llength $lines] != 4 || [lindex $lines 0] ne "lucidring-cache 2 $key" || [lindex $lines 3] ne "end"} {
         error "cache: entry $path is damaged; remove it to rerun the job"
     }
     set results [lindex $lines 1]
+    if {[lindex $lines 2] ne "sha256 [body_digest $key $results]"} {
+        error "cache: entry $path does not match its own digest; remove it to rerun the job"
+    }
     if {[catch {dict size $results}]} {
         error "cache: entry $path is damaged; remove it to rerun the job"
     }
@@ -89,9 +101,11 @@ proc cache::put {key results} {
     set path [entry $key]
     file mkdir [file dirname $path]
     set temporary $path.[pid].tmp
+    set body [list {*}$results]
     set handle [open $temporary w]
-    puts $handle "lucidring-cache 1 $key"
-    puts $handle [list {*}$results]
+    puts $handle "lucidring-cache 2 $key"
+    puts $handle $body
+    puts $handle "sha256 [body_digest $key $body]"
     puts $handle end
     close $handle
     file rename -force $temporary $path

@@ -15,14 +15,23 @@ proc lucidring::read_config {name} {
     if {![file readable $path]} {
         error "config: cannot read $path"
     }
-    return [read_variables $path]
+    set variables [read_variables $path]
+    check_numbers $path $name $variables
+    return $variables
 }
 
-# Source a file in a safe interpreter and return its scalar variables as a dict
+# Source a file in a safe interpreter and return its scalar variables as a dict. An error
+# names the file, and the line where Tcl gives one.
 proc lucidring::read_variables {path} {
     set interp [interp create -safe]
     try {
-        $interp invokehidden source $path
+        if {[catch {$interp invokehidden source $path} message options]} {
+            set where $path
+            if {[regexp {\(file "[^"]*" line (\d+)\)} [dict get $options -errorinfo] -> line]} {
+                append where " line $line"
+            }
+            error "config: $where: $message"
+        }
         set result [dict create]
         foreach var [$interp eval {info vars}] {
             if {[$interp eval [list array exists $var]]} continue
@@ -31,6 +40,67 @@ proc lucidring::read_variables {path} {
         return $result
     } finally {
         interp delete $interp
+    }
+}
+
+# Entries of each configuration file that must hold numbers, as key paths in which * stands
+# for every key of a dict and [] for every element of a list
+namespace eval lucidring {
+    variable numbers {
+        corners {{corners * temp} {corners * vdd}}
+        montecarlo {{samples} {quick_samples} {limits *}}
+        seeds {{kit_sigma *} {montecarlo *}}
+        sensitivity {{steps *} {supply_step} {tolerances *} {limits *} {bench *} {stress_bench limit} {stress_bench shifts *}}
+        sweep {
+            {supplies * * []} {ring stages} {ring startup_periods} {ring measured_periods} {ring window_periods}
+            {ring retries} {ring retry_factor} {ring steps_per_period} {ring tolerances *} {ring saved_settling_periods}
+            {ring saved_measured_periods} {ring saved_window_periods} {range_study *} {allowed * * []}
+        }
+    }
+}
+
+# Fail where an entry that must be a number holds a text, naming the file and the entry
+proc lucidring::check_numbers {path name variables} {
+    variable numbers
+    if {![dict exists $numbers $name]} {
+        return
+    }
+    foreach pattern [dict get $numbers $name] {
+        set variable [lindex $pattern 0]
+        if {![dict exists $variables $variable]} continue
+        check_number_path $path $variable [dict get $variables $variable] [lrange $pattern 1 end]
+    }
+}
+
+# Walk one key path of a value and check each leaf that it reaches
+proc lucidring::check_number_path {path where value pattern} {
+    if {![llength $pattern]} {
+        if {![string is double -strict $value]} {
+            error "config: $path: $where is '$value', where a number belongs"
+        }
+        return
+    }
+    set step [lindex $pattern 0]
+    set rest [lrange $pattern 1 end]
+    if {$step eq {[]}} {
+        if {[catch {llength $value}]} {
+            error "config: $path: $where is '$value', where a list of numbers belongs"
+        }
+        set position 0
+        foreach element $value {
+            check_number_path $path "$where element [incr position]" $element $rest
+        }
+        return
+    }
+    if {[catch {dict size $value}]} {
+        error "config: $path: $where is '$value', where a dict belongs"
+    }
+    if {$step eq "*"} {
+        dict for {key element} $value {
+            check_number_path $path "$where $key" $element $rest
+        }
+    } elseif {[dict exists $value $step]} {
+        check_number_path $path "$where $step" [dict get $value $step] $rest
     }
 }
 

@@ -40,7 +40,8 @@ proc measure::matches {name patterns} {
 # Return the first error line of an ngspice log, or an empty string
 proc measure::first_error {text} {
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b} $line]} {
+        # End the word with \y, because \b is a backspace in Tcl's expressions
+        if {[regexp -nocase {^\s*(error|fatal)\y} $line]} {
             return [string trim $line]
         }
         if {[regexp {(doAnalyses|Timestep too small|singular matrix|no model available|unknown subckt|could not find)} $line]} {

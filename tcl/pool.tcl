@@ -81,22 +81,70 @@ proc pool::claim {} {
     set parent [expr {$folder eq "" ? [lucidring::path build run] : $folder}]
     file mkdir $parent
     set owner [file join $parent owner]
-    if {[file exists $owner]} {
-        set handle [open $owner r]
-        set pid [string trim [read $handle]]
-        close $handle
-        if {$pid eq [pid]} {
-            return
-        }
-        if {[string is integer -strict $pid] && [file exists /proc/$pid]} {
-            error "pool: the run folders in $parent belong to process $pid, which is still running; run one lucidring process at a time or give this one other run folders"
-        }
+    set mine [owner_line [pid]]
+    set held [read_owner $owner]
+    if {$held eq $mine} {
+        return
     }
-    set temporary $owner.[pid].tmp
-    set handle [open $temporary w]
-    puts $handle [pid]
+    if {[live_owner $held]} {
+        set pid [lindex $held 0]
+        error "pool: the run folders in $parent belong to process $pid, which is still running; run one\
+            lucidring process at a time or give this one other run folders, or remove $owner if process\
+            $pid does not use them"
+    }
+
+    # Replace a stale owner with a file that this process creates exclusively. Two processes that
+    # find the same stale owner can still both run, because the later one can remove the earlier
+    # one's new file after the earlier one has checked it below.
+    file delete -force $owner
+    if {[catch {open $owner {WRONLY CREAT EXCL}} handle]} {
+        error "pool: another process claimed the run folders in $parent at the same time; run one lucidring process at a time"
+    }
+    puts $handle $mine
     close $handle
-    file rename -force $temporary $owner
+
+    # Check that the file is this process's own
+    set held [read_owner $owner]
+    if {$held ne $mine} {
+        error "pool: another process claimed the run folders in $parent at the same time, and $owner now holds '$held'"
+    }
+}
+
+# Return the owner line of a process: its id and start time
+proc pool::owner_line {pid} {
+    return "$pid [start_time $pid]"
+}
+
+# Return the start time of a process in clock ticks since boot, or nothing where it has ended
+proc pool::start_time {pid} {
+    if {[catch {open /proc/$pid/stat r} handle]} {
+        return ""
+    }
+    set text [read $handle]
+    close $handle
+
+    # Count the fields after the command name, which is in parentheses and may hold spaces
+    set fields [split [string trim [string range $text [string last ")" $text]+1 end]]]
+    return [lindex $fields 19]
+}
+
+# Read an owner file, or nothing where there is none
+proc pool::read_owner {path} {
+    if {[catch {open $path r} handle]} {
+        return ""
+    }
+    set text [string trim [read $handle]]
+    close $handle
+    return $text
+}
+
+# Tell whether an owner line names a running process with the start time it recorded. A line
+# without a start time, garbled, or of a process whose id was taken by a later one is stale.
+proc pool::live_owner {held} {
+    if {![regexp {^(\d+) (\d+)$} $held -> pid start]} {
+        return 0
+    }
+    return [expr {[start_time $pid] eq $start}]
 }
 
 # Return the circuit title that ngspice printed, or nothing
@@ -191,8 +239,8 @@ proc pool::finish {job pipe folder output} {
     variable state
     fconfigure $pipe -blocking 1
     set status ok
-    if {[catch {close $pipe} message]} {
-        set status $message
+    if {[catch {close $pipe} message options]} {
+        set status [exit_text $message [dict get $options -errorcode]]
     }
     set log [open [file join $folder job.log] w]
     puts -nonewline $log $output
@@ -246,17 +294,54 @@ proc pool::keep {job results note} {
     report "pool: [dict get $state done]/[dict get $state total] $name$note"
 }
 
-# Judge a finished run: ok with results, retry with a longer window, stopped, or fail
+# Return the text of how ngspice ended where closing its pipe failed
+proc pool::exit_text {message code} {
+    switch -- [lindex $code 0] {
+        CHILDSTATUS {
+            return "ngspice exited with status [lindex $code 2]"
+        }
+        CHILDKILLED {
+            return "ngspice was killed by [lindex $code 2]"
+        }
+    }
+    return "ngspice: [string range $message 0 200]"
+}
+
+# Judge a finished run: ok with results, retry with a longer window, stopped, or fail. The
+# status is ok where ngspice exited 0, and otherwise the text of how it ended.
 proc pool::judge {job output status} {
     set expect [dict get $job expect]
     set optional [expr {[dict exists $job optional] ? [dict get $job optional] : {}}]
-    if {[catch {measure::parse $output $expect $optional} results]} {
+    set parsed [expr {![catch {measure::parse $output $expect $optional} results]}]
+
+    # Fail a run whose ngspice exited non-zero at once, because a longer window cannot mend
+    # the error and figures printed before it cannot be trusted
+    if {$status ne "ok"} {
+        set error [measure::first_error $output]
+        if {!$parsed} {
+            return [list fail "$results ([expr {$error ne "" ? $error : $status}])"]
+        }
+
+        # Name the run of a deck that stopped short, as a timestep too small makes ngspice exit 1
+        if {[dict exists $job runs]} {
+            set stopped [stopped_run $job $results]
+            if {$stopped ne ""} {
+                return [list fail "$stopped ([expr {$error ne "" ? $error : $status}])"]
+            }
+        }
+        set reason $status
+        if {$error ne ""} {
+            append reason " ($error)"
+        }
+        return [list fail $reason]
+    }
+
+    # Judge missing or bad figures
+    if {!$parsed} {
         set reason $results
         set error [measure::first_error $output]
         if {$error ne ""} {
             append reason " ($error)"
-        } elseif {$status ne "ok"} {
-            append reason " (ngspice: [string range $status 0 200])"
         }
 
         # Lengthen the window where the job allows it
@@ -306,30 +391,16 @@ proc pool::lengthen {job} {
 # output that did not settle) is named as short; a deck of one run is retried with a longer
 # window instead.
 proc pool::judge_runs {job output results} {
-    if {[dict exists $job numbers]} {
-        set numbers [dict get $job numbers]
-    } else {
-        set numbers {}
-        for {set run 1} {$run <= [dict get $job runs]} {incr run} {
-            lappend numbers $run
+    set stopped [stopped_run $job $results]
+    if {$stopped ne ""} {
+        set error [measure::first_error $output]
+        if {$error ne ""} {
+            append stopped " ($error)"
         }
+        return [list fail $stopped]
     }
     set short {}
-    foreach run $numbers {
-        if {[dict exists $results window_r$run]} {
-            set window [dict get $results window_r$run]
-        } else {
-            set window [dict get $results window]
-        }
-        set reached [dict get $results reached_r$run]
-        if {$reached < $window * (1 - 1e-9)} {
-            set reason "run $run stopped at [format %.6g $reached] s of its [format %.6g $window] s window"
-            set error [measure::first_error $output]
-            if {$error ne ""} {
-                append reason " ($error)"
-            }
-            return [list fail $reason]
-        }
+    foreach run [run_numbers $job] {
         foreach name [dict get $job run_expect] {
             if {![dict exists $results ${name}_r$run]} {
                 lappend short $run
@@ -350,6 +421,34 @@ proc pool::judge_runs {job output results} {
     }
     dict set results short $short
     return [list ok $results]
+}
+
+# Return the numbers of a deck's runs
+proc pool::run_numbers {job} {
+    if {[dict exists $job numbers]} {
+        return [dict get $job numbers]
+    }
+    set numbers {}
+    for {set run 1} {$run <= [dict get $job runs]} {incr run} {
+        lappend numbers $run
+    }
+    return $numbers
+}
+
+# Name the first run of a deck that stopped short of its window, or return nothing
+proc pool::stopped_run {job results} {
+    foreach run [run_numbers $job] {
+        if {[dict exists $results window_r$run]} {
+            set window [dict get $results window_r$run]
+        } else {
+            set window [dict get $results window]
+        }
+        set reached [dict get $results reached_r$run]
+        if {$reached < $window * (1 - 1e-9)} {
+            return "run $run stopped at [format %.6g $reached] s of its [format %.6g $window] s window"
+        }
+    }
+    return ""
 }
 
 # Print a progress line

@@ -16,6 +16,57 @@ proc study::library_name {library corner} {
     return [build::library_name $library $corner]
 }
 
+# Check a library named on the command line
+proc study::check_library {library} {
+    if {$library ni [kit::libraries]} {
+        error "unknown library '$library'; the known ones are [join [kit::libraries] {, }] (config/libraries.tcl)"
+    }
+    return $library
+}
+
+# Check a corner named on the command line
+proc study::check_corner {corner} {
+    set corners [dict keys [lucidring::config corners corners]]
+    if {$corner ni $corners} {
+        error "unknown corner '$corner'; the known ones are [join $corners {, }] (config/corners.tcl)"
+    }
+    return $corner
+}
+
+# Check a cell named on the command line
+proc study::check_cell {cell} {
+    set cells [lucidring::config cells cells]
+    if {$cell ni $cells} {
+        error "unknown cell '$cell'; the known ones are [join $cells {, }] (config/cells.tcl)"
+    }
+    return $cell
+}
+
+# Check that a written library's header is at a corner: its nominal supply and temperature and
+# its default operating conditions
+proc study::check_header_corner {path header corner} {
+    set entry [dict get [lucidring::config corners corners] $corner]
+    set wrong {}
+    foreach {attribute key} {nom_voltage vdd nom_temperature temp} {
+        if {![dict exists $header $attribute]} {
+            error "$path has no $attribute in its header"
+        }
+        set value [dict get $header $attribute]
+        if {![string is double -strict $value] || abs($value - [dict get $entry $key]) > 1e-9} {
+            lappend wrong "$attribute $value where $corner has [dict get $entry $key]"
+        }
+    }
+    if {![dict exists $header default_operating_conditions]} {
+        error "$path has no default_operating_conditions in its header"
+    }
+    if {[dict get $header default_operating_conditions] ne $corner} {
+        lappend wrong "default_operating_conditions [dict get $header default_operating_conditions] where the corner is $corner"
+    }
+    if {[llength $wrong]} {
+        error "$path is not a library of $corner: [join $wrong {; }]"
+    }
+}
+
 # Return the cells, the check kind and the library folder of a build: full (make, the committed
 # libraries in liberty/) or sample (make sample, the fixed CI sample in build/liberty/sample/)
 proc study::build_settings {build} {
@@ -68,6 +119,7 @@ proc study::liberty {command run build} {
         }
     }
     write_refinement [lucidring::path build liberty refinement.txt] $checks
+    puts "liberty: wrote [lucidring::path build liberty refinement.txt]"
     set report [lucidring::report_path arc_check.md]
     write_arc_report $report $checks $kind $command $run
     puts "liberty: wrote $report"
@@ -200,7 +252,10 @@ proc study::check_left_out {left_out} {
 proc study::lattice {library corner path} {
     variable ::nldm::arc_percent
     variable ::nldm::arc_seconds
+    check_library $library
+    check_corner $corner
     set header [kit::read_header_file $path]
+    check_header_corner $path $header $corner
     set time [kit::unit_scale [dict get $header time_unit]]
     set capacitance [kit::unit_scale [dict get $header capacitive_load_unit]]
     set prefix [dict get [lucidring::config libraries libraries] $library prefix]
@@ -249,7 +304,7 @@ proc study::lattice {library corner path} {
     return $checks
 }
 
-# Print the lattice check of a written library
+# Print the lattice check of a written library, and fail where an arc misses its bound
 proc study::lattice_report {library corner path} {
     set checks [lattice $library $corner $path]
     set text [file join [lucidring::path build] lattice.txt]
@@ -257,11 +312,31 @@ proc study::lattice_report {library corner path} {
     set handle [open $text r]
     puts -nonewline [read $handle]
     close $handle
+    puts "lattice: wrote $text"
+    lattice_verdict $checks
+}
+
+# Fail where any arc of a lattice check missed its bound, naming the worst
+proc study::lattice_verdict {checks} {
+    set missed [lmap check $checks {expr {[dict get $check check passed] ? [continue] : $check}}]
+    if {![llength $missed]} {
+        puts "lattice: every one of [llength $checks] arcs within the bound"
+        return
+    }
+    set worst [lindex $missed 0]
+    foreach check $missed {
+        if {[dict get $check check worst] > [dict get $worst check worst]} {
+            set worst $check
+        }
+    }
+    error [format "lattice: %d of %d arcs missed the bound, the worst %s %s at %.3f of the bound" [llength $missed] \
+        [llength $checks] [dict get $worst cell] [dict get $worst arc] [dict get $worst check worst]]
 }
 
 # Time an arc point of hd inv_1 as decks of their own through the pool and as runs of one
-# batched deck, on the loads of one slew of the committed table
-proc study::bench {} {
+# batched deck, on the loads of one slew of the committed table, in build/bench unless a
+# folder is given
+proc study::bench {{folder ""}} {
     set library hd
     set corner tt_025C_1v80
     set context [nldm::context $library $corner inv_1]
@@ -284,12 +359,27 @@ proc study::bench {} {
         [expr {$slew * 1e9}] $count]
 
     # Simulate into a cache of its own, so that neither side finds its decks cached
-    set folder [lucidring::path build bench]
-    file delete -force $folder
+    if {$folder eq ""} {
+        set folder [lucidring::path build bench]
+    }
+    set run [file join $folder run]
     set saved [list $::cache::folder $::pool::folder]
     set ::cache::folder [file join $folder cache]
-    set ::pool::folder [file join $folder run]
+    set ::pool::folder $run
     try {
+        # Claim the run folders before clearing the bench folder, and keep the owner file
+        pool::claim
+        foreach path [glob -nocomplain -directory $folder *] {
+            if {[file tail $path] ne "run"} {
+                file delete -force $path
+            }
+        }
+        foreach path [glob -nocomplain -directory $run *] {
+            if {[file tail $path] ne "owner"} {
+                file delete -force $path
+            }
+        }
+
         # Hash the model files before the clock starts
         cache::key [pool::deck_text $batch]
 
@@ -337,8 +427,9 @@ proc study::keep_sample {} {
         error "no built sample in $built; run make first"
     }
     foreach file $files {
-        file copy -force $file [lucidring::path liberty sample [file tail $file]]
-        puts "sample: [file tail $file]"
+        set target [lucidring::path liberty sample [file tail $file]]
+        file copy -force $file $target
+        puts "sample: wrote $target"
     }
 }
 
@@ -522,7 +613,7 @@ proc study::montecarlo {command run sensitivity scope samples} {
     }
     set study [montecarlo::study $corner $sensitivity $plan [montecarlo::setting model] $samples]
     set path [montecarlo::report [lucidring::report_path montecarlo.md] $study [lucidring::path build plots] $command $run]
-    puts "montecarlo: wrote $path"
+    puts "montecarlo: wrote $path and its plots in [lucidring::path build plots]"
     puts "montecarlo: [montecarlo::check_gated $study [montecarlo::gated]] gated comparisons within the Eq. (6) bound"
 }
 
@@ -553,7 +644,7 @@ proc study::histograms {command run} {
                 [dict get $summary points] [dict get $summary median] [dict get $summary worst percent]]
         }
     }
-    puts "histograms: wrote $path"
+    puts "histograms: wrote $path and its plots in [lucidring::path build plots]"
 }
 
 proc study::kit_sigma {command run} {

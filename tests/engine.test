@@ -130,6 +130,50 @@ test cache-truncated "a truncated entry fails and names its file" -body {
     cache::get 01abc
 } -returnCodes error -match glob -result {cache: entry *01abc is damaged*}
 
+# Rewrite an entry's text through a command prefix that takes and returns the text
+proc rewrite_entry {key change} {
+    set path [cache::entry $key]
+    set handle [open $path r]; set text [read $handle]; close $handle
+    set handle [open $path w]; puts -nonewline $handle [{*}$change $text]; close $handle
+}
+
+test cache-digit-changed "an entry with one digit of one figure changed fails its digest" -body {
+    cache::put 02abc {x 1.5 y 2}
+    rewrite_entry 02abc {string map {{x 1.5} {x 1.6}}}
+    cache::get 02abc
+} -returnCodes error -match glob -result {cache: entry *02abc does not match its own digest*}
+
+test cache-lines-swapped "an entry whose results and digest lines trade places fails" -body {
+    cache::put 03abc {x 1.5 y 2}
+    rewrite_entry 03abc {apply {{text} {
+        set lines [split $text \n]
+        join [list [lindex $lines 0] [lindex $lines 2] [lindex $lines 1] {*}[lrange $lines 3 end]] \n
+    }}}
+    cache::get 03abc
+} -returnCodes error -match glob -result {cache: entry *03abc does not match its own digest*}
+
+test cache-copied-key "an entry copied under another key fails" -body {
+    cache::put 04abc {x 1.5 y 2}
+    file mkdir [file dirname [cache::entry 05abc]]
+    file copy -force [cache::entry 04abc] [cache::entry 05abc]
+    cache::get 05abc
+} -returnCodes error -match glob -result {cache: entry *05abc is damaged*}
+
+test cache-copied-key-renamed "an entry copied under another key with its first line renamed fails its digest" -body {
+    cache::put 06abc {x 1.5 y 2}
+    file mkdir [file dirname [cache::entry 07abc]]
+    file copy -force [cache::entry 06abc] [cache::entry 07abc]
+    rewrite_entry 07abc {string map {06abc 07abc}}
+    cache::get 07abc
+} -returnCodes error -match glob -result {cache: entry *07abc does not match its own digest*}
+
+test cache-older-format "an entry of the older format without a digest is a miss" -body {
+    set path [cache::entry 08abc]
+    file mkdir [file dirname $path]
+    set handle [open $path w]; puts $handle "lucidring-cache 1 08abc\n{x 1.5 y 2}\nend"; close $handle
+    cache::get 08abc
+} -result {}
+
 # Job pool
 test pool-run "runs jobs on the workers and returns each job's results" -body {
     set results [pool::run [list [divider_job one 1] [divider_job two 2] [divider_job three 3]]]
@@ -183,7 +227,8 @@ test pool-claim-live "run folders that a running process owns are refused" -setu
     set ::pool::folder [file join $work claimed]
     file mkdir $::pool::folder
     set sleeper [exec sleep 30 &]
-    set handle [open [file join $::pool::folder owner] w]; puts $handle $sleeper; close $handle
+    set start [exec awk {{print $22}} /proc/$sleeper/stat]
+    set handle [open [file join $::pool::folder owner] w]; puts $handle "$sleeper $start"; close $handle
 } -body {
     pool::run [list [divider_job claimed 7]]
 } -cleanup {
@@ -199,7 +244,7 @@ test pool-claim-stale "run folders whose owner has ended are taken over" -setup 
 } -body {
     set current [dict get [pool::run [list [divider_job stale 5]]] stale current]
     set handle [open [file join $::pool::folder owner] r]; set owner [string trim [read $handle]]; close $handle
-    list $current [expr {$owner == [pid]}]
+    list $current [expr {[lindex $owner 0] == [pid]}]
 } -cleanup {
     set ::pool::folder $saved
 } -result {0.005 1}
@@ -218,5 +263,279 @@ test pool-retry-tries "a retried job's results, and its cached ones, say how man
 test pool-retry-past "a window that needs a fourth retry fails with the job's message" -body {
     pool::run [list [window_job past 256]]
 } -returnCodes error -match glob -result {job past failed: window test: measure: missing current*3 retries*}
+
+# First error lines of real ngspice logs
+puts "engine: first error lines of the ngspice logs in tests/fixtures/ngspice"
+
+# Read one of the committed ngspice logs
+proc fixture_log {name} {
+    set handle [open [file join $::here fixtures ngspice $name.out] r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+foreach {name line} {
+    unknown_model {Error on line 3 or its substitute:}
+    unknown_subckt {Error: unknown subckt: x1 a 0 nokit_cell}
+    bad_param {ERROR: fatal error in ngspice, exit(1)}
+    missing_include {Error: Could not find include file nokit_models.sp}
+} {
+    test measure-error-$name "the first error line of the $name log is '$line'" -body {
+        measure::first_error [fixture_log $name]
+    } -result $line
+}
+
+test measure-error-word-inside "a line that begins with error or fatal inside a longer word has no error, and one that begins with the word alone after spaces has" -body {
+    list [measure::first_error "terror on line 3\n"] [measure::first_error "errorless run\n"] \
+        [measure::first_error "fatalism\n"] [measure::first_error "  error: x\n"]
+} -result {{} {} {} {error: x}}
+
+test measure-error-empty "an empty log, as of an ngspice that printed nothing, and a log of blank lines alone have no error" -body {
+    list [measure::first_error ""] [measure::first_error "\n  \n"]
+} -result {{} {}}
+
+# Exit status of ngspice
+puts "engine: jobs whose ngspice exits non-zero"
+template test_exit {* ${title}
+v1 a 0 1
+r1 a 0 1k
+.control
+set numdgt=10
+op
+let current = -i(v1)
+if ${window} >= ${needed}
+  print current
+end
+${ending}
+.endc
+.end}
+template test_exit_runs {* ${title}
+v1 a 0 1
+r1 a 0 1k
+.control
+set numdgt=10
+op
+let window = ${window}
+print window
+let reached_r1 = ${window}
+print reached_r1
+let reached_r2 = ${window}
+print reached_r2
+if ${window} >= ${needed}
+  let period_r1 = 1e-9
+  print period_r1
+  let period_r2 = 1e-9
+  print period_r2
+end
+${ending}
+.endc
+.end}
+
+# Build a job whose deck prints its figure once the window reaches the needed one, then runs an ending command
+proc exit_job {name needed ending args} {
+    return [dict create name $name template test_exit expect current {*}$args \
+        values [dict create title "exit $name" window 1 needed $needed ending $ending] \
+        retry [dict create var window factor 4 count 3 message "exit test"]]
+}
+
+# Build a batched job of a number of runs, each printing its period once the window reaches the needed one
+proc exit_runs_job {name runs needed ending} {
+    set expect [list window]
+    for {set run 1} {$run <= $runs} {incr run} {
+        lappend expect reached_r$run
+    }
+    return [dict create name $name template test_exit_runs expect $expect optional {period_r*} \
+        runs $runs run_expect period values [dict create title "exit $name" window 1 needed $needed ending $ending] \
+        retry [dict create var window factor 4 count 3 message "exit runs test"]]
+}
+
+# Run one job and return its error and whether its first deck was cached
+proc failed_uncached {job} {
+    set key [cache::key [pool::deck_text $job]]
+    catch {pool::run [list $job]} message
+    return [list $message [file exists [cache::entry $key]]]
+}
+
+test pool-exit-retry "a single-run job that prints no figure and exits with status 3 fails at once with the status, never retried and never cached" -body {
+    lassign [failed_uncached [exit_job exit-retry 4 "quit 3"]] message cached
+    regexp {in (\S+)$} $message -> folder
+    set handle [open [file join $folder job.sp] r]; set deck [read $handle]; close $handle
+    list $message $cached [string match "*if 1 >= 4*" $deck]
+} -match glob -result {{job exit-retry failed: measure: missing current (ngspice exited with status 3); deck and log in *worker*} 0 1}
+
+test pool-exit-error-line "a single-run job that prints no figure and whose ngspice exits with an error fails with the first error line, never retried" -body {
+    lindex [failed_uncached [exit_job exit-error-line 4 "source nokit_file.sp"]] 0
+} -match glob -result {job exit-error-line failed: measure: missing current (ERROR: fatal error in ngspice, exit(1)); deck and log in *}
+
+test pool-exit-parsed "a job that printed every figure but whose ngspice exited with status 1 fails with the status and the first error line, and nothing is cached" -body {
+    failed_uncached [exit_job exit-parsed 1 "source nokit_file.sp"]
+} -match glob -result {{job exit-parsed failed: ngspice exited with status 1 (ERROR: fatal error in ngspice, exit(1)); deck and log in *} 0}
+
+test pool-exit-zero-errors "a job whose ngspice exits 0 with error lines in its log, as a bin probe's does, is kept" -body {
+    dict get [pool::run [list [exit_job exit-zero-errors 1 "altermod nokit_model vto=1"]]] exit-zero-errors current
+} -result 0.001
+
+test pool-exit-may-stop "a job that may stop but whose ngspice exits with status 3 fails at once instead of being kept as stopped" -body {
+    failed_uncached [exit_job exit-may-stop 1000 "quit 3" may_stop 1]
+} -match glob -result {{job exit-may-stop failed: measure: missing current (ngspice exited with status 3); deck and log in *} 0}
+
+test pool-exit-runs-short "a batched job of one short run whose ngspice exits with status 3 fails at once, never retried" -body {
+    failed_uncached [exit_runs_job exit-runs-short 1 4 "quit 3"]
+} -match glob -result {{job exit-runs-short failed: ngspice exited with status 3; deck and log in *} 0}
+
+test pool-exit-runs-parsed "a batched job of two runs that printed every figure but whose ngspice exited with status 3 fails" -body {
+    failed_uncached [exit_runs_job exit-runs-parsed 2 1 "quit 3"]
+} -match glob -result {{job exit-runs-parsed failed: ngspice exited with status 3; deck and log in *} 0}
+
+test pool-exit-runs-zero "the same batched job whose ngspice exits 0 is kept with no short run" -body {
+    dict get [pool::run [list [exit_runs_job exit-runs-zero 2 1 ""]]] exit-runs-zero short
+} -result {}
+
+template test_abort {* ${title}
+v1 a 0 pulse(0 100 1n 1f 1f 1n 2n)
+d1 a 0 dmod
+.model dmod d is=1e-30 n=0.001
+.options itl4=2 reltol=1e-9
+.control
+set num_threads=1
+set numdgt=10
+let window = 5e-9
+print window
+
+* Run 1 ends before the pulse
+let window_r1 = 0.5e-9
+print window_r1
+tran 1p 0.5n
+let reached_r1 = time[length(time) - 1]
+print reached_r1
+destroy all
+
+* Run 2 aborts on the pulse edge with a timestep too small
+tran 1p 5n
+let reached_r2 = time[length(time) - 1]
+print reached_r2
+.endc
+.end}
+
+test pool-exit-runs-abort "a batched job whose second run aborts with a timestep too small, so that ngspice exits with status 1, fails with the run's number and the first error line" -body {
+    failed_uncached [dict create name exit-runs-abort template test_abort expect {window reached_r1 reached_r2} \
+        optional {window_r*} runs 2 run_expect {} values {title "exit runs abort"}]
+} -match glob -result {{job exit-runs-abort failed: run 2 stopped at 1e-09 s of its 5e-09 s window (doAnalyses: TRAN:  Timestep too small;*); deck and log in *} 0}
+
+test pool-judge-status "a run whose figures all parsed but whose status is not ok is judged a failure" -body {
+    pool::judge [dict create expect current tries 0] "current = 1e-3\n" "ngspice was killed by SIGSEGV"
+} -result {fail {ngspice was killed by SIGSEGV}}
+
+# Owner of the run folders
+puts "engine: owner of the run folders"
+
+# Return the start time of a process in clock ticks since boot, field 22 of its stat file
+proc start_ticks {pid} {
+    return [exec awk {{print $22}} /proc/$pid/stat]
+}
+
+# Point the pool at a run folder of its own, holding an owner file with the given text
+proc owned_folder {name text} {
+    set ::pool::folder [file join $::work $name]
+    file mkdir $::pool::folder
+    set handle [open [file join $::pool::folder owner] w]; puts $handle $text; close $handle
+}
+
+# Read the owner file of the pool's run folder
+proc owner_text {} {
+    set handle [open [file join $::pool::folder owner] r]; set text [string trim [read $handle]]; close $handle
+    return $text
+}
+
+test pool-claim-live-start "an owner file of a live process with its own start time blocks the claim and names the file to remove" -setup {
+    set saved $::pool::folder
+    set sleeper [exec sleep 30 &]
+    owned_folder live-start "$sleeper [start_ticks $sleeper]"
+} -body {
+    pool::claim
+} -cleanup {
+    exec kill $sleeper
+    set ::pool::folder $saved
+} -returnCodes error -match glob -result "pool: the run folders in */live-start belong to process *, which is still running;*remove */live-start/owner*"
+
+test pool-claim-pid-alone "an owner file of the id 1 alone, a live process, is stale and is replaced" -setup {
+    set saved $::pool::folder
+    owned_folder pid-alone 1
+} -body {
+    pool::claim
+    expr {[owner_text] eq "[pid] [start_ticks [pid]]"}
+} -cleanup {
+    set ::pool::folder $saved
+} -result 1
+
+test pool-claim-start-off "an owner file of a live process with a start time one tick off is stale and is replaced" -setup {
+    set saved $::pool::folder
+    set sleeper [exec sleep 30 &]
+    owned_folder start-off "$sleeper [expr {[start_ticks $sleeper] + 1}]"
+} -body {
+    pool::claim
+    expr {[owner_text] eq "[pid] [start_ticks [pid]]"}
+} -cleanup {
+    exec kill $sleeper
+    set ::pool::folder $saved
+} -result 1
+
+test pool-claim-garbled "a garbled owner file is stale and is replaced" -setup {
+    set saved $::pool::folder
+    owned_folder garbled "pid=[pid] start=?"
+} -body {
+    pool::claim
+    expr {[owner_text] eq "[pid] [start_ticks [pid]]"}
+} -cleanup {
+    set ::pool::folder $saved
+} -result 1
+
+test pool-claim-again "a process that claims its own run folders again keeps them" -setup {
+    set saved $::pool::folder
+    owned_folder again ""
+} -body {
+    pool::claim
+    pool::claim
+    expr {[owner_text] eq "[pid] [start_ticks [pid]]"}
+} -cleanup {
+    set ::pool::folder $saved
+} -result 1
+
+test pool-claim-two-processes "a claim on run folders that another live tclsh has claimed fails" -setup {
+    set saved $::pool::folder
+    set ::pool::folder [file join $work two-processes]
+    set child [open [list | [info nameofexecutable] << "
+        lappend auto_path [list [file join [file dirname $here] tcl]]
+        package require lucidring
+        set ::pool::folder [list $::pool::folder]
+        pool::claim
+        puts claimed
+        flush stdout
+        after 30000
+    "] r]
+    gets $child
+} -body {
+    pool::claim
+} -cleanup {
+    exec kill [pid $child]
+    catch {close $child}
+    set ::pool::folder $saved
+} -returnCodes error -match glob -result "pool: the run folders in */two-processes belong to process *, which is still running*"
+
+test bench-live-owner "bench with a live owner of its run folders fails before it deletes anything, so a marker in its cache folder survives" -setup {
+    set saved $::pool::folder
+    set bench [file join $work bench]
+    set sleeper [exec sleep 30 &]
+    file mkdir [file join $bench run] [file join $bench cache]
+    set handle [open [file join $bench run owner] w]; puts $handle "$sleeper [start_ticks $sleeper]"; close $handle
+    set handle [open [file join $bench cache marker] w]; puts $handle marker; close $handle
+} -body {
+    catch {study::bench $bench} message
+    list $message [file exists [file join $bench cache marker]] [expr {$::pool::folder eq $saved}]
+} -cleanup {
+    exec kill $sleeper
+    set ::pool::folder $saved
+} -match glob -result {{pool: the run folders in */bench/run belong to process *, which is still running*} 1 1}
 
 cleanupTests

@@ -182,4 +182,23 @@ test stale-no-file "a missing library fails" -body {
     build::check_stale [file join $work nowhere.lib] hd tt_025C_1v80
 } -returnCodes error -match glob -result "build: cannot read the library */nowhere.lib"
 
+test header-netlists "the header comment names the extracted layouts of the kit library's own cells" -body {
+    write_index
+    set comments [build::comments hd tt_025C_1v80 inv_1 {lucidring liberty full} {a run}]
+    lsearch -all -inline -regexp $comments {^(Netlists:|extracted |Models:)}
+} -result {{Netlists: the layouts of the kit's sky130_fd_sc_hd cells,} {extracted by Magic with signoff extract, with wiring capacitance and no resistance, into build/extracted/.} {Models: sky130A continuous FET models at tt_025C_1v80.}}
+
+test header-committed "every committed library says which netlists its tables came from" -body {
+    set wrong {}
+    foreach path [glob [lucidring::path liberty *.lib] [lucidring::path liberty sample *.lib]] {
+        set channel [open $path r]
+        set head [read $channel 2048]
+        close $channel
+        if {![regexp {Netlists: the layouts of the kit's sky130_fd_sc_hdl?l? cells,\n \* extracted by Magic with signoff extract} $head]} {
+            lappend wrong [file tail $path]
+        }
+    }
+    set wrong
+} -result {}
+
 cleanupTests

@@ -75,4 +75,48 @@ test lattice-no-timing "a library with no timing table fails" -body {
     study::lattice hd tt_025C_1v80 $path
 } -returnCodes error -match glob -result {*holds no timing table}
 
+test lattice-report-fails "the lattice command fails on the coarse grid, naming the count and the worst arc" -body {
+    study::lattice_report hd tt_025C_1v80 [file join $work coarse.lib]
+} -returnCodes error -match glob -result {lattice: 1 of 1 arcs missed the bound, the worst sky130_fd_sc_hd__inv_1 A-Y at * of the bound}
+
+# Make a check of one arc with its worst share of the bound
+proc made_check {arc worst} {
+    dict create library hd corner tt_025C_1v80 cell sky130_fd_sc_hd__inv_1 arc $arc \
+        check [dict create worst $worst passed [expr {$worst <= 1.0}]]
+}
+
+test lattice-verdict-inside "an arc at 0.999 of the bound passes" -body {
+    study::lattice_verdict [list [made_check A-Y 0.999]]
+} -output "lattice: every one of 1 arcs within the bound\n"
+
+test lattice-verdict-past "an arc at 1.001 of the bound fails" -body {
+    study::lattice_verdict [list [made_check A-Y 1.001]]
+} -returnCodes error -result {lattice: 1 of 1 arcs missed the bound, the worst sky130_fd_sc_hd__inv_1 A-Y at 1.001 of the bound}
+
+test lattice-verdict-worst-first "of two misses the worse one is named when it comes first" -body {
+    study::lattice_verdict [list [made_check A-Y 1.5] [made_check B-Y 1.2] [made_check C-Y 0.4]]
+} -returnCodes error -result {lattice: 2 of 3 arcs missed the bound, the worst sky130_fd_sc_hd__inv_1 A-Y at 1.500 of the bound}
+
+test lattice-verdict-worst-last "of two misses the worse one is named when it comes last" -body {
+    study::lattice_verdict [list [made_check C-Y 0.4] [made_check B-Y 1.2] [made_check A-Y 1.5]]
+} -returnCodes error -result {lattice: 2 of 3 arcs missed the bound, the worst sky130_fd_sc_hd__inv_1 A-Y at 1.500 of the bound}
+
+test lattice-other-corner "a tt_025C_1v80 file judged at ss_n40C_1v44 fails on its header before any deck runs" -body {
+    set before [llength [glob -nocomplain -directory $::cache::folder */*]]
+    set result [catch {study::lattice hd ss_n40C_1v44 [file join $work coarse.lib]} message]
+    list $result $message [expr {[llength [glob -nocomplain -directory $::cache::folder */*]] - $before}]
+} -match glob -result {1 {*coarse.lib is not a library of ss_n40C_1v44: nom_voltage 1.8 where ss_n40C_1v44 has 1.44; nom_temperature 25.0 where ss_n40C_1v44 has -40; default_operating_conditions tt_025C_1v80 where the corner is ss_n40C_1v44} 0}
+
+test lattice-check-corner "a tt_025C_1v80 file judged at the tt_025C_1v20 check corner names the supply and the conditions" -body {
+    study::lattice hd tt_025C_1v20 [file join $work coarse.lib]
+} -returnCodes error -match glob -result {*coarse.lib is not a library of tt_025C_1v20: nom_voltage 1.8 where tt_025C_1v20 has 1.20; default_operating_conditions tt_025C_1v80 where the corner is tt_025C_1v20}
+
+test lattice-unknown-library "an unknown library names itself and the known ones" -body {
+    study::lattice nokit tt_025C_1v80 [file join $work coarse.lib]
+} -returnCodes error -result {unknown library 'nokit'; the known ones are hd, hdll (config/libraries.tcl)}
+
+test lattice-unknown-corner "an unknown corner names itself and the known ones" -body {
+    study::lattice hd tt_025C_9v99 [file join $work coarse.lib]
+} -returnCodes error -result {unknown corner 'tt_025C_9v99'; the known ones are tt_025C_1v80, ss_n40C_1v44, ff_100C_1v95, tt_025C_1v20 (config/corners.tcl)}
+
 cleanupTests

@@ -1,0 +1,28 @@
+# Builds and budgets
+
+There are two builds. `make` is the whole study: it characterises every built cell (inv_1, nand2_2, a21oi_1, mux2_1, xor2_1 and buf_8) of both libraries on the committed indexes into the committed libraries in `liberty/`, checks them at the half-point lattice, and writes the committed reports in `reports/`. `make sample` is the build that CI runs: the kit layouts extracted, inv_1 and mux2_1 of both libraries at every written corner in `build/liberty/sample/` with their 1.2 V check libraries, the inv_1 and mux2_1 rings, the sensitivities at the supplies of the gated comparisons (0.90 and 1.80 V, which are also the ends of every allowed sweep, where the step checks run), Eq. (6) and the Monte Carlo of the gated comparisons alone, with its reports in `build/reports/`, so that the committed reports in `reports/` stay those of `make`. `lucidring run` is the study that `make` runs (`extract`, `liberty full`, `kit-tables`, `rings`, `range`, `sensitivity`, `eq6` and `montecarlo`), and `lucidring sample` is `make sample`. `liberty/sample/` holds the committed sample, copied from a `make sample` by `lucidring keep-sample`. The index search (`lucidring index`) is in neither build.
+
+`.ci/run` calls `bin/setup`, runs `make sample` and `make test`, runs `signoff run` on every configuration in `signoff/`, draws the table-error histograms of the committed libraries from their sign-off runs with `lucidring histograms`, runs `lucidring stale` and prints the pending list. CI proves three things about the committed libraries. signoff's `[[rebuilt]]` holds every committed sample file to the sample that CI has just built. `tests/twins.test` holds every group of each sample cell to the same cell in the committed library. Each committed library records in its header comment a digest of everything that made it (the characteriser's Tcl files, the deck templates, the corner entry, and each cell's committed index, netlist and kit header), and `lucidring stale` fails when a committed library is missing, holds other cells than `config/cells.tcl`, or records a digest that differs from the current one, so a change to the characteriser fails CI until `make` is run and its libraries committed.
+
+## CI time
+
+CI must end within 60 minutes on two cores. The CI run that landed commit ed51825 took 4,038 s, past that budget, where a `.ci/run` of the same commit on this machine had taken 3,312 s. Three engine changes followed. A batched arc deck takes a step of at least a 4000th of each run's window (see *Characterising a library*, section Time step), `make sample` sweeps the nominal rings alone for the periods of its sensitivity decks (see *Sensitivities*), and `make test` runs two test files at a time. With an empty cache and an empty HOME, `.ci/run` then took 3,014 s on two cores (`taskset -c 0,1`) on a clean clone of commit c1d41ee, with 694 tests passed, all four configurations signed off and both committed libraries current:
+
+| Part of that run | Finished after |
+|---|---|
+| hd sample library (inv_1 and mux2_1 at tt_025C_1v80) | 6.4 min |
+| hd 1.2 V check library | 7.7 min |
+| hdll sample and 1.2 V check libraries | 15.2 min |
+| inv_1 and mux2_1 rings | 17.0 min |
+| sensitivities at 0.90 and 1.80 V | 31.0 min |
+| Monte Carlo of the 12 gated comparisons | 40.7 min |
+| `make test` (434 s, two files at a time) | about 48 min |
+| four signoff runs, the staleness check and the pending list | 50.2 min |
+
+Other work ran on the machine's other cores during part of that run (a `make` of the next commit while the hdll libraries were built, and a test run during `make test`). The same phases took 44.5 min to the end of `make sample` in a run of commit 2cf1cc9 with six other ngspice processes on the machine, against 40.7 min here, so such load moves the figures by about a tenth. Against the `.ci/run` of commit ed51825, the window step cut the 1.2 V check libraries from 2.7 min (hd) and 1.3 min (hdll) to 1.3 and 1.0 min, while at tt_025C_1v80 the mux2_1 decks are bound by their expected edges and took as long as before (the hd sample library 6.4 min in both). The nominal sweep cut the ring runs that give the sensitivity decks their periods from about 5 min to 2 min. `make test` took 434 s two files at a time, where its files took 588 s one after another in the `.ci/run` of commit ed51825.
+
+The current CI time, that of the `.ci/run` of commit 058a8eb with xor2_1 and buf_8 in the committed libraries, is given in the user guide, *lucidring*, section Running the study.
+
+## Index search and the whole study
+
+The index search is a design step and is in neither build. After the window step every index of the first four cells was searched again (the runs that `reports/index.md` names), with two workers for each of three searches at a time, from a cache that held the decks that did not change: mux2_1 took 1,566 s (hd) and 1,782 s (hdll) for both corners, a21oi_1 1,475 s and 2,079 s, nand2_2 274 s and 369 s, and inv_1 226 s and 207 s. The first searches of xor2_1 and buf_8, on the tree of commit 90a91d4 with their ring cells added, found almost nothing in the cache (`reports/index.md` names the runs that wrote their committed files again from that cache): xor2_1 took 1,716 s (hd) and 3,463 s (hdll), and buf_8 4,328 s (hd) and 2,895 s (hdll). The whole `make` from an empty cache has not been timed since the committed indexes, because no two cores were free for its hours. The `make` that wrote the committed libraries and reports then ran from the cache in about a minute. A second build runs no simulation, because every ngspice result is cached by the sha256 of its deck, of every file the deck includes and of the ngspice version.
