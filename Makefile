@@ -1,6 +1,6 @@
 # lucidring
 
-.PHONY: all test sample setup clean
+.PHONY: all test sample update setup clean
 
 all: setup
 	tclsh bin/lucidring run
@@ -13,6 +13,9 @@ test: setup
 
 sample: setup
 	tclsh bin/lucidring sample
+
+update: setup
+	tclsh bin/lucidring update
 
 setup:
 	bash bin/setup

@@ -4,9 +4,11 @@
 # and the kit sigma probe reads their devices.
 set kit_cells {inv_1 nand2_2 a21oi_1 mux2_1 xor2_1 buf_8}
 
-# Cells of the written libraries and of the committed sample, by short name
+# Cells of the written libraries, and of the committed sample by library, by short name. The
+# sample covers each mechanism once in the library where it differs: inv_1 in both (slew derate,
+# m-finger cards) and mux2_1 in hd (side states, one group per sense).
 set cells {inv_1 nand2_2 a21oi_1 mux2_1 xor2_1 buf_8}
-set sample_cells {inv_1 mux2_1}
+set sample_cells {hd {inv_1 mux2_1} hdll {inv_1}}
 
 # Ring pin, side-pin ties and output of each ring cell, and the devices that the
 # range rule shifts. The project's own cells name their netlist too. A cell that follows
@@ -23,9 +25,9 @@ set ring_cells {
 }
 
 # Homogeneous rings, seven stages of one kit cell and the closing cell of a follower,
-# that make and make sample sweep
+# that make sweeps in both libraries and make sample sweeps by library
 set homogeneous_rings {inv_1 nand2_2 a21oi_1 mux2_1 xor2_1 buf_8}
-set sample_homogeneous_rings {inv_1 mux2_1}
+set sample_homogeneous_rings {hd {inv_1 mux2_1} hdll {inv_1}}
 
 # Stages of each extraction ring, in ring order. The last stage drives the measured
 # node, so the slow stage comes first and an inv_1 restores its output levels.

@@ -165,5 +165,5 @@ proc eq6::report {path predictions command run} {
         }
     }
     lappend lines "" "This report was made by `$command` in run $run."
-    return [lucidring::write_report $path $lines]
+    return [stage::write_report eq6 $path $lines]
 }

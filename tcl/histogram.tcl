@@ -392,5 +392,5 @@ proc histogram::report {path studies plots_folder command run} {
         }
     }
     lappend lines "" "This report was made by `$command` in run $run."
-    return [lucidring::write_report $path $lines]
+    return [stage::write_report histograms $path $lines]
 }

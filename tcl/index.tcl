@@ -205,5 +205,5 @@ proc index::report {path command run} {
         lappend runs "`[lindex [recorded_run $file] 0]` in run [lindex [recorded_run $file] 1]"
     }
     lappend lines "" "The index files were made by [join [lsort -unique $runs] {, }]. This report was made by `$command` in run $run."
-    return [lucidring::write_report $path $lines]
+    return [stage::write_report index $path $lines]
 }

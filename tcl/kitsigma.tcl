@@ -186,7 +186,7 @@ proc kitsigma::report {path geometries figures settings command run} {
             [expr {[dict get $figure mean] * 1e3}] [expr {[dict get $figure sigma] * 1e3}]]
     }
     lappend lines "" "This report was made by `$command` in run $run."
-    return [lucidring::write_report $path $lines]
+    return [stage::write_report kit-sigma $path $lines]
 }
 
 # Probe the devices of the kit cells and the project's cells, and return the geometries, figures and settings

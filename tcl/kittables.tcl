@@ -168,5 +168,5 @@ proc kittables::report {path entries command run} {
         }
     }
     lappend lines "" "This report was made by `$command` in run $run."
-    return [lucidring::write_report $path $lines]
+    return [stage::write_report kit-tables $path $lines]
 }

@@ -44,11 +44,12 @@ proc lucidring::read_variables {path} {
 }
 
 # Entries of each configuration file that must hold numbers, as key paths in which * stands
-# for every key of a dict and [] for every element of a list
+# for every key of a dict, [] for every element of a list and #N for its element N from 0
 namespace eval lucidring {
     variable numbers {
         corners {{corners * temp} {corners * vdd}}
         montecarlo {{samples} {quick_samples} {limits *}}
+        comparisons {{rings [] #2} {sample_rings [] #2} {sample_check_share}}
         seeds {{kit_sigma *} {montecarlo *}}
         sensitivity {{steps *} {supply_step} {tolerances *} {limits *} {bench *} {stress_bench limit} {stress_bench shifts *}}
         sweep {
@@ -90,6 +91,13 @@ proc lucidring::check_number_path {path where value pattern} {
         foreach element $value {
             check_number_path $path "$where element [incr position]" $element $rest
         }
+        return
+    }
+    if {[regexp {^#(\d+)$} $step -> position]} {
+        if {[catch {llength $value} length] || $length <= $position} {
+            error "config: $path: $where is '$value', where a list of at least [expr {$position + 1}] elements belongs"
+        }
+        check_number_path $path "$where element [expr {$position + 1}]" [lindex $value $position] $rest
         return
     }
     if {[catch {dict size $value}]} {
@@ -139,7 +147,7 @@ proc lucidring::path {args} {
     return [file join $root {*}$args]
 }
 
-foreach part {kit deck cache measure pool table nldm truth index build ring sensitivity variation eq6 montecarlo liberty sta kitsigma range pending kittables histogram study} {
+foreach part {kit deck cache measure pool table nldm truth index build stage gate ring sensitivity variation eq6 montecarlo liberty sta kitsigma range pending kittables histogram study} {
     set file [file join [file dirname [info script]] $part.tcl]
     if {[file exists $file]} {
         source $file

@@ -288,8 +288,8 @@ proc montecarlo::study {corner sensitivity plan model_name samples} {
 }
 
 # Return the gated comparisons of config/comparisons.tcl as library, ring type and supply
-proc montecarlo::gated {} {
-    set gated [lucidring::config comparisons rings]
+proc montecarlo::gated {{variable rings}} {
+    set gated [lucidring::config comparisons $variable]
     foreach entry $gated {
         if {[llength $entry] != 3 || ![string is double -strict [lindex $entry 2]]} {
             error "montecarlo: config/comparisons.tcl has the entry '$entry', not a library, ring type and supply"
@@ -447,5 +447,5 @@ proc montecarlo::report {path study plots_folder command run} {
         }
     }
     lappend lines "" "This report was made by `$command` in run $run."
-    return [lucidring::write_report $path $lines]
+    return [stage::write_report montecarlo $path $lines]
 }

@@ -277,7 +277,7 @@ proc range::report {path sweeps types command run} {
         }
     }
     lappend lines "" "This report was made by `$command` in run $run."
-    return [lucidring::write_report $path $lines]
+    return [stage::write_report range $path $lines]
 }
 
 # Fail where the allowed sweep of config/sweep.tcl differs from the range study at tt
@@ -442,5 +442,5 @@ proc range::sizing_report {path candidates ranked libraries corners command run}
         lappend lines ""
     }
     lappend lines "This report was made by `$command` in run $run."
-    return [lucidring::write_report $path $lines]
+    return [stage::write_report sizing $path $lines]
 }

@@ -1074,7 +1074,7 @@ proc ring::report {path corner results command run {sections {}} {plain {}} {str
         lappend lines {*}$section ""
     }
     lappend lines "This report was made by `$command` in run $run."
-    return [lucidring::write_report $path $lines]
+    return [stage::write_report rings $path $lines]
 }
 
 # Tabulate the share of the period that the closing cell of each library's ring takes, by supply

@@ -569,7 +569,8 @@ proc sensitivity::nominal {corner libraries types scope} {
 
 # Compute the sensitivities of every ring type of every library over its allowed sweep, or the
 # supplies of a scope
-proc sensitivity::study {corner libraries types scope} {
+proc sensitivity::study {corner libraries types scope args} {
+    set options [dict merge [dict create -select {}] $args]
     set periods [nominal $corner $libraries $types $scope]
 
     # Find the model bins once for each library
@@ -599,14 +600,20 @@ proc sensitivity::study {corner libraries types scope} {
         dict set point vdd [dict get $job vdd]
         dict set points [lindex [split [dict get $job name] /] 0] [dict get $job type] [format %.3f [dict get $job vdd]] $point
     }
-    set checks [checks $corner $libraries $types $periods $bins $points]
+
+    # Check every device, or those that a selection command picks from the sensitivities
+    set selected {}
+    if {[dict get $options -select] ne ""} {
+        set selected [{*}[dict get $options -select] $points]
+    }
+    set checks [checks $corner $libraries $types $periods $bins $points $selected]
 
     # Compare with the looser tolerances in the whole study alone, because it is a report and not a check
     set loose {}
     if {![llength $scope]} {
         set loose [loose $corner $libraries $types $periods $bins $points]
     }
-    return [dict create corner $corner scope $scope points $points checks $checks loose $loose]
+    return [dict create corner $corner scope $scope points $points checks $checks loose $loose selected $selected]
 }
 
 # Compare every dF/dVth at both ends of each allowed sweep with the one at the ring sweeps'
@@ -664,7 +671,7 @@ proc sensitivity::largest_change {entries} {
 
 # Check at both ends of each allowed sweep, at twice the step and at half the maximum time step: both
 # parameters of the sensitive devices, and dF/dVth of every other perturbed device, which the ratios use
-proc sensitivity::checks {corner libraries types periods bins points} {
+proc sensitivity::checks {corner libraries types periods bins points {selected {}}} {
     set fraction [dict get [ring::settings] steps_per_period]
     set jobs {}
     foreach library $libraries {
@@ -686,8 +693,12 @@ proc sensitivity::checks {corner libraries types periods bins points} {
             set supplies [supplies $library $type]
             foreach vdd [lsort -unique [list [lindex $supplies 0] [lindex $supplies end]]] {
                 set period [dict get $periods $library $type $vdd]
+                set kept $groups
+                if {[llength $selected]} {
+                    set kept [select_groups $groups [expr {[dict exists $selected $library $type $vdd] ? [dict get $selected $library $type $vdd] : {}}]]
+                }
                 foreach {kind options} [list step {-scale 2} timestep [list -step_fraction [expr {2 * $fraction}]]] {
-                    foreach {group_stages keys parameters} $groups {
+                    foreach {group_stages keys parameters} $kept {
                         set job [job $library $corner $type $vdd $period $group_stages [dict get $bins $library] \
                             {*}$options -devices $keys -parameters $parameters]
                         dict set job check [dict create library $library type $type vdd $vdd kind $kind]
@@ -719,6 +730,27 @@ proc sensitivity::checks {corner libraries types periods bins points} {
         }
     }
     return $checks
+}
+
+# Say which devices a build checked, where it checked only a selection
+proc sensitivity::selection_sentence {study} {
+    if {![dict exists $study selected] || ![dict size [dict get $study selected]]} {
+        return ""
+    }
+    set share [format %g [expr {100.0 * [lucidring::config comparisons sample_check_share]}]]
+    return " This build ran the checks again only for the devices that carry at least $share% of the Eq. (6) variance of a gated comparison that it ran, under the Monte Carlo's variation model. The checks of the other devices stand in the committed report of make."
+}
+
+# Keep the devices of some check groups that a selection names, and drop the groups left empty
+proc sensitivity::select_groups {groups keys} {
+    set kept {}
+    foreach {stages devices parameters} $groups {
+        set devices [lmap device $devices {expr {$device in $keys ? $device : [continue]}}]
+        if {[llength $devices]} {
+            lappend kept $stages $devices $parameters
+        }
+    }
+    return $kept
 }
 
 # Name a ring type as the paper does
@@ -832,7 +864,7 @@ proc sensitivity::report {path study command run} {
 
     # List the step and time-step checks
     lappend lines "## Step and time-step checks" "" \
-        "The sensitive devices of each ring (both devices of INV-STD stage 1, the pass gate and the inverter device of the slow edge in the project's cells) are run again at both ends of each allowed sweep, in dF/dVth and dF/dL: once at twice the step, and once at half the maximum time step. Every other perturbed device of NPASS-I and PPASS-I, whose dF/dVth the ratios above use, is run again the same way in dF/dVth. Each sensitivity must stay within [limit step]% and [limit timestep]% of its own, as a share of the own magnitude." "" \
+        "The sensitive devices of each ring (both devices of INV-STD stage 1, the pass gate and the inverter device of the slow edge in the project's cells) are run again at both ends of each allowed sweep, in dF/dVth and dF/dL: once at twice the step, and once at half the maximum time step. Every other perturbed device of NPASS-I and PPASS-I, whose dF/dVth the ratios above use, is run again the same way in dF/dVth. Each sensitivity must stay within [limit step]% and [limit timestep]% of its own, as a share of the own magnitude.[selection_sentence $study]" "" \
         "| Library | Ring | Supply (V) | Device | Parameter | Check | Sensitivity | Checked | Change (%) | Within |" \
         "|---|---|---|---|---|---|---|---|---|---|"
     foreach check [dict get $study checks] {
@@ -871,7 +903,7 @@ proc sensitivity::report {path study command run} {
         }
     }
     lappend lines "" "This report was made by `$command` in run $run."
-    return [lucidring::write_report $path $lines]
+    return [stage::write_report sensitivity $path $lines]
 }
 
 # Name a step or time-step check as its row of the pending list
@@ -895,7 +927,9 @@ proc sensitivity::check_checks {checks pending} {
     if {[llength $unlisted]} {
         error "sensitivity: checks miss their limits and are not in signoff/pending: [join $unlisted {, }]"
     }
-    set stale [lmap key $pending {expr {[string match miss:sensitivity/* $key] && $key ni $misses ? $key : [continue]}}]
+    # Hold to a miss only the listed checks that this study ran, because make sample runs a part
+    set ran [lmap check $checks {miss_key $check}]
+    set stale [lmap key $pending {expr {$key in $ran && $key ni $misses ? $key : [continue]}}]
     if {[llength $stale]} {
         error "sensitivity: signoff/pending lists checks that no longer miss: [join $stale {, }]"
     }

@@ -67,15 +67,44 @@ proc study::check_header_corner {path header corner} {
     }
 }
 
+# Return a configuration entry that names cells by library, checked against the libraries
+proc study::by_library {file variable} {
+    set entry [lucidring::config $file $variable]
+    if {[catch {dict size $entry}] || [lsort [dict keys $entry]] ne [lsort [kit::libraries]]} {
+        error "config: $variable of config/$file.tcl must name the cells of each of [join [kit::libraries] {, }]"
+    }
+    dict for {library cells} $entry {
+        foreach cell $cells {
+            if {$cell ni [lucidring::config cells cells]} {
+                error "config: $variable of config/$file.tcl names $cell in $library, which is not a written cell"
+            }
+        }
+    }
+    return $entry
+}
+
+# Return the same cells for every library
+proc study::every_library {cells} {
+    set entry [dict create]
+    foreach library [kit::libraries] {
+        dict set entry $library $cells
+    }
+    return $entry
+}
+
 # Return the cells, the check kind and the library folder of a build: full (make, the committed
 # libraries in liberty/) or sample (make sample, the fixed CI sample in build/liberty/sample/)
 proc study::build_settings {build} {
     switch -- $build {
         full {
-            return [dict create cells [lucidring::config cells cells] kind half folder [build::folder]]
+            set cells [dict create]
+            foreach library [kit::libraries] {
+                dict set cells $library [lucidring::config cells cells]
+            }
+            return [dict create cells $cells kind half folder [build::folder]]
         }
         sample {
-            return [dict create cells [lucidring::config cells sample_cells] kind centres \
+            return [dict create cells [by_library cells sample_cells] kind centres \
                 folder [lucidring::path build liberty sample]]
         }
         default {
@@ -96,7 +125,7 @@ proc study::liberty {command run build} {
     set checks {}
     foreach library [kit::libraries] {
         foreach corner [lucidring::config corners library_corners] {
-            set built [build::library_data $library $corner $cells $kind $command $run]
+            set built [build::library_data $library $corner [dict get $cells $library] $kind $command $run]
             set path [file join $folder [library_name $library $corner].lib]
             liberty::write $path [dict get $built data]
             puts "liberty: wrote $path"
@@ -108,7 +137,7 @@ proc study::liberty {command run build} {
         # Check the Eq. (1) libraries by their index search alone, because they are neither
         # written nor the sample, and Eq. (1) judges them end to end
         foreach corner [lucidring::config corners check_corners] {
-            set built [build::library_data $library $corner $cells none $command $run]
+            set built [build::library_data $library $corner [dict get $cells $library] none $command $run]
             set path [file join $check_folder [library_name $library $corner].lib]
             liberty::write $path [dict get $built data]
             puts "liberty: wrote $path"
@@ -145,12 +174,24 @@ proc study::index {command run cell libraries corners} {
     puts "index: wrote $path"
 }
 
-# Check that no committed library is stale
+# Check that no committed library or report is stale, and fail naming each one that is
 proc study::stale {} {
+    set problems [concat [stale_libraries] [stale_reports]]
+    foreach problem $problems {
+        puts "stale: $problem"
+    }
+    if {[llength $problems]} {
+        error "[llength $problems] committed outputs are missing, garbled or stale"
+    }
+}
+
+# Return the problems of the committed libraries: missing, extra, stale or holding other cells
+proc study::stale_libraries {} {
     set files [lsort [glob -nocomplain -directory [build::folder] *.lib]]
     if {![llength $files]} {
-        error "no committed library in [build::folder]; run make"
+        return [list "no committed library in [build::folder]; run make"]
     }
+    set problems {}
     set expected {}
     foreach library [kit::libraries] {
         foreach corner [lucidring::config corners library_corners] {
@@ -159,25 +200,139 @@ proc study::stale {} {
     }
     foreach path $expected {
         if {$path ni $files} {
-            error "the committed library $path is missing; run make"
+            lappend problems "the committed library $path is missing; run make"
         }
     }
     foreach path $files {
         if {$path ni $expected} {
-            error "$path is not a library of the written corners; remove it"
+            lappend problems "$path is not a library of the written corners; remove it"
+            continue
         }
         set name [file rootname [file tail $path]]
         foreach library [kit::libraries] {
             foreach corner [lucidring::config corners library_corners] {
                 if {[library_name $library $corner] ne $name} continue
-                set cells [build::check_stale $path $library $corner]
-                if {[lsort $cells] ne [lsort [lucidring::config cells cells]]} {
-                    error "$path holds [join $cells {, }] where the written libraries hold [join [lucidring::config cells cells] {, }]; run make"
+                if {[catch {build::check_stale $path $library $corner} cells]} {
+                    lappend problems $cells
+                } elseif {[lsort $cells] ne [lsort [lucidring::config cells cells]]} {
+                    lappend problems "$path holds [join $cells {, }] where the written libraries hold [join [lucidring::config cells cells] {, }]; run make"
+                } else {
+                    puts "stale: $path is current ([llength $cells] cells)"
                 }
-                puts "stale: $path is current ([llength $cells] cells)"
             }
         }
     }
+    return $problems
+}
+
+# Return the problems of the committed reports: missing, garbled, changed, stale or of no stage
+proc study::stale_reports {} {
+    set problems {}
+    set known {}
+    foreach name [stage::names] {
+        foreach report [stage::entry $name reports] {
+            lappend known [lucidring::path {*}[file split $report]]
+            if {[catch {stage::check_report [lucidring::path {*}[file split $report]]} message]} {
+                lappend problems $message
+            } else {
+                puts "stale: $report is current (stage $name)"
+            }
+        }
+    }
+    foreach path [lsort [glob -nocomplain [lucidring::path reports *.md]]] {
+        if {$path ni $known} {
+            lappend problems "[build::relative $path] is a report of no stage; remove it or give it a stage"
+        }
+    }
+    return $problems
+}
+
+# Judge the gates that CI reads from the committed reports
+proc study::gates {} {
+    set verdict [gate::judge [gate::committed] [pending_keys]]
+    foreach line [dict get $verdict lines] {
+        puts $line
+    }
+    foreach failure [dict get $verdict failures] {
+        puts "gates: $failure"
+    }
+    if {[llength [dict get $verdict failures]]} {
+        error "[llength [dict get $verdict failures]] gate failures in the committed reports"
+    }
+}
+
+# Hold every figure of the sample's reports to its twin in the committed reports
+proc study::provenance {} {
+    foreach name {rings sensitivity eq6 montecarlo} {
+        set sample [lucidring::path build reports $name.md]
+        set committed [lucidring::path reports $name.md]
+        puts [format "provenance: %-16s %5d figures equal to the committed report" $name.md [gate::provenance $sample $committed]]
+    }
+}
+
+# Rerun the stale stages of make in data-flow order, and say which were current
+proc study::update {command run} {
+    stage::forget
+    set rerun {}
+    foreach name [stage::names] {
+        set reasons {}
+        if {$name eq "liberty"} {
+            set reasons [stale_libraries]
+        }
+        foreach report [stage::entry $name reports] {
+            if {[catch {stage::check_report [lucidring::path {*}[file split $report]]} message]} {
+                lappend reasons $message
+            }
+        }
+        if {![llength $reasons]} {
+            puts "update: stage $name is current, skipped"
+            continue
+        }
+        puts "update: stage $name is stale: [lindex $reasons 0]"
+        if {[stage::design $name]} {
+            error "update: stage $name is a design step, which update does not run; run lucidring $name and commit its outputs"
+        }
+        run_stage $name $command $run
+        lappend rerun $name
+        stage::forget
+    }
+    puts "update: [expr {[llength $rerun] ? "reran [join $rerun {, }]" : "every stage was current"}]"
+}
+
+# Run one stage of make
+proc study::run_stage {name command run} {
+    switch -- $name {
+        liberty {
+            extract
+            liberty $command $run full
+        }
+        kit-tables { kit_tables $command $run }
+        rings { rings $command $run [every_library [lucidring::config cells homogeneous_rings]] [build::folder] [lucidring::path build liberty check] }
+        kit-sigma { kit_sigma $command $run }
+        range { range $command $run }
+        sensitivity { sensitivity $command $run {} }
+        eq6 { eq6 $command $run [sensitivity_study {}] }
+        montecarlo { montecarlo $command $run [sensitivity_study {}] all [montecarlo::setting samples] }
+        histograms {
+            foreach library [kit::libraries] {
+                set config [lucidring::path signoff lucidring_${library}_full.toml]
+                puts "update: signoff run [build::relative $config]"
+                flush stdout
+                if {[catch {exec signoff run $config >@stdout 2>@stderr}]} {
+                    error "update: signoff run [build::relative $config] failed"
+                }
+            }
+            histograms $command $run
+        }
+        index { index_report $command $run }
+        default { error "update: no command runs stage $name" }
+    }
+}
+
+# Write the index report from the committed index files
+proc study::index_report {command run} {
+    set path [index::report [lucidring::report_path index.md] $command $run]
+    puts "index: wrote $path"
 }
 
 # Return the final check of every arc of a characterised cell
@@ -209,7 +364,7 @@ proc study::write_arc_report {path checks kind command run} {
         }
     }
     lappend lines "" "This report was made by `$command` in run $run."
-    return [lucidring::write_report $path $lines]
+    return [stage::write_report liberty $path $lines]
 }
 
 # Record each arc's final index and the worst check point of each table
@@ -467,23 +622,28 @@ proc study::ring_options {cell} {
 
 # Sweep the rings of one kit cell each in both libraries and compare two supplies with Eq. (1).
 # The written libraries are read from one folder at the top supply and another at the check corner.
-proc study::rings {command run cells folder check_folder} {
+proc study::rings {command run by_library folder check_folder} {
     set corner tt_025C_1v80
     set corners [lucidring::config corners corners]
     set check_corner [lindex [lucidring::config corners check_corners] 0]
     set check_vdd [dict get $corners $check_corner vdd]
     set vdd [dict get $corners $corner vdd]
-    set libraries [kit::libraries]
+    set cells [lsort -unique -command {apply {{a b} {
+        set order [lucidring::config cells homogeneous_rings]
+        expr {[lsearch -exact $order $a] - [lsearch -exact $order $b]}
+    }}} [concat {*}[dict values $by_library]]]
 
     # Check that every ring inverts with its ties before any deck is built
-    foreach line [ring::check_stages $libraries $cells] {
-        puts "rings: $line"
+    dict for {library library_cells} $by_library {
+        foreach line [ring::check_stages [list $library] $library_cells] {
+            puts "rings: $line"
+        }
     }
 
     # Predict the periods from the written libraries
     set plans [dict create]
     set predicted [dict create]
-    foreach library $libraries {
+    dict for {library library_cells} $by_library {
         set sample [file join $folder [library_name $library $corner].lib]
         set check [file join $check_folder [library_name $library $check_corner].lib]
         foreach path [list $sample $check] {
@@ -491,7 +651,7 @@ proc study::rings {command run cells folder check_folder} {
                 error "no written library $path; run lucidring liberty first"
             }
         }
-        foreach cell $cells {
+        foreach cell $library_cells {
             set top [eq1_period $sample $library $cell]
             set low [eq1_period $check $library $cell]
             puts [format "rings: %s %s, Eq. (1) %.4f ns at %.2f V and %.4f ns at %.2f V" $library $cell \
@@ -504,7 +664,7 @@ proc study::rings {command run cells folder check_folder} {
     # Sweep each cell's rings of both libraries together
     set results [dict create]
     foreach cell $cells {
-        puts "rings: sweeping the $cell rings of [join $libraries { and }]"
+        puts "rings: sweeping the $cell rings of [join [dict keys [dict get $plans $cell]] { and }]"
         dict set results $cell [ring::sweeps $corner [dict get $plans $cell] {*}[ring_options $cell]]
 
         # Print the share of the closing cell at every supply
@@ -567,7 +727,42 @@ proc study::rings {command run cells folder check_folder} {
 # Compute the sensitivities of every ring type of both libraries at tt, over the allowed sweep
 # or the supplies of a scope of {library type vdd} entries
 proc study::sensitivity_study {scope} {
-    return [sensitivity::study tt_025C_1v80 [kit::libraries] [dict keys [lucidring::config cells ring_types]] $scope]
+    set libraries [kit::libraries]
+    set options {}
+    if {[llength $scope]} {
+        set libraries [lmap library $libraries {expr {$library in [lmap entry $scope {lindex $entry 0}] ? $library : [continue]}}]
+        set options [list -select [list study::sample_checks $scope]]
+    }
+    return [sensitivity::study tt_025C_1v80 $libraries [dict keys [lucidring::config cells ring_types]] $scope {*}$options]
+}
+
+# Choose the devices whose step and time-step checks make sample runs again: those that carry at
+# least the configured share of the Eq. (6) variance of a gated comparison of the scope, under the
+# Monte Carlo's variation model, by library, ring type and supply
+proc study::sample_checks {scope points} {
+    set least [lucidring::config comparisons sample_check_share]
+    set model [variation::model [montecarlo::setting model]]
+    set chosen [dict create]
+    foreach entry $scope {
+        lassign $entry library type vdd
+        set vdd [format %.3f $vdd]
+        if {![dict exists $points $library $type $vdd]} {
+            error "study: the sensitivity study has no point of the gated comparison $library $type $vdd V"
+        }
+        set devices [eq6::devices [dict get $points $library $type $vdd devices] $model [kitsigma::sigmas] [eq6::stands_for $type]]
+        set total [eq6::variance $devices]
+        if {$total <= 0} {
+            error "study: Eq. (6) gives the gated comparison $library $type $vdd V a variance of $total"
+        }
+        set keys {}
+        foreach device $devices {
+            if {[eq6::variance [list $device]] >= $least * $total} {
+                lappend keys [dict get $device key]
+            }
+        }
+        dict set chosen $library $type $vdd $keys
+    }
+    return $chosen
 }
 
 # Compute the sensitivities, write their report, check the step and time-step checks and return the study
@@ -589,7 +784,10 @@ proc study::eq6 {command run study} {
 }
 
 # Run the injected Monte Carlo on the supplies of a scope, all or gated, and compare it with a sensitivity study
-proc study::montecarlo {command run sensitivity scope samples} {
+proc study::montecarlo {command run sensitivity scope samples {gated {}}} {
+    if {![llength $gated]} {
+        set gated [montecarlo::gated]
+    }
     set corner tt_025C_1v80
     set types [dict keys [lucidring::config cells ring_types]]
 
@@ -602,7 +800,7 @@ proc study::montecarlo {command run sensitivity scope samples} {
             }
         }
     } else {
-        foreach entry [montecarlo::gated] {
+        foreach entry $gated {
             lassign $entry library type vdd
             set supplies {}
             if {[dict exists $plan $library $type]} {
@@ -614,7 +812,7 @@ proc study::montecarlo {command run sensitivity scope samples} {
     set study [montecarlo::study $corner $sensitivity $plan [montecarlo::setting model] $samples]
     set path [montecarlo::report [lucidring::report_path montecarlo.md] $study [lucidring::path build plots] $command $run]
     puts "montecarlo: wrote $path and its plots in [lucidring::path build plots]"
-    puts "montecarlo: [montecarlo::check_gated $study [montecarlo::gated]] gated comparisons within the Eq. (6) bound"
+    puts "montecarlo: [montecarlo::check_gated $study $gated] gated comparisons within the Eq. (6) bound"
 }
 
 # Compare inv_1 of both libraries with the kit's own tables on the extracted and stress views

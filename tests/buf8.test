@@ -63,7 +63,7 @@ test study-buf8 {study::rings takes Eq. (1) of the buf_8 chain in both libraries
     set saved_reports $lucidring::reports
     set lucidring::reports [file join $work reports]
 } -body {
-    study::rings "lucidring rings" "test run" {buf_8} $folder $folder
+    study::rings "lucidring rings" "test run" [study::every_library {buf_8}] $folder $folder
     set channel [open [file join $work reports rings.md] r]
     set text [read $channel]
     close $channel

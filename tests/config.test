@@ -81,4 +81,14 @@ test config-number-just-inside "a number in exponent form is a number" -body {
     lucidring::check_number_path x.tcl value 1e-9 {}
 } -result {}
 
+test config-text-comparison "a text where a comparison's supply belongs names the entry" -body {
+    broken_config comparisons "{hd npass_i 1.80}" "{hd npass_i 1.8V}"
+    read_broken comparisons
+} -returnCodes error -match glob -result "config: */work/config/config/comparisons.tcl: rings element 4 element 3 is '1.8V', where a number belongs"
+
+test config-short-comparison "a comparison without its supply names the entry" -body {
+    broken_config comparisons "{hd npass_i 1.80}" "{hd npass_i}"
+    read_broken comparisons
+} -returnCodes error -match glob -result "config: */work/config/config/comparisons.tcl: rings element 4 is 'hd npass_i', where a list of at least 3 elements belongs"
+
 cleanupTests

@@ -188,7 +188,7 @@ test report-end-to-end "the made-up hd folder gives the report, with hand counts
     set lines [lines_of $path]
     set pngs [lsort [glob -directory [file join $work plots] *.png]]
     puts "  wrote $path and [llength $pngs] plots"
-    list [lindex $lines 0] \
+    list [lindex $lines [expr {[lsearch -exact $lines -->] + 1}]] \
         [expr {"| hd | tests/cases/histogram/hd | 1.6c | PASS | liberty/lucidring_sky130_fd_sc_hd__tt_025C_1v80.lib (0123456789ab) |" in $lines}] \
         [expr {"| all | all | 8 | +1.25 | -50.00 | inv_1 A-Y cell_fall at 0 1 |" in $lines}] \
         [expr {"| below -30 | 1 | 0 | 1 |" in $lines}] \

@@ -200,6 +200,7 @@ test report-table "the report has the method, one row per geometry and the closi
     set channel [open $path r]
     set lines [split [string trimright [read $channel] \n] \n]
     close $channel
+    set lines [lrange $lines [expr {[lsearch -exact $lines -->] + 1}] end]
     list [lindex $lines 0] [string match "*200 copies*" [lindex $lines 2]] [lrange $lines 4 end] \
         [llength [glob -nocomplain $path.*]]
 } -result {{# Kit sigma of delvto} 1 {{| Model | W (um) | L (um) | Cells | Mean delvto (mV) | Sigma delvto (mV) |} |---|---|---|---|---|---| {| sky130_fd_pr__nfet_01v8 | 0.65 | 0.15 | first, second | 1.00 | 32.10 |} {| sky130_fd_pr__pfet_01v8_hvt | 1.0 | 0.15 | first | -14.00 | 14.20 |} {} {This report was made by `kitsigma test` in run test run.}} 0}

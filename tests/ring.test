@@ -27,9 +27,9 @@ test supplies {both libraries sweep 1.8 V down to 1.0 V in 0.1 V steps} -body {
     list [ring::supplies hd] [ring::supplies hdll]
 } -result {{1.8 1.7 1.6 1.5 1.4 1.3 1.2 1.1 1.0} {1.8 1.7 1.6 1.5 1.4 1.3 1.2 1.1 1.0}}
 
-test ring-cells {make sweeps the rings of six kit cells and make sample those of inv_1 and mux2_1} -body {
-    list [lucidring::config cells homogeneous_rings] [lucidring::config cells sample_homogeneous_rings]
-} -result {{inv_1 nand2_2 a21oi_1 mux2_1 xor2_1 buf_8} {inv_1 mux2_1}}
+test ring-cells {make sweeps the rings of six kit cells, and make sample inv_1 of both libraries and mux2_1 of hd} -body {
+    list [lucidring::config cells homogeneous_rings] [study::by_library cells sample_homogeneous_rings]
+} -result {{inv_1 nand2_2 a21oi_1 mux2_1 xor2_1 buf_8} {hd {inv_1 mux2_1} hdll {inv_1}}}
 
 test supplies-every-cell {every ring cell sweeps 1.8 V down to 1.0 V in 0.1 V steps in both libraries} -body {
     lsort -unique [concat {*}[lmap cell [lucidring::config cells homogeneous_rings] {
@@ -47,25 +47,25 @@ test wiring-rows {the six configured rings invert in both libraries, buf_8 throu
 } -result {{hd inv_1: Y = !A with no ties} {hdll inv_1: Y = !A with no ties} {hd nand2_2: Y = !A with B = 1} {hdll nand2_2: Y = !A with B = 1} {hd a21oi_1: Y = !A1 with A2 = 1, B1 = 0} {hdll a21oi_1: Y = !A1 with A2 = 1, B1 = 0} {hd mux2_1: X = !S with A0 = 1, A1 = 0} {hdll mux2_1: X = !S with A0 = 1, A1 = 0} {hd xor2_1: X = !A with B = 1} {hdll xor2_1: X = !A with B = 1} {hd buf_8: X = A with no ties, closed by inv_1: Y = !A with no ties} {hdll buf_8: X = A with no ties, closed by inv_1: Y = !A with no ties}}
 
 test wiring-study-passes {the six rings pass the check in study::rings, which then stops at the first missing library} -body {
-    study::rings "lucidring rings" "test run" [lucidring::config cells homogeneous_rings] [file join $work noliberty] [file join $work noliberty]
+    study::rings "lucidring rings" "test run" [study::every_library [lucidring::config cells homogeneous_rings]] [file join $work noliberty] [file join $work noliberty]
 } -returnCodes error -result "no written library [file join $work noliberty lucidring_sky130_fd_sc_hd__tt_025C_1v80.lib]; run lucidring liberty first"
 
 test wiring-mux-both-low {mux2_1 with A0 and A1 both tied to 0 stops study::rings with the ring's name and ties before any deck} -setup {
     tie mux2_1 {A0 0 A1 0}
 } -body {
-    study::rings "lucidring rings" "test run" {inv_1 mux2_1} [file join $work noliberty] [file join $work noliberty]
+    study::rings "lucidring rings" "test run" [study::every_library {inv_1 mux2_1}] [file join $work noliberty] [file join $work noliberty]
 } -cleanup restore_ring_cells -returnCodes error -result {ring: the hd mux2_1 ring does not invert with the ties A0 = 0, A1 = 0 of config/cells.tcl: X = (A0&!S) | (A1&S) gives X = 0 at S = 0 and X = 0 at S = 1}
 
 test wiring-mux-swapped {mux2_1 with A0 tied to 0 and A1 to 1 follows S and stops study::rings} -setup {
     tie mux2_1 {A0 0 A1 1}
 } -body {
-    study::rings "lucidring rings" "test run" {mux2_1} [file join $work noliberty] [file join $work noliberty]
+    study::rings "lucidring rings" "test run" [study::every_library {mux2_1}] [file join $work noliberty] [file join $work noliberty]
 } -cleanup restore_ring_cells -returnCodes error -result {ring: the hd mux2_1 ring does not invert with the ties A0 = 0, A1 = 1 of config/cells.tcl: X = (A0&!S) | (A1&S) gives X = 0 at S = 0 and X = 1 at S = 1}
 
 test wiring-nand-low {nand2_2 with B tied to 0 stops study::rings with the ring's name and tie} -setup {
     tie nand2_2 {B 0}
 } -body {
-    study::rings "lucidring rings" "test run" {nand2_2} [file join $work noliberty] [file join $work noliberty]
+    study::rings "lucidring rings" "test run" [study::every_library {nand2_2}] [file join $work noliberty] [file join $work noliberty]
 } -cleanup restore_ring_cells -returnCodes error -result {ring: the hd nand2_2 ring does not invert with the ties B = 0 of config/cells.tcl: Y = !(B&A) gives Y = 1 at A = 0 and Y = 1 at A = 1}
 
 test wiring-a21oi-b1-high {a21oi_1 with B1 tied to 1 stops the check with the ring's name and ties} -setup {
@@ -77,7 +77,7 @@ test wiring-a21oi-b1-high {a21oi_1 with B1 tied to 1 stops the check with the ri
 test wiring-xor-low {xor2_1 with B tied to 0 follows A, so its ring of seven does not invert, and stops study::rings with the ring's name and tie before any deck} -setup {
     tie xor2_1 {B 0}
 } -body {
-    study::rings "lucidring rings" "test run" {inv_1 xor2_1} [file join $work noliberty] [file join $work noliberty]
+    study::rings "lucidring rings" "test run" [study::every_library {inv_1 xor2_1}] [file join $work noliberty] [file join $work noliberty]
 } -cleanup restore_ring_cells -returnCodes error -result {ring: the hd xor2_1 ring does not invert with the ties B = 0 of config/cells.tcl: X = B^A gives X = 0 at A = 0 and X = 1 at A = 1}
 
 test wiring-untied {a side pin left untied fails} -setup {

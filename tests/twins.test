@@ -46,7 +46,7 @@ foreach library [kit::libraries] {
         set name [build::library_name $library $corner].lib
         set sample [lucidring::path liberty sample $name]
         set committed [file join [build::folder] $name]
-        set cells [lmap cell [lucidring::config cells sample_cells] {kit::cell_name $library $cell}]
+        set cells [lmap cell [dict get [study::by_library cells sample_cells] $library] {kit::cell_name $library $cell}]
 
         test twin-$library-$corner "every group of each sample cell of $name equals its committed twin" -body {
             differing_cells $sample $committed $cells

@@ -1,0 +1,258 @@
+# Gates read from the committed reports
+
+namespace eval gate {
+    # Specification bounds of the accuracy gates, as shares of the bound or in percent
+    variable lattice_bound 1.0
+}
+
+# Read a report's text
+proc gate::report_text {path} {
+    if {![file readable $path]} {
+        error "gate: the report $path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Split one Markdown table row into its trimmed cells
+proc gate::cells {line} {
+    set inner [string range [string trim $line] 1 end-1]
+    return [lmap cell [split $inner |] {string trim $cell}]
+}
+
+# Return the rows of the first table of a report whose header holds every named column, each
+# row a dict by column name. A missing table, a row of another width or a table of no rows fails.
+proc gate::table {path columns} {
+    set lines [split [report_text $path] \n]
+    for {set index 0} {$index < [llength $lines] - 1} {incr index} {
+        set line [lindex $lines $index]
+        if {[string index [string trim $line] 0] ne "|"} continue
+        set header [cells $line]
+        if {[llength [lmap column $columns {expr {$column in $header ? [continue] : $column}}]]} continue
+        if {![regexp {^\|(-+\|)+$} [string trim [lindex $lines $index+1]]]} {
+            error "gate: the table of [join $columns {, }] in $path has no rule line under its header"
+        }
+        set rows {}
+        for {set row [expr {$index + 2}]} {$row < [llength $lines]} {incr row} {
+            set text [lindex $lines $row]
+            if {[string index [string trim $text] 0] ne "|"} break
+            set values [cells $text]
+            if {[llength $values] != [llength $header]} {
+                error "gate: line [expr {$row + 1}] of $path has [llength $values] cells where its table has [llength $header]"
+            }
+            set record [dict create]
+            foreach name $header value $values {
+                dict set record $name $value
+            }
+            lappend rows $record
+        }
+        if {![llength $rows]} {
+            error "gate: the table of [join $columns {, }] in $path has no rows"
+        }
+        return $rows
+    }
+    error "gate: $path has no table with the columns [join $columns {, }]"
+}
+
+# Return a cell as a number, failing on a text
+proc gate::number {path row column} {
+    set value [dict get $row $column]
+    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+        error "gate: '$value' in column $column of $path is not a number"
+    }
+    return $value
+}
+
+# Judge the half-point lattice of the committed libraries, an accuracy gate
+proc gate::lattice {path} {
+    variable lattice_bound
+    set misses {}
+    set rows [table $path {Library Corner Cell Arc Table {Worst (of the bound)}}]
+    foreach row $rows {
+        set worst [number $path $row {Worst (of the bound)}]
+        if {$worst > $lattice_bound} {
+            lappend misses [format "%s %s %s %s %s at %s of the bound" [dict get $row Library] [dict get $row Corner] \
+                [dict get $row Cell] [dict get $row Arc] [dict get $row Table] $worst]
+        }
+    }
+    return [dict create gate lattice accuracy 1 checked [llength $rows] misses $misses]
+}
+
+# Judge Eq. (1) of every ring, an accuracy gate
+proc gate::eq1 {path} {
+    set limit $::ring::eq1_limit
+    set misses {}
+    set rows [table $path {Cell Library {Supply (V)} {Error (%)}}]
+    foreach row $rows {
+        set error [number $path $row {Error (%)}]
+        if {abs($error) > $limit} {
+            lappend misses [format "%s %s %s V off by %s%%" [dict get $row Cell] [dict get $row Library] \
+                [dict get $row {Supply (V)}] $error]
+        }
+    }
+    return [dict create gate eq1 accuracy 1 checked [llength $rows] misses $misses]
+}
+
+# Judge the Eq. (6) error of every gated comparison, an accuracy gate, and require a row for
+# each comparison of config/comparisons.tcl
+proc gate::eq6 {path} {
+    set limit [dict get [lucidring::config montecarlo limits] eq6]
+    set misses {}
+    set found {}
+    set rows [table $path {Library Ring {Supply (V)} Gated {Eq. (6) error (%)}}]
+    foreach row $rows {
+        if {[dict get $row Gated] ni {yes no}} {
+            error "gate: '[dict get $row Gated]' in column Gated of $path is neither yes nor no"
+        }
+        if {[dict get $row Gated] ne "yes"} continue
+        set key [list [dict get $row Library] [type_name [dict get $row Ring]] [format %.2f [number $path $row {Supply (V)}]]]
+        lappend found $key
+        set error [number $path $row {Eq. (6) error (%)}]
+        if {abs($error) > $limit} {
+            lappend misses [format "%s %s %s V off by %s%%" {*}$key $error]
+        }
+    }
+    foreach entry [lucidring::config comparisons rings] {
+        lassign $entry library type vdd
+        set key [list $library $type [format %.2f $vdd]]
+        if {$key ni $found} {
+            error "gate: $path has no gated row of the comparison $key"
+        }
+    }
+    return [dict create gate eq6 accuracy 1 checked [llength $found] misses $misses]
+}
+
+# Turn a ring label of a report into its type name
+proc gate::type_name {label} {
+    return [string map {- _} [string tolower $label]]
+}
+
+# Judge the step and time-step checks of the sensitivities, whose misses must be listed
+proc gate::sensitivity {path} {
+    set misses {}
+    set rows [table $path {Library Ring {Supply (V)} Device Parameter Check {Change (%)} Within}]
+    set limits [lucidring::config sensitivity limits]
+    foreach row $rows {
+        set kind [dict get {{twice the step} step {half the time step} timestep} [dict get $row Check]]
+        set change [number $path $row {Change (%)}]
+        set within [dict get $row Within]
+        if {$within ni {yes no}} {
+            error "gate: '$within' in column Within of $path is neither yes nor no"
+        }
+        if {($within eq "yes") != (abs($change) <= [dict get $limits $kind])} {
+            error "gate: a row of $path says '$within' for a change of $change% against a limit of [dict get $limits $kind]%"
+        }
+        if {$within eq "yes"} continue
+        lappend misses [format "miss:sensitivity/%s/%s/%.2f/%s/%s/%s" [dict get $row Library] [type_name [dict get $row Ring]] \
+            [number $path $row {Supply (V)}] [dict get $row Device] [dict get $row Parameter] $kind]
+    }
+    return [dict create gate sensitivity accuracy 0 checked [llength $rows] misses $misses prefix miss:sensitivity/]
+}
+
+# Judge every gate whose figures CI reads from the committed reports. An accuracy gate fails on
+# any miss; another gate fails on a miss that the pending list does not hold and on a listed one
+# that no longer misses. Return the lines to print and the failures.
+proc gate::judge {results pending} {
+    set lines {}
+    set failures {}
+    foreach result $results {
+        set gate [dict get $result gate]
+        set misses [dict get $result misses]
+        lappend lines [format "gates: %-11s %4d checked, %d missed" $gate [dict get $result checked] [llength $misses]]
+        if {[dict get $result accuracy]} {
+            foreach miss $misses {
+                lappend failures "accuracy gate $gate missed: $miss"
+            }
+            continue
+        }
+        foreach miss $misses {
+            if {$miss ni $pending} {
+                lappend failures "gate $gate: $miss misses and signoff/pending does not list it"
+            }
+        }
+        foreach key $pending {
+            if {[string match [dict get $result prefix]* $key] && $key ni $misses} {
+                lappend failures "gate $gate: signoff/pending lists $key, which no longer misses"
+            }
+        }
+    }
+    return [dict create lines $lines failures $failures]
+}
+
+# Read every gate from the committed reports
+proc gate::committed {} {
+    set folder [lucidring::path reports]
+    return [list \
+        [lattice [file join $folder arc_check.md]] \
+        [eq1 [file join $folder rings.md]] \
+        [sensitivity [file join $folder sensitivity.md]] \
+        [eq6 [file join $folder montecarlo.md]]]
+}
+
+# Columns that name a figure's row rather than hold a figure
+namespace eval gate {
+    variable key_columns {Library Ring Cell Corner Arc Table Device Type {W/L (um)} m Parameter Check {Supply (V)} Gated}
+}
+
+# Return every figure of a report's tables as a dict from its place (section, row keys and
+# column) to its text as printed
+proc gate::figures {path} {
+    variable key_columns
+    set figures [dict create]
+    set section ""
+    set lines [split [report_text $path] \n]
+    for {set index 0} {$index < [llength $lines]} {incr index} {
+        set line [lindex $lines $index]
+        if {[regexp {^#+\s+(.*)$} $line -> heading]} {
+            set section $heading
+            continue
+        }
+        if {[string index [string trim $line] 0] ne "|" || ![regexp {^\|(-+\|)+$} [string trim [lindex $lines $index+1]]]} {
+            continue
+        }
+        set header [cells $line]
+        set keys [lmap column $header {expr {$column in $key_columns || $column eq [lindex $header 0] ? $column : [continue]}}]
+        for {set row [expr {$index + 2}]} {$row < [llength $lines]} {incr row} {
+            set text [lindex $lines $row]
+            if {[string index [string trim $text] 0] ne "|"} break
+            set values [cells $text]
+            if {[llength $values] != [llength $header]} {
+                error "gate: line [expr {$row + 1}] of $path has [llength $values] cells where its table has [llength $header]"
+            }
+            set record [dict create]
+            foreach name $header value $values {
+                dict set record $name $value
+            }
+            set place [list $section [lmap key $keys {list $key [dict get $record $key]}]]
+            foreach name $header value $values {
+                if {$name in $keys} continue
+                dict set figures [list {*}$place $name] $value
+            }
+        }
+        set index [expr {$row - 1}]
+    }
+    return $figures
+}
+
+# Compare every figure of a sample report that the committed report also holds, and fail
+# naming the first one that differs. Return the count compared.
+proc gate::provenance {sample committed} {
+    set built [figures $sample]
+    set kept [figures $committed]
+    set compared 0
+    dict for {place value} $built {
+        if {![dict exists $kept $place]} continue
+        incr compared
+        if {[dict get $kept $place] ne $value} {
+            lassign $place section keys column
+            error "gate: [build::relative $sample] differs from [build::relative $committed] in section '$section',\
+                [join [lmap key $keys {join $key { }}] {, }], column $column: [dict get $kept $place] committed, $value built"
+        }
+    }
+    if {!$compared} {
+        error "gate: [build::relative $sample] shares no figure with [build::relative $committed]"
+    }
+    return $compared
+}

@@ -1,0 +1,161 @@
+# Gates read from the committed reports
+
+package require tcltest
+namespace import tcltest::*
+configure -verbose {start pass error}
+set here [file dirname [file normalize [info script]]]
+lappend auto_path [file join [file dirname $here] tcl]
+package require lucidring
+
+# Keep this file's made-up reports apart from the project's
+set work [file join $here work gate]
+file delete -force $work
+file mkdir $work
+
+# Write a made-up report of a title, a header and rows, and return its path
+proc report {name header rows {title ""}} {
+    set path [file join $::work $name.md]
+    set handle [open $path w]
+    puts $handle "# [expr {$title eq "" ? $name : $title}]\n"
+    puts $handle "| [join $header { | }] |"
+    puts $handle "|[string repeat ---| [llength $header]]"
+    foreach row $rows {
+        puts $handle "| [join $row { | }] |"
+    }
+    puts $handle "\nThis report was made by hand for a test."
+    close $handle
+    return $path
+}
+
+set lattice_header {Library Corner Cell Arc Index {Check points} Table {Worst (of the bound)}}
+proc lattice_row {worst} {
+    list hd tt_025C_1v80 sky130_fd_sc_hd__inv_1 A-Y 13x13 456 cell_rise $worst
+}
+set eq1_header {Cell Library {Supply (V)} {ngspice period (ns)} {Eq. (1) period (ns)} {Error (%)} {Within 10%}}
+set eq6_header {Library Ring {Supply (V)} Gated {F0 (MHz)} {Eq. (6) error (%)}}
+proc eq6_rows {error} {
+    set rows {}
+    foreach entry [lucidring::config comparisons rings] {
+        lassign $entry library type vdd
+        lappend rows [list $library [string map {_ -} [string toupper $type]] [format %.2f $vdd] yes 100.0 [lindex [list $error +1.00] [expr {[llength $rows] > 0}]]]
+    }
+    lappend rows [list hd INV-STD 1.50 no 100.0 -40.00]
+    return $rows
+}
+set sensitivity_header {Library Ring {Supply (V)} Device Parameter Check Sensitivity Checked {Change (%)} Within}
+proc sensitivity_row {change within} {
+    list hd NPASS-I 0.90 stage1.Xp vth {twice the step} 1e8 1e8 $change $within
+}
+
+test gate-committed "the committed reports pass every gate they hold, and each gate checks rows" -body {
+    set verdict [gate::judge [gate::committed] [study::pending_keys]]
+    foreach line [dict get $verdict lines] { puts $line }
+    list [dict get $verdict failures] [llength [lmap line [dict get $verdict lines] {expr {[regexp { 0 checked} $line] ? $line : [continue]}}]]
+} -result {{} 0}
+
+test gate-lattice-inside "a worst point at 1.000 of the bound passes the lattice" -body {
+    dict get [gate::lattice [report lattice $lattice_header [list [lattice_row 0.400] [lattice_row 1.000]]]] misses
+} -result {}
+
+test gate-lattice-past "a worst point at 1.001 of the bound misses the lattice, an accuracy gate, even when listed" -body {
+    set result [gate::lattice [report lattice $lattice_header [list [lattice_row 1.001] [lattice_row 0.400]]]]
+    dict get [gate::judge [list $result] {miss:lattice/hd}] failures
+} -result {{accuracy gate lattice missed: hd tt_025C_1v80 sky130_fd_sc_hd__inv_1 A-Y cell_rise at 1.001 of the bound}}
+
+test gate-lattice-garbled "a worst point that is not a number fails" -body {
+    gate::lattice [report lattice $lattice_header [list [lattice_row 0.4x]]]
+} -returnCodes error -match glob -result {gate: '0.4x' in column Worst (of the bound) of */lattice.md is not a number}
+
+test gate-lattice-no-table "a report without the table fails" -body {
+    gate::lattice [report lattice {Library Corner Cell} {{hd tt inv_1}}]
+} -returnCodes error -match glob -result {gate: */lattice.md has no table with the columns Library, Corner, Cell, Arc, Table, Worst (of the bound)}
+
+test gate-lattice-no-rows "a table of no rows fails" -body {
+    gate::lattice [report lattice $lattice_header {}]
+} -returnCodes error -match glob -result {gate: the table of * in */lattice.md has no rows}
+
+test gate-lattice-short-row "a row of another width fails" -body {
+    gate::lattice [report lattice $lattice_header [list [lrange [lattice_row 0.4] 0 end-1]]]
+} -returnCodes error -match glob -result {gate: line 5 of */lattice.md has 7 cells where its table has 8}
+
+test gate-lattice-missing "a missing report fails" -body {
+    gate::lattice [file join $work nowhere.md]
+} -returnCodes error -match glob -result {gate: the report */nowhere.md is missing}
+
+test gate-eq1-inside "an Eq. (1) error of -10.00% passes" -body {
+    dict get [gate::eq1 [report rings $eq1_header {{inv_1 hd 1.80 1.0 0.9 -10.00 yes} {inv_1 hd 1.20 1.0 1.0 +0.50 yes}}]] misses
+} -result {}
+
+test gate-eq1-past "an Eq. (1) error of +10.01% misses, in either row order" -body {
+    list [dict get [gate::eq1 [report rings $eq1_header {{inv_1 hd 1.80 1.0 1.1 +10.01 no} {inv_1 hd 1.20 1.0 1.0 +0.50 yes}}]] misses] \
+        [dict get [gate::eq1 [report rings $eq1_header {{inv_1 hd 1.20 1.0 1.0 +0.50 yes} {inv_1 hd 1.80 1.0 1.1 +10.01 no}}]] misses]
+} -result {{{inv_1 hd 1.80 V off by +10.01%}} {{inv_1 hd 1.80 V off by +10.01%}}}
+
+test gate-eq6-inside "a gated Eq. (6) error of -15.00% passes, and an ungated row is not judged" -body {
+    dict get [gate::eq6 [report montecarlo $eq6_header [eq6_rows -15.00]]] misses
+} -result {}
+
+test gate-eq6-past "a gated Eq. (6) error of -15.01% misses" -body {
+    dict get [gate::eq6 [report montecarlo $eq6_header [eq6_rows -15.01]]] misses
+} -result {{hd inv_std 0.90 V off by -15.01%}}
+
+test gate-eq6-missing-row "a report without one gated comparison fails" -body {
+    gate::eq6 [report montecarlo $eq6_header [lrange [eq6_rows -1.00] 1 end]]
+} -returnCodes error -match glob -result {gate: */montecarlo.md has no gated row of the comparison hd inv_std 0.90}
+
+test gate-eq6-garbled "a Gated cell that is neither yes nor no fails" -body {
+    set rows [eq6_rows -1.00]
+    lset rows 0 3 maybe
+    gate::eq6 [report montecarlo $eq6_header $rows]
+} -returnCodes error -match glob -result {gate: 'maybe' in column Gated of */montecarlo.md is neither yes nor no}
+
+set key miss:sensitivity/hd/npass_i/0.90/stage1.Xp/vth/step
+
+test gate-sensitivity-listed "a listed miss passes" -body {
+    set result [gate::sensitivity [report sensitivity $sensitivity_header [list [sensitivity_row -1.01 no] [sensitivity_row +1.00 yes]]]]
+    dict get [gate::judge [list $result] [list $key]] failures
+} -result {}
+
+test gate-sensitivity-unlisted "an unlisted miss fails" -body {
+    set result [gate::sensitivity [report sensitivity $sensitivity_header [list [sensitivity_row -1.01 no]]]]
+    dict get [gate::judge [list $result] {}] failures
+} -result "{gate sensitivity: $key misses and signoff/pending does not list it}"
+
+test gate-sensitivity-passing "a listed check that passes fails" -body {
+    set result [gate::sensitivity [report sensitivity $sensitivity_header [list [sensitivity_row +0.99 yes]]]]
+    dict get [gate::judge [list $result] [list $key]] failures
+} -result "{gate sensitivity: signoff/pending lists $key, which no longer misses}"
+
+test gate-sensitivity-disagrees "a Within cell that disagrees with its change fails" -body {
+    gate::sensitivity [report sensitivity $sensitivity_header [list [sensitivity_row -1.01 yes]]]
+} -returnCodes error -match glob -result {gate: a row of */sensitivity.md says 'yes' for a change of -1.01% against a limit of 1.0%}
+
+test provenance-equal "a sample report whose figures equal the committed ones passes, counting what it compared" -body {
+    set committed [report committed $eq6_header [eq6_rows -1.00] {Monte Carlo}]
+    set sample [report sample $eq6_header [lrange [eq6_rows -1.00] 0 1] {Monte Carlo}]
+    gate::provenance $sample $committed
+} -result 4
+
+test provenance-digit "one changed digit of a figure fails and names its place" -body {
+    set committed [report committed $eq6_header [eq6_rows -1.00] {Monte Carlo}]
+    set sample [report sample $eq6_header [lrange [eq6_rows -1.01] 0 1] {Monte Carlo}]
+    gate::provenance $sample $committed
+} -returnCodes error -match glob -result {gate: */sample.md differs from */committed.md in section 'Monte Carlo', Library hd, Ring INV-STD, Supply (V) 0.90, Gated yes, column Eq. (6) error (%): -1.00 committed, -1.01 built}
+
+test provenance-disjoint "a sample report that shares no figure with the committed one fails" -body {
+    set committed [report committed $eq6_header [eq6_rows -1.00] {Monte Carlo}]
+    set sample [report sample $eq6_header {{hd INV-STD 1.10 no 100.0 -2.00}}]
+    gate::provenance $sample $committed
+} -returnCodes error -match glob -result {gate: */sample.md shares no figure with */committed.md}
+
+test provenance-garbled "a sample row of another width fails" -body {
+    set committed [report committed $eq6_header [eq6_rows -1.00] {Monte Carlo}]
+    set sample [report sample $eq6_header {{hd INV-STD 0.90 yes 100.0}}]
+    gate::provenance $sample $committed
+} -returnCodes error -match glob -result {gate: line 5 of */sample.md has 5 cells where its table has 6}
+
+test provenance-missing "a missing sample report fails" -body {
+    gate::provenance [file join $work nowhere.md] [report committed $eq6_header [eq6_rows -1.00] {Monte Carlo}]
+} -returnCodes error -match glob -result {gate: the report */nowhere.md is missing}
+
+cleanupTests

@@ -32,17 +32,17 @@ Two commands do the work:
 
 A whole `make` from an empty cache runs for hours on two cores and has not been timed since the indexes were committed. From a warm cache it took about a minute, because every ngspice result is cached by the digest of its deck. `make test` runs the test files two at a time, each in its own process with its own cache and run folders, and prints each file's output whole when the file ends (`LUCIDRING_TEST_JOBS` sets another count). A test that fails today stands in `signoff/pending` as `miss:test/FILE/NAME` with its measured error. `make test` prints it as a listed miss and does not fail on it, but fails on any other failure and on a listed test that passes or does not run. An accuracy gate can't stand on the list.
 
-CI runs `.ci/run`, which calls `bin/setup`, runs `make sample` and `make test`, runs `signoff run` on every configuration in `signoff/`, draws the histograms, runs `lucidring stale` and prints the pending list. CI must end within 60 minutes on two cores. With xor2_1 and buf_8 in the committed libraries, `.ci/run` took 2,869 s on a clean clone of commit 058a8eb, on two cores of an otherwise idle machine, with 763 tests passed, all four configurations signed off, the histograms drawn and both committed libraries current. Its sample libraries were written after 14.6 min, its rings after 16.8 min, its sensitivities after 29.4 min and its Monte Carlo after 39.0 min, and `make test` took 395 s.
+CI runs `.ci/run`, which calls `bin/setup`, runs `make sample` and `make test`, runs `signoff run` on every configuration in `signoff/`, draws the histograms, runs `lucidring stale`, `lucidring gates` and `lucidring provenance`, and prints the pending list. CI must end within 60 minutes on two cores. With xor2_1 and buf_8 in the committed libraries, `.ci/run` took 2,869 s on a clean clone of commit 058a8eb, on two cores of an otherwise idle machine, with 763 tests passed, all four configurations signed off, the histograms drawn and both committed libraries current. Its sample libraries were written after 14.6 min, its rings after 16.8 min, its sensitivities after 29.4 min and its Monte Carlo after 39.0 min, and `make test` took 395 s.
 
 ## A first look
 
-- `make sample` (about 40 min) builds the fixed sample that CI runs, inv_1 and mux2_1 of both libraries with their rings, the sensitivities at 0.90 and 1.80 V and the Monte Carlo of the gated comparisons. It writes to `build/liberty/sample/` and `build/reports/`, so the committed reports stay those of `make`.
-- `tclsh bin/lucidring stale` runs no simulation. It fails when a committed library is missing, holds other cells than `config/cells.tcl` or records a digest that differs from its current inputs, and it names the input that changed.
+- `make sample` builds the fixed sample that CI runs, inv_1 of both libraries and mux2_1 of hd with their rings, and the sensitivities and Monte Carlo of the hd extraction rings at 0.90 and 1.80 V. It writes to `build/liberty/sample/` and `build/reports/`, so the committed reports stay those of `make`.
+- `tclsh bin/lucidring stale` runs no simulation. It fails when a committed library or report is missing, garbled or records a digest that differs from its current inputs, and it names the input that changed. `make update` reruns only the stale stages.
 - `tclsh bin/lucidring bench` times 13 arc points of hd inv_1 as decks of their own and as one batched deck, and prints the cost of a point of each and their ratio.
 
 ## Reading the results
 
-The committed libraries are `liberty/lucidring_sky130_fd_sc_hd__tt_025C_1v80.lib` and `liberty/lucidring_sky130_fd_sc_hdll__tt_025C_1v80.lib`. Each says in its header comment that lucidring generated it, with the command and run, and records a digest of everything that made it. The reports are short Markdown files, each naming the command and run that made it.
+The committed libraries are `liberty/lucidring_sky130_fd_sc_hd__tt_025C_1v80.lib` and `liberty/lucidring_sky130_fd_sc_hdll__tt_025C_1v80.lib`. Each says in its header comment that lucidring generated it, with the command and run, and records a digest of everything that made it. The reports are short Markdown files, each naming the command and run that made it, behind a header comment with the digest of its stage.
 
 | Path | Contents |
 |---|---|
@@ -77,7 +77,10 @@ You run a command as `tclsh bin/lucidring COMMAND`. `tclsh bin/lucidring help` l
 | `liberty [BUILD]` | characterises the cells of a build (`sample`, the default, or `full`) on their committed indexes | about 15 min for `sample`, hours for `full` |
 | `index CELL [LIBRARY] [CORNER]` | searches the index of a cell (a design step, not part of `make`) | 4 min (inv_1) to 72 min (hd buf_8) a library for both corners |
 | `lattice LIBRARY CORNER FILE` | judges a written Liberty file at the check lattice of its own grids | about 10 min for a library of six cells |
-| `stale` | checks the committed libraries against their digests | seconds |
+| `update` | reruns only the stale stages of `make` (`make update`) | that of the stale stages |
+| `stale` | checks the committed libraries and reports against their digests | seconds |
+| `gates` | judges the gates of the committed reports that CI does not rebuild | seconds |
+| `provenance` | holds the sample's figures to the committed reports | seconds |
 | `kit-tables` | compares inv_1 of both libraries with the kit's own tables | not timed |
 | `rings` | sweeps every homogeneous ring of both libraries and compares two supplies of each with Eq. (1) | not timed for six cells, about 2 min for the sample's two |
 | `kit-sigma` | probes the kit's own sigma of every device geometry | not timed |

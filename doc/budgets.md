@@ -1,8 +1,26 @@
 # Builds and budgets
 
-There are two builds. `make` is the whole study: it characterises every built cell (inv_1, nand2_2, a21oi_1, mux2_1, xor2_1 and buf_8) of both libraries on the committed indexes into the committed libraries in `liberty/`, checks them at the half-point lattice, and writes the committed reports in `reports/`. `make sample` is the build that CI runs: the kit layouts extracted, inv_1 and mux2_1 of both libraries at every written corner in `build/liberty/sample/` with their 1.2 V check libraries, the inv_1 and mux2_1 rings, the sensitivities at the supplies of the gated comparisons (0.90 and 1.80 V, which are also the ends of every allowed sweep, where the step checks run), Eq. (6) and the Monte Carlo of the gated comparisons alone, with its reports in `build/reports/`, so that the committed reports in `reports/` stay those of `make`. `lucidring run` is the study that `make` runs (`extract`, `liberty full`, `kit-tables`, `rings`, `range`, `sensitivity`, `eq6` and `montecarlo`), and `lucidring sample` is `make sample`. `liberty/sample/` holds the committed sample, copied from a `make sample` by `lucidring keep-sample`. The index search (`lucidring index`) is in neither build.
+There are two builds. `make` is the whole study: it characterises every built cell (inv_1, nand2_2, a21oi_1, mux2_1, xor2_1 and buf_8) of both libraries on the committed indexes into the committed libraries in `liberty/`, checks them at the half-point lattice, and writes the committed reports in `reports/`. `make sample` is the build that CI runs. It covers each mechanism once, in the library where it differs: inv_1 of both libraries (the slew derate and the m-finger cards differ) and mux2_1 of hd (side states, one timing group per sense) at every written corner in `build/liberty/sample/`, with their 1.2 V check libraries and their rings, and the sensitivities, Eq. (6) and injected Monte Carlo of the three extraction rings of hd at 0.90 and 1.80 V, the six gated comparisons of `sample_rings` in `config/comparisons.tcl`. Its step and time-step checks run again only for the devices that carry at least 1% of the Eq. (6) variance of one of those comparisons (`sample_check_share`), and it runs no loose-tolerance comparison. Its reports go to `build/reports/`, so that the committed reports in `reports/` stay those of `make`. `lucidring run` is the study that `make` runs (`extract`, the index report, `liberty full`, `kit-tables`, `rings`, `range`, `sensitivity`, `eq6` and `montecarlo`), and `lucidring sample` is `make sample`. `liberty/sample/` holds the committed sample, copied from a `make sample` by `lucidring keep-sample`. The index search (`lucidring index`) and the cell sizing (`lucidring sizing`) are design steps in neither build.
 
-`.ci/run` calls `bin/setup`, runs `make sample` and `make test`, runs `signoff run` on every configuration in `signoff/`, draws the table-error histograms of the committed libraries from their sign-off runs with `lucidring histograms`, runs `lucidring stale` and prints the pending list. CI proves three things about the committed libraries. signoff's `[[rebuilt]]` holds every committed sample file to the sample that CI has just built. `tests/twins.test` holds every group of each sample cell to the same cell in the committed library. Each committed library records in its header comment a digest of everything that made it (the characteriser's Tcl files, the deck templates, the corner entry, and each cell's committed index, netlist and kit header), and `lucidring stale` fails when a committed library is missing, holds other cells than `config/cells.tcl`, or records a digest that differs from the current one, so a change to the characteriser fails CI until `make` is run and its libraries committed.
+The study is a chain of stages, each named in a header comment of every report that it writes:
+
+| Stage | Reports | Reads the stages |
+|---|---|---|
+| liberty | `arc_check.md` and the committed libraries | |
+| kit-tables | `kit_tables.md` | |
+| rings | `rings.md` | liberty |
+| kit-sigma | `kit_sigma.md` | |
+| range | `ring_range.md` | kit-sigma |
+| sensitivity | `sensitivity.md` | |
+| eq6 | `eq6.md` | sensitivity, kit-sigma |
+| montecarlo | `montecarlo.md` | sensitivity |
+| histograms | `histograms.md` | liberty |
+| index | `index.md` | |
+| sizing (design step) | `cell_sizing.md` | |
+
+Each header comment records a digest of what made the report, a short digest of each input (the Tcl files of the stage, its deck templates, its configuration files, the project files it reads, the extracted netlists and the kit views) and of each stage it reads, and a digest of the report's own body. A committed library records the same for its characteriser files, templates, corner entry and each cell's index, netlist and kit header. `lucidring stale` fails on a missing, garbled, changed or stale library or report and names the input that changed, so a change to one stage makes that stage and the stages that read it stale (tests in `tests/stage.test`). `make update` reruns only the stale stages in data-flow order and names the ones it skipped. It does not run a design step, and it stops at a stale one.
+
+`.ci/run` calls `bin/setup`, runs `make sample` and `make test`, runs `signoff run` on every configuration in `signoff/`, draws the table-error histograms of the committed libraries from their sign-off runs with `lucidring histograms`, and runs `lucidring stale`, `lucidring gates`, `lucidring provenance` and the pending list. CI proves four things about the committed outputs without rebuilding them. signoff's `[[rebuilt]]` holds every committed sample file to the sample that CI has just built, and `tests/twins.test` holds every group of each sample cell to the same cell in the committed library. `lucidring stale` holds every committed library and report to its inputs. `lucidring gates` reads the gates that CI does not rebuild from the committed reports: the half-point lattice of `arc_check.md`, Eq. (1) of `rings.md`, the Eq. (6) error of every gated comparison of `montecarlo.md` and the step and time-step checks of `sensitivity.md`. An accuracy gate (the lattice, Eq. (1) and Eq. (6)) fails on any miss, listed or not, and a check fails on a miss that `signoff/pending` does not list and on a listed one that passes (tests in `tests/gate.test`). `lucidring provenance` holds every figure of the sample's `rings.md`, `sensitivity.md`, `eq6.md` and `montecarlo.md` that the committed report also holds to the committed figure as printed, and names the first that differs.
 
 ## CI time
 
