@@ -1,8 +1,11 @@
 # Gates read from the committed reports
 
 namespace eval gate {
-    # Specification bounds of the accuracy gates, as shares of the bound or in percent
+    # Specification bound of the lattice gate, as a share of the arc bound
     variable lattice_bound 1.0
+
+    # Columns that name a figure's row rather than hold a figure
+    variable key_columns {Library Ring Cell Corner Arc Table Device Type {W/L (um)} m Parameter Check {Supply (V)} Gated}
 }
 
 # Read a report's text
@@ -22,10 +25,12 @@ proc gate::cells {line} {
     return [lmap cell [split $inner |] {string trim $cell}]
 }
 
-# Return the rows of the first table of a report whose header holds every named column, each
-# row a dict by column name. A missing table, a row of another width or a table of no rows fails.
+# Return the rows of every table of a report whose header holds every named column, each row a
+# dict by column name. No such table, a row of another width or a table of no rows fails.
 proc gate::table {path columns} {
     set lines [split [report_text $path] \n]
+    set rows {}
+    set tables 0
     for {set index 0} {$index < [llength $lines] - 1} {incr index} {
         set line [lindex $lines $index]
         if {[string index [string trim $line] 0] ne "|"} continue
@@ -34,7 +39,8 @@ proc gate::table {path columns} {
         if {![regexp {^\|(-+\|)+$} [string trim [lindex $lines $index+1]]]} {
             error "gate: the table of [join $columns {, }] in $path has no rule line under its header"
         }
-        set rows {}
+        incr tables
+        set found 0
         for {set row [expr {$index + 2}]} {$row < [llength $lines]} {incr row} {
             set text [lindex $lines $row]
             if {[string index [string trim $text] 0] ne "|"} break
@@ -47,13 +53,26 @@ proc gate::table {path columns} {
                 dict set record $name $value
             }
             lappend rows $record
+            incr found
         }
-        if {![llength $rows]} {
-            error "gate: the table of [join $columns {, }] in $path has no rows"
+        if {!$found} {
+            error "gate: a table of [join $columns {, }] in $path has no rows"
         }
-        return $rows
+        set index [expr {$row - 1}]
     }
-    error "gate: $path has no table with the columns [join $columns {, }]"
+    if {!$tables} {
+        error "gate: $path has no table with the columns [join $columns {, }]"
+    }
+    return $rows
+}
+
+# Fail where some rows lack a key that the study must give, naming the first
+proc gate::require {path what found wanted} {
+    foreach key $wanted {
+        if {$key ni $found} {
+            error "gate: $path has no row of $what [join $key { }]"
+        }
+    }
 }
 
 # Return a cell as a number, failing on a text
@@ -70,6 +89,16 @@ proc gate::lattice {path} {
     variable lattice_bound
     set misses {}
     set rows [table $path {Library Corner Cell Arc Table {Worst (of the bound)}}]
+    set found [lsort -unique [lmap row $rows {list [dict get $row Library] [dict get $row Corner] [dict get $row Cell]}]]
+    set wanted {}
+    foreach library [kit::libraries] {
+        foreach corner [concat [lucidring::config corners library_corners] [lucidring::config corners check_corners]] {
+            foreach cell [lucidring::config cells cells] {
+                lappend wanted [list $library $corner [kit::cell_name $library $cell]]
+            }
+        }
+    }
+    require $path "the library, corner and cell" $found $wanted
     foreach row $rows {
         set worst [number $path $row {Worst (of the bound)}]
         if {$worst > $lattice_bound} {
@@ -85,6 +114,18 @@ proc gate::eq1 {path} {
     set limit $::ring::eq1_limit
     set misses {}
     set rows [table $path {Cell Library {Supply (V)} {Error (%)}}]
+    set found [lsort -unique [lmap row $rows {list [dict get $row Cell] [dict get $row Library] [dict get $row {Supply (V)}]}]]
+    set wanted {}
+    set corners [lucidring::config corners corners]
+    foreach cell [lucidring::config cells homogeneous_rings] {
+        foreach library [kit::libraries] {
+            foreach corner [concat [lucidring::config corners library_corners] [lucidring::config corners check_corners]] {
+                if {![string match tt_* $corner]} continue
+                lappend wanted [list $cell $library [format %.2f [dict get $corners $corner vdd]]]
+            }
+        }
+    }
+    require $path "the ring and supply" $found $wanted
     foreach row $rows {
         set error [number $path $row {Error (%)}]
         if {abs($error) > $limit} {
@@ -135,7 +176,11 @@ proc gate::sensitivity {path} {
     set rows [table $path {Library Ring {Supply (V)} Device Parameter Check {Change (%)} Within}]
     set limits [lucidring::config sensitivity limits]
     foreach row $rows {
-        set kind [dict get {{twice the step} step {half the time step} timestep} [dict get $row Check]]
+        set kinds {{twice the step} step {half the time step} timestep}
+        if {![dict exists $kinds [dict get $row Check]]} {
+            error "gate: the check '[dict get $row Check]' of $path is none of '[join [dict keys $kinds] {', '}]'"
+        }
+        set kind [dict get $kinds [dict get $row Check]]
         set change [number $path $row {Change (%)}]
         set within [dict get $row Within]
         if {$within ni {yes no}} {
@@ -181,9 +226,12 @@ proc gate::judge {results pending} {
     return [dict create lines $lines failures $failures]
 }
 
-# Read every gate from the committed reports
+# Read every gate from the committed reports, each checked against its stage digest first
 proc gate::committed {} {
     set folder [lucidring::path reports]
+    foreach name {arc_check rings sensitivity montecarlo} {
+        stage::check_report [file join $folder $name.md]
+    }
     return [list \
         [lattice [file join $folder arc_check.md]] \
         [eq1 [file join $folder rings.md]] \
@@ -191,28 +239,36 @@ proc gate::committed {} {
         [eq6 [file join $folder montecarlo.md]]]
 }
 
-# Columns that name a figure's row rather than hold a figure
-namespace eval gate {
-    variable key_columns {Library Ring Cell Corner Arc Table Device Type {W/L (um)} m Parameter Check {Supply (V)} Gated}
-}
-
 # Return every figure of a report's tables as a dict from its place (section, row keys and
-# column) to its text as printed
+# column) to its text as printed. A short line above a table (a caption) joins its section,
+# and a column name that a header repeats is numbered.
 proc gate::figures {path} {
     variable key_columns
     set figures [dict create]
     set section ""
+    set caption ""
     set lines [split [report_text $path] \n]
     for {set index 0} {$index < [llength $lines]} {incr index} {
         set line [lindex $lines $index]
         if {[regexp {^#+\s+(.*)$} $line -> heading]} {
             set section $heading
+            set caption ""
             continue
         }
         if {[string index [string trim $line] 0] ne "|" || ![regexp {^\|(-+\|)+$} [string trim [lindex $lines $index+1]]]} {
+            if {[string trim $line] ne ""} {
+                set caption [expr {[string length $line] <= 100 ? [string trim $line] : ""}]
+            }
             continue
         }
-        set header [cells $line]
+        set header {}
+        foreach name [cells $line] {
+            set numbered $name
+            for {set count 2} {$numbered in $header} {incr count} {
+                set numbered "$name ($count)"
+            }
+            lappend header $numbered
+        }
         set keys [lmap column $header {expr {$column in $key_columns || $column eq [lindex $header 0] ? $column : [continue]}}]
         for {set row [expr {$index + 2}]} {$row < [llength $lines]} {incr row} {
             set text [lindex $lines $row]
@@ -225,13 +281,17 @@ proc gate::figures {path} {
             foreach name $header value $values {
                 dict set record $name $value
             }
-            set place [list $section [lmap key $keys {list $key [dict get $record $key]}]]
+            set place [list [string trimright "$section $caption"] [lmap key $keys {list $key [dict get $record $key]}]]
             foreach name $header value $values {
                 if {$name in $keys} continue
+                if {[dict exists $figures [list {*}$place $name]]} {
+                    error "gate: two figures of $path share section '$section', [join [lmap key [lindex $place 1] {join $key { }}] {, }], column $name"
+                }
                 dict set figures [list {*}$place $name] $value
             }
         }
         set index [expr {$row - 1}]
+        set caption ""
     }
     return $figures
 }
@@ -243,7 +303,11 @@ proc gate::provenance {sample committed} {
     set kept [figures $committed]
     set compared 0
     dict for {place value} $built {
-        if {![dict exists $kept $place]} continue
+        if {![dict exists $kept $place]} {
+            lassign $place section keys column
+            error "gate: [build::relative $sample] has a figure that [build::relative $committed] does not hold, in section\
+                '$section', [join [lmap key $keys {join $key { }}] {, }], column $column"
+        }
         incr compared
         if {[dict get $kept $place] ne $value} {
             lassign $place section keys column

@@ -239,7 +239,7 @@ proc histogram::bins {kind values} {
     if {![dict exists $edges $kind]} {
         error "histogram: unknown error kind $kind; use [join [dict keys $edges] { or }]"
     }
-    return [montecarlo::histogram $values [dict get $edges $kind]]
+    return [table::histogram $values [dict get $edges $kind]]
 }
 
 # Return the points of one corner
@@ -291,7 +291,7 @@ proc histogram::histogram_rows {library kind points} {
     # Fill the rows from the lowest bin up
     set rows [list $head $rule]
     lappend rows "| below [lindex $bounds 0] | [join [lmap column $columns {dict get $column below}] { | }] |"
-    foreach low [lrange $bounds 0 end-1] high [lrange $bounds 1 end] index [montecarlo::lseq [expr {[llength $bounds] - 1}]] {
+    foreach low [lrange $bounds 0 end-1] high [lrange $bounds 1 end] index [table::sequence [expr {[llength $bounds] - 1}]] {
         lappend rows "| $low to $high | [join [lmap column $columns {lindex [dict get $column counts] $index}] { | }] |"
     }
     lappend rows "| [lindex $bounds end] and above | [join [lmap column $columns {dict get $column above}] { | }] |"

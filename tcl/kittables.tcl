@@ -19,7 +19,7 @@ namespace eval kittables {
 # Return the signed error of a value in percent of a positive reference
 proc kittables::error_percent {value reference} {
     foreach number [list $value $reference] {
-        sensitivity::check_number $number
+        table::check_number $number
     }
     if {$reference <= 0} {
         error "kittables: the kit value $reference is not positive, so it has no error in percent"
@@ -51,19 +51,19 @@ proc kittables::summary {errors} {
     }
     set worst {}
     foreach error $errors {
-        set percent [sensitivity::check_number [dict get $error percent]]
+        set percent [table::check_number [dict get $error percent]]
         if {$worst eq "" || abs($percent) > abs([dict get $worst percent])} {
             set worst $error
         }
     }
-    set median [sensitivity::median [lmap error $errors {dict get $error percent}]]
+    set median [table::median [lmap error $errors {dict get $error percent}]]
     return [dict create median $median worst $worst points [llength $errors]]
 }
 
 # Return the share of the extracted view's median excess that the stress view removes
 proc kittables::share {extracted stress} {
     foreach number [list $extracted $stress] {
-        sensitivity::check_number $number
+        table::check_number $number
     }
     if {$extracted <= 0} {
         error "kittables: the extracted median error $extracted% is no excess over the kit"

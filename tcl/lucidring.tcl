@@ -76,8 +76,9 @@ proc lucidring::check_numbers {path name variables} {
 # Walk one key path of a value and check each leaf that it reaches
 proc lucidring::check_number_path {path where value pattern} {
     if {![llength $pattern]} {
-        if {![string is double -strict $value]} {
-            error "config: $path: $where is '$value', where a number belongs"
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value] || ![string is double -strict $value]
+                || [catch {expr {abs($value) < 1e300}} finite] || !$finite} {
+            error "config: $path: $where is '$value', where a finite decimal number belongs"
         }
         return
     }

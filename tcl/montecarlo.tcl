@@ -224,32 +224,6 @@ proc montecarlo::figures {f0 frequencies linear predicted} {
     return $figures
 }
 
-# Count values into bins between edges; values beyond the outer edges are counted apart
-proc montecarlo::histogram {values edges} {
-    foreach edge $edges {
-        sensitivity::check_number $edge
-    }
-    if {[llength $edges] < 2 || [lsort -real $edges] ne $edges} {
-        error "montecarlo: histogram edges must rise, not '$edges'"
-    }
-    set counts [lrepeat [expr {[llength $edges] - 1}] 0]
-    set below 0
-    set above 0
-    foreach value $values {
-        sensitivity::check_number $value
-        if {$value < [lindex $edges 0]} {
-            incr below
-            continue
-        }
-        if {$value >= [lindex $edges end]} {
-            incr above
-            continue
-        }
-        for {set bin 0} {$value >= [lindex $edges $bin+1]} {incr bin} {}
-        lset counts $bin [expr {[lindex $counts $bin] + 1}]
-    }
-    return [dict create counts $counts below $below above $above]
-}
 
 # Run the injected Monte Carlo of every library and ring type at the planned supplies and compare it
 proc montecarlo::study {corner sensitivity plan model_name samples} {
@@ -332,7 +306,7 @@ proc montecarlo::plot {folder library type sweep} {
         set point [dict get $sweep $vdd]
         set mean [dict get $point mean]
         set sigma [dict get $point sigma]
-        set counted [histogram [lmap value [dict get $point frequencies] {expr {($value - $mean) / $sigma}}] $edges]
+        set counted [table::histogram [lmap value [dict get $point frequencies] {expr {($value - $mean) / $sigma}}] $edges]
         lappend columns [dict create vdd $vdd counted $counted]
         puts $data "# [format %.2f $vdd] V: bin centre in sigma, share of samples per sigma"
         foreach count [dict get $counted counts] low [lrange $edges 0 end-1] high [lrange $edges 1 end] {
@@ -347,7 +321,7 @@ proc montecarlo::plot {folder library type sweep} {
     puts $script "set terminal pngcairo size 800,500\nset output '$stem.png'"
     puts $script "set title '$library [sensitivity::ring_title $type] ring, injected Monte Carlo'"
     puts $script "set xlabel '(F - mean) / sigma'\nset ylabel 'share of samples per sigma'\nset key outside right"
-    set plots [lmap vdd $vdds index [lseq [llength $vdds]] {format "'%s.dat' index %d with linespoints title '%.2f V'" $stem $index $vdd}]
+    set plots [lmap vdd $vdds index [table::sequence [llength $vdds]] {format "'%s.dat' index %d with linespoints title '%.2f V'" $stem $index $vdd}]
     puts $script "plot [join $plots {, }]"
     close $script
     if {[catch {exec gnuplot $stem.gp 2>@1} message]} {
@@ -357,15 +331,6 @@ proc montecarlo::plot {folder library type sweep} {
         error "montecarlo: gnuplot wrote no plot $stem.png"
     }
     return [dict create png $stem.png columns $columns]
-}
-
-# Return the integers from 0 below a count
-proc montecarlo::lseq {count} {
-    set list {}
-    for {set index 0} {$index < $count} {incr index} {
-        lappend list $index
-    }
-    return $list
 }
 
 # Write the Markdown report of the Monte Carlo and its comparisons
@@ -426,13 +391,13 @@ proc montecarlo::report {path study plots_folder command run} {
                 append head " [format %.2f [dict get $column vdd]] V |"
                 append rule "---|"
             }
-            lappend lines "" "$library [sensitivity::ring_title $type] ([file tail [dict get $plot png]])" "" $head $rule
+            lappend lines "" "### $library [sensitivity::ring_title $type]" "" "Plot: [file tail [dict get $plot png]]" "" $head $rule
             set row "| below [lindex $edges 0] |"
             foreach column $columns {
                 append row " [dict get $column counted below] |"
             }
             lappend lines $row
-            foreach low [lrange $edges 0 end-1] high [lrange $edges 1 end] index [lseq [expr {[llength $edges] - 1}]] {
+            foreach low [lrange $edges 0 end-1] high [lrange $edges 1 end] index [table::sequence [expr {[llength $edges] - 1}]] {
                 set row "| $low to $high |"
                 foreach column $columns {
                     append row " [lindex [dict get $column counted counts] $index] |"

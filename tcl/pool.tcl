@@ -93,10 +93,21 @@ proc pool::claim {} {
             $pid does not use them"
     }
 
-    # Replace a stale owner with a file that this process creates exclusively. Two processes that
-    # find the same stale owner can still both run, because the later one can remove the earlier
-    # one's new file after the earlier one has checked it below.
-    file delete -force $owner
+    # Move a stale owner aside under a name of this process's own, which only one process can do,
+    # and put it back where it is no longer the file that was judged stale
+    if {[file exists $owner]} {
+        set aside $owner.stale.[pid]
+        if {[catch {file rename $owner $aside}]} {
+            error "pool: another process claimed the run folders in $parent at the same time; run one lucidring process at a time"
+        }
+        if {[read_owner $aside] ne $held} {
+            catch {file rename $aside $owner}
+            error "pool: another process claimed the run folders in $parent at the same time; run one lucidring process at a time"
+        }
+        file delete $aside
+    }
+
+    # Create the owner file exclusively
     if {[catch {open $owner {WRONLY CREAT EXCL}} handle]} {
         error "pool: another process claimed the run folders in $parent at the same time; run one lucidring process at a time"
     }

@@ -355,28 +355,11 @@ proc sensitivity::ratios {devices own_cells} {
     if {![llength $standard]} {
         error "sensitivity: the ring has no standard stage to compare with"
     }
-    set median [median $standard]
+    set median [table::median $standard]
     if {$median <= 0} {
         error "sensitivity: the median sensitivity of the standard stages is $median"
     }
     return [lmap device $devices {expr {abs([dict get $device s_vth]) / $median}}]
-}
-
-# Return the median of a list of numbers
-proc sensitivity::median {values} {
-    if {![llength $values]} {
-        error "sensitivity: the median of no values"
-    }
-    foreach value $values {
-        check_number $value
-    }
-    set sorted [lsort -real $values]
-    set count [llength $sorted]
-    set middle [expr {$count / 2}]
-    if {$count % 2} {
-        return [lindex $sorted $middle]
-    }
-    return [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
 }
 
 # Write the netlist lines of bench devices: the gate and drain of each at the rail opposite its
@@ -695,7 +678,10 @@ proc sensitivity::checks {corner libraries types periods bins points {selected {
                 set period [dict get $periods $library $type $vdd]
                 set kept $groups
                 if {[llength $selected]} {
-                    set kept [select_groups $groups [expr {[dict exists $selected $library $type $vdd] ? [dict get $selected $library $type $vdd] : {}}]]
+                    if {![dict exists $selected $library $type $vdd]} {
+                        error "sensitivity: the check selection names no devices of the $library $type ring at $vdd V, an end of its sweep"
+                    }
+                    set kept [select_groups $groups [dict get $selected $library $type $vdd]]
                 }
                 foreach {kind options} [list step {-scale 2} timestep [list -step_fraction [expr {2 * $fraction}]]] {
                     foreach {group_stages keys parameters} $kept {

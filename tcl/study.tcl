@@ -1,6 +1,9 @@
 # Study commands
 
-namespace eval study {}
+namespace eval study {
+    # Committed libraries found current by the last staleness check
+    variable current {}
+}
 
 # Extract the layout of every kit cell in both libraries
 proc study::extract {} {
@@ -176,7 +179,12 @@ proc study::index {command run cell libraries corners} {
 
 # Check that no committed library or report is stale, and fail naming each one that is
 proc study::stale {} {
-    set problems [concat [stale_libraries] [stale_reports]]
+    variable current {}
+    set problems [stale_libraries]
+    foreach line $current {
+        puts "stale: $line"
+    }
+    lappend problems {*}[stale_reports]
     foreach problem $problems {
         puts "stale: $problem"
     }
@@ -217,7 +225,7 @@ proc study::stale_libraries {} {
                 } elseif {[lsort $cells] ne [lsort [lucidring::config cells cells]]} {
                     lappend problems "$path holds [join $cells {, }] where the written libraries hold [join [lucidring::config cells cells] {, }]; run make"
                 } else {
-                    puts "stale: $path is current ([llength $cells] cells)"
+                    lappend ::study::current "$path is current ([llength $cells] cells)"
                 }
             }
         }
@@ -232,11 +240,11 @@ proc study::stale_reports {} {
     foreach name [stage::names] {
         foreach report [stage::entry $name reports] {
             lappend known [lucidring::path {*}[file split $report]]
-            if {[catch {stage::check_report [lucidring::path {*}[file split $report]]} message]} {
-                lappend problems $message
-            } else {
-                puts "stale: $report is current (stage $name)"
-            }
+        }
+        set found [stage::check_stage $name]
+        lappend problems {*}$found
+        if {![llength $found]} {
+            puts "stale: [join [stage::entry $name reports] {, }] current (stage $name)"
         }
     }
     foreach path [lsort [glob -nocomplain [lucidring::path reports *.md]]] {
@@ -279,11 +287,7 @@ proc study::update {command run} {
         if {$name eq "liberty"} {
             set reasons [stale_libraries]
         }
-        foreach report [stage::entry $name reports] {
-            if {[catch {stage::check_report [lucidring::path {*}[file split $report]]} message]} {
-                lappend reasons $message
-            }
-        }
+        lappend reasons {*}[stage::check_stage $name]
         if {![llength $reasons]} {
             puts "update: stage $name is current, skipped"
             continue
@@ -870,6 +874,7 @@ proc study::sizing {command run} {
     set candidates [lucidring::config sizing candidates]
     set corners [lucidring::config sizing sizing_corners]
     set types [range::add_candidates $candidates [lucidring::path build sizing]]
+    puts "sizing: wrote the candidate cells to [lucidring::path build sizing]"
 
     # Probe the kit sigma of every candidate's devices
     set subckts [lmap type $types {

@@ -154,6 +154,9 @@ proc table::midpoints {index} {
 
 # Return the median of a list of numbers
 proc table::median {values} {
+    foreach value $values {
+        check_number $value
+    }
     set sorted [lsort -real $values]
     set count [llength $sorted]
     if {!$count} {
@@ -249,4 +252,49 @@ proc table::outliers {table {limit 2.0} {least 0.0}} {
         }
     }
     return $found
+}
+
+# Count values into the bins between rising edges, with those below and above the edges apart
+proc table::histogram {values edges} {
+    foreach value [concat $edges $values] {
+        if {![is_number $value]} {
+            error "table: '$value' is not a number"
+        }
+    }
+    if {[llength $edges] < 2 || [lsort -real $edges] ne $edges} {
+        error "table: histogram edges must rise, not '$edges'"
+    }
+    set counts [lrepeat [expr {[llength $edges] - 1}] 0]
+    set below 0
+    set above 0
+    foreach value $values {
+        if {$value < [lindex $edges 0]} {
+            incr below
+            continue
+        }
+        if {$value >= [lindex $edges end]} {
+            incr above
+            continue
+        }
+        for {set bin 0} {$value >= [lindex $edges $bin+1]} {incr bin} {}
+        lset counts $bin [expr {[lindex $counts $bin] + 1}]
+    }
+    return [dict create counts $counts below $below above $above]
+}
+
+# Return the integers from 0 below a count
+proc table::sequence {count} {
+    set list {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend list $index
+    }
+    return $list
+}
+
+# Refuse a value that is not a finite number, and return it
+proc table::check_number {value} {
+    if {![is_number $value]} {
+        error "table: '$value' is not a number"
+    }
+    return $value
 }

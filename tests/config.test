@@ -60,17 +60,17 @@ test config-command "an unknown command names the file and its line" -body {
 test config-text-number "a text where a corner's supply belongs names the file and the entry" -body {
     broken_config corners "vdd 1.80\}" "vdd 1.8O\}"
     read_broken corners
-} -returnCodes error -match glob -result "config: */work/config/config/corners.tcl: corners tt_025C_1v80 vdd is '1.8O', where a number belongs"
+} -returnCodes error -match glob -result "config: */work/config/config/corners.tcl: corners tt_025C_1v80 vdd is '1.8O', where a finite decimal number belongs"
 
 test config-text-list "a text in a list of supplies names the element" -body {
     broken_config sweep "hd \{1.8 1.7 1.6" "hd \{1.8 1.7x 1.6"
     read_broken sweep
-} -returnCodes error -match glob -result "config: */work/config/config/sweep.tcl: supplies inv_1 hd element 2 is '1.7x', where a number belongs"
+} -returnCodes error -match glob -result "config: */work/config/config/sweep.tcl: supplies inv_1 hd element 2 is '1.7x', where a finite decimal number belongs"
 
 test config-text-limit "a text where a limit belongs names the file and the entry" -body {
     broken_config montecarlo "eq6 15.0" "eq6 fifteen"
     read_broken montecarlo
-} -returnCodes error -match glob -result "config: */work/config/config/montecarlo.tcl: limits eq6 is 'fifteen', where a number belongs"
+} -returnCodes error -match glob -result "config: */work/config/config/montecarlo.tcl: limits eq6 is 'fifteen', where a finite decimal number belongs"
 
 test config-missing "a missing configuration file names its path" -body {
     file delete [file join $work config seeds.tcl]
@@ -84,11 +84,17 @@ test config-number-just-inside "a number in exponent form is a number" -body {
 test config-text-comparison "a text where a comparison's supply belongs names the entry" -body {
     broken_config comparisons "{hd npass_i 1.80}" "{hd npass_i 1.8V}"
     read_broken comparisons
-} -returnCodes error -match glob -result "config: */work/config/config/comparisons.tcl: rings element 4 element 3 is '1.8V', where a number belongs"
+} -returnCodes error -match glob -result "config: */work/config/config/comparisons.tcl: rings element 4 element 3 is '1.8V', where a finite decimal number belongs"
 
 test config-short-comparison "a comparison without its supply names the entry" -body {
     broken_config comparisons "{hd npass_i 1.80}" "{hd npass_i}"
     read_broken comparisons
 } -returnCodes error -match glob -result "config: */work/config/config/comparisons.tcl: rings element 4 is 'hd npass_i', where a list of at least 3 elements belongs"
+
+foreach {name value} {nan nan inf inf overflow 1e400 hex 0x1A} {
+    test config-not-decimal-$name "a limit of '$value' is no finite decimal number" -body {
+        lucidring::check_number_path x.tcl {limits eq6} $value {}
+    } -returnCodes error -result "config: x.tcl: limits eq6 is '$value', where a finite decimal number belongs"
+}
 
 cleanupTests

@@ -31,6 +31,30 @@ set lattice_header {Library Corner Cell Arc Index {Check points} Table {Worst (o
 proc lattice_row {worst} {
     list hd tt_025C_1v80 sky130_fd_sc_hd__inv_1 A-Y 13x13 456 cell_rise $worst
 }
+
+# Return a row at 0.4 of the bound for every written library, corner and cell after some rows
+proc lattice_rows {rows} {
+    foreach library [kit::libraries] {
+        foreach corner [concat [lucidring::config corners library_corners] [lucidring::config corners check_corners]] {
+            foreach cell [lucidring::config cells cells] {
+                lappend rows [list $library $corner [kit::cell_name $library $cell] A-Y 13x13 456 cell_fall 0.400]
+            }
+        }
+    }
+    return $rows
+}
+
+# Return a row 0.50% off for every ring, library and supply of the Eq. (1) check after some rows
+proc eq1_rows {rows} {
+    foreach cell [lucidring::config cells homogeneous_rings] {
+        foreach library [kit::libraries] {
+            foreach vdd {1.80 1.20} {
+                lappend rows [list $cell $library $vdd 1.0 1.0 +0.50 yes]
+            }
+        }
+    }
+    return $rows
+}
 set eq1_header {Cell Library {Supply (V)} {ngspice period (ns)} {Eq. (1) period (ns)} {Error (%)} {Within 10%}}
 set eq6_header {Library Ring {Supply (V)} Gated {F0 (MHz)} {Eq. (6) error (%)}}
 proc eq6_rows {error} {
@@ -54,16 +78,16 @@ test gate-committed "the committed reports pass every gate they hold, and each g
 } -result {{} 0}
 
 test gate-lattice-inside "a worst point at 1.000 of the bound passes the lattice" -body {
-    dict get [gate::lattice [report lattice $lattice_header [list [lattice_row 0.400] [lattice_row 1.000]]]] misses
+    dict get [gate::lattice [report lattice $lattice_header [lattice_rows [list [lattice_row 1.000]]]]] misses
 } -result {}
 
 test gate-lattice-past "a worst point at 1.001 of the bound misses the lattice, an accuracy gate, even when listed" -body {
-    set result [gate::lattice [report lattice $lattice_header [list [lattice_row 1.001] [lattice_row 0.400]]]]
+    set result [gate::lattice [report lattice $lattice_header [lattice_rows [list [lattice_row 1.001]]]]]
     dict get [gate::judge [list $result] {miss:lattice/hd}] failures
 } -result {{accuracy gate lattice missed: hd tt_025C_1v80 sky130_fd_sc_hd__inv_1 A-Y cell_rise at 1.001 of the bound}}
 
 test gate-lattice-garbled "a worst point that is not a number fails" -body {
-    gate::lattice [report lattice $lattice_header [list [lattice_row 0.4x]]]
+    gate::lattice [report lattice $lattice_header [lattice_rows [list [lattice_row 0.4x]]]]
 } -returnCodes error -match glob -result {gate: '0.4x' in column Worst (of the bound) of */lattice.md is not a number}
 
 test gate-lattice-no-table "a report without the table fails" -body {
@@ -72,7 +96,7 @@ test gate-lattice-no-table "a report without the table fails" -body {
 
 test gate-lattice-no-rows "a table of no rows fails" -body {
     gate::lattice [report lattice $lattice_header {}]
-} -returnCodes error -match glob -result {gate: the table of * in */lattice.md has no rows}
+} -returnCodes error -match glob -result {gate: a table of * in */lattice.md has no rows}
 
 test gate-lattice-short-row "a row of another width fails" -body {
     gate::lattice [report lattice $lattice_header [list [lrange [lattice_row 0.4] 0 end-1]]]
@@ -83,12 +107,12 @@ test gate-lattice-missing "a missing report fails" -body {
 } -returnCodes error -match glob -result {gate: the report */nowhere.md is missing}
 
 test gate-eq1-inside "an Eq. (1) error of -10.00% passes" -body {
-    dict get [gate::eq1 [report rings $eq1_header {{inv_1 hd 1.80 1.0 0.9 -10.00 yes} {inv_1 hd 1.20 1.0 1.0 +0.50 yes}}]] misses
+    dict get [gate::eq1 [report rings $eq1_header [eq1_rows {{inv_1 hd 1.80 1.0 0.9 -10.00 yes}}]]] misses
 } -result {}
 
 test gate-eq1-past "an Eq. (1) error of +10.01% misses, in either row order" -body {
-    list [dict get [gate::eq1 [report rings $eq1_header {{inv_1 hd 1.80 1.0 1.1 +10.01 no} {inv_1 hd 1.20 1.0 1.0 +0.50 yes}}]] misses] \
-        [dict get [gate::eq1 [report rings $eq1_header {{inv_1 hd 1.20 1.0 1.0 +0.50 yes} {inv_1 hd 1.80 1.0 1.1 +10.01 no}}]] misses]
+    list [dict get [gate::eq1 [report rings $eq1_header [eq1_rows {{inv_1 hd 1.80 1.0 1.1 +10.01 no}}]]] misses] \
+        [dict get [gate::eq1 [report rings $eq1_header [concat [eq1_rows {}] {{inv_1 hd 1.80 1.0 1.1 +10.01 no}}]]] misses]
 } -result {{{inv_1 hd 1.80 V off by +10.01%}} {{inv_1 hd 1.80 V off by +10.01%}}}
 
 test gate-eq6-inside "a gated Eq. (6) error of -15.00% passes, and an ungated row is not judged" -body {
@@ -142,11 +166,38 @@ test provenance-digit "one changed digit of a figure fails and names its place" 
     gate::provenance $sample $committed
 } -returnCodes error -match glob -result {gate: */sample.md differs from */committed.md in section 'Monte Carlo', Library hd, Ring INV-STD, Supply (V) 0.90, Gated yes, column Eq. (6) error (%): -1.00 committed, -1.01 built}
 
-test provenance-disjoint "a sample report that shares no figure with the committed one fails" -body {
+test provenance-no-twin "a sample figure that the committed report does not hold fails" -body {
     set committed [report committed $eq6_header [eq6_rows -1.00] {Monte Carlo}]
-    set sample [report sample $eq6_header {{hd INV-STD 1.10 no 100.0 -2.00}}]
+    set sample [report sample $eq6_header {{hd INV-STD 1.10 no 100.0 -2.00}} {Monte Carlo}]
     gate::provenance $sample $committed
-} -returnCodes error -match glob -result {gate: */sample.md shares no figure with */committed.md}
+} -returnCodes error -match glob -result {gate: */sample.md has a figure that */committed.md does not hold, in section 'Monte Carlo', Library hd, Ring INV-STD, Supply (V) 1.10, Gated no, column F0 (MHz)}
+
+test provenance-empty "a sample report of no table fails" -body {
+    set committed [report committed $eq6_header [eq6_rows -1.00] {Monte Carlo}]
+    set sample [file join $work empty.md]
+    set handle [open $sample w]; puts $handle "# Monte Carlo\n\nNo table."; close $handle
+    gate::provenance $sample $committed
+} -returnCodes error -match glob -result {gate: */empty.md shares no figure with */committed.md}
+
+test gate-lattice-missing-cell "a lattice report without the rows of one cell fails and names it" -body {
+    gate::lattice [report lattice $lattice_header [lrange [lattice_rows {}] 1 end]]
+} -returnCodes error -match glob -result {gate: */lattice.md has no row of the library, corner and cell hd tt_025C_1v80 sky130_fd_sc_hd__inv_1}
+
+test gate-lattice-second-table "a miss in a second table of the same columns is found" -body {
+    set path [report lattice $lattice_header [lattice_rows {}]]
+    set handle [open $path a]
+    puts $handle "\n| [join $lattice_header { | }] |\n|[string repeat ---| [llength $lattice_header]]\n| [join [lattice_row 9.999] { | }] |"
+    close $handle
+    dict get [gate::lattice $path] misses
+} -result {{hd tt_025C_1v80 sky130_fd_sc_hd__inv_1 A-Y cell_rise at 9.999 of the bound}}
+
+test gate-eq1-missing-ring "an Eq. (1) report without one ring and supply fails and names it" -body {
+    gate::eq1 [report rings $eq1_header [lrange [eq1_rows {}] 1 end]]
+} -returnCodes error -match glob -result {gate: */rings.md has no row of the ring and supply inv_1 hd 1.80}
+
+test gate-sensitivity-unknown-check "a check text that is none of the known ones fails and names them" -body {
+    gate::sensitivity [report sensitivity $sensitivity_header [list [lreplace [sensitivity_row -1.01 no] 5 5 {thrice the step}]]]
+} -returnCodes error -match glob -result {gate: the check 'thrice the step' of */sensitivity.md is none of 'twice the step', 'half the time step'}
 
 test provenance-garbled "a sample row of another width fails" -body {
     set committed [report committed $eq6_header [eq6_rows -1.00] {Monte Carlo}]
@@ -157,5 +208,32 @@ test provenance-garbled "a sample row of another width fails" -body {
 test provenance-missing "a missing sample report fails" -body {
     gate::provenance [file join $work nowhere.md] [report committed $eq6_header [eq6_rows -1.00] {Monte Carlo}]
 } -returnCodes error -match glob -result {gate: the report */nowhere.md is missing}
+
+test provenance-twice "a report whose two tables give one place two figures fails" -body {
+    set path [file join $work twice.md]
+    set handle [open $path w]
+    puts $handle "# Monte Carlo\n"
+    foreach figure {-1.00 -2.00} {
+        puts $handle "| [join $eq6_header { | }] |\n|[string repeat ---| [llength $eq6_header]]\n| hd | INV-STD | 0.90 | yes | 100.0 | $figure |\n"
+    }
+    close $handle
+    gate::provenance $path $path
+} -returnCodes error -match glob -result {gate: two figures of */twice.md share section 'Monte Carlo', Library hd, Ring INV-STD, Supply (V) 0.90, Gated yes, column F0 (MHz)}
+
+test provenance-caption "two tables of one section with their own short captions keep their figures apart" -body {
+    set path [file join $work captions.md]
+    set handle [open $path w]
+    puts $handle "# Monte Carlo\n"
+    foreach caption {{hd INV-STD} {hdll INV-STD}} figure {-1.00 -2.00} {
+        puts $handle "$caption\n\n| [join $eq6_header { | }] |\n|[string repeat ---| [llength $eq6_header]]\n| hd | INV-STD | 0.90 | yes | 100.0 | $figure |\n"
+    }
+    close $handle
+    gate::provenance $path $path
+} -result 4
+
+test provenance-repeated-column "a header that repeats a column name keeps both figures" -body {
+    set path [report repeated {Library Ring {Change (%)} {Change (%)}} {{hd INV-STD +1.0 +2.0}} {Monte Carlo}]
+    dict values [gate::figures $path]
+} -result {+1.0 +2.0}
 
 cleanupTests

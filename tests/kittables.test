@@ -78,7 +78,7 @@ test error-percent-zero "a kit value that is not positive fails" -body {
 
 test error-percent-garbled "a garbled value fails" -body {
     kittables::error_percent nan 1e-11
-} -returnCodes error -result {sensitivity: 'nan' is not a number}
+} -returnCodes error -result {table: 'nan' is not a number}
 
 # Return made-up errors of a list of percentages
 proc made_up {percents} {
@@ -110,7 +110,7 @@ test summary-empty "no errors fail" -body {
 
 test summary-garbled "a garbled error fails" -body {
     kittables::summary [made_up {3.0 x 5.0}]
-} -returnCodes error -result {sensitivity: 'x' is not a number}
+} -returnCodes error -result {table: 'x' is not a number}
 
 test errors-table "each point of a simulated table is compared with the kit's at the same slew and load" -body {
     set kit {index_1 {1e-11 2e-11} index_2 {1e-15 2e-15} values {{1e-11 2e-11} {4e-11 5e-11}}}

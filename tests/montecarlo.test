@@ -129,20 +129,20 @@ test figures-negative "a negative predicted variance is a failed comparison with
 
 puts "montecarlo: histograms"
 test histogram-hand "six values counted by hand into three bins, with one below and one above" -body {
-    montecarlo::histogram {-2.5 -0.5 0.2 0.9 1.0 3.0} {-1 0 1 2}
+    table::histogram {-2.5 -0.5 0.2 0.9 1.0 3.0} {-1 0 1 2}
 } -result {counts {1 2 1} below 1 above 1}
 
 test histogram-order "two unequal values give the same counts in either order" -body {
-    list [montecarlo::histogram {0.3 1.7} {0 1 2}] [montecarlo::histogram {1.7 0.3} {0 1 2}]
+    list [table::histogram {0.3 1.7} {0 1 2}] [table::histogram {1.7 0.3} {0 1 2}]
 } -result {{counts {1 1} below 0 above 0} {counts {1 1} below 0 above 0}}
 
 test histogram-edges "edges that do not rise fail" -body {
-    montecarlo::histogram {0.5} {0 2 1}
-} -returnCodes error -result {montecarlo: histogram edges must rise, not '0 2 1'}
+    table::histogram {0.5} {0 2 1}
+} -returnCodes error -result {table: histogram edges must rise, not '0 2 1'}
 
 test histogram-garbled "a garbled value fails" -body {
-    montecarlo::histogram {0.5 nan} {0 1}
-} -returnCodes error -result {sensitivity: 'nan' is not a number}
+    table::histogram {0.5 nan} {0 1}
+} -returnCodes error -result {table: 'nan' is not a number}
 
 puts "montecarlo: gated comparisons"
 set made_up [dict create points [dict create hd [dict create \

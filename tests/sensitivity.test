@@ -48,22 +48,6 @@ test agreement-garbled "a garbled sensitivity fails" -body {
     sensitivity::agreement 1e8 abc 1.0
 } -returnCodes error -result {sensitivity: 'abc' is not a number}
 
-test median-odd "the median of three values in either order" -body {
-    list [sensitivity::median {3 1 2}] [sensitivity::median {1 3 2}]
-} -result {2 2}
-
-test median-even "the median of four values is the mean of the middle two, in either order" -body {
-    list [sensitivity::median {4 1 3 2}] [sensitivity::median {2 3 1 4}]
-} -result {2.5 2.5}
-
-test median-empty "the median of no values fails" -body {
-    sensitivity::median {}
-} -returnCodes error -result {sensitivity: the median of no values}
-
-test median-garbled "a garbled value fails" -body {
-    sensitivity::median {1 x 2}
-} -returnCodes error -result {sensitivity: 'x' is not a number}
-
 test ratios "each ratio is |dF/dVth| over the median of the standard stages, whatever the sign" -body {
     set devices [list \
         [dict create cell slow s_vth -5e7] [dict create cell inv_1 s_vth -1e5] \
@@ -229,7 +213,7 @@ test batch-short-alone "a run with too few crossings from the saved state runs a
 # Judge made-up printed output of a batched deck
 proc judge_made_up {text runs} {
     set job [dict create runs $runs run_expect {period swing} tries 0 \
-        expect [list window {*}[lmap run [montecarlo::lseq $runs] {string cat reached_r [incr run]}]] optional {period_r* swing_r*}]
+        expect [list window {*}[lmap run [table::sequence $runs] {string cat reached_r [incr run]}]] optional {period_r* swing_r*}]
     return [pool::judge $job $text ok]
 }
 

@@ -7,8 +7,7 @@ set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join [file dirname $here] tcl]
 package require lucidring
 
-# Keep this file's command folders and a copy of the script in a folder of its own that
-# every user can read, because one case runs the script as the user nobody
+# Keep this file's command folders and a copy of the script in a folder of their own
 set work [file join /tmp lucidring-setup-[pid]]
 file delete -force $work
 file mkdir $work
@@ -23,7 +22,7 @@ proc command_folder {name without {stand_ins {}}} {
     set folder [file join $::work $name]
     file mkdir $folder
     file attributes $folder -permissions 0755
-    foreach tool {bash tclsh sha256sum make gnuplot ngspice sta yosys signoff git id apt-get cat rm} {
+    foreach tool {bash tclsh sha256sum make gnuplot ngspice sta yosys signoff git id apt-get cat rm mktemp} {
         if {$tool in $without || [dict exists $stand_ins $tool]} continue
         set found [auto_execok $tool]
         if {$found eq ""} {
@@ -89,11 +88,11 @@ test setup-check-missing "the check names a missing gnuplot and installs nothing
 } -result {1 {setup: missing Debian packages: gnuplot-nox}}
 
 test setup-no-root "a missing gnuplot without root fails and says what to run" -body {
-    setup [command_folder no_gnuplot_user gnuplot] {} {/usr/bin/setpriv --reuid=65534 --regid=65534 --clear-groups}
+    setup [command_folder no_gnuplot_user gnuplot {id {echo 65534}}]
 } -result {1 {setup: gnuplot-nox must be installed, which needs root; run 'apt-get install gnuplot-nox' as root, then run this again}}
 
 test setup-no-registry "a missing gnuplot with an unreachable registry fails and says so" -body {
-    lassign [setup [command_folder no_registry gnuplot {apt-get {echo "Could not resolve host"; exit 100}}]] status output
+    lassign [setup [command_folder no_registry gnuplot {apt-get {echo "Could not resolve host"; exit 100} id {echo 0}}]] status output
     if {[regexp {its output is in (\S+)\)} $output -> log]} {
         file delete $log
     }

@@ -11,8 +11,12 @@ package require lucidring
 set work [file join $here work stage]
 file delete -force $work
 file mkdir $work [file join $work build]
-foreach folder {tcl decks config cells liberty} {
+foreach folder {tcl decks config cells liberty signoff} {
     file copy [lucidring::path $folder] [file join $work $folder]
+}
+if {![file isdirectory [lucidring::path build extracted]]} {
+    puts "stage: extracting the kit layouts, which the digests read"
+    exec [info nameofexecutable] [lucidring::path bin lucidring] extract
 }
 file copy [lucidring::path build extracted] [file join $work build extracted]
 file mkdir [file join $work reports]
@@ -42,10 +46,10 @@ proc write_reports {} {
     }
 }
 
-# Return the stages whose reports are stale, after forgetting the digests
+# Return the stages whose reports are stale, in data-flow order, after forgetting the digests
 proc stale_stages {} {
     stage::forget
-    return [dict keys [stage::stale_stages]]
+    return [lmap name [stage::names] {expr {[llength [stage::check_stage $name]] ? $name : [continue]}}]
 }
 
 # Append a line to a file under the work root, and take it away again
@@ -108,10 +112,10 @@ test stage-changed-eq6 "a change to eq6.tcl makes eq6 and montecarlo, which read
     try { stale_stages } finally { untouch $saved }
 } -result {eq6 montecarlo}
 
-test stage-changed-kitsigma "a change to kitsigma.tcl makes kit-sigma and the stages after it stale" -body {
+test stage-changed-kitsigma "a change to kitsigma.tcl makes kit-sigma and the stages that read its sigmas stale" -body {
     set saved [touch tcl/kitsigma.tcl]
     try { stale_stages } finally { untouch $saved }
-} -result {kit-sigma range eq6 sizing}
+} -result {kit-sigma range sensitivity eq6 montecarlo sizing}
 
 test stage-changed-ring-deck "a change to the ring deck makes rings, range, sensitivity and the stages that read them stale" -body {
     set saved [touch decks/ring_runs.sp]
@@ -128,6 +132,21 @@ test stage-changed-montecarlo-config "a change to the Monte Carlo settings makes
     try { stale_stages } finally { untouch $saved }
 } -result {montecarlo}
 
+test stage-changed-helper "a change to a file that a stage's code calls only through another makes it stale" -body {
+    set saved [touch tcl/variation.tcl]
+    try { stale_stages } finally { untouch $saved }
+} -result {range sensitivity eq6 montecarlo sizing}
+
+test stage-changed-study "a change to the study commands makes every stage stale" -body {
+    set saved [touch tcl/study.tcl]
+    try { llength [stale_stages] } finally { untouch $saved }
+} -result [llength [stage::names]]
+
+test stage-changed-signoff "a change to a full sign-off configuration makes the histograms stale" -body {
+    set saved [touch signoff/lucidring_hd_full.toml]
+    try { stale_stages } finally { untouch $saved }
+} -result {histograms}
+
 test stage-names-input "a stale report names the input that changed" -body {
     set saved [touch config/seeds.tcl]
     try {
@@ -140,7 +159,7 @@ test stage-names-stage "a report of a later stage names the stage that changed" 
     try {
         stage::check_report [lucidring::path reports eq6.md]
     } finally { untouch $saved }
-} -returnCodes error -result {stage: reports/eq6.md is stale: stage kit-sigma changed since it was written; run make update and commit it}
+} -returnCodes error -result {stage: reports/eq6.md is stale: stage sensitivity, stage kit-sigma changed since it was written; run make update and commit it}
 
 test stage-design "a stale design step says to run it again" -body {
     set saved [touch tcl/range.tcl]

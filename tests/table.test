@@ -219,6 +219,10 @@ test median-empty {the median of nothing fails} -body {
     table::median {}
 } -returnCodes error -result {table: median of nothing}
 
+test median-garbled {a garbled value fails} -body {
+    table::median {1 x 2}
+} -returnCodes error -result {table: 'x' is not a number}
+
 puts "table: points between index values"
 test between-quarter {a quarter of the way from 2 to 10} -body {
     table::between 2.0 10.0 0.25

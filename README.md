@@ -32,7 +32,7 @@ Two commands do the work:
 
 A whole `make` from an empty cache runs for hours on two cores and has not been timed since the indexes were committed. From a warm cache it took about a minute, because every ngspice result is cached by the digest of its deck. `make test` runs the test files two at a time, each in its own process with its own cache and run folders, and prints each file's output whole when the file ends (`LUCIDRING_TEST_JOBS` sets another count). A test that fails today stands in `signoff/pending` as `miss:test/FILE/NAME` with its measured error. `make test` prints it as a listed miss and does not fail on it, but fails on any other failure and on a listed test that passes or does not run. An accuracy gate can't stand on the list.
 
-CI runs `.ci/run`, which calls `bin/setup`, runs `make sample` and `make test`, runs `signoff run` on every configuration in `signoff/`, draws the histograms, runs `lucidring stale`, `lucidring gates` and `lucidring provenance`, and prints the pending list. CI must end within 60 minutes on two cores. With xor2_1 and buf_8 in the committed libraries, `.ci/run` took 2,869 s on a clean clone of commit 058a8eb, on two cores of an otherwise idle machine, with 763 tests passed, all four configurations signed off, the histograms drawn and both committed libraries current. Its sample libraries were written after 14.6 min, its rings after 16.8 min, its sensitivities after 29.4 min and its Monte Carlo after 39.0 min, and `make test` took 395 s.
+CI runs `.ci/run`, which calls `bin/setup`, runs `make sample` and `make test`, runs `signoff run` on every configuration in `signoff/`, runs `lucidring stale`, `lucidring gates` and `lucidring provenance`, draws the histograms into `build/reports/`, and prints the pending list. CI must end within 60 minutes on two cores. With xor2_1 and buf_8 in the committed libraries, `.ci/run` took 2,869 s on a clean clone of commit 058a8eb, on two cores of an otherwise idle machine, with 763 tests passed, all four configurations signed off, the histograms drawn and both committed libraries current. Its sample libraries were written after 14.6 min, its rings after 16.8 min, its sensitivities after 29.4 min and its Monte Carlo after 39.0 min, and `make test` took 395 s.
 
 ## A first look
 

@@ -25,7 +25,7 @@ In the `.ci/run` of commit c1d41ee all four configurations ended `SIGNOFF PASS`.
 
 ## Histograms
 
-`lucidring histograms` reads the full sign-off runs in `build/signoff/lucidring_hd_full/` and `build/signoff/lucidring_hdll_full/` and writes `reports/histograms.md` and its gnuplot plots in `build/plots/`. It fails when either run or its reference file or arcs items are missing.
+`lucidring histograms` reads the full sign-off runs in `build/signoff/lucidring_hd_full/` and `build/signoff/lucidring_hdll_full/` and writes `reports/histograms.md` (or `histograms.md` in the folder it is given, which CI sets to `build/reports/`) and its gnuplot plots in `build/plots/`. It fails when either run or its reference file or arcs items are missing.
 
 ## Pending list
 
