@@ -1,6 +1,6 @@
 # lucidring
 
-lucidring characterises six cells of sky130_fd_sc_hd (inv_1, nand2_2, a21oi_1, mux2_1, xor2_1 and buf_8) and their sky130_fd_sc_hdll twins from the kit cells' own layouts, extracted with `signoff extract`. It simulates them in ngspice 45 and writes its own NLDM Liberty files, which OpenSTA and Yosys read and `signoff` judges. LVF tables will follow. From the same cells it builds seven-stage ring oscillators, compares their periods with Eq. (1) of *Inhomogeneous Ring Oscillator for Within-Die Variability and RTN Characterization* evaluated by OpenSTA on the written Liberty, computes the frequency sensitivity of every transistor of three extraction rings after Eq. (5), and checks the frequency sigma that Eq. (6) predicts against an injected Monte Carlo. Every number in its libraries and reports comes from its own ngspice runs.
+lucidring characterises six cells of sky130_fd_sc_hd (inv_1, nand2_2, a21oi_1, mux2_1, xor2_1 and buf_8) and their sky130_fd_sc_hdll twins from the kit cells' own layouts, extracted with `signoff extract`. It simulates them in ngspice 45 and writes its own NLDM Liberty files, which OpenSTA and Yosys read and `signoff` judges. LVF tables will follow. From the same cells it builds seven-stage ring oscillators, compares their periods with Eq. (1) of *Inhomogeneous Ring Oscillator for Within-Die Variability and RTN Characterization*, computes the frequency sensitivity of every transistor of three extraction rings after Eq. (5), and checks the sigma that Eq. (6) predicts against an injected Monte Carlo. Every number in its libraries and reports comes from its own ngspice runs.
 
 The libraries are written for a library and timing team. A shuttle team will later match ring silicon against the ring periods and sensitivities, so the ring reports also give the rings on the kit's plain netlists and on a stress view. The method is described in *lucidring architecture* and the design review.
 
@@ -9,17 +9,17 @@ The libraries are written for a library and timing team. A shuttle team will lat
 | Tool or package | Used for | Source |
 |---|---|---|
 | ngspice 45 | every simulation | on the machine |
-| OpenSTA 3.1.0 (`sta`) | Eq. (1) of the written Liberty, reading every written file | on the machine |
+| OpenSTA 3.1.0 (`sta`) | Eq. (1) of the written Liberty | on the machine |
 | Yosys | reading every written file (through `signoff`) | on the machine |
-| `signoff` | the project's sign-off, and `signoff extract`, which writes the extracted netlist of every kit cell | on the machine |
+| `signoff` | the sign-off, and `signoff extract` of every kit cell | on the machine |
 | Tcl 8.6 | every part of the study | Debian `tcl` |
-| tcllib 2.0 | `sha256` (deck keys), `tcltest` (tests), `math::statistics` (the chi-square probability), `math::linearalgebra` (extraction, when built) | Debian `tcllib` |
-| tcllib's C accelerator | the deck digests, which the pure-Tcl digest makes the slowest part of a cached build | Debian `tcllib-critcl` |
-| coreutils `sha256sum` | hashing the 2 MB model files, which tcllib's pure-Tcl digest reads too slowly | Debian `coreutils` |
+| tcllib 2.0 | `sha256`, `tcltest`, `math::statistics`, `math::linearalgebra` | Debian `tcllib` |
+| tcllib's C accelerator | fast deck digests | Debian `tcllib-critcl` |
+| coreutils `sha256sum` | hashing the model files | Debian `coreutils` |
 | gnuplot | the PNG plots of the Monte Carlo and table-error histograms | Debian `gnuplot-nox` |
 | the kit | sky130A with sky130_fd_sc_hd, and sky130_fd_sc_hdll beside it | `$PDK_ROOT` |
 
-`signoff` is a tool that the project needs and does not write. `make`, `make sample` and `make test` call `bin/setup` first, and so does `.ci/run`. It installs only the Debian packages that are missing (tcllib, tcllib-critcl and gnuplot, and Tcl itself where it is absent) and says what it installs. Where it cannot install, without root or without a reachable registry, it fails with a message that says why. It also checks that ngspice, `sta`, Yosys, `signoff` and git are on your PATH and that `PDK_ROOT` holds the kit, which no registry gives. `bin/setup --check` only reports what is missing.
+`signoff` is a tool that the project needs and does not write. `make`, `make sample` and `make test` call `bin/setup` first, and so does `.ci/run`. It installs only the Debian packages that are missing and says what it installs. Where it cannot install, without root or without a reachable registry, it fails with a message that says why. It also checks that ngspice, `sta`, Yosys, `signoff` and git are on your PATH and that `PDK_ROOT` holds the kit. `bin/setup --check` only reports what is missing.
 
 ## Running the study
 
@@ -30,9 +30,19 @@ Two commands do the work:
 | `make` | the whole study, with the sign-off of the committed libraries and the histograms of their table errors | the committed libraries in `liberty/` and the committed reports in `reports/` |
 | `make test` | the tests, whose last line reads "N passed, N failed, N listed misses" | `tests/work/` |
 
-A whole `make` from an empty cache runs for hours on two cores and has not been timed since the indexes were committed. From a warm cache it took about a minute, because every ngspice result is cached by the digest of its deck. `make test` runs the test files two at a time, each in its own process with its own cache and run folders, and prints each file's output whole when the file ends (`LUCIDRING_TEST_JOBS` sets another count). A test that fails today stands in `signoff/pending` as `miss:test/FILE/NAME` with its measured error. `make test` prints it as a listed miss and does not fail on it, but fails on any other failure and on a listed test that passes or does not run. An accuracy gate can't stand on the list.
+A whole `make` from an empty cache runs for hours on two cores and has not been timed whole. Every ngspice result is cached by the digest of its deck, so a second `make` runs no simulation. `make test` runs the test files two at a time, each in its own process with its own cache and run folders, and prints each file's output whole when the file ends (`LUCIDRING_TEST_JOBS` sets another count). A test that fails today stands in `signoff/pending` as `miss:test/FILE/NAME` with its measured error. `make test` prints it as a listed miss and does not fail on it, but fails on any other failure and on a listed test that passes or does not run. An accuracy gate can't stand on the list.
 
-CI runs `.ci/run`, which calls `bin/setup`, runs `make sample` and `make test`, runs `signoff run` on every configuration in `signoff/`, runs `lucidring stale`, `lucidring gates` and `lucidring provenance`, draws the histograms into `build/reports/`, and prints the pending list. CI must end within 60 minutes on two cores. With xor2_1 and buf_8 in the committed libraries, `.ci/run` took 2,869 s on a clean clone of commit 058a8eb, on two cores of an otherwise idle machine, with 763 tests passed, all four configurations signed off, the histograms drawn and both committed libraries current. Its sample libraries were written after 14.6 min, its rings after 16.8 min, its sensitivities after 29.4 min and its Monte Carlo after 39.0 min, and `make test` took 395 s.
+CI runs `.ci/run`, which calls `bin/setup`, runs `make sample` and `make test`, runs `signoff run` on every configuration in `signoff/`, runs `lucidring stale`, `lucidring gates` and `lucidring provenance`, draws the histograms into `build/reports/`, and prints the pending list. CI must end within 60 minutes on two cores, and the plan aims at 40. `.ci/run` of commit a863bb6 took 1,732 s on a clean clone with an empty HOME on two cores (`taskset -c 0,1`), with 888 tests passed and every configuration signed off, while a `make` ran on two other cores:
+
+| Part of that run | Finished after |
+|---|---|
+| hd sample library (inv_1 and mux2_1 at tt_025C_1v80) | 5.9 min |
+| 1.2 V check libraries and the hdll sample | 7.9 min |
+| rings of inv_1 (both libraries) and mux2_1 (hd) | 9.6 min |
+| hd sensitivities at 0.90 and 1.80 V, 54 checks | 14.5 min |
+| Monte Carlo of the 6 gated comparisons of hd | 20.1 min |
+| `make test` (393 s, two files at a time) | 26.7 min |
+| four signoff runs, stale, gates, provenance, histograms, pending list | 28.9 min |
 
 ## A first look
 
@@ -72,27 +82,27 @@ You run a command as `tclsh bin/lucidring COMMAND`. `tclsh bin/lucidring help` l
 | Command | What it does | Cost |
 |---|---|---|
 | `run` | the whole study (`make`) | hours, not timed whole |
-| `sample` | the fixed CI sample (`make sample`) | about 40 min |
+| `sample` | the fixed CI sample (`make sample`) | about 20 min |
 | `extract` | extracts the six kit cells of both libraries | about 15 s |
-| `liberty [BUILD]` | characterises the cells of a build (`sample`, the default, or `full`) on their committed indexes | about 15 min for `sample`, hours for `full` |
-| `index CELL [LIBRARY] [CORNER]` | searches the index of a cell (a design step, not part of `make`) | 4 min (inv_1) to 72 min (hd buf_8) a library for both corners |
-| `lattice LIBRARY CORNER FILE` | judges a written Liberty file at the check lattice of its own grids | about 10 min for a library of six cells |
+| `liberty [BUILD]` | characterises the cells of a build (`sample`, the default, or `full`) | about 8 min for `sample`, hours for `full` |
+| `index CELL [LIBRARY] [CORNER]` | searches a cell's index (a design step) | 4 min (inv_1) to 72 min (hd buf_8) a library for both corners |
+| `lattice LIBRARY CORNER FILE` | judges a written library at its check lattice | about 10 min for a library of six cells |
 | `update` | reruns only the stale stages of `make` (`make update`) | that of the stale stages |
 | `stale` | checks the committed libraries and reports against their digests | seconds |
 | `gates` | judges the gates of the committed reports that CI does not rebuild | seconds |
 | `provenance` | holds the sample's figures to the committed reports | seconds |
 | `kit-tables` | compares inv_1 of both libraries with the kit's own tables | not timed |
-| `rings` | sweeps every homogeneous ring of both libraries and compares two supplies of each with Eq. (1) | not timed for six cells, about 2 min for the sample's two |
+| `rings` | sweeps the homogeneous rings and checks Eq. (1) | not timed for six cells, about 2 min for the sample's three rings |
 | `kit-sigma` | probes the kit's own sigma of every device geometry | not timed |
-| `range` | runs the range study of the extraction rings at tt, ss and ff and checks the allowed sweep | not timed |
-| `sizing` | sweeps the candidate slow stages, checks `cells/` (a design step) | not timed |
-| `sensitivity` | computes the sensitivities of the extraction rings with their step checks | not timed for the whole sweep, about 14 min at two supplies |
-| `eq6` | predicts the frequency sigma of the extraction rings after Eq. (6) | that of `sensitivity`, or seconds from the cache |
-| `montecarlo` | runs the injected Monte Carlo of the extraction rings and compares it with Eq. (6) | not timed for the whole sweep, about 9 min for the 12 gated comparisons |
+| `range` | runs the range study at tt, ss and ff | about 12 min |
+| `sizing` | sweeps the candidate slow stages, checks `cells/` (a design step) | about 51 min |
+| `sensitivity` | computes the sensitivities with their step checks | not timed for the whole sweep, about 5 min at two supplies of hd |
+| `eq6` | predicts the frequency sigma after Eq. (6) | that of `sensitivity`, or seconds from the cache |
+| `montecarlo` | runs the injected Monte Carlo against Eq. (6) | not timed for the whole sweep, about 6 min for the 6 gated comparisons of hd |
 | `quick` | the Monte Carlo of the gated comparisons with 50 samples | not timed |
 | `keep-sample` | copies the built sample libraries into `liberty/sample/` | seconds |
 | `bench` | times 13 points of hd inv_1 as decks of their own and as one batched deck | about 10 s |
-| `histograms` | draws the table-error histograms from the two full sign-off runs | seconds |
+| `histograms [FOLDER]` | draws the table-error histograms from the full sign-off runs | seconds |
 | `pending` | checks and prints `signoff/pending` | seconds |
 | `help [COMMAND]` | lists the commands, or prints the arguments of one | none |
 
