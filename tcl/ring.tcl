@@ -756,9 +756,23 @@ proc ring::single_run {job run} {
 
 # Run batched ring jobs: the first run of each from the logic state, every other run from the
 # first run's saved state, and each of those that showed too few crossings again alone
-proc ring::run_batches {jobs} {
+proc ring::run_batches {jobs {given {}}} {
     set nominal_jobs [lmap job $jobs {nominal_job $job}]
-    set nominal [pool::run $nominal_jobs]
+
+    # Run the first run of each job, except where a job names the first run of another job of
+    # the same ring and supply, whose state it starts from
+    set nominal [dict create]
+    set long {}
+    foreach job $jobs first $nominal_jobs {
+        if {[dict exists $given [dict get $job name]]} {
+            dict set nominal [dict get $first name] [dict get $given [dict get $job name]]
+        } else {
+            lappend long $first
+        }
+    }
+    if {[llength $long]} {
+        set nominal [dict merge $nominal [pool::run $long]]
+    }
 
     # Run the other runs from each saved state
     set saved_jobs [dict create]
@@ -796,7 +810,7 @@ proc ring::run_batches {jobs} {
             set found [dict get $saved [dict get $saved_jobs $name name]]
             dict set result saved_window [dict get $found window]
             foreach key [dict keys $found] {
-                if {[regexp {^(reached|period|swing)_r\d+$} $key]} {
+                if {[regexp {^(reached|period|swing)_r\d+$} $key] || $key in [dict get $job own]} {
                     dict set result $key [dict get $found $key]
                 }
             }

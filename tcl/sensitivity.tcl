@@ -584,24 +584,33 @@ proc sensitivity::study {corner libraries types scope args} {
         dict set points [lindex [split [dict get $job name] /] 0] [dict get $job type] [format %.3f [dict get $job vdd]] $point
     }
 
+    # Keep the first run of each ring and supply, whose saved state the checks start from, so
+    # that no check deck runs the long first run again
+    set firsts [dict create]
+    set nominal [pool::run [lmap job $jobs {ring::nominal_job $job}]]
+    foreach job $jobs {
+        dict set firsts [lindex [split [dict get $job name] /] 0] [dict get $job type] [format %.3f [dict get $job vdd]] \
+            [dict get $nominal [dict get $job name]/nominal]
+    }
+
     # Check every device, or those that a selection command picks from the sensitivities
     set selected {}
     if {[dict get $options -select] ne ""} {
         set selected [{*}[dict get $options -select] $points]
     }
-    set checks [checks $corner $libraries $types $periods $bins $points $selected]
+    set checks [checks $corner $libraries $types $periods $bins $points $firsts $selected]
 
     # Compare with the looser tolerances in the whole study alone, because it is a report and not a check
     set loose {}
     if {![llength $scope]} {
-        set loose [loose $corner $libraries $types $periods $bins $points]
+        set loose [loose $corner $libraries $types $periods $bins $points $firsts]
     }
     return [dict create corner $corner scope $scope points $points checks $checks loose $loose selected $selected]
 }
 
 # Compare every dF/dVth at both ends of each allowed sweep with the one at the ring sweeps'
 # looser tolerances, to show which devices need the tighter ones. Reported, not a check.
-proc sensitivity::loose {corner libraries types periods bins points} {
+proc sensitivity::loose {corner libraries types periods bins points firsts} {
     set tolerances [dict get [ring::settings] tolerances]
     set jobs {}
     foreach library $libraries {
@@ -618,7 +627,7 @@ proc sensitivity::loose {corner libraries types periods bins points} {
             }
         }
     }
-    set results [ring::run_batches $jobs]
+    set results [ring::run_batches $jobs [given_firsts $jobs $firsts compared]]
     set entries {}
     foreach job $jobs {
         set compared [dict get $job compared]
@@ -654,7 +663,7 @@ proc sensitivity::largest_change {entries} {
 
 # Check at both ends of each allowed sweep, at twice the step and at half the maximum time step: both
 # parameters of the sensitive devices, and dF/dVth of every other perturbed device, which the ratios use
-proc sensitivity::checks {corner libraries types periods bins points {selected {}}} {
+proc sensitivity::checks {corner libraries types periods bins points firsts {selected {}}} {
     set fraction [dict get [ring::settings] steps_per_period]
     set jobs {}
     foreach library $libraries {
@@ -694,7 +703,7 @@ proc sensitivity::checks {corner libraries types periods bins points {selected {
             }
         }
     }
-    set results [ring::run_batches $jobs]
+    set results [ring::run_batches $jobs [given_firsts $jobs $firsts check]]
     set checks {}
     foreach job $jobs {
         set check [dict get $job check]
@@ -716,6 +725,21 @@ proc sensitivity::checks {corner libraries types periods bins points {selected {
         }
     }
     return $checks
+}
+
+# Name, for each job, the first run of the study's own job of the same ring and supply, from
+# whose saved state the job's runs start, by the job's entry of library, type and supply
+proc sensitivity::given_firsts {jobs firsts entry} {
+    set given [dict create]
+    foreach job $jobs {
+        set key [dict get $job $entry]
+        set path [list [dict get $key library] [dict get $key type] [format %.3f [dict get $key vdd]]]
+        if {![dict exists $firsts {*}$path]} {
+            error "sensitivity: the study has no first run of the [join $path { }] V ring that [dict get $job name] starts from"
+        }
+        dict set given [dict get $job name] [dict get $firsts {*}$path]
+    }
+    return $given
 }
 
 # Say which devices a build checked, where it checked only a selection

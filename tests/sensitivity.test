@@ -210,6 +210,29 @@ test batch-short-alone "a run with too few crossings from the saved state runs a
     list $first [expr {[lindex $periods 1] > 1.5 * [lindex $periods 0]}] [dict get [ring::saved_check [lindex $periods 0] [lindex $periods 2]] passed]
 } -result {2 1 1}
 
+test batch-given-first "a check deck given the first run of another deck of the same ring and supply runs no long first run, and its runs keep their own values" -body {
+    set study [ring::batch_job hd $corner 1.8 0.53e-9 [list [nmos_run nominal 0] [nmos_run up 0.01]] -ring inv_std -own $own_n -tag given-study]
+    set first [dict get [pool::run [list [ring::nominal_job $study]]] [dict get $study name]/nominal]
+    set check [ring::batch_job hd $corner 1.8 0.53e-9 [list [nmos_run nominal 0] [nmos_run up 0.01]] -ring inv_std -own $own_n -tag given-check]
+    rename pool::run pool::real_run
+    proc pool::run {jobs} {
+        lappend ::given_names {*}[lmap job $jobs {dict get $job name}]
+        pool::real_run $jobs
+    }
+    set ::given_names {}
+    try {
+        set results [dict get [ring::run_batches [list $check] [dict create [dict get $check name] $first]] [dict get $check name]]
+    } finally {
+        rename pool::run {}
+        rename pool::real_run pool::run
+    }
+    set periods [lmap run [ring::batch_results $check $results] {dict get $run period}]
+    set own [run_periods $check]
+    puts "  decks run: $::given_names; periods $periods, with its own first run $own"
+    list [lmap name $::given_names {expr {[string match */nominal $name] ? $name : [continue]}}] \
+        [dict exists $results own_n] [dict get [ring::saved_check [lindex $own 1] [lindex $periods 1]] passed]
+} -result {{} 1 1}
+
 # Judge made-up printed output of a batched deck
 proc judge_made_up {text runs} {
     set job [dict create runs $runs run_expect {period swing} tries 0 \
