@@ -137,16 +137,10 @@ proc study::liberty {command run build} {
                 lappend checks {*}[arc_checks $library $corner $record]
             }
         }
-        # Check the Eq. (1) libraries by their index search alone, because they are neither
-        # written nor the sample, and Eq. (1) judges them end to end
-        foreach corner [lucidring::config corners check_corners] {
-            set built [build::library_data $library $corner [dict get $cells $library] none $command $run]
-            set path [file join $check_folder [library_name $library $corner].lib]
-            liberty::write $path [dict get $built data]
-            puts "liberty: wrote $path"
+        foreach {path built} [check_libraries $library [dict get $cells $library] $command $run] {
             foreach record [dict get $built records] {
                 lappend left_out {*}[dict get $record left_out]
-                lappend checks {*}[arc_checks $library $corner $record]
+                lappend checks {*}[arc_checks $library [dict get $built corner] $record]
             }
         }
     }
@@ -156,6 +150,23 @@ proc study::liberty {command run build} {
     write_arc_report $report $checks $kind $command $run
     puts "liberty: wrote $report"
     check_left_out $left_out
+}
+
+# Write the Eq. (1) check libraries of some cells of a library, checked by their index search
+# alone, because they are neither written nor the sample, and Eq. (1) judges them end to end.
+# Return each path with its build and corner.
+proc study::check_libraries {library cells command run} {
+    set check_folder [lucidring::path build liberty check]
+    file mkdir $check_folder
+    set written {}
+    foreach corner [lucidring::config corners check_corners] {
+        set built [build::library_data $library $corner $cells none $command $run]
+        set path [file join $check_folder [library_name $library $corner].lib]
+        liberty::write $path [dict get $built data]
+        puts "liberty: wrote $path"
+        lappend written $path [dict merge $built [dict create corner $corner]]
+    }
+    return $written
 }
 
 # Search the index of a cell in the given libraries and corners, write its index files and the index report
@@ -311,7 +322,13 @@ proc study::run_stage {name command run} {
             liberty $command $run full
         }
         kit-tables { kit_tables $command $run }
-        rings { rings $command $run [every_library [lucidring::config cells homogeneous_rings]] [build::folder] [lucidring::path build liberty check] }
+        rings {
+            # Write the check libraries, which a skipped liberty stage leaves unwritten
+            foreach library [kit::libraries] {
+                check_libraries $library [lucidring::config cells cells] $command $run
+            }
+            rings $command $run [every_library [lucidring::config cells homogeneous_rings]] [build::folder] [lucidring::path build liberty check]
+        }
         kit-sigma { kit_sigma $command $run }
         range { range $command $run }
         sensitivity { sensitivity $command $run {} }
