@@ -584,8 +584,10 @@ proc sensitivity::study {corner libraries types scope args} {
         dict set points [lindex [split [dict get $job name] /] 0] [dict get $job type] [format %.3f [dict get $job vdd]] $point
     }
 
-    # Keep the first run of each ring and supply, whose saved state the checks start from, so
-    # that no check deck runs the long first run again
+    # Keep the first run of each ring and supply, whose saved state the checks at twice the step
+    # start from, so that their decks do not run the same long first run again. The checks at half
+    # the time step keep a first run of their own at that step, because from the study's state one
+    # of their central differences moved by more than 1%.
     set firsts [dict create]
     set nominal [pool::run [lmap job $jobs {ring::nominal_job $job}]]
     foreach job $jobs {
@@ -603,14 +605,14 @@ proc sensitivity::study {corner libraries types scope args} {
     # Compare with the looser tolerances in the whole study alone, because it is a report and not a check
     set loose {}
     if {![llength $scope]} {
-        set loose [loose $corner $libraries $types $periods $bins $points $firsts]
+        set loose [loose $corner $libraries $types $periods $bins $points]
     }
     return [dict create corner $corner scope $scope points $points checks $checks loose $loose selected $selected]
 }
 
 # Compare every dF/dVth at both ends of each allowed sweep with the one at the ring sweeps'
 # looser tolerances, to show which devices need the tighter ones. Reported, not a check.
-proc sensitivity::loose {corner libraries types periods bins points firsts} {
+proc sensitivity::loose {corner libraries types periods bins points} {
     set tolerances [dict get [ring::settings] tolerances]
     set jobs {}
     foreach library $libraries {
@@ -627,7 +629,7 @@ proc sensitivity::loose {corner libraries types periods bins points firsts} {
             }
         }
     }
-    set results [ring::run_batches $jobs [given_firsts $jobs $firsts compared]]
+    set results [ring::run_batches $jobs]
     set entries {}
     foreach job $jobs {
         set compared [dict get $job compared]
@@ -703,7 +705,7 @@ proc sensitivity::checks {corner libraries types periods bins points firsts {sel
             }
         }
     }
-    set results [ring::run_batches $jobs [given_firsts $jobs $firsts check]]
+    set results [ring::run_batches $jobs [given_firsts [lmap job $jobs {expr {[dict get $job check kind] eq "step" ? $job : [continue]}}] $firsts check]]
     set checks {}
     foreach job $jobs {
         set check [dict get $job check]
@@ -728,7 +730,8 @@ proc sensitivity::checks {corner libraries types periods bins points firsts {sel
 }
 
 # Name, for each job, the first run of the study's own job of the same ring and supply, from
-# whose saved state the job's runs start, by the job's entry of library, type and supply
+# whose saved state the job's runs start, by the job's entry of library, type and supply. The
+# jobs must share that first run's time step and tolerances.
 proc sensitivity::given_firsts {jobs firsts entry} {
     set given [dict create]
     foreach job $jobs {
