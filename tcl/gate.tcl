@@ -13,10 +13,27 @@ proc gate::report_text {path} {
     if {![file readable $path]} {
         error "gate: the report $path is missing"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [build::file_text $path]
+}
+
+# Read the rows of a table whose header is at an index of a report's lines, each row a dict by
+# column name, up to the first line that is no row; return the rows and the index after them
+proc gate::rows {path lines index header} {
+    set rows {}
+    for {set row [expr {$index + 2}]} {$row < [llength $lines]} {incr row} {
+        set text [lindex $lines $row]
+        if {[string index [string trim $text] 0] ne "|"} break
+        set values [cells $text]
+        if {[llength $values] != [llength $header]} {
+            error "gate: line [expr {$row + 1}] of $path has [llength $values] cells where its table has [llength $header]"
+        }
+        set record [dict create]
+        foreach name $header value $values {
+            dict set record $name $value
+        }
+        lappend rows $record
+    }
+    return [list $rows $row]
 }
 
 # Split one Markdown table row into its trimmed cells
@@ -40,25 +57,12 @@ proc gate::table {path columns} {
             error "gate: the table of [join $columns {, }] in $path has no rule line under its header"
         }
         incr tables
-        set found 0
-        for {set row [expr {$index + 2}]} {$row < [llength $lines]} {incr row} {
-            set text [lindex $lines $row]
-            if {[string index [string trim $text] 0] ne "|"} break
-            set values [cells $text]
-            if {[llength $values] != [llength $header]} {
-                error "gate: line [expr {$row + 1}] of $path has [llength $values] cells where its table has [llength $header]"
-            }
-            set record [dict create]
-            foreach name $header value $values {
-                dict set record $name $value
-            }
-            lappend rows $record
-            incr found
-        }
-        if {!$found} {
+        lassign [rows $path $lines $index $header] found next
+        if {![llength $found]} {
             error "gate: a table of [join $columns {, }] in $path has no rows"
         }
-        set index [expr {$row - 1}]
+        lappend rows {*}$found
+        set index [expr {$next - 1}]
     }
     if {!$tables} {
         error "gate: $path has no table with the columns [join $columns {, }]"
@@ -270,19 +274,10 @@ proc gate::figures {path} {
             lappend header $numbered
         }
         set keys [lmap column $header {expr {$column in $key_columns || $column eq [lindex $header 0] ? $column : [continue]}}]
-        for {set row [expr {$index + 2}]} {$row < [llength $lines]} {incr row} {
-            set text [lindex $lines $row]
-            if {[string index [string trim $text] 0] ne "|"} break
-            set values [cells $text]
-            if {[llength $values] != [llength $header]} {
-                error "gate: line [expr {$row + 1}] of $path has [llength $values] cells where its table has [llength $header]"
-            }
-            set record [dict create]
-            foreach name $header value $values {
-                dict set record $name $value
-            }
+        lassign [rows $path $lines $index $header] records next
+        foreach record $records {
             set place [list [string trimright "$section $caption"] [lmap key $keys {list $key [dict get $record $key]}]]
-            foreach name $header value $values {
+            dict for {name value} $record {
                 if {$name in $keys} continue
                 if {[dict exists $figures [list {*}$place $name]]} {
                     error "gate: two figures of $path share section '$section', [join [lmap key [lindex $place 1] {join $key { }}] {, }], column $name"
@@ -290,7 +285,7 @@ proc gate::figures {path} {
                 dict set figures [list {*}$place $name] $value
             }
         }
-        set index [expr {$row - 1}]
+        set index [expr {$next - 1}]
         set caption ""
     }
     return $figures
