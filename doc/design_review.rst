@@ -96,7 +96,7 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - CI could not hold the recovery test, and the budget counted a ring run at 0.4 s where 12,000 Monte Carlo runs took 60 minutes on two cores (0.6 s a run). Recovery over the full sweep of both libraries would take CI to about 73 minutes before any new cell, corner or LVF, and fewer supplies do not help, because sigma L at 1 nm has an expected error of 101% (hd) with only 0.90 and 1.80 V.
      - high
      - CI runs the resolvable recovery on hd at six supplies at most, and ``make`` runs both libraries on the full sweep. Ring runs start from the nominal ring's saved state and measure two periods, with a test that holds the period to the long window's within 0.01%. The quarter lattice moves into the index search, ``make`` checks the half lattice and CI the sample's cell centres.
-     - The saved-state ring runs are built for the sensitivity and Monte Carlo decks, with two settling periods instead of one: with one, the hdll NPASS-I stage 4 nMOS dF/dVth at 0.90 V moved +1.49% from the long window, past the 1% sensitivity limit, and with two the worst of 120 sensitivities moved 0.61%. ``tests/saved.test`` holds a perturbed run of each extraction ring of both libraries at 0.90 V and 1.80 V to its long-window period within 0.01% (worst -0.00023% at the sensitivity tolerances and +0.00709% at the Monte Carlo ones) and two sensitivities at 0.90 V within 1%. One Monte Carlo sample of a probe missed the 0.01% at the Monte Carlo tolerances, pending as ``miss:engine/saved-state-montecarlo-sample``. The quarter-point lattice runs in the index search alone (``reports/index.md``), ``make`` checks the half-point lattice and ``make sample`` every cell centre and the last intervals (``build-check-half`` and ``build-check-centres`` in ``tests/nldm.test``, and ``reports/arc_check.md``). The CI run that landed commit ed51825 took 4,038 s, past the 60 minutes. The window step of row T15, the nominal sweep that gives ``make sample`` its sensitivity periods (``nominal-same-periods`` in ``tests/range.test`` holds them equal to the whole range study's) and ``make test`` two files at a time brought ``.ci/run`` of commit c1d41ee to 3,014 s on two cores of this machine, and with xor2_1 and buf_8 added, that of commit 058a8eb took 2,869 s on an otherwise idle machine (the CI time in the README and in *Builds and budgets*, section CI time). A saved-state ring run costs about 1.1 s at the sensitivity tolerances (the 60 runs of the hd NPASS-I deck at 0.90 V took 65 s in ngspice, run by hand outside the project's commands), not the 0.2 s that the CI plan assumed, so the sensitivities and their checks take about 14 minutes of it. The recovery is pending as ``unbuilt:method/extraction``.
+     - The saved-state ring runs are built for the sensitivity and Monte Carlo decks, with two settling periods instead of one: with one, the hdll NPASS-I stage 4 nMOS dF/dVth at 0.90 V moved +1.49% from the long window, past the 1% sensitivity limit, and with two the worst of 120 sensitivities moved 0.61%. ``tests/saved.test`` holds a perturbed run of each extraction ring of both libraries at 0.90 V and 1.80 V to its long-window period within 0.01% (worst -0.00023% at the sensitivity tolerances and +0.00709% at the Monte Carlo ones) and two sensitivities at 0.90 V within 1%. One Monte Carlo sample of a probe missed the 0.01% at the Monte Carlo tolerances. The Monte Carlo decks now have a window of their own (settle 1 period, measure 1, in a window of 3), the shortest of the four tried in a probe on samples 1 to 5 of the hd extraction rings at both sweep ends, and ``window-held`` in ``tests/montecarlo.test`` holds those samples to 1% of each ring and supply's committed Monte Carlo sigma (the worst at 0.22 of that bound, hd PPASS-I at 1.80 V). The quarter-point lattice runs in the index search alone (``reports/index.md``), ``make`` checks the half-point lattice and ``make sample`` every cell centre and the last intervals (``build-check-half`` and ``build-check-centres`` in ``tests/nldm.test``, and ``reports/arc_check.md``). The CI run that landed commit ed51825 took 4,038 s, past the 60 minutes. The window step of row T15, the nominal sweep that gives ``make sample`` its sensitivity periods (``nominal-same-periods`` in ``tests/range.test`` holds them equal to the whole range study's) and ``make test`` two files at a time brought ``.ci/run`` of commit c1d41ee to 3,014 s on two cores of this machine, and with xor2_1 and buf_8 added, that of commit 058a8eb took 2,869 s on an otherwise idle machine (the CI time in the README and in *Builds and budgets*, section CI time). A saved-state ring run costs about 1.1 s at the sensitivity tolerances (the 60 runs of the hd NPASS-I deck at 0.90 V took 65 s in ngspice, run by hand outside the project's commands), not the 0.2 s that the CI plan assumed, so the sensitivities and their checks take about 14 minutes of it. The recovery is pending as ``unbuilt:method/extraction``.
    * - 18
      - A 3 × 3 LVF sub-grid misses by up to 25%. On the plain hd inv_1 cell_fall, bilinear sigma from slews {0.01, 0.282, 1.5} ns and loads {0.5, 9.5, 181} fF was +25.4% off a direct computation at (0.467 ns, 67.9 fF), in the band where the input slew and the output edge are alike.
      - high

@@ -48,7 +48,7 @@ proc lucidring::read_variables {path} {
 namespace eval lucidring {
     variable numbers {
         corners {{corners * temp} {corners * vdd}}
-        montecarlo {{samples} {quick_samples} {limits *}}
+        montecarlo {{samples} {quick_samples} {limits *} {window *} {window_limit}}
         comparisons {{rings [] #2} {sample_rings [] #2} {sample_check_share}}
         seeds {{kit_sigma *} {montecarlo *}}
         sensitivity {{steps *} {supply_step} {tolerances *} {limits *} {bench *} {stress_bench limit} {stress_bench shifts *}}

@@ -13,6 +13,19 @@ proc montecarlo::setting {name} {
     return [lucidring::config montecarlo $name]
 }
 
+# Judge a saved-state period against the same sample's long-window period: the error in percent
+# of the period, and whether it stays below a share of the Monte Carlo sigma in percent
+proc montecarlo::window_error {long saved sigma_percent share} {
+    foreach value [list $long $saved $sigma_percent $share] {
+        table::check_number $value
+    }
+    if {$long <= 0 || $sigma_percent <= 0} {
+        error "montecarlo: a window check needs a positive period and sigma, not $long s and $sigma_percent%"
+    }
+    set percent [expr {100.0 * ($saved - $long) / $long}]
+    return [dict create error_percent $percent passed [expr {abs($percent) < $share * $sigma_percent}]]
+}
+
 # Return the base seed of config/seeds.tcl
 proc montecarlo::base_seed {} {
     set settings [lucidring::config seeds montecarlo]
@@ -126,7 +139,7 @@ proc montecarlo::jobs {library corner plan model kit_sigmas samples} {
         }
         dict for {vdd period} $supplies {
             set job [ring::batch_job $library $corner $vdd $period $runs -ring $type \
-                -own [sensitivity::own_values $devices] -tag "mc-[dict get $model name]-$samples"]
+                -own [sensitivity::own_values $devices] -tag "mc-[dict get $model name]-$samples" -saved [setting window]]
             dict set job montecarlo [dict create library $library type $type vdd $vdd devices $devices \
                 draws [lmap draw $draws {dict get $draw $type}]]
             lappend jobs $job
@@ -340,7 +353,7 @@ proc montecarlo::report {path study plots_folder command run} {
     set gated [lmap entry [gated] {list [lindex $entry 0] [lindex $entry 1] [format %.3f [lindex $entry 2]]}]
     set model [variation::model [dict get $study model]]
     set lines [list "# Monte Carlo and Eq. (6)" "" \
-        "Each sample draws a Gaussian `delvto` and `xl` deviation for every device of the three extraction rings in Tcl, under the base seed of config/seeds.tcl plus the sample number, in sorted order of ring type and device. The deviations come from the variation model `[dict get $study model]` ([format "%g mV for an nMOS, %g mV for a pMOS and %g nm for L" [expr {1e3 * [dict get $model sigma_vth n]}] [expr {1e3 * [dict get $model sigma_vth p]}] [expr {1e9 * [dict get $model sigma_l]}]], each over the root of a card's fingers). The samples of one ring at one supply follow a run at the own values, and every ring and supply of a sample shares its draws. [ring::saved_sentence] Each sample sets every device to its own values plus the deviations with `alter` and `altermod`. A sample whose ring stops fails its deck and the study. [dict get $study samples] samples were run at [dict get $study corner]." "" \
+        "Each sample draws a Gaussian `delvto` and `xl` deviation for every device of the three extraction rings in Tcl, under the base seed of config/seeds.tcl plus the sample number, in sorted order of ring type and device. The deviations come from the variation model `[dict get $study model]` ([format "%g mV for an nMOS, %g mV for a pMOS and %g nm for L" [expr {1e3 * [dict get $model sigma_vth n]}] [expr {1e3 * [dict get $model sigma_vth p]}] [expr {1e9 * [dict get $model sigma_l]}]], each over the root of a card's fingers). The samples of one ring at one supply follow a run at the own values, and every ring and supply of a sample shares its draws. [ring::saved_sentence [setting window] "which a test holds on samples 1 to 5 at both ends of each sweep within [format %g [expr {100.0 * [setting window_limit]}]]% of the ring and supply's Monte Carlo sigma, against the same sample's period in the long window"] Each sample sets every device to its own values plus the deviations with `alter` and `altermod`. A sample whose ring stops fails its deck and the study. [dict get $study samples] samples were run at [dict get $study corner]." "" \
         "| Figure | Definition | Bound |" "|---|---|---|" \
         "| Eq. (6) error | Eq. (6) sigma, from the sensitivity report, against the Monte Carlo sigma | [dict get $limits eq6]% on the gated comparisons of config/comparisons.tcl |" \
         "| paired error | sigma of the linear model F0 + sum of S_i times the deviations on the same draws, against the Monte Carlo sigma | [dict get $limits paired]%; beyond it the ring and supply are outside the linear range |" \

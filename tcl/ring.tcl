@@ -628,11 +628,13 @@ proc ring::fill_runs {values} {
 proc ring::batch_job {library corner vdd estimate run_list args} {
     set own {}
     set tag runs
+    set saved {}
     set rest {}
     foreach {option value} $args {
         switch -- $option {
             -own { set own $value }
             -tag { set tag $value }
+            -saved { set saved $value }
             default { lappend rest $option $value }
         }
     }
@@ -669,7 +671,7 @@ proc ring::batch_job {library corner vdd estimate run_list args} {
     return [dict create \
         name [format "%s/%s/%s/runs/%.3fV/step%s/%s" $library $corner [dict get $common name] $vdd [dict get $options -step_fraction] $tag] \
         template ring_runs values [fill_runs $values] expect $expect optional {period_r* swing_r*} \
-        runs [llength $run_list] run_expect {period swing} own [dict keys $own] \
+        runs [llength $run_list] run_expect {period swing} own [dict keys $own] saved $saved \
         title $title nodes [state_nodes [dict get $common context]] retry $retry label [dict get $common label] vdd $vdd]
 }
 
@@ -688,7 +690,7 @@ proc ring::nominal_job {job} {
 # Make the deck of every other run of a batched job, each starting from the state that the
 # first run gave at its last crossing, then settling and measuring for fewer periods
 proc ring::saved_job {job nominal} {
-    set settings [settings]
+    set settings [saved_settings $job]
     set label [dict get $job label]
     set values [dict get $job values]
     set run_list [lrange [dict get $values run_list] 1 end]
@@ -926,11 +928,30 @@ proc ring::step_check {frequency_1 frequency_2 {limit_percent ""}} {
     return [compare $frequency_1 $frequency_2 $limit_percent change_percent]
 }
 
-# Describe the first run of a batched deck and the runs from its saved state, for reports
-proc ring::saved_sentence {} {
-    variable saved_limit
+# Return the ring settings of a job, with the saved-state window that the job names, if any
+proc ring::saved_settings {job} {
     set settings [settings]
-    return "The first run of each ring and supply starts from one valid logic state and takes the mean of [dict get $settings measured_periods] periods after [dict get $settings startup_periods] start-up periods. Every other run starts from the first run's voltage at every node at its last measured crossing, settles for [dict get $settings saved_settling_periods] periods and takes the mean of the next [dict get $settings saved_measured_periods], which a test holds within [format %g $saved_limit]% of the same run's period in the long window."
+    if {[dict exists $job saved] && [llength [dict get $job saved]]} {
+        set saved [dict get $job saved]
+        foreach {key name} {settling saved_settling_periods measured saved_measured_periods window saved_window_periods} {
+            if {![dict exists $saved $key]} {
+                error "ring: the saved-state window '$saved' of [dict get $job name] gives no $key"
+            }
+            dict set settings $name [dict get $saved $key]
+        }
+    }
+    return $settings
+}
+
+# Describe the first run of a batched deck and the runs from its saved state, for reports, with
+# an optional saved-state window and the sentence that says how a test holds it
+proc ring::saved_sentence {{saved {}} {held ""}} {
+    variable saved_limit
+    set settings [saved_settings [dict create name report saved $saved]]
+    if {$held eq ""} {
+        set held "which a test holds within [format %g $saved_limit]% of the same run's period in the long window"
+    }
+    return "The first run of each ring and supply starts from one valid logic state and takes the mean of [dict get $settings measured_periods] periods after [dict get $settings startup_periods] start-up periods. Every other run starts from the first run's voltage at every node at its last measured crossing, settles for [dict get $settings saved_settling_periods] periods and takes the mean of the next [dict get $settings saved_measured_periods], $held."
 }
 
 # Compare the period of a run from a saved state with the same run's period in the long window

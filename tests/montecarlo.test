@@ -202,4 +202,75 @@ test sample-stops "a sample whose pass gate is held off fails its job and the st
     ring::run_batches [list $job]
 } -returnCodes error -match glob -result {job hd/tt_025C_1v80/npass_i/runs/1.800V/step200/mc-uniform-2/saved/run3 failed: the hd npass_i ring at 1.8 V (tt_025C_1v80) shows fewer than 8 crossings of VDD/2 from the saved state*}
 
+puts "montecarlo: the saved-state window"
+foreach {name saved passed} {
+    inside-longer 1.000449e-9 1
+    past-longer 1.000451e-9 0
+    inside-shorter 0.999551e-9 1
+    past-shorter 0.999549e-9 0
+} {
+    test window-check-$name "a saved-state period [format %+.5f [expr {100.0 * ($saved - 1e-9) / 1e-9}]]% off the long window's against 1% of a 4.5% sigma" -body {
+        dict get [montecarlo::window_error 1e-9 $saved 4.5 0.01] passed
+    } -result $passed
+}
+
+test window-check-garbled "a garbled period fails" -body {
+    montecarlo::window_error 1e-9 1.0e-9x 4.5 0.01
+} -returnCodes error -result {table: '1.0e-9x' is not a number}
+
+test window-check-no-sigma "a sigma of zero fails" -body {
+    montecarlo::window_error 1e-9 1e-9 0 0.01
+} -returnCodes error -result {montecarlo: a window check needs a positive period and sigma, not 1e-9 s and 0%}
+
+# Return the period of every sample of a Monte Carlo job from the saved state, and of each
+# sample alone in the long window
+proc window_periods {job estimate count} {
+    set results [dict get [ring::run_batches [list $job]] [dict get $job name]]
+    set saved [lmap run [lrange [ring::batch_results $job $results] 1 end] {dict get $run period}]
+    set long {}
+    set runs [dict get $job values run_list]
+    for {set sample 1} {$sample <= $count} {incr sample} {
+        set single [ring::batch_job [dict get $job montecarlo library] $::corner [dict get $job vdd] $estimate \
+            [list [lindex $runs $sample]] -ring [dict get $job montecarlo type] \
+            -own [sensitivity::own_values [dict get $job montecarlo devices]] -tag "window-long-$sample"]
+        set result [dict get [ring::run_batches [list $single]] [dict get $single name]]
+        lappend long [dict get [lindex [ring::batch_results $single $result] 0] period]
+    }
+    return [list $saved $long]
+}
+
+# Run the expected periods of the range study at tt as the estimates, which set the step and the window
+test window-held "samples 1 to 5 of each hd extraction ring at both ends of its sweep stay, from the saved state with the Monte Carlo window, within 1% of the committed Monte Carlo sigma of the long window's period" -body {
+    set count 5
+    set sigmas [dict create]
+    foreach row [gate::table [lucidring::path reports montecarlo.md] {Library Ring {Supply (V)} {Monte Carlo sigma (%)}}] {
+        dict set sigmas [dict get $row Library] [gate::type_name [dict get $row Ring]] [format %.3f [dict get $row {Supply (V)}]] \
+            [dict get $row {Monte Carlo sigma (%)}]
+    }
+    set model [variation::model [montecarlo::setting model]]
+    set estimates {inv_std {1.800 0.5283e-9 0.900 15.06e-9} npass_i {1.800 0.5984e-9 0.900 225.9e-9} ppass_i {1.800 1.109e-9 0.900 70.04e-9}}
+    set misses {}
+    foreach type [dict keys $estimates] {
+        set plan [dict create $type [dict get $estimates $type]]
+        foreach job [montecarlo::jobs hd $corner $plan $model [kitsigma::sigmas] $count] {
+            set vdd [format %.3f [dict get $job vdd]]
+            lassign [window_periods $job [dict get $estimates $type $vdd] $count] saved long
+            set sigma [dict get $sigmas hd $type $vdd]
+            set worst 0.0
+            foreach from_state $saved alone $long {
+                set check [montecarlo::window_error $alone $from_state $sigma [montecarlo::setting window_limit]]
+                if {abs([dict get $check error_percent]) > abs($worst)} {
+                    set worst [dict get $check error_percent]
+                }
+                if {![dict get $check passed]} {
+                    lappend misses "$type $vdd V [format %+.5f [dict get $check error_percent]]%"
+                }
+            }
+            puts [format "  hd %s %s V: worst %+.5f%% of the period against a bound of %.5f%%" $type $vdd $worst \
+                [expr {[montecarlo::setting window_limit] * $sigma}]]
+        }
+    }
+    set misses
+} -result {}
+
 cleanupTests

@@ -41,6 +41,8 @@ In the `.ci/run` of commit fec3882, the test file `tests/saved.test` held the pe
 
 Measured on one worker in probe decks outside the project's commands, on the tree of commit e5fdb96 and with a cache of their own, an NPASS-I sensitivity deck of 61 runs at 0.90 V or 1.80 V costs 1.02 s to 1.26 s a run in either library, of which the 60 runs from the saved state take 0.99 s to 1.21 s each, against 2.39 s to 2.91 s a run the long way. A Monte Carlo deck of 50 samples of the hd INV-STD or NPASS-I ring costs 0.28 s to 0.32 s a sample against 0.53 s to 0.61 s, except NPASS-I at 0.90 V (0.62 s against 0.95 s), where 8 of the 50 samples are too slow for the window and run again alone.
 
+The Monte Carlo decks have a saved-state window of their own (`window` in `config/montecarlo.tcl`), because their bound is the Monte Carlo sigma and not a sensitivity. A sample's period error against the same sample's long window must stay below 1% of that ring and supply's Monte Carlo sigma, which adds at most 0.01% to the variance. In a probe outside the project's commands, on the tree of commit 8567990, samples 1 to 5 of the three hd extraction rings at 0.90 V and 1.80 V were run in the long window and from the saved state with four windows (settle 1 and measure 1 in a window of 3 periods, 1 and 2 in 4, 2 and 1 in 4, and 2 and 2 in 5). Every window held every sample. The shortest had its worst case on hd PPASS-I at 1.80 V, +0.00893% against a bound of 0.02434%, and on hd NPASS-I at 1.80 V, +0.00818% against 0.01725%. The Monte Carlo decks therefore settle for 1 period and measure 1 in a window of 3. Test `window-held` in `tests/montecarlo.test` runs the same samples with the decks' own window and holds each to the bound. Its worst case is 0.22 of the bound (hd PPASS-I at 1.80 V). The sensitivity decks keep 2 and 2 in a window of 5.
+
 ## The project's cells
 
 INV-NPASS-I and INV-PPASS-I are in `cells/`, built from `sky130_fd_pr` devices. In INV-NPASS-I an nfet pass gate with its gate at VPWR drives the gate of an inverter, so the inverter's input rises only to VPWR less the pass gate's threshold, and its falling output is slow. INV-PPASS-I is the mirror image with a pfet pass gate at VGND and a slow rising output. The sensitive devices are the pass gate and the inverter device of the slow edge. These cells have no layout, so they are simulated from their schematics.
