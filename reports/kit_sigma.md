@@ -26,7 +26,7 @@ Input: extracted hdll a21oi_1 1b2a21879260f2c3
 Input: extracted hdll mux2_1 f86c7d4c42f83f74
 Input: extracted hdll xor2_1 1d1730aac1f11ab9
 Input: extracted hdll buf_8 560ffbfd6bceb1ec
-Body: a297a32c82eb824c
+Body: 48b8a3712595a337
 -->
 # Kit sigma of delvto
 
@@ -45,4 +45,4 @@ Each row is one device of the kit at one width and length, with one finger (m=1,
 | sky130_fd_pr__pfet_01v8_hvt | 3.0 | 0.15 | inv_ppass_i | -14.89 | 8.39 |
 | sky130_fd_pr__pfet_01v8_lvt | 0.42 | 0.35 | inv_ppass_i | -0.01 | 28.75 |
 
-This report was made by `lucidring update` in run 231731a2f632, 2026-12-21 12:56 UTC.
+This report was made by `lucidring update` in run 61487225242d, 2026-12-21 14:05 UTC.
