@@ -200,7 +200,7 @@ test sample-stops "a sample whose pass gate is held off fails its job and the st
         [list {*}[dict get [lindex $runs 2] set] [ring::delvto_line [dict get $pass path] own_vth_[incr number] 1.5]]]
     dict set job values [ring::fill_runs [dict replace $values run_list $runs]]
     ring::run_batches [list $job]
-} -returnCodes error -match glob -result {job hd/tt_025C_1v80/npass_i/runs/1.800V/step200/mc-uniform-2/saved/run3 failed: the hd npass_i ring at 1.8 V (tt_025C_1v80) shows fewer than 8 crossings of VDD/2 from the saved state*}
+} -returnCodes error -match glob -result "job hd/tt_025C_1v80/npass_i/runs/1.800V/step200/mc-uniform-2/saved/run3 failed: the hd npass_i ring at 1.8 V (tt_025C_1v80) shows fewer than [expr {2 * ([dict get [montecarlo::setting window] settling] + [dict get [montecarlo::setting window] measured])}] crossings of VDD/2 from the saved state*"
 
 puts "montecarlo: the saved-state window"
 foreach {name saved passed} {
