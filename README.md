@@ -30,7 +30,7 @@ Two commands do the work:
 | `make` | the whole study, with the sign-off of the committed libraries and the histograms of their table errors | the committed libraries in `liberty/` and the committed reports in `reports/` |
 | `make test` | the tests, whose last line reads "N passed, N failed, N listed misses" | `tests/work/` |
 
-A whole `make` from an empty cache runs for hours on two cores and has not been timed whole. Every ngspice result is cached by the digest of its deck, so a second `make` runs no simulation. `make test` runs the test files two at a time, each in its own process with its own cache and run folders, and prints each file's output whole when the file ends (`LUCIDRING_TEST_JOBS` sets another count). A test that fails today stands in `signoff/pending` as `miss:test/FILE/NAME` with its measured error. `make test` prints it as a listed miss and does not fail on it, but fails on any other failure and on a listed test that passes or does not run. An accuracy gate can't stand on the list.
+A whole `make` of commit 31f1bc1 from an empty cache took 11,269 s on two cores (`taskset -c 6,7`, with other runs on the other cores). Every ngspice result is cached by the digest of its deck, so a second `make` runs no simulation. `make test` runs the test files two at a time, each in its own process with its own cache and run folders, and prints each file's output whole when the file ends (`LUCIDRING_TEST_JOBS` sets another count). A test that fails today stands in `signoff/pending` as `miss:test/FILE/NAME` with its measured error. `make test` prints it as a listed miss and does not fail on it, but fails on any other failure and on a listed test that passes or does not run. An accuracy gate can't stand on the list.
 
 CI runs `.ci/run`, which calls `bin/setup`, runs `make sample` and `make test`, runs `signoff run` on every configuration in `signoff/`, runs `lucidring stale`, `lucidring gates` and `lucidring provenance`, draws the histograms into `build/reports/`, and prints the pending list. CI must end within 60 minutes on two cores, and the plan aims at 40. `.ci/run` of commit a863bb6 took 1,732 s on a clean clone with an empty HOME on two cores (`taskset -c 0,1`), with 888 tests passed and every configuration signed off, while a `make` ran on two other cores:
 
@@ -81,7 +81,7 @@ You run a command as `tclsh bin/lucidring COMMAND`. `tclsh bin/lucidring help` l
 
 | Command | What it does | Cost |
 |---|---|---|
-| `run` | the whole study (`make`) | hours, not timed whole |
+| `run` | the whole study (`make`) | about 3.1 hours |
 | `sample` | the fixed CI sample (`make sample`) | about 20 min |
 | `extract` | extracts the six kit cells of both libraries | about 15 s |
 | `liberty [BUILD]` | characterises the cells of a build (`sample`, the default, or `full`) | about 8 min for `sample`, hours for `full` |

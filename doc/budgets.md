@@ -43,4 +43,19 @@ With xor2_1 and buf_8 in the committed libraries, `.ci/run` took 2,869 s on a cl
 
 ## Index search and the whole study
 
-The index search is a design step and is in neither build. After the window step every index of the first four cells was searched again (the runs that `reports/index.md` names), with two workers for each of three searches at a time, from a cache that held the decks that did not change: mux2_1 took 1,566 s (hd) and 1,782 s (hdll) for both corners, a21oi_1 1,475 s and 2,079 s, nand2_2 274 s and 369 s, and inv_1 226 s and 207 s. The first searches of xor2_1 and buf_8, on the tree of commit 90a91d4 with their ring cells added, found almost nothing in the cache (`reports/index.md` names the runs that wrote their committed files again from that cache): xor2_1 took 1,716 s (hd) and 3,463 s (hdll), and buf_8 4,328 s (hd) and 2,895 s (hdll). The whole `make` from an empty cache has not been timed since the committed indexes, because no two cores were free for its hours. The `make` that wrote the committed libraries and reports then ran from the cache in about a minute. A second build runs no simulation, because every ngspice result is cached by the sha256 of its deck, of every file the deck includes and of the ngspice version.
+The index search is a design step and is in neither build. After the window step every index of the first four cells was searched again (the runs that `reports/index.md` names), with two workers for each of three searches at a time, from a cache that held the decks that did not change: mux2_1 took 1,566 s (hd) and 1,782 s (hdll) for both corners, a21oi_1 1,475 s and 2,079 s, nand2_2 274 s and 369 s, and inv_1 226 s and 207 s. The first searches of xor2_1 and buf_8, on the tree of commit 90a91d4 with their ring cells added, found almost nothing in the cache (`reports/index.md` names the runs that wrote their committed files again from that cache): xor2_1 took 1,716 s (hd) and 3,463 s (hdll), and buf_8 4,328 s (hd) and 2,895 s (hdll). The whole `make` of commit 31f1bc1 ran from an empty cache on two cores (`taskset -c 6,7`, with an empty HOME, while other runs used the machine's other cores) in 11,269 s:
+
+| Stage | Time |
+|---|---|
+| extract and the index report | 14 s |
+| liberty (both libraries at tt_025C_1v80 with the half-point lattice, and the 1.2 V check libraries) | 4,699 s |
+| kit-tables | 15 s |
+| rings | 335 s |
+| kit-sigma | 12 s |
+| range | 985 s |
+| sensitivity, with its checks and the loose-tolerance decks | 2,165 s |
+| eq6 | under 1 s |
+| montecarlo, 200 samples at every supply (the window of 2 and 2 periods that commit 6148722 replaced) | 2,998 s |
+| the two full sign-off runs and the histograms | 46 s |
+
+`make update` after a change to one stage has not been timed on two cores. The `make` that wrote the committed libraries and reports then ran from the cache in about a minute. A second build runs no simulation, because every ngspice result is cached by the sha256 of its deck, of every file the deck includes and of the ngspice version.
