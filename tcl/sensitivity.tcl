@@ -586,8 +586,8 @@ proc sensitivity::study {corner libraries types scope args} {
 
     # Keep the first run of each ring and supply, whose saved state the checks at twice the step
     # start from, so that their decks do not run the same long first run again. The checks at half
-    # the time step keep a first run of their own at that step, because from the study's state one
-    # of their central differences moved by more than 1%.
+    # the time step share one first run of their own at that step, because from the study's state
+    # one of their central differences moved by more than 1%.
     set firsts [dict create]
     set nominal [pool::run [lmap job $jobs {ring::nominal_job $job}]]
     foreach job $jobs {
@@ -705,7 +705,15 @@ proc sensitivity::checks {corner libraries types periods bins points firsts {sel
             }
         }
     }
-    set results [ring::run_batches $jobs [given_firsts [lmap job $jobs {expr {[dict get $job check kind] eq "step" ? $job : [continue]}}] $firsts check]]
+    # Start the checks at twice the step from the study's first runs, and the checks at half the
+    # time step of one ring and supply from one first run of their own at that step
+    set step_jobs [lmap job $jobs {expr {[dict get $job check kind] eq "step" ? $job : [continue]}}]
+    set timestep_jobs [lmap job $jobs {expr {[dict get $job check kind] eq "timestep" ? $job : [continue]}}]
+    set given [given_firsts $step_jobs $firsts check]
+    dict for {name first} [given_firsts $timestep_jobs [shared_firsts $timestep_jobs] check] {
+        dict set given $name $first
+    }
+    set results [ring::run_batches $jobs $given]
     set checks {}
     foreach job $jobs {
         set check [dict get $job check]
@@ -743,6 +751,25 @@ proc sensitivity::given_firsts {jobs firsts entry} {
         dict set given [dict get $job name] [dict get $firsts {*}$path]
     }
     return $given
+}
+
+# Run the first run of the first job of each ring and supply among some jobs, which the
+# others of that ring and supply share, and return them by library, type and supply
+proc sensitivity::shared_firsts {jobs} {
+    set leaders [dict create]
+    foreach job $jobs {
+        set check [dict get $job check]
+        set path [list [dict get $check library] [dict get $check type] [format %.3f [dict get $check vdd]]]
+        if {![dict exists $leaders $path]} {
+            dict set leaders $path [ring::nominal_job $job]
+        }
+    }
+    set nominal [pool::run [dict values $leaders]]
+    set firsts [dict create]
+    dict for {path first} $leaders {
+        dict set firsts {*}$path [dict get $nominal [dict get $first name]]
+    }
+    return $firsts
 }
 
 # Say which devices a build checked, where it checked only a selection

@@ -233,6 +233,37 @@ test batch-given-first "a check deck given the first run of another deck of the 
         [dict exists $results own_n] [dict get [ring::saved_check [lindex $own 1] [lindex $periods 1]] passed]
 } -result {{} 1 1}
 
+test shared-firsts "three checks at half the time step of two rings and supplies run two first runs, the first job's of each, in either order" -body {
+    set jobs {}
+    foreach {tag type vdd} {a inv_std 1.8 b inv_std 1.8 c npass_i 0.9} {
+        set job [ring::batch_job hd $corner $vdd 0.53e-9 [list [nmos_run nominal 0] [nmos_run up 0.01]] -ring inv_std -own $own_n -tag shared-$tag]
+        dict set job check [dict create library hd type $type vdd $vdd kind timestep]
+        lappend jobs $job
+    }
+    rename pool::run pool::real_run
+    proc pool::run {jobs} {
+        set results [dict create]
+        foreach job $jobs {
+            lappend ::shared_names [dict get $job name]
+            dict set results [dict get $job name] [dict create from [dict get $job name]]
+        }
+        return $results
+    }
+    set outcome {}
+    try {
+        foreach order [list $jobs [lreverse $jobs]] {
+            set ::shared_names {}
+            set firsts [sensitivity::shared_firsts $order]
+            puts "  decks run: $::shared_names"
+            lappend outcome [llength $::shared_names] [dict get $firsts hd inv_std 1.800 from] [dict get $firsts hd npass_i 0.900 from]
+        }
+    } finally {
+        rename pool::run {}
+        rename pool::real_run pool::run
+    }
+    set outcome
+} -match glob -result {2 */shared-a/nominal */shared-c/nominal 2 */shared-b/nominal */shared-c/nominal}
+
 # Judge made-up printed output of a batched deck
 proc judge_made_up {text runs} {
     set job [dict create runs $runs run_expect {period swing} tries 0 \
