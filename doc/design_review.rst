@@ -230,8 +230,8 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
    * - 22
      - CI could not hold the recovery, LVF and the mapped design. The run of commit f91568b spent 14.1 min on the NLDM sample, 13.5 min on sensitivities with 304 step and time-step checks and 9.3 min on 12 Monte Carlo comparisons, 48 min in all, and the recovery over the sweep is 6,000 ring runs a library.
      - high
-     - The sample covers each mechanism once (inv_1 of both libraries, mux2_1 of hd, the hd extraction rings at 0.90 and 1.80 V with the checks of the devices that carry at least 1% of a gated comparison's variance), every committed report carries a stage digest, CI gates the committed reports that it does not rebuild, and every recomputed figure must equal its committed twin. This is built. The checks at twice the step start from the study's own first run, the checks at half the time step and the loose-tolerance decks still run a first run of their own, and the whole ``make`` is not timed.
-     - ``stage-*`` in ``tests/stage.test`` (a changed input makes exactly its stage and the stages that read it stale, garbled, missing and changed reports fail, ``make update`` reruns the stale stages in order), ``gate-*`` and ``provenance-*`` in ``tests/gate.test``, ``batch-given-first`` in ``tests/sensitivity.test``, and ``lucidring stale``, ``lucidring gates`` and ``lucidring provenance`` in every ``.ci/run``. The rest is pending as ``unbuilt:engine/second-nominal-run`` and ``unbuilt:budget/make-timed``.
+     - The sample covers each mechanism once (inv_1 of both libraries, mux2_1 of hd, the hd extraction rings at 0.90 and 1.80 V with the checks of the devices that carry at least 1% of a gated comparison's variance), every committed report carries a stage digest, CI gates the committed reports that it does not rebuild, and every recomputed figure must equal its committed twin. This is built. The checks at twice the step start from the study's own first run, and the checks at half the time step of one ring and supply share one first run at their own step, because from the study's state they would not check the step. The whole ``make`` of commit 31f1bc1 is timed.
+     - ``stage-*`` in ``tests/stage.test`` (a changed input makes exactly its stage and the stages that read it stale, garbled, missing and changed reports fail, ``make update`` reruns the stale stages in order), ``gate-*`` and ``provenance-*`` in ``tests/gate.test``, ``batch-given-first`` in ``tests/sensitivity.test``, and ``lucidring stale``, ``lucidring gates`` and ``lucidring provenance`` in every ``.ci/run``. ``shared-firsts`` in ``tests/sensitivity.test`` holds the checks at half the time step of one ring and supply to one first run of their own. ``make update`` of commit 85df37b after a change to the sensitivity stage took 26 s on two cores (Builds and budgets).
    * - 23
      - Generalised least squares with the sample covariance alone breaks on errors far below the project's tolerances. The 30-row correlation matrix has a condition number near 1e12, and a 1% error in each row's variance sent hd sigma_VthN to -2.4 times the truth and sigma L to -13 times.
      - high

@@ -30,7 +30,7 @@ Two commands do the work:
 | `make` | the whole study, with the sign-off of the committed libraries and the histograms of their table errors | the committed libraries in `liberty/` and the committed reports in `reports/` |
 | `make test` | the tests, whose last line reads "N passed, N failed, N listed misses" | `tests/work/` |
 
-A whole `make` of commit 31f1bc1 from an empty cache took 11,269 s on two cores (`taskset -c 6,7`, with other runs on the other cores). Every ngspice result is cached by the digest of its deck, so a second `make` runs no simulation. `make test` runs the test files two at a time, each in its own process with its own cache and run folders, and prints each file's output whole when the file ends (`LUCIDRING_TEST_JOBS` sets another count). A test that fails today stands in `signoff/pending` as `miss:test/FILE/NAME` with its measured error. `make test` prints it as a listed miss and does not fail on it, but fails on any other failure and on a listed test that passes or does not run. An accuracy gate can't stand on the list.
+A whole `make` of commit 31f1bc1 from an empty cache took 11,269 s on two cores (`taskset -c 6,7`, with other runs on the other cores). Every ngspice result is cached by the digest of its deck, so a second `make` runs no simulation. `make update` after a change to the sensitivity stage that left its decks as they were took 26 s on two cores (commit 85df37b), rerunning the sensitivity, Eq. (6) and Monte Carlo stages from the cache. `make test` runs the test files two at a time, each in its own process with its own cache and run folders, and prints each file's output whole when the file ends (`LUCIDRING_TEST_JOBS` sets another count). A test that fails today stands in `signoff/pending` as `miss:test/FILE/NAME` with its measured error. `make test` prints it as a listed miss and does not fail on it, but fails on any other failure and on a listed test that passes or does not run. An accuracy gate can't stand on the list.
 
 CI runs `.ci/run`, which calls `bin/setup`, runs `make sample` and `make test`, runs `signoff run` on every configuration in `signoff/`, runs `lucidring stale`, `lucidring gates` and `lucidring provenance`, draws the histograms into `build/reports/`, and prints the pending list. CI must end within 60 minutes on two cores, and the plan aims at 40. `.ci/run` of commit a863bb6 took 1,732 s on a clean clone with an empty HOME on two cores (`taskset -c 0,1`), with 888 tests passed and every configuration signed off, while a `make` ran on two other cores:
 
@@ -82,7 +82,7 @@ You run a command as `tclsh bin/lucidring COMMAND`. `tclsh bin/lucidring help` l
 | Command | What it does | Cost |
 |---|---|---|
 | `run` | the whole study (`make`) | about 3.1 hours |
-| `sample` | the fixed CI sample (`make sample`) | about 20 min |
+| `sample` | the fixed CI sample (`make sample`) | about 18 min |
 | `extract` | extracts the six kit cells of both libraries | about 15 s |
 | `liberty [BUILD]` | characterises the cells of a build (`sample`, the default, or `full`) | about 8 min for `sample`, hours for `full` |
 | `index CELL [LIBRARY] [CORNER]` | searches a cell's index (a design step) | 4 min (inv_1) to 72 min (hd buf_8) a library for both corners |
@@ -92,13 +92,13 @@ You run a command as `tclsh bin/lucidring COMMAND`. `tclsh bin/lucidring help` l
 | `gates` | judges the gates of the committed reports that CI does not rebuild | seconds |
 | `provenance` | holds the sample's figures to the committed reports | seconds |
 | `kit-tables` | compares inv_1 of both libraries with the kit's own tables | not timed |
-| `rings` | sweeps the homogeneous rings and checks Eq. (1) | not timed for six cells, about 2 min for the sample's three rings |
+| `rings` | sweeps the homogeneous rings and checks Eq. (1) | about 6 min for six cells in both libraries, about 2 min for the sample's three rings |
 | `kit-sigma` | probes the kit's own sigma of every device geometry | not timed |
-| `range` | runs the range study at tt, ss and ff | about 12 min |
+| `range` | runs the range study at tt, ss and ff | about 16 min |
 | `sizing` | sweeps the candidate slow stages, checks `cells/` (a design step) | about 51 min |
-| `sensitivity` | computes the sensitivities with their step checks | not timed for the whole sweep, about 5 min at two supplies of hd |
+| `sensitivity` | computes the sensitivities with their step checks | about 36 min for the whole sweep, about 5 min at two supplies of hd |
 | `eq6` | predicts the frequency sigma after Eq. (6) | that of `sensitivity`, or seconds from the cache |
-| `montecarlo` | runs the injected Monte Carlo against Eq. (6) | not timed for the whole sweep, about 6 min for the 6 gated comparisons of hd |
+| `montecarlo` | runs the injected Monte Carlo against Eq. (6) | 50 min for the whole sweep at the long window of commit 31f1bc1, about 4 min for the 6 gated comparisons of hd |
 | `quick` | the Monte Carlo of the gated comparisons with 50 samples | not timed |
 | `keep-sample` | copies the built sample libraries into `liberty/sample/` | seconds |
 | `bench` | times 13 points of hd inv_1 as decks of their own and as one batched deck | about 10 s |

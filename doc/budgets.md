@@ -58,4 +58,4 @@ The index search is a design step and is in neither build. After the window step
 | montecarlo, 200 samples at every supply (the window of 2 and 2 periods that commit 6148722 replaced) | 2,998 s |
 | the two full sign-off runs and the histograms | 46 s |
 
-`make update` after a change to one stage has not been timed on two cores. The `make` that wrote the committed libraries and reports then ran from the cache in about a minute. A second build runs no simulation, because every ngspice result is cached by the sha256 of its deck, of every file the deck includes and of the ngspice version.
+`make update` after a change to the sensitivity stage (commit 85df37b, where the checks at half the time step came to share a first run) took 26 s on two cores (`taskset -c 0,1`). It found the sensitivity, Eq. (6) and Monte Carlo stages stale, skipped the other eight, and reran the three from a cache that already held every deck, because the change left the decks as they were. The `make` that wrote the committed libraries and reports then ran from the cache in about a minute. A second build runs no simulation, because every ngspice result is cached by the sha256 of its deck, of every file the deck includes and of the ngspice version.

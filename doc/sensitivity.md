@@ -13,7 +13,7 @@ Every step of one ring at one supply follows the nominal run and starts from its
 
 ## Step checks
 
-Two checks run at both ends of each allowed sweep, on dF/dVth and dF/dL of the sensitive devices of each ring and on dF/dVth of every other perturbed device, which the ratios of the report use. The central difference at twice the step, and the one at half the maximum time step, must each stay within 1% of the sensitivity. In `reports/sensitivity.md` of run bb1a810, 304 checks run and 31 miss, each standing in `signoff/pending` with its measured error. Twelve are dF/dL checks of nMOS lengths at twice the step, because the kit's nfet current is not smooth in L at the drawn length. Sixteen are dF/dVth checks at twice the step at 0.90 V, where twice the step shows the curvature of F in Vth. Three are time-step checks between 1.1% and 1.6% (hd INV-STD dF/dL at 1.80 V, hd NPASS-I stage6.X0 and hdll NPASS-I stage7.X1 dF/dVth at 0.90 V). The largest misses fall on devices whose dF/dVth is below 1% of the slow stage's. `lucidring sensitivity` fails when a miss is missing from the list or a listed check passes. A check deck at twice the step starts its runs from the saved state of the study's own first run of the same ring and supply, which is the same simulation, so it runs no long first run of its own (test `batch-given-first`, where the check's periods equal those from a first run of its own). That removes 20 long first runs from `make` (two libraries, two sweep ends and five check groups) and the ones of `make sample`'s checks at twice the step, and every figure of `reports/sensitivity.md` stayed as it was in the `make update` of commit 7e5b19e. A check at half the time step keeps a first run of its own at that step, and so does a loose-tolerance deck at its tolerances. From the study's state, hd INV-STD dF/dL of stage1.X0 at 1.80 V moved from -1.128% to -0.001% at half the time step, so the check would depend on the state it starts from. The report's last table runs every dF/dVth at the ends of each sweep again at the sweeps' `reltol=1e-5`. It is a report and not a check, so only `make` runs it, and the report of `make sample` says that it was not run. The sensitive devices of NPASS-I and PPASS-I move by at most 0.50%, so their Eq. (6) is not affected, and those of INV-STD by at most 1.43%, while the other devices of NPASS-I and PPASS-I move by up to 31%, which is why the ratios need the tighter tolerances.
+Two checks run at both ends of each allowed sweep, on dF/dVth and dF/dL of the sensitive devices of each ring and on dF/dVth of every other perturbed device, which the ratios of the report use. The central difference at twice the step, and the one at half the maximum time step, must each stay within 1% of the sensitivity. In `reports/sensitivity.md` of run bb1a810, 304 checks run and 31 miss, each standing in `signoff/pending` with its measured error. Twelve are dF/dL checks of nMOS lengths at twice the step, because the kit's nfet current is not smooth in L at the drawn length. Sixteen are dF/dVth checks at twice the step at 0.90 V, where twice the step shows the curvature of F in Vth. Three are time-step checks between 1.1% and 1.6% (hd INV-STD dF/dL at 1.80 V, hd NPASS-I stage6.X0 and hdll NPASS-I stage7.X1 dF/dVth at 0.90 V). The largest misses fall on devices whose dF/dVth is below 1% of the slow stage's. `lucidring sensitivity` fails when a miss is missing from the list or a listed check passes. A check deck at twice the step starts its runs from the saved state of the study's own first run of the same ring and supply, which is the same simulation, so it runs no long first run of its own (test `batch-given-first`, where the check's periods equal those from a first run of its own). That removes 20 long first runs from `make` (two libraries, two sweep ends and five check groups) and the ones of `make sample`'s checks at twice the step, and every figure of `reports/sensitivity.md` stayed as it was in the `make update` of commit 7e5b19e. The checks at half the time step of one ring and supply share one first run of their own at that step, which the first check group runs and the others start from (test `shared-firsts`). They can't start from the study's state, because from it hd INV-STD dF/dL of stage1.X0 at 1.80 V moved from -1.128% to -0.001% at half the time step, so the check would depend on the state it starts from and not on the step. That removed 8 more long first runs from `make` and every figure of `reports/sensitivity.md` stayed as it was (`make update` of commit 85df37b). A loose-tolerance deck of one ring and supply holds every device, so it runs one first run at its own tolerances. Each long first run that is left is a different simulation from the study's, one for each check kind and ring and supply. The report's last table runs every dF/dVth at the ends of each sweep again at the sweeps' `reltol=1e-5`. It is a report and not a check, so only `make` runs it, and the report of `make sample` says that it was not run. The sensitive devices of NPASS-I and PPASS-I move by at most 0.50%, so their Eq. (6) is not affected, and those of INV-STD by at most 1.43%, while the other devices of NPASS-I and PPASS-I move by up to 31%, which is why the ratios need the tighter tolerances.
 
 `reports/sensitivity.md` gives the nominal frequencies, every sensitivity across the sweep in Hz/V and Hz/m, the ratio of each slow-stage device's |dF/dVth| to the median of the six inv_1 stages of the same ring, the paper's ratios beside them for comparison only, and the checks.
 
