@@ -200,6 +200,82 @@ proc gate::sensitivity {path} {
     return [dict create gate sensitivity accuracy 0 checked [llength $rows] misses $misses prefix miss:sensitivity/]
 }
 
+# Judge the recovery of the extraction report: a recovered sigma of the recovery case outside its
+# bound, a kept row past the paired-error limit and a budget whose miss chance passes its limit
+# are misses that must be listed
+proc gate::extraction {path} {
+    set limits [lucidring::config extraction limits]
+    set names {sigma_VthN vth_n sigma_VthP vth_p {sigma L} l}
+    set misses {}
+    set checked 0
+
+    # Recovered sigmas
+    set found {}
+    foreach row [table $path {Library Case Sigma Injected Recovered {Error (%)} Within}] {
+        set within [dict get $row Within]
+        if {[dict get $row Case] ne "recovery"} {
+            if {$within ne "reported"} {
+                error "gate: '$within' in column Within of $path for the case [dict get $row Case], which is reported and not judged"
+            }
+            continue
+        }
+        if {![dict exists $names [dict get $row Sigma]]} {
+            error "gate: '[dict get $row Sigma]' in column Sigma of $path is no sigma of the extraction"
+        }
+        set name [dict get $names [dict get $row Sigma]]
+        lappend found [list [dict get $row Library] $name]
+        set error [dict get $row {Error (%)}]
+        if {$error eq "unresolved"} {
+            set passed 0
+        } else {
+            set passed [expr {abs([number $path $row {Error (%)}]) <= [dict get $limits recovery]}]
+        }
+        if {$within ni {yes no} || ($within eq "yes") != $passed} {
+            error "gate: a row of $path says '$within' for an error of $error against a limit of [dict get $limits recovery]%"
+        }
+        incr checked
+        if {!$passed} {
+            lappend misses "miss:extraction/[dict get $row Library]/recovery/$name"
+        }
+    }
+    set wanted {}
+    foreach library [kit::libraries] {
+        foreach name [dict values $names] {
+            lappend wanted [list $library $name]
+        }
+    }
+    require $path "the library and sigma of the recovery" $found $wanted
+
+    # Kept rows
+    foreach row [table $path {Library Ring {Supply (V)} Case {Paired error, case (%)} Within}] {
+        set paired [number $path $row {Paired error, case (%)}]
+        set within [dict get $row Within]
+        if {$within ni {yes no} || ($within eq "yes") != (abs($paired) <= [dict get $limits linear])} {
+            error "gate: a row of $path says '$within' for a paired error of $paired% against a limit of [dict get $limits linear]%"
+        }
+        incr checked
+        if {$within eq "no"} {
+            lappend misses [format "miss:extraction/%s/%s/%.2f/%s/paired" [dict get $row Library] [type_name [dict get $row Ring]] \
+                [number $path $row {Supply (V)}] [dict get $row Case]]
+        }
+    }
+
+    # Budget of the recovery case
+    foreach row [table $path {Library Case Sigma {Miss chance (%)} Within}] {
+        if {[dict get $row Case] ne "recovery"} continue
+        set chance [number $path $row {Miss chance (%)}]
+        set within [dict get $row Within]
+        if {$within ni {yes no} || ($within eq "yes") != ($chance <= [dict get $limits miss_chance])} {
+            error "gate: a row of $path says '$within' for a miss chance of $chance% against a limit of [dict get $limits miss_chance]%"
+        }
+        incr checked
+        if {$within eq "no"} {
+            lappend misses "miss:extraction/[dict get $row Library]/recovery/[dict get $names [dict get $row Sigma]]/budget"
+        }
+    }
+    return [dict create gate extraction accuracy 0 checked $checked misses $misses prefix miss:extraction/]
+}
+
 # Judge every gate whose figures CI reads from the committed reports. An accuracy gate fails on
 # any miss; another gate fails on a miss that the pending list does not hold and on a listed one
 # that no longer misses. Return the lines to print and the failures.
@@ -233,14 +309,15 @@ proc gate::judge {results pending} {
 # Read every gate from the committed reports, each checked against its stage digest first
 proc gate::committed {} {
     set folder [lucidring::path reports]
-    foreach name {arc_check rings sensitivity montecarlo} {
+    foreach name {arc_check rings sensitivity montecarlo extraction} {
         stage::check_report [file join $folder $name.md]
     }
     return [list \
         [lattice [file join $folder arc_check.md]] \
         [eq1 [file join $folder rings.md]] \
         [sensitivity [file join $folder sensitivity.md]] \
-        [eq6 [file join $folder montecarlo.md]]]
+        [eq6 [file join $folder montecarlo.md]] \
+        [extraction [file join $folder extraction.md]]]
 }
 
 # Return every figure of a report's tables as a dict from its place (section, row keys and

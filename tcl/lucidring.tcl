@@ -49,6 +49,7 @@ namespace eval lucidring {
     variable numbers {
         corners {{corners * temp} {corners * vdd}}
         montecarlo {{samples} {quick_samples} {limits *} {window *} {window_limit}}
+        extraction {{floor} {sensitivity_error} {limits *} {budget *} {bootstrap *}}
         comparisons {{rings [] #2} {sample_rings [] #2} {sample_check_share}}
         seeds {{kit_sigma *} {montecarlo *}}
         sensitivity {{steps *} {supply_step} {tolerances *} {limits *} {bench *} {stress_bench limit} {stress_bench shifts *}}
@@ -148,7 +149,7 @@ proc lucidring::path {args} {
     return [file join $root {*}$args]
 }
 
-foreach part {kit deck cache measure pool table nldm truth index build stage gate ring sensitivity variation eq6 montecarlo liberty sta kitsigma range pending kittables histogram study} {
+foreach part {kit deck cache measure pool table nldm truth index build stage gate ring sensitivity variation eq6 montecarlo extraction liberty sta kitsigma range pending kittables histogram study} {
     set file [file join [file dirname [info script]] $part.tcl]
     if {[file exists $file]} {
         source $file

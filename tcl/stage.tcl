@@ -95,6 +95,29 @@ namespace eval stage {
             kit {}
             liberty {}
         }
+        extraction-rows {
+            reports {reports/extraction_rows.md}
+            reads {sensitivity kit-sigma}
+            tcl {kit deck cache measure pool table ring range sensitivity variation eq6 extraction}
+            templates {ring ring_runs bin_probe}
+            config {extraction sensitivity sweep cells corners libraries variation/*}
+            files {cells/*.spice}
+            extracted 1
+            kit {}
+            liberty {}
+            design 1
+        }
+        extraction {
+            reports {reports/extraction.md}
+            reads {sensitivity kit-sigma montecarlo extraction-rows}
+            tcl {kit deck cache measure pool table ring sensitivity variation eq6 montecarlo extraction}
+            templates {ring_runs}
+            config {extraction montecarlo seeds sweep variation/*}
+            files {cells/*.spice config/extraction_rows.tcl}
+            extracted 1
+            kit {}
+            liberty {}
+        }
         histograms {
             reports {reports/histograms.md}
             reads {liberty}

@@ -334,6 +334,7 @@ proc study::run_stage {name command run} {
         sensitivity { sensitivity $command $run {} }
         eq6 { eq6 $command $run [sensitivity_study {}] }
         montecarlo { montecarlo $command $run [sensitivity_study {}] all [montecarlo::setting samples] }
+        extraction { extraction $command $run }
         histograms {
             foreach library [kit::libraries] {
                 set config [lucidring::path signoff lucidring_${library}_full.toml]
@@ -834,6 +835,36 @@ proc study::montecarlo {command run sensitivity scope samples {gated {}}} {
     set path [montecarlo::report [lucidring::report_path montecarlo.md] $study [lucidring::path build plots] $command $run]
     puts "montecarlo: wrote $path and its plots in [lucidring::path build plots]"
     puts "montecarlo: [montecarlo::check_gated $study $gated] gated comparisons within the Eq. (6) bound"
+}
+
+# Choose the rows of the extraction by the linearisation rule and write them, a design step
+proc study::extraction_rows {command run} {
+    set corner tt_025C_1v80
+    set points [extraction::curvature $corner [kit::libraries] [extraction::setting ring_types]]
+    set chosen [extraction::choose_rows $points [extraction::setting cases] [kitsigma::sigmas]]
+    set path [extraction::rows_report [lucidring::report_path extraction_rows.md] $points $chosen \
+        [extraction::setting cases] $command $run]
+    puts "extraction-rows: wrote $path"
+    set path [extraction::write_rows [lucidring::path config extraction_rows.tcl] [dict get $chosen kept] \
+        [stage::digest extraction-rows] $command $run]
+    puts "extraction-rows: wrote $path"
+}
+
+# Run the recovery of every case, write its report and judge its misses against the pending list
+proc study::extraction {command run {sensitivity {}}} {
+    if {![dict size $sensitivity]} {
+        set sensitivity [sensitivity_study {}]
+    }
+    set outcome [extraction::study tt_025C_1v80 $sensitivity]
+    set path [extraction::report [lucidring::report_path extraction.md] $outcome $command $run]
+    puts "extraction: wrote $path"
+    set verdict [gate::judge [list [gate::extraction $path]] [pending_keys]]
+    foreach line [dict get $verdict lines] {
+        puts $line
+    }
+    if {[llength [dict get $verdict failures]]} {
+        error "extraction: [join [dict get $verdict failures] {; }]"
+    }
 }
 
 # Compare inv_1 of both libraries with the kit's own tables on the extracted and stress views

@@ -236,4 +236,79 @@ test provenance-repeated-column "a header that repeats a column name keeps both 
     dict values [gate::figures $path]
 } -result {+1.0 +2.0}
 
+
+# Write a made-up extraction report: the recovered sigmas with one error of hd sigma_VthN, a kept
+# row of a paired error, and the budget of the recovery case with one miss chance
+proc extraction_report {error {paired +1.00} {chance 1.0}} {
+    set path [file join $::work extraction.md]
+    set limits [lucidring::config extraction limits]
+    set handle [open $path w]
+    puts $handle "# Extraction\n\n## Rows\n"
+    puts $handle "| Library | Ring | Supply (V) | Case | Paired error, case (%) | Within |\n|---|---|---|---|---|---|"
+    puts $handle "| hd | NPASS-I | 0.90 | recovery | $paired | [expr {abs($paired) <= [dict get $limits linear] ? "yes" : "no"}] |"
+    puts $handle "\n## Budget\n"
+    puts $handle "| Library | Case | Sigma | Miss chance (%) | Within |\n|---|---|---|---|---|"
+    puts $handle "| hd | recovery | sigma L | $chance | [expr {$chance <= [dict get $limits miss_chance] ? "yes" : "no"}] |"
+    puts $handle "| hd | kit_like | sigma L | 60.0 | reported |"
+    puts $handle "\n## Recovered sigmas\n"
+    puts $handle "| Library | Case | Sigma | Injected | Recovered | Error (%) | Within |\n|---|---|---|---|---|---|---|"
+    foreach library [kit::libraries] {
+        foreach sigma {sigma_VthN sigma_VthP {sigma L}} {
+            set value +1.00
+            if {$library eq "hd" && $sigma eq "sigma_VthN"} {
+                set value $error
+            }
+            set within [expr {[string is double -strict $value] && abs($value) <= [dict get $limits recovery] ? "yes" : "no"}]
+            puts $handle "| $library | recovery | $sigma | 1 | 1 | $value | $within |"
+            puts $handle "| $library | kit_like | $sigma | 1 | 1 | +40.00 | reported |"
+        }
+    }
+    puts $handle "\nThis report was made by hand for a test."
+    close $handle
+    return $path
+}
+set recovery_key miss:extraction/hd/recovery/vth_n
+
+test gate-extraction-listed "a recovered sigma 16% off with its pending row passes" -body {
+    dict get [gate::judge [list [gate::extraction [extraction_report +16.00]]] [list $recovery_key]] failures
+} -result {}
+
+test gate-extraction-unlisted "a recovered sigma 16% off without its pending row fails" -body {
+    dict get [gate::judge [list [gate::extraction [extraction_report -16.00]]] {}] failures
+} -result "{gate extraction: $recovery_key misses and signoff/pending does not list it}"
+
+test gate-extraction-passing "a recovered sigma 14% off with a pending row fails, as the row no longer misses" -body {
+    dict get [gate::judge [list [gate::extraction [extraction_report +14.00]]] [list $recovery_key]] failures
+} -result "{gate extraction: signoff/pending lists $recovery_key, which no longer misses}"
+
+test gate-extraction-bound "a recovered sigma at 15.00% passes and one at 15.01% misses; an unresolved one misses" -body {
+    lmap error {-15.00 +15.01 unresolved} {dict get [gate::extraction [extraction_report $error]] misses}
+} -result [list {} $recovery_key $recovery_key]
+
+test gate-extraction-rows "a kept row at 5.01% paired error and a budget at 5.1% miss chance are misses that must be listed" -body {
+    dict get [gate::extraction [extraction_report +1.00 -5.01 5.1]] misses
+} -result {miss:extraction/hd/npass_i/0.90/recovery/paired miss:extraction/hd/recovery/l/budget}
+
+test gate-extraction-disagrees "a Within cell that disagrees with its error fails" -body {
+    set path [extraction_report +16.00]
+    set text [string map {"| +16.00 | no |" "| +16.00 | yes |"} [build::file_text $path]]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    gate::extraction $path
+} -returnCodes error -match glob -result {gate: a row of */extraction.md says 'yes' for an error of +16.00 against a limit of 15.0%}
+
+test gate-extraction-missing-sigma "a report without the hdll recovery rows fails and names one" -body {
+    set path [extraction_report +1.00]
+    set lines [lmap line [split [build::file_text $path] \n] {expr {[string match "| hdll | recovery *" $line] ? [continue] : $line}}]
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+    gate::extraction $path
+} -returnCodes error -result "gate: [file join $work extraction.md] has no row of the library and sigma of the recovery hdll vth_n"
+
+test gate-extraction-garbled "a garbled error fails" -body {
+    gate::extraction [extraction_report abc]
+} -returnCodes error -match glob -result {gate: 'abc' in column Error (%) of */extraction.md is not a number}
+
 cleanupTests

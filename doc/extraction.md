@@ -1,0 +1,41 @@
+# Extraction
+
+The extraction reads the device sigmas back from the frequency sigmas of the three extraction rings (INV-STD, NPASS-I and PPASS-I) over their allowed supply sweeps. The unknowns are sigma_VthN², sigma_VthP² and sigma_L² of the uniform rule. Each kept ring and supply gives one row.
+
+| Term | Definition |
+|---|---|
+| y | sigma_F² / F0² of the row's injected Monte Carlo |
+| nMOS column | the sum over nMOS of S_Vth² / m, over F0² |
+| pMOS column | the sum over pMOS of S_Vth² / m, over F0² |
+| L column | the sum over all devices of S_L² / m, over F0² |
+
+The sensitivities are those of `reports/sensitivity.md`, and stage 1 of INV-STD stands for each of its seven stages. Under the kit-shaped rule the Vth columns weight each device by the kit's sigma of one finger squared over m, and the unknowns become k_N², k_P² and sigma_L².
+
+## Estimator
+
+All supplies of one ring share its 200 draws, so the rows are strongly correlated. The fit is generalised least squares. Its row covariance is the sample covariance of the per-sample squared deviations across rows, over the sample count, plus (f y)² on the diagonal. The floor f of a row is 2% of its variance, or twice the larger of its paired error on the Eq. (6) Monte Carlo and the 1% sensitivity tolerance where that is more. Without the floor the fit draws its precision from tiny contrasts between nearly dependent rows and breaks on errors far below the project's tolerances. The normal equations are solved with `math::linearalgebra` after whitening by the Cholesky factor of the covariance.
+
+Each recovered sigma has two errors. The standard error comes from the inverse of the normal matrix. The bootstrap refits 200 resamples of the samples, drawn with replacement under a fixed seed and shared by every row, and gives the spread and the 2.5% and 97.5% points. A negative variance is written as unresolved with its value and is never clipped. A row set without all three ring types fails with a message that names the missing types, and so does a column that no row carries.
+
+## Rows
+
+The rows are fixed before any Monte Carlo by `lucidring extraction-rows`, a design step. It runs every device of the three rings at the sensitivity step and at twice the step, at every supply of the sweep, from the sensitivity study's own first runs. The two steps give the second and third derivatives of F in each parameter, and at a case's spreads these add the sum of (S F''' + F''² / 2) sigma⁴ to the variance of F. A ring and supply whose sigma that moves by more than 5% is left out of the case. The step writes `reports/extraction_rows.md` and `config/extraction_rows.tcl`, which holds the digest of the step's inputs, and the extraction fails on a missing, garbled or mismatched file. Mixed derivatives of two devices are not measured, so the rule can't see them. A kept row whose paired error in its own Monte Carlo passes 5% is a listed miss.
+
+## Budget
+
+Before the Monte Carlo of a case, `make` fits 200 synthetic sets of 200 samples for each library. Each set is drawn through the linear model F0 + sum S_i Δ_i of the committed sensitivities at the kept rows, with the draws of a ring shared by its supplies. Each row's deviations are scaled by a draw of its model error (the larger of its measured paired error and the sensitivity tolerance), and each sensitivity by a draw of the 1% tolerance. The budget gives the bias and spread of each recovered sigma and its chance of a 15% miss, which must stay within 5% for the recovery case.
+
+## Cases
+
+| Case | Model | Injected spreads | Judged |
+|---|---|---|---|
+| recovery | `recovery` | 15 mV for an nMOS, 10 mV for a pMOS, 5 nm for L, each over the root of a card's fingers | every sigma within 15%, the specification's bound |
+| kit-like | `kit_inv` | 30 mV and 15 mV, the kit's own sigma of the hd inv_1 devices rounded, and 1 nm for L | reported |
+
+The recovery case has its own injected Monte Carlo of 200 samples at its kept rows, after a linearity run of 50 samples, because the Eq. (6) comparisons keep their model at 1 nm. The two Vth sigmas are 1.5 times apart, so a swap of the two columns moves both by about 50%. The per-sample frequencies go to `build/extraction/` and the fit reads them back from there.
+
+## Gates
+
+A recovered sigma of the recovery case outside 15%, a kept row past 5% paired error and a recovery budget past a 5% miss chance are misses that must stand in `signoff/pending` with their values. `lucidring gates` and `make` fail on an unlisted miss, on a listed one that passes and on a stale report. A miss is investigated with the budget and the bootstrap, and it is never cleared by changing a seed.
+
+CI tests the estimator on every landing without ngspice (`tests/extraction.test`). A noise-free set whose devices have unequal m recovers every sigma to 0.1%. A synthetic Monte Carlo through the linear model of committed sensitivities, under a fixed seed, recovers every sigma within 15%. Moving one row's sigma by 1% moves no recovered sigma by more than 2%. A hand check on one ring, one supply and one device holds the spread of the recovered sigma to 1/√(2(N - 1)), about 5.0%. The planted fault `vth_swapped` swaps the two Vth columns, and the synthetic recovery test names the swap.
