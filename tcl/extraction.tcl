@@ -835,7 +835,7 @@ proc extraction::report {path outcome command run} {
 
     # Rows
     lappend lines "" "## Rows" "" \
-        "The paired error is the sigma of the linear model F0 + sum S_i Δ_i on the same draws against the Monte Carlo sigma. A kept row whose paired error in its case passes [dict get $limits linear]% is a listed miss." "" \
+        "The paired error is the sigma of the linear model F0 + sum S_i Δ_i on the same draws against the Monte Carlo sigma. A kept row whose paired error passes [dict get $limits linear]% in the case's linearity run or in its Monte Carlo is a listed miss." "" \
         "| Library | Ring | Supply (V) | Case | Paired error, Eq. (6) model (%) | Floor (%) | Paired error, linearity run (%) | Paired error, case (%) | Within |" \
         "|---|---|---|---|---|---|---|---|---|"
     set reference [dict get $outcome reference]
@@ -849,9 +849,13 @@ proc extraction::report {path outcome command run} {
                         set linearity [format %+.2f [dict get $outcome linearity $case points $library $type $vdd paired_percent]]
                     }
                     set case_paired [dict get $outcome montecarlo $case points $library $type $vdd paired_percent]
+                    set within [expr {abs($case_paired) <= [dict get $limits linear]}]
+                    if {$linearity ne "" && abs($linearity) > [dict get $limits linear]} {
+                        set within 0
+                    }
                     lappend lines [format "| %s | %s | %.2f | %s | %+.2f | %.1f | %s | %+.2f | %s |" $library \
                         [sensitivity::ring_title $type] $vdd $case $paired [expr {100 * [floor $paired]}] \
-                        $linearity $case_paired [expr {abs($case_paired) <= [dict get $limits linear] ? "yes" : "no"}]]
+                        $linearity $case_paired [expr {$within ? "yes" : "no"}]]
                 }
             }
         }

@@ -247,10 +247,16 @@ proc gate::extraction {path} {
     require $path "the library and sigma of the recovery" $found $wanted
 
     # Kept rows
-    foreach row [table $path {Library Ring {Supply (V)} Case {Paired error, case (%)} Within}] {
+    foreach row [table $path {Library Ring {Supply (V)} Case {Paired error, linearity run (%)} {Paired error, case (%)} Within}] {
         set paired [number $path $row {Paired error, case (%)}]
+        set passed [expr {abs($paired) <= [dict get $limits linear]}]
+        if {[dict get $row {Paired error, linearity run (%)}] ne ""} {
+            set linearity [number $path $row {Paired error, linearity run (%)}]
+            set passed [expr {$passed && abs($linearity) <= [dict get $limits linear]}]
+            append paired "% and $linearity"
+        }
         set within [dict get $row Within]
-        if {$within ni {yes no} || ($within eq "yes") != (abs($paired) <= [dict get $limits linear])} {
+        if {$within ni {yes no} || ($within eq "yes") != $passed} {
             error "gate: a row of $path says '$within' for a paired error of $paired% against a limit of [dict get $limits linear]%"
         }
         incr checked

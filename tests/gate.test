@@ -239,13 +239,15 @@ test provenance-repeated-column "a header that repeats a column name keeps both 
 
 # Write a made-up extraction report: the recovered sigmas with one error of hd sigma_VthN, a kept
 # row of a paired error, and the budget of the recovery case with one miss chance
-proc extraction_report {error {paired +1.00} {chance 1.0}} {
+proc extraction_report {error {paired +1.00} {chance 1.0} {linearity +1.00}} {
     set path [file join $::work extraction.md]
     set limits [lucidring::config extraction limits]
     set handle [open $path w]
     puts $handle "# Extraction\n\n## Rows\n"
-    puts $handle "| Library | Ring | Supply (V) | Case | Paired error, case (%) | Within |\n|---|---|---|---|---|---|"
-    puts $handle "| hd | NPASS-I | 0.90 | recovery | $paired | [expr {abs($paired) <= [dict get $limits linear] ? "yes" : "no"}] |"
+    puts $handle "| Library | Ring | Supply (V) | Case | Paired error, linearity run (%) | Paired error, case (%) | Within |\n|---|---|---|---|---|---|---|"
+    set within [expr {abs($paired) <= [dict get $limits linear] && abs($linearity) <= [dict get $limits linear] ? "yes" : "no"}]
+    puts $handle "| hd | NPASS-I | 0.90 | recovery | $linearity | $paired | $within |"
+    puts $handle "| hd | NPASS-I | 0.90 | kit_like |  | +2.00 | yes |"
     puts $handle "\n## Budget\n"
     puts $handle "| Library | Case | Sigma | Miss chance (%) | Within |\n|---|---|---|---|---|"
     puts $handle "| hd | recovery | sigma L | $chance | [expr {$chance <= [dict get $limits miss_chance] ? "yes" : "no"}] |"
@@ -288,6 +290,11 @@ test gate-extraction-bound "a recovered sigma at 15.00% passes and one at 15.01%
 test gate-extraction-rows "a kept row at 5.01% paired error and a budget at 5.1% miss chance are misses that must be listed" -body {
     dict get [gate::extraction [extraction_report +1.00 -5.01 5.1]] misses
 } -result {miss:extraction/hd/npass_i/0.90/recovery/paired miss:extraction/hd/recovery/l/budget}
+
+test gate-extraction-linearity "a kept row at 5.00% paired error in the linearity run passes and one at -5.01% is a miss that must be listed" -body {
+    list [dict get [gate::extraction [extraction_report +1.00 +1.00 1.0 +5.00]] misses] \
+        [dict get [gate::extraction [extraction_report +1.00 +1.00 1.0 -5.01]] misses]
+} -result {{} miss:extraction/hd/npass_i/0.90/recovery/paired}
 
 test gate-extraction-disagrees "a Within cell that disagrees with its error fails" -body {
     set path [extraction_report +16.00]
