@@ -20,7 +20,7 @@ The study is a chain of stages, each named in a header comment of every report t
 
 Each header comment records a digest of what made the report, a short digest of each input (the Tcl files of the stage, its deck templates, its configuration files, the project files it reads, the extracted netlists and the kit views) and of each stage it reads, and a digest of the report's own body. A committed library records the same for its characteriser files, templates, corner entry and each cell's index, netlist and kit header. `lucidring stale` fails on a missing, garbled, changed or stale library or report and names the input that changed, so a change to one stage makes that stage and the stages that read it stale (tests in `tests/stage.test`). `make update` reruns only the stale stages in data-flow order and names the ones it skipped. It does not run a design step, and it stops at a stale one.
 
-`.ci/run` calls `bin/setup`, runs `make sample` and `make test`, runs `signoff run` on every configuration in `signoff/`, runs `lucidring stale`, `lucidring gates` and `lucidring provenance`, draws the table-error histograms of the committed libraries from their sign-off runs into `build/reports/` with `lucidring histograms build/reports`, and prints the pending list. CI proves four things about the committed outputs without rebuilding them. signoff's `[[rebuilt]]` holds every committed sample file to the sample that CI has just built, and `tests/twins.test` holds every group of each sample cell to the same cell in the committed library. `lucidring stale` holds every committed library and report to its inputs. `lucidring gates` reads the gates that CI does not rebuild from the committed reports: the half-point lattice of `arc_check.md`, Eq. (1) of `rings.md`, the Eq. (6) error of every gated comparison of `montecarlo.md` and the step and time-step checks of `sensitivity.md`. An accuracy gate (the lattice, Eq. (1) and Eq. (6)) fails on any miss, listed or not, and a check fails on a miss that `signoff/pending` does not list and on a listed one that passes (tests in `tests/gate.test`). `lucidring provenance` holds every figure of the sample's `rings.md`, `sensitivity.md`, `eq6.md` and `montecarlo.md` that the committed report also holds to the committed figure as printed, and names the first that differs.
+`.ci/run` calls `bin/setup`, runs `make sample` and `make test`, runs `signoff run` on every configuration in `signoff/`, runs `lucidring stale`, `lucidring gates` and `lucidring provenance`, draws the table-error histograms of the committed libraries from their sign-off runs into `build/reports/` with `lucidring histograms build/reports`, and prints the pending list. CI proves four things about the committed outputs without rebuilding them. signoff's `[[rebuilt]]` holds every committed sample file to the sample that CI has just built, and `tests/twins.test` holds every group of each sample cell to the same cell in the committed library. `lucidring stale` holds every committed library and report to its inputs. `lucidring gates` reads the gates that CI does not rebuild from the committed reports: the half-point lattice of `arc_check.md`, Eq. (1) of `rings.md`, the Eq. (6) error of every gated comparison of `montecarlo.md`, the step and time-step checks of `sensitivity.md`, and the recovered sigmas, kept rows and budget of `extraction.md`. An accuracy gate (the lattice, Eq. (1) and Eq. (6)) fails on any miss, listed or not, and a check fails on a miss that `signoff/pending` does not list and on a listed one that passes (tests in `tests/gate.test`). `lucidring provenance` holds every figure of the sample's `rings.md`, `sensitivity.md`, `eq6.md` and `montecarlo.md` that the committed report also holds to the committed figure as printed, and names the first that differs.
 
 ## CI time
 
