@@ -36,12 +36,12 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - All supplies of a ring share one set of 200 draws, so an error taken from independent rows is up to 2 times optimistic. The trial INV-NPASS-I cell also stopped at ss below 1.4 V, which left a range of only 1.5 to 1.8 V.
      - medium
      - The recovery uses generalised least squares with the sample row covariance and a bootstrap error, and the range rule works at tt with 0.1 V steps and a 4 sigma margin while ss and ff ranges are reported.
-     - The range rule is built. ``range-rule-*`` in ``tests/range.test`` runs each extraction ring of both libraries at its lowest allowed supply, 0.1 V lower and with its sensitive devices 4 sigma slow, and ``lucidring range`` checks ``config/sweep.tcl`` against the study and writes the tt, ss and ff ranges to ``reports/ring_range.md``. The recovery tests with bootstrap errors are pending as ``unbuilt:method/extraction``.
+     - The range rule is built. ``range-rule-*`` in ``tests/range.test`` runs each extraction ring of both libraries at its lowest allowed supply, 0.1 V lower and with its sensitive devices 4 sigma slow, and ``lucidring range`` checks ``config/sweep.tcl`` against the study and writes the tt, ss and ff ranges to ``reports/ring_range.md``. The recovery fits by generalised least squares with the sample row covariance and a floor, and gives each sigma a standard error from that covariance and a bootstrap over the 200 samples shared by every row (``extraction::fit`` and ``extraction::bootstrap``, ``fit-*`` and ``bootstrap-repeat`` in ``tests/extraction.test``, and ``reports/extraction.md``).
    * - 6
      - Two planted faults crash the job instead of failing a check. A delvto in mV shifts the threshold by 10 V and stops the ring, and an unsquared Eq. (6) with S_n = -2.7e8 and S_p = 3.5e8 Hz/V takes the square root of a negative sum.
      - high
      - A single-device DC bench catches the mV fault against gm × 10 mV, comparisons are made on variances with a negative variance failing under its own message, and the injected sigma VthN and VthP differ by 1.5 times so that a swap shows.
-     - The DC bench is built: ``dc-bench-nfet`` and ``dc-bench-pfet`` in ``tests/bench.test`` hold each current shift to gm × 10 mV within 30% with the sense of its type, and the ``delvto_millivolts`` fault entry of both signoff configurations plants ``tests/faults/delvto_millivolts.patch`` and runs that file, whose nfet shift then misses by -8876%. The Eq. (6) comparison is made on variances, and ``compare-negative`` and ``compare-garbled`` in ``tests/eq6.test`` hold a negative or non-numeric predicted variance to a failed comparison with its own message. ``hand-check`` holds Eq. (6) of an nMOS at -2.7e8 Hz/V and a pMOS at +3.5e8 Hz/V to the sum worked by hand, and the ``eq6_unsquared`` fault entry plants ``tests/faults/eq6_unsquared.patch``, which turns it into a negative variance of -136480 Hz². The recovery test is pending as ``unbuilt:fault/vth-swapped``.
+     - The DC bench is built: ``dc-bench-nfet`` and ``dc-bench-pfet`` in ``tests/bench.test`` hold each current shift to gm × 10 mV within 30% with the sense of its type, and the ``delvto_millivolts`` fault entry of both signoff configurations plants ``tests/faults/delvto_millivolts.patch`` and runs that file, whose nfet shift then misses by -8876%. The Eq. (6) comparison is made on variances, and ``compare-negative`` and ``compare-garbled`` in ``tests/eq6.test`` hold a negative or non-numeric predicted variance to a failed comparison with its own message. ``hand-check`` holds Eq. (6) of an nMOS at -2.7e8 Hz/V and a pMOS at +3.5e8 Hz/V to the sum worked by hand, and the ``eq6_unsquared`` fault entry plants ``tests/faults/eq6_unsquared.patch``, which turns it into a negative variance of -136480 Hz². The recovery injects 15 mV and 10 mV, and the ``vth_swapped`` fault entry of both sample configurations plants ``tests/faults/vth_swapped.patch``, which puts each device's Vth sum in the other type's column, and runs ``tests/extraction.test``, whose ``synthetic-recovery`` then prints ``extraction: VthN and VthP columns swapped``.
    * - 7
      - At T/200 the inv_1 ring period moves 0.097% per halving of the step against the 0.02% asked, and passing would need T/800 at four times the cost. The sensitivity is already converged at T/200.
      - medium
@@ -61,7 +61,7 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - Sigma L cannot be recovered at kit-like spreads. With sigma VthN near 30 mV and sigma L of 3 nm, L carries 3% to 7% of the INV-STD variance, so the standard error of sigma L² is 140% to 370%. The kit has no L mismatch at all.
      - high
      - An identifiability budget comes before the Monte Carlo, the recovery case uses spreads whose expected errors are all at most 5%, and sigma L from kit data is reported as unresolved.
-     - The identifiability budget and the recovery tests, pending as ``unbuilt:method/extraction``.
+     - The budget of ``reports/extraction.md`` (run 14aacc5) fits 200 synthetic sets of each case and library before its Monte Carlo. At kit-like spreads (30 mV, 15 mV and 1 nm) it expects sigma L to miss 15% in 89% (hd) and 90.5% (hdll) of sets, and the kit-like fit left hdll sigma L unresolved and hd sigma L 78% high, which the report gives as reported figures. The recovery case injects 5 nm. ``budget-hand-check`` in ``tests/extraction.test`` holds the spread of one ring, one supply and one device to 1/√(2(N - 1)), 5.0%, within 4.0% to 6.2% (5.12% measured).
    * - 11
      - The area rule misses the kit nfet mismatch by 3 to 4 times. The kit gives a sigma delvto of 32 mV at 0.65/0.15 and 55 mV at 0.42/0.15, where 3.356 mV um ÷ √(W L) gives 10.7 and 13.4 mV.
      - high
@@ -91,12 +91,12 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - The kit rule gave an m-finger card one finger's sigma, so an hdll card with m = 2 and 32 mV a finger would be drawn as 32 mV instead of 22.6 mV, and the LVF point checked against the kit's Monte Carlo would show a false miss.
      - medium
      - The kit rule is the kit-shaped rule with k_N = k_P = 1, computed by the same function, and the LVF sum uses each device's own sigma.
-     - ``kit-rule`` and ``kit-shaped-card`` in ``tests/variation.test``. The LVF that uses it and its check against the kit's Monte Carlo are pending as ``unbuilt:lvf/sample`` and ``unbuilt:rule/lvf-finger-sigma``.
+     - ``kit-rule`` and ``kit-shaped-card`` in ``tests/variation.test``, and ``columns-kit-shaped`` in ``tests/extraction.test`` for the extraction's kit-shaped columns (the kit's sigma of one finger squared over m). The LVF that uses it and its check against the kit's Monte Carlo are pending as ``unbuilt:lvf/sample`` and ``unbuilt:rule/lvf-finger-sigma``.
    * - 17
      - CI could not hold the recovery test, and the budget counted a ring run at 0.4 s where 12,000 Monte Carlo runs took 60 minutes on two cores (0.6 s a run). Recovery over the full sweep of both libraries would take CI to about 73 minutes before any new cell, corner or LVF, and fewer supplies do not help, because sigma L at 1 nm has an expected error of 101% (hd) with only 0.90 and 1.80 V.
      - high
      - CI runs the resolvable recovery on hd at six supplies at most, and ``make`` runs both libraries on the full sweep. Ring runs start from the nominal ring's saved state and measure two periods, with a test that holds the period to the long window's within 0.01%. The quarter lattice moves into the index search, ``make`` checks the half lattice and CI the sample's cell centres.
-     - The saved-state ring runs are built for the sensitivity and Monte Carlo decks, with two settling periods instead of one: with one, the hdll NPASS-I stage 4 nMOS dF/dVth at 0.90 V moved +1.49% from the long window, past the 1% sensitivity limit, and with two the worst of 120 sensitivities moved 0.61%. ``tests/saved.test`` holds a perturbed run of each extraction ring of both libraries at 0.90 V and 1.80 V to its long-window period within 0.01% (worst -0.00023% at the sensitivity tolerances and +0.00709% at the Monte Carlo ones) and two sensitivities at 0.90 V within 1%. One Monte Carlo sample of a probe missed the 0.01% at the Monte Carlo tolerances. The Monte Carlo decks now have a window of their own (settle 1 period, measure 1, in a window of 3), the shortest of the four tried in a probe on samples 1 to 5 of the hd extraction rings at both sweep ends, and ``window-held`` in ``tests/montecarlo.test`` holds those samples to 1% of each ring and supply's committed Monte Carlo sigma (the worst at 0.22 of that bound, hd PPASS-I at 1.80 V). The quarter-point lattice runs in the index search alone (``reports/index.md``), ``make`` checks the half-point lattice and ``make sample`` every cell centre and the last intervals (``build-check-half`` and ``build-check-centres`` in ``tests/nldm.test``, and ``reports/arc_check.md``). The CI run that landed commit ed51825 took 4,038 s, past the 60 minutes. The window step of row T15, the nominal sweep that gives ``make sample`` its sensitivity periods (``nominal-same-periods`` in ``tests/range.test`` holds them equal to the whole range study's) and ``make test`` two files at a time brought ``.ci/run`` of commit c1d41ee to 3,014 s on two cores of this machine, and with xor2_1 and buf_8 added, that of commit 058a8eb took 2,869 s on an otherwise idle machine (the CI time in the README and in *Builds and budgets*, section CI time). A saved-state ring run costs about 1.1 s at the sensitivity tolerances (the 60 runs of the hd NPASS-I deck at 0.90 V took 65 s in ngspice, run by hand outside the project's commands), not the 0.2 s that the CI plan assumed, so the sensitivities and their checks take about 14 minutes of it. The recovery is pending as ``unbuilt:method/extraction``.
+     - The saved-state ring runs are built for the sensitivity and Monte Carlo decks, with two settling periods instead of one: with one, the hdll NPASS-I stage 4 nMOS dF/dVth at 0.90 V moved +1.49% from the long window, past the 1% sensitivity limit, and with two the worst of 120 sensitivities moved 0.61%. ``tests/saved.test`` holds a perturbed run of each extraction ring of both libraries at 0.90 V and 1.80 V to its long-window period within 0.01% (worst -0.00023% at the sensitivity tolerances and +0.00709% at the Monte Carlo ones) and two sensitivities at 0.90 V within 1%. One Monte Carlo sample of a probe missed the 0.01% at the Monte Carlo tolerances. The Monte Carlo decks now have a window of their own (settle 1 period, measure 1, in a window of 3), the shortest of the four tried in a probe on samples 1 to 5 of the hd extraction rings at both sweep ends, and ``window-held`` in ``tests/montecarlo.test`` holds those samples to 1% of each ring and supply's committed Monte Carlo sigma (the worst at 0.22 of that bound, hd PPASS-I at 1.80 V). The quarter-point lattice runs in the index search alone (``reports/index.md``), ``make`` checks the half-point lattice and ``make sample`` every cell centre and the last intervals (``build-check-half`` and ``build-check-centres`` in ``tests/nldm.test``, and ``reports/arc_check.md``). The CI run that landed commit ed51825 took 4,038 s, past the 60 minutes. The window step of row T15, the nominal sweep that gives ``make sample`` its sensitivity periods (``nominal-same-periods`` in ``tests/range.test`` holds them equal to the whole range study's) and ``make test`` two files at a time brought ``.ci/run`` of commit c1d41ee to 3,014 s on two cores of this machine, and with xor2_1 and buf_8 added, that of commit 058a8eb took 2,869 s on an otherwise idle machine (the CI time in the README and in *Builds and budgets*, section CI time). A saved-state ring run costs about 1.1 s at the sensitivity tolerances (the 60 runs of the hd NPASS-I deck at 0.90 V took 65 s in ngspice, run by hand outside the project's commands), not the 0.2 s that the CI plan assumed, so the sensitivities and their checks take about 14 minutes of it. The recovery over the whole sweep of both libraries is ``make``'s, and CI tests its estimator on a synthetic Monte Carlo without ngspice (``synthetic-recovery`` in ``tests/extraction.test``) and gates the committed ``reports/extraction.md``.
    * - 18
      - A 3 × 3 LVF sub-grid misses by up to 25%. On the plain hd inv_1 cell_fall, bilinear sigma from slews {0.01, 0.282, 1.5} ns and loads {0.5, 9.5, 181} fF was +25.4% off a direct computation at (0.467 ns, 67.9 fF), in the band where the input slew and the output edge are alike.
      - high
@@ -131,7 +131,7 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - The L column of the extraction omits the 1/m of the injected L deviations, so it is twice too large for hdll nand2_2 (m=2) and eight times too large for buf_8 (m=8).
      - medium
      - The L column sums S_L,i² ÷ m_i over the devices.
-     - A noise-free recovery test with unequal m, pending as ``unbuilt:rule/extraction-l-column``.
+     - ``columns-unequal-m``, ``columns-mult`` and ``fit-noise-free-unequal-m`` in ``tests/extraction.test``: the L column sums S_L² ÷ m over cards with m = 1, 2 and 4, and a noise-free set of such rows gives every sigma back within 0.1%.
    * - R1
      - The arc time step followed the input ramp instead of the output edge. At the slowest input (1.5 ns) and the lightest load (0.5 fF) the step was 50 ps across an output edge of about 130 ps, and at review the transitions written by commit 3c77db3 were 4.2% (hd) and 3.9% (hdll) below a run with a 1 ps step, close to the 5% bound.
      - medium
@@ -225,8 +225,8 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
    * - 21
      - The recovery's budget depends on the estimator more than on the supplies. A fit that weights each row by its own variance and ignores the shared draws recovered hd sigma_VthP with a spread of 12% to 24% and sigma L at 1 nm with 70%, at two, four or ten supplies alike.
      - high
-     - Generalised least squares with the sample row covariance and a model-error floor (row 23), and a budget found by fitting synthetic sets with the same estimator and shared draws. This is not built yet.
-     - The synthetic-recovery test of the estimator on committed sensitivities, pending as ``unbuilt:method/extraction``.
+     - Generalised least squares with the sample row covariance and a model-error floor (row 23), and a budget found by fitting synthetic sets with the same estimator and shared draws. This is built (``extraction::fit`` and ``extraction::budget``).
+     - ``synthetic-recovery`` in ``tests/extraction.test`` draws one synthetic Monte Carlo of 200 samples under a fixed seed through the linear model of the committed sensitivities at the kept rows, with the draws of a ring shared by its supplies and the budget's model errors (the case ``tests/cases/extraction/recovery.tcl`` and its generator), and recovers every sigma of both libraries within 15% (worst hdll sigma L, -8.16%).
    * - 22
      - CI could not hold the recovery, LVF and the mapped design. The run of commit f91568b spent 14.1 min on the NLDM sample, 13.5 min on sensitivities with 304 step and time-step checks and 9.3 min on 12 Monte Carlo comparisons, 48 min in all, and the recovery over the sweep is 6,000 ring runs a library.
      - high
@@ -235,18 +235,18 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
    * - 23
      - Generalised least squares with the sample covariance alone breaks on errors far below the project's tolerances. The 30-row correlation matrix has a condition number near 1e12, and a 1% error in each row's variance sent hd sigma_VthN to -2.4 times the truth and sigma L to -13 times.
      - high
-     - A model-error floor of at least 2% of each row on the covariance's diagonal, a budget with errors as large as the measured paired errors and the sensitivity tolerances, and a recovery case whose sigma L the budget resolves. This is not built yet.
-     - The robustness test (one row's sigma moved by 1% moves no recovered sigma by more than 2%), pending as ``unbuilt:method/extraction``.
+     - A model-error floor of at least 2% of each row on the covariance's diagonal, a budget with errors as large as the measured paired errors and the sensitivity tolerances, and a recovery case whose sigma L the budget resolves. This is built. In ``reports/extraction.md`` (run 14aacc5) the recovery case came back within 15% for five of the six sigmas, and hd sigma_VthP 18.28% high, a listed miss. Its bootstrap interval (10.36 mV to 13.14 mV) excludes the truth, and so does that of hd sigma L, so the error is systematic: the kept hd INV-STD rows at 1.40 V to 1.60 V measured +5.1% to +7.2% paired error in the linearity run where the rule predicted at most +4.5%, and the budget's model errors come from the 1 nm Eq. (6) Monte Carlo. The budget itself expected a 12% miss chance for hd sigma_VthP and 10.5% for hdll sigma L, past the 5% limit, and both stand in ``signoff/pending``.
+     - ``fit-robust-inv_std``, ``fit-robust-npass_i`` and ``fit-robust-ppass_i`` in ``tests/extraction.test`` move one row's sigma by 1% and hold every recovered sigma within 2% (largest move 1.36%, hdll sigma L when the INV-STD row at 1.30 V moves), and ``fit-unequal-errors-*`` hold the fit to the row with the smaller error in both orders.
    * - 24
      - Two rules for a recovery miss contradicted each other. CI failed on a recovered sigma outside 15% and also let it stand as a listed miss.
      - medium
-     - A recovered sigma outside 15% is a listed miss with its value. CI fails on an unlisted miss, on a listed one that passes, and on a stale report. This is not built yet.
-     - Tests of a 16% miss with its row (passes), without it (fails) and a 14% result with a row (fails), pending as ``unbuilt:method/extraction``.
+     - A recovered sigma outside 15% is a listed miss with its value. CI fails on an unlisted miss, on a listed one that passes, and on a stale report. This is built.
+     - ``gate-extraction-listed`` (16% with its row passes), ``gate-extraction-unlisted`` (16% without it fails), ``gate-extraction-passing`` (14% with a row fails), ``gate-extraction-bound`` (15.00% passes, 15.01% and unresolved miss) and ``gate-extraction-disagrees`` in ``tests/gate.test``. ``lucidring gates`` in every ``.ci/run`` and ``lucidring extraction`` judge ``reports/extraction.md`` against ``signoff/pending``.
    * - 25
      - The rows were chosen after the Monte Carlo by a figure that moves with the seed. hd NPASS-I at 0.90 V had a paired error of -4.1% at seed 1000 (kept) and -5.8% at seed 4421 (dropped).
      - medium
-     - The rows are fixed before the Monte Carlo by the curvature of the step checks at the case's spreads and written in ``config/``. A kept row past 5% paired error is a listed miss. This is not built yet.
-     - The row-selection test on the committed step checks, pending as ``unbuilt:method/extraction``.
+     - The rows are fixed before the Monte Carlo by the curvature of the step checks at the case's spreads and written in ``config/``. A kept row past 5% paired error is a listed miss. This is built. ``lucidring extraction-rows`` runs every device of the three rings at the step and at twice the step at every supply, predicts each row's linearisation error from the second and third derivatives at each case's spreads, and writes the rows within 5% to ``config/extraction_rows.tcl`` with the digest of its inputs (``reports/extraction_rows.md``).
+     - ``derivatives-hand``, ``linearisation-hand``, ``linearisation-linear`` and the ``kept-rows-*`` tests in ``tests/extraction.test`` (a missing, garbled, stale or incomplete rows file fails), and ``gate-extraction-rows`` and ``gate-extraction-linearity`` in ``tests/gate.test`` (a kept row past 5% in the linearity run or the case's Monte Carlo is a listed miss).
    * - 26
      - A drafted second-order correction of the rows needed the unknowns and closed little of the gap. On hd NPASS-I at 0.90 V it moved sigma by +0.7% against a 4.1-point paired error.
      - medium
@@ -256,7 +256,7 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - The two-unknown fit of k_N and k_P with sigma L fixed at 0 has a singular covariance, because the INV-STD block has rank 3, and the unfloored fit returned k near 0, which would write near-zero ``ocv_sigma`` tables.
      - high
      - The same floored estimator. LVF uses k_N and k_P only where each is resolved, within 15% of 1, with a bootstrap interval inside ±15%, and otherwise the kit rule, said in the library's header. This is not built yet.
-     - A synthetic two-unknown test (k within 15% in at least 95% of 200 sets) and a committed k of 0.3 that makes the build fall back, pending as ``unbuilt:method/extraction`` and ``unbuilt:rule/lvf-sigma-l-fixed``.
+     - The floored estimator is built (row 23). A synthetic two-unknown test (k within 15% in at least 95% of 200 sets) and a committed k of 0.3 that makes the build fall back are pending as ``unbuilt:method/comparison`` and ``unbuilt:rule/lvf-sigma-l-fixed``.
    * - 28
      - The tables of cells with a series stack held an arbitrary input history. hd xor2_1 B (when A) cell_rise at 0.01 ns and 0.5 fF is 76.59 ps in the table, the deck's 0.225 ns gap, against 83.41 ps from DC, and 11 of the 30 timing groups could not be reproduced at their grid corners by a run from DC within 1%.
      - high

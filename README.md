@@ -1,6 +1,6 @@
 # lucidring
 
-lucidring characterises six cells of sky130_fd_sc_hd (inv_1, nand2_2, a21oi_1, mux2_1, xor2_1 and buf_8) and their sky130_fd_sc_hdll twins from the kit cells' own layouts, extracted with `signoff extract`. It simulates them in ngspice 45 and writes its own NLDM Liberty files, which OpenSTA and Yosys read and `signoff` judges. LVF tables will follow. From the same cells it builds seven-stage ring oscillators, compares their periods with Eq. (1) of *Inhomogeneous Ring Oscillator for Within-Die Variability and RTN Characterization*, computes the frequency sensitivity of every transistor of three extraction rings after Eq. (5), and checks the sigma that Eq. (6) predicts against an injected Monte Carlo. Every number in its libraries and reports comes from its own ngspice runs.
+lucidring characterises six cells of sky130_fd_sc_hd (inv_1, nand2_2, a21oi_1, mux2_1, xor2_1 and buf_8) and their sky130_fd_sc_hdll twins from the kit cells' own layouts, extracted with `signoff extract`. It simulates them in ngspice 45 and writes its own NLDM Liberty files, which OpenSTA and Yosys read and `signoff` judges. LVF tables will follow. From the same cells it builds seven-stage ring oscillators, compares their periods with Eq. (1) of *Inhomogeneous Ring Oscillator for Within-Die Variability and RTN Characterization*, computes the frequency sensitivity of every transistor of three extraction rings after Eq. (5), checks the sigma that Eq. (6) predicts against an injected Monte Carlo, and recovers sigma VthN, sigma VthP and sigma L from the ring frequency sigmas by generalised least squares. Every number in its libraries and reports comes from its own ngspice runs.
 
 The libraries are written for a library and timing team. A shuttle team will later match ring silicon against the ring periods and sensitivities, so the ring reports also give the rings on the kit's plain netlists and on a stress view. The method is described in *lucidring architecture* and the design review.
 
@@ -30,7 +30,7 @@ Two commands do the work:
 | `make` | the whole study, with the sign-off of the committed libraries and the histograms of their table errors | the committed libraries in `liberty/` and the committed reports in `reports/` |
 | `make test` | the tests, whose last line reads "N passed, N failed, N listed misses" | `tests/work/` |
 
-A whole `make` of commit 31f1bc1 from an empty cache took 11,269 s on two cores (`taskset -c 6,7`, with other runs on the other cores). Every ngspice result is cached by the digest of its deck, so a second `make` runs no simulation. `make update` after a change to the sensitivity stage that left its decks as they were took 26 s on two cores (commit 85df37b), rerunning the sensitivity, Eq. (6) and Monte Carlo stages from the cache. `make test` runs the test files two at a time, each in its own process with its own cache and run folders, and prints each file's output whole when the file ends (`LUCIDRING_TEST_JOBS` sets another count). A test that fails today stands in `signoff/pending` as `miss:test/FILE/NAME` with its measured error. `make test` prints it as a listed miss and does not fail on it, but fails on any other failure and on a listed test that passes or does not run. An accuracy gate can't stand on the list.
+A whole `make` of commit 31f1bc1 from an empty cache took 11,269 s on two cores (`taskset -c 6,7`, with other runs on the other cores). Every ngspice result is cached by the digest of its deck, so a second `make` runs no simulation. The extraction stage adds about 1.4 hours on two cores, estimated from the CPU time of its runs (*Extraction*, section Results). `make update` after a change to the sensitivity stage that left its decks as they were took 26 s on two cores (commit 85df37b), rerunning the sensitivity, Eq. (6) and Monte Carlo stages from the cache. `make test` runs the test files two at a time, each in its own process with its own cache and run folders, and prints each file's output whole when the file ends (`LUCIDRING_TEST_JOBS` sets another count). A test that fails today stands in `signoff/pending` as `miss:test/FILE/NAME` with its measured error. `make test` prints it as a listed miss and does not fail on it, but fails on any other failure and on a listed test that passes or does not run. An accuracy gate can't stand on the list.
 
 CI runs `.ci/run`, which calls `bin/setup`, runs `make sample` and `make test`, runs `signoff run` on every configuration in `signoff/`, runs `lucidring stale`, `lucidring gates` and `lucidring provenance`, draws the histograms into `build/reports/`, and prints the pending list. CI must end within 60 minutes on two cores, and the plan aims at 40. `.ci/run` of commit a863bb6 took 1,732 s on a clean clone with an empty HOME on two cores (`taskset -c 0,1`), with 888 tests passed and every configuration signed off, while a `make` ran on two other cores:
 
@@ -101,8 +101,8 @@ You run a command as `tclsh bin/lucidring COMMAND`. `tclsh bin/lucidring help` l
 | `sensitivity` | computes the sensitivities with their step checks | about 36 min for the whole sweep, about 5 min at two supplies of hd |
 | `eq6` | predicts the frequency sigma after Eq. (6) | that of `sensitivity`, or seconds from the cache |
 | `montecarlo` | runs the injected Monte Carlo against Eq. (6) | 50 min for the whole sweep at the long window of commit 31f1bc1, about 4 min for the 6 gated comparisons of hd |
-| `extraction-rows` | chooses the extraction rows by the linearisation rule (a design step) | not timed |
-| `extraction` | recovers sigma VthN, VthP and L from the injected Monte Carlo of the kept rows | not timed |
+| `extraction-rows` | chooses the extraction rows by the linearisation rule (a design step) | about 20 min on five workers, not timed on two |
+| `extraction` | recovers sigma VthN, VthP and L from the injected Monte Carlo of the kept rows | about 1.4 hours, estimated from the CPU time of its runs |
 | `quick` | the Monte Carlo of the gated comparisons with 50 samples | not timed |
 | `keep-sample` | copies the built sample libraries into `liberty/sample/` | seconds |
 | `bench` | times 13 points of hd inv_1 as decks of their own and as one batched deck | about 10 s |

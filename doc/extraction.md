@@ -39,3 +39,18 @@ The recovery case has its own injected Monte Carlo of 200 samples at its kept ro
 A recovered sigma of the recovery case outside 15%, a kept row past 5% paired error and a recovery budget past a 5% miss chance are misses that must stand in `signoff/pending` with their values. `lucidring gates` and `make` fail on an unlisted miss, on a listed one that passes and on a stale report. A miss is investigated with the budget and the bootstrap, and it is never cleared by changing a seed.
 
 CI tests the estimator on every landing without ngspice (`tests/extraction.test`). A noise-free set whose devices have unequal m recovers every sigma to 0.1%. A synthetic Monte Carlo through the linear model of committed sensitivities, under a fixed seed, recovers every sigma within 15%. Moving one row's sigma by 1% moves no recovered sigma by more than 2%. A hand check on one ring, one supply and one device holds the spread of the recovered sigma to 1/√(2(N - 1)), about 5.0%. The planted fault `vth_swapped` swaps the two Vth columns, and the synthetic recovery test names the swap.
+
+## Results
+
+`reports/extraction.md` of run 14aacc5 holds the recovery of both libraries.
+
+| Library | sigma_VthN | sigma_VthP | sigma L |
+|---|---|---|---|
+| hd, recovery | 16.238 mV (+8.25%) | 11.828 mV (+18.28%) | 4.437 nm (-11.25%) |
+| hdll, recovery | 16.627 mV (+10.85%) | 11.075 mV (+10.75%) | 4.389 nm (-12.22%) |
+| hd, kit-like | 28.530 mV (-4.90%) | 14.947 mV (-0.35%) | 1.785 nm (+78.48%) |
+| hdll, kit-like | 29.284 mV (-2.39%) | 15.573 mV (+3.82%) | unresolved |
+
+Five of the six recovered sigmas lie within 15%. hd sigma_VthP misses, and it stands in `signoff/pending` with its value. The error is systematic, not sampling: both Vth sigmas come back 8% to 18% high and sigma L 11% to 12% low in both libraries, and the bootstrap intervals of hd sigma_VthP and sigma L exclude the truth. At 5 nm the L draws reach 15 nm, where the kit's nfet is not smooth in L. The rule's derivatives come from 1 nm and 2 nm steps and predicted at most +4.5% for the kept hd INV-STD rows at 1.40 V to 1.60 V, which measured +5.1% to +7.2% in the linearity run. These rows and both NPASS-I rows at 0.90 V are listed misses. The budget, whose model errors come from the 1 nm Eq. (6) Monte Carlo, expected a 12% chance of a miss for hd sigma_VthP and 10.5% for hdll sigma L, past the 5% limit. At kit-like spreads the budget expected sigma L to miss in about 90% of sets, as the review found, while both Vth sigmas are recovered within 5%.
+
+The recovery's Monte Carlo (200 samples of the recovery and kit-like cases at their kept rows, and the 50-sample linearity run) took about 9,100 s of CPU time in ngspice, and the four budgets about 15 minutes of Tcl, so the stage adds about 1.4 hours to `make` on two cores. On this machine it took about 45 minutes of wall time, with its Monte Carlo spread over three processes of four to six workers each. The stage has not been timed from an empty cache on two cores.
