@@ -116,7 +116,7 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - The committed LVF needs a resolved sigma L from kit data that has no L variation. The fit returns a negative sigma L² about half the time, so no LVF is written and fixed seeds never clear it, or else a small positive value that is only noise.
      - high
      - The committed LVF model fixes sigma L at 0 and fits only k_N and k_P, while the three-unknown fit is kept for the injected recovery test and the method comparison.
-     - The kit-mismatch LVF fit, pending as ``unbuilt:rule/lvf-sigma-l-fixed``.
+     - The two-unknown fit of k_N and k_P with sigma L fixed at 0 is built and tested on noise-free and synthetic kit-shaped sets (``two-unknown-*`` in ``tests/methods.test``). The fit on kit-mismatch data and the LVF that uses it are pending as ``unbuilt:rule/lvf-sigma-l-fixed``.
    * - S2
      - The hdll LVF treats a card of m fingers as one finger, so its sigma is up to √m too large. The buf_8 output card (m=8) contributes 2.8 times as much as its hd twin, and both LVF checks pass because they use the same rule.
      - medium
@@ -256,7 +256,7 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - The two-unknown fit of k_N and k_P with sigma L fixed at 0 has a singular covariance, because the INV-STD block has rank 3, and the unfloored fit returned k near 0, which would write near-zero ``ocv_sigma`` tables.
      - high
      - The same floored estimator. LVF uses k_N and k_P only where each is resolved, within 15% of 1, with a bootstrap interval inside ±15%, and otherwise the kit rule, said in the library's header. This is not built yet.
-     - The floored estimator is built (row 23). A synthetic two-unknown test (k within 15% in at least 95% of 200 sets) and a committed k of 0.3 that makes the build fall back are pending as ``unbuilt:method/comparison`` and ``unbuilt:rule/lvf-sigma-l-fixed``.
+     - The floored estimator is built (row 23). ``two-unknown-synthetic`` in ``tests/methods.test`` fits 200 synthetic sets of the hd rings under the kit rule with sigma L fixed at 0 and the measured paired errors, and recovers k_N and k_P within 15% in 100% and 98.5% of them. ``usable-k-0.3`` marks a k of 0.3 unusable and makes ``methods::lvf_model`` fall back to the kit rule with its reason. The fit on kit-mismatch data and the LVF that would read it are pending as ``unbuilt:method/comparison`` and ``unbuilt:rule/lvf-sigma-l-fixed``.
    * - 28
      - The tables of cells with a series stack held an arbitrary input history. hd xor2_1 B (when A) cell_rise at 0.01 ns and 0.5 fF is 76.59 ps in the table, the deck's 0.225 ns gap, against 83.41 ps from DC, and 11 of the 30 timing groups could not be reproduced at their grid corners by a run from DC within 1%.
      - high

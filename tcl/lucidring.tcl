@@ -149,7 +149,7 @@ proc lucidring::path {args} {
     return [file join $root {*}$args]
 }
 
-foreach part {kit deck cache measure pool table nldm truth index build stage gate ring sensitivity variation eq6 montecarlo extraction liberty sta kitsigma range pending kittables histogram study} {
+foreach part {kit deck cache measure pool table nldm truth index build stage gate ring sensitivity variation eq6 montecarlo extraction methods liberty sta kitsigma range pending kittables histogram study} {
     set file [file join [file dirname [info script]] $part.tcl]
     if {[file exists $file]} {
         source $file

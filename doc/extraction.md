@@ -40,6 +40,18 @@ A recovered sigma of the recovery case outside 15%, a kept row past 5% paired er
 
 CI tests the estimator on every landing without ngspice (`tests/extraction.test`). A noise-free set whose devices have unequal m recovers every sigma to 0.1%. A synthetic Monte Carlo through the linear model of committed sensitivities, under a fixed seed, recovers every sigma within 15%. Moving one row's sigma by 1% moves no recovered sigma by more than 2%. A hand check on one ring, one supply and one device holds the spread of the recovered sigma to 1/√(2(N - 1)), about 5.0%. The planted fault `vth_swapped` swaps the two Vth columns, and the synthetic recovery test names the swap.
 
+## Methods and the kit-shaped model
+
+The study compares three methods, each on the injected truth and on the kit's own mismatch.
+
+| Method | Rings | Supplies |
+|---|---|---|
+| paper | INV-STD, NPASS-I, PPASS-I | the whole allowed sweep |
+| single | the same three rings | one supply |
+| homogeneous | INV-STD and the homogeneous rings of the other five cells | the whole allowed sweep |
+
+`methods::rows` keeps a method's rows and fails where they are too few for its unknowns. On kit data the truth is the kit-shaped rule with k_N = k_P = 1 and sigma L = 0, and the committed LVF model is the two-unknown fit of k_N and k_P with sigma L fixed at 0, by the same floored estimator. `methods::usable` marks a k usable only where it is resolved, lies within 15% of 1 and has a bootstrap interval inside ±15%, and `methods::lvf_model` falls back to the kit rule otherwise and says why. `tests/methods.test` recovers k_N and k_P to 0.1% from noise-free kit-shaped rows, holds 200 synthetic sets of the hd rings under the kit rule with the measured paired errors to k within 15% in at least 95% of sets (`tests/cases/extraction/kit.tcl` and its generator), and marks a k of 0.3 unusable. The kit-mismatch Monte Carlo and the comparison of the methods on it are not built yet, so no committed k exists and `signoff/pending` holds the comparison.
+
 ## Results
 
 `reports/extraction.md` of run 14aacc5 holds the recovery of both libraries.
@@ -51,6 +63,6 @@ CI tests the estimator on every landing without ngspice (`tests/extraction.test`
 | hd, kit-like | 28.530 mV (-4.90%) | 14.947 mV (-0.35%) | 1.785 nm (+78.48%) |
 | hdll, kit-like | 29.284 mV (-2.39%) | 15.573 mV (+3.82%) | unresolved |
 
-Five of the six recovered sigmas lie within 15%. hd sigma_VthP misses, and it stands in `signoff/pending` with its value. The error is systematic, not sampling: both Vth sigmas come back 8% to 18% high and sigma L 11% to 12% low in both libraries, and the bootstrap intervals of hd sigma_VthP and sigma L exclude the truth. At 5 nm the L draws reach 15 nm, where the kit's nfet is not smooth in L. The rule's derivatives come from 1 nm and 2 nm steps and predicted at most +4.5% for the kept hd INV-STD rows at 1.40 V to 1.60 V, which measured +5.1% to +7.2% in the linearity run. These rows and both NPASS-I rows at 0.90 V are listed misses. The budget, whose model errors come from the 1 nm Eq. (6) Monte Carlo, expected a 12% chance of a miss for hd sigma_VthP and 10.5% for hdll sigma L, past the 5% limit. At kit-like spreads the budget expected sigma L to miss in about 90% of sets, as the review found, while both Vth sigmas are recovered within 5%.
+Five of the six recovered sigmas lie within 15%. hd sigma_VthP misses, and it stands in `signoff/pending` with its value. The error is systematic, not sampling: both Vth sigmas come back 8% to 18% high and sigma L 11% to 12% low in both libraries, and the bootstrap intervals of hd sigma_VthP and sigma L exclude the truth. At 5 nm the L draws reach 15 nm, where the kit's nfet is not smooth in L. The rule's derivatives come from 1 nm and 2 nm steps and predicted at most +4.5% for the kept hd INV-STD rows at 1.40 V to 1.60 V, which measured +5.1% to +7.2% in the linearity run. These rows and both NPASS-I rows at 0.90 V are listed misses. The budget, whose model errors come from the 1 nm Eq. (6) Monte Carlo, expected a 12% chance of a miss for hd sigma_VthP and 10.5% for hdll sigma L, past the 5% limit. At kit-like spreads the budget expected sigma L to miss in about 90% of sets, as the review found, while both Vth sigmas are recovered within 5%. Every Vth sigma of the budget carries a bias of -3.3% to -5.2%, and the two-unknown synthetic sets of `tests/methods.test` show -5.0% and -5.3% in k. The estimator's own bias has not been investigated yet. A likely cause is that the floor and the row covariance scale with each row's measured variance, so a row that came out low weighs more.
 
 The recovery's Monte Carlo (200 samples of the recovery and kit-like cases at their kept rows, and the 50-sample linearity run) took about 9,100 s of CPU time in ngspice, and the four budgets about 15 minutes of Tcl, so the stage adds about 1.4 hours to `make` on two cores. On this machine it took about 45 minutes of wall time, with its Monte Carlo spread over three processes of four to six workers each. The stage has not been timed from an empty cache on two cores.
