@@ -293,13 +293,49 @@ proc extraction::ring_rows {library type points frequencies floors rule kit_sigm
     return $rows
 }
 
-# Return the floor of a row: the least floor, or twice the larger of its measured paired error and
-# the sensitivity tolerance where that is more, both as shares of sigma, so twice as a share of
-# the variance
-proc extraction::floor {paired_percent} {
+# Return the model error of a row's sigma as a share: the largest of its measured paired error, the
+# sensitivity tolerance and the error that its step and time-step checks show
+proc extraction::model_error {paired_percent {check_error 0.0}} {
     table::check_number $paired_percent
-    set error [expr {max(abs($paired_percent) / 100.0, [setting sensitivity_error])}]
-    return [expr {max([setting floor], 2.0 * $error)}]
+    table::check_number $check_error
+    return [expr {max(abs($paired_percent) / 100.0, [setting sensitivity_error], $check_error)}]
+}
+
+# Return the floor of a row: the least floor, or twice its model error where that is more, since
+# an error of sigma is twice as large a share of the variance
+proc extraction::floor {paired_percent {check_error 0.0}} {
+    return [expr {max([setting floor], 2.0 * [model_error $paired_percent $check_error])}]
+}
+
+# Return the error of a row's sigma that its step and time-step checks show, as a share: the change
+# of each checked sensitivity, the larger of its two checks, weighted by the device's share of the
+# row's variance under the devices' sigmas. A row without checks gives zero.
+proc extraction::check_error {devices checks library type vdd} {
+    set total [eq6::variance $devices]
+    if {$total <= 0} {
+        error "extraction: the $library $type ring at $vdd V has a predicted variance of $total"
+    }
+    set worst [dict create]
+    foreach check $checks {
+        if {[dict get $check library] ne $library || [dict get $check type] ne $type
+                || abs([dict get $check vdd] - $vdd) > 1e-6} continue
+        set key [list [dict get $check device] [dict get $check parameter]]
+        set change [expr {abs([table::check_number [dict get $check change_percent]]) / 100.0}]
+        if {![dict exists $worst $key] || $change > [dict get $worst $key]} {
+            dict set worst $key $change
+        }
+    }
+    set error 0.0
+    foreach device $devices {
+        set count [expr {[dict exists $device stands_for] ? [dict get $device stands_for] : 1}]
+        foreach parameter {vth l} {
+            set key [list [dict get $device key] $parameter]
+            if {![dict exists $worst $key]} continue
+            set share [expr {$count * [dict get $device s_$parameter] ** 2 * [dict get $device sigma_$parameter] ** 2 / $total}]
+            set error [expr {$error + $share * [dict get $worst $key]}]
+        }
+    }
+    return $error
 }
 
 # Draw one synthetic Monte Carlo set through the linear model F0 + sum S_i Δ_i of every kept row,
@@ -639,6 +675,7 @@ proc extraction::plan {rows} {
 # Build the plan of one library's synthetic sets: every device of each ring with its sigmas under
 # a model, and each kept supply's F0, sensitivities, floor and model error
 proc extraction::synthetic_plan {corner library supplies sensitivity reference model kit_sigmas} {
+    set checks [expr {[dict exists $sensitivity checks] ? [dict get $sensitivity checks] : {}}]
     set cells {}
     dict for {type list} $supplies {
         lappend cells {*}[ring::stage_cells [ring::options [list -ring $type]]]
@@ -650,8 +687,10 @@ proc extraction::synthetic_plan {corner library supplies sensitivity reference m
         foreach vdd $list {
             set point [dict get $sensitivity points $library $type $vdd]
             set paired [dict get $reference points $library $type $vdd paired_percent]
+            set devices [eq6::devices [dict get $point devices] $model $kit_sigmas [eq6::stands_for $type]]
+            set check [check_error $devices $checks $library $type $vdd]
             dict set rows $vdd [dict create f0 [dict get $point f0] devices [dict get $point devices] \
-                floor [floor $paired] model_error [expr {max(abs($paired) / 100.0, [setting sensitivity_error])}]]
+                floor [floor $paired $check] model_error [model_error $paired $check] check_error $check]
         }
         dict set plan $library $type [dict create \
             devices [montecarlo::devices $library $corner $type $bins $model $kit_sigmas] rows $rows]
@@ -693,6 +732,11 @@ proc extraction::study {corner sensitivity} {
         set budget [setting budget]
         foreach library [dict keys $rows] {
             set synthetic [synthetic_plan $corner $library [dict get $rows $library] $sensitivity $reference $model $kit_sigmas]
+            dict for {type entry} [dict get $synthetic $library] {
+                dict for {vdd row} [dict get $entry rows] {
+                    dict set outcome floors $case $library $type $vdd [dict get $row floor]
+                }
+            }
             puts "extraction: budget of the $case case, $library, [dict get $budget sets] synthetic sets"
             flush stdout
             dict set outcome budget $case $library [budget $synthetic $truths $unknowns $required \
@@ -723,7 +767,7 @@ proc extraction::study {corner sensitivity} {
                         error "extraction: [build::relative $path] has no samples of $library $type at $vdd V"
                     }
                     dict set frequencies $vdd [dict get $measured $library $type $vdd]
-                    dict set floors $vdd [floor [dict get $reference points $library $type $vdd paired_percent]]
+                    dict set floors $vdd [dict get $outcome floors $case $library $type $vdd]
                 }
                 lappend fit_rows {*}[ring_rows $library $type [dict get $sensitivity points $library $type] $frequencies $floors uniform $kit_sigmas]
             }
@@ -825,7 +869,7 @@ proc extraction::report {path outcome command run} {
     set bootstrap [setting bootstrap]
     set unknowns $::extraction::unknowns
     set lines [list "# Extraction of sigma VthN, sigma VthP and sigma L" "" \
-        "Each kept ring and supply gives one row: y = sigma_F^2 / F0^2 of the injected Monte Carlo, against the columns (the sum over nMOS of S_Vth^2 / m, the sum over pMOS of S_Vth^2 / m, the sum over all devices of S_L^2 / m) / F0^2 of the sensitivity report, where stage 1 of INV-STD stands for each of its seven stages. All supplies of a ring share its draws, so the rows are fitted by generalised least squares whose row covariance is the sample covariance of the per-sample squared deviations, over the sample count, plus (f y)^2 on the diagonal. The floor f of a row is [format %g [expr {100 * [setting floor]}]]% of its variance, or twice the larger of its paired error on the Eq. (6) Monte Carlo of config/montecarlo.tcl and the [format %g [expr {100 * [setting sensitivity_error]}]]% sensitivity tolerance where that is more. The fit is solved with math::linearalgebra. A negative variance is written as unresolved with its value. The rows were chosen before any Monte Carlo by the linearisation rule of the extraction rows report, and stand in config/extraction_rows.tcl." "" \
+        "Each kept ring and supply gives one row: y = sigma_F^2 / F0^2 of the injected Monte Carlo, against the columns (the sum over nMOS of S_Vth^2 / m, the sum over pMOS of S_Vth^2 / m, the sum over all devices of S_L^2 / m) / F0^2 of the sensitivity report, where stage 1 of INV-STD stands for each of its seven stages. All supplies of a ring share its draws, so the rows are fitted by generalised least squares whose row covariance is the sample covariance of the per-sample squared deviations, over the sample count, plus (f y)^2 on the diagonal. The floor f of a row is [format %g [expr {100 * [setting floor]}]]% of its variance, or twice its model error where that is more. The model error is the largest of its paired error on the Eq. (6) Monte Carlo of config/montecarlo.tcl, the [format %g [expr {100 * [setting sensitivity_error]}]]% sensitivity tolerance, and, at the ends of the sweep where the step and time-step checks run, the change of each checked sensitivity weighted by the device's share of the row's variance under the case's model. The fit is solved with math::linearalgebra. A negative variance is written as unresolved with its value. The rows were chosen before any Monte Carlo by the linearisation rule of the extraction rows report, and stand in config/extraction_rows.tcl." "" \
         "| Case | Variation model | sigma_VthN (mV) | sigma_VthP (mV) | sigma L (nm) |" "|---|---|---|---|---|"]
     dict for {case settings} $cases {
         set truths [truths [variation::model [dict get $settings model]]]
@@ -854,7 +898,7 @@ proc extraction::report {path outcome command run} {
                         set within 0
                     }
                     lappend lines [format "| %s | %s | %.2f | %s | %+.2f | %.1f | %s | %+.2f | %s |" $library \
-                        [sensitivity::ring_title $type] $vdd $case $paired [expr {100 * [floor $paired]}] \
+                        [sensitivity::ring_title $type] $vdd $case $paired [expr {100 * [dict get $outcome floors $case $library $type $vdd]}] \
                         $linearity $case_paired [expr {$within ? "yes" : "no"}]]
                 }
             }
@@ -863,7 +907,7 @@ proc extraction::report {path outcome command run} {
 
     # Budget
     lappend lines "" "## Budget" "" \
-        "Before any Monte Carlo of a case, [dict get $budget sets] synthetic sets of [dict get $budget samples] samples were drawn through the linear model of the committed sensitivities at the kept rows, with the draws of a ring shared by its supplies, under the seed [dict get $budget seed] plus a step for each set. Each row's deviations were scaled by a draw of its model error (the larger of its paired error on the Eq. (6) Monte Carlo and the sensitivity tolerance) and every sensitivity by a draw of the sensitivity tolerance, and each set was fitted by the estimator above. The miss chance is the share of sets whose sigma lies more than [dict get $limits recovery]% from the truth or is unresolved. The recovery case must keep it within [dict get $limits miss_chance]% for each sigma." "" \
+        "Before any Monte Carlo of a case, [dict get $budget sets] synthetic sets of [dict get $budget samples] samples were drawn through the linear model of the committed sensitivities at the kept rows, with the draws of a ring shared by its supplies, under the seed [dict get $budget seed] plus a step for each set. Each row's deviations were scaled by a draw of its model error (above) and every sensitivity by a draw of the sensitivity tolerance, and each set was fitted by the estimator above. The miss chance is the share of sets whose sigma lies more than [dict get $limits recovery]% from the truth or is unresolved. The recovery case must keep it within [dict get $limits miss_chance]% for each sigma." "" \
         "| Library | Case | Sigma | Bias (%) | Spread (%) | Miss chance (%) | Within |" "|---|---|---|---|---|---|---|"
     dict for {case libraries} [dict get $outcome budget] {
         dict for {library summary} $libraries {

@@ -621,6 +621,36 @@ test floor-garbled "a garbled paired error fails" -body {
     extraction::floor abc
 } -returnCodes error -result {table: 'abc' is not a number}
 
+test check-error-hand "a row's check error weighs each checked sensitivity's change by its device's variance share: 0.75 x 2% + 0.25 x 10% = 4%" -body {
+    set devices {
+        {key stage1.X0 s_vth 3.0 sigma_vth 1.0 s_l 0.0 sigma_l 0.0 stands_for 1}
+        {key stage1.X1 s_vth 0.0 sigma_vth 1.0 s_l 1.224744871391589 sigma_l 1.0 stands_for 2}
+    }
+    set checks {
+        {library hd type inv_std vdd 0.9 kind step device stage1.X0 parameter vth change_percent -2.0}
+        {library hd type inv_std vdd 0.9 kind timestep device stage1.X0 parameter vth change_percent 0.5}
+        {library hd type inv_std vdd 0.9 kind step device stage1.X1 parameter l change_percent 10.0}
+        {library hd type inv_std vdd 1.8 kind step device stage1.X1 parameter vth change_percent 50.0}
+        {library hdll type inv_std vdd 0.9 kind step device stage1.X1 parameter vth change_percent 50.0}
+    }
+    set forward [extraction::check_error $devices $checks hd inv_std 0.900]
+    set backward [extraction::check_error $devices [lreverse $checks] hd inv_std 0.900]
+    list [format %.6f $forward] [expr {$forward == $backward}]
+} -result {0.040000 1}
+
+test check-error-none "a row without checks has no check error" -body {
+    extraction::check_error {{key stage1.X0 s_vth 3.0 sigma_vth 1.0 s_l 0.0 sigma_l 0.0}} {} hd inv_std 1.2
+} -result 0.0
+
+test check-error-garbled "a garbled change fails" -body {
+    extraction::check_error {{key stage1.X0 s_vth 3.0 sigma_vth 1.0 s_l 0.0 sigma_l 0.0}} \
+        {{library hd type inv_std vdd 1.2 kind step device stage1.X0 parameter vth change_percent abc}} hd inv_std 1.2
+} -returnCodes error -result {table: 'abc' is not a number}
+
+test floor-check-error "a check error of 4% raises the floor to 8%, past a paired error of 1.5%, in either order of the two" -body {
+    list [extraction::floor 1.5 0.04] [extraction::floor 4.0 0.015] [extraction::model_error -1.5 0.04]
+} -result {0.08 0.08 0.04}
+
 test no-ngspice "no test ran ngspice, so this file's cache and run folders were never made" -body {
     list [file exists $::cache::folder] [file exists $::pool::folder]
 } -result {0 0}
