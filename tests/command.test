@@ -40,7 +40,7 @@ test help-every-command "help lists every command on a line of its own with its 
         }
     }
     list $status [llength [command_names]] $missing
-} -result {0 24 {}}
+} -result {0 26 {}}
 
 test help-dispatch "every command of the table is dispatched" -body {
     set handle [open $::command r]

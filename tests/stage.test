@@ -107,35 +107,35 @@ test stage-current "every report just written is current" -body {
     stale_stages
 } -result {}
 
-test stage-changed-eq6 "a change to eq6.tcl makes eq6 and montecarlo, which reads its code, stale" -body {
+test stage-changed-eq6 "a change to eq6.tcl makes eq6 and the stages that read its code stale: montecarlo and both extraction stages" -body {
     set saved [touch tcl/eq6.tcl]
     try { stale_stages } finally { untouch $saved }
-} -result {eq6 montecarlo}
+} -result {eq6 montecarlo extraction-rows extraction}
 
 test stage-changed-kitsigma "a change to kitsigma.tcl makes kit-sigma and the stages that read its sigmas stale" -body {
     set saved [touch tcl/kitsigma.tcl]
     try { stale_stages } finally { untouch $saved }
-} -result {kit-sigma range sensitivity eq6 montecarlo sizing}
+} -result {kit-sigma range sensitivity eq6 montecarlo extraction-rows extraction sizing}
 
 test stage-changed-ring-deck "a change to the ring deck makes rings, range, sensitivity and the stages that read them stale" -body {
     set saved [touch decks/ring_runs.sp]
     try { stale_stages } finally { untouch $saved }
-} -result {rings range sensitivity eq6 montecarlo sizing}
+} -result {rings range sensitivity eq6 montecarlo extraction-rows extraction sizing}
 
 test stage-changed-index "a change to a committed index makes liberty and the stages that read its libraries stale" -body {
     set saved [touch config/index/hd/tt_025C_1v80/inv_1.tcl]
     try { stale_stages } finally { untouch $saved }
 } -result {liberty rings histograms index}
 
-test stage-changed-montecarlo-config "a change to the Monte Carlo settings makes montecarlo alone stale" -body {
+test stage-changed-montecarlo-config "a change to the Monte Carlo settings makes montecarlo and the extraction, which reads them, stale" -body {
     set saved [touch config/montecarlo.tcl]
     try { stale_stages } finally { untouch $saved }
-} -result {montecarlo}
+} -result {montecarlo extraction}
 
 test stage-changed-helper "a change to a file that a stage's code calls only through another makes it stale" -body {
     set saved [touch tcl/variation.tcl]
     try { stale_stages } finally { untouch $saved }
-} -result {range sensitivity eq6 montecarlo sizing}
+} -result {range sensitivity eq6 montecarlo extraction-rows extraction sizing}
 
 test stage-changed-study "a change to the study commands makes every stage stale" -body {
     set saved [touch tcl/study.tcl]
@@ -238,7 +238,7 @@ test stage-library-input "a stale library names the input that changed" -body {
 
 test stage-update-order "update reruns only the stale stages, in data-flow order, and names the ones it skipped" -body {
     write_reports
-    set saved [touch tcl/eq6.tcl]
+    set saved [touch config/montecarlo.tcl]
     set ::reran {}
     rename study::run_stage real_run_stage
     proc study::run_stage {name command run} {
@@ -255,7 +255,7 @@ test stage-update-order "update reruns only the stale stages, in data-flow order
         untouch $saved
     }
     list $::reran [llength [regexp -all -inline {is current, skipped} $output]] [lindex [split [string trim $output] \n] end]
-} -result {{eq6 montecarlo} 9 {update: reran eq6, montecarlo}}
+} -result {{montecarlo extraction} 11 {update: reran montecarlo, extraction}}
 
 test stage-update-design "update stops at a stale design step and says to run it" -body {
     write_reports
