@@ -11,10 +11,12 @@ set floor 0.02
 set sensitivity_error 0.01
 
 # Cases: the variation model that each injects, and the samples of the recovery case's
-# linearity run
+# linearity run. The kit case draws no injected deviations; its samples are the kit's own
+# mismatch, and its model is the truth that the kit rule gives.
 set cases {
     recovery {model recovery linearity_samples 50}
     kit_like {model kit_inv}
+    kit {model kit source kit}
 }
 
 # Limits in percent: a recovered sigma against the injected one, the linearisation error of a
@@ -26,3 +28,8 @@ set budget {sets 200 samples 200 seed 20000}
 
 # Bootstrap: resamples of each fit and their seed
 set bootstrap {resamples 200 seed 30000}
+
+# Kit-mismatch Monte Carlo: the base seed of the kit's draws (sample k runs under it plus k),
+# and the window and measured periods of each run from the logic state, as multiples of the
+# nominal period
+set kit_montecarlo {seed 5000 window_periods 9 measured_periods 2}

@@ -724,6 +724,10 @@ proc extraction::study {corner sensitivity} {
 
     set outcome [dict create corner $corner reference $reference kept $kept]
     dict for {case settings} $cases {
+        if {[dict exists $settings source] && [dict get $settings source] eq "kit"} {
+            set outcome [kit_case $corner $case $settings $sensitivity $reference $kit_sigmas $outcome]
+            continue
+        }
         set model [variation::model [dict get $settings model]]
         set truths [truths $model]
         set rows [dict get $kept $case]
@@ -839,6 +843,66 @@ proc extraction::read_frequencies {path} {
     return $frequencies
 }
 
+# Run the kit-mismatch case: the budget of the two-unknown fit under the kit rule, the kit's own
+# Monte Carlo, and the fits of k_N, k_P and sigma L and of k_N and k_P alone with their bootstrap,
+# and which k the committed LVF may use. Return the outcome with the case added.
+proc extraction::kit_case {corner case settings sensitivity reference kit_sigmas outcome} {
+    set model [variation::model [dict get $settings model]]
+    set required [setting ring_types]
+    set limits [setting limits]
+    set rows [dict get $outcome kept $case]
+    set truths {n 1.0 p 1.0}
+
+    # Fit synthetic sets of the two-unknown model before the Monte Carlo
+    set budget [setting budget]
+    foreach library [dict keys $rows] {
+        set synthetic [synthetic_plan $corner $library [dict get $rows $library] $sensitivity $reference $model $kit_sigmas]
+        dict for {type entry} [dict get $synthetic $library] {
+            dict for {vdd row} [dict get $entry rows] {
+                dict set outcome floors $case $library $type $vdd [dict get $row floor]
+            }
+        }
+        puts "extraction: budget of the $case case, $library, [dict get $budget sets] synthetic sets"
+        flush stdout
+        dict set outcome budget $case $library [budget $synthetic $truths {n p} $required \
+            [dict get $budget sets] [dict get $budget samples] [dict get $budget seed] [dict get $limits recovery] kit_shaped $kit_sigmas]
+    }
+
+    # Run the kit's own mismatch and read its frequencies back from the build
+    set path [lucidring::path build extraction $case.tcl]
+    file mkdir [file dirname $path]
+    write_frequencies $path [methods::kit_montecarlo $corner [dict keys $rows] $sensitivity [montecarlo::setting samples]]
+    set measured [read_frequencies $path]
+
+    # Fit each library with and without sigma L
+    set resamples [dict get [setting bootstrap] resamples]
+    set seed [dict get [setting bootstrap] seed]
+    dict for {library types} $rows {
+        set fit_rows {}
+        dict for {type supplies} $types {
+            set frequencies [dict create]
+            foreach vdd $supplies {
+                if {![dict exists $measured $library $type $vdd]} {
+                    error "extraction: [build::relative $path] has no samples of $library $type at $vdd V"
+                }
+                dict set frequencies $vdd [dict get $measured $library $type $vdd]
+            }
+            lappend fit_rows {*}[ring_rows $library $type [dict get $sensitivity points $library $type] $frequencies \
+                [dict get $outcome floors $case $library $type] kit_shaped $kit_sigmas]
+        }
+        foreach {fit unknowns} {three {n p l} two {n p}} {
+            set result [fit $fit_rows $unknowns $required]
+            dict set outcome kit $library $fit result $result
+            dict set outcome kit $library $fit bootstrap [bootstrap $fit_rows $unknowns $required $resamples $seed]
+        }
+        set verdicts [methods::usable [dict get $outcome kit $library two result] [dict get $outcome kit $library two bootstrap] \
+            [dict get $limits recovery]]
+        dict set outcome kit $library verdicts $verdicts
+        dict set outcome kit $library model [methods::lvf_model $verdicts]
+    }
+    return $outcome
+}
+
 # Return the pending key of a recovered sigma, a budget or a kept row that misses
 proc extraction::miss_key {kind args} {
     return "miss:extraction/[join [concat $kind $args] /]"
@@ -872,6 +936,10 @@ proc extraction::report {path outcome command run} {
         "Each kept ring and supply gives one row: y = sigma_F^2 / F0^2 of the injected Monte Carlo, against the columns (the sum over nMOS of S_Vth^2 / m, the sum over pMOS of S_Vth^2 / m, the sum over all devices of S_L^2 / m) / F0^2 of the sensitivity report, where stage 1 of INV-STD stands for each of its seven stages. All supplies of a ring share its draws, so the rows are fitted by generalised least squares whose row covariance is the sample covariance of the per-sample squared deviations, over the sample count, plus (f y)^2 on the diagonal. The floor f of a row is [format %g [expr {100 * [setting floor]}]]% of its variance, or twice its model error where that is more. The model error is the largest of its paired error on the Eq. (6) Monte Carlo of config/montecarlo.tcl, the [format %g [expr {100 * [setting sensitivity_error]}]]% sensitivity tolerance, and, at the ends of the sweep where the step and time-step checks run, the change of each checked sensitivity weighted by the device's share of the row's variance under the case's model. The fit is solved with math::linearalgebra. A negative variance is written as unresolved with its value. The rows were chosen before any Monte Carlo by the linearisation rule of the extraction rows report, and stand in config/extraction_rows.tcl." "" \
         "| Case | Variation model | sigma_VthN (mV) | sigma_VthP (mV) | sigma L (nm) |" "|---|---|---|---|---|"]
     dict for {case settings} $cases {
+        if {[dict exists $settings source] && [dict get $settings source] eq "kit"} {
+            lappend lines "| $case | [dict get $settings model] | the kit's own | the kit's own | 0 |"
+            continue
+        }
         set truths [truths [variation::model [dict get $settings model]]]
         lappend lines [format "| %s | %s | %s | %s | %s |" $case [dict get $settings model] \
             {*}[lmap unknown $unknowns {sigma_text $unknown [dict get $truths $unknown]}]]
@@ -884,6 +952,7 @@ proc extraction::report {path outcome command run} {
         "|---|---|---|---|---|---|---|---|---|"
     set reference [dict get $outcome reference]
     dict for {case rows} [dict get $outcome kept] {
+        if {![dict exists $outcome montecarlo $case]} continue
         dict for {library types} $rows {
             dict for {type supplies} $types {
                 foreach vdd $supplies {
@@ -911,7 +980,7 @@ proc extraction::report {path outcome command run} {
         "| Library | Case | Sigma | Bias (%) | Spread (%) | Miss chance (%) | Within |" "|---|---|---|---|---|---|---|"
     dict for {case libraries} [dict get $outcome budget] {
         dict for {library summary} $libraries {
-            foreach unknown $unknowns {
+            foreach unknown [dict keys $summary] {
                 set entry [dict get $summary $unknown]
                 set bias n/a
                 set spread n/a
@@ -920,7 +989,8 @@ proc extraction::report {path outcome command run} {
                     set spread [format %.2f [dict get $entry spread]]
                 }
                 set within [expr {$case ne "recovery" ? "reported" : ([dict get $entry miss_percent] <= [dict get $limits miss_chance] ? "yes" : "no")}]
-                lappend lines [format "| %s | %s | %s | %s | %s | %.1f | %s |" $library $case [dict get $titles $unknown] \
+                set title [expr {[dict exists $outcome kit] && $case ni [dict keys [dict get $outcome fits]] ? [dict get $::methods::names $unknown] : [dict get $titles $unknown]}]
+                lappend lines [format "| %s | %s | %s | %s | %s | %.1f | %s |" $library $case $title \
                     $bias $spread [dict get $entry miss_percent] $within]
             }
         }
@@ -959,8 +1029,62 @@ proc extraction::report {path outcome command run} {
             }
         }
     }
+    if {[dict exists $outcome kit]} {
+        lappend lines {*}[kit_lines $outcome]
+    }
     lappend lines "" "This report was made by `$command` in run $run."
     return [stage::write_report extraction $path $lines]
+}
+
+# Return the report lines of the kit-mismatch case
+proc extraction::kit_lines {outcome} {
+    set limit [dict get [setting limits] recovery]
+    set settings [dict get [setting kit_montecarlo]]
+    set lines [list "" "## Kit mismatch" "" \
+        "Each sample is one deck that holds the three extraction rings on the extracted netlists, with the kit's own mismatch switched on (MC_MM_SWITCH=1) under `.option seed` set to [dict get $settings seed] plus the sample number, so every finger draws its own deviates once and every ring and supply of the sample shares them. Each ring runs at each supply of its allowed sweep from its logic state, with the other rings unpowered, and its period is measured over [dict get $settings measured_periods] periods after the start-up in a window of [dict get $settings window_periods] nominal periods. A sample whose ring stops fails the deck. The per-sample frequencies stay in the build. The truth is the kit rule, the kit-shaped rule with k_N = k_P = 1 and no sigma L. Each library is fitted twice by the estimator above with the kit-shaped columns at the rows that the linearisation rule keeps under the kit rule: for k_N, k_P and sigma L, and for k_N and k_P with sigma L fixed at 0, which is the committed LVF model. A k is usable for LVF only where it is resolved, within $limit% of 1, and its bootstrap interval lies inside ±$limit%; otherwise LVF uses the kit rule and the k stands in signoff/pending." "" \
+        "| Library | Fit | Factor | Recovered | Standard error | Bootstrap spread | Bootstrap interval | Error (%) | Usable |" \
+        "|---|---|---|---|---|---|---|---|---|"]
+    dict for {library entry} [dict get $outcome kit] {
+        foreach fit {three two} title {{k_N, k_P and sigma L} {k_N and k_P}} {
+            set result [dict get $entry $fit result]
+            set spread [dict get $entry $fit bootstrap]
+            foreach unknown [dict keys $result] {
+                set value [dict get $result $unknown]
+                set name [expr {$unknown eq "l" ? "sigma L" : [dict get $::methods::names $unknown]}]
+                set scale [expr {$unknown eq "l" ? 1e9 : 1.0}]
+                set unit [expr {$unknown eq "l" ? " nm" : ""}]
+                if {[dict get $value resolved]} {
+                    set recovered [format "%.4f%s" [expr {$scale * [dict get $value sigma]}] $unit]
+                    set error_text [format "%.4f%s" [expr {$scale * [dict get $value sigma_error]}] $unit]
+                } else {
+                    set recovered [format "unresolved (square %.4g)" [dict get $value variance]]
+                    set error_text [format "square %.4g" [dict get $value variance_error]]
+                }
+                set boot [dict get $spread $unknown]
+                set boot_spread [expr {[dict exists $boot spread] ? [format "%.4f%s" [expr {$scale * [dict get $boot spread]}] $unit] : "n/a"}]
+                set interval [expr {[dict exists $boot low] ? [format "%.4f to %.4f%s" [expr {$scale * [dict get $boot low]}] [expr {$scale * [dict get $boot high]}] $unit] : "n/a"}]
+                if {[dict get $boot unresolved]} {
+                    append interval ", [dict get $boot unresolved] unresolved"
+                }
+                set error n/a
+                if {$unknown ne "l" && [dict get $value resolved]} {
+                    set error [format %+.2f [expr {100.0 * ([dict get $value sigma] - 1.0)}]]
+                } elseif {$unknown ne "l"} {
+                    set error unresolved
+                }
+                set usable reported
+                if {$fit eq "two"} {
+                    set usable [expr {[dict get $entry verdicts $unknown usable] ? "yes" : "no"}]
+                }
+                lappend lines "| $library | $title | $name | $recovered | $error_text | $boot_spread | $interval | $error | $usable |"
+            }
+        }
+    }
+    lappend lines ""
+    dict for {library entry} [dict get $outcome kit] {
+        lappend lines "The committed LVF of $library would use [dict get $entry model reason]."
+    }
+    return $lines
 }
 
 # Write the Markdown report of the rows that the linearisation rule keeps

@@ -279,6 +279,21 @@ proc gate::extraction {path} {
             lappend misses "miss:extraction/[dict get $row Library]/recovery/[dict get $names [dict get $row Sigma]]/budget"
         }
     }
+    # k factors of the kit-mismatch fit that the committed LVF may not use
+    foreach row [table $path {Library Fit Factor Recovered Usable}] {
+        set usable [dict get $row Usable]
+        if {$usable eq "reported"} continue
+        if {$usable ni {yes no}} {
+            error "gate: '$usable' in column Usable of $path is neither yes, no nor reported"
+        }
+        if {[dict get $row Factor] ni {k_N k_P}} {
+            error "gate: '[dict get $row Factor]' in column Factor of $path is no k factor of the kit-shaped rule"
+        }
+        incr checked
+        if {$usable eq "no"} {
+            lappend misses "miss:extraction/[dict get $row Library]/kit/[string tolower [dict get $row Factor]]"
+        }
+    }
     return [dict create gate extraction accuracy 0 checked $checked misses $misses prefix miss:extraction/]
 }
 

@@ -49,7 +49,7 @@ namespace eval lucidring {
     variable numbers {
         corners {{corners * temp} {corners * vdd}}
         montecarlo {{samples} {quick_samples} {limits *} {window *} {window_limit}}
-        extraction {{floor} {sensitivity_error} {limits *} {budget *} {bootstrap *}}
+        extraction {{floor} {sensitivity_error} {limits *} {budget *} {bootstrap *} {kit_montecarlo *}}
         comparisons {{rings [] #2} {sample_rings [] #2} {sample_check_share}}
         seeds {{kit_sigma *} {montecarlo *}}
         sensitivity {{steps *} {supply_step} {tolerances *} {limits *} {bench *} {stress_bench limit} {stress_bench shifts *}}

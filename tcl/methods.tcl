@@ -99,3 +99,149 @@ proc methods::lvf_model {verdicts} {
     return [dict create rule kit_shaped k [dict create n [dict get $verdicts n value] p [dict get $verdicts p value]] \
         sigma_l 0.0 reason "the kit-shaped rule with the recovered k_N and k_P"]
 }
+
+# Return a ring's stage lines and logic state with its nodes, instances and supply renamed after
+# its type, so that several rings share one deck
+proc methods::ring_lines {library corner type vdd} {
+    set cells [ring::stage_cells [ring::options [list -ring $type]]]
+    set context [ring::context $library $corner $cells]
+    lassign [ring::stages $context $vdd] instances state
+    set map [list xstage x${type}_stage stage ${type}_stage vpwr vpwr_$type]
+    return [list [string map $map $instances] [string map $map $state] [llength $cells]]
+}
+
+# Build the kit-mismatch job of one sample: every extraction ring at every supply of its plan,
+# with the kit's own mismatch switched on under the base seed plus the sample number. The plan
+# gives each ring type its supplies and the expected period at each.
+proc methods::kit_job {library corner plan base sample {mismatch 1}} {
+    set settings [ring::settings]
+    set window_periods [dict get [setting kit_montecarlo] window_periods]
+    set measured [dict get [setting kit_montecarlo] measured_periods]
+    set first [expr {2 * [dict get $settings startup_periods] + 1}]
+    set last [expr {$first + 2 * $measured}]
+    set fraction [dict get $settings steps_per_period]
+
+    # Draw every ring once, each on its own supply
+    set cells {}
+    set supplies {}
+    set stages {}
+    set initial {}
+    set counts [dict create]
+    dict for {type sweep} $plan {
+        lappend cells {*}[ring::stage_cells [ring::options [list -ring $type]]]
+        set top [lindex [dict keys $sweep] 0]
+        lassign [ring_lines $library $corner $type $top] lines state count
+        dict set counts $type $count
+        lappend supplies "v$type vpwr_$type 0 $top"
+        lappend stages "* $type" $lines
+        lappend initial ".ic $state"
+    }
+    set context [ring::context $library $corner $cells]
+
+    # Run each ring at each supply with the others unpowered
+    set runs {}
+    set expect {}
+    dict for {type sweep} $plan {
+        set node ${type}_stage[dict get $counts $type]
+        set index 0
+        dict for {vdd period} $sweep {
+            incr index
+            set name ${type}_$index
+            set middle [expr {$vdd / 2.0}]
+            set step [format %.10g [expr {$period / $fraction}]]
+            set window [format %.10g [expr {$window_periods * $period}]]
+            lappend runs "" "* [sensitivity::ring_title $type] at [format %.2f $vdd] V"
+            dict for {other unused} $plan {
+                lappend runs "alter v$other dc=[expr {$other eq $type ? $vdd : 0}]"
+            }
+            lappend runs "tran $step $window 0 $step" \
+                "let reached_$name = time\[length(time)-1\]" "print reached_$name" \
+                "meas tran first_$name when v($node)=$middle cross=$first" \
+                "meas tran last_$name when v($node)=$middle cross=$last" \
+                "meas tran span_$name trig v($node) val=$middle cross=$first targ v($node) val=$middle cross=$last" \
+                "meas tran highest_$name max v($node) from=\$&first_$name to=\$&last_$name" \
+                "meas tran lowest_$name min v($node) from=\$&first_$name to=\$&last_$name" \
+                "let period_$name = span_$name / $measured" "let swing_$name = highest_$name - lowest_$name" \
+                "print period_$name" "print swing_$name" "destroy all"
+            lappend expect reached_$name period_$name swing_$name
+        }
+    }
+    set seed [expr {$base + $sample}]
+    set values [dict create title "Extraction rings with the kit's mismatch, [dict get [kit::table] $library prefix] extracted netlists, $corner, sample $sample" \
+        models [expr {$mismatch ? [kitsigma::models] : [deck::models $corner]}] seed $seed subckt [dict get $context subckt] supplies [join $supplies \n] \
+        stages [join $stages \n] initial [join $initial \n] \
+        tolerances [ring::tolerance_line [dict get $settings tolerances]] runs [join $runs \n]]
+    return [dict create name "$library/$corner/kit-montecarlo/sample$sample" template kit_rings values $values \
+        expect $expect plan $plan library $library sample $sample seed $seed]
+}
+
+# Plan the kit-mismatch runs of one library: every supply of each extraction ring's allowed sweep,
+# with the period that the sensitivity study found there
+proc methods::kit_plan {library sensitivity} {
+    set plan [dict create]
+    foreach type [setting ring_types] {
+        foreach vdd [sensitivity::supplies $library $type] {
+            if {![dict exists $sensitivity points $library $type $vdd f0]} {
+                error "methods: the sensitivity study has no $library $type point at $vdd V"
+            }
+            dict set plan $type $vdd [format %.10g [expr {1.0 / [dict get $sensitivity points $library $type $vdd f0]}]]
+        }
+    }
+    return $plan
+}
+
+# Run the kit-mismatch Monte Carlo of every library and return the frequencies of every sample,
+# by library, ring type and supply
+proc methods::kit_montecarlo {corner libraries sensitivity samples} {
+    set base [dict get [setting kit_montecarlo] seed]
+    set jobs {}
+    foreach library $libraries {
+        set plan [kit_plan $library $sensitivity]
+        for {set sample 1} {$sample <= $samples} {incr sample} {
+            lappend jobs [kit_job $library $corner $plan $base $sample]
+        }
+    }
+    set results [pool::run $jobs]
+    set frequencies [dict create]
+    foreach job $jobs {
+        dict for {type sweep} [kit_frequencies $job [dict get $results [dict get $job name]]] {
+            dict for {vdd frequency} $sweep {
+                dict lappend frequencies [list [dict get $job library] $type $vdd] $frequency
+            }
+        }
+    }
+    set nested [dict create]
+    dict for {key values} $frequencies {
+        dict set nested {*}$key $values
+    }
+    return $nested
+}
+
+# Return one setting of config/extraction.tcl
+proc methods::setting {name} {
+    return [extraction::setting $name]
+}
+
+# Turn a kit-mismatch job's printed figures into the frequency of every ring and supply, failing
+# with the sample's number where a ring stopped or did not swing
+proc methods::kit_frequencies {job results} {
+    set frequencies [dict create]
+    dict for {type sweep} [dict get $job plan] {
+        set index 0
+        dict for {vdd period} $sweep {
+            incr index
+            set name ${type}_$index
+            set label "sample [dict get $job sample] of the [dict get $job library] [sensitivity::ring_title $type] ring at [format %.2f $vdd] V"
+            foreach item {period swing} {
+                if {![dict exists $results ${item}_$name]} {
+                    error "methods: $label gives no $item"
+                }
+            }
+            if {[dict get $results swing_$name] < $::ring::swing_share * $vdd} {
+                error "methods: $label does not oscillate: its output swings [format %.3g [dict get $results swing_$name]] V"
+            }
+            dict set frequencies $type $vdd [expr {1.0 / [table::check_number [dict get $results period_$name]]}]
+        }
+    }
+    return $frequencies
+}

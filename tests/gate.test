@@ -265,10 +265,16 @@ proc extraction_report {error {paired +1.00} {chance 1.0} {linearity +1.00}} {
             puts $handle "| $library | kit_like | $sigma | 1 | 1 | +40.00 | reported |"
         }
     }
+    puts $handle "\n## Kit mismatch\n"
+    puts $handle "| Library | Fit | Factor | Recovered | Usable |\n|---|---|---|---|---|"
+    puts $handle "| hd | k_N, k_P and sigma L | k_N | 0.3000 | reported |"
+    puts $handle "| hd | k_N and k_P | k_N | $::kit_k | [expr {abs($::kit_k - 1.0) <= 0.15 ? "yes" : "no"}] |"
+    puts $handle "| hd | k_N and k_P | k_P | 1.0000 | yes |"
     puts $handle "\nThis report was made by hand for a test."
     close $handle
     return $path
 }
+set kit_k 1.0000
 set recovery_key miss:extraction/hd/recovery/vth_n
 
 test gate-extraction-listed "a recovered sigma 16% off with its pending row passes" -body {
@@ -295,6 +301,15 @@ test gate-extraction-linearity "a kept row at 5.00% paired error in the linearit
     list [dict get [gate::extraction [extraction_report +1.00 +1.00 1.0 +5.00]] misses] \
         [dict get [gate::extraction [extraction_report +1.00 +1.00 1.0 -5.01]] misses]
 } -result {{} miss:extraction/hd/npass_i/0.90/recovery/paired}
+
+test gate-extraction-kit "a kit k_N of 0.3 that LVF may not use is a miss that must be listed, and one of 1.0 is none" -body {
+    set ::kit_k 0.3000
+    set path [extraction_report +1.00]
+    set ::kit_k 1.0000
+    list [dict get [gate::judge [list [gate::extraction $path]] {}] failures] \
+        [dict get [gate::judge [list [gate::extraction $path]] {miss:extraction/hd/kit/k_n}] failures] \
+        [dict get [gate::extraction [extraction_report +1.00]] misses]
+} -result {{{gate extraction: miss:extraction/hd/kit/k_n misses and signoff/pending does not list it}} {} {}}
 
 test gate-extraction-disagrees "a Within cell that disagrees with its error fails" -body {
     set path [extraction_report +16.00]
