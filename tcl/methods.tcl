@@ -112,14 +112,11 @@ proc methods::ring_lines {library corner type vdd} {
 
 # Build the kit-mismatch job of one sample: every extraction ring at every supply of its plan,
 # with the kit's own mismatch switched on under the base seed plus the sample number. The plan
-# gives each ring type its supplies and the expected period at each.
+# gives each ring type its supplies and the expected period at each. A deck whose ring is too
+# slow for its window runs once more with every window three times as long.
 proc methods::kit_job {library corner plan base sample {mismatch 1}} {
     set settings [ring::settings]
-    set window_periods [dict get [setting kit_montecarlo] window_periods]
-    set measured [dict get [setting kit_montecarlo] measured_periods]
-    set first [expr {2 * [dict get $settings startup_periods] + 1}]
-    set last [expr {$first + 2 * $measured}]
-    set fraction [dict get $settings steps_per_period]
+    set kit [setting kit_montecarlo]
 
     # Draw every ring once, each on its own supply
     set cells {}
@@ -137,19 +134,42 @@ proc methods::kit_job {library corner plan base sample {mismatch 1}} {
         lappend initial ".ic $state"
     }
     set context [ring::context $library $corner $cells]
-
-    # Run each ring at each supply with the others unpowered
-    set runs {}
+    set seed [expr {$base + $sample}]
+    set values [dict create title "Extraction rings with the kit's mismatch, [dict get [kit::table] $library prefix] extracted netlists, $corner, sample $sample" \
+        models [expr {$mismatch ? [kitsigma::models] : [deck::models $corner]}] seed $seed subckt [dict get $context subckt] \
+        supplies [join $supplies \n] stages [join $stages \n] initial [join $initial \n] \
+        tolerances [ring::tolerance_line [dict get $settings tolerances]] \
+        plan $plan counts $counts scale 1 window_periods [dict get $kit window_periods] measured [dict get $kit measured_periods] \
+        first [expr {2 * [dict get $settings startup_periods] + 1}] fraction [dict get $settings steps_per_period]]
+    set values [kit_runs $values]
     set expect {}
     dict for {type sweep} $plan {
-        set node ${type}_stage[dict get $counts $type]
+        for {set index 1} {$index <= [dict size $sweep]} {incr index} {
+            lappend expect reached_${type}_$index period_${type}_$index swing_${type}_$index
+        }
+    }
+    return [dict create name "$library/$corner/kit-montecarlo/sample$sample" template kit_rings values $values \
+        expect $expect retry [dict create var scale factor 3 count 1 refill methods::kit_runs] \
+        plan $plan library $library sample $sample seed $seed]
+}
+
+# Write the control lines of a kit-mismatch deck: each ring at each supply with the others
+# unpowered, in a window of the given nominal periods times the scale
+proc methods::kit_runs {values} {
+    set plan [dict get $values plan]
+    set first [dict get $values first]
+    set measured [dict get $values measured]
+    set last [expr {$first + 2 * $measured}]
+    set runs {}
+    dict for {type sweep} $plan {
+        set node ${type}_stage[dict get $values counts $type]
         set index 0
         dict for {vdd period} $sweep {
             incr index
             set name ${type}_$index
             set middle [expr {$vdd / 2.0}]
-            set step [format %.10g [expr {$period / $fraction}]]
-            set window [format %.10g [expr {$window_periods * $period}]]
+            set step [format %.10g [expr {$period / [dict get $values fraction]}]]
+            set window [format %.10g [expr {[dict get $values window_periods] * $period * [dict get $values scale]}]]
             lappend runs "" "* [sensitivity::ring_title $type] at [format %.2f $vdd] V"
             dict for {other unused} $plan {
                 lappend runs "alter v$other dc=[expr {$other eq $type ? $vdd : 0}]"
@@ -163,16 +183,10 @@ proc methods::kit_job {library corner plan base sample {mismatch 1}} {
                 "meas tran lowest_$name min v($node) from=\$&first_$name to=\$&last_$name" \
                 "let period_$name = span_$name / $measured" "let swing_$name = highest_$name - lowest_$name" \
                 "print period_$name" "print swing_$name" "destroy all"
-            lappend expect reached_$name period_$name swing_$name
         }
     }
-    set seed [expr {$base + $sample}]
-    set values [dict create title "Extraction rings with the kit's mismatch, [dict get [kit::table] $library prefix] extracted netlists, $corner, sample $sample" \
-        models [expr {$mismatch ? [kitsigma::models] : [deck::models $corner]}] seed $seed subckt [dict get $context subckt] supplies [join $supplies \n] \
-        stages [join $stages \n] initial [join $initial \n] \
-        tolerances [ring::tolerance_line [dict get $settings tolerances]] runs [join $runs \n]]
-    return [dict create name "$library/$corner/kit-montecarlo/sample$sample" template kit_rings values $values \
-        expect $expect plan $plan library $library sample $sample seed $seed]
+    dict set values runs [join $runs \n]
+    return $values
 }
 
 # Plan the kit-mismatch runs of one library: every supply of each extraction ring's allowed sweep,

@@ -66,7 +66,14 @@ test kit-nominal "with the mismatch off the deck gives the ring sweep's period o
     expr {abs($error) < 0.1}
 } -result 1
 
-test kit-stopped "a sample whose ring stops short of its crossings fails the deck with its number" -body {
+test kit-slow-retried "a sample three times slower than its window expects runs once more with windows three times as long" -body {
+    set job [methods::kit_job hd $corner {inv_std {0.900 5.0e-9}} 5000 6]
+    set figures [lindex [frequencies [list $job]] 0]
+    puts [format "  %.6g Hz from a window planned for 200 MHz" [dict get $figures inv_std 0.900]]
+    expr {[dict get $figures inv_std 0.900] < 1e8}
+} -result 1
+
+test kit-stopped "a sample whose ring stops short of its crossings even in the longer window fails the deck with its number" -body {
     frequencies [list [methods::kit_job hd $corner {inv_std {0.900 1.5e-9}} 5000 7]]
 } -returnCodes error -match glob -result {job hd/tt_025C_1v80/kit-montecarlo/sample7 failed: *}
 
