@@ -71,7 +71,7 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - The budget ran over when recounted. The injected Monte Carlo is 6,000 ring runs and the kit-mismatch Monte Carlo was left out, so a CI that ran ``make`` took about 64 of its 60 minutes.
      - high
      - Two builds: ``make`` is the whole study, and CI runs ``make sample``, a fixed sample that covers every mechanism. The committed LVF model fixes sigma L at 0, so LVF needs only the Vth runs.
-     - ``make sample`` is the CI build: inv_1 and mux2_1 of both libraries at every written corner on their committed indexes, the sensitivities at the supplies of the gated comparisons and the Monte Carlo of the gated comparisons alone (row T9 and the CI time in the README). ``make`` writes the committed libraries of every built cell in ``liberty/``. The LVF of the sample, its check and the resolvable recovery are pending as ``unbuilt:build/sample-target``, the ss and ff corners as ``unbuilt:corner/*``, and the kit-mismatch Monte Carlo as ``unbuilt:method/montecarlo``.
+     - ``make sample`` is the CI build: inv_1 and mux2_1 of both libraries at every written corner on their committed indexes, the sensitivities at the supplies of the gated comparisons and the Monte Carlo of the gated comparisons alone (row T9 and the CI time in the README). ``make`` writes the committed libraries of every built cell in ``liberty/``. The LVF of the sample and its check are pending as ``unbuilt:build/sample-target`` and the ss and ff corners as ``unbuilt:corner/*``. The recovery and the kit-mismatch Monte Carlo are ``make``'s (``reports/extraction.md``), and CI tests the estimator on synthetic sets without ngspice.
    * - 13
      - Nothing could be cut from CI, because CI ran ``make`` and ``[[rebuilt]]`` paired every committed file with a build.
      - medium
@@ -116,7 +116,7 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - The committed LVF needs a resolved sigma L from kit data that has no L variation. The fit returns a negative sigma L² about half the time, so no LVF is written and fixed seeds never clear it, or else a small positive value that is only noise.
      - high
      - The committed LVF model fixes sigma L at 0 and fits only k_N and k_P, while the three-unknown fit is kept for the injected recovery test and the method comparison.
-     - The two-unknown fit of k_N and k_P with sigma L fixed at 0 is built and tested on noise-free and synthetic kit-shaped sets (``two-unknown-*`` in ``tests/methods.test``). The fit on kit-mismatch data and the LVF that uses it are pending as ``unbuilt:rule/lvf-sigma-l-fixed``.
+     - The two-unknown fit of k_N and k_P with sigma L fixed at 0 is built and tested on noise-free and synthetic kit-shaped sets (``two-unknown-*`` in ``tests/methods.test``). On 200 samples of the kit's own mismatch (``reports/extraction.md`` of run 741773d) it gives k_N = 0.9924 and k_P = 0.9543 in hd and 0.9814 and 0.9970 in hdll, each usable, while the three-unknown fit gives sigma L of 1.24 nm (hd) and 0.87 nm (hdll, with 79 of 200 bootstrap resamples unresolved) where the kit has none. The LVF that uses them is pending as ``unbuilt:rule/lvf-sigma-l-fixed``.
    * - S2
      - The hdll LVF treats a card of m fingers as one finger, so its sigma is up to √m too large. The buf_8 output card (m=8) contributes 2.8 times as much as its hd twin, and both LVF checks pass because they use the same rule.
      - medium
@@ -256,7 +256,7 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - The two-unknown fit of k_N and k_P with sigma L fixed at 0 has a singular covariance, because the INV-STD block has rank 3, and the unfloored fit returned k near 0, which would write near-zero ``ocv_sigma`` tables.
      - high
      - The same floored estimator. LVF uses k_N and k_P only where each is resolved, within 15% of 1, with a bootstrap interval inside ±15%, and otherwise the kit rule, said in the library's header. This is not built yet.
-     - The floored estimator is built (row 23). ``two-unknown-synthetic`` in ``tests/methods.test`` fits 200 synthetic sets of the hd rings under the kit rule with sigma L fixed at 0 and the measured paired errors, and recovers k_N and k_P within 15% in 100% and 98.5% of them. ``usable-k-0.3`` marks a k of 0.3 unusable and makes ``methods::lvf_model`` fall back to the kit rule with its reason. The fit on kit-mismatch data and the LVF that would read it are pending as ``unbuilt:method/comparison`` and ``unbuilt:rule/lvf-sigma-l-fixed``.
+     - The floored estimator is built (row 23). ``two-unknown-synthetic`` in ``tests/methods.test`` fits 200 synthetic sets of the hd rings under the kit rule with sigma L fixed at 0 and the measured paired errors, and recovers k_N and k_P within 15% in 100% and 98.5% of them. ``usable-k-0.3`` marks a k of 0.3 unusable and makes ``methods::lvf_model`` fall back to the kit rule with its reason. On the kit's own mismatch (run 741773d) the two-unknown fit gives k within 4.6% of 1 with bootstrap intervals inside ±15% in both libraries, so the committed LVF would use the kit-shaped rule with them. The LVF that reads them is pending as ``unbuilt:rule/lvf-sigma-l-fixed`` and the other methods as ``unbuilt:method/comparison``.
    * - 28
      - The tables of cells with a series stack held an arbitrary input history. hd xor2_1 B (when A) cell_rise at 0.01 ns and 0.5 fF is 76.59 ps in the table, the deck's 0.225 ns gap, against 83.41 ps from DC, and 11 of the 30 timing groups could not be reproduced at their grid corners by a run from DC within 1%.
      - high

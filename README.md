@@ -1,6 +1,6 @@
 # lucidring
 
-lucidring characterises six cells of sky130_fd_sc_hd (inv_1, nand2_2, a21oi_1, mux2_1, xor2_1 and buf_8) and their sky130_fd_sc_hdll twins from the kit cells' own layouts, extracted with `signoff extract`. It simulates them in ngspice 45 and writes its own NLDM Liberty files, which OpenSTA and Yosys read and `signoff` judges. LVF tables will follow. From the same cells it builds seven-stage ring oscillators, compares their periods with Eq. (1) of *Inhomogeneous Ring Oscillator for Within-Die Variability and RTN Characterization*, computes the frequency sensitivity of every transistor of three extraction rings after Eq. (5), checks the sigma that Eq. (6) predicts against an injected Monte Carlo, and recovers sigma VthN, sigma VthP and sigma L from the ring frequency sigmas by generalised least squares. Every number in its libraries and reports comes from its own ngspice runs.
+lucidring characterises six cells of sky130_fd_sc_hd (inv_1, nand2_2, a21oi_1, mux2_1, xor2_1 and buf_8) and their sky130_fd_sc_hdll twins from the kit cells' own layouts, extracted with `signoff extract`. It simulates them in ngspice 45 and writes its own NLDM Liberty files, which OpenSTA and Yosys read and `signoff` judges. LVF tables will follow. From the same cells it builds seven-stage ring oscillators, compares their periods with Eq. (1) of *Inhomogeneous Ring Oscillator for Within-Die Variability and RTN Characterization*, computes the frequency sensitivity of every transistor of three extraction rings after Eq. (5), checks the sigma that Eq. (6) predicts against an injected Monte Carlo, recovers sigma VthN, sigma VthP and sigma L from the ring frequency sigmas by generalised least squares, and fits the kit's own mismatch for the k_N and k_P of its LVF model. Every number in its libraries and reports comes from its own ngspice runs.
 
 The libraries are written for a library and timing team. A shuttle team will later match ring silicon against the ring periods and sensitivities, so the ring reports also give the rings on the kit's plain netlists and on a stress view. The method is described in *lucidring architecture* and the design review.
 
@@ -30,19 +30,18 @@ Two commands do the work:
 | `make` | the whole study, with the sign-off of the committed libraries and the histograms of their table errors | the committed libraries in `liberty/` and the committed reports in `reports/` |
 | `make test` | the tests, whose last line reads "N passed, N failed, N listed misses" | `tests/work/` |
 
-A whole `make` of commit 31f1bc1 from an empty cache took 11,269 s on two cores (`taskset -c 6,7`, with other runs on the other cores). Every ngspice result is cached by the digest of its deck, so a second `make` runs no simulation. The extraction stage adds about 1.4 hours on two cores, estimated from the CPU time of its runs (*Extraction*, section Results). `make update` after a change to the sensitivity stage that left its decks as they were took 26 s on two cores (commit 85df37b), rerunning the sensitivity, Eq. (6) and Monte Carlo stages from the cache. `make test` runs the test files two at a time, each in its own process with its own cache and run folders, and prints each file's output whole when the file ends (`LUCIDRING_TEST_JOBS` sets another count). A test that fails today stands in `signoff/pending` as `miss:test/FILE/NAME` with its measured error. `make test` prints it as a listed miss and does not fail on it, but fails on any other failure and on a listed test that passes or does not run. An accuracy gate can't stand on the list.
+A whole `make` of commit 31f1bc1 from an empty cache took 11,269 s on two cores (`taskset -c 6,7`, with other runs on the other cores). Every ngspice result is cached by the digest of its deck, so a second `make` runs no simulation. The extraction stage adds about 5 hours on two cores, 1.4 hours for the injected cases and 3.6 hours for the kit's own mismatch, estimated from the CPU time of its runs (*Extraction*, sections Results and Kit mismatch). `make update` after a change to the sensitivity stage that left its decks as they were took 26 s on two cores (commit 85df37b), rerunning the sensitivity, Eq. (6) and Monte Carlo stages from the cache. `make test` runs the test files two at a time, each in its own process with its own cache and run folders, and prints each file's output whole when the file ends (`LUCIDRING_TEST_JOBS` sets another count). A test that fails today stands in `signoff/pending` as `miss:test/FILE/NAME` with its measured error. `make test` prints it as a listed miss and does not fail on it, but fails on any other failure and on a listed test that passes or does not run. An accuracy gate can't stand on the list.
 
-CI runs `.ci/run`, which calls `bin/setup`, runs `make sample` and `make test`, runs `signoff run` on every configuration in `signoff/`, runs `lucidring stale`, `lucidring gates` and `lucidring provenance`, draws the histograms into `build/reports/`, and prints the pending list. CI must end within 60 minutes on two cores, and the plan aims at 40. `.ci/run` of commit a863bb6 took 1,732 s on a clean clone with an empty HOME on two cores (`taskset -c 0,1`), with 888 tests passed and every configuration signed off, while a `make` ran on two other cores:
+CI runs `.ci/run`, which calls `bin/setup`, runs `make sample` and `make test`, runs `signoff run` on every configuration in `signoff/`, runs `lucidring stale`, `lucidring gates` and `lucidring provenance`, draws the histograms into `build/reports/`, and prints the pending list. CI must end within 60 minutes on two cores, and the plan aims at 40. `.ci/run` of commit d121ba9 took 1,919 s on a clean clone with an empty HOME on two cores (`taskset -c 0,1`), with 1,014 tests passed and every configuration signed off, while a Monte Carlo ran on the other six cores. `.ci/run` prints the time at which each phase starts:
 
-| Part of that run | Finished after |
+| Phase of that run | Started after |
 |---|---|
-| hd sample library (inv_1 and mux2_1 at tt_025C_1v80) | 5.9 min |
-| 1.2 V check libraries and the hdll sample | 7.9 min |
-| rings of inv_1 (both libraries) and mux2_1 (hd) | 9.6 min |
-| hd sensitivities at 0.90 and 1.80 V, 54 checks | 14.5 min |
-| Monte Carlo of the 6 gated comparisons of hd | 20.1 min |
-| `make test` (393 s, two files at a time) | 26.7 min |
-| four signoff runs, stale, gates, provenance, histograms, pending list | 28.9 min |
+| `bin/setup` | 0 s |
+| `make sample` (the sample libraries, their rings, the hd sensitivities and the gated Monte Carlo) | 0 s |
+| `make test` (500 s, two files at a time) | 1,148 s |
+| four `signoff run` (the faults of both sample configurations take 102 s each) | 1,648 s |
+| `lucidring stale`, `gates`, `provenance`, the histograms and the pending list | 1,905 s |
+| end | 1,919 s |
 
 ## A first look
 
@@ -70,7 +69,7 @@ The committed libraries are `liberty/lucidring_sky130_fd_sc_hd__tt_025C_1v80.lib
 | `reports/eq6.md` | the frequency sigma that Eq. (6) predicts for each ring, library and supply under each variation model |
 | `reports/montecarlo.md` | the injected Monte Carlo of the extraction rings against Eq. (6), with its histograms |
 | `reports/extraction_rows.md` and `config/extraction_rows.tcl` | the predicted linearisation error of every extraction ring and supply under each case, and the rows kept, generated by `lucidring extraction-rows` |
-| `reports/extraction.md` | the recovery of sigma VthN, sigma VthP and sigma L: the kept rows, the budget, and the recovered sigmas with their bootstrap |
+| `reports/extraction.md` | the recovery of sigma VthN, sigma VthP and sigma L: the kept rows, the budget, the recovered sigmas with their bootstrap, and the k_N and k_P of the kit's own mismatch |
 | `reports/histograms.md` | the error of every written timing table against the kit's own tables and against signoff's ngspice runs |
 
 The libraries are judged by `signoff run` on the four configurations in `signoff/`, two for the sample and two for the committed libraries. The last line of a run is its verdict, one of `SIGNOFF PASS`, `SIGNOFF OPEN`, `SIGNOFF PARTIAL`, `SIGNOFF FAIL` or `SIGNOFF ERROR`. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and it is not a sign-off.
@@ -102,7 +101,7 @@ You run a command as `tclsh bin/lucidring COMMAND`. `tclsh bin/lucidring help` l
 | `eq6` | predicts the frequency sigma after Eq. (6) | that of `sensitivity`, or seconds from the cache |
 | `montecarlo` | runs the injected Monte Carlo against Eq. (6) | 50 min for the whole sweep at the long window of commit 31f1bc1, about 4 min for the 6 gated comparisons of hd |
 | `extraction-rows` | chooses the extraction rows by the linearisation rule (a design step) | about 20 min on five workers, not timed on two |
-| `extraction` | recovers sigma VthN, VthP and L from the injected Monte Carlo of the kept rows | about 1.4 hours, estimated from the CPU time of its runs |
+| `extraction` | recovers sigma VthN, VthP and L from the injected Monte Carlo of the kept rows, and k_N and k_P from the kit's own mismatch | about 5 hours, estimated from the CPU time of its runs |
 | `quick` | the Monte Carlo of the gated comparisons with 50 samples | not timed |
 | `keep-sample` | copies the built sample libraries into `liberty/sample/` | seconds |
 | `bench` | times 13 points of hd inv_1 as decks of their own and as one batched deck | about 10 s |
