@@ -61,7 +61,7 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - Sigma L cannot be recovered at kit-like spreads. With sigma VthN near 30 mV and sigma L of 3 nm, L carries 3% to 7% of the INV-STD variance, so the standard error of sigma L² is 140% to 370%. The kit has no L mismatch at all.
      - high
      - An identifiability budget comes before the Monte Carlo, the recovery case uses spreads whose expected errors are all at most 5%, and sigma L from kit data is reported as unresolved.
-     - The budget of ``reports/extraction.md`` (run 14aacc5) fits 200 synthetic sets of each case and library before its Monte Carlo. At kit-like spreads (30 mV, 15 mV and 1 nm) it expects sigma L to miss 15% in 89% (hd) and 90.5% (hdll) of sets, and the kit-like fit left hdll sigma L unresolved and hd sigma L 78% high, which the report gives as reported figures. The recovery case injects 5 nm. ``budget-hand-check`` in ``tests/extraction.test`` holds the spread of one ring, one supply and one device to 1/√(2(N - 1)), 5.0%, within 4.0% to 6.2% (5.12% measured).
+     - The budget of ``reports/extraction.md`` (run 14aacc5) fits 200 synthetic sets of each case and library before its Monte Carlo. At kit-like spreads (30 mV, 15 mV and 1 nm) it expects sigma L to miss 15% in 89% (hd) and 90.5% (hdll) of sets, and the kit-like fit left hdll sigma L unresolved and hd sigma L 78% high, which the report gives as reported figures. The recovery case injects 5 nm. ``budget-hand-check`` in ``tests/extraction.test`` holds the spread of one ring, one supply and one device to 1/√(2(N - 1)), 5.0%, within 4.0% to 6.2% (5.12% in the ``.ci/run`` of commit 5eafcc5).
    * - 11
      - The area rule misses the kit nfet mismatch by 3 to 4 times. The kit gives a sigma delvto of 32 mV at 0.65/0.15 and 55 mV at 0.42/0.15, where 3.356 mV um ÷ √(W L) gives 10.7 and 13.4 mV.
      - high
@@ -226,7 +226,7 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - The recovery's budget depends on the estimator more than on the supplies. A fit that weights each row by its own variance and ignores the shared draws recovered hd sigma_VthP with a spread of 12% to 24% and sigma L at 1 nm with 70%, at two, four or ten supplies alike.
      - high
      - Generalised least squares with the sample row covariance and a model-error floor (row 23), and a budget found by fitting synthetic sets with the same estimator and shared draws. This is built (``extraction::fit`` and ``extraction::budget``).
-     - ``synthetic-recovery`` in ``tests/extraction.test`` draws one synthetic Monte Carlo of 200 samples under a fixed seed through the linear model of the committed sensitivities at the kept rows, with the draws of a ring shared by its supplies and the budget's model errors (the case ``tests/cases/extraction/recovery.tcl`` and its generator), and recovers every sigma of both libraries within 15% (worst hdll sigma L, -8.16%).
+     - ``synthetic-recovery`` in ``tests/extraction.test`` draws one synthetic Monte Carlo of 200 samples under a fixed seed through the linear model of the committed sensitivities at the kept rows, with the draws of a ring shared by its supplies and the budget's model errors (the case ``tests/cases/extraction/recovery.tcl`` and its generator), and recovers every sigma of both libraries within 15% (worst hdll sigma L, -8.16%, in the ``.ci/run`` of commit 5eafcc5).
    * - 22
      - CI could not hold the recovery, LVF and the mapped design. The run of commit f91568b spent 14.1 min on the NLDM sample, 13.5 min on sensitivities with 304 step and time-step checks and 9.3 min on 12 Monte Carlo comparisons, 48 min in all, and the recovery over the sweep is 6,000 ring runs a library.
      - high
@@ -236,7 +236,7 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - Generalised least squares with the sample covariance alone breaks on errors far below the project's tolerances. The 30-row correlation matrix has a condition number near 1e12, and a 1% error in each row's variance sent hd sigma_VthN to -2.4 times the truth and sigma L to -13 times.
      - high
      - A model-error floor of at least 2% of each row on the covariance's diagonal, a budget with errors as large as the measured paired errors and the sensitivity tolerances, and a recovery case whose sigma L the budget resolves. This is built. In ``reports/extraction.md`` (run 14aacc5) the recovery case came back within 15% for five of the six sigmas, and hd sigma_VthP 18.28% high, a listed miss. Its bootstrap interval (10.36 mV to 13.14 mV) excludes the truth, and so does that of hd sigma L, so the error is systematic: the kept hd INV-STD rows at 1.40 V to 1.60 V measured +5.1% to +7.2% paired error in the linearity run where the rule predicted at most +4.5%, and the budget's model errors come from the 1 nm Eq. (6) Monte Carlo. The budget itself expected a 12% miss chance for hd sigma_VthP and 10.5% for hdll sigma L, past the 5% limit, and both stand in ``signoff/pending``.
-     - ``fit-robust-inv_std``, ``fit-robust-npass_i`` and ``fit-robust-ppass_i`` in ``tests/extraction.test`` move one row's sigma by 1% and hold every recovered sigma within 2% (largest move 1.36%, hdll sigma L when the INV-STD row at 1.30 V moves), and ``fit-unequal-errors-*`` hold the fit to the row with the smaller error in both orders.
+     - ``fit-robust-inv_std``, ``fit-robust-npass_i`` and ``fit-robust-ppass_i`` in ``tests/extraction.test`` move one row's sigma by 1% and hold every recovered sigma within 2% (largest move 1.36%, hdll sigma L when the INV-STD row at 1.30 V moves, in the ``.ci/run`` of commit 5eafcc5), and ``fit-unequal-errors-*`` hold the fit to the row with the smaller error in both orders.
    * - 24
      - Two rules for a recovery miss contradicted each other. CI failed on a recovered sigma outside 15% and also let it stand as a listed miss.
      - medium
@@ -256,7 +256,7 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - The two-unknown fit of k_N and k_P with sigma L fixed at 0 has a singular covariance, because the INV-STD block has rank 3, and the unfloored fit returned k near 0, which would write near-zero ``ocv_sigma`` tables.
      - high
      - The same floored estimator. LVF uses k_N and k_P only where each is resolved, within 15% of 1, with a bootstrap interval inside ±15%, and otherwise the kit rule, said in the library's header. This is not built yet.
-     - The floored estimator is built (row 23). ``two-unknown-synthetic`` in ``tests/methods.test`` fits 200 synthetic sets of the hd rings under the kit rule with sigma L fixed at 0 and the measured paired errors, and recovers k_N and k_P within 15% in 100% and 98.5% of them. ``usable-k-0.3`` marks a k of 0.3 unusable and makes ``methods::lvf_model`` fall back to the kit rule with its reason. On the kit's own mismatch (run 741773d) the two-unknown fit gives k within 4.6% of 1 with bootstrap intervals inside ±15% in both libraries, so the committed LVF would use the kit-shaped rule with them. The LVF that reads them is pending as ``unbuilt:rule/lvf-sigma-l-fixed`` and the other methods as ``unbuilt:method/comparison``.
+     - The floored estimator is built (row 23). ``two-unknown-synthetic`` in ``tests/methods.test`` fits 200 synthetic sets of the hd rings under the kit rule with sigma L fixed at 0 and the measured paired errors, and recovers k_N and k_P within 15% in 100% and 98.5% of them (``.ci/run`` of commit 5eafcc5). ``usable-k-0.3`` marks a k of 0.3 unusable and makes ``methods::lvf_model`` fall back to the kit rule with its reason. On the kit's own mismatch (run 741773d) the two-unknown fit gives k within 4.6% of 1 with bootstrap intervals inside ±15% in both libraries, so the committed LVF would use the kit-shaped rule with them. The LVF that reads them is pending as ``unbuilt:rule/lvf-sigma-l-fixed`` and the other methods as ``unbuilt:method/comparison``.
    * - 28
      - The tables of cells with a series stack held an arbitrary input history. hd xor2_1 B (when A) cell_rise at 0.01 ns and 0.5 fF is 76.59 ps in the table, the deck's 0.225 ns gap, against 83.41 ps from DC, and 11 of the 30 timing groups could not be reproduced at their grid corners by a run from DC within 1%.
      - high

@@ -32,16 +32,16 @@ Two commands do the work:
 
 A whole `make` of commit 31f1bc1 from an empty cache took 11,269 s on two cores (`taskset -c 6,7`, with other runs on the other cores). Every ngspice result is cached by the digest of its deck, so a second `make` runs no simulation. The extraction stage adds about 5 hours on two cores, 1.4 hours for the injected cases and 3.6 hours for the kit's own mismatch, estimated from the CPU time of its runs (*Extraction*, sections Results and Kit mismatch). `make update` after a change to the sensitivity stage that left its decks as they were took 26 s on two cores (commit 85df37b), rerunning the sensitivity, Eq. (6) and Monte Carlo stages from the cache. `make test` runs the test files two at a time, each in its own process with its own cache and run folders, and prints each file's output whole when the file ends (`LUCIDRING_TEST_JOBS` sets another count). A test that fails today stands in `signoff/pending` as `miss:test/FILE/NAME` with its measured error. `make test` prints it as a listed miss and does not fail on it, but fails on any other failure and on a listed test that passes or does not run. An accuracy gate can't stand on the list.
 
-CI runs `.ci/run`, which calls `bin/setup`, runs `make sample` and `make test`, runs `signoff run` on every configuration in `signoff/`, runs `lucidring stale`, `lucidring gates` and `lucidring provenance`, draws the histograms into `build/reports/`, and prints the pending list. CI must end within 60 minutes on two cores, and the plan aims at 40. `.ci/run` of commit d121ba9 took 1,919 s on a clean clone with an empty HOME on two cores (`taskset -c 0,1`), with 1,014 tests passed and every configuration signed off, while a Monte Carlo ran on the other six cores. `.ci/run` prints the time at which each phase starts:
+CI runs `.ci/run`, which calls `bin/setup`, runs `make sample` and `make test`, runs `signoff run` on every configuration in `signoff/`, runs `lucidring stale`, `lucidring gates` and `lucidring provenance`, draws the histograms into `build/reports/`, and prints the pending list. CI must end within 60 minutes on two cores, and the plan aims at 40. `.ci/run` of commit 5eafcc5 took 1,708 s on a clean clone with an empty HOME on two cores (`taskset -c 0,1`) of an otherwise idle machine, with 1,025 tests passed and every configuration signed off. `.ci/run` prints the time at which each phase starts:
 
 | Phase of that run | Started after |
 |---|---|
 | `bin/setup` | 0 s |
 | `make sample` (the sample libraries, their rings, the hd sensitivities and the gated Monte Carlo) | 0 s |
-| `make test` (500 s, two files at a time) | 1,148 s |
-| four `signoff run` (the faults of both sample configurations take 102 s each) | 1,648 s |
-| `lucidring stale`, `gates`, `provenance`, the histograms and the pending list | 1,905 s |
-| end | 1,919 s |
+| `make test` (539 s, two files at a time) | 1,006 s |
+| four `signoff run` (the faults of the two sample configurations take 52 s and 58 s) | 1,545 s |
+| `lucidring stale`, `gates`, `provenance`, the histograms and the pending list | 1,698 s |
+| end | 1,708 s |
 
 ## A first look
 

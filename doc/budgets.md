@@ -39,7 +39,7 @@ CI must end within 60 minutes on two cores. The CI run that landed commit ed5182
 
 Other work ran on the machine's other cores during part of that run (a `make` of the next commit while the hdll libraries were built, and a test run during `make test`). The same phases took 44.5 min to the end of `make sample` in a run of commit 2cf1cc9 with six other ngspice processes on the machine, against 40.7 min here, so such load moves the figures by about a tenth. Against the `.ci/run` of commit ed51825, the window step cut the 1.2 V check libraries from 2.7 min (hd) and 1.3 min (hdll) to 1.3 and 1.0 min, while at tt_025C_1v80 the mux2_1 decks are bound by their expected edges and took as long as before (the hd sample library 6.4 min in both). The nominal sweep cut the ring runs that give the sensitivity decks their periods from about 5 min to 2 min. `make test` took 434 s two files at a time, where its files took 588 s one after another in the `.ci/run` of commit ed51825.
 
-With xor2_1 and buf_8 in the committed libraries, `.ci/run` took 2,869 s on a clean clone of commit 058a8eb, on two cores of an otherwise idle machine, with 763 tests passed, all four configurations signed off, the histograms drawn and both committed libraries current. Its sample libraries were written after 14.6 min, its rings after 16.8 min, its sensitivities after 29.4 min and its Monte Carlo after 39.0 min, and `make test` took 395 s. The sample of one library where the libraries share a mechanism (inv_1 of both libraries, mux2_1 of hd, the extraction rings of hd) and the checks of the devices that carry at least 1% of a gated comparison's variance brought `make sample` from 39.0 min to 20.1 min and the whole `.ci/run` to 1,732 s in the run of commit a863bb6. With the extraction's tests, which run no ngspice (`tests/extraction.test` and `tests/methods.test`, whose 200 synthetic two-unknown sets take about 2.5 min), `.ci/run` of commit d121ba9 took 1,919 s on two cores while a Monte Carlo ran on the other six, and the user guide, *lucidring*, gives its phases.
+With xor2_1 and buf_8 in the committed libraries, `.ci/run` took 2,869 s on a clean clone of commit 058a8eb, on two cores of an otherwise idle machine, with 763 tests passed, all four configurations signed off, the histograms drawn and both committed libraries current. Its sample libraries were written after 14.6 min, its rings after 16.8 min, its sensitivities after 29.4 min and its Monte Carlo after 39.0 min, and `make test` took 395 s. The sample of one library where the libraries share a mechanism (inv_1 of both libraries, mux2_1 of hd, the extraction rings of hd) and the checks of the devices that carry at least 1% of a gated comparison's variance brought `make sample` from 39.0 min to 20.1 min and the whole `.ci/run` to 1,732 s in the run of commit a863bb6. With the extraction's tests, which run no ngspice (`tests/extraction.test` and `tests/methods.test`, whose 200 synthetic two-unknown sets took 91 s in the `.ci/run` of commit 5eafcc5), `.ci/run` of commit d121ba9 took 1,919 s on two cores while a Monte Carlo ran on the other six, and that of commit 5eafcc5 took 1,708 s on an otherwise idle machine, whose phases the user guide, *lucidring*, gives.
 
 ## Index search and the whole study
 

@@ -51,7 +51,7 @@ The study compares three methods, each on the injected truth and on the kit's ow
 | single | the same three rings | one supply |
 | homogeneous | INV-STD and the homogeneous rings of the other five cells | the whole allowed sweep |
 
-`methods::rows` keeps a method's rows and fails where they are too few for its unknowns. On kit data the truth is the kit-shaped rule with k_N = k_P = 1 and sigma L = 0, and the committed LVF model is the two-unknown fit of k_N and k_P with sigma L fixed at 0, by the same floored estimator. `methods::usable` marks a k usable only where it is resolved, lies within 15% of 1 and has a bootstrap interval inside ±15%, and `methods::lvf_model` falls back to the kit rule otherwise and says why. `tests/methods.test` recovers k_N and k_P to 0.1% from noise-free kit-shaped rows, holds 200 synthetic sets of the hd rings under the kit rule with the measured paired errors to k within 15% in at least 95% of sets (`tests/cases/extraction/kit.tcl` and its generator), and marks a k of 0.3 unusable. The single-supply and homogeneous-only methods have not been run yet, and `signoff/pending` holds them.
+`methods::rows` keeps a method's rows and fails where they are too few for its unknowns. On kit data the truth is the kit-shaped rule with k_N = k_P = 1 and sigma L = 0, and the committed LVF model is the two-unknown fit of k_N and k_P with sigma L fixed at 0, by the same floored estimator. `methods::usable` marks a k usable only where it is resolved, lies within 15% of 1 and has a bootstrap interval inside ±15%, and `methods::lvf_model` falls back to the kit rule otherwise and says why. `tests/methods.test` recovers k_N and k_P to 0.1% from noise-free kit-shaped rows, holds 200 synthetic sets of the hd rings under the kit rule with the measured paired errors to k within 15% in at least 95% of sets (`tests/cases/extraction/kit.tcl`, written by `tests/cases/extraction/generate.tcl kit`), and marks a k of 0.3 unusable. The single-supply and homogeneous-only methods have not been run yet, and `signoff/pending` holds them.
 
 ## Kit mismatch
 
