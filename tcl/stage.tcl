@@ -110,8 +110,8 @@ namespace eval stage {
         extraction {
             reports {reports/extraction.md}
             reads {sensitivity kit-sigma montecarlo extraction-rows}
-            tcl {kit deck cache measure pool table ring sensitivity variation eq6 montecarlo extraction}
-            templates {ring_runs}
+            tcl {kit deck cache measure pool table ring sensitivity variation eq6 montecarlo extraction methods}
+            templates {ring_runs kit_rings}
             config {extraction montecarlo seeds sweep variation/*}
             files {cells/*.spice config/extraction_rows.tcl}
             extracted 1
