@@ -1,7 +1,7 @@
 Design review
 =============
 
-Rows 1 to 11 of this table hold the findings of *Design review of the first plan*, rows 12 to 16 those of its *Review of the change after the first landing*, rows 17 to 20 those of its *Review of the change after the third landing*, rows S1 to S4 hold the cases of *Cases from a second review of the plan*, rows R1 to R3 hold the finds of a check of the inv_1 sample libraries at review, which drew 20 random points inside each table and simulated them directly, rows T1 to T5 hold what the sensitivity and Monte Carlo runs found, rows T6 to T9 hold what the move to the extracted layouts found, and rows T10 and T11 hold the rising-edge gap to the kit's tables and the noise of the small sensitivities, rows T12 to T14 hold a fault of the job pool found while the indexes were searched, a false stop of the outlier check on hd nand2_2 and the pin capacitance that Eq. (1) of the nand2_2 ring needs, row T15 holds the cost of the long settling windows of mux2_1, rows 21 to 27 hold the findings of *Review of the change after issues 11, 12 and 18*, rows 28 to 33 those of its *Finding of the held-out check after issues 11, 12 and 18*, and rows P1 to P9 hold the cases of a newcomer's probe of bad input and failure handling on a clean clone. For each one you can find its severity, its fix and the test or run that covers it, and where a part is not built yet the last column names the test that will cover it and its row key in ``signoff/pending``.
+Rows 1 to 11 of this table hold the findings of *Design review of the first plan*, rows 12 to 16 those of its *Review of the change after the first landing*, rows 17 to 20 those of its *Review of the change after the third landing*, rows S1 to S4 hold the cases of *Cases from a second review of the plan*, rows R1 to R3 hold the finds of a check of the inv_1 sample libraries at review, which drew 20 random points inside each table and simulated them directly, rows T1 to T5 hold what the sensitivity and Monte Carlo runs found, rows T6 to T9 hold what the move to the extracted layouts found, and rows T10 and T11 hold the rising-edge gap to the kit's tables and the noise of the small sensitivities, rows T12 to T14 hold a fault of the job pool found while the indexes were searched, a false stop of the outlier check on hd nand2_2 and the pin capacitance that Eq. (1) of the nand2_2 ring needs, row T15 holds the cost of the long settling windows of mux2_1, rows 21 to 27 hold the findings of *Review of the change after issues 11, 12 and 18*, rows 28 to 33 those of its *Finding of the held-out check after issues 11, 12 and 18*, rows P1 to P9 hold the cases of a newcomer's probe of bad input and failure handling on a clean clone, and row D1 holds a check of the documents against ngspice's modes and the pending list. For each one you can find its severity, its fix and the test or run that covers it, and where a part is not built yet the last column names the test that will cover it and its row key in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -332,3 +332,8 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - low
      - The header names the extracted layouts of the kit library's cells, Magic and ``signoff extract``, and the models. This is built.
      - ``header-netlists`` and ``header-committed`` in ``tests/index.test``.
+   * - D1
+     - No document named ngspice's mode; under hsa the hdll pMOS, on a bin edge, binds another bin. Two pending rows hid misses; a range clause was false.
+     - low
+     - *Kit views* names it; the rows give the misses.
+     - Documents only.

@@ -51,6 +51,6 @@ The sizes and flavours were chosen by `lucidring sizing`, which sweeps the candi
 
 ## Range study
 
-`lucidring range` sweeps the three extraction rings of both libraries from 1.95 V down to 0.80 V in 0.05 V steps at tt, ss and ff, until each stops. At every supply up to the corner's own (1.80 V at tt, 1.44 V at ss, 1.95 V at ff) the ring is run again with its sensitive devices shifted by four kit sigmas toward the slow side (an nMOS delvto up, a pMOS delvto down, each sigma divided by the root of the card's fingers), with the nominal period as the expected one. A ring stops when its crossings do not show within the retried windows, so a shifted ring more than about 45 times slower than the nominal one counts as stopped, or when its measured node swings less than 80% of the supply.
+`lucidring range` sweeps the three extraction rings of both libraries from 1.95 V down to 0.80 V in 0.05 V steps at tt, ss and ff, until each stops. At every supply up to the corner's own (1.80 V at tt, 1.44 V at ss, 1.95 V at ff) the ring is run again with its sensitive devices shifted by four kit sigmas toward the slow side (an nMOS delvto up, a pMOS delvto down, each sigma divided by the root of the card's fingers), with the nominal period as the expected one. A ring stops when its crossings do not show within the retried windows, or when its measured node swings less than 80% of the supply.
 
-The range rule allows a supply when the nominal ring oscillates there and at every supply above it up to the corner's own, when it still oscillates 0.1 V lower with no supply in between where it stopped, and when the shifted ring oscillates there and at every supply above it. The lowest allowed supply at tt is written in `config/sweep.tcl`, and `lucidring range` fails when the study and that file disagree. `ring::check_supply` refuses any supply outside the allowed sweep. The ranges at ss and ff are reported for the shuttle team in `reports/ring_range.md`, with each ring's period, the slow stage's share of the period and the shifted ring's slowdown at every supply.
+The range rule allows a supply when the nominal ring oscillates there and at every supply above it up to the corner's own, when it still oscillates 0.1 V lower with no supply in between where it stopped, and when the shifted ring oscillates there and at every supply above it. The lowest allowed supply at tt is written in `config/sweep.tcl`, and `lucidring range` fails when the study and that file disagree. `ring::check_supply` refuses any supply outside the allowed sweep. The ranges at ss and ff are reported for the shuttle team in `reports/ring_range.md`, with each ring's period, the slow stage's share of the period and the shifted ring's slowdown at every supply. The hdll figures at ss and ff depend on the pMOS bin (see *Kit views*).

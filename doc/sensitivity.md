@@ -5,7 +5,7 @@
 | Parameter | How the step is applied |
 |---|---|
 | Vth | `alter @m.<instance>.m<model>[delvto]` to the instance's own value plus the step; the deck reads the own value first, because pfet_01v8_hvt carries a non-zero one |
-| L | `altermod @<instance>:<bin>[xl]` to the own value plus the step, on the instance's own model copy; `l` itself is never changed, because the devices sit at the smallest bin |
+| L | `altermod @<instance>:<bin>[xl]` to the own value plus the step, on the instance's own model copy; `l` itself is never changed, because the hd devices sit at the smallest bin, where a shorter drawn length has no model, and the hdll pMOS sits on a bin edge (see *Kit views*) |
 
 The model bin of each device is found by a probe deck that asks every bin of the device's model for its `lmin`, and only the bin that ngspice chose answers. The probe's result is cached with the deck, which holds the netlist. INV-STD has seven equal stages, so only stage 1 is perturbed and its sensitivities stand for each stage. Every device of the NPASS-I and PPASS-I rings is perturbed. In the extracted netlists every finger is its own device, so each finger has its own sensitivity. A card with `m=k`, as in the plain hdll netlists and test `card-fingers`, is one ngspice device, so its step moves all k fingers and its sensitivity is that of the card.
 
