@@ -14,13 +14,16 @@ cload out 0 ${load}
 set num_threads=1
 set numdgt=10
 * The charge tolerance of the time-step control is the default 1e-14 C, more than the
-* charge a small cell moves in an edge; at 1e-18 C the supply and pin charges converge
-option method=gear reltol=1e-5 chgtol=1e-18
+* charge a small cell moves in an edge; at 1e-18 C the supply and pin charges converge.
+* The inner node of a series stack settles at the DC operating point where leakage meets
+* gmin, so gmin is set here.
+option method=gear reltol=1e-5 chgtol=1e-18 gmin=1e-12
 
-* Runs, one for each load, each with its own ramp timing, step and window.
-* Every run prints the time it reached, so a run cut short is never taken for
-* one whose output did not settle, and prints its figures only where the
-* output settled at both window ends.
+* Runs, one for each load and input edge, each a transient of its own from the DC
+* operating point of its initial input level, with its own ramp timing, step and window.
+* Every run prints the time it reached, so a run cut short is never taken for one whose
+* output did not settle, and prints its figures only where the output settled at its
+* window's end.
 ${runs}
 
 * Static supply power at each input level, for the leakage of each window.

@@ -326,7 +326,8 @@ proc nldm::arc_values {context arc state} {
     return [list $values $edges]
 }
 
-# Build the job of one arc, side state and grid point in a deck of its own
+# Build the job of one arc, side state and grid point in a deck of its own, whose two input
+# edges are each a run of its own from the DC operating point of its initial input level
 proc nldm::arc_job {context arc state slew load {settle_factor 1}} {
     set window [window [dict get $context header] $slew $load]
     if {$settle_factor != 1} {
@@ -341,8 +342,9 @@ proc nldm::arc_job {context arc state slew load {settle_factor 1}} {
         retry [settle_retry $context] edges $edges]
 }
 
-# Build the batched job of one arc, side state and slew: one run for each entry of a list
-# of loads, each a load and the factor on its first settling time
+# Build the batched job of one arc, side state and slew: for each entry of a list of loads,
+# each a load and the factor on its first settling time, one run with the input rising and
+# one with it falling, each from the DC operating point of its initial input level
 proc nldm::batch_job {context arc state slew loads} {
     if {![llength $loads]} {
         error "nldm: a batched arc job needs at least one load"
@@ -354,7 +356,10 @@ proc nldm::batch_job {context arc state slew loads} {
         lassign $pair load factor
         set window [window $header $slew $load]
         set settle [expr {$factor * [dict get $window settle]}]
-        lappend run_list [dict create load $load step [window_step $window $settle] settle $settle]
+        set step [window_step $window $settle]
+        foreach input {1 2} {
+            lappend run_list [dict create load $load step $step settle $settle input $input]
+        }
     }
 
     # The ramps depend on the slew alone, so every run shares them
@@ -375,7 +380,7 @@ proc nldm::batch_job {context arc state slew loads} {
     dict set retry refill nldm::fill_runs
     return [dict create name [job_name $context $arc $state runs $slew] template arc_runs \
         values [fill_runs $values] expect $expect optional {delay_* slew_* supply_* swing_*} \
-        runs $runs run_expect {delay_1 slew_1 supply_1 swing_1 delay_2 slew_2 supply_2 swing_2} \
+        runs $runs run_expect {delay slew supply swing} \
         retry $retry edges $edges state $state]
 }
 
@@ -395,75 +400,75 @@ proc nldm::fill_runs {values} {
     set lines {}
     for {set number 1} {$number <= $count} {incr number} {
         set run [run_values $values $number]
-        foreach key {load step start rise_end second fall_end stop finish input_rise input_fall derate
-                     settle_limit edge_1 edge_2 output_1 output_2 lower_1 lower_2 upper_1 upper_2 final_1 final_2} {
+        foreach key {load step start input derate settle_limit} {
             set $key [dict get $run $key]
         }
-        set ramp "0 0 $start 0 $rise_end $vdd $second $vdd $fall_end 0"
+        foreach key {end stop finish edge output lower upper final} {
+            set $key [dict get $run ${key}_$input]
+        }
+        if {$input == 1} {
+            set ramp "0 0 $start 0 $end $vdd"
+            set crossing "v(in)=[dict get $run input_rise] rise=1"
+            set label "input rising from the DC operating point of its input low"
+        } else {
+            set ramp "0 $vdd $start $vdd $end 0"
+            set crossing "v(in)=[dict get $run input_fall] fall=1"
+            set label "input falling from the DC operating point of its input high"
+        }
         if {$number == 1} {
             dict set values ramp $ramp
             dict set values load $load
         }
         set tag _r$number
-        lappend lines "" "* Run $number, load $load" \
+        lappend lines "" "* Run $number, load $load, $label" \
             "alter cload $load" \
             "alter @vin\[pwl\] = \[ $ramp \]" \
             "tran $step $finish 0 $step" \
             "let reached$tag = time\[length(time)-1\]" \
             "let window$tag = $finish" \
             "print reached$tag window$tag" \
-            "meas tran in_1$tag when v(in)=$input_rise rise=1" \
-            "meas tran out_1$tag when v(out)=$output_1 $edge_1=1" \
-            "meas tran lower_1$tag when v(out)=$lower_1 $edge_1=1" \
-            "meas tran upper_1$tag when v(out)=$upper_1 $edge_1=1" \
-            "meas tran charge_1$tag integ i(vdd) from=$start to=$second" \
-            "meas tran begin_1$tag find v(out) at=$start" \
-            "meas tran end_1$tag find v(out) at=$second" \
-            "meas tran in_2$tag when v(in)=$input_fall fall=1 td=$second" \
-            "meas tran out_2$tag when v(out)=$output_2 $edge_2=1 td=$second" \
-            "meas tran lower_2$tag when v(out)=$lower_2 $edge_2=1 td=$second" \
-            "meas tran upper_2$tag when v(out)=$upper_2 $edge_2=1 td=$second" \
-            "meas tran charge_2$tag integ i(vdd) from=$second to=$stop" \
-            "meas tran end_2$tag find v(out) at=$stop" \
-            "let settle_1$tag = abs(end_1$tag - $final_1)" \
-            "let settle_2$tag = abs(end_2$tag - $final_2)" \
-            "if settle_1$tag < $settle_limit" \
-            "  if settle_2$tag < $settle_limit" \
-            "    let delay_1$tag = out_1$tag - in_1$tag" \
-            "    let delay_2$tag = out_2$tag - in_2$tag" \
-            "    let slew_1$tag = abs(upper_1$tag - lower_1$tag) / $derate" \
-            "    let slew_2$tag = abs(upper_2$tag - lower_2$tag) / $derate" \
-            "    let supply_1$tag = -$vdd * charge_1$tag" \
-            "    let supply_2$tag = -$vdd * charge_2$tag" \
-            "    let swing_1$tag = end_1$tag - begin_1$tag" \
-            "    let swing_2$tag = end_2$tag - end_1$tag" \
-            "    print delay_1$tag slew_1$tag supply_1$tag swing_1$tag delay_2$tag slew_2$tag supply_2$tag swing_2$tag" \
-            "  end" \
+            "meas tran cross_in$tag when $crossing" \
+            "meas tran cross_out$tag when v(out)=$output $edge=1" \
+            "meas tran lower$tag when v(out)=$lower $edge=1" \
+            "meas tran upper$tag when v(out)=$upper $edge=1" \
+            "meas tran charge$tag integ i(vdd) from=$start to=$stop" \
+            "meas tran first$tag find v(out) at=$start" \
+            "meas tran last$tag find v(out) at=$stop" \
+            "let settle$tag = abs(last$tag - $final)" \
+            "if settle$tag < $settle_limit" \
+            "  let delay$tag = cross_out$tag - cross_in$tag" \
+            "  let slew$tag = abs(upper$tag - lower$tag) / $derate" \
+            "  let supply$tag = -$vdd * charge$tag" \
+            "  let swing$tag = last$tag - first$tag" \
+            "  print delay$tag slew$tag supply$tag swing$tag" \
             "end" \
             "destroy all"
     }
     dict set values runs [join $lines \n]
 
-    # Name the load of a deck of one run, and the count of a longer one
+    # Name the load of a deck of one load, and the count of a longer one
     set slew [dict get $values slew]
-    if {$count == 1} {
+    set loads [lsort -unique -real [lmap run [dict get $values run_list] {dict get $run load}]]
+    if {[llength $loads] == 1} {
         dict set values title "[dict get $values label], slew $slew load [dict get $values load]"
     } else {
-        dict set values title "[dict get $values label], slew $slew, $count loads"
+        dict set values title "[dict get $values label], slew $slew, [llength $loads] loads"
     }
     return $values
 }
 
-# Place the two edges of a deck from its ramps and settling time
+# Place the runs of the two input edges from the ramps and the settling time: edge 1 rises
+# and edge 2 falls, each from the start, and each window ends a settling time after its ramp
 proc nldm::timing_values {values} {
     set settle [dict get $values settle]
-    dict set values rise_end [expr {[dict get $values start] + [dict get $values rise]}]
-    dict set values second [expr {[dict get $values rise_end] + $settle}]
-    dict set values fall_end [expr {[dict get $values second] + [dict get $values fall]}]
-    dict set values stop [expr {[dict get $values fall_end] + $settle}]
+    set start [dict get $values start]
+    foreach number {1 2} ramp {rise fall} {
+        dict set values end_$number [expr {$start + [dict get $values $ramp]}]
+        dict set values stop_$number [expr {[dict get $values end_$number] + $settle}]
 
-    # Run a little past the last measurement, which ngspice refuses at the very end
-    dict set values finish [expr {[dict get $values stop] + 0.01 * $settle}]
+        # Run a little past the last measurement, which ngspice refuses at the very end
+        dict set values finish_$number [expr {[dict get $values stop_$number] + 0.01 * $settle}]
+    }
     return $values
 }
 
@@ -495,19 +500,20 @@ proc nldm::state_label {state} {
     return [join [lmap {pin value} $sides {string cat $pin = $value}] ,]
 }
 
-# Turn a job's printed figures into the two output edges
+# Turn a job's printed figures into its output edges: both edges of a deck of one point, or
+# the one edge of a run of a batched deck, whose figures run_results names by its input edge
 proc nldm::edge_results {job results} {
     set values [dict get $job values]
     set vdd [dict get $values vdd]
     set load [dict get $values load]
+    set start [dict get $values start]
 
     # Edge 1 ends with the input high and edge 2 with it low
-    set windows [list [expr {[dict get $values second] - [dict get $values start]}] \
-        [expr {[dict get $values stop] - [dict get $values second]}]]
-    set statics [list [dict get $results static_high] [dict get $results static_low]]
     set out [dict create]
-    foreach number {1 2} edge [dict get $job edges] window $windows static $statics {
-        set energy [expr {[dict get $results supply_$number] - $static * $window}]
+    foreach number {1 2} edge [dict get $job edges] static {static_high static_low} {
+        if {![dict exists $results delay_$number]} continue
+        set window [expr {[dict get $values stop_$number] - $start}]
+        set energy [expr {[dict get $results supply_$number] - [dict get $results $static] * $window}]
 
         # Take out what the supply gave the load, from the output's own swing
         if {$edge eq "rise"} {
@@ -515,6 +521,9 @@ proc nldm::edge_results {job results} {
         }
         dict set out $edge [dict create delay [dict get $results delay_$number] \
             slew [dict get $results slew_$number] energy $energy]
+    }
+    if {![dict size $out]} {
+        error "nldm: job [dict get $job name] gives no output edge"
     }
     return $out
 }
@@ -525,7 +534,11 @@ proc nldm::finer_step {job results} {
     set values [dict get $job values]
     set step [dict get $values step]
     set derate [dict get $values derate]
-    set span [expr {min([dict get $results slew_1], [dict get $results slew_2]) * $derate}]
+    set slews [lmap number {1 2} {expr {[dict exists $results slew_$number] ? [dict get $results slew_$number] : [continue]}}]
+    if {![llength $slews]} {
+        error "nldm: no slew to judge the step of [expr {[dict exists $job name] ? [dict get $job name] : {a job}}] by"
+    }
+    set span [expr {[tcl::mathfunc::min {*}$slews] * $derate}]
     if {$span >= $span_steps * $step} {
         return ""
     }
@@ -611,16 +624,22 @@ proc nldm::run_job {job number} {
         edges [dict get $job edges]]
 }
 
-# Return the figures of one run of a batched arc job under the names of a deck of its own,
-# with the number of longer settling times that the run needed. The pool retries a deck of
+# Return the figures of one run of a batched arc job under the names of its input edge in a
+# deck of one point (delay_1 for the rising input, delay_2 for the falling one), with the
+# number of longer settling times that the run needed. The pool retries a deck of
 # one run as a whole, so its count is the deck's own.
 proc nldm::run_results {job results number} {
     set out [dict create static_high [dict get $results static_high] static_low [dict get $results static_low]]
+    set runs [dict get $job values run_list]
+    if {$number < 1 || $number > [llength $runs]} {
+        error "nldm: job [dict get $job name] has no run $number"
+    }
+    set input [dict get [lindex $runs $number-1] input]
     foreach name [dict get $job run_expect] {
         if {![dict exists $results ${name}_r$number]} {
             error "nldm: run $number of job [dict get $job name] gives no $name"
         }
-        dict set out $name [dict get $results ${name}_r$number]
+        dict set out ${name}_$input [dict get $results ${name}_r$number]
     }
     if {[dict exists $results tries_r$number]} {
         dict set out tries [dict get $results tries_r$number]
@@ -674,6 +693,7 @@ proc nldm::run_batches {jobs} {
 
     # Rerun alone with a finer step each run whose output edge held too few steps
     set singles {}
+    set owners [dict create]
     foreach job $jobs {
         set name [dict get $job name]
         for {set number 1} {$number <= [dict get $job runs]} {incr number} {
@@ -689,12 +709,14 @@ proc nldm::run_batches {jobs} {
             dict set single values [fill_runs $values]
             dict set single name "[dict get $single name]/finer"
             lappend singles [list $name $number $used $single]
+            dict set owners $name $job
         }
     }
     set results [merge_singles $results $singles]
     foreach entry $singles {
         lassign $entry name number used single
-        if {[finer_step [run_job $single 1] [run_results $single [dict get $results $name] $number]] ne ""} {
+        set figures [run_results [dict get $owners $name] [dict get $results $name] $number]
+        if {[finer_step [run_job $single 1] $figures] ne ""} {
             error "nldm: job [dict get $single name] still holds fewer than $span_steps steps across its output edge at a step of [dict get [lindex [dict get $single values run_list] 0] step] s"
         }
     }
@@ -741,20 +763,24 @@ proc nldm::simulate {context arcs requests} {
     set settling [dict create]
     dict for {name owner} $owners {
         lassign $owner index slew job
-        set number 0
+        set count 0
         foreach {load factor} [dict get $groups [list $index $slew]] {
-            incr number
+            incr count
             set point [list $slew $load]
-            set result [run_results $job [dict get $results $name] $number]
-            set figures [edge_results [run_job $job $number] $result]
-            dict for {edge values} $figures {
-                dict lappend collected [list $index $point $edge] [dict merge $values \
-                    [dict create state $name/run$number label [state_label [dict get $job state]]]]
-            }
-            set tries [dict get $result tries]
-            set key [list $index $point]
-            if {![dict exists $settling $key] || $tries > [lindex [dict get $settling $key] 1]} {
-                dict set settling $key [list $factor $tries]
+
+            # The runs of the rising and the falling input at this load
+            foreach number [list [expr {2 * $count - 1}] [expr {2 * $count}]] {
+                set result [run_results $job [dict get $results $name] $number]
+                set figures [edge_results [run_job $job $number] $result]
+                dict for {edge values} $figures {
+                    dict lappend collected [list $index $point $edge] [dict merge $values \
+                        [dict create state $name/run$number label [state_label [dict get $job state]]]]
+                }
+                set tries [dict get $result tries]
+                set key [list $index $point]
+                if {![dict exists $settling $key] || $tries > [lindex [dict get $settling $key] 1]} {
+                    dict set settling $key [list $factor $tries]
+                }
             }
         }
     }
