@@ -24,9 +24,10 @@ namespace eval nldm {
     variable edge_steps 50
     variable ramp_gain 20.0
 
-    # Fewest steps in a whole window. A long window comes from a long settling time, and
-    # its output edge is slow, so the step from the expected edge would hold tens of
-    # thousands of steps in one run where a few thousand resolve the edge.
+    # Fewest steps in the windows of a load's two runs together, the rising and the falling
+    # input. A long window comes from a long settling time, and its output edge is slow, so
+    # the step from the expected edge would hold tens of thousands of steps in one run where
+    # a few thousand resolve the edge.
     variable window_steps 4000
 
     # Fewest steps across a measured output edge between the slew thresholds
@@ -287,7 +288,8 @@ proc nldm::window {header slew load} {
     return [dict create start $start rise $rise fall $fall settle $settle step $step]
 }
 
-# Return the step of a run: the expected edge's, or a window's share where that is coarser
+# Return the step of a load's runs: the expected edge's, or a share of the two runs' windows
+# together where that is coarser
 proc nldm::window_step {window settle} {
     variable window_steps
     set length [expr {[dict get $window start] + [dict get $window rise] + [dict get $window fall] + 2.01 * $settle}]
