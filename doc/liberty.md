@@ -8,11 +8,11 @@ Before any arc is simulated, the cell's function, which the Liberty writer takes
 
 ## Arc decks
 
-Each cell arc is simulated on the kit cell's own grid of input slew and output load. One deck covers every load of one input slew of one arc and side state, because loading the device models costs more than a short transient. Its control block runs the loads in turn and changes only what differs between them: the load (with `alter`), the timing of the input source, and the step and window, which depend on the load. Each run prints its figures with its number (`delay_1_r7`) and the simulation time it reached, and the plot is destroyed before the next run. Each run holds a rising and a falling input edge, so it gives both output edges. The input is a straight ramp whose time between the slew thresholds is the index value times `slew_derate_from_library` (1.0 for hd, 0.75 for hdll). Delay runs from the input threshold to the output threshold, and the written slew is the output time between the slew thresholds divided by the derate. The thresholds, units and operating conditions are read from the kit Liberty of the same library and corner, and never typed into the project.
+Each cell arc is simulated on the kit cell's own grid of input slew and output load. One deck covers every load of one input slew of one arc and side state, because loading the device models costs more than a short transient. Its control block runs the loads in turn and changes only what differs between them: the load (with `alter`), the timing of the input source, and the step and window, which depend on the load. Each load has two runs, one with the input rising and one with it falling. Each run is a transient of its own that starts from the DC operating point of its initial input level, so every measured edge has the same input history, the one that signoff's arcs check simulates, and none follows the charge that an earlier edge left on the inner node of a series stack. Every arc and pin deck sets `option gmin=1e-12`, because that inner node settles at the operating point where leakage meets gmin. Each run prints its figures with its number (`delay_r7`) and the simulation time it reached, and the plot is destroyed before the next run. Runs 2k-1 and 2k of a deck are the rising and the falling input at its k-th load, and each gives one output edge. The input is a straight ramp whose time between the slew thresholds is the index value times `slew_derate_from_library` (1.0 for hd, 0.75 for hdll). Delay runs from the input threshold to the output threshold, and the written slew is the output time between the slew thresholds divided by the derate. The thresholds, units and operating conditions are read from the kit Liberty of the same library and corner, and never typed into the project.
 
 ## Time step
 
-The maximum time step of a run is a fiftieth of the expected output edge, which is the larger of a 5 kohm drive into the load and the input ramp divided by 20 (the cell's gain sharpens a slow ramp), or a 4000th of the run's whole window where that is coarser. The input crossings need no step of their own, because the corners of the ramp are breakpoints and the ramp is straight between them. The window sets the step only where the settling time is long, which is where a cell of two stages at a low supply needed settling times 16 times the first estimate: its output edge is then slow, and a fiftieth of the expected edge filled one run with tens of thousands of steps. A batched deck of hd mux2_1 S to X at 1.2 V (0.088 ns, ten loads), as commit ed51825 wrote it and as commit 5ae1fa8 writes it, run by hand with ngspice outside the project's commands, held 691 steps across its first output edge at the lightest load with the edge's step and 69 with a tenth as many steps in the window, took 29 s with the edge's step and 7.1 s with the window's, and moved no delay, slew or supply charge by more than 0.019%. Tests `step-halved-window-hd` and `step-halved-window-hdll` in `tests/nldm.test` halve such a step at 1.2 V, and every delay and slew moves by at most 0.048 of the limit of 0.2% or 0.1 ps (0.029 hd and 0.048 hdll). Each run is then checked on its own measured output edge: where the time between the slew thresholds holds fewer than 25 steps, the run is simulated again alone, in a deck of its own, with a fiftieth of that time as its step and the settling time that it ended with, and a run that still falls short stops the build. buf_8 drives its largest loads (5 pF in hd and 0.67 pF in hdll at tt_025C_1v80) much faster than the 5 kohm drive of the expected edge. The first settling time held at every grid point of both its indexes (every settling factor is 1), and its quarter-point lattice lies within 0.560 (hd) and 0.388 (hdll) of the bound. The step from the expected edge is too coarse at its heavy loads, so the span rule ran 1,304 (hd) and 897 (hdll) runs of its first index searches (on the tree of commit 90a91d4 with the ring cells of xor2_1 and buf_8 added) again alone with a finer step, and a build from an empty cache pays for them again.
+The maximum time step of a run is a fiftieth of the expected output edge, which is the larger of a 5 kohm drive into the load and the input ramp divided by 20 (the cell's gain sharpens a slow ramp), or a 4000th of the windows of the load's two runs together where that is coarser. The input crossings need no step of their own, because the corners of the ramp are breakpoints and the ramp is straight between them. The window sets the step only where the settling time is long, which is where a cell of two stages at a low supply needed settling times 16 times the first estimate: its output edge is then slow, and a fiftieth of the expected edge filled one run with tens of thousands of steps. A batched deck of hd mux2_1 S to X at 1.2 V (0.088 ns, ten loads), as commit ed51825 wrote it and as commit 5ae1fa8 writes it, run by hand with ngspice outside the project's commands, held 691 steps across its first output edge at the lightest load with the edge's step and 69 with a tenth as many steps in the window, took 29 s with the edge's step and 7.1 s with the window's, and moved no delay, slew or supply charge by more than 0.019%. Tests `step-halved-window-hd` and `step-halved-window-hdll` in `tests/nldm.test` halve such a step at 1.2 V, and every delay and slew moves by at most 0.048 of the limit of 0.2% or 0.1 ps (0.029 hd and 0.048 hdll). Each run is then checked on its own measured output edge: where the time between the slew thresholds holds fewer than 25 steps, the run is simulated again alone, in a deck of its own, with a fiftieth of that time as its step and the settling time that it ended with, and a run that still falls short stops the build. buf_8 drives its largest loads (5 pF in hd and 0.67 pF in hdll at tt_025C_1v80) much faster than the 5 kohm drive of the expected edge. The first settling time held at every grid point of both its indexes (every settling factor is 1), and its quarter-point lattice lies within 0.560 (hd) and 0.388 (hdll) of the bound. The step from the expected edge is too coarse at its heavy loads, so the span rule ran 1,304 (hd) and 897 (hdll) runs of its first index searches (on the tree of commit 90a91d4 with the ring cells of xor2_1 and buf_8 added) again alone with a finer step, and a build from an empty cache pays for them again.
 
 ## Settling
 
@@ -28,7 +28,7 @@ Each index file records a digest of what the search depended on: the batched dec
 
 ## Side states, pin capacitance, leakage and energy
 
-Where a cell has side inputs, every side state that sensitises an arc is simulated. States that give the same sense share one timing group. At every point its delay tables hold the greatest delay of its states and its slew tables the greatest slew, and `reports/index.md` counts the grid points at which each state had the greatest delay. The slews are taken apart from the delays because the states' slews cross at other loads: on hd mux2_1 A0 to X at a 1.5 ns input slew, the rise delays of A1 = 0 and A1 = 1 cross near 4.9 fF, where their rise slews differ by 10% (92.6 ps against 102.6 ps in probe decks outside the project's commands, on the tree of commit db5298d), so a slew table that followed the slowest delay jumped there, and an index search on that tree missed the arc bound by 8.4% at the quarter-point lattice. Where side states give opposite senses (the S input of mux2_1), each sense is a timing group of its own with its `when` and `sdf_cond` (S is `positive_unate` when `!A0&A1` and `negative_unate` when `A0&!A1`), as the kit writes them. The 1.2 V check libraries hold only the arc that each cell's ring times, because they serve the Eq. (1) check alone. Pin capacitance is the charge into the pin over the swing, rise and fall separately, and the written value is the greatest over the pin's side states. A state that sensitises the pin's arc adds the charge that the output swing couples back through the gate, and a ring or path drives the pin in such a state: the hd nand2_2 A pin takes 4.83 fF with B high and 3.38 fF (rise) with B low (its pin decks at tt_025C_1v80, read back by a probe outside the project's commands on the tree of commit 440393a). With the mean over both states, Eq. (1) of the nand2_2 ring at 1.8 V was 10.0% (hd) and 10.6% (hdll) short of ngspice, and the a21oi_1 ring about 5% short, in a cache warm-up of the ring study outside the project's commands on the same tree. Leakage is the power from every source in each input state. Internal energy is the supply energy of an edge less the leakage of its window and, for a rising output, the energy that the supply gave the load, which is VDD × C × the output's swing over the window. The leakage of a window is the static supply power of the input level that the edge ends in, times the window's length. It comes from two operating points at the end of the deck, one at each input level, which every run of the deck shares because they do not depend on the load.
+Where a cell has side inputs, every side state that sensitises an arc is simulated. States that give the same sense share one timing group. At every point its delay tables hold the greatest delay of its states and its slew tables the greatest slew, and `reports/index.md` counts the grid points at which each state had the greatest delay. The slews are taken apart from the delays because the states' slews cross at other loads: on hd mux2_1 A0 to X at a 1.5 ns input slew, the rise delays of A1 = 0 and A1 = 1 cross near 4.9 fF, where their rise slews differ by 10% (92.6 ps against 102.6 ps in probe decks outside the project's commands, on the tree of commit db5298d), so a slew table that followed the slowest delay jumped there, and an index search on that tree missed the arc bound by 8.4% at the quarter-point lattice. Where side states give opposite senses (the S input of mux2_1), each sense is a timing group of its own with its `when` and `sdf_cond` (S is `positive_unate` when `!A0&A1` and `negative_unate` when `A0&!A1`), as the kit writes them. The 1.2 V check libraries hold only the arc that each cell's ring times, because they serve the Eq. (1) check alone. Pin capacitance is the charge into the pin over the swing, rise and fall separately, each swing a run of its own from the DC operating point of the pin's initial level, and the written value is the greatest over the pin's side states. A state that sensitises the pin's arc adds the charge that the output swing couples back through the gate, and a ring or path drives the pin in such a state: the hd nand2_2 A pin takes 4.83 fF with B high and 3.38 fF (rise) with B low (its pin decks at tt_025C_1v80, read back by a probe outside the project's commands on the tree of commit 440393a). With the mean over both states, Eq. (1) of the nand2_2 ring at 1.8 V was 10.0% (hd) and 10.6% (hdll) short of ngspice, and the a21oi_1 ring about 5% short, in a cache warm-up of the ring study outside the project's commands on the same tree. Leakage is the power from every source in each input state. Internal energy is the supply energy of an edge less the leakage of its window and, for a rising output, the energy that the supply gave the load, which is VDD × C × the output's swing over the window. The leakage of a window is the static supply power of the input level that the edge ends in, times the window's length. It comes from two operating points at the end of the deck, one at each input level, which every run of the deck shares because they do not depend on the load.
 
 ## Outliers
 
