@@ -43,7 +43,7 @@ With xor2_1 and buf_8 in the committed libraries, `.ci/run` took 2,869 s on a cl
 
 ## Index search and the whole study
 
-The index search is a design step and is in neither build. After the window step every index of the first four cells was searched again (the runs that `reports/index.md` names), with two workers for each of three searches at a time, from a cache that held the decks that did not change: mux2_1 took 1,566 s (hd) and 1,782 s (hdll) for both corners, a21oi_1 1,475 s and 2,079 s, nand2_2 274 s and 369 s, and inv_1 226 s and 207 s. The first searches of xor2_1 and buf_8, on the tree of commit 90a91d4 with their ring cells added, found almost nothing in the cache (`reports/index.md` names the runs that wrote their committed files again from that cache): xor2_1 took 1,716 s (hd) and 3,463 s (hdll), and buf_8 4,328 s (hd) and 2,895 s (hdll). The whole `make` of commit 31f1bc1 ran from an empty cache on two cores (`taskset -c 6,7`, with an empty HOME, while other runs used the machine's other cores) in 11,269 s:
+The index search is a design step and is in neither build. After the arc decks came to run each input edge from DC, every index of the six cells was searched again (the runs that `reports/index.md` names) from an empty cache, with two workers for each of three searches at a time and the extraction stage on two more workers for most of the time: for both corners, inv_1 took 315 s (hd) and 263 s (hdll), nand2_2 823 s and 796 s, a21oi_1 1,796 s and 1,993 s, mux2_1 1,707 s and 2,384 s, xor2_1 1,807 s and 1,834 s, and buf_8 3,489 s and 1,256 s, 18,463 s in all. The whole `make` of commit 31f1bc1 ran from an empty cache on two cores (`taskset -c 6,7`, with an empty HOME, while other runs used the machine's other cores) in 11,269 s:
 
 | Stage | Time |
 |---|---|

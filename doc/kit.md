@@ -14,7 +14,7 @@ The extracted netlists carry no stress parameters, while every device card of th
 
 ## Kit tables
 
-`lucidring kit-tables` measures how far the extracted inv_1 lies from the kit's own timing tables, and how much of that the stress keys account for. It simulates inv_1 of both libraries at tt_025C_1v80 at the 49 points of the kit's own 7 x 7 grid, with the same arc decks as the libraries, on the extracted view and on the stress view. Each simulated cell_rise, cell_fall, rise_transition and fall_transition is compared with the kit's table of the same arc, read in seconds by the units of the kit's header. The kit writes a transition as the time between the slew thresholds divided by `slew_derate_from_library`, as the project writes its slew, so the two compare directly. In `reports/kit_tables.md` of run bb1a810 the median cell_rise error is +25.76% (hd) and +24.59% (hdll) on the extracted view and +9.62% and +8.35% on the stress view, so the stress keys remove 63% and 66% of the median excess. The median rise_transition error falls from +29.55% and +26.93% to +13.18% and +11.06% (55% and 59% removed). The falling edge moves the other way, from -3.91% and -3.99% to +2.60% and +3.03% for cell_fall, because the stress keys lower the nfet_01v8 current.
+`lucidring kit-tables` measures how far the extracted inv_1 lies from the kit's own timing tables, and how much of that the stress keys account for. It simulates inv_1 of both libraries at tt_025C_1v80 at the 49 points of the kit's own 7 x 7 grid, with the same arc decks as the libraries, on the extracted view and on the stress view. Each simulated cell_rise, cell_fall, rise_transition and fall_transition is compared with the kit's table of the same arc, read in seconds by the units of the kit's header. The kit writes a transition as the time between the slew thresholds divided by `slew_derate_from_library`, as the project writes its slew, so the two compare directly. In `reports/kit_tables.md` of run 948391d the median cell_rise error is +25.76% (hd) and +24.59% (hdll) on the extracted view and +9.62% and +8.35% on the stress view, so the stress keys remove 63% and 66% of the median excess. The median rise_transition error falls from +29.55% and +26.93% to +13.18% and +11.06% (55% and 59% removed). The falling edge moves the other way, from -3.91% and -3.99% to +2.60% and +3.03% for cell_fall, because the stress keys lower the nfet_01v8 current.
 
 So the stress keys explain about two thirds of the rising gap, and the rest is not explained. On the stress view the rising edge still lies about 9% (cell_rise) and 11% to 13% (rise_transition) above the kit's tables, while the falling edge lies within about 3% of them. A probe at review found that model corner, model set, input shape, thresholds, temperature and supply do not account for it, and nothing in this project has looked further. The libraries are still characterised on the extracted netlists as written, because signoff judges exactly those, and they pass its extracted class.
 

@@ -12,7 +12,7 @@ Each cell arc is simulated on the kit cell's own grid of input slew and output l
 
 ## Time step
 
-The maximum time step of a run is a fiftieth of the expected output edge, which is the larger of a 5 kohm drive into the load and the input ramp divided by 20 (the cell's gain sharpens a slow ramp), or a 4000th of the windows of the load's two runs together where that is coarser. The input crossings need no step of their own, because the corners of the ramp are breakpoints and the ramp is straight between them. The window sets the step only where the settling time is long, which is where a cell of two stages at a low supply needed settling times 16 times the first estimate: its output edge is then slow, and a fiftieth of the expected edge filled one run with tens of thousands of steps. A batched deck of hd mux2_1 S to X at 1.2 V (0.088 ns, ten loads), as commit ed51825 wrote it and as commit 5ae1fa8 writes it, run by hand with ngspice outside the project's commands, held 691 steps across its first output edge at the lightest load with the edge's step and 69 with a tenth as many steps in the window, took 29 s with the edge's step and 7.1 s with the window's, and moved no delay, slew or supply charge by more than 0.019%. Tests `step-halved-window-hd` and `step-halved-window-hdll` in `tests/nldm.test` halve such a step at 1.2 V, and every delay and slew moves by at most 0.048 of the limit of 0.2% or 0.1 ps (0.029 hd and 0.048 hdll). Each run is then checked on its own measured output edge: where the time between the slew thresholds holds fewer than 25 steps, the run is simulated again alone, in a deck of its own, with a fiftieth of that time as its step and the settling time that it ended with, and a run that still falls short stops the build. buf_8 drives its largest loads (5 pF in hd and 0.67 pF in hdll at tt_025C_1v80) much faster than the 5 kohm drive of the expected edge. The first settling time held at every grid point of both its indexes (every settling factor is 1), and its quarter-point lattice lies within 0.560 (hd) and 0.388 (hdll) of the bound. The step from the expected edge is too coarse at its heavy loads, so the span rule ran 1,304 (hd) and 897 (hdll) runs of its first index searches (on the tree of commit 90a91d4 with the ring cells of xor2_1 and buf_8 added) again alone with a finer step, and a build from an empty cache pays for them again.
+The maximum time step of a run is a fiftieth of the expected output edge, which is the larger of a 5 kohm drive into the load and the input ramp divided by 20 (the cell's gain sharpens a slow ramp), or a 4000th of the windows of the load's two runs together where that is coarser. The input crossings need no step of their own, because the corners of the ramp are breakpoints and the ramp is straight between them. The window sets the step only where the settling time is long, which is where a cell of two stages at a low supply needed settling times 16 times the first estimate: its output edge is then slow, and a fiftieth of the expected edge filled one run with tens of thousands of steps. A batched deck of hd mux2_1 S to X at 1.2 V (0.088 ns, ten loads), as commit ed51825 wrote it and as commit 5ae1fa8 writes it, run by hand with ngspice outside the project's commands, held 691 steps across its first output edge at the lightest load with the edge's step and 69 with a tenth as many steps in the window, took 29 s with the edge's step and 7.1 s with the window's, and moved no delay, slew or supply charge by more than 0.019%. Tests `step-halved-window-hd` and `step-halved-window-hdll` in `tests/nldm.test` halve such a step at 1.2 V, and every delay and slew moves by at most 0.048 of the limit of 0.2% or 0.1 ps (0.029 hd and 0.048 hdll). Each run is then checked on its own measured output edge: where the time between the slew thresholds holds fewer than 25 steps, the run is simulated again alone, in a deck of its own, with a fiftieth of that time as its step and the settling time that it ended with, and a run that still falls short stops the build. buf_8 drives its largest loads (5 pF in hd and 0.67 pF in hdll at tt_025C_1v80) much faster than the 5 kohm drive of the expected edge. The first settling time held at every grid point of its indexes at tt_025C_1v80 in both libraries (every settling factor is 1), and its quarter-point lattice lies within 0.560 (hd) and 0.388 (hdll) of the bound. The step from the expected edge is too coarse at its heavy loads, so the span rule ran 4,960 (hd) and 1,811 (hdll) runs of its index searches for both corners (on the tree of commit 103997d, from an empty cache, where each load has a run for each input edge) again alone with a finer step, and a build from an empty cache pays for them again.
 
 ## Settling
 
@@ -22,7 +22,7 @@ A run that stopped short of its window (no convergence, a timestep too small) fa
 
 The grid of each arc is found once, by the index search, and committed. `lucidring index CELL` refines the kit cell's grid where bilinear interpolation would be poor. A midpoint is simulated between every pair of neighbouring index values and at the centre of every cell of the grid. Where interpolation misses a midpoint's delay or slew by more than 2% or 1 ps, whichever is larger, the midpoint joins the index. At most two rounds are run and each index holds at most 13 points. The final grid is then checked at the quarter-point lattice, a fixed set of points that are not grid points: a quarter, a half and three quarters of every interval of both indexes, on the grid lines and between them, so 2,232 points on a 13 × 13 grid. Each is simulated with the same batched decks and compared with the bilinear value of the tables against the specification's arc bound of 5% or 2 ps, whichever is larger. The search writes `config/index/LIBRARY/CORNER/CELL.tcl`, a generated file that names its command and run and holds each arc's index, its lattice check and the side state that was slowest at each grid point, and `reports/index.md`, which gathers them. The search is a design step. It runs on the developer's machine when a cell or corner is added and is not part of `make` or CI.
 
-Each index file records a digest of what the search depended on: the batched deck template, the text of every procedure that builds, runs or measures the decks or judges the search, the rule values, the cell's extracted netlist, the kit header and grid, the corner entry and the arcs kept. `make` and `make sample` characterise every cell on its committed index and never search. A missing index, one that does not read as Tcl or holds a bad axis, or one whose digest differs from the current one, stops the build with the cell and file (tests `index-missing`, `index-garbled-*`, `index-mismatched`, `index-changed-netlist` and `index-changed-code` in `tests/index.test`), so a changed template or netlist forces a new search. A build runs the grid points in decks of their own and its check points in others, so that `make` and `make sample` simulate the same grid decks. `make` checks the committed libraries at the half-point lattice of every final grid (every edge midpoint and every cell centre, 456 points on 13 × 13, where bilinear error peaks on a smooth table). `make sample` checks the sample at every cell centre and at the edge midpoints of the last interval of each axis. The 1.2 V check libraries are neither written libraries nor the sample, so no build checks them again: they keep the quarter-point lattice check of their index search, and Eq. (1) judges them against the ring. An arc that misses its check, here or in its index search, is left out of the written library and must stand on the pending list with its error. `reports/arc_check.md` gives the worst check point of each table of each written arc, and `build/liberty/refinement.txt` holds the same in text. Every arc of the four cells passed. The worst quarter-lattice point of `reports/index.md` lies at 0.915 of the bound and the worst half-lattice point of `reports/arc_check.md` (run 103932a) at 0.614, both on the cell_rise of hd mux2_1 S to X in its negative-unate group.
+Each index file records a digest of what the search depended on: the batched deck template, the text of every procedure that builds, runs or measures the decks or judges the search, the rule values, the cell's extracted netlist, the kit header and grid, the corner entry and the arcs kept. `make` and `make sample` characterise every cell on its committed index and never search. A missing index, one that does not read as Tcl or holds a bad axis, or one whose digest differs from the current one, stops the build with the cell and file (tests `index-missing`, `index-garbled-*`, `index-mismatched`, `index-changed-netlist` and `index-changed-code` in `tests/index.test`), so a changed template or netlist forces a new search. A build runs the grid points in decks of their own and its check points in others, so that `make` and `make sample` simulate the same grid decks. `make` checks the committed libraries at the half-point lattice of every final grid (every edge midpoint and every cell centre, 456 points on 13 × 13, where bilinear error peaks on a smooth table). `make sample` checks the sample at every cell centre and at the edge midpoints of the last interval of each axis. The 1.2 V check libraries are neither written libraries nor the sample, so no build checks them again: they keep the quarter-point lattice check of their index search, and Eq. (1) judges them against the ring. An arc that misses its check, here or in its index search, is left out of the written library and must stand on the pending list with its error. `reports/arc_check.md` gives the worst check point of each table of each written arc, and `build/liberty/refinement.txt` holds the same in text. Every arc of the six cells passed. The worst quarter-lattice point of `reports/index.md` (the searches of the tree of commit 103997d) lies at 0.577 of the bound, on the fall_transition of hdll xor2_1 B to X in its positive-unate group, and the worst half-lattice point of `reports/arc_check.md` (run 948391d) at 0.548, on the cell_rise of hd buf_8.
 
 `lucidring lattice LIBRARY CORNER FILE` judges the timing tables of a written Liberty file at the check lattice of its own grids.
 

@@ -1,6 +1,6 @@
 # Rings
 
-Each ring has seven stages and starts from `.ic` values of one valid state on every stage output but the measured node, so it oscillates from the first step. The period is the mean of five consecutive periods at VDD/2 after three start-up periods. The maximum time step is the expected period divided by 200, with gear integration and `reltol=1e-5`. A window with too few crossings is retried at most three times at four times the length, and a ring that still does not oscillate stops the run with its name and supply. The supplies of every ring sweep of `reports/rings.md` are set in `config/sweep.tcl`. In that report (run 103932a) the extracted inv_1 ring at 1.8 V is 1.422 (hd) and 1.490 (hdll) times as slow as the same ring on the plain netlists, 1.519 and 2.428 times at 1.0 V, and Eq. (1) on the written Liberty lies within -1.06% and -4.38% (hd) and -1.30% and -2.11% (hdll) of ngspice at 1.8 V and 1.2 V. The same report gives the rings on the stress view at 0.951 (hd) and 0.948 (hdll) times the extracted period at 1.8 V, and 0.684 and 0.617 times at 1.0 V. Silicon carries the stress, so the shuttle team's ring predictions from the extracted netlists move by that ratio.
+Each ring has seven stages and starts from `.ic` values of one valid state on every stage output but the measured node, so it oscillates from the first step. The period is the mean of five consecutive periods at VDD/2 after three start-up periods. The maximum time step is the expected period divided by 200, with gear integration and `reltol=1e-5`. A window with too few crossings is retried at most three times at four times the length, and a ring that still does not oscillate stops the run with its name and supply. The supplies of every ring sweep of `reports/rings.md` are set in `config/sweep.tcl`. In that report (run 948391d) the extracted inv_1 ring at 1.8 V is 1.422 (hd) and 1.490 (hdll) times as slow as the same ring on the plain netlists, 1.519 and 2.428 times at 1.0 V, and Eq. (1) on the written Liberty lies within -1.07% and -4.38% (hd) and -1.30% and -2.11% (hdll) of ngspice at 1.8 V and 1.2 V. The same report gives the rings on the stress view at 0.951 (hd) and 0.948 (hdll) times the extracted period at 1.8 V, and 0.684 and 0.617 times at 1.0 V. Silicon carries the stress, so the shuttle team's ring predictions from the extracted netlists move by that ratio.
 
 ## Rings of one kit cell
 
@@ -17,7 +17,7 @@ Each ring has seven stages and starts from `.ic` values of one valid state on ev
 
 buf_8 follows its ring pin, so its ring closes through one inv_1 of the same library, placed as stage 1, where it reads the last buf_8, so that the measured node stays the last stage's output. Its stages are not equal, and `reports/rings.md` gives the share of the period that the closing inv_1 takes at every supply, from its own delay over a rising and a falling edge. Its Eq. (1) chain holds the inv_1 and the seven buf_8 in ring order. Test `share-alone` in `tests/buf8.test` records the inv_1's input in the hd ring at 1.8 V and drives an inv_1 alone, loaded by the next two stages, with that waveform, and its delay must lie within 1% of the same stage's in the ring. The test prints both delays.
 
-The pins and ties are set in `ring_cells` of `config/cells.tcl`. `homogeneous_rings` names the cells that `make` sweeps (all six) and `sample_homogeneous_rings` those of `make sample` (inv_1 and mux2_1). Before any deck is built, the kit's function of each cell is evaluated with its ties at both levels of the ring pin, and a stage that does not invert stops the run with the ring's library, cell and ties. A side pin tied the wrong way holds every stage output at one level, and such a deck would otherwise fail only after its three retries (test `wrong-tie-deck`, 28 s for hd nand2_2 with B tied to VGND at a coarse step). The stress and plain comparisons are run for inv_1 alone. In `reports/rings.md` of run a4b1347 every ring oscillates from 1.8 V down to 1.0 V. At 1.8 V the hd rings take 0.528 ns (inv_1), 0.662 ns (nand2_2), 1.316 ns (a21oi_1), 3.845 ns (mux2_1), 1.970 ns (xor2_1) and 1.325 ns (buf_8), and the hdll rings 0.602, 0.751, 1.512, 4.380, 2.325 and 1.524 ns. Eq. (1) lies within 10% of ngspice for every ring at 1.8 V and 1.2 V: the worst is hd nand2_2 at 1.2 V, -6.47%, xor2_1 lies at -0.52% to +1.17% and buf_8 at -1.05% to -2.82%. The closing inv_1 takes 8.46% (hd) and 8.48% (hdll) of the buf_8 ring's period at 1.8 V and 7.32% and 7.58% at 1.0 V.
+The pins and ties are set in `ring_cells` of `config/cells.tcl`. `homogeneous_rings` names the cells that `make` sweeps (all six) and `sample_homogeneous_rings` those of `make sample` (inv_1 and mux2_1). Before any deck is built, the kit's function of each cell is evaluated with its ties at both levels of the ring pin, and a stage that does not invert stops the run with the ring's library, cell and ties. A side pin tied the wrong way holds every stage output at one level, and such a deck would otherwise fail only after its three retries (test `wrong-tie-deck`, 28 s for hd nand2_2 with B tied to VGND at a coarse step). The stress and plain comparisons are run for inv_1 alone. In `reports/rings.md` of run 948391d every ring oscillates from 1.8 V down to 1.0 V. At 1.8 V the hd rings take 0.528 ns (inv_1), 0.662 ns (nand2_2), 1.316 ns (a21oi_1), 3.845 ns (mux2_1), 1.970 ns (xor2_1) and 1.325 ns (buf_8), and the hdll rings 0.602, 0.751, 1.512, 4.380, 2.325 and 1.524 ns. Eq. (1) lies within 10% of ngspice for every ring at 1.8 V and 1.2 V: the worst is hd nand2_2 at 1.2 V, -6.47%, xor2_1 lies at +2.13% to +3.41%, a21oi_1 at +2.63% to +4.57%, mux2_1 at +1.81% to +2.70% and buf_8 at -1.05% to -2.81%. The tables measure every edge from the DC operating point, while a ring stage follows the opposite edge half a period earlier; with the tables measured after the opposite edge, a21oi_1 had lain at -1.48% to +1.10% and xor2_1 at -0.52% to +1.17% (run 14aacc5). The change of a stage's delay from DC to the ring's half period is not reported yet (`unbuilt:repair/input-history`). The closing inv_1 takes 8.46% (hd) and 8.48% (hdll) of the buf_8 ring's period at 1.8 V and 7.32% and 7.58% at 1.0 V.
 
 Eq. (1) holds the side pins of every stage of its OpenSTA chain at the ring's ties with `set_case_analysis`, so that an arc with timing groups under `when` conditions is timed by the group of the ring's own state. OpenSTA 3.1.0 times the path through that group but merges the output slews of every group of the arc, so the chain script also disables every arc that the ties leave constant. The tests of Eq. (1) hold a chain of a two-input cell, whose two groups on one pin differ threefold in their constant and load terms, to the period worked by hand in both tie orders.
 

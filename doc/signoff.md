@@ -21,7 +21,7 @@ The last line of a run is its verdict, one of `SIGNOFF PASS`, `SIGNOFF OPEN`, `S
 
 ## Results of the runs
 
-In the `.ci/run` of commit c1d41ee all four configurations ended `SIGNOFF PASS`. The kit median error was 8.81% (hd) and 7.55% (hdll) on the sample of inv_1 and mux2_1, and 5.68% and 5.38% on the four cells that its committed libraries held. The arcs check passed 53 of 53 items on each sample and 107 of 107 on each committed library, the capacitance items among them, and the faults 2 of 2. On the committed libraries of the six cells (run 4536ce9), `signoff run signoff/lucidring_hd_full.toml` and `signoff run signoff/lucidring_hdll_full.toml`, run from the project's root on this machine, ended `SIGNOFF PASS` with a kit median error of 6.36% (hd) and 6.26% (hdll) and 159 of 159 and 158 of 158 arcs items passed. `reports/histograms.md` gives the errors behind these figures by cell and table. In the `.ci/run` of commit bb1a810, with inv_1 alone, both sample configurations ended `SIGNOFF PASS`, faults 2 of 2, with a kit median error of 9.47% (hd) and 7.44% (hdll) against the extracted class's 10%. The kit median mixes the four tables, which differ. At the 49 points of the kit's own grid, `reports/kit_tables.md` (run bb1a810) puts the extracted inv_1 cell_rise +25.76% (hd) and +24.59% (hdll) from the kit's tables, rise_transition +29.55% and +26.93%, cell_fall -3.91% and -3.99% and fall_transition -1.69% and -1.95% (medians). signoff's `reference.tt_025C_1v80.csv` compares the written 13 × 13 tables with the kit's tables at every point of the written grid, and between the kit's grid points it takes the kit's bilinear interpolation, which lies above the kit's own convex rise_transition. Read at the 49 kit points alone, the hd file of `signoff run signoff/lucidring_hd.toml --only reference` on the sample of commit 2fae12d gives the same four medians to two decimals, and at the other 120 points it gives rise_transition +12.76%, so the per-table medians depend on where they are taken. The arcs check, which simulates the same extracted netlists again, passed 13 of 13 items in each. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and it is not a sign-off.
+In the `.ci/run` of commit c1d41ee all four configurations ended `SIGNOFF PASS`. The kit median error was 8.81% (hd) and 7.55% (hdll) on the sample of inv_1 and mux2_1, and 5.68% and 5.38% on the four cells that its committed libraries held. The arcs check passed 53 of 53 items on each sample and 107 of 107 on each committed library, the capacitance items among them, and the faults 2 of 2. On the committed libraries of the six cells (run 948391d), `signoff run signoff/lucidring_hd_full.toml` and `signoff run signoff/lucidring_hdll_full.toml`, run from the project's root on this machine, ended `SIGNOFF PASS` with a kit median error of 6.52% (hd) and 6.56% (hdll) and 159 of 159 and 158 of 158 arcs items passed. `reports/histograms.md` gives the errors behind these figures by cell and table. In the `.ci/run` of commit bb1a810, with inv_1 alone, both sample configurations ended `SIGNOFF PASS`, faults 2 of 2, with a kit median error of 9.47% (hd) and 7.44% (hdll) against the extracted class's 10%. The kit median mixes the four tables, which differ. At the 49 points of the kit's own grid, `reports/kit_tables.md` (run 948391d) puts the extracted inv_1 cell_rise +25.76% (hd) and +24.59% (hdll) from the kit's tables, rise_transition +29.55% and +26.93%, cell_fall -3.91% and -3.99% and fall_transition -1.69% and -1.95% (medians). signoff's `reference.tt_025C_1v80.csv` compares the written 13 × 13 tables with the kit's tables at every point of the written grid, and between the kit's grid points it takes the kit's bilinear interpolation, which lies above the kit's own convex rise_transition. Read at the 49 kit points alone, the hd file of `signoff run signoff/lucidring_hd.toml --only reference` on the sample of commit 2fae12d gives the same four medians to two decimals, and at the other 120 points it gives rise_transition +12.76%, so the per-table medians depend on where they are taken. The arcs check, which simulates the same extracted netlists again, passed 13 of 13 items in each. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and it is not a sign-off.
 
 ## Histograms
 
