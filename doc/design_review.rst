@@ -276,7 +276,7 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - A rerun of the missed arcs would cost CI 2 to 6 minutes. On 48 points of hd mux2_1 A1, two-edge runs took 17.1 s and two-edge plus DC runs 25.5 s.
      - medium
      - Split single-edge runs, which took 16.6 s on the same points. This is built.
-     - The ``make sample`` phase of ``.ci/run`` (README, section Tests), against that of the two-edge runs.
+     - ``make sample`` took 858 s in the ``.ci/run`` of commit aa43ec3 on two cores (``taskset -c 0,1``, with the extraction stage on the other six), against 1,006 s with the two-edge runs in that of commit 5eafcc5 on an idle machine.
    * - 31
      - The pin-capacitance deck keeps the history, and energy follows delay. hd a21oi_1 A2 fall capacitance is 2.3221 fF after the rise against 2.3521 fF from DC, and hd xor2_1 B (A = 1) falling-input energy 13.28 fJ against 14.49 fJ.
      - medium

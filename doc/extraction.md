@@ -55,7 +55,7 @@ The study compares three methods, each on the injected truth and on the kit's ow
 
 ## Kit mismatch
 
-The kit case fits the kit's own statistical model (`reports/extraction.md` of run ed0ddc3, whose kit figures equal those of run 741773d). Each of 200 samples is one deck that holds the three extraction rings on the extracted netlists, where every finger is its own device, with `MC_MM_SWITCH=1` and `.option seed` set to 5000 plus the sample number. The deck runs each ring at each supply of its allowed sweep from its logic state, with the other two rings unpowered, and measures two periods after the start-up in a window of nine nominal periods. A sample too slow for that window runs once more with windows three times as long, and one that still stops fails the deck with its number. The per-sample frequencies stay in `build/extraction/`. `tests/kitmc.test` holds the deck to the seed it was given, two samples to different figures, a ring run after another supply to the same figure within 0.01% (so the supplies share the sample's draws), the deck with the mismatch off to the ring sweep's period within 0.1%, and a ring that stops to a failed deck that names its sample.
+The kit case fits the kit's own statistical model (`reports/extraction.md` of run 1168bef, whose kit figures equal those of runs ed0ddc3 and 741773d). Each of 200 samples is one deck that holds the three extraction rings on the extracted netlists, where every finger is its own device, with `MC_MM_SWITCH=1` and `.option seed` set to 5000 plus the sample number. The deck runs each ring at each supply of its allowed sweep from its logic state, with the other two rings unpowered, and measures two periods after the start-up in a window of nine nominal periods. A sample too slow for that window runs once more with windows three times as long, and one that still stops fails the deck with its number. The per-sample frequencies stay in `build/extraction/`. `tests/kitmc.test` holds the deck to the seed it was given, two samples to different figures, a ring run after another supply to the same figure within 0.01% (so the supplies share the sample's draws), the deck with the mismatch off to the ring sweep's period within 0.1%, and a ring that stops to a failed deck that names its sample.
 
 | Library | k_N | k_P | sigma L of the three-unknown fit |
 |---|---|---|---|
@@ -66,7 +66,7 @@ The k factors come from the two-unknown fit with sigma L fixed at 0, at the rows
 
 ## Results
 
-`reports/extraction.md` of run ed0ddc3 holds the recovery of both libraries, with the same figures as its runs 14aacc5, d8932f7 and 741773d.
+`reports/extraction.md` of run 1168bef holds the recovery of both libraries, with the same figures as its runs ed0ddc3, 14aacc5, d8932f7 and 741773d.
 
 | Library | sigma_VthN | sigma_VthP | sigma L |
 |---|---|---|---|
