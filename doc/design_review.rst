@@ -1,7 +1,7 @@
 Design review
 =============
 
-Rows 1 to 11 of this table hold the findings of *Design review of the first plan*, rows 12 to 16 those of its *Review of the change after the first landing*, rows 17 to 20 those of its *Review of the change after the third landing*, rows S1 to S4 hold the cases of *Cases from a second review of the plan*, rows R1 to R3 hold the finds of a check of the inv_1 sample libraries at review, which drew 20 random points inside each table and simulated them directly, rows T1 to T5 hold what the sensitivity and Monte Carlo runs found, rows T6 to T9 hold what the move to the extracted layouts found, and rows T10 and T11 hold the rising-edge gap to the kit's tables and the noise of the small sensitivities, rows T12 to T14 hold a fault of the job pool found while the indexes were searched, a false stop of the outlier check on hd nand2_2 and the pin capacitance that Eq. (1) of the nand2_2 ring needs, row T15 holds the cost of the long settling windows of mux2_1, row T16 holds the arc bound that the committed libraries missed through the input history, rows 21 to 27 hold the findings of *Review of the change after issues 11, 12 and 18*, rows 28 to 33 those of its *Finding of the held-out check after issues 11, 12 and 18*, rows P1 to P9 hold the cases of a newcomer's probe of bad input and failure handling on a clean clone, and row D1 holds a check of the documents against ngspice's modes and the pending list. For each one you can find its severity, its fix and the test or run that covers it, and where a part is not built yet the last column names the test that will cover it and its row key in ``signoff/pending``.
+Rows 1 to 11 of this table hold the findings of *Design review of the first plan*, rows 12 to 16 those of its *Review of the change after the first landing*, rows 17 to 20 those of its *Review of the change after the third landing*, rows S1 to S4 hold the cases of *Cases from a second review of the plan*, rows R1 to R3 hold the finds of a check of the inv_1 sample libraries at review, which drew 20 random points inside each table and simulated them directly, rows T1 to T5 hold what the sensitivity and Monte Carlo runs found, rows T6 to T9 hold what the move to the extracted layouts found, and rows T10 and T11 hold the rising-edge gap to the kit's tables and the noise of the small sensitivities, rows T12 to T14 hold a fault of the job pool found while the indexes were searched, a false stop of the outlier check on hd nand2_2 and the pin capacitance that Eq. (1) of the nand2_2 ring needs, row T15 holds the cost of the long settling windows of mux2_1, row T16 holds the arc bound that the committed libraries missed through the input history, rows 21 to 27 hold the findings of *Review of the change after issues 11, 12 and 18*, rows 28 to 33 those of its *Finding of the held-out check after issues 11, 12 and 18*, rows P1 to P9 hold the cases of a newcomer's probe of bad input and failure handling on a clean clone, and row D1 holds a check of the documents against ngspice's modes and the pending list. For each one you can find its severity, its fix and the test or run that covers it, or, where none covers a part, a plain statement of that part: row D1 changed documents alone, and rows 29 and 31 name the cases that no test covers. Where a part is not built yet the last column names the test that will cover it and its row key in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -223,7 +223,7 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - A run's step is the expected edge's or a 4000th of its whole window, whichever is coarser. The window sets it only where the settling time is long. The indexes of every cell were searched again on the new decks, and their grids did not change.
      - ``step-halved-window-hd`` and ``step-halved-window-hdll`` (the hd and hdll mux2_1 S to X at 1.2 V, 0.01 ns and 0.5 fF with 16 times the settling time, where the window sets the step: halving it moved every delay and slew by at most 0.029 and 0.048 of the 0.2% or 0.1 ps limit), and ``window-step-edge``, ``window-step-window``, ``window-step-length`` and ``window-step-batched`` in ``tests/nldm.test``.
    * - T16
-     - Both committed libraries missed the arc bound on rising outputs through a series pMOS stack: hd a21oi_1 A1 cell_rise 78.16 ps against 83.94 ps from DC.
+     - Both committed libraries missed the arc bound on rising outputs through a series pMOS stack: hd a21oi_1 A1 cell_rise 78.16 ps against 83.94 ps from DC (libraries of run 14aacc5).
      - high
      - Rows 28 to 32.
      - ``dc-*`` in ``tests/history.test``.
@@ -266,12 +266,12 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - The tables of cells with a series stack held an arbitrary input history. hd xor2_1 B (when A) cell_rise at 0.01 ns and 0.5 fF is 76.59 ps in the table, the deck's 0.225 ns gap, against 83.41 ps from DC, and 11 of the 30 timing groups could not be reproduced at their grid corners by a run from DC within 1%.
      - high
      - Every measured edge is a run of its own from the DC operating point of its initial input state. This is built.
-     - ``deck-hd-xor2_1-B-cell_rise`` in ``tests/history.test`` holds the arc decks at that point within 0.2% of a single run from DC in a deck written in the test (83.410 ps both).
+     - ``deck-hd-xor2_1-B-cell_rise`` in ``tests/history.test`` holds the arc decks at that point within 0.2% of a single run from DC in a deck written in the test (83.410 ps both, in the ``.ci/run`` of commit 5a9e1cd).
    * - 29
      - A check of the second edge against a DC run at three grid corners passes arcs whose history peaks inside the grid (hdll mux2_1 A0 fall_transition +1.95% at 0.01 ns and 7.71 fF, hd mux2_1 A1 +2.62% at 9.30 fF).
      - medium
      - No check and no per-arc choice. Every edge is a run of its own from DC. This is built.
-     - ``deck-hdll-mux2_1-A0-fall_transition`` in ``tests/history.test`` holds the first point within 0.2% of single runs from DC (126.993 ps against 126.989 ps). The hd mux2_1 A1 point is not tested, because the finding gives no input slew for it.
+     - ``deck-hdll-mux2_1-A0-fall_transition`` in ``tests/history.test`` holds the first point within 0.2% of single runs from DC (126.993 ps against 126.989 ps, in the ``.ci/run`` of commit 5a9e1cd). The hd mux2_1 A1 point is not tested, because the finding gives no input slew for it.
    * - 30
      - A rerun of the missed arcs would cost CI 2 to 6 minutes. On 48 points of hd mux2_1 A1, two-edge runs took 17.1 s and two-edge plus DC runs 25.5 s.
      - medium
@@ -281,7 +281,7 @@ Rows 1 to 11 of this table hold the findings of *Design review of the first plan
      - The pin-capacitance deck keeps the history, and energy follows delay. hd a21oi_1 A2 fall capacitance is 2.3221 fF after the rise against 2.3521 fF from DC, and hd xor2_1 B (A = 1) falling-input energy 13.28 fJ against 14.49 fJ.
      - medium
      - The pin deck's swings are split the same way, and each edge's energy comes from its own run. This is built.
-     - ``pin-hd-a21oi_1-A2`` in ``tests/history.test`` holds the pin decks within 0.5% of single swings from DC (2.3644 fF against 2.3686 fF). The energy is not compared with a run outside the arc decks.
+     - ``pin-hd-a21oi_1-A2`` in ``tests/history.test`` holds the pin decks within 0.5% of single swings from DC (2.3644 fF against 2.3686 fF, in the ``.ci/run`` of commit 5a9e1cd). The energy is not compared with a run outside the arc decks.
    * - 32
      - The DC value depends on gmin, which no deck set. xor2_1 B (A = 1) from DC moves from 83.410 ps to 84.329 ps when gmin goes from 1e-12 to 1e-15.
      - medium
